@@ -1,0 +1,59 @@
+.subckt bias vdd vss en nbias_vco nbias_ilfd vinj nbias_c2c iref_cp
+
+* enable inverter
+xinvp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; logic only
+xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ; logic only
+
+* constant-gm core, 10 uA a branch
+xcore1 ngate ngate vss vss sg13_lv_nmos w=2u l=1u ; long for matching
+xcore2 pgate ngate src vss sg13_lv_nmos w=2u l=1u m=4 ; four times xcore1
+xrs src vss vss rppd w=1u l=37u ; sets 10 uA with the 4x ratio
+xcore3 ngate pgate vdd vdd sg13_lv_pmos w=2u l=1u ; 0.2 V overdrive at 10 uA
+xcore4 pgate pgate vdd vdd sg13_lv_pmos w=2u l=1u ; matches xcore3
+
+* start-up
+* The weak pull-up holds kick high and xstart3 pulls pgate down until the
+* core conducts; xstart2 then drains kick, leaving about 1 uA in the pull-up.
+xstart1 kick enb vdd vdd sg13_lv_pmos w=0.3u l=10u ; about 1 uA
+xstart2 kick ngate vss vss sg13_lv_nmos w=2u l=1u ; copy of the core, beats xstart1
+xstart3 pgate kick vss vss sg13_lv_nmos w=0.5u l=0.5u ; kick only
+
+* power down
+xoffp pgate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; switch
+xoffn ngate enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
+
+* 50 uA output diodes
+xsrcvco nbias_vco pgate vdd vdd sg13_lv_pmos w=2u l=1u m=5 ; 5 x 10 uA
+xdiovco nbias_vco nbias_vco vss vss sg13_lv_nmos w=2u l=0.5u ; interface device
+xoffvco nbias_vco enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
+xsrcilfd nbias_ilfd pgate vdd vdd sg13_lv_pmos w=2u l=1u m=5 ; 5 x 10 uA
+xdioilfd nbias_ilfd nbias_ilfd vss vss sg13_lv_nmos w=2u l=0.5u ; interface device
+xoffilfd nbias_ilfd enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
+xsrcc2c nbias_c2c pgate vdd vdd sg13_lv_pmos w=2u l=1u m=5 ; 5 x 10 uA
+xdioc2c nbias_c2c nbias_c2c vss vss sg13_lv_nmos w=2u l=0.5u ; interface device
+xoffc2c nbias_c2c enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
+
+* injection gate bias
+xsrcinj vinj pgate vdd vdd sg13_lv_pmos w=0.8u l=2u ; about 2 uA
+xdioinj vinj vinj vss vss sg13_lv_nmos w=0.55u l=2u ; 0.45 V at 2 uA, tracks threshold
+xoffinj vinj enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
+
+* pump reference, vdd/4 over rppd
+* The pump current follows vdd/R(rppd) rather than the core so that
+* Icp x R of the filter holds over temperature and the resistor corner.
+xhead top enb vdd vdd sg13_lv_pmos w=4u l=0.13u ; 6 mV drop at 6 uA
+xdiv1 top half vss rppd w=0.5u l=200u ; 208 kOhm divider, 6 uA
+xdiv2 half vref vss rppd w=0.5u l=100u ; quarter tap
+xdiv3 vref vss vss rppd w=0.5u l=100u ; quarter tap
+xtail tail pgate vdd vdd sg13_lv_pmos w=2u l=1u ; 10 uA tail
+xina mirror sense tail vdd sg13_lv_pmos w=4u l=1u ; pmos pair for a 0.3 V input
+xinb amp vref tail vdd sg13_lv_pmos w=4u l=1u ; matches xina
+xlda mirror mirror foot vss sg13_lv_nmos w=1u l=1u ; mirror load
+xldb amp mirror foot vss sg13_lv_nmos w=1u l=1u ; mirror load
+xfoot foot en vss vss sg13_lv_nmos w=2u l=0.13u ; cuts the pair's path in power down
+xcomp amp vdd cap_cmim w=10u l=10u ; dominant pole, 150 fF
+xdrive sense amp vdd vdd sg13_lv_pmos w=4u l=1u ; 25 uA at 0.3 V drain
+xrref sense vss vss rppd w=0.5u l=23u ; 12 kOhm, 0.3 V / 25 uA, filter resistor type
+xcopy iref_cp amp vdd vdd sg13_lv_pmos w=4u l=1u ; copy of xdrive
+xoffamp amp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; switch
+.ends bias

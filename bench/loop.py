@@ -1,0 +1,254 @@
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+import measure
+from measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+PARENTS = ["analog/coil.spice", "analog/vco.spice", "analog/ilfd.spice", "analog/rudil.spice"]
+
+F_REF = 200e6
+RATIO = 30
+F_TARGET = F_REF * RATIO
+STEP = 200e-12
+SETTLE_CYCLES = 20
+STATIC_LIMIT = 40e-12
+STEPS_PER_CYCLE = 50
+STOP = 0.9e-6
+SEARCH_TIME = 12e-9
+OPEN_TIME = 30e-9
+OPEN_REF_DELAY = 5e-9
+WINDOW = (0.35, 0.85)
+CODES = 16
+
+PROBES = {
+    "ref": "v(ref)",
+    "fb": "v(xdut.fb)",
+    "vco_p": "v(xdut.vco_p)",
+    "vco_n": "v(xdut.vco_n)",
+    "ilfd_p": "v(xdut.ilfd_p)",
+    "ilfd_n": "v(xdut.ilfd_n)",
+    "vtune": "v(vtune)",
+    "supply": "i(vsupply)",
+}
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+def tie(node, level):
+    cell = "sg13g2_tiehi" if level else "sg13g2_tielo"
+    return f"xtie_{node} {node} vddb 0 {cell}"
+
+
+def deck(env, name, code, vtune, stop, ref_delay, pump_on=None, save_all_edges=True):
+    vdd = float(env["SIGNOFF_VDD"])
+    period = 1 / F_REF
+    high = period / 2 - 30e-12
+    includes = [f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"']
+    includes += [f'.include "{ROOT / part}"' for part in PARENTS]
+    bits = [(code >> bit) & 1 for bit in range(4)]
+    if pump_on is None:
+        pump = tie("en_cp", 0)
+    else:
+        pump = (f"vpump pump_src 0 pwl(0 0 {pump_on:.6e} 0 {pump_on + 30e-12:.6e} {vdd})\n"
+                "xpump en_cp pump_src vddb 0 sg13g2_buf_1")
+    lines = [
+        f"rudil closed loop {name}",
+        *includes,
+        "",
+        f"vsupply vdd 0 {vdd}",
+        f"vbench vddb 0 {vdd}",
+        "",
+        f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} 30p 30p {high:.6e} {period:.6e})",
+        "xrefbuf ref ref_src vddb 0 sg13g2_buf_2",
+        pump,
+        tie("en", 1),
+        tie("preset", 0),
+        tie("chop", 0),
+        tie("icp0", 0),
+        tie("icp1", 1),
+        *[tie(f"band{bit}", value) for bit, value in enumerate(bits)],
+        *[tie(f"trim{bit}", (32 >> bit) & 1) for bit in range(6)],
+        "",
+        "xdut vdd 0 ref en en_cp preset band0 band1 band2 band3 icp0 icp1 "
+        "trim0 trim1 trim2 trim3 trim4 trim5 chop clk_out clk_outb clk_ref100 clk_fb100 vlow vhigh hi vtune rudil",
+        "xload clk_tree clk_out vddb 0 sg13g2_buf_16",
+        "cwire clk_out 0 50f",
+        "",
+        f".ic v(vtune)={vtune:.4f} v(xdut.vco_p)={vdd + 0.05:.3f} v(xdut.vco_n)={vdd - 0.05:.3f}",
+        f".tran 1p {stop:.6e} 0 {1 / (F_TARGET * STEPS_PER_CYCLE):.4e}",
+        ".save " + " ".join(PROBES.values()),
+        ".control",
+        "set filetype=binary",
+        "run",
+        f"write {name}.raw " + " ".join(PROBES.values()),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                    r"singular matrix|unable to open|unknown subckt|could not find", re.I | re.M)
+
+
+def simulate(env, name, text):
+    folder = Path(env["SIGNOFF_DIR"])
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    start = time.process_time()
+    began = time.time()
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    children = os.times()
+    seconds = time.time() - began
+    problems = ERRORS.findall(log)
+    if done.returncode != 0 or problems:
+        raise BenchError(f"ngspice failed on {name} (exit {done.returncode}): {problems[:3]}; see {folder / (name + '.log')}")
+    names = [probe.lower() for probe in PROBES.values()]
+    vectors = measure.read_raw(folder / f"{name}.raw", names)
+    print(f"# {name}: {seconds:.0f} s wall, {len(vectors['time'])} points", file=sys.stderr)
+    return {key: vectors[probe.lower()] for key, probe in PROBES.items()} | {"time": vectors["time"]}
+
+
+def differential_edges(wave, positive, negative):
+    return measure.crossings(wave["time"], wave[positive] - wave[negative], 0.0)
+
+
+def vco_frequency(wave, start):
+    return measure.frequency(differential_edges(wave, "vco_p", "vco_n"), start)
+
+
+def search_band(env):
+    """Binary search for the code whose mid-window frequency is nearest the target; a higher code is slower."""
+    measured = {}
+
+    def at(code, vtune):
+        if (code, vtune) not in measured:
+            name = f"search_{code}_{int(vtune * 1000)}"
+            wave = simulate(env, name, deck(env, name, code, vtune, SEARCH_TIME, 1.0))
+            measured[(code, vtune)] = vco_frequency(wave, SEARCH_TIME / 2)
+        return measured[(code, vtune)]
+
+    low, high = 0, CODES - 1
+    while low < high:
+        middle = (low + high) // 2
+        if at(middle, 0.6) > F_TARGET:
+            low = middle + 1
+        else:
+            high = middle
+    candidates = [code for code in (low - 1, low) if 0 <= code < CODES]
+    code = min(candidates, key=lambda one: abs(at(one, 0.6) - F_TARGET))
+    lower, upper = at(code, 0.5), at(code, 0.7)
+    gain = (upper - lower) / 0.2
+    if gain <= 0:
+        raise BenchError(f"the VCO does not tune up with vtune at code {code}: {lower / 1e9:.4f} to {upper / 1e9:.4f} GHz")
+    vtune = 0.6 + (F_TARGET - at(code, 0.6)) / gain
+    if not WINDOW[0] <= vtune <= WINDOW[1]:
+        raise BenchError(f"no code puts 6.0 GHz inside the window: code {code} needs {vtune:.3f} V")
+    return code, vtune, gain, measured
+
+
+def aligned_reference(wave, open_time):
+    """Reference delay that puts a reference edge STEP ahead of a feedback edge after open_time."""
+    fb = measure.crossings(wave["time"], wave["fb"], float(os.environ["SIGNOFF_VDD"]) / 2)
+    fb = fb[fb > open_time / 3]
+    if len(fb) < 3:
+        raise BenchError(f"only {len(fb)} feedback edges in the open-loop run")
+    period = float(np.mean(np.diff(fb[-3:])))
+    if abs(period * F_REF - 1) > 0.02:
+        raise BenchError(f"feedback period {period * 1e9:.3f} ns is not near the reference's")
+    anchor = fb[-1]
+    while anchor < open_time + period / 2:
+        anchor += period
+    return anchor, period
+
+
+def main():
+    env = environment()
+    started = time.process_time()
+    code, vtune, gain, measured = search_band(env)
+    print(f"# band {code}, vtune {vtune:.4f} V, gain {gain / 1e6:.1f} MHz/V", file=sys.stderr)
+
+    open_stop = OPEN_TIME + 8e-9
+    wave = simulate(env, "open", deck(env, "open", code, vtune, open_stop, OPEN_REF_DELAY))
+    vdd = float(env["SIGNOFF_VDD"])
+    anchor, period = aligned_reference(wave, OPEN_TIME)
+    buffered = measure.crossings(wave["time"], wave["ref"], vdd / 2)
+    if len(buffered) < 3:
+        raise BenchError("the reference buffer gave too few edges in the open-loop run")
+    buffer_delay = float(np.median(buffered - (OPEN_REF_DELAY + 15e-12 + np.arange(len(buffered)) / F_REF)))
+    first_ref = anchor - STEP
+    while first_ref - 1 / F_REF > 2e-9:
+        first_ref -= 1 / F_REF
+    pump_on = anchor - 0.5 / F_REF
+
+    text = deck(env, "closed", code, vtune, STOP, first_ref - buffer_delay - 15e-12, pump_on)
+    wave = simulate(env, "closed", text)
+    ref = measure.crossings(wave["time"], wave["ref"], vdd / 2)
+    fb = measure.crossings(wave["time"], wave["fb"], vdd / 2)
+    times, errors = measure.phase_errors(ref[ref > pump_on], fb, 1 / F_REF)
+    if len(errors) < SETTLE_CYCLES + 5:
+        raise BenchError(f"only {len(errors)} phase comparisons after the pump was enabled")
+    first = errors[0]
+
+    vco = differential_edges(wave, "vco_p", "vco_n")
+    ilfd = differential_edges(wave, "ilfd_p", "ilfd_n")
+    held, counts = measure.ratio_held(vco, ilfd, 3, start=pump_on - 10e-9)
+    step_applied = abs(first - STEP) < 0.2 * STEP
+    settled = measure.settled(errors, STEP, SETTLE_CYCLES, 0.05, STATIC_LIMIT)
+    locked = int(step_applied and settled and held)
+
+    last = times[-SETTLE_CYCLES]
+    power = measure.average_power(wave["time"], wave["supply"], vdd, last - 0.5 / F_REF, wave["time"][-1])
+    settle = settling_time(times, errors, pump_on)
+    np.savetxt(Path(env["SIGNOFF_DIR"]) / "phase_error.csv", np.column_stack([times, errors]),
+               delimiter=",", header="time_s,phase_error_s", comments="")
+
+    print(f"# first error {first * 1e12:.1f} ps, final {np.mean(errors[-SETTLE_CYCLES:]) * 1e12:.1f} ps, "
+          f"ratio held {held} ({sorted(set(counts.tolist()))})", file=sys.stderr)
+    print(f"locked = {locked}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"band_code = {code}")
+    print(f"vtune_start_v = {vtune:.4f}")
+    print(f"vtune_end_v = {float(np.mean(wave['vtune'][-200:])):.4f}")
+    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
+    print(f"initial_error_ps = {first * 1e12:.1f}")
+    print(f"static_error_ps = {float(np.mean(errors[-SETTLE_CYCLES:])) * 1e12:.2f}")
+    print(f"settling_ns = {settle * 1e9:.0f}")
+    print(f"ilfd_ratio_held = {int(held)}")
+    print(f"cpu_minutes = {(time.process_time() - started + sum(os.times()[2:4])) / 60:.1f}")
+
+
+def settling_time(times, errors, start):
+    """Time from start until the error last left the 5% band around its final value."""
+    final = float(np.mean(errors[-SETTLE_CYCLES:]))
+    outside = np.flatnonzero(np.abs(errors - final) > 0.05 * STEP)
+    if len(outside) == 0:
+        return 0.0
+    return float(times[outside[-1]] - start)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
