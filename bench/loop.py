@@ -24,7 +24,10 @@ STOP = 0.9e-6
 SEARCH_TIME = 12e-9
 OPEN_TIME = 30e-9
 OPEN_REF_DELAY = 5e-9
+KICK = 0.02
+KICKS = (0.02, 0.03, 0.01)
 WINDOW = (0.35, 0.85)
+PRESET = 0.6
 CODES = 16
 
 PROBES = {
@@ -43,6 +46,10 @@ class BenchError(Exception):
     pass
 
 
+class OperatingPointError(BenchError):
+    pass
+
+
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
     missing = [name for name in names if not os.environ.get(name)]
@@ -56,7 +63,52 @@ def tie(node, level):
     return f"xtie_{node} {node} vddb 0 {cell}"
 
 
-def deck(env, name, code, vtune, stop, ref_delay, pump_on=None, save_all_edges=True):
+def oscillator_deck(env, name, code, vtune, stop):
+    """The oscillator, divider and buffer alone, loaded as in the loop, for the band search."""
+    vdd = float(env["SIGNOFF_VDD"])
+    includes = [f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"']
+    includes += [f'.include "{ROOT / part}"' for part in PARENTS[:3]]
+    bits = [(code >> bit) & 1 for bit in range(4)]
+    probes = [PROBES["vco_p"], PROBES["vco_n"]]
+    lines = [
+        f"rudil band search {name}",
+        *includes,
+        "",
+        f"vsupply vdd 0 {vdd}",
+        f"vbench vddb 0 {vdd}",
+        tie("en", 1),
+        *[tie(f"band{bit}", value) for bit, value in enumerate(bits)],
+        "",
+        "xdut vdd 0 en vtune band0 band1 band2 band3 oscillator",
+        "",
+        ".subckt oscillator vdd vss en vtune band0 band1 band2 band3",
+        "xbias vdd vss en nbias_vco nbias_ilfd vinj nbias_c2c iref_cp bias",
+        "xvco vdd vss vco_p vco_n vtune band0 band1 band2 band3 nbias_vco en vco",
+        "xilfd vdd vss vco_p vco_n ilfd_p ilfd_n vtune band0 band1 band2 band3 nbias_ilfd vinj en ilfd",
+        "xc2c vdd vss ilfd_p ilfd_n clk2g clk2gb en c2c",
+        "xdiv2 vdd vss clk2g clk1g clk1gb div2",
+        "xcp_stand iref_cp iref_cp vss vss sg13_lv_nmos w=8u l=1u",
+        "cwire_vtune vtune vss 30f",
+        "cwire_vco_p vco_p vss 15f",
+        "cwire_vco_n vco_n vss 15f",
+        ".ends oscillator",
+        "",
+        f"vhold vtune_src 0 {vtune:.4f}",
+        "rhold vtune_src vtune 1k",
+        f".ic v(xdut.vco_p)={vdd + KICK:.3f}",
+        f".tran 1p {stop:.6e} 0 {1 / (F_TARGET * STEPS_PER_CYCLE):.4e}",
+        ".save " + " ".join(probes),
+        ".control",
+        "set filetype=binary",
+        "run",
+        f"write {name}.raw " + " ".join(probes),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def deck(env, name, code, stop, ref_delay, pump_on=None, kick=None):
     vdd = float(env["SIGNOFF_VDD"])
     period = 1 / F_REF
     high = period / 2 - 30e-12
@@ -64,10 +116,11 @@ def deck(env, name, code, vtune, stop, ref_delay, pump_on=None, save_all_edges=T
     includes += [f'.include "{ROOT / part}"' for part in PARENTS]
     bits = [(code >> bit) & 1 for bit in range(4)]
     if pump_on is None:
-        pump = tie("en_cp", 0)
+        close = [tie("en_cp", 0), tie("preset", 1)]
     else:
-        pump = (f"vpump pump_src 0 pwl(0 0 {pump_on:.6e} 0 {pump_on + 30e-12:.6e} {vdd})\n"
-                "xpump en_cp pump_src vddb 0 sg13g2_buf_1")
+        close = [f"vclose close_src 0 pwl(0 0 {pump_on:.6e} 0 {pump_on + 30e-12:.6e} {vdd})",
+                 "xpump en_cp close_src vddb 0 sg13g2_buf_1",
+                 "xpreset preset close_src vddb 0 sg13g2_inv_1"]
     lines = [
         f"rudil closed loop {name}",
         *includes,
@@ -77,9 +130,8 @@ def deck(env, name, code, vtune, stop, ref_delay, pump_on=None, save_all_edges=T
         "",
         f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} 30p 30p {high:.6e} {period:.6e})",
         "xrefbuf ref ref_src vddb 0 sg13g2_buf_2",
-        pump,
+        *close,
         tie("en", 1),
-        tie("preset", 0),
         tie("chop", 0),
         tie("icp0", 0),
         tie("icp1", 1),
@@ -91,7 +143,7 @@ def deck(env, name, code, vtune, stop, ref_delay, pump_on=None, save_all_edges=T
         "xload clk_tree clk_out vddb 0 sg13g2_buf_16",
         "cwire clk_out 0 50f",
         "",
-        f".ic v(vtune)={vtune:.4f} v(xdut.vco_p)={vdd + 0.05:.3f} v(xdut.vco_n)={vdd - 0.05:.3f}",
+        f".ic v(xdut.vco_p)={vdd + kick:.3f}",
         f".tran 1p {stop:.6e} 0 {1 / (F_TARGET * STEPS_PER_CYCLE):.4e}",
         ".save " + " ".join(PROBES.values()),
         ".control",
@@ -108,24 +160,23 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abo
                     r"singular matrix|unable to open|unknown subckt|could not find", re.I | re.M)
 
 
-def simulate(env, name, text):
+def simulate(env, name, text, probes=PROBES):
     folder = Path(env["SIGNOFF_DIR"])
     path = folder / f"{name}.sp"
     path.write_text(text)
-    start = time.process_time()
     began = time.time()
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    children = os.times()
     seconds = time.time() - began
     problems = ERRORS.findall(log)
+    if "operating point could not be simulated" in log or "Transient op failed" in log:
+        raise OperatingPointError(f"no operating point for {name}; see {folder / (name + '.log')}")
     if done.returncode != 0 or problems:
         raise BenchError(f"ngspice failed on {name} (exit {done.returncode}): {problems[:3]}; see {folder / (name + '.log')}")
-    names = [probe.lower() for probe in PROBES.values()]
-    vectors = measure.read_raw(folder / f"{name}.raw", names)
+    vectors = measure.read_raw(folder / f"{name}.raw", [probe.lower() for probe in probes.values()])
     print(f"# {name}: {seconds:.0f} s wall, {len(vectors['time'])} points", file=sys.stderr)
-    return {key: vectors[probe.lower()] for key, probe in PROBES.items()} | {"time": vectors["time"]}
+    return {key: vectors[probe.lower()] for key, probe in probes.items()} | {"time": vectors["time"]}
 
 
 def differential_edges(wave, positive, negative):
@@ -137,33 +188,27 @@ def vco_frequency(wave, start):
 
 
 def search_band(env):
-    """Binary search for the code whose mid-window frequency is nearest the target; a higher code is slower."""
+    """Binary search for the code nearest the target at the preset voltage; a higher code is slower."""
     measured = {}
 
-    def at(code, vtune):
-        if (code, vtune) not in measured:
-            name = f"search_{code}_{int(vtune * 1000)}"
-            wave = simulate(env, name, deck(env, name, code, vtune, SEARCH_TIME, 1.0))
-            measured[(code, vtune)] = vco_frequency(wave, SEARCH_TIME / 2)
-        return measured[(code, vtune)]
+    def at(code):
+        if code not in measured:
+            name = f"search_{code}"
+            probes = {key: PROBES[key] for key in ("vco_p", "vco_n")}
+            wave = simulate(env, name, oscillator_deck(env, name, code, PRESET, SEARCH_TIME), probes)
+            measured[code] = vco_frequency(wave, SEARCH_TIME / 2)
+        return measured[code]
 
     low, high = 0, CODES - 1
     while low < high:
         middle = (low + high) // 2
-        if at(middle, 0.6) > F_TARGET:
+        if at(middle) > F_TARGET:
             low = middle + 1
         else:
             high = middle
     candidates = [code for code in (low - 1, low) if 0 <= code < CODES]
-    code = min(candidates, key=lambda one: abs(at(one, 0.6) - F_TARGET))
-    lower, upper = at(code, 0.5), at(code, 0.7)
-    gain = (upper - lower) / 0.2
-    if gain <= 0:
-        raise BenchError(f"the VCO does not tune up with vtune at code {code}: {lower / 1e9:.4f} to {upper / 1e9:.4f} GHz")
-    vtune = 0.6 + (F_TARGET - at(code, 0.6)) / gain
-    if not WINDOW[0] <= vtune <= WINDOW[1]:
-        raise BenchError(f"no code puts 6.0 GHz inside the window: code {code} needs {vtune:.3f} V")
-    return code, vtune, gain, measured
+    code = min(candidates, key=lambda one: abs(at(one) - F_TARGET))
+    return code, at(code), measured
 
 
 def aligned_reference(wave, open_time):
@@ -184,12 +229,19 @@ def aligned_reference(wave, open_time):
 def main():
     env = environment()
     started = time.process_time()
-    code, vtune, gain, measured = search_band(env)
-    print(f"# band {code}, vtune {vtune:.4f} V, gain {gain / 1e6:.1f} MHz/V", file=sys.stderr)
+    code, preset_frequency, measured = search_band(env)
+    print(f"# band {code}, {preset_frequency / 1e9:.4f} GHz at the preset", file=sys.stderr)
 
     open_stop = OPEN_TIME + 8e-9
-    wave = simulate(env, "open", deck(env, "open", code, vtune, open_stop, OPEN_REF_DELAY))
     vdd = float(env["SIGNOFF_VDD"])
+    for kick in KICKS:
+        try:
+            wave = simulate(env, "open", deck(env, "open", code, open_stop, OPEN_REF_DELAY, kick=kick))
+            break
+        except OperatingPointError as error:
+            print(f"# {error}; trying another start", file=sys.stderr)
+    else:
+        raise BenchError(f"no operating point for the whole deck from {len(KICKS)} starts")
     anchor, period = aligned_reference(wave, OPEN_TIME)
     buffered = measure.crossings(wave["time"], wave["ref"], vdd / 2)
     if len(buffered) < 3:
@@ -200,7 +252,7 @@ def main():
         first_ref -= 1 / F_REF
     pump_on = anchor - 0.5 / F_REF
 
-    text = deck(env, "closed", code, vtune, STOP, first_ref - buffer_delay - 15e-12, pump_on)
+    text = deck(env, "closed", code, STOP, first_ref - buffer_delay - 15e-12, pump_on, kick)
     wave = simulate(env, "closed", text)
     ref = measure.crossings(wave["time"], wave["ref"], vdd / 2)
     fb = measure.crossings(wave["time"], wave["fb"], vdd / 2)
@@ -227,9 +279,8 @@ def main():
     print(f"locked = {locked}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"band_code = {code}")
-    print(f"vtune_start_v = {vtune:.4f}")
+    print(f"preset_error_mhz = {(preset_frequency - F_TARGET) / 1e6:.1f}")
     print(f"vtune_end_v = {float(np.mean(wave['vtune'][-200:])):.4f}")
-    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
     print(f"initial_error_ps = {first * 1e12:.1f}")
     print(f"static_error_ps = {float(np.mean(errors[-SETTLE_CYCLES:])) * 1e12:.2f}")
     print(f"settling_ns = {settle * 1e9:.0f}")

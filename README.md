@@ -1,0 +1,42 @@
+# Rudil
+
+Rudil is a 6.0 GHz integer-N clock generator on IHP SG13G2 at 1.2 V for the clock and strobe tree of a DRAM controller's PHY. An NMOS LC VCO runs at 30 times a 200 MHz reference. A harmonic-mixer divide-by-3 injection-locked divider, whose tank is a replica of the VCO's tank on the same band code and control voltage, brings it to 2.0 GHz. A CML-to-CMOS buffer and a digitally trimmed duty corrector deliver the 2.0 GHz clock. The feedback runs through a TSPC divide-by-2 and a TSPC divide-by-5 to a tristate PFD, a current-steering pump and a second-order filter.
+
+```
+ ref 200 MHz ──┬──────────────► PFD ──► CP ──► LPF ──vtune──┬───────────────┬──► VWIN ──► vlow, vhigh
+               │                 ▲                          ▼               ▼
+               │                 │ fb 200 MHz          VCO 6 GHz ──inj──► ILFD ÷3 ──► C2C ──┬──► DCC ──► clk_out 2.0 GHz
+               │                 └──── ÷5 ◄── ÷2 ◄── 2 GHz CMOS ◄─────────────────────────┘     ▲            │
+               ├──► ÷2 ──► clk_ref100                     band[3:0] to both banks              trim[5:0]   DCOMP ──► hi
+      fb ──────┴──► ÷2 ──► clk_fb100
+```
+
+## Results
+
+RESULTS
+
+## Use
+
+Two commands do all the set-up and work. Both need the tools listed below on the PATH.
+
+| Command | What it does |
+|---|---|
+| `make signoff` | runs `signoff run` on every configuration in `signoff/` and prints the open items |
+| `make test` | runs the project's own tests (measurement code and the linear loop model) |
+
+`make sim BENCH=loop CORNER=typical` runs one bench at one corner while designing. `make plots` remakes the tuning-curve and lock-transient plots in `doc/plots/` from fresh runs. `make corners` runs the vco, ilfd and loop benches at all three corners.
+
+Rudil is signed off by `signoff`, the project's sign-off command, which must be installed and on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
+
+Tools: ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, pytest and matplotlib (`requirements.txt`). `.ci/run` installs the Python packages and runs `make test` and `signoff run` on each configuration.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `analog/` | one hand-written SPICE subcircuit a block, the coil model and the parents `vco`, `ilfd` and `rudil` |
+| `bench/` | ngspice decks and command benches, and the measurement code they share (`measure.py`) |
+| `model/` | the linear loop model used to size the filter |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurement code and model, with their inputs in `tests/cases/` |
+| `doc/` | block pages, the loop page, the design review, design notes and plots with their generators |
