@@ -1,43 +1,39 @@
 .subckt c2c vdd vss inp inn out outb en
 
 * input coupling
-xcp inp gp cap_cmim w=6u l=6u
-* 54 fF, ten times the inverter gate so the tank swing reaches it
-xcn inn gn cap_cmim w=6u l=6u
+xcp inp gp cap_cmim w=6u l=6u ; 54 fF, ten times the gate it feeds
+xcn inn gn cap_cmim w=6u l=6u ; 54 fF, ten times the gate it feeds
 
 * self-biased input inverters
-xfbp xp gp vss rppd w=0.5u l=40u
-* 21 kohm, input high-pass corner near 0.3 ghz after miller division
-xfbn xn gn vss rppd w=0.5u l=40u
-xn1p xp gp vss vss sg13_lv_nmos w=1u l=0.13u
-xp1p xp gp vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn1n xn gn vss vss sg13_lv_nmos w=1u l=0.13u
-xp1n xn gn vdd vdd sg13_lv_pmos w=2u l=0.13u
+xfbp xp gp vss rppd w=0.5u l=40u ; 21 kohm, high-pass corner well below 2 ghz
+xfbn xn gn vss rppd w=0.5u l=40u ; 21 kohm, high-pass corner well below 2 ghz
+xn1p xp gp vss vss sg13_lv_nmos w=1.5u l=0.13u ; gain at 2 ghz for 0.15 v a side at slow
+xp1p xp gp vdd vdd sg13_lv_pmos w=3u l=0.13u ; twice the nmos, trip near mid-supply
+xn1n xn gn vss vss sg13_lv_nmos w=1.5u l=0.13u ; gain at 2 ghz for 0.15 v a side at slow
+xp1n xn gn vdd vdd sg13_lv_pmos w=3u l=0.13u ; twice the nmos, trip near mid-supply
 
-* second stage, parked high by en
-xn2p yp xp sp vss sg13_lv_nmos w=1.5u l=0.13u
-xe2p sp en vss vss sg13_lv_nmos w=1.5u l=0.13u
-xp2p yp xp vdd vdd sg13_lv_pmos w=3u l=0.13u
-xq2p yp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xn2n yn xn sn vss sg13_lv_nmos w=1.5u l=0.13u
-xe2n sn en vss vss sg13_lv_nmos w=1.5u l=0.13u
-xp2n yn xn vdd vdd sg13_lv_pmos w=3u l=0.13u
-xq2n yn en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* second stage
+* a copy of the first, so it trips at the same self-biased level
+xn2p yp xp vss vss sg13_lv_nmos w=1.5u l=0.13u ; copy of the first stage
+xp2p yp xp vdd vdd sg13_lv_pmos w=3u l=0.13u ; copy of the first stage
+xn2n yn xn vss vss sg13_lv_nmos w=1.5u l=0.13u ; copy of the first stage
+xp2n yn xn vdd vdd sg13_lv_pmos w=3u l=0.13u ; copy of the first stage
 
 * phase latch
-* the latch gates are nands on en so that parking pulls both sides the same way
-xnlp yp yn lp vss sg13_lv_nmos w=0.5u l=0.13u
-xelp lp en vss vss sg13_lv_nmos w=0.5u l=0.13u
-xplp yp yn vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xnln yn yp ln vss sg13_lv_nmos w=0.5u l=0.13u
-xeln ln en vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpln yn yp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* kept at a fifth of the second stage, or small inputs cannot flip it
+xnlp yp yn vss vss sg13_lv_nmos w=0.3u l=0.13u ; a fifth of the second stage
+xplp yp yn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; a fifth of the second stage
+xnln yn yp vss vss sg13_lv_nmos w=0.3u l=0.13u ; a fifth of the second stage
+xpln yn yp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; a fifth of the second stage
 
-* output drivers
-* three inversions, so out takes its phase from the inn side
-xn3n out yn vss vss sg13_lv_nmos w=2u l=0.13u
-xp3n out yn vdd vdd sg13_lv_pmos w=5u l=0.13u
-xn3p outb yp vss vss sg13_lv_nmos w=2u l=0.13u
-xp3p outb yp vdd vdd sg13_lv_pmos w=5u l=0.13u
+* output nands, parked high by en
+xn3n out yn sn vss sg13_lv_nmos w=3u l=0.13u ; stacked pair as strong as one 1.5u device
+xe3n sn en vss vss sg13_lv_nmos w=3u l=0.13u ; stacked pair as strong as one 1.5u device
+xp3n out yn vdd vdd sg13_lv_pmos w=3u l=0.13u ; about 25 fF of load in 40 ps
+xq3n out en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; parking only
+xn3p outb yp sp vss sg13_lv_nmos w=3u l=0.13u ; stacked pair as strong as one 1.5u device
+xe3p sp en vss vss sg13_lv_nmos w=3u l=0.13u ; stacked pair as strong as one 1.5u device
+xp3p outb yp vdd vdd sg13_lv_pmos w=3u l=0.13u ; about 25 fF of load in 40 ps
+xq3p outb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; parking only
 
 .ends c2c

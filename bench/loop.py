@@ -1,5 +1,4 @@
 import os
-import re
 import subprocess
 import sys
 import time
@@ -9,6 +8,7 @@ import numpy as np
 
 import measure
 from measure import MeasureError
+from ngspice import ERRORS, BenchError, environment, kit_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ["analog/coil.spice", "analog/vco.spice", "analog/ilfd.spice", "analog/rudil.spice"]
@@ -42,20 +42,8 @@ PROBES = {
 }
 
 
-class BenchError(Exception):
-    pass
-
-
 class OperatingPointError(BenchError):
     pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
-    return {name: os.environ[name] for name in names}
 
 
 def tie(node, level):
@@ -66,7 +54,8 @@ def tie(node, level):
 def oscillator_deck(env, name, code, vtune, stop):
     """The oscillator, divider and buffer alone, loaded as in the loop, for the band search."""
     vdd = float(env["SIGNOFF_VDD"])
-    includes = [f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"']
+    # the kit's cells come after the netlist, whose own copies ngspice keeps as the first definitions
+    includes = [f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"', f'.include "{kit_cells()}"']
     includes += [f'.include "{ROOT / part}"' for part in PARENTS[:3]]
     bits = [(code >> bit) & 1 for bit in range(4)]
     probes = [PROBES["vco_p"], PROBES["vco_n"]]
@@ -112,15 +101,15 @@ def deck(env, name, code, stop, ref_delay, pump_on=None, kick=None):
     vdd = float(env["SIGNOFF_VDD"])
     period = 1 / F_REF
     high = period / 2 - 30e-12
-    includes = [f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"']
+    # the kit's cells come after the netlist, whose own copies ngspice keeps as the first definitions
+    includes = [f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"', f'.include "{kit_cells()}"']
     includes += [f'.include "{ROOT / part}"' for part in PARENTS]
     bits = [(code >> bit) & 1 for bit in range(4)]
-    if pump_on is None:
-        close = [tie("en_cp", 0), tie("preset", 1)]
-    else:
-        close = [f"vclose close_src 0 pwl(0 0 {pump_on:.6e} 0 {pump_on + 30e-12:.6e} {vdd})",
-                 "xpump en_cp close_src vddb 0 sg13g2_buf_1",
-                 "xpreset preset close_src vddb 0 sg13g2_inv_1"]
+    # the open run keeps the same sources, so both runs share one operating point
+    closing = pump_on if pump_on is not None else 1.0
+    close = [f"vclose close_src 0 pwl(0 0 {closing:.6e} 0 {closing + 30e-12:.6e} {vdd})",
+             "xpump en_cp close_src vddb 0 sg13g2_buf_1",
+             "xpreset preset close_src vddb 0 sg13g2_inv_1"]
     lines = [
         f"rudil closed loop {name}",
         *includes,
@@ -133,8 +122,8 @@ def deck(env, name, code, stop, ref_delay, pump_on=None, kick=None):
         *close,
         tie("en", 1),
         tie("chop", 0),
-        tie("icp0", 0),
-        tie("icp1", 1),
+        tie("icp0", 1),
+        tie("icp1", 0),
         *[tie(f"band{bit}", value) for bit, value in enumerate(bits)],
         *[tie(f"trim{bit}", (32 >> bit) & 1) for bit in range(6)],
         "",
@@ -144,6 +133,8 @@ def deck(env, name, code, stop, ref_delay, pump_on=None, kick=None):
         "cwire clk_out 0 50f",
         "",
         f".ic v(xdut.vco_p)={vdd + kick:.3f}",
+        "* 1 gohm from every node keeps the operating point well posed at 1 na, far below the pump's 400 ua",
+        ".option rshunt=1e9",
         f".tran 1p {stop:.6e} 0 {1 / (F_TARGET * STEPS_PER_CYCLE):.4e}",
         ".save " + " ".join(PROBES.values()),
         ".control",
@@ -154,10 +145,6 @@ def deck(env, name, code, stop, ref_delay, pump_on=None, kick=None):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                    r"singular matrix|unable to open|unknown subckt|could not find", re.I | re.M)
 
 
 def simulate(env, name, text, probes=PROBES):
@@ -227,7 +214,7 @@ def aligned_reference(wave, open_time):
 
 
 def main():
-    env = environment()
+    env = environment(["SIGNOFF_CORNER"])
     started = time.process_time()
     code, preset_frequency, measured = search_band(env)
     print(f"# band {code}, {preset_frequency / 1e9:.4f} GHz at the preset", file=sys.stderr)
