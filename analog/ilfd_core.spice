@@ -18,10 +18,10 @@ xtail switch nbias vss vss sg13_lv_nmos w=96u l=0.5u ng=48
 xtailcap tail vss cap_cmim w=20u l=20u
 
 * tracking trim
-* 52 fF a side leaves the free-running divider about 1.5% fast, near the middle of its lock range,
-* which reaches further below than above because injection pulls the divider down
-xtrimp outp vss cap_cmim w=5.89u l=5.89u
-xtrimn outn vss cap_cmim w=5.89u l=5.89u
+* 72 fF a side leaves the free-running divider about 0.4% fast, inside the lock range at every corner;
+* the range reaches further below than above because injection pulls the divider down
+xtrimp outp vss cap_cmim w=6.93u l=6.93u
+xtrimn outn vss cap_cmim w=6.93u l=6.93u
 
 * injection couplers and gate bias
 * 384 fF, about six times the injection gate

@@ -20,8 +20,8 @@ FIRST_EDGE = 2e-9
 SETTLE_CYCLES = 1.5
 CYCLES = 2
 LOCK_POINTS = (0.35, 0.6, 0.85)
-ICP_CODE = 2
-ICP_NOMINAL = 400e-6
+ICP_CODE = 1
+ICP_NOMINAL = 300e-6
 # charge a second of offset near balance, a little under the pump current
 SLOPE = 0.8 * ICP_NOMINAL
 SEARCH_RUNS = 3
@@ -169,6 +169,8 @@ def equilibrium_deck(env, name, code, vctrl, offset):
         "xbank vdd vdd vctrl band0 band1 band2 band3 vdd 0 vco_bank",
         "",
         f".ic v(vctrl)={vctrl} v(xlpf.zero)={vctrl}",
+        "* 1 gohm from every node keeps the operating point well posed, so gmin stepping holds the initial condition",
+        ".option rshunt=1e9",
         "* the net charge is a small difference of two large ones and needs the tighter tolerance",
         ".option reltol=1e-4",
         f".tran 10p {stop:.4e} 0 50p",

@@ -71,8 +71,8 @@ control voltage.
      - rppd 1.4 kohm across the tank
      - loaded Q near 3 with the injection pair, for lock range
    * - tracking trim
-     - cap_cmim 32 fF a side
-     - leaves the free-running divider about 0.4% fast at typical
+     - cap_cmim 72 fF a side
+     - balances the dummy pair and the divider's input on the VCO tank
 
 Tracking
 --------
@@ -88,9 +88,9 @@ residual has three parts.
   the divider tank carries its injection drains, its larger cross-coupled
   pair and the buffer input. The fixed trim in ``ilfd_core`` sets the
   balance at typical, so it sits in the core next to the devices it
-  balances. The dummy pair in ``vco_core`` is still w=4u against the
-  divider's w=80u, and the trim must be set again when it changes (about
-  60 fF more a side).
+  balances. The dummy pair in ``vco_core`` has the injection pair's size
+  (w=80u l=0.13u ng=40), and the trim grew from 32 fF to 72 fF a side when
+  the dummy and the banks' smaller fixed MIM went in.
 * Swing. A MOS varactor's large-signal capacitance depends on the swing,
   so the divider's tail follows I(ILFD) = I(VCO) x Q(VCO) / (3 x Q(ILFD)).
   With a VCO loaded Q of 6.6 at 3.06 mA and a divider loaded Q of 2.7 that
@@ -115,8 +115,9 @@ free-running ratio error of +0.83%. The shift grows with the drive, and
 at the slow corner the VCO swing falls to 0.40 V on the high codes, where
 the window is narrow and nearly centred. A trim of 15 fF, which left the
 free-running divider 1.2% fast and centred the typical window, lost lock
-on codes 9 to 15 at the slow corner. The trim of 32 fF leaves it about
-0.4% fast at typical and holds all three corners.
+on codes 9 to 15 at the slow corner. The trim of 32 fF, with the earlier
+4 um dummy pair, held all three corners, as does the present 72 fF with
+the full dummy pair.
 
 Bench
 -----
@@ -156,10 +157,7 @@ skips the lock-range run.
 Results
 -------
 
-Schematic, bench ``ilfd``. The typical column was run outside signoff with
-the kit's typical models and a copy of ``vco_bank`` whose devices are the
-committed ``ilfd_bank``. The slow and fast columns come from
-``signoff sim signoff/rudil.toml ilfd`` at those corners.
+Schematic, bench ``ilfd`` (``signoff sim signoff/rudil.toml ilfd --corner typical,slow,fast``), with the dummy injection pair of the divider's size on the VCO tank and the 72 fF trim.
 
 .. list-table::
    :header-rows: 1
@@ -173,97 +171,34 @@ committed ``ilfd_bank``. The slow and fast columns come from
      - 16
      - 16
    * - ratio_error_pct (worst magnitude)
-     - 0.67
-     - 0.57
-     - 0.70
+     - 0.45
+     - 0.48
+     - 0.79
    * - ratio error, lowest to highest (%)
-     - -0.12 to +0.67
-     - -0.06 to +0.57
-     - -0.70 to +0.53
+     - -0.39 to +0.45
+     - -0.48 to +0.27
+     - -0.79 to +0.44
    * - swing_vco_v (code 8, 0.6 V)
-     - 0.68
-     - 0.52
-     - 0.74
+     - 0.70
+     - 0.55
+     - 0.76
    * - swing_ilfd_v (code 8, 0.6 V, in lock)
-     - 0.66
-     - 0.62
-     - 0.66
+     - 0.69
+     - 0.67
+     - 0.68
    * - lock_range_pct (code 8, 0.6 V)
      - 4.0
-     - 2.75
+     - 2.5
      - 4.75
    * - lock_below_pct, lock_above_pct
-     - 3.25, 0.75
-     - 2.25, 0.5
+     - 3.5, 0.5
+     - 2.25, 0.25
      - 4.0, 0.75
    * - CPU time
-     - 14 min
-     - 13 min
+     - 16 min
      - 15 min
+     - 16 min
 
-At typical the ratio error at code 8 and 0.6 V is -0.01%, so lock holds
-for ratio errors from -0.76% to +3.24% there, and the worst errors over the
-bands leave 0.64% of margin below and 2.57% above. The spread of the error
-over the codes (0.8%) comes from the bank's off-state pull-ups, and the
-spread over the control window at one code is under 0.1%.
+Lock holds for ratio errors from about -0.5% to +3.5% at typical (code 8, 0.6 V), and the lock range is lopsided toward a fast divider. The worst errors at typical and slow sit inside it. At the fast corner the most negative error (-0.79%) lies outside the range measured at code 8, yet every band locked, so the lock range on that code must be wider than at code 8, which was not measured. The lock range is measured at code 8 only, so the margin on the other codes is not measured directly, and the margin on the slow side of the divider is thin at every corner.
 
-At the fast corner the ratio error at code 8 and 0.6 V is -0.52%, so lock
-holds from -1.27% to +3.48% and the worst error (-0.70% at code 0) leaves
-0.57% of margin. At the slow corner the window is the narrowest (2.75%)
-and the VCO swing falls to 0.52 V at code 8. The lock range is measured
-at code 8 only, so the margin on the codes with the least VCO swing is
-not measured directly.
-
-Design notes
-------------
-
-No lock with a small injection pair
-  The first core had a w=10u injection pair and held lock over less than
-  0.2% of input frequency. The mixing product at the drains scales with the
-  pair's current, and the pair only draws 0.18 mA near threshold. The pair
-  is now w=80u with couplers of 384 fF.
-
-Tail current short of the mirror ratio
-  With the enable switch in the tail's source, 35 mV of its drop came off
-  the tail's gate-source voltage and the tail gave 1.09 mA instead of
-  1.4 mA. The switch now sits in the tail's drain, and the tail has
-  fingers of the diode's width.
-
-Divider swing below the VCO's
-  At 1.4 mA the divider swung 0.41 V against the VCO's 0.69 V, because its
-  loaded Q is near 3 rather than 5, and the ratio error moved by 0.16% over
-  the control window. The tail is now 2.4 mA, by the same swing rule with
-  the measured Q.
-
-Lock check fooled by a slow beat
-  A 20 ns window at 0.1% from lock held exactly three VCO cycles in every
-  divider cycle while the two beat at 1.7 MHz. The check now also bounds
-  the phase drift across the window.
-
-Lock missed on the lowest bands
-  At the slow corner the lowest band runs the divider near 1.75 GHz, and a
-  5 ns window held only seven divider cycles against a minimum of eight, so
-  locked windows were reported as unlocked. The minimum is now six cycles.
-  The count was also made from the interpolated VCO phase, because counting
-  VCO edges between divider edges flips between two and four when a
-  divider edge falls next to a VCO edge.
-
-Lock range misread from a chirp
-  A first lock-range run swept the input as a chirp. Counting divider
-  cycles whose own ratio stayed within 0.003 of three read 0.4% at the slow
-  corner, because the phase of a locked divider moves across the lock range
-  and a quick chirp makes each cycle's ratio differ from three. Reading the
-  range from the phase residual instead read 5.1% at typical, but a divider
-  that never locks also shows a flat residual while the chirp passes its
-  frequency (8% on a synthetic test). The run now holds each frequency for
-  5 ns and applies the bench's own lock test, which reads 4.0% at typical.
-
-Trim centred on the typical lock window
-  With a 15 fF trim the free-running divider ran 0.8% to 1.4% fast at
-  typical, in the middle of the typical lock window, and every band locked
-  there. At the slow corner the VCO swing on codes 9 to 15 is only 0.40 to
-  0.49 V, the window shrinks toward the free-running frequency, and those
-  codes lost lock with errors of +1.1% to +1.7%. The trim is now 32 fF,
-  which brings the slow errors on those codes to +0.26% to +0.61%, all
-  locked.
-
+A trim of 52 fF, which puts the free-running divider about 1.5% fast and so near the middle of the code-8 lock range, was tried. It gave ratio errors of +0.35% to +1.37% and 16 bands at typical and fast, but only 15 at slow, where the lock range fell to 2.75% with a smaller divider swing (0.55 V). The 72 fF trim was kept.

@@ -13,7 +13,23 @@ Rudil is a 6.0 GHz integer-N clock generator on IHP SG13G2 at 1.2 V for the cloc
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic netlists of the first-cut blocks, simulated with ngspice 45 by `signoff sim` on the bench named, at the corner named (typical: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 105 C, wcs passives; fast: ff, 1.26 V, -40 C, bcs passives). None comes from a layout or from the time-domain model, which are not built yet. `signoff/pending` lists every row that is not met yet.
+
+| Specification row | Limit | Figure | Run |
+|---|---|---|---|
+| Lowest VCO frequency | at most 5.85 GHz | 5.549 / 5.330 / 5.780 GHz | `vco`, typical / slow / fast |
+| Highest VCO frequency | at least 6.15 GHz | 6.485 / 6.255 / 6.722 GHz | `vco`, typical / slow / fast |
+| Band overlap | at least 25% of a step | 65.2 / 43.1 / 92.1% | `vco`, typical / slow / fast |
+| Divide-by-3 locked, bands | 16 | 16 / 16 / 16 | `ilfd`, typical / slow / fast |
+| Static phase error | at most 40 ps | 10.1 / 11.4 / 11.0 ps | `pump`, typical / slow / fast |
+| Static phase error, 10 mismatch samples | at most 40 ps | 9.4 to 28.3 ps | `pump`, typical |
+| Reference spur | at most -42 dBc | -64.2 / -62.3 / -66.6 dBc | `pump`, typical / slow / fast |
+| Duty after trim, 10 samples | 48.5 to 51.5% | 49.84 to 50.32% | `dcc`, typical |
+| Closed loop on transistors locks | locked | 1 (200 ps step settled to -28.8 ps, three VCO cycles in every divider cycle) | `loop`, typical |
+| Power in lock | at most 36 mW | 13.3 mW | `loop`, typical |
+| Bandwidth, peaking, jitter, lock time, model agreement | | not measured | the model is not built yet |
+
+The closed-loop figures are described in `doc/loop.rst`, the blocks in `doc/blocks/`, the design review in `doc/design_review.rst` and the failures met on the way in `doc/design_notes.rst`.
 
 ## Use
 
