@@ -21,9 +21,9 @@ Every figure below comes from the schematic netlists of the first-cut blocks, si
 | Highest VCO frequency | at least 6.15 GHz | 6.485 / 6.255 / 6.722 GHz | `vco`, typical / slow / fast |
 | Band overlap | at least 25% of a step | 65.2 / 43.1 / 92.1% | `vco`, typical / slow / fast |
 | Divide-by-3 locked, bands | 16 | 16 / 16 / 16 | `ilfd`, typical / slow / fast |
-| Static phase error | at most 40 ps | 10.1 / 11.4 / 11.0 ps | `pump`, typical / slow / fast |
-| Static phase error, 10 mismatch samples | at most 40 ps | 9.4 to 28.3 ps | `pump`, typical |
-| Reference spur | at most -42 dBc | -64.2 / -62.3 / -66.6 dBc | `pump`, typical / slow / fast |
+| Static phase error, pump code 1 | at most 40 ps | 12.6 / 46.6 / 12.1 ps (slow unmet) | `pump`, typical / slow / fast |
+| Static phase error, 10 mismatch samples | at most 40 ps | 10.9 to 30.2 ps | `pump`, typical |
+| Reference spur | at most -42 dBc | -66.0 / -64.1 / -68.1 dBc | `pump`, typical / slow / fast |
 | Duty after trim, 10 samples | 48.5 to 51.5% | 49.84 to 50.32% | `dcc`, typical |
 | Closed loop on transistors locks | locked | 1 (200 ps step settled to -28.8 ps, three VCO cycles in every divider cycle) | `loop`, typical |
 | Power in lock | at most 36 mW | 13.3 mW | `loop`, typical |
