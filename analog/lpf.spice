@@ -1,8 +1,8 @@
 .subckt lpf vdd vss vctrl preset vtap_lo vtap_hi
 
 * loop filter
-* Values follow the linear loop design for Icp 400 uA and Kvco 150 MHz/V,
-* and are rescaled from the measured VCO gain.
+* Values suit 400 uA at 150 MHz/V, and the loop keeps them at the measured
+* 216 MHz/V by running the pump at 300 uA.
 xc2 vctrl vss cap_cmim w=20u l=40u ; c2 1.2 pF, ripple pole near 9 times the crossover
 xr vctrl zero vss rppd w=2u l=76u ; r 10 kOhm, sets the crossover with icp and kvco
 xc1 zero vss cap_cmim w=50u l=50u m=12 ; c1 45 pF, zero near a ninth of the crossover

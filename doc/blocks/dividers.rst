@@ -68,17 +68,20 @@ Phase-frequency detector
 ------------------------
 
 Two sg13g2_dfrbp_1 flip-flops with D tied high are set by ref and fb and cleared together through a
-NAND and six inverters. The flip-flop takes about 260 ps from reset to Q, which alone would hold both
-outputs on for about 370 ps at typical. The outputs are therefore gated by a NOR of Q_N and the fifth
-inverter of the reset chain, which ends both pulses together about 180 ps after the later edge, while
-the sixth inverter clears the flip-flops. Each gated signal drives an inverter and an always-on pass gate
+NAND, a sg13g2_dlygate4sd1_1 and six inverters. The outputs are gated by a NOR of Q_N and the fifth
+inverter of the reset chain, which ends both pulses together about 300 ps after the later edge at
+typical, while the sixth inverter clears the flip-flops. The pump's switch charges cancel in a pulse of
+that length (``doc/blocks/pump.rst``). Each gated signal drives an inverter and an always-on pass gate
 of the same delay, then two inverters (sg13g2_inv_2 and sg13g2_inv_4), which gives up, upb, dn and dnb
 with complementary edges within a few picoseconds.
 
 Measured figures
 ----------------
 
-All rows are from bench dividers (signoff sim, schematic) at the named corner. The bench drives c2c from
+All rows are from bench dividers (signoff sim, schematic) at the named corner, before the delay gate
+went into the reset chain. With it, the run at typical gives an in-phase up width of 298 ps, an up width
+of 400 ps and a down width of 299 ps with fb 100 ps late (101 ps apart), and a detector power of
+0.13 mW. Slow and fast have not been run again with it. The bench drives c2c from
 a 0.8 V peak differential sine at 2.0 GHz through 100 Ohm a side, loads out with two sg13g2_inv_2 and
 div2, loads outb with the same, loads fb with a second div2, and loads each detector output with a
 sg13g2_inv_8 for the pump's switch drivers. Power is the average of each block's own supply from 20 to
@@ -107,7 +110,7 @@ pfd power at 200 MHz                 mW       0.109    0.125    0.144
 ==================================== ======== ======== ======== ========
 
 The 100 ps offset is read back within 4.0 ps at every corner, and the in-phase widths show the
-overlap that keeps the pump out of its dead zone. It is longer than 150 ps at typical and slow. A
+overlap that keeps the pump out of its dead zone. A
 tap one stage earlier gave 121 ps at typical in a scratch run but read 110.6 ps for the 100 ps offset, because the NOR
 output no longer reached full swing within the pulse. One bench run takes 80 to 100 s of CPU time.
 

@@ -118,7 +118,8 @@ Loop filter
 
 The filter has C2 from vctrl to vss, and R in series with C1 from vctrl to vss,
 all of rppd and cap_cmim. The values follow the linear loop design for 400 uA
-and 150 MHz/V and are meant to be rescaled from the measured VCO gain.
+and 150 MHz/V. The measured VCO gain is 216 MHz/V, and the loop keeps these
+values by running the pump at code 1 (300 uA), as ``doc/loop.rst`` describes.
 
 .. list-table:: Filter values
    :header-rows: 1
@@ -197,18 +198,9 @@ over the three control voltages. The equilibrium runs use reltol=1e-4. The
 pickers (charge per cycle, Fourier component, balance search, worst case) are in
 bench/measure_pump.py.
 
-With the detector now in the repository (analog/pfd.spice) the bench stops at
-typical with a dead-zone error (bench pump through signoff, 27 s CPU). That
-detector gates its outputs with its own reset net, so up and dn are high for
-about 80 ps and only reach 0.93 V, and upb and dnb dip to 0.26 V for about 60 ps.
-Such pulses do not pass the pump's drivers, and the charge does not move with
-the offset. The pump needs both outputs high together for about 300 ps or more
-at full swing. With ideal aligned drives and both-on widths of 100, 150, 200 and
-300 ps, the net charge at zero offset is 48, 14, 4.1 and 0.8 fC a cycle. A
-scratch copy of the detector with a sg13g2_dlygate4sd3_1 added in its reset chain
-gives the figures below.
+The loop runs the pump at code 1 (300 uA nominal) for the measured VCO gain, so the bench does too. The figures below come from ``signoff sim -j 4 signoff/rudil.toml pump --corner typical,slow,fast`` with the committed detector, whose on-time is 298 ps at typical (schematic).
 
-.. list-table:: Pump bench with the detector's reset chain lengthened (scratch copy, schematic, code 2)
+.. list-table:: Pump bench at code 1 (schematic)
    :header-rows: 1
 
    * - Corner
@@ -218,143 +210,24 @@ gives the figures below.
      - Pump power
      - CPU
    * - typical
-     - 11.3 ps
-     - -60.0 dBc
-     - 157 to 222 MHz/V
-     - 0.63 mW
-     - 106 s
+     - 12.6 ps
+     - -66.0 dBc
+     - 158 to 223 MHz/V
+     - 0.51 mW
+     - 197 s
    * - slow
-     - 10.3 ps
-     - -58.1 dBc
-     - 136 to 211 MHz/V
-     - 0.50 mW
-     - 156 s
+     - 46.6 ps
+     - -64.1 dBc
+     - 137 to 212 MHz/V
+     - 0.41 mW
+     - 213 s
    * - fast
-     - 12.8 ps
-     - -62.0 dBc
-     - 152 to 236 MHz/V
-     - 0.80 mW
-     - 127 s
+     - 12.1 ps
+     - -68.1 dBc
+     - 153 to 236 MHz/V
+     - 0.64 mW
+     - 184 s
 
-The worst spur is at 0.35 V, where the ripple's 200 MHz component is 2 to 2.7 mV.
+With 10 mismatch samples the phase error is 10.9 to 30.2 ps at typical and 10.6 to 23.4 ps at fast. At slow one sample of ten stopped with the dead-zone error at 0.35 V. The slow corner's 46.6 ps misses the specification's 40 ps. At code 2 (400 uA) the same bench gave 10.1, 11.4 and 11.0 ps at the three corners, which points to the smaller current at slow (about 250 uA from the bias block's iref_cp), against which the switches' residual charge weighs more. The cause has not been isolated. It is listed in ``signoff/pending``.
 
-The figures below come from the same script run with stand-in detectors, made
-before the detector block existed. Stand-in A is two kit flip-flops with a
-delayed reset whose Q and QN outputs drive the pump directly. Stand-in B takes
-each complement from an inverter and each true output through a pass gate. The
-figures measure the stand-in's skews as well as the pump.
-
-.. list-table:: Pump bench with stand-in detectors (schematic, code 2)
-   :header-rows: 1
-
-   * - Corner
-     - Detector
-     - Phase error
-     - Spur
-     - Kvco range
-     - Pump power
-     - CPU
-   * - typical
-     - A
-     - 13.0 ps
-     - -65.0 dBc
-     - 142 to 191 MHz/V
-     - 0.63 mW
-     - 78 s
-   * - slow
-     - A
-     - 19.7 ps
-     - -62.3 dBc
-     - 117 to 185 MHz/V
-     - 0.50 mW
-     - 109 s
-   * - fast
-     - A
-     - 10.4 ps
-     - -67.0 dBc
-     - 134 to 208 MHz/V
-     - 0.80 mW
-     - 94 s
-   * - typical
-     - B
-     - 4.5 ps
-     - -62.1 dBc
-     - 142 to 191 MHz/V
-     - 0.63 mW
-     - 85 s
-
-The phase error is worst at 0.35 V in every row. The run with stand-in B at the
-slow corner stopped with an error, because the VCO in the repository at that
-time gave a negative gain between 0.8 and 0.9 V; its two completed points gave
-8.3 ps and -59.0 dBc at 0.35 V. The mismatch row (10 samples) has not been run
-on a working detector.
-
-Design notes
-------------
-
-Wide single-finger devices.
-   A single-finger sg13_lv device wider than about 16 um is wrong in the PSP card
-   (w=64u l=0.5u gave less current than w=8u). Every wide device uses ng or m to
-   keep fingers near 8 um.
-
-Bias power-down leakage.
-   With en low, 50 uA flowed from the pulled-up amplifier output through the
-   input pair into the mirror diode. A footer under the mirror load now cuts
-   that path.
-
-Preset release kick.
-   The PMOS half of the stiffening pair stayed on after the NMOS half opened and
-   pulled vctrl up by 0.13 V through the still-closed gate. The pair now switches
-   two gate delays after the gates, and the kick is below 0.2 mV.
-
-Switch drop at 0.85 V.
-   With the body at vdd the PMOS switch dropped 0.18 V at 400 uA and starved the
-   source. The PMOS switches now sit in a well tied to psrc.
-
-Trim disturbed during pulses.
-   A Miller capacitor from rep to the trim gate carried the replica node's jump
-   during each pulse onto the trim and cost 26 fC a cycle. The trim gate now has
-   its own dominant pole to vdd.
-
-Slow edges from the detector.
-   Driven straight from kit flip-flops, the 32 um switch gates had 300 ps edges
-   that crossed near mid-supply, and psrc jumped 0.25 V at every pulse. Local
-   inverters now drive each gate with 25 ps edges.
-
-Drivers from one input.
-   Driving each switch pair from up or dn alone removes the detector's skew, but
-   the window then ends on one rising and one falling edge, and the switch
-   thresholds left 3.7 fC at 0.35 V and -5.0 fC at 0.85 V. The four-input drive
-   was kept, with the complement order described above.
-
-Charge noise in the search.
-   At the default reltol the net charge of a run came out at 8.0 fC against 4.0 fC
-   with 5 ps steps. reltol=1e-4 gives 4.1 fC with a sixth of the time points.
-
-Servo range at slow and 0.85 V.
-   rep sat 18 mV below vctrl because the amplifier's output reached its tail. A
-   wider trim device and a narrower input pair keep rep within 6 mV.
-
-Fourier drift removal.
-   A least-squares line removed 3.5% of a sinusoid over whole cycles. The drift is
-   now taken from the first and last cycles' means, which a periodic part does not
-   change.
-
-Servo too slow.
-   With 10 pF on the trim gate and 2 pF on rep the servo took 250 ns, while the
-   filter resistor steps vctrl at every pulse. psrc and nsrc then shared charge
-   with vctrl each time they joined it, which acts as about 12 kOhm from vctrl to
-   rep and cut the charge near balance to 0.22 fC/ps, against 0.40 fC/ps on a
-   stiff node. 1 pF, 0.5 pF and a 2 uA amplifier settle in 60 ns and restore
-   0.34 to 0.40 fC/ps at typical.
-
-Short detector pulses.
-   The repository's detector gives both-on pulses of about 80 ps that stop short
-   of the supply, and the bench reported a dead zone. Not fixed in the pump. A
-   longer reset chain in the detector (about 300 ps both-on) restores it.
-
-Detector skew.
-   With the up pair opened by upb and the down pair opened by dn, the Q-to-QN
-   skew of the stand-in flip-flops left -23 to -39 ps, and a pass-gate stand-in
-   +22 to +44 ps. The down pair now opens on dnb and closes on dn, like the up
-   pair, and the same stand-ins give 4.5 to 19.7 ps.
+The equilibrium runs give every node 1 GOhm to ground. Without it, gmin stepping failed in half of the mismatch samples, source stepping found an operating point that did not hold the preset control voltage, and the bench stopped when the control voltage left 0.35 V.
