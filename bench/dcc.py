@@ -1,11 +1,10 @@
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import measure_dcc as measure
-from ngspice import ERRORS, BenchError, environment, kit_cells
+import ngspice
+from ngspice import BenchError, kit_cells
 
 
 NS = 1e-9
@@ -107,20 +106,6 @@ def deck(env):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, text):
-    path = folder / "dcc_search.sp"
-    path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (folder / "dcc_search.log").write_text(log)
-    if done.returncode != 0 or ERRORS.search(log):
-        raise BenchError(f"ngspice failed on the trim search (exit {done.returncode}); see {folder / 'dcc_search.log'}")
-    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    return log, seconds
-
-
 def parse(log, vdd):
     """Decisions, codes and supply currents from the log, each checked."""
     decisions = [[], []]
@@ -148,7 +133,7 @@ def replay(decisions):
 def run(env):
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
-    log, seconds = simulate(folder, deck(env))
+    log, seconds = ngspice.run(folder, "dcc_search", deck(env))
     decisions, codes, currents = parse(log, vdd)
     code0, code1, final, below, above = codes
     if [replay(decisions[0]), replay(decisions[1])] != [code0, code1] or final != measure.mean_code(code0, code1):
@@ -186,14 +171,5 @@ def run(env):
     print(f"cpu_s = {seconds:.1f}")
 
 
-def main():
-    try:
-        run(environment())
-    except (BenchError, ValueError, OSError) as error:
-        print(f"dcc bench failed: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(ngspice.main("dcc", run, (ValueError, OSError)))

@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -8,7 +7,8 @@ import numpy as np
 
 import measure
 from measure import MeasureError
-from ngspice import ERRORS, BenchError, environment, kit_cells
+import ngspice
+from ngspice import BenchError, OperatingPointError, environment, kit_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ["analog/coil.spice", "analog/vco.spice", "analog/ilfd.spice", "analog/rudil.spice"]
@@ -40,10 +40,6 @@ PROBES = {
     "vtune": "v(vtune)",
     "supply": "i(vsupply)",
 }
-
-
-class OperatingPointError(BenchError):
-    pass
 
 
 def tie(node, level):
@@ -149,20 +145,9 @@ def deck(env, name, code, stop, ref_delay, pump_on=None, kick=None):
 
 def simulate(env, name, text, probes=PROBES):
     folder = Path(env["SIGNOFF_DIR"])
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    began = time.time()
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    seconds = time.time() - began
-    problems = ERRORS.findall(log)
-    if "operating point could not be simulated" in log or "Transient op failed" in log:
-        raise OperatingPointError(f"no operating point for {name}; see {folder / (name + '.log')}")
-    if done.returncode != 0 or problems:
-        raise BenchError(f"ngspice failed on {name} (exit {done.returncode}): {problems[:3]}; see {folder / (name + '.log')}")
+    _, cpu = ngspice.run(folder, name, text)
     vectors = measure.read_raw(folder / f"{name}.raw", [probe.lower() for probe in probes.values()])
-    print(f"# {name}: {seconds:.0f} s wall, {len(vectors['time'])} points", file=sys.stderr)
+    print(f"# {name}: {cpu:.0f} s cpu, {len(vectors['time'])} points", file=sys.stderr)
     return {key: vectors[probe.lower()] for key, probe in probes.items()} | {"time": vectors["time"]}
 
 

@@ -1,6 +1,4 @@
 import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,7 +6,8 @@ import numpy as np
 
 import measure_pump as measure
 from measure_pump import MeasureError
-from ngspice import ERRORS, BenchError, environment, kit_cells
+import ngspice
+from ngspice import BenchError, kit_cells
 
 ROOT = Path(os.getcwd())
 PARENTS = ["analog/coil.spice", "analog/vco.spice"]
@@ -45,16 +44,7 @@ def includes(env):
 
 def simulate(env, name, text, columns):
     folder = Path(env["SIGNOFF_DIR"])
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or ERRORS.search(log):
-        raise BenchError(f"ngspice failed on {name} (exit {done.returncode}); see {folder / (name + '.log')}")
+    _, cpu = ngspice.run(folder, name, text)
     data = folder / f"{name}.txt"
     try:
         result = measure.read_columns(data, columns)
@@ -263,18 +253,8 @@ def run(env):
         "bias_power_mw": bias_power * 1e3,
         "cpu_s": sum(cpu),
     }
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
-
-
-def main():
-    try:
-        run(environment())
-    except (BenchError, MeasureError) as problem:
-        print(f"pump bench: {problem}", file=sys.stderr)
-        return 1
-    return 0
+    ngspice.print_figures(figures)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(ngspice.main("pump", run, (MeasureError,)))

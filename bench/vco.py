@@ -1,7 +1,5 @@
 import csv
 import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +7,8 @@ import numpy as np
 
 import measure_vco as measure
 from measure_vco import MeasureError
-from ngspice import ERRORS, BenchError, environment
+import ngspice
+from ngspice import BenchError
 
 ROOT = Path(os.getcwd())
 PARENTS = ["analog/coil.spice", "analog/vco.spice"]
@@ -68,17 +67,7 @@ def deck(env, name, code, vtune):
 
 def simulate(env, name, code, vtune):
     folder = Path(env["SIGNOFF_DIR"])
-    path = folder / f"{name}.sp"
-    path.write_text(deck(env, name, code, vtune))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    problems = ERRORS.findall(log)
-    if done.returncode != 0 or problems:
-        raise BenchError(f"ngspice failed on {name} (exit {done.returncode}); see {folder / (name + '.log')}")
+    _, cpu = ngspice.run(folder, name, deck(env, name, code, vtune))
     data = folder / f"{name}.txt"
     columns = measure.read_columns(data, ["time", "v(outp)", "v(outn)", "i(vsupply)"])
     data.unlink()
@@ -148,18 +137,8 @@ def run(env):
         "current_ma": currents[(centre, MIDDLE)] * 1e3,
         "cpu_s_per_run": total_cpu / runs,
     }
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
-
-
-def main():
-    try:
-        run(environment())
-    except (BenchError, MeasureError) as problem:
-        print(f"vco bench: {problem}", file=sys.stderr)
-        return 1
-    return 0
+    ngspice.print_figures(figures)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(ngspice.main("vco", run, (MeasureError,)))
