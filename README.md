@@ -29,7 +29,7 @@ Every figure below comes from the schematic netlists of the first-cut blocks, si
 | Power in lock | at most 36 mW | 13.3 mW | `loop`, typical |
 | Bandwidth, peaking, jitter, lock time, model agreement | | not measured | the model is not built yet |
 
-The closed-loop figures are described in `doc/loop.rst`, the blocks in `doc/blocks/`, the design review in `doc/design_review.rst` and the failures met on the way in `doc/design_notes.rst`.
+The closed-loop figures are described in `doc/loop.rst`, the blocks in `doc/blocks/`, the runs at the crossed corners in `doc/crossings.rst`, the design review in `doc/design_review.rst` and the failures met on the way in `doc/design_notes.rst`.
 
 ## Use
 
