@@ -121,7 +121,9 @@ The run below is ``signoff sim signoff/rudil.toml loop --corner typical`` on the
 
 The step is not answered as a linear loop would answer it. For about 150 ns after closing the phase error grows to 713 ps, stays there for another 150 ns, and only then falls, undershoots to -149 ps and settles. The plateau shows a loop that does not correct while the pump and filter recover from their start, most likely the pump's replica servo, which starts from its off state and needs tens of nanoseconds to settle, and the preset release. The cause has not been isolated yet. The settled static phase error of -28.8 ps is also larger than the pump bench's figure, and is inside the specification's 40 ps.
 
-The run takes 62 CPU-minutes at typical, twice the 30 minutes a corner that the bench is meant to fit. About 4 minutes go to the band search and the open-loop run, and the rest to the 0.9 us closed-loop run at 50 steps a VCO cycle, about 3 Newton iterations a step, with 446 transistors. The specification's two-run method (a settling run with behavioural oscillator and dividers and ten reference cycles on transistors) is the way to bring it under 30 minutes. The slow and fast corners run in CI as well. In the CI run on a fresh clone the typical corner repeated the figures above exactly (62.0 CPU-minutes). At slow the loop did not lock by the bench's rule: the first comparison carried 200.3 ps, but the error settled only 862 ns after closing, too late for the last 20 cycles to lie within 5% of the step, with -13.2 ps of static error and 12.4 mW (59.0 CPU-minutes). The lock row at every corner therefore stays in ``signoff/pending``.
+The run takes 62 CPU-minutes at typical, twice the 30 minutes a corner that the bench is meant to fit. About 4 minutes go to the band search and the open-loop run, and the rest to the 0.9 us closed-loop run at 50 steps a VCO cycle, about 3 Newton iterations a step, with 446 transistors. The specification's two-run method (a settling run with behavioural oscillator and dividers and ten reference cycles on transistors) is the way to bring it under 30 minutes. The slow and fast corners run in CI as well. In the CI run on a fresh clone the typical corner repeated the figures above exactly (62.0 CPU-minutes). At slow the loop did not lock by the bench's rule: the first comparison carried 200.3 ps, but the error settled only 862 ns after closing, too late for the last 20 cycles to lie within 5% of the step, with -13.2 ps of static error and 12.4 mW (59.0 CPU-minutes). At fast it locked, with -17.5 ps of static error, 482 ns of settling and 13.8 mW (65.3 CPU-minutes). The lock row at every corner therefore stays in ``signoff/pending`` for the slow corner.
+
+The whole CI run (``.ci/run`` on a fresh clone, 8 cores) took 89 minutes, against the 30-minute aim. signoff starts the loop's three corners last, after the other benches and the duty corrector's 30 mismatch runs, and each takes about an hour.
 
 Behavioural development deck
 ----------------------------
