@@ -1,30 +1,43 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
+CORNERS ?= typical,slow,fast
+JOBS ?= 1
 
-.PHONY: all test signoff sim plots corners clean
+.PHONY: all requirements test signoff sim plots corners loop-full model-params clean
 
 all: test
 
-test:
+requirements:
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+
+test: requirements
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: requirements
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
 sim:
-	signoff sim signoff/rudil.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/rudil.toml $(BENCH) --corner $(CORNER) -j $(JOBS)
+
+# full transistor loop, outside CI
+loop-full:
+	signoff sim bench/loop_full.toml loop_full --corner $(CORNERS) -j $(JOBS) --out build/signoff/loop_full
+
+# loop model parameters at typical for the logic bench
+model-params:
+	signoff sim signoff/rudil.toml model --corner typical -j 1 --out build/signoff/model_params
+	$(PYTHON) model/params.py build/signoff/model_params/spec/model/typical/parameters.json model/typical.json
 
 plots:
-	signoff sim signoff/rudil.toml vco --corner typical
-	$(PYTHON) doc/plots/plot_tuning.py build/signoff/rudil.sim.vco/spec/vco/typical/tuning.csv doc/plots/tuning.png
-	signoff sim signoff/rudil.toml loop --corner typical
-	$(PYTHON) doc/plots/plot_lock.py build/signoff/rudil.sim.loop/spec/loop/typical/phase_error.csv doc/plots/lock.png
+	signoff sim signoff/rudil.toml vco --corner $(CORNERS) -j $(JOBS) --out build/signoff/plots_vco
+	$(PYTHON) doc/plots/plot_tuning.py build/signoff/plots_vco/spec/vco doc/plots/tuning.png
+	$(PYTHON) doc/plots/plot_lock.py build/signoff/loop_full/spec/loop_full/typical/phase_error.csv doc/plots/lock.png
 
 corners:
-	signoff sim signoff/rudil.toml vco ilfd loop --corner typical,slow,fast
+	signoff sim signoff/rudil.toml vco ilfd pump model loop --corner $(CORNERS) -j $(JOBS)
 
 clean:
 	rm -rf build
