@@ -1,13 +1,21 @@
-.subckt pfd vdd vss ref fb up upb dn dnb
+.subckt pfd vdd vss ref fb hold up upb dn dnb
+
+* hold
+* the release is retimed to the next falling reference edge, because a release between a
+* reference edge and its feedback edge would start the loop with a long pulse of the wrong sign
+xholdinv holdb hold vdd vss sg13g2_inv_1 ; logic only
+xrefclk refn ref vdd vss sg13g2_inv_1 ; one gate on ref for the retiming flip-flop
+xfbclk fbn fb vdd vss sg13g2_inv_1 ; dummy, equal load on fb
+xsync run held refn holdb holdb vdd vss sg13g2_dfrbp_1 ; asserts at once, releases on the next refn rise
 
 * state flip-flops
 xffu qu qun ref vdd rst vdd vss sg13g2_dfrbp_1 ; kit flip-flop
 xffd qd qdn fb vdd rst vdd vss sg13g2_dfrbp_1 ; kit flip-flop
 
-* reset when both are set
+* reset when both are set or held
 * the flip-flop needs about 260 ps from reset to q, so the pulse seen by the pump
 * is cut earlier by the gates below, and the chain only sets how long both stay on
-xrnand rstn qu qd vdd vss sg13g2_nand2_1 ; reset chain, sets the on-time
+xrgate rstn qu qd held vdd vss sg13g2_a21oi_1 ; reset chain, sets the on-time
 xrinv1 rstd rstn vdd vss sg13g2_inv_1 ; reset chain, sets the on-time
 xrdly rstdd rstd vdd vss sg13g2_dlygate4sd1_1 ; about 300 ps of on-time, where the pump's switch charges cancel
 xrinv2 rste rstdd vdd vss sg13g2_inv_1 ; reset chain, sets the on-time

@@ -1,4 +1,4 @@
-.subckt rudil vdd vss ref en en_cp preset band0 band1 band2 band3 icp0 icp1
+.subckt rudil vdd vss ref en preset band0 band1 band2 band3 icp0 icp1
 + trim0 trim1 trim2 trim3 trim4 trim5 chop clk_out clk_outb clk_ref100 clk_fb100 vlow vhigh hi vtune
 
 * bias
@@ -18,8 +18,8 @@ xdiv2 vdd vss clk2g clk1g clk1gb div2
 xdiv5 vdd vss clk1g fb div5
 
 * detector, pump and filter
-xpfd vdd vss ref fb up upb dn dnb pfd
-xcp vdd vss up upb dn dnb vtune iref_cp icp0 icp1 en_cp cp
+xpfd vdd vss ref fb preset up upb dn dnb pfd
+xcp vdd vss up upb dn dnb vtune iref_cp icp0 icp1 en cp
 xlpf vdd vss vtune preset vtap_lo vtap_hi lpf
 xvwin vdd vss vtune vtap_lo vtap_hi vlow vhigh en vwin
 

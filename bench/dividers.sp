@@ -24,7 +24,7 @@ rtn tankn inn {rsource}
 xc2c vddc2c 0 inp inn out outb vddload c2c
 xdiv2 vdddiv2 0 out q2 q2b div2
 xdiv5 vdddiv5 0 q2 fb div5
-xpfd vddpfd 0 ref fb up upb dn dnb pfd
+xpfd vddpfd 0 ref fb 0 up upb dn dnb pfd
 
 * c2c loads: duty corrector input on out, matched dummy on outb
 xdccout dccout out vddload 0 sg13g2_inv_2
@@ -59,8 +59,8 @@ xra refa sra vddload 0 sg13g2_inv_2
 xrb refb sra vddload 0 sg13g2_inv_2
 xfa fba sfa vddload 0 sg13g2_inv_2
 xfb fbb sfb vddload 0 sg13g2_inv_2
-xpfda vddload 0 refa fba upa upba dna dnba pfd
-xpfdb vddload 0 refb fbb upb2 upbb2 dnb2 dnbb2 pfd
+xpfda vddload 0 refa fba 0 upa upba dna dnba pfd
+xpfdb vddload 0 refb fbb 0 upb2 upbb2 dnb2 dnbb2 pfd
 xla1 la1 upa vddload 0 sg13g2_inv_8
 xla2 la2 upba vddload 0 sg13g2_inv_8
 xla3 la3 dna vddload 0 sg13g2_inv_8

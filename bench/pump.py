@@ -149,7 +149,7 @@ def equilibrium_deck(env, name, code, vctrl, offset):
         "xfbinverter fb fbin vdd 0 sg13g2_inv_1",
         "",
         "xbias vdd_bias 0 en nbias_vco nbias_ilfd vinj nbias_c2c iref_cp bias",
-        "xpfd vdd 0 ref fb up upb dn dnb pfd",
+        "xpfd vdd 0 ref fb preset up upb dn dnb pfd",
         "xcp vdd_pump 0 up upb dn dnb pump_out iref_cp icp0 icp1 en cp",
         "vmeter pump_out vctrl 0",
         "xlpf vdd 0 vctrl preset vtap_lo vtap_hi lpf",
