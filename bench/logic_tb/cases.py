@@ -169,6 +169,15 @@ async def window_phase(dut, record):
 @logic_case
 async def fb_stopped_in_search(dut, record):
     bench = Bench(dut, record, project_parameters())
+    bench.loop.oscillator_running = False
+    await bench.begin()
+    failed = await bench.wait_for(lambda: bench.value("cal_failed") == 1, 3.0)
+    record.check(failed is not None and bench.value("fb_absent") == 1,
+                 f"oscillator never started: cal_failed {bench.value('cal_failed')}, fb_absent {bench.value('fb_absent')}")
+    if failed is not None:
+        record.note(f"oscillator never started: failed {bench.since_release_us():.2f} us after release")
+
+    bench = Bench(dut, record, project_parameters())
     await bench.begin()
     await bench.wait_for(lambda: bench.state() == STATE["SEARCH"], 2.0)
     await bench.hold(1.5)
