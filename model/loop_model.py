@@ -287,6 +287,8 @@ class Loop:
     def _shift_reference(self, shift):
         self._nominal += shift
         self._next_reference = self._reference_time()
+        if self._next_reference <= self.time:
+            raise ValueError("the reference edge would move into the past")
 
     def _current(self, vctrl):
         if not self.enabled:
@@ -447,7 +449,7 @@ class Loop:
         while lead <= 0:
             lead += 1 / self.f_ref_hz
         self.count_phase = max(0.0, 1.0 - lead * self.f_ref_hz)
-        self.advance(self.time + settle_cycles / self.f_ref_hz)
+        self.advance(self._next_reference + (settle_cycles - 0.5) / self.f_ref_hz)
         return vtune
 
     def step_response(self, step_s, cycles, start="lock", vtune_start=None):

@@ -12,7 +12,7 @@ HIGHEST_HZ = 20e6
 TONE_S = 0.05e-12
 
 
-def operating_points(parameters, targets=TARGETS_HZ, window=None, ratio=30):
+def operating_points(parameters, targets=TARGETS_HZ, window=None):
     """(target, band, vtune) for every band whose curve reaches a target inside the window."""
     window = window or parameters["window_v"]
     grid = parameters["vco"]["vtune_v"]
@@ -41,17 +41,16 @@ def closed_loop(parameters, band, f_ref_hz, icp=None, record=RECORD, settle=SETT
         loop.icp = icp
     vtune = loop.place_in_lock(band)
     period = 1 / f_ref_hz
-    origin = loop._nominal
+    origin = loop.next_reference_nominal
     bins, phases = tones(f_ref_hz, record)
     omega = 2 * math.pi * bins * f_ref_hz / record
 
     def offset(nominal):
         return TONE_S * float(np.sum(np.sin(omega * (nominal - origin) + phases)))
 
-    loop.reference_offset = offset
-    loop._next_reference = loop._reference_time()
+    loop.modulate_reference(offset)
     loop.advance(origin + (settle - 0.5) * period)
-    start = loop._nominal
+    start = loop.next_reference_nominal
     edges = loop.advance(start + (record - 0.5) * period)
     references = np.array([t for t, kind in edges if kind == "ref"])
     feedback = np.array([t for t, kind in edges if kind == "fb"])

@@ -1,0 +1,213 @@
+import csv
+import json
+import math
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "model"))
+
+import model_blocks as blocks
+from measure_model import MeasureError
+import ngspice
+from ngspice import BenchError
+from params import ParameterError, save_parameters
+import response
+from loop_model import Loop
+
+LOCK_REFERENCES = (195e6, 200e6, 205e6)
+DRIFT_RANGE = (0.25, 0.95)
+BANDWIDTH_BOUNDS = (3e6, 6e6)
+RATIO = 30
+DRIFT_STEP = 100e-12
+DRIFT_CYCLES = 400
+
+
+def measure_parameters(env, cpu):
+    """Every block measured at the corner and fitted into the model's parameters."""
+    table, points, swings, centre, ramped = blocks.tuning_table(env, cpu)
+    errors, free_points = blocks.ratio_errors(env, table, centre, cpu)
+    below, above = blocks.lock_range(env, centre, swings[centre], free_points[centre], cpu)
+    pump, on_time = blocks.pump_table(env, cpu)
+    r, c1, c2 = blocks.loop_filter(env, cpu)
+    delay = blocks.divider_delay(env, cpu)
+    blocks.log(f"filter {r / 1e3:.2f} kohm, {c1 * 1e12:.2f} pF, {c2 * 1e12:.3f} pF; "
+               f"detector on-time {on_time * 1e12:.0f} ps; divider delay {delay * 1e12:.0f} ps")
+    parameters = {
+        "corner": env["SIGNOFF_CORNER"],
+        "generated_by": f"bench/loop.py at the {env['SIGNOFF_CORNER']} corner, from schematic block runs",
+        "f_ref_hz": 200e6,
+        "vco": {"codes": list(blocks.CODES), "vtune_v": [float(v) for v in blocks.GRID],
+                "f_hz": [[float(f) for f in row] for row in table], "ramped_codes": ramped},
+        "ilfd": {"ratio": 3, "lock_below_pct": below, "lock_above_pct": above, "lock_code": centre,
+                 "vtune_v": [float(v) for v in blocks.GRID],
+                 "ratio_error_pct": [[float(e) for e in row] for row in errors]},
+        "pump": pump,
+        "filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2},
+        "pfd": {"on_time_s": on_time},
+        "dividers": {"delay_s": delay, "ratio": 10},
+        "window_v": list(blocks.WINDOW),
+        "preset_v": blocks.PRESET,
+    }
+    try:
+        return save_parameters(parameters, Path(env["SIGNOFF_DIR"]) / "parameters.json")
+    except ParameterError as problem:
+        raise BenchError(f"fitted parameters: {problem}") from None
+
+
+def responses(parameters, points):
+    results = []
+    for target, band, vtune in points:
+        found = response.closed_loop(parameters, band, target / RATIO)
+        found["target_hz"] = target
+        results.append(found)
+        blocks.log(f"{target / 1e9:.2f} GHz on band {band} at {vtune:.3f} V: "
+                   f"{found['kvco_hz_per_v'] / 1e6:.0f} MHz/V, bandwidth {found['bandwidth_hz'] / 1e6:.2f} MHz, "
+                   f"peaking {found['peaking_db']:.2f} dB")
+    return results
+
+
+def write_responses(folder, name, results):
+    with open(Path(folder) / name, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["target_ghz", "band", "vtune_v", "kvco_mhz_per_v", "bandwidth_mhz", "peaking_db"])
+        for item in results:
+            writer.writerow([f"{item['target_hz'] / 1e9:.3f}", item["band"], f"{item['vtune']:.4f}",
+                             f"{item['kvco_hz_per_v'] / 1e6:.1f}", f"{item['bandwidth_hz'] / 1e6:.3f}",
+                             f"{item['peaking_db']:.3f}"])
+
+
+def bandwidth_figures(parameters, folder):
+    points = response.operating_points(parameters)
+    if not points:
+        raise BenchError("no band reaches 5.85, 6.0 or 6.15 GHz inside the window")
+    results = responses(parameters, points)
+    write_responses(folder, "response.csv", results)
+    lowest, highest, peaking = response.worst(results)
+    low, high = lowest["bandwidth_hz"], highest["bandwidth_hz"]
+    return {
+        "bandwidth_mhz": response.nearer_bound(low, high, BANDWIDTH_BOUNDS) / 1e6,
+        "bandwidth_min_mhz": low / 1e6,
+        "bandwidth_max_mhz": high / 1e6,
+        "peaking_db": peaking["peaking_db"],
+        "operating_points": len(results),
+    }
+
+
+def drift_figures(parameters, folder):
+    """The loop on each band accepted at 6.0 GHz, held at the ends of the drift range."""
+    bands = sorted({band for _, band, _ in response.operating_points(parameters, targets=(6.0e9,))})
+    results, settled = [], True
+    for band in bands:
+        loop = Loop(parameters)
+        for vtune in DRIFT_RANGE:
+            target = loop.frequency(band, vtune)
+            found = response.closed_loop(parameters, band, target / RATIO)
+            found["target_hz"] = target
+            results.append(found)
+            stepped = Loop(parameters, f_ref_hz=target / RATIO)
+            stepped.band = band
+            _, errors = stepped.step_response(DRIFT_STEP, DRIFT_CYCLES)
+            tail = errors[-20:]
+            held = len(errors) == DRIFT_CYCLES and float(abs(tail - tail.mean()).max()) < 0.05 * DRIFT_STEP
+            settled = settled and held and stepped.ilfd_locked
+            blocks.log(f"drift, band {band} held at {vtune} V: bandwidth {found['bandwidth_hz'] / 1e6:.2f} MHz, "
+                       f"peaking {found['peaking_db']:.2f} dB, {'settled' if held else 'NOT SETTLED'}")
+    if not results:
+        raise BenchError("no band reaches 6.0 GHz inside the window")
+    write_responses(folder, "drift.csv", results)
+    lowest, highest, peaking = response.worst(results)
+    return {
+        "drift_bandwidth_min_mhz": lowest["bandwidth_hz"] / 1e6,
+        "drift_bandwidth_max_mhz": highest["bandwidth_hz"] / 1e6,
+        "drift_peaking_db": peaking["peaking_db"],
+        "drift_locked": 1 if settled else 0,
+    }
+
+
+def lock_time(env, parameters_path):
+    """Worst reset-release-to-lock time of the RTL around the model over the accepted references,
+    or None while the logic's runner is not in the project."""
+    runner = HERE / "logic.py"
+    if not runner.is_file():
+        blocks.log("bench/logic.py is not in the project, so no lock time is printed")
+        return None
+    worst = None
+    for reference in LOCK_REFERENCES:
+        folder = Path(env["SIGNOFF_DIR"]) / f"lock_{reference / 1e6:.0f}mhz"
+        folder.mkdir(exist_ok=True)
+        done = subprocess.run([sys.executable, str(runner), "lock", "--params", str(parameters_path),
+                               "--fref", f"{reference:.6g}", "--out", str(folder)],
+                              capture_output=True, text=True)
+        (folder / "runner.log").write_text(done.stdout + done.stderr)
+        found = re.findall(r"^lock_us\s*=\s*([-+0-9.eE]+)\s*$", done.stdout, re.M)
+        if done.returncode != 0 or len(found) != 1:
+            raise BenchError(f"the lock run at {reference / 1e6:.0f} MHz did not declare lock "
+                             f"(exit {done.returncode}); see {folder / 'runner.log'}")
+        value = float(found[0])
+        if not math.isfinite(value) or value <= 0:
+            raise BenchError(f"the lock run at {reference / 1e6:.0f} MHz printed lock_us = {found[0]}")
+        blocks.log(f"lock at {reference / 1e6:.0f} MHz in {value:.2f} us")
+        worst = value if worst is None else max(worst, value)
+    return worst
+
+
+def jitter(env, parameters):
+    """The noise estimate's figures, or None while bench/noise.py is not in the project."""
+    if not (HERE / "noise.py").is_file():
+        blocks.log("bench/noise.py is not in the project, so no jitter is printed")
+        return None
+    import noise
+
+    folder = Path(env["SIGNOFF_DIR"]) / "noise"
+    folder.mkdir(exist_ok=True)
+    figures = noise.jitter(env, parameters, folder)
+    if not isinstance(figures, dict) or "jitter_ps" not in figures:
+        raise BenchError("the noise estimate returned no jitter_ps")
+    return figures
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def model(env):
+    cpu = []
+    parameters = measure_parameters(env, cpu)
+    folder = Path(env["SIGNOFF_DIR"])
+    figures = bandwidth_figures(parameters, folder)
+    figures.update(drift_figures(parameters, folder))
+    noise_figures = jitter(env, parameters)
+    if noise_figures is not None:
+        figures.update(noise_figures)
+    worst = lock_time(env, folder / "parameters.json")
+    if worst is not None:
+        figures["lock_us"] = worst
+    figures["ngspice_cpu_s"] = sum(cpu)
+    figures["cpu_s"] = cpu_seconds()
+    ngspice.print_figures(figures)
+
+
+def loop(env):
+    cpu = []
+    parameters = measure_parameters(env, cpu)
+    try:
+        import loop_runs
+    except ImportError as problem:
+        raise BenchError(f"the loop runs cannot be loaded ({problem})") from None
+    loop_runs.run(env, parameters)
+    ngspice.print_figures({"blocks_cpu_s": sum(cpu)})
+
+
+if __name__ == "__main__":
+    benches = {"model": model, "loop": loop}
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        print("usage: loop.py model | loop", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(ngspice.main(sys.argv[1], benches[sys.argv[1]], (MeasureError, ParameterError, ValueError)))

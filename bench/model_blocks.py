@@ -1,0 +1,602 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure_model as measure
+from measure_model import MeasureError
+import ngspice
+from ngspice import BenchError
+
+ROOT = Path(os.getcwd())
+CODES = range(16)
+WINDOW = (0.35, 0.85)
+PRESET = 0.6
+TARGETS = (5.85e9, 6.0e9, 6.15e9)
+
+# tuning table grid, wide enough for the held-code drift range
+GRID = np.round(np.arange(0.25, 0.951, 0.025), 3)
+
+# time step, time at each survey code, and half-width of the local fits to a ramp
+OSCILLATORS = {
+    "vco": {"step": 3e-12, "dwell": 1.5e-9, "half_width": 0.05},
+    "ilfd": {"step": 8e-12, "dwell": 3e-9, "half_width": 0.12},
+}
+START = 4e-9
+SETTLE = 0.5e-9
+EDGE = 20e-12
+
+# the control voltage is driven past the grid because the bank's 10 kohm
+# isolation lags it by about 2 ns, and the table is read at the varactor node
+RAMP_LOW = 0.05
+RAMP_HIGH = 1.15
+RAMP = 7e-9
+HOLD = 2.5e-9
+RAMP_SETTLE = 0.5e-9
+
+# codes that no accepted frequency needs take the shape of the nearest ramped code
+PREDICT_MARGIN = 10e6
+
+
+def log(message):
+    print(f"# {message}", file=sys.stderr, flush=True)
+
+
+def includes(env, parents=(), kit=False):
+    lines = [f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"']
+    if kit:
+        # the kit's cells come after the netlist, whose own copies ngspice keeps
+        lines.append(f'.include "{ngspice.kit_cells()}"')
+    lines += [f'.include "{ROOT / "analog" / name}"' for name in parents]
+    return lines
+
+
+def supplies(vdd):
+    return [
+        f"vsupply vdd 0 {vdd}",
+        f"ven en 0 {vdd}",
+        "xbias vdd 0 en nbias_vco nbias_ilfd vinj nbias_c2c iref_cp bias",
+        "xpumpdiode iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=0.5u",
+    ]
+
+
+def band_sources(vdd, schedule):
+    """Band bits stepping through (start_time, code) pairs."""
+    lines = []
+    for bit in range(4):
+        points = []
+        for index, (start, code) in enumerate(schedule):
+            level = vdd if (code >> bit) & 1 else 0.0
+            if index == 0:
+                points.append((0.0, level))
+            else:
+                points += [(start, points[-1][1]), (start + EDGE, level)]
+        text = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+        lines.append(f"vband{bit} band{bit} 0 pwl({text})")
+    return lines
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def run_deck(env, name, lines, columns, cpu):
+    folder = Path(env["SIGNOFF_DIR"])
+    text = "\n".join(lines + [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {name}.txt " + " ".join(columns[1:]),
+        ".endc",
+        ".end",
+    ]) + "\n"
+    _, seconds = ngspice.run(folder, name, text)
+    cpu.append(seconds)
+    data = folder / f"{name}.txt"
+    try:
+        result = measure.read_columns(data, columns)
+    except MeasureError as problem:
+        raise BenchError(f"{name}: {problem}") from None
+    data.unlink()
+    log(f"{name}: {seconds:.1f} s cpu")
+    return result
+
+
+def oscillator_deck(env, title, which, schedule, vtune, stop):
+    """VCO (which = "vco") or free-running divider (which = "ilfd") on a band schedule and a vtune source."""
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = [title, *includes(env, ["coil.spice", "vco.spice", "ilfd.spice"]), ""]
+    lines += supplies(vdd) + band_sources(vdd, schedule)
+    lines.append(f"vtune vtune 0 {vtune}")
+    if which == "vco":
+        lines += [
+            "xdut vdd 0 outp outn vtune band0 band1 band2 band3 nbias_vco en vco",
+            "* the divider's injection input, 66 fF of cap_cmim on each output, and the wire",
+            "xloadp outp 0 cap_cmim w=6.63u l=6.63u",
+            "xloadn outn 0 cap_cmim w=6.63u l=6.63u",
+            "cwirep outp 0 15f",
+            "cwiren outn 0 15f",
+        ]
+    else:
+        lines += [
+            "* injection inputs held at the VCO tank's dc level",
+            "xdut vdd 0 vdd vdd outp outn vtune band0 band1 band2 band3 nbias_ilfd vinj en ilfd",
+            "xbuffer vdd 0 outp outn clk clkb en c2c",
+            "cwireclk clk 0 20f",
+            "cwireclkb clkb 0 20f",
+        ]
+    step = OSCILLATORS[which]["step"]
+    lines += [
+        "ikick outp outn pwl(0 0 0.2n 0 0.25n 1m 0.3n 0)",
+        f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+    ]
+    return lines
+
+
+def survey(env, which, cpu):
+    """Frequency and differential swing (half its peak to peak) of every code at the
+    preset control voltage, from one run stepping the codes."""
+    dwell = OSCILLATORS[which]["dwell"]
+    schedule = [(0.0, 0)] + [(START + dwell * (code - 1), code) for code in list(CODES)[1:]]
+    stop = START + dwell * (len(CODES) - 1)
+    name = f"{which}_survey"
+    lines = oscillator_deck(env, f"{which} survey at {PRESET} V", which, schedule, PRESET, stop)
+    columns = run_deck(env, name, lines, ["time", "v(outp)", "v(outn)"], cpu)
+    time = columns["time"]
+    differential = columns["v(outp)"] - columns["v(outn)"]
+    edges = measure.rising_crossings(time, differential)
+    found, swings = {}, {}
+    for index, (start, code) in enumerate(schedule):
+        end = schedule[index + 1][0] if index + 1 < len(schedule) else stop
+        begin = max(start, end - dwell) + SETTLE
+        try:
+            found[code] = measure.window_frequency(edges, begin, end, least=3)
+        except MeasureError as problem:
+            raise BenchError(f"{name}, code {code}: {problem}") from None
+        inside = (time >= begin) & (time <= end)
+        swings[code] = float(np.ptp(differential[inside])) / 2
+    return found, swings
+
+
+def ramp_schedule(codes):
+    schedule, points = [], [(0.0, RAMP_LOW)]
+    begin = START
+    level = RAMP_LOW
+    for index, code in enumerate(codes):
+        schedule.append((0.0 if index == 0 else begin, code))
+        other = RAMP_HIGH if level == RAMP_LOW else RAMP_LOW
+        points += [(begin + RAMP_SETTLE, level), (begin + RAMP_SETTLE + RAMP, other)]
+        begin += RAMP_SETTLE + RAMP + HOLD
+        level = other
+    return schedule, points, begin
+
+
+def ramps(env, which, codes, cpu, name=None):
+    """Frequency against the varactor node's voltage on the grid, for each code, from one run."""
+    schedule, points, stop = ramp_schedule(codes)
+    name = name or f"{which}_ramps"
+    lines = oscillator_deck(env, f"{which} tuning ramps", which, schedule, pwl(points), stop)
+    varactor = "v(xdut.xbank.varbias)"
+    columns = run_deck(env, name, lines, ["time", "v(outp)", "v(outn)", varactor], cpu)
+    time = columns["time"]
+    edges = measure.all_crossings(time, columns["v(outp)"] - columns["v(outn)"])
+    middle, frequency, control = measure.cycle_points(edges, time, columns[varactor])
+    rows = {}
+    for index, (start, code) in enumerate(schedule):
+        begin = (START if index == 0 else start) + RAMP_SETTLE
+        end = schedule[index + 1][0] if index + 1 < len(schedule) else stop
+        inside = (middle >= begin) & (middle <= end)
+        try:
+            rows[code] = measure.local_fit(control[inside], frequency[inside], GRID,
+                                           OSCILLATORS[which]["half_width"])
+        except MeasureError as problem:
+            raise BenchError(f"{name}, code {code}: {problem}") from None
+    return rows
+
+
+def anchored(rows, points):
+    """Ramped rows scaled through the static survey point at the preset voltage.
+
+    A ramp reads up to 0.1% low from the tank's amplitude settling, while its
+    slope agrees with static points within 2%, so the ramp gives the shape and
+    the survey the level."""
+    return {code: row * points[code] / np.interp(PRESET, GRID, row) for code, row in rows.items()}
+
+
+def reaches(row, target, margin=0.0):
+    inside = (GRID >= WINDOW[0] - 1e-9) & (GRID <= WINDOW[1] + 1e-9)
+    return row[inside].min() - margin <= target <= row[inside].max() + margin
+
+
+def shaped(rows, points, code):
+    """A code's row from the nearest ramped code, scaled to its own preset frequency."""
+    nearest = min(rows, key=lambda ramped: abs(ramped - code))
+    at_preset = np.interp(PRESET, GRID, rows[nearest])
+    return rows[nearest] * points[code] / at_preset
+
+
+def tuning_table(env, cpu):
+    """The VCO's tuning table. The code nearest 6.0 GHz is ramped first, and then every
+    code whose curve, shaped like its nearest ramped neighbour, comes within
+    PREDICT_MARGIN of an accepted frequency inside the window."""
+    points, swings = survey(env, "vco", cpu)
+    log("vco at 0.6 V: " + ", ".join(f"{code}: {f / 1e9:.4f}" for code, f in points.items()))
+    centre = min(points, key=lambda code: abs(points[code] - TARGETS[1]))
+    rows = anchored(ramps(env, "vco", [centre], cpu, "vco_ramp_centre"), points)
+    for attempt in range(2):
+        needed = [code for code in CODES if code not in rows
+                  and any(reaches(shaped(rows, points, code), target, PREDICT_MARGIN) for target in TARGETS)]
+        if not needed:
+            break
+        rows.update(anchored(ramps(env, "vco", needed, cpu, f"vco_ramps_{attempt + 1}"), points))
+    table = [rows[code] if code in rows else shaped(rows, points, code) for code in CODES]
+    for code, row in enumerate(table):
+        if np.any(np.diff(row) <= 0):
+            raise BenchError(f"code {code}: the frequency does not rise with vtune")
+        if code not in rows and any(reaches(row, target) for target in TARGETS):
+            raise BenchError(f"code {code} reaches an accepted frequency but was not ramped")
+    for code in range(15):
+        if np.interp(PRESET, GRID, table[code + 1]) >= np.interp(PRESET, GRID, table[code]):
+            raise BenchError(f"code {code + 1} is not below code {code}: a higher code must lower the frequency")
+    return np.array(table), points, swings, centre, sorted(rows)
+
+
+def ratio_errors(env, vco_table, centre, cpu):
+    """3 f_free / f_vco - 1 in percent. The free-running divider is surveyed at the preset
+    voltage on every code and ramped on the centre code, whose shape the others take."""
+    points, _ = survey(env, "ilfd", cpu)
+    rows = anchored(ramps(env, "ilfd", [centre], cpu), points)
+    shape = 100 * (3 * rows[centre] / vco_table[centre] - 1)
+    shape -= np.interp(PRESET, GRID, shape)
+    errors = [shape + 100 * (3 * points[code] / np.interp(PRESET, GRID, vco_table[code]) - 1) for code in CODES]
+    return np.array(errors), points
+
+
+PERIOD = 5e-9
+ICP_CODE = 1
+CLOCK_EDGE = 30e-12
+FIRST_EDGE = 3e-9
+PUMP_VCTRL = (0.25, 0.35, 0.6, 0.85, 0.95)
+# feedback less reference in successive comparisons
+DETECTOR_OFFSETS = (0.0, 0.8e-9)
+# the clocks start high and fall here, so the detector's release takes effect before the first comparison
+RELEASE_EDGE = 1.5e-9
+# the current is read on the flat part of a long pulse, after the switch edges and the replica's step
+PLATEAU = (0.3e-9, 0.75e-9)
+PULSE = 1e-9
+UP_START = 2e-9
+DOWN_START = 5e-9
+
+
+def clock_points(edges, vdd):
+    points = [(0.0, vdd), (RELEASE_EDGE, vdd), (RELEASE_EDGE + CLOCK_EDGE, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + CLOCK_EDGE, vdd), (edge + PERIOD / 2, vdd), (edge + PERIOD / 2 + CLOCK_EDGE, 0.0)]
+    return pwl(points)
+
+
+def pump_lines(vdd, vctrl, code):
+    return [
+        f"vsupply vdd 0 {vdd}",
+        f"ven en 0 {vdd}",
+        f"vicp0 icp0 0 {vdd if code & 1 else 0}",
+        f"vicp1 icp1 0 {vdd if code & 2 else 0}",
+        "xbias vdd 0 en nbias_vco nbias_ilfd vinj nbias_c2c iref_cp bias",
+        "xcp vdd 0 up upb dn dnb pump_out iref_cp icp0 icp1 en cp",
+        "vmeter pump_out vctrl 0",
+        f"vctrl vctrl 0 {vctrl}",
+        "* 1 gohm from every node lets the operating point settle the replica servo quickly",
+        ".option rshunt=1e9 reltol=1e-4",
+    ]
+
+
+def pump_deck(env, vctrl, code):
+    """The pump alone, its switches driven by the detector's own output cells, one up and one down pulse."""
+    vdd = float(env["SIGNOFF_VDD"])
+    up = pwl([(0, vdd), (UP_START, vdd), (UP_START + CLOCK_EDGE, 0), (UP_START + PULSE, 0),
+              (UP_START + PULSE + CLOCK_EDGE, vdd)])
+    down = pwl([(0, vdd), (DOWN_START, vdd), (DOWN_START + CLOCK_EDGE, 0), (DOWN_START + PULSE, 0),
+                (DOWN_START + PULSE + CLOCK_EDGE, vdd)])
+    return [
+        f"pump currents at {vctrl} V, code {code}",
+        *includes(env, kit=True),
+        "",
+        *pump_lines(vdd, vctrl, code),
+        f"vupsource upin 0 {up}",
+        f"vdownsource downin 0 {down}",
+        "xupdrive up upin vdd 0 sg13g2_inv_4",
+        "xupbpre upbin upin vdd 0 sg13g2_inv_1",
+        "xupbdrive upb upbin vdd 0 sg13g2_inv_4",
+        "xdowndrive dn downin vdd 0 sg13g2_inv_4",
+        "xdownbpre dnbin downin vdd 0 sg13g2_inv_1",
+        "xdownbdrive dnb dnbin vdd 0 sg13g2_inv_4",
+        f".tran 5p {DOWN_START + PULSE + 1.5e-9:.4e} 0 20p",
+    ]
+
+
+def plateau(time, current, start):
+    inside = (time >= start + PLATEAU[0]) & (time <= start + PLATEAU[1])
+    if inside.sum() < 5:
+        raise MeasureError("too few samples on the pulse")
+    return float(np.trapezoid(current[inside], time[inside]) / np.ptp(time[inside]))
+
+
+def pump_point(env, vctrl, code, cpu):
+    name = f"pump_c{code}_v{round(vctrl * 1000):04d}"
+    columns = run_deck(env, name, pump_deck(env, vctrl, code), ["time", "i(vmeter)"], cpu)
+    try:
+        up = plateau(columns["time"], columns["i(vmeter)"], UP_START)
+        down = -plateau(columns["time"], columns["i(vmeter)"], DOWN_START)
+    except MeasureError as problem:
+        raise BenchError(f"{name}: {problem}") from None
+    if up <= 0 or down <= 0:
+        raise BenchError(f"{name}: up must charge vctrl and down discharge it "
+                         f"(up {up * 1e6:.1f} uA, down {down * 1e6:.1f} uA)")
+    log(f"{name}: up {up * 1e6:.1f} uA, down {down * 1e6:.1f} uA")
+    return up, down
+
+
+def detector_deck(env, vctrl, code):
+    vdd = float(env["SIGNOFF_VDD"])
+    references = [FIRST_EDGE + index * PERIOD for index in range(len(DETECTOR_OFFSETS))]
+    feedback = [edge + offset for edge, offset in zip(references, DETECTOR_OFFSETS)]
+    stop = references[-1] + PERIOD / 2 + 0.1e-9
+    lines = [
+        f"detector and pump at {vctrl} V, code {code}",
+        *includes(env, kit=True),
+        "",
+        *pump_lines(vdd, vctrl, code),
+        f"vhold hold 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)",
+        "* reference through a kit buffer, feedback through an inverter like the divide-by-5 output",
+        f"vrefsource refin 0 {clock_points(references, vdd)}",
+        f"vfbsource fbin 0 {clock_points(feedback, vdd)}",
+        "xrefbuffer ref refin vdd 0 sg13g2_buf_2",
+        "xfbpre fbd fbin vdd 0 sg13g2_inv_1",
+        "xfbdrive fb fbd vdd 0 sg13g2_inv_1",
+        "xrefclock vdd 0 ref clk_ref100 clk_ref100b div2",
+        "xfbclock vdd 0 fb clk_fb100 clk_fb100b div2",
+        "xpfd vdd 0 ref fb hold up upb dn dnb pfd",
+        f".tran 5p {stop:.4e} 0 20p",
+    ]
+    return lines, references
+
+
+def detector(env, vctrl, code, cpu):
+    """On-time of the detector, and the charge of a comparison at zero phase, with the pump it drives."""
+    vdd = float(env["SIGNOFF_VDD"])
+    name = f"detector_c{code}_v{round(vctrl * 1000):04d}"
+    lines, references = detector_deck(env, vctrl, code)
+    columns = run_deck(env, name, lines, ["time", "i(vmeter)", "v(up)", "v(dn)"], cpu)
+    time = columns["time"]
+    try:
+        charges = measure.pulse_charges(time, columns["i(vmeter)"], [edge - PERIOD / 2 for edge in references], PERIOD)
+        index = 1
+        rises = measure.rising_crossings(time, columns["v(dn)"], vdd / 2)
+        falls = measure.falling_crossings(time, columns["v(dn)"], vdd / 2)
+        late = rises[rises > references[index]]
+        if late.size == 0 or not np.any(falls > late[0]):
+            raise MeasureError("no down pulse in the comparison with the reference leading")
+        on_time = falls[falls > late[0]][0] - late[0]
+    except MeasureError as problem:
+        raise BenchError(f"{name}: {problem}") from None
+    up = (charges[1] - charges[0]) / DETECTOR_OFFSETS[1]
+    if up <= 0:
+        raise BenchError(f"{name}: a leading reference must charge vctrl")
+    log(f"{name}: on-time {on_time * 1e12:.0f} ps, charge at zero phase {charges[0] * 1e15:+.2f} fC, "
+        f"up {up * 1e6:.1f} uA from the extra charge of a leading reference")
+    return on_time, charges[0], up
+
+
+def pump_table(env, cpu, code=ICP_CODE):
+    """Up and down currents against vctrl at the loop's code, the code scale, the on-time,
+    and the charge that a comparison at zero phase leaves beyond the on-time's share."""
+    ups, downs = [], []
+    for vctrl in PUMP_VCTRL:
+        up, down = pump_point(env, vctrl, code, cpu)
+        ups.append(up)
+        downs.append(down)
+    middle = PUMP_VCTRL.index(PRESET)
+    on_time, charge, up = detector(env, PRESET, code, cpu)
+    if abs(up / ups[middle] - 1) > 0.25:
+        raise BenchError(f"the detector's pulses deliver {up * 1e6:.0f} uA against the pump's own "
+                         f"{ups[middle] * 1e6:.0f} uA")
+    offset = charge - (ups[middle] - downs[middle]) * on_time
+    reference = 0.5 * (ups[middle] + downs[middle])
+    scale = []
+    for other in range(4):
+        if other == code:
+            scale.append(1.0)
+            continue
+        up, down = pump_point(env, PRESET, other, cpu)
+        scale.append(0.5 * (up + down) / reference)
+    if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
+        raise BenchError(f"the pump current does not rise with its code ({scale})")
+    pump = {"code": code, "vctrl_v": list(PUMP_VCTRL), "up_a": ups, "down_a": downs,
+            "offset_c": [offset] * len(PUMP_VCTRL), "code_scale": scale}
+    return pump, on_time
+
+
+# the banks' 10 kohm isolation and varactors act as part of C2 below about 10 MHz
+FILTER_FROM = 10e3
+FILTER_TO = 10e6
+FILTER_TOLERANCE = 0.03
+
+
+def filter_deck(env):
+    vdd = float(env["SIGNOFF_VDD"])
+    return [
+        "loop filter admittance at vtune",
+        *includes(env),
+        "",
+        f"vsupply vdd 0 {vdd}",
+        f"ven en 0 {vdd}",
+        "vpreset preset 0 0",
+        "vband0 band 0 0",
+        f"vtune vtune 0 dc {PRESET} ac 1",
+        "xlpf vdd 0 vtune preset vtap_lo vtap_hi lpf",
+        "xvwin vdd 0 vtune vtap_lo vtap_hi vlow vhigh en vwin",
+        "* both banks' varactors hang on vtune, with their tank nodes at the supply",
+        "xvcobank vdd vdd vtune band band band band vdd 0 vco_bank",
+        "xilfdbank vdd vdd vtune band band band band vdd 0 ilfd_bank",
+        "cwire vtune 0 30f",
+        "",
+        f".ac dec 10 {FILTER_FROM:.4g} {FILTER_TO:.4g}",
+    ]
+
+
+def loop_filter(env, cpu):
+    """R, C1 and C2 of the filter with everything that loads vtune, from its admittance."""
+    name = "filter"
+    columns = run_deck(env, name, filter_deck(env), ["frequency", "real(i(vtune))", "imag(i(vtune))"], cpu)
+    admittance = -(columns["real(i(vtune))"] + 1j * columns["imag(i(vtune))"])
+    try:
+        return measure.fit_filter(columns["frequency"], admittance, FILTER_TOLERANCE)
+    except MeasureError as problem:
+        raise BenchError(f"{name}: {problem}") from None
+
+
+DIVIDER_STOP = 16e-9
+DIVIDER_FROM = 8e-9
+DIVIDER_SWING = 0.8
+DIVIDER_SOURCE = 100
+
+
+def divider_deck(env):
+    vdd = float(env["SIGNOFF_VDD"])
+    amplitude = DIVIDER_SWING / 2
+    return [
+        "divider chain delay",
+        *includes(env, kit=True),
+        "",
+        f"vsupply vdd 0 {vdd}",
+        f"ven en 0 {vdd}",
+        "vhold hold 0 0",
+        "vref ref 0 0",
+        "* the divider's tank, a 2 GHz sine on each side through its source resistance",
+        f"vtankp tankp 0 sin({vdd} {amplitude} 2e9 0 0 0)",
+        f"vtankn tankn 0 sin({vdd} {amplitude} 2e9 0 0 180)",
+        f"rtankp tankp inp {DIVIDER_SOURCE}",
+        f"rtankn tankn inn {DIVIDER_SOURCE}",
+        "xc2c vdd 0 inp inn clk2g clk2gb en c2c",
+        "xdcc vdd 0 clk2g clk_out clk_outb vdd vdd vdd vdd vdd 0 en dcc",
+        "xdiv2 vdd 0 clk2g clk1g clk1gb div2",
+        "xdiv5 vdd 0 clk1g fb div5",
+        "xpfd vdd 0 ref fb hold up upb dn dnb pfd",
+        "xfbclock vdd 0 fb clk_fb100 clk_fb100b div2",
+        "cwire_clk2g clk2g 0 20f",
+        "cwire_fb fb 0 10f",
+        "",
+        "* the dynamic nodes float in dc, so the run starts from rest",
+        f".tran 2p {DIVIDER_STOP:.4e} 0 5p uic",
+    ]
+
+
+def stage_delay(triggers, outputs, start):
+    """Mean time from each output rise after start back to the latest trigger before it."""
+    delays = []
+    for edge in outputs[outputs >= start]:
+        earlier = triggers[triggers < edge]
+        if earlier.size:
+            delays.append(edge - earlier[-1])
+    if not delays:
+        raise MeasureError("no output edge after its trigger")
+    return float(np.mean(delays))
+
+
+def divider_delay(env, cpu):
+    """Delay from the divider's output crossing to the feedback edge at the detector."""
+    vdd = float(env["SIGNOFF_VDD"])
+    name = "dividers"
+    names = ["time", "v(inp)", "v(inn)", "v(clk2g)", "v(clk1g)", "v(fb)"]
+    columns = run_deck(env, name, divider_deck(env), names, cpu)
+    time = columns["time"]
+    try:
+        tank = measure.all_crossings(time, columns["v(inp)"] - columns["v(inn)"])
+        clk2g = measure.rising_crossings(time, columns["v(clk2g)"], vdd / 2)
+        clk1g = measure.rising_crossings(time, columns["v(clk1g)"], vdd / 2)
+        fb = measure.rising_crossings(time, columns["v(fb)"], vdd / 2)
+        late = fb[fb >= DIVIDER_FROM]
+        if len(late) < 2 or np.max(np.abs(np.diff(late) - 5e-9)) > 5e-12:
+            raise MeasureError("the feedback does not run at a tenth of 2 GHz")
+        delays = (stage_delay(tank, clk2g, DIVIDER_FROM), stage_delay(clk2g, clk1g, DIVIDER_FROM),
+                  stage_delay(clk1g, fb, DIVIDER_FROM))
+    except MeasureError as problem:
+        raise BenchError(f"{name}: {problem}") from None
+    log(f"{name}: c2c {delays[0] * 1e12:.0f} ps, div2 {delays[1] * 1e12:.0f} ps, div5 {delays[2] * 1e12:.0f} ps")
+    return sum(delays)
+
+
+LOCK_LEVELS = (0.0, 0.0025, -0.01, -0.02)
+LOCK_START = 4e-9
+LOCK_HOLD = 5e-9
+LOCK_MEASURE = 1.5e-9
+LOCK_SOURCE = 50
+
+
+def lock_deck(env, code, swing, f_free):
+    """Divider alone at the preset voltage, driven through 50 ohm by a sine at the VCO's swing
+    whose frequency steps through LOCK_LEVELS of detuning from three times f_free, phase continuous."""
+    vdd = float(env["SIGNOFF_VDD"])
+    frequencies = [3 * f_free * (1 + level) for level in LOCK_LEVELS]
+    # each level starts at the phase where the last one ended, so the source never jumps
+    phase = 0.0
+    boundaries = [0.0] + [LOCK_START + index * LOCK_HOLD for index in range(len(frequencies))]
+    terms = []
+    for index, frequency in enumerate(frequencies):
+        begin, end = boundaries[index], boundaries[index + 1]
+        terms.append(f"(time>={begin:.6e})*(time<{end:.6e})*({phase:.9f}+{frequency:.9e}*(time-{begin:.6e}))")
+        phase += frequency * (end - begin)
+    cycles = " + ".join(terms)
+    stop = boundaries[-1]
+    drive = f"{swing / 2:.5f}*sin(6.283185307179586*({cycles}))"
+    lines = [
+        f"divider lock range at code {code}",
+        *includes(env, ["coil.spice", "ilfd.spice"]),
+        "",
+        *supplies(vdd),
+        *band_sources(vdd, [(0.0, code)]),
+        f"vtune vtune 0 {PRESET}",
+        f"bsourcep sourcep 0 v = {vdd} + {drive}",
+        f"bsourcen sourcen 0 v = {vdd} - {drive}",
+        f"rsourcep sourcep inp {LOCK_SOURCE}",
+        f"rsourcen sourcen inn {LOCK_SOURCE}",
+        "xdut vdd 0 inp inn outp outn vtune band0 band1 band2 band3 nbias_ilfd vinj en ilfd",
+        "xbuffer vdd 0 outp outn clk clkb en c2c",
+        "cwireclk clk 0 20f",
+        "cwireclkb clkb 0 20f",
+        "ikick outp outn pwl(0 0 0.2n 0 0.25n 1m 0.3n 0)",
+        f".tran {OSCILLATORS['vco']['step']:.4e} {stop:.4e} 0 {OSCILLATORS['vco']['step']:.4e}",
+    ]
+    return lines, boundaries
+
+
+def lock_range(env, code, swing, f_free, cpu):
+    """Edges of the divider's lock range in percent below and above three times f_free."""
+    name = "ilfd_lock"
+    lines, boundaries = lock_deck(env, code, swing, f_free)
+    columns = run_deck(env, name, lines, ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)"], cpu)
+    time = columns["time"]
+    source = measure.rising_crossings(time, columns["v(inp)"] - columns["v(inn)"])
+    divider = measure.rising_crossings(time, columns["v(outp)"] - columns["v(outn)"])
+    detunings, phases = [], []
+    for level, end in zip(LOCK_LEVELS, boundaries[1:]):
+        begin = end - LOCK_MEASURE
+        fast = source[(source >= begin - 1e-9) & (source <= end)]
+        slow = divider[(divider >= begin) & (divider <= end)]
+        try:
+            if not measure.held_ratio(fast, slow):
+                log(f"{name}: no lock at {100 * level:+.2f}%")
+                continue
+            phases.append(measure.circular_mean(measure.injection_phase(source, slow)))
+        except MeasureError as problem:
+            raise BenchError(f"{name} at {100 * level:+.2f}%: {problem}") from None
+        detunings.append(level)
+    try:
+        centre, half_range, _ = measure.fit_lock_range(detunings, phases)
+    except MeasureError as problem:
+        raise BenchError(f"{name}: {problem}") from None
+    below, above = 100 * (half_range - centre), 100 * (half_range + centre)
+    log(f"{name}: lock from {below:.2f}% below to {above:.2f}% above three times the free-running frequency")
+    return below, above

@@ -1,0 +1,130 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import measure_model as measure
+from measure_model import MeasureError
+from model_blocks import stage_delay
+
+CASES = Path(__file__).parent / "cases"
+
+
+def sine(frequency, stop=10e-9, step=1e-12, phase=0.0):
+    time = np.arange(0, stop, step)
+    return time, np.sin(2 * math.pi * frequency * time + phase)
+
+
+def test_crossings_of_a_sine():
+    time, value = sine(1e9, phase=-0.5 * math.pi)
+    rising = measure.rising_crossings(time, value)
+    falling = measure.falling_crossings(time, value)
+    assert rising[0] == pytest.approx(0.25e-9, abs=1e-15)
+    assert falling[0] == pytest.approx(0.75e-9, abs=1e-15)
+    assert measure.window_frequency(rising, 1e-9, 9e-9) == pytest.approx(1e9, rel=1e-6)
+
+
+def test_garbled_waveforms_fail():
+    with pytest.raises(MeasureError):
+        measure.rising_crossings([0, 1, 1], [0, 1, 2])
+    with pytest.raises(MeasureError):
+        measure.rising_crossings([0, 1, 2], [0, float("nan"), 2])
+    with pytest.raises(MeasureError):
+        measure.window_frequency(np.array([1e-9, 2e-9]), 0, 5e-9)
+
+
+def test_columns_of_a_wrdata_file():
+    columns = measure.read_columns(CASES / "model_wrdata.txt", ["time", "v(outp)"])
+    assert np.allclose(columns["v(outp)"], [0.1, 0.2, 0.3])
+    with pytest.raises(MeasureError):
+        measure.read_columns(CASES / "model_wrdata.txt", ["time", "v(absent)"])
+    with pytest.raises(MeasureError):
+        measure.read_columns(CASES / "model_wrdata_garbled.txt", ["time"])
+    with pytest.raises(MeasureError):
+        measure.read_columns(CASES / "no_such_file.txt", ["time"])
+
+
+def test_cycle_points_follow_a_chirp_and_average_the_control():
+    # frequency 5 GHz + 1 GHz/ns, control ramps 0.1 V/ns with a ripple at twice the frequency
+    time = np.arange(0, 4e-9, 0.2e-12)
+    phase = 2 * math.pi * (5e9 * time + 0.5e18 * time ** 2)
+    control = 0.1e9 * time + 0.05 * np.sin(2 * phase)
+    edges = measure.all_crossings(time, np.sin(phase))
+    middle, frequency, mean = measure.cycle_points(edges, time, control)
+    assert np.allclose(frequency, 5e9 + 1e18 * middle, rtol=1e-4)
+    assert np.allclose(mean, 0.1e9 * middle, atol=2e-3)
+
+
+def test_local_fit_reads_a_parabola():
+    control = np.linspace(0.2, 1.0, 200)
+    value = 3 + 2 * control - 4 * control ** 2
+    fitted = measure.local_fit(control, value, [0.3, 0.6, 0.9], 0.05)
+    assert np.allclose(fitted, 3 + 2 * np.array([0.3, 0.6, 0.9]) - 4 * np.array([0.3, 0.6, 0.9]) ** 2)
+    with pytest.raises(MeasureError):
+        measure.local_fit(control, value, [1.2], 0.05)
+
+
+def test_injection_phase_and_held_ratio():
+    fast = np.arange(200) * 1e-10
+    slow = fast[::3][:60] + 0.25e-10
+    phases = measure.injection_phase(fast, slow)
+    assert np.allclose(phases, 0.25)
+    assert measure.circular_mean(phases) == pytest.approx(0.25)
+    assert measure.held_ratio(fast, slow)
+    slipped = np.concatenate([slow[:30], slow[30:] + 1e-10])
+    assert not measure.held_ratio(fast, slipped)
+
+
+def test_circular_mean_across_zero_and_a_drifting_phase():
+    assert measure.circular_mean([0.98, 0.02]) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(MeasureError):
+        measure.circular_mean(np.linspace(0, 1, 10, endpoint=False))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_range_fit(order):
+    centre, half, phase0 = -0.015, 0.02, 0.3
+    detunings = np.array([-0.02, -0.01, 0.0, 0.0025])[::order]
+    phases = phase0 + np.arcsin((detunings - centre) / half) / (2 * math.pi)
+    found = measure.fit_lock_range(detunings, phases % 1.0)
+    assert found[0] == pytest.approx(centre, abs=2e-4)
+    assert found[1] == pytest.approx(half, rel=0.02)
+
+
+def test_lock_range_needs_three_points():
+    with pytest.raises(MeasureError):
+        measure.fit_lock_range([0.0, 0.01], [0.1, 0.2])
+
+
+def test_pulse_charge_of_a_rectangle():
+    time = np.linspace(0, 10e-9, 10001)
+    current = np.where((time > 2e-9) & (time < 2.5e-9), 300e-6, 0.0)
+    charges = measure.pulse_charges(time, current, [1e-9, 5e-9], 3e-9)
+    assert charges[0] == pytest.approx(150e-15, rel=1e-3)
+    assert charges[1] == pytest.approx(0, abs=1e-18)
+    with pytest.raises(MeasureError):
+        measure.pulse_charges(time, current, [9e-9], 3e-9)
+
+
+def test_filter_fit_known_answer():
+    frequency = np.geomspace(10e3, 30e6, 34)
+    admittance = measure.filter_admittance(frequency, 10e3, 45e-12, 1.2e-12)
+    r, c1, c2 = measure.fit_filter(frequency, admittance)
+    assert r == pytest.approx(10e3, rel=1e-3)
+    assert c1 == pytest.approx(45e-12, rel=1e-3)
+    assert c2 == pytest.approx(1.2e-12, rel=1e-3)
+
+
+def test_filter_fit_rejects_a_lone_capacitor():
+    frequency = np.geomspace(10e3, 30e6, 34)
+    with pytest.raises(MeasureError):
+        measure.fit_filter(frequency, 2j * math.pi * frequency * 1e-12 + 1e-3)
+
+
+def test_stage_delay_takes_the_latest_trigger():
+    triggers = np.arange(10) * 0.5e-9
+    outputs = triggers[1::2] + 60e-12
+    assert stage_delay(triggers, outputs, 0.0) == pytest.approx(60e-12)
+    with pytest.raises(MeasureError):
+        stage_delay(triggers, outputs, 10e-9)
