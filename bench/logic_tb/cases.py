@@ -330,10 +330,13 @@ async def relock_after_loss(dut, record):
 
 @logic_case
 async def manual_band_trim(dut, record):
+    # a reference whose best code differs from the reset band, so the write shows on the pins
     parameters = project_parameters()
-    code = best_code(parameters, F_REF)
-    bench = Bench(dut, record, parameters)
+    f_ref_hz = next(f_ref for f_ref in (200e6, 195e6, 205e6) if best_code(parameters, f_ref) != 8)
+    code = best_code(parameters, f_ref_hz)
+    bench = Bench(dut, record, parameters, f_ref_hz)
     await bench.begin()
+    await bench.wait_for(lambda: bench.state() == STATE["START"], 1.0)
     await bench.write("BAND", code)
     await bench.write("TRIM", 21)
     await bench.write("ICP", 2)
@@ -346,7 +349,7 @@ async def manual_band_trim(dut, record):
     record.check(bench.value("icp") == 2 and bench.loop.icp == 2, f"icp {bench.value('icp')}")
     readback = [await bench.read(name) for name in ("BAND", "TRIM", "ICP")]
     record.check(readback == [code, 21, 2], f"BAND, TRIM, ICP read {readback}")
-    record.note(f"manual band {code} locked {bench.since_release_us():.2f} us after release")
+    record.note(f"manual band {code} at {f_ref_hz / 1e6:.0f} MHz locked {bench.since_release_us():.2f} us after release")
 
 
 @logic_case
