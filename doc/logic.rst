@@ -364,7 +364,7 @@ A window's protocol tolerates a clk_fb100 that stops and starts again. The clk_f
 Start-up timing
 ---------------
 
-The times below are the state changes in case ``lock_200`` of the logic bench, run 4 (see the cases), with a 200 MHz reference.
+The times below are the state changes in case ``lock_200`` of the logic bench, run 7 (see the cases), with a 200 MHz reference.
 
 .. list-table::
    :header-rows: 1
@@ -379,13 +379,13 @@ The times below are the state changes in case ``lock_200`` of the logic bench, r
      - 50
      - 0.54 us
    * - SEARCH, five windows of 448 cycles and their overhead
-     - 504
-     - 5.58 us
+     - 505
+     - 5.59 us
    * - CLOSE
      - 100
-     - 6.58 us
+     - 6.59 us
    * - ACQUIRE, two 64-cycle windows
-     - 146
+     - 145
      - 8.04 us
 
 The duty trim takes 96 cycles from CLOSE and ends before ACQUIRE does. Each closed-loop correction adds 120 cycles (1.2 us), so two corrections give about 10.4 us. The search takes 5.0 us against the plan's 4.2 us, because of the 64-cycle final window and about 11 cycles of settling, hand-over and echo around each window. The whole start-up stays inside the 10 us budget without corrections and well inside the specification's 15 us with two.
@@ -410,27 +410,27 @@ Every case runs from reset release with ``model/typical.json`` or a copy with an
    * - Case
      - Set-up
      - Passes when
-     - Run 4
+     - Run 7
    * - reset_unknowns
      - reset released with both clocks stopped, reset again in lock
      - no unknown bit, reset values on the outputs, lock both times
-     - passed, locked at 8.03 us
+     - passed, 0 unknown bits
    * - lock_200, lock_195, lock_205
      - reference at 200, 195 and 205 MHz
      - lock check
-     - passed, 8.03, 8.24 and 7.85 us on bands 8, 12 and 5
+     - passed, 8.04, 8.25 and 7.84 us on bands 6, 9 and 4
    * - target_code0
      - table scaled so that code 1 falls half a step short of the target at 0.85 V
      - lock check on code 0
-     - passed, vtune 0.726 V
+     - passed, vtune 0.671 V
    * - target_code15
      - table scaled so that code 14 lies half a step above the target at 0.35 V
      - lock check on code 15
-     - passed, vtune 0.461 V
+     - passed, vtune 0.502 V
    * - band_edges
      - code 8 reads 128 - 1.5 to 128 + 1.5 counts at 0.6 V, in half-count steps
      - lock check in all seven
-     - passed, bands 7 to 10
+     - passed, bands 6 to 9, vtune 0.449 to 0.841 V
    * - band_correction
      - band steps doubled and each band's reach cut to 0.55 or 0.3 of a step, target 0.6 of a step below code 8
      - one correction to code 9 and lock, or two corrections and failure
@@ -440,13 +440,13 @@ Every case runs from reset release with ``model/typical.json`` or a copy with an
      - lock check with 6 us in lock
      - passed, code 8 each time, counts 128
    * - fb_stopped_in_search
-     - oscillator stopped 1.5 us into the search, restart with it running
+     - oscillator never started, then an oscillator stopped 1.5 us into the search and a restart with it running
      - cal_failed and fb_absent set, STATUS shows FAIL, the port answers, lock after restart
-     - passed, failure 1.60 us after the stop
+     - passed, failures 1.49 us after release and 1.61 us after the stop
    * - ref_stopped_in_lock
      - reference stopped in lock, then restored
      - locked falls, ref_absent and preset set, vtune parked within 20 mV of 0.6 V, relock, STATUS keeps the flag
-     - passed, locked fell after 0.77 us, vtune 0.600 V
+     - passed, locked fell after 0.76 us, vtune 0.600 V
    * - calibration_impossible
      - target 2% above code 0 at 0.85 V, or 2% below code 15 at 0.35 V
      - cal_failed on the rail code, STATUS shows FAIL, never locked
@@ -464,9 +464,9 @@ Every case runs from reset release with ``model/typical.json`` or a copy with an
      - loss of lock, relock within 15 us, then HOLD with the band kept, lock after restart
      - passed, relock 6.67 us after the divider recovered
    * - manual_band_trim
-     - BAND, TRIM 21 and ICP 2 written in START with both manual bits
+     - BAND, TRIM 21 and ICP 2 written in START with both manual bits, at a reference whose best code is not the reset band 8
      - no search, lock on the written band, trim 21, icp 2 on the pins and in the model, registers read back
-     - passed, locked at 3.08 us
+     - passed, band 6 locked at 3.06 us
    * - duty_trim
      - comparator offset of +0.35% and -0.35% of duty, 0.1% of duty a code
      - each chop code is the highest the comparator reads as not above 50%, the trim is their rounded mean
@@ -474,22 +474,22 @@ Every case runs from reset release with ``model/typical.json`` or a copy with an
 
 In drift_in_lock the high tap, not vtune, is moved, which the logic cannot tell apart from vtune drifting past 0.85 V with the loop locked.
 
-Run 4 is ``python3 bench/logic.py`` on the working tree, with the model's ``loop_model.py`` before it was committed and a hand-made typical table in place of ``model/typical.json``, which did not exist yet. It printed failures = 0, cases = 17 and unknown_outputs = 0. At 195 MHz every count in lock read 129, which is the window phase alone.
+Run 7 is ``python3 bench/logic.py`` on a clean clone at the commit that added the manual band case, with ``model/loop_model.py`` and ``model/typical.json`` as committed by the model bench at typical. It printed failures = 0, cases = 17 and unknown_outputs = 0.
 
 Lock-time runner
 ----------------
 
-``python3 bench/logic.py lock --params P.json --fref F --out DIR`` runs one case (``lock_run.py``) with those parameters and that reference, prints ``lock_us``, the time from reset release to locked, and exits with 1 when lock is not declared within 30 us. It took 4 CPU-seconds a run at 195, 200 and 205 MHz with the parameters of run 4, giving 8.24, 8.03 and 7.85 us.
+``python3 bench/logic.py lock --params P.json --fref F --out DIR`` runs one case (``lock_run.py``) with those parameters and that reference, prints ``lock_us``, the time from reset release to locked, and exits with 1 when lock is not declared within 30 us. On the clone of run 7 with ``model/typical.json`` it gave 8.25, 8.04 and 7.84 us at 195, 200 and 205 MHz, in about 4 CPU-seconds a run.
 
 Fault
 -----
 
-``tests/faults/band_search_inverted.patch`` inverts the slow test of the band search (a count at or above the target reads as slow). On a patched copy of the working tree, with the model and parameters of run 4, the bench printed failures = 15 of 17 cases. wrong_divider_ratio and manual_band_trim still pass, since the first fails either way and the second skips the search.
+``tests/faults/band_search_inverted.patch`` inverts the slow test of the band search (a count at or above the target reads as slow). On a patched clone of the commit of run 7 the bench printed failures = 15 of 17 cases. wrong_divider_ratio and manual_band_trim still pass, since the first fails either way and the second skips the search.
 
 Cost
 ----
 
-Run 4 took 64 CPU-seconds on one core (cpu_s), of which band_edges and window_phase take about half, against the bench's 3 core-minutes. Every case is one test in one Icarus simulation, and the model's event loop takes most of the time.
+Run 7 took 66 CPU-seconds on one core (cpu_s), of which band_edges and window_phase take 27 seconds, against the bench's 3 core-minutes. Every case is one test in one Icarus simulation, and the model's event loop takes most of the time.
 
 Notes
 -----
@@ -497,3 +497,5 @@ Notes
 The first full run shared one simulation between the sub-runs of a case and left each sub-run's clock driver running, so two drivers toggled the clocks together. Each bench now cancels the previous driver before it applies reset.
 
 The first duty-trim check allowed one code of error around a decision boundary that fell exactly on a code, and floating-point rounding failed it. The duty models now place each boundary between codes and the check asks for the exact code.
+
+The manual band case first wrote BAND right after reset release, before the clk_ref100 reset synchroniser had let go, and the write was lost. It passed anyway, because the hand-made tuning table used before model/typical.json existed put the best code at 8, the reset band. The case now waits for START and picks a reference whose best code is not 8.
