@@ -1,11 +1,14 @@
 import csv
 import json
 import math
+import os
 import re
 import resource
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
@@ -37,9 +40,12 @@ def measure_parameters(env, cpu):
     delay = blocks.divider_delay(env, cpu)
     blocks.log(f"filter {r / 1e3:.2f} kohm, {c1 * 1e12:.2f} pF, {c2 * 1e12:.3f} pF; "
                f"detector on-time {on_time * 1e12:.0f} ps; divider delay {delay * 1e12:.0f} ps")
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise BenchError("SIGNOFF_CORNER is unset")
     parameters = {
-        "corner": env["SIGNOFF_CORNER"],
-        "generated_by": f"bench/loop.py at the {env['SIGNOFF_CORNER']} corner, from schematic block runs",
+        "corner": corner,
+        "generated_by": f"bench/loop.py at the {corner} corner, from schematic block runs",
         "f_ref_hz": 200e6,
         "vco": {"codes": list(blocks.CODES), "vtune_v": [float(v) for v in blocks.GRID],
                 "f_hz": [[float(f) for f in row] for row in table], "ramped_codes": ramped},
@@ -98,6 +104,29 @@ def bandwidth_figures(parameters, folder):
     }
 
 
+def step_settled(errors, step, cycles, tail=20, share=0.05):
+    """True when every comparison is there and the last tail of them lie within share of the step
+    around their mean."""
+    if len(errors) != cycles:
+        return False
+    last = np.asarray(errors[-tail:], dtype=float)
+    return bool(np.max(np.abs(last - last.mean())) < share * step)
+
+
+def read_lock_time(text):
+    """lock_us from the lock runner's output, which must print it exactly once as a positive number."""
+    found = re.findall(r"^lock_us\s*=\s*(\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"the lock runner printed lock_us {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"the lock runner printed lock_us = {found[0]}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise BenchError(f"the lock runner printed lock_us = {found[0]}")
+    return value
+
+
 def drift_figures(parameters, folder):
     """The loop on each band accepted at 6.0 GHz, held at the ends of the drift range."""
     bands = sorted({band for _, band, _ in response.operating_points(parameters, targets=(6.0e9,))})
@@ -112,9 +141,8 @@ def drift_figures(parameters, folder):
             stepped = Loop(parameters, f_ref_hz=target / RATIO)
             stepped.band = band
             _, errors = stepped.step_response(DRIFT_STEP, DRIFT_CYCLES)
-            tail = errors[-20:]
-            held = len(errors) == DRIFT_CYCLES and float(abs(tail - tail.mean()).max()) < 0.05 * DRIFT_STEP
-            settled = settled and held and stepped.ilfd_locked
+            held = step_settled(errors, DRIFT_STEP, DRIFT_CYCLES) and stepped.ilfd_locked
+            settled = settled and held
             blocks.log(f"drift, band {band} held at {vtune} V: bandwidth {found['bandwidth_hz'] / 1e6:.2f} MHz, "
                        f"peaking {found['peaking_db']:.2f} dB, {'settled' if held else 'NOT SETTLED'}")
     if not results:
@@ -144,13 +172,10 @@ def lock_time(env, parameters_path):
                                "--fref", f"{reference:.6g}", "--out", str(folder)],
                               capture_output=True, text=True)
         (folder / "runner.log").write_text(done.stdout + done.stderr)
-        found = re.findall(r"^lock_us\s*=\s*([-+0-9.eE]+)\s*$", done.stdout, re.M)
-        if done.returncode != 0 or len(found) != 1:
+        if done.returncode != 0:
             raise BenchError(f"the lock run at {reference / 1e6:.0f} MHz did not declare lock "
                              f"(exit {done.returncode}); see {folder / 'runner.log'}")
-        value = float(found[0])
-        if not math.isfinite(value) or value <= 0:
-            raise BenchError(f"the lock run at {reference / 1e6:.0f} MHz printed lock_us = {found[0]}")
+        value = read_lock_time(done.stdout)
         blocks.log(f"lock at {reference / 1e6:.0f} MHz in {value:.2f} us")
         worst = value if worst is None else max(worst, value)
     return worst

@@ -46,12 +46,12 @@ def falling_crossings(time, value, level=0.0):
     return rising_crossings(time, -np.asarray(value, dtype=float), -level)
 
 
-def window_frequency(edges, start, stop, least=4):
-    """Mean frequency of the rising edges inside [start, stop]."""
+def window_frequency(edges, start, stop, least=4, per_cycle=1):
+    """Mean frequency of the edges inside [start, stop], per_cycle of them in a cycle."""
     inside = edges[(edges >= start) & (edges <= stop)]
     if len(inside) < least + 1:
         raise MeasureError(f"{len(inside)} edges between {start:.4g} and {stop:.4g} s, {least + 1} needed")
-    return (len(inside) - 1) / (inside[-1] - inside[0])
+    return (len(inside) - 1) / (per_cycle * (inside[-1] - inside[0]))
 
 
 def all_crossings(time, value, level=0.0):

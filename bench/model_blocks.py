@@ -20,11 +20,12 @@ GRID = np.round(np.arange(0.25, 0.951, 0.025), 3)
 
 # time step, time at each survey code, and half-width of the local fits to a ramp
 OSCILLATORS = {
-    "vco": {"step": 3e-12, "dwell": 1.5e-9, "half_width": 0.05},
+    "vco": {"step": 3e-12, "dwell": 2.2e-9, "half_width": 0.05},
     "ilfd": {"step": 8e-12, "dwell": 3e-9, "half_width": 0.12},
 }
 START = 4e-9
-SETTLE = 0.5e-9
+# a band change kicks the tank, and the frequency takes about 1.5 ns to settle
+SETTLE = 1.5e-9
 EDGE = 20e-12
 
 # the control voltage is driven past the grid because the bank's 10 kohm
@@ -33,10 +34,10 @@ RAMP_LOW = 0.05
 RAMP_HIGH = 1.15
 RAMP = 7e-9
 HOLD = 2.5e-9
-RAMP_SETTLE = 0.5e-9
+RAMP_SETTLE = SETTLE
 
 # codes that no accepted frequency needs take the shape of the nearest ramped code
-PREDICT_MARGIN = 10e6
+PREDICT_MARGIN = 5e6
 
 
 def log(message):
@@ -146,13 +147,13 @@ def survey(env, which, cpu):
     columns = run_deck(env, name, lines, ["time", "v(outp)", "v(outn)"], cpu)
     time = columns["time"]
     differential = columns["v(outp)"] - columns["v(outn)"]
-    edges = measure.rising_crossings(time, differential)
+    edges = measure.all_crossings(time, differential)
     found, swings = {}, {}
     for index, (start, code) in enumerate(schedule):
         end = schedule[index + 1][0] if index + 1 < len(schedule) else stop
         begin = max(start, end - dwell) + SETTLE
         try:
-            found[code] = measure.window_frequency(edges, begin, end, least=3)
+            found[code] = measure.window_frequency(edges, begin, end, least=4, per_cycle=2)
         except MeasureError as problem:
             raise BenchError(f"{name}, code {code}: {problem}") from None
         inside = (time >= begin) & (time <= end)
@@ -161,6 +162,7 @@ def survey(env, which, cpu):
 
 
 def ramp_schedule(codes):
+    """Band changes and the vtune drive, one sweep a code, alternately up and down."""
     schedule, points = [], [(0.0, RAMP_LOW)]
     begin = START
     level = RAMP_LOW
@@ -457,8 +459,8 @@ def loop_filter(env, cpu):
         raise BenchError(f"{name}: {problem}") from None
 
 
-DIVIDER_STOP = 16e-9
-DIVIDER_FROM = 8e-9
+DIVIDER_STOP = 15e-9
+DIVIDER_FROM = 5e-9
 DIVIDER_SWING = 0.8
 DIVIDER_SOURCE = 100
 
@@ -472,8 +474,6 @@ def divider_deck(env):
         "",
         f"vsupply vdd 0 {vdd}",
         f"ven en 0 {vdd}",
-        "vhold hold 0 0",
-        "vref ref 0 0",
         "* the divider's tank, a 2 GHz sine on each side through its source resistance",
         f"vtankp tankp 0 sin({vdd} {amplitude} 2e9 0 0 0)",
         f"vtankn tankn 0 sin({vdd} {amplitude} 2e9 0 0 180)",
@@ -483,13 +483,14 @@ def divider_deck(env):
         "xdcc vdd 0 clk2g clk_out clk_outb vdd vdd vdd vdd vdd 0 en dcc",
         "xdiv2 vdd 0 clk2g clk1g clk1gb div2",
         "xdiv5 vdd 0 clk1g fb div5",
-        "xpfd vdd 0 ref fb hold up upb dn dnb pfd",
+        "* the detector's feedback flip-flop and the logic clock divider load fb",
+        "xfbflop fbq fbqb fb vdd vdd vdd 0 sg13g2_dfrbp_1",
         "xfbclock vdd 0 fb clk_fb100 clk_fb100b div2",
         "cwire_clk2g clk2g 0 20f",
         "cwire_fb fb 0 10f",
         "",
         "* the dynamic nodes float in dc, so the run starts from rest",
-        f".tran 2p {DIVIDER_STOP:.4e} 0 5p uic",
+        f".tran 5p {DIVIDER_STOP:.4e} 0 10p uic",
     ]
 
 

@@ -3,8 +3,6 @@ import math
 import sys
 from pathlib import Path
 
-import numpy as np
-
 CODES = list(range(16))
 
 
@@ -136,13 +134,6 @@ def save_parameters(parameters, path):
     checked = check(parameters)
     Path(path).write_text(json.dumps(checked, indent=1) + "\n")
     return checked
-
-
-def table(parameters, section="vco"):
-    """The tuning table of a checked dict as numpy arrays (vtune grid, one row a code)."""
-    if section == "vco":
-        return np.array(parameters["vco"]["vtune_v"]), np.array(parameters["vco"]["f_hz"])
-    return np.array(parameters["ilfd"]["vtune_v"]), np.array(parameters["ilfd"]["ratio_error_pct"])
 
 
 if __name__ == "__main__":

@@ -23,6 +23,8 @@ def test_crossings_of_a_sine():
     assert rising[0] == pytest.approx(0.25e-9, abs=1e-15)
     assert falling[0] == pytest.approx(0.75e-9, abs=1e-15)
     assert measure.window_frequency(rising, 1e-9, 9e-9) == pytest.approx(1e9, rel=1e-6)
+    both = measure.all_crossings(time, value)
+    assert measure.window_frequency(both, 1e-9, 9e-9, per_cycle=2) == pytest.approx(1e9, rel=1e-6)
 
 
 def test_garbled_waveforms_fail():
