@@ -261,8 +261,11 @@ ICP_CODE = 1
 CLOCK_EDGE = 30e-12
 FIRST_EDGE = 3e-9
 PUMP_VCTRL = (0.25, 0.35, 0.6, 0.85, 0.95)
-# feedback less reference in successive comparisons
-DETECTOR_OFFSETS = (0.0, 0.8e-9)
+# Feedback less reference in successive comparisons. Each level but the last is
+# repeated and read the second time, because a comparison leaves the pump's
+# switch nodes disturbed for the next one.
+DETECTOR_STEP = 100e-12
+DETECTOR_OFFSETS = (0.0, 0.0, -DETECTOR_STEP, -DETECTOR_STEP, DETECTOR_STEP)
 # the clocks start high and fall here, so the detector's release takes effect before the first comparison
 RELEASE_EDGE = 1.5e-9
 # the current is read on the flat part of a long pulse, after the switch edges and the replica's step
@@ -366,7 +369,8 @@ def detector_deck(env, vctrl, code):
 
 
 def detector(env, vctrl, code, cpu):
-    """On-time of the detector, and the charge of a comparison at zero phase, with the pump it drives."""
+    """On-time of the detector, the charge of a comparison at zero phase, and the pump's
+    charge for each second of phase error on either side, with the pump it drives."""
     vdd = float(env["SIGNOFF_VDD"])
     name = f"detector_c{code}_v{round(vctrl * 1000):04d}"
     lines, references = detector_deck(env, vctrl, code)
@@ -374,38 +378,44 @@ def detector(env, vctrl, code, cpu):
     time = columns["time"]
     try:
         charges = measure.pulse_charges(time, columns["i(vmeter)"], [edge - PERIOD / 2 for edge in references], PERIOD)
-        index = 1
+        leading = references[-1]
         rises = measure.rising_crossings(time, columns["v(dn)"], vdd / 2)
         falls = measure.falling_crossings(time, columns["v(dn)"], vdd / 2)
-        late = rises[rises > references[index]]
+        late = rises[rises > leading]
         if late.size == 0 or not np.any(falls > late[0]):
             raise MeasureError("no down pulse in the comparison with the reference leading")
         on_time = falls[falls > late[0]][0] - late[0]
     except MeasureError as problem:
         raise BenchError(f"{name}: {problem}") from None
-    up = (charges[1] - charges[0]) / DETECTOR_OFFSETS[1]
-    if up <= 0:
-        raise BenchError(f"{name}: a leading reference must charge vctrl")
-    log(f"{name}: on-time {on_time * 1e12:.0f} ps, charge at zero phase {charges[0] * 1e15:+.2f} fC, "
-        f"up {up * 1e6:.1f} uA from the extra charge of a leading reference")
-    return on_time, charges[0], up
+    zero, lagging, leading_charge = charges[1], charges[3], charges[4]
+    down = (zero - lagging) / DETECTOR_STEP
+    up = (leading_charge - zero) / DETECTOR_STEP
+    if up <= 0 or down <= 0:
+        raise BenchError(f"{name}: a leading reference must charge vctrl and a late one discharge it "
+                         f"(up {up * 1e6:.1f} uA, down {down * 1e6:.1f} uA)")
+    log(f"{name}: on-time {on_time * 1e12:.0f} ps, charge at zero phase {zero * 1e15:+.2f} fC, "
+        f"gain {up * 1e6:.1f} uA up and {down * 1e6:.1f} uA down")
+    return on_time, zero, up, down
 
 
 def pump_table(env, cpu, code=ICP_CODE):
     """Up and down currents against vctrl at the loop's code, the code scale, the on-time,
-    and the charge that a comparison at zero phase leaves beyond the on-time's share."""
+    and the charge that a comparison at zero phase leaves."""
     ups, downs = [], []
     for vctrl in PUMP_VCTRL:
         up, down = pump_point(env, vctrl, code, cpu)
         ups.append(up)
         downs.append(down)
     middle = PUMP_VCTRL.index(PRESET)
-    on_time, charge, up = detector(env, PRESET, code, cpu)
-    if abs(up / ups[middle] - 1) > 0.25:
-        raise BenchError(f"the detector's pulses deliver {up * 1e6:.0f} uA against the pump's own "
-                         f"{ups[middle] * 1e6:.0f} uA")
-    offset = charge - (ups[middle] - downs[middle]) * on_time
     reference = 0.5 * (ups[middle] + downs[middle])
+    on_time, charge, up, down = detector(env, PRESET, code, cpu)
+    # the long pulses give the shape against vctrl and the comparisons the gain that the loop sees
+    up_scale, down_scale = up / ups[middle], down / downs[middle]
+    if not (0.7 < up_scale < 1.4 and 0.7 < down_scale < 1.4):
+        raise BenchError(f"the detector's comparisons give {up * 1e6:.0f} and {down * 1e6:.0f} uA against "
+                         f"the pump's own {ups[middle] * 1e6:.0f} and {downs[middle] * 1e6:.0f} uA")
+    ups = [value * up_scale for value in ups]
+    downs = [value * down_scale for value in downs]
     scale = []
     for other in range(4):
         if other == code:
@@ -416,7 +426,7 @@ def pump_table(env, cpu, code=ICP_CODE):
     if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
         raise BenchError(f"the pump current does not rise with its code ({scale})")
     pump = {"code": code, "vctrl_v": list(PUMP_VCTRL), "up_a": ups, "down_a": downs,
-            "offset_c": [offset] * len(PUMP_VCTRL), "code_scale": scale}
+            "offset_c": [charge] * len(PUMP_VCTRL), "code_scale": scale}
     return pump, on_time
 
 
@@ -531,8 +541,8 @@ def divider_delay(env, cpu):
 
 LOCK_LEVELS = (0.0, 0.0025, -0.01, -0.02)
 LOCK_START = 4e-9
-LOCK_HOLD = 5e-9
-LOCK_MEASURE = 1.5e-9
+LOCK_HOLD = 4e-9
+LOCK_MEASURE = 1.2e-9
 LOCK_SOURCE = 50
 
 

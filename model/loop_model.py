@@ -291,10 +291,12 @@ class Loop:
             raise ValueError("the reference edge would move into the past")
 
     def _current(self, vctrl):
-        if not self.enabled:
+        """Pump current into vctrl. While both switches are on the replica servo holds
+        the two currents equal, and what a comparison leaves beyond that is offset_c."""
+        if not self.enabled or self.up == self.down:
             return 0.0
         up, down = self.pump_currents(vctrl)
-        return (up if self.up else 0.0) - (down if self.down else 0.0)
+        return up if self.up else -down
 
     def _vco_phase(self, v0, f0, k, current, duration):
         if self.preset:
