@@ -541,8 +541,8 @@ def divider_delay(env, cpu):
 
 LOCK_LEVELS = (0.0, 0.0025, -0.01, -0.02)
 LOCK_START = 4e-9
-LOCK_HOLD = 4e-9
-LOCK_MEASURE = 1.2e-9
+LOCK_HOLD = 4.5e-9
+LOCK_MEASURE = 1.6e-9
 LOCK_SOURCE = 50
 
 
