@@ -23,14 +23,14 @@ STEPS_PER_CYCLE = 200
 # kicks and bias points of the oscillators
 KICKS = 20
 KICK_CHARGE = 5e-15
-SETTLE_S = {"vco": 2.5e-9, "ilfd": 3e-9}
-KICK_SPACING = {"vco": 3, "ilfd": 2}
+SETTLE_S = {"vco": 2e-9, "ilfd": 3e-9}
+KICK_SPACING = {"vco": 2.5, "ilfd": 2}
 BIAS_POINTS = 12
 HARMONICS = 3
 SLOW_FREQUENCIES = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
 PUSH_CURRENT = 20e-6
-PUSH_STOP = 7e-9
-PUSH_FROM = 3.5e-9
+PUSH_STOP = 5e-9
+PUSH_FROM = 2.5e-9
 
 # the divider's injection input, 66 fF of cap_cmim on each output, as in the vco bench
 VCO_LOAD = "w=6.63u l=6.63u"
@@ -60,6 +60,7 @@ class Run:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = float(env["SIGNOFF_VDD"])
         self.cpu = 0.0
+        (self.folder / "cpu.csv").write_text("deck,cpu_s\n")
 
     def includes(self, kit=False, parents=False):
         lines = [f'.include "{self.env["SIGNOFF_HEADER"]}"', f'.include "{self.env["SIGNOFF_NETLIST"]}"']
@@ -73,6 +74,8 @@ class Run:
     def simulate(self, name, lines):
         log, seconds = ngspice.run(self.folder, name, "\n".join(lines) + "\n")
         self.cpu += seconds
+        with open(self.folder / "cpu.csv", "a") as handle:
+            handle.write(f"{name},{seconds:.2f}\n")
         return log
 
     def definitions(self):
@@ -463,7 +466,7 @@ def edge_deck(run, path):
     # the charge error is the up pulse's width less the down pulse's, so the four switch edges carry signs
     up, down = "switch:sg13_lv_pmos", "switch:sg13_lv_nmos"
     edges = [(up, -1, 2.7e-9, -1.0), (up, 1, 2.7e-9, 1.0), (down, 1, 2.7e-9, 1.0), (down, -1, 2.7e-9, -1.0)]
-    return lines, 4.5e-9, ("xpfd.", "xcp."), edges
+    return lines, 4.2e-9, ("xpfd.", "xcp."), edges
 
 
 def steering_gate(elements, scope, output, polarity):
@@ -727,7 +730,9 @@ def jitter(env, parameters, folder):
     figures.update({
         "jitter_band_code": points[index]["code"],
         "vco_phase_noise_1mhz_dbc": float(measure_noise.phase_noise_dbc(free_running, carrier)),
-        "isf_misfit_pct": 100 * vco["sensitivity"]["misfit"],
+        "vco_isf_misfit_pct": 100 * vco["sensitivity"]["misfit"],
+        "ilfd_isf_misfit_pct": 100 * ilfd["sensitivity"]["misfit"],
+        "ilfd_lock_corner_mhz": points[index]["lock_corner"] / 1e6,
         "jitter_edge_nodes": sum(edge["nodes"] for edge in edges.values()),
         "jitter_cpu_s": run.cpu,
     })
