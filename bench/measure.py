@@ -163,3 +163,133 @@ def average_power(time, current, volts, start, stop):
 
 def db(value):
     return 20 * math.log10(value)
+
+
+def cycle_phase(edges, times):
+    """Cycles of an edge train elapsed at each of times, counted from its first edge.
+
+    Between two edges the phase is interpolated linearly, so a time just before an edge
+    reads a fraction below the next whole number and never jumps a cycle."""
+    edges = np.asarray(edges, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if len(edges) < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("an edge train needs two or more rising edges in time order")
+    if len(times) and (times.min() < edges[0] or times.max() > edges[-1]):
+        raise MeasureError("a time lies outside the edge train")
+    index = np.clip(np.searchsorted(edges, times, side="right") - 1, 0, len(edges) - 2)
+    return index + (times - edges[index]) / (edges[index + 1] - edges[index])
+
+
+def cycles_by_phase(fast_edges, slow_edges):
+    """Fast cycles in each slow cycle, read from the fast train's phase at the slow edges."""
+    slow_edges = np.asarray(slow_edges, dtype=float)
+    if len(slow_edges) < 2:
+        raise MeasureError("fewer than two divider edges")
+    return np.diff(cycle_phase(fast_edges, slow_edges))
+
+
+def ratio_by_phase(fast_edges, slow_edges, ratio, tolerance=0.25):
+    """True when every slow cycle holds ratio fast cycles, each within tolerance of a cycle."""
+    cycles = cycles_by_phase(fast_edges, slow_edges)
+    counts = np.rint(cycles).astype(int)
+    held = bool(np.all(counts == ratio) and np.all(np.abs(cycles - ratio) <= tolerance))
+    return held, counts
+
+
+def mean_period(edges):
+    """Least-squares period of an edge train."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 3 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("a mean period needs three or more edges in time order")
+    return float(np.polyfit(np.arange(len(edges)), edges, 1)[0])
+
+
+def pulses(time, value, level):
+    """Start and width of every whole high pulse of a waveform."""
+    rises = crossings(time, value, level, rising=True)
+    falls = crossings(time, value, level, rising=False)
+    if len(rises) == 0:
+        return np.array([]), np.array([])
+    ends = np.searchsorted(falls, rises, side="right")
+    whole = ends < len(falls)
+    starts = rises[whole]
+    return starts, falls[ends[whole]] - starts
+
+
+def width_difference(ref_edges, up, down, period):
+    """Up width less down width at each comparison.
+
+    up and down are (starts, widths). A comparison takes the pulses that start within half a
+    period of its reference edge and must find one of each."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    result = []
+    for edge in ref_edges:
+        chosen = []
+        for starts, widths in (up, down):
+            starts = np.asarray(starts, dtype=float)
+            near = np.flatnonzero(np.abs(starts - edge) < period / 2)
+            if len(near) != 1:
+                raise MeasureError(f"{len(near)} pump pulses near the comparison at {edge:.4g} s")
+            chosen.append(float(np.asarray(widths)[near[0]]))
+        result.append(chosen[0] - chosen[1])
+    return np.array(result)
+
+
+def slope(times, values):
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(times) < 3 or times.shape != values.shape:
+        raise MeasureError("a slope needs three or more points")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasureError("slope data hold nan or inf")
+    return float(np.polyfit(times, values, 1)[0])
+
+
+def correction_sign(phase_offset, width_offset, vtune_slope, least):
+    """Sign of the loop's correction to a phase offset, or 0 when it is wrong or undecided.
+
+    A late feedback (positive offset) must widen the up pulses and raise vtune. The offset
+    must reach least in magnitude, or the sign of the answer means nothing."""
+    if not all(math.isfinite(value) for value in (phase_offset, width_offset, vtune_slope, least)):
+        raise MeasureError("correction inputs hold nan or inf")
+    if least <= 0:
+        raise MeasureError("the least offset must be positive")
+    if abs(phase_offset) < least:
+        return 0
+    sign = 1 if phase_offset > 0 else -1
+    if width_offset * sign <= 0 or vtune_slope * sign <= 0:
+        return 0
+    return sign
+
+
+def peak_after_first(errors):
+    """Largest phase error magnitude after the first comparison."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 2 or not np.all(np.isfinite(errors)):
+        raise MeasureError("a peak needs two or more finite phase errors")
+    return float(np.max(np.abs(errors[1:])))
+
+
+def settling_time(times, errors, start, step, cycles=20, share=0.05):
+    """Time from start until the error last lay outside share of the step around its final value."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < cycles or times.shape != errors.shape:
+        raise MeasureError("too few phase errors for a settling time")
+    final = float(np.mean(errors[-cycles:]))
+    outside = np.flatnonzero(np.abs(errors - final) > share * step)
+    if len(outside) == 0:
+        return 0.0
+    return float(times[outside[-1]] - start)
+
+
+def largest_difference(first, second, least=20):
+    """Largest difference of two responses sampled at the same comparisons, over their common length."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    common = min(len(first), len(second))
+    if common < least:
+        raise MeasureError(f"only {common} common samples to compare")
+    if not (np.all(np.isfinite(first[:common])) and np.all(np.isfinite(second[:common]))):
+        raise MeasureError("a response holds nan or inf")
+    return float(np.max(np.abs(first[:common] - second[:common])))

@@ -236,3 +236,189 @@ def test_text_file_is_not_a_raw_file(tmp_path):
     text.write_text("Title: x\nNo. Variables: 2\n")
     with pytest.raises(MeasureError):
         measure.read_raw(text)
+
+
+# cycles counted by phase
+
+def vco_edges(count=400, frequency=6e9, start=0.0):
+    return start + np.arange(count) / frequency
+
+
+def test_thirty_cycles_by_phase():
+    vco = vco_edges()
+    fb = vco[5:380:30] + 40e-12
+    held, counts = measure.ratio_by_phase(vco, fb, 30)
+    assert held
+    assert set(counts) == {30}
+
+
+def test_edge_next_to_a_feedback_edge_does_not_give_31():
+    vco = vco_edges()
+    wobble = np.where(np.arange(13) % 2, 3e-12, -3e-12)
+    fb = vco[5:380:30] + wobble
+    assert 31 in measure.cycle_counts(vco, fb)
+    held, counts = measure.ratio_by_phase(vco, fb, 30)
+    assert held and set(counts) == {30}
+
+
+def test_divider_edge_on_a_vco_edge_counts_three():
+    vco = vco_edges()
+    ilfd = vco[2:390:3] + np.where(np.arange(130) % 2, 0.5e-12, -0.5e-12)
+    assert 4 in measure.cycle_counts(vco, ilfd)
+    assert measure.ratio_by_phase(vco, ilfd, 3)[0]
+
+
+def test_slipped_and_short_feedback_cycles_fail():
+    vco = vco_edges()
+    fb = vco[5:380:30] + 40e-12
+    slipped = np.concatenate([fb[:6], fb[6:] + 1 / 6e9])
+    held, counts = measure.ratio_by_phase(vco, slipped, 30)
+    assert not held and 31 in counts
+    held, counts = measure.ratio_by_phase(vco, vco[5:380:15] + 40e-12, 30)
+    assert not held and set(counts) == {15}
+
+
+def test_three_by_phase_and_half_cycle_is_undecided():
+    vco = vco_edges()
+    ilfd = vco[2:300:3] + 20e-12
+    assert measure.ratio_by_phase(vco, ilfd, 3)[0]
+    drifting = ilfd + np.arange(len(ilfd)) * 0.45 / 6e9
+    held, _ = measure.ratio_by_phase(vco, drifting, 3)
+    assert not held
+
+
+def test_phase_outside_the_train_fails():
+    vco = vco_edges(count=50)
+    with pytest.raises(MeasureError):
+        measure.cycles_by_phase(vco, [vco[2], vco[-1] + 1e-9])
+    with pytest.raises(MeasureError):
+        measure.cycles_by_phase(vco[::-1], vco[2:40:3])
+    with pytest.raises(MeasureError):
+        measure.cycles_by_phase(vco, [vco[3]])
+
+
+# mean period
+
+def test_mean_period_of_a_jittered_train():
+    rng = np.random.default_rng(1)
+    edges = 1e-9 + np.arange(11) * 5e-9 + rng.normal(0, 2e-12, 11)
+    assert measure.mean_period(edges) == pytest.approx(5e-9, abs=1e-12)
+    assert measure.mean_period(np.arange(11) * 5.01e-9) == pytest.approx(5.01e-9, rel=1e-9)
+
+
+def test_mean_period_needs_ordered_edges():
+    with pytest.raises(MeasureError):
+        measure.mean_period([1e-9, 6e-9])
+    with pytest.raises(MeasureError):
+        measure.mean_period([1e-9, 6e-9, 4e-9])
+    with pytest.raises(MeasureError):
+        measure.mean_period([1e-9, np.nan, 11e-9])
+
+
+# pump pulses
+
+def pulse_wave(starts, widths, stop=60e-9, edge=20e-12):
+    time = [0.0]
+    value = [0.0]
+    for start, width in zip(starts, widths):
+        time += [start, start + edge, start + edge + width, start + 2 * edge + width]
+        value += [0.0, 1.2, 1.2, 0.0]
+    time.append(stop)
+    value.append(0.0)
+    return np.array(time), np.array(value)
+
+
+def test_pulse_widths_at_half_supply():
+    time, value = pulse_wave([5e-9, 10e-9], [300e-12, 350e-12])
+    starts, widths = measure.pulses(time, value, 0.6)
+    assert np.allclose(starts, [5.01e-9, 10.01e-9], atol=1e-15)
+    assert np.allclose(widths, [320e-12, 370e-12], atol=1e-15)
+
+
+def test_pulse_cut_by_the_end_is_dropped():
+    time, value = pulse_wave([5e-9], [300e-12], stop=60e-9)
+    time, value = time[:-2], value[:-2]
+    starts, widths = measure.pulses(time, value, 0.6)
+    assert len(starts) == 0 and len(widths) == 0
+
+
+def test_width_difference_in_both_directions():
+    ref = np.array([5e-9, 10e-9, 15e-9])
+    up = (ref + 30e-12, np.array([350e-12, 340e-12, 330e-12]))
+    down = (ref + 80e-12, np.array([300e-12, 300e-12, 300e-12]))
+    assert np.allclose(measure.width_difference(ref, up, down, 5e-9), [50e-12, 40e-12, 30e-12])
+    assert np.allclose(measure.width_difference(ref, down, up, 5e-9), [-50e-12, -40e-12, -30e-12])
+
+
+def test_missing_pump_pulse_fails():
+    ref = np.array([5e-9, 10e-9])
+    up = (np.array([5.03e-9]), np.array([350e-12]))
+    down = (ref + 80e-12, np.array([300e-12, 300e-12]))
+    with pytest.raises(MeasureError):
+        measure.width_difference(ref, up, down, 5e-9)
+
+
+# correction sign
+
+def test_late_feedback_needs_wider_up_and_rising_vtune():
+    assert measure.correction_sign(30e-12, 25e-12, 2e4, 10e-12) == 1
+    assert measure.correction_sign(-30e-12, -25e-12, -2e4, 10e-12) == -1
+
+
+def test_wrong_or_undecided_correction_is_zero():
+    assert measure.correction_sign(30e-12, -25e-12, 2e4, 10e-12) == 0
+    assert measure.correction_sign(30e-12, 25e-12, -2e4, 10e-12) == 0
+    assert measure.correction_sign(-30e-12, 25e-12, 2e4, 10e-12) == 0
+    assert measure.correction_sign(5e-12, 5e-12, 2e4, 10e-12) == 0
+    with pytest.raises(MeasureError):
+        measure.correction_sign(float("nan"), 25e-12, 2e4, 10e-12)
+
+
+def test_slope_of_a_ramp():
+    times = np.arange(10) * 5e-9
+    assert measure.slope(times, 0.6 + 1e4 * times) == pytest.approx(1e4)
+    assert measure.slope(times, 0.6 - 2e4 * times) == pytest.approx(-2e4)
+    with pytest.raises(MeasureError):
+        measure.slope(times[:2], times[:2])
+
+
+# step response figures
+
+def test_peak_skips_the_first_comparison():
+    errors = np.array([200e-12, 150e-12, -60e-12, 20e-12])
+    assert measure.peak_after_first(errors) == pytest.approx(150e-12)
+    assert measure.peak_after_first(np.array([200e-12, 100e-12, -180e-12])) == pytest.approx(180e-12)
+    with pytest.raises(MeasureError):
+        measure.peak_after_first([200e-12])
+
+
+def test_settling_time_from_the_last_excursion():
+    times = np.arange(100) * 5e-9
+    errors = decaying(tau=15)
+    last = np.flatnonzero(np.abs(errors - errors[-20:].mean()) > 10e-12)[-1]
+    assert measure.settling_time(times, errors, 0.0, 200e-12) == pytest.approx(times[last])
+    assert measure.settling_time(times, errors, 10e-9, 200e-12) == pytest.approx(times[last] - 10e-9)
+    assert measure.settling_time(times, np.zeros(100), 0.0, 200e-12) == 0.0
+
+
+def test_largest_difference_in_both_orders():
+    base = decaying(cycles=60)
+    early = base.copy()
+    early[1] += 30e-12
+    late = base.copy()
+    late[-1] -= 12e-12
+    for other, expected in ((early, 30e-12), (late, 12e-12)):
+        assert measure.largest_difference(base, other) == pytest.approx(expected)
+        assert measure.largest_difference(other, base) == pytest.approx(expected)
+
+
+def test_largest_difference_over_the_common_length():
+    base = decaying(cycles=60)
+    longer = np.concatenate([base, [1e-9]])
+    assert measure.largest_difference(base, longer) == pytest.approx(0.0)
+    with pytest.raises(MeasureError):
+        measure.largest_difference(base[:10], base[:10])
+    garbled = base.copy()
+    garbled[3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.largest_difference(base, garbled)
