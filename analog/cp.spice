@@ -37,15 +37,9 @@ xoff1p pgate1 icp1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; gate switch
 xtrim psrc trim vdd vdd sg13_lv_pmos w=96u l=0.5u ng=12 ; covers the sources' fall at 0.85 V and 1.14 V
 
 * switch drivers
-* Equal chains give each pair complementary edges that cross near
-* mid-supply, so the pair breaks briefly before it makes and never joins
-* vctrl to rep. A pulse's charge then runs from the replica switch opening
-* to the control switch opening, two edges of the same polarity, and does
-* not depend on the switch thresholds. Both windows open on a complement
-* input and close on a true input, so equal true-to-complement skews in the
-* two flip-flops narrow both pulses alike and leave the balance. The up
-* chains have three stages and the down chains two, for polarity, and a weak
-* first stage in the down chains makes up the missing delay.
+* four equal three-stage chains, so the up and down windows open and close together and
+* vctrl sees only the difference of the two currents. the down pair takes its polarity from
+* crossed inputs (dnb drives the vctrl switch, dn the replica switch).
 xupa1p upd1 up vdd vdd sg13_lv_pmos w=2u l=0.13u ; light input stage
 xupa1n upd1 up vss vss sg13_lv_nmos w=1u l=0.13u ; light input stage
 xupa2p upd2 upd1 vdd vdd sg13_lv_pmos w=4u l=0.13u ; taper
@@ -58,18 +52,18 @@ xupb2p upbd2 upbd1 vdd vdd sg13_lv_pmos w=4u l=0.13u ; taper
 xupb2n upbd2 upbd1 vss vss sg13_lv_nmos w=2u l=0.13u ; taper
 xupb3p swupr_gate upbd2 vdd vdd sg13_lv_pmos w=8u l=0.13u ; 25 ps into 32u
 xupb3n swupr_gate upbd2 vss vss sg13_lv_nmos w=4u l=0.13u ; 25 ps into 32u
-xdna1p dnd1 dn vdd vdd sg13_lv_pmos w=1u l=0.13u ; weak, matches the up chains' delay
-xdna1n dnd1 dn vss vss sg13_lv_nmos w=0.5u l=0.13u ; weak, matches the up chains' delay
-xdna2p swdn_gate dnd1 vdd vdd sg13_lv_pmos w=8u l=0.13u ; 25 ps into 32u
-xdna2n swdn_gate dnd1 vss vss sg13_lv_nmos w=4u l=0.13u ; 25 ps into 32u
-xdnb1p dnbd1 dnb vdd vdd sg13_lv_pmos w=1u l=0.13u ; weak, matches the up chains' delay
-xdnb1n dnbd1 dnb vss vss sg13_lv_nmos w=0.5u l=0.13u ; weak, matches the up chains' delay
-xdnb2p swdnr_gate dnbd1 vdd vdd sg13_lv_pmos w=8u l=0.13u ; 25 ps into 32u
-xdnb2n swdnr_gate dnbd1 vss vss sg13_lv_nmos w=4u l=0.13u ; 25 ps into 32u
-xdnadp dnload dn vdd vdd sg13_lv_pmos w=1u l=0.13u ; dummy, equal input load
-xdnadn dnload dn vss vss sg13_lv_nmos w=0.5u l=0.13u ; dummy, equal input load
-xdnbdp dnbload dnb vdd vdd sg13_lv_pmos w=1u l=0.13u ; dummy, equal input load
-xdnbdn dnbload dnb vss vss sg13_lv_nmos w=0.5u l=0.13u ; dummy, equal input load
+xdna1p dnd1 dnb vdd vdd sg13_lv_pmos w=2u l=0.13u ; light input stage
+xdna1n dnd1 dnb vss vss sg13_lv_nmos w=1u l=0.13u ; light input stage
+xdna2p dnd2 dnd1 vdd vdd sg13_lv_pmos w=4u l=0.13u ; taper
+xdna2n dnd2 dnd1 vss vss sg13_lv_nmos w=2u l=0.13u ; taper
+xdna3p swdn_gate dnd2 vdd vdd sg13_lv_pmos w=8u l=0.13u ; 25 ps into 32u
+xdna3n swdn_gate dnd2 vss vss sg13_lv_nmos w=4u l=0.13u ; 25 ps into 32u
+xdnb1p dnbd1 dn vdd vdd sg13_lv_pmos w=2u l=0.13u ; light input stage
+xdnb1n dnbd1 dn vss vss sg13_lv_nmos w=1u l=0.13u ; light input stage
+xdnb2p dnbd2 dnbd1 vdd vdd sg13_lv_pmos w=4u l=0.13u ; taper
+xdnb2n dnbd2 dnbd1 vss vss sg13_lv_nmos w=2u l=0.13u ; taper
+xdnb3p swdnr_gate dnbd2 vdd vdd sg13_lv_pmos w=8u l=0.13u ; 25 ps into 32u
+xdnb3n swdnr_gate dnbd2 vss vss sg13_lv_nmos w=4u l=0.13u ; 25 ps into 32u
 
 * steering switches
 xswup vctrl swup_gate psrc psrc sg13_lv_pmos w=32u l=0.13u ng=4 ; own well, no body effect at 0.85 V

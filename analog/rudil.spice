@@ -15,7 +15,10 @@ xdcomp vdd vss clk_out clk_ref100 chop hi dcomp
 
 * feedback divider
 xdiv2 vdd vss clk2g clk1g clk1gb div2
-xdiv5 vdd vss clk1g fb div5
+xdiv5 vdd vss clk1g fb_divider div5
+* the detector's delay grows by about a third of its input edge time, so fb is driven by
+* the same kit buffer as the reference and both carry the same wire
+xfbbuf fb fb_divider vdd vss sg13g2_buf_2 ; matches the reference's driver
 
 * detector, pump and filter
 xpfd vdd vss ref fb preset up upb dn dnb pfd
@@ -29,6 +32,7 @@ xdivfb vdd vss fb clk_fb100 clk_fb100b div2
 
 * wire estimates
 cwire_vtune vtune vss 30f
+cwire_ref ref vss 10f
 cwire_vco_p vco_p vss 15f
 cwire_vco_n vco_n vss 15f
 cwire_clk2g clk2g vss 20f
