@@ -261,11 +261,12 @@ ICP_CODE = 1
 CLOCK_EDGE = 30e-12
 FIRST_EDGE = 3e-9
 PUMP_VCTRL = (0.25, 0.35, 0.6, 0.85, 0.95)
-# Feedback less reference in successive comparisons. Each level but the last is
-# repeated and read the second time, because a comparison leaves the pump's
-# switch nodes disturbed for the next one.
+# Feedback less reference in successive comparisons. A comparison leaves the pump's
+# switch nodes disturbed for the next one, so the late feedback, the side that
+# answers the positive charge at zero phase at every corner, is repeated and read
+# the second time.
 DETECTOR_STEP = 100e-12
-DETECTOR_OFFSETS = (0.0, 0.0, -DETECTOR_STEP, -DETECTOR_STEP, DETECTOR_STEP)
+DETECTOR_OFFSETS = (0.0, DETECTOR_STEP, -DETECTOR_STEP, -DETECTOR_STEP)
 # the clocks start high and fall here, so the detector's release takes effect before the first comparison
 RELEASE_EDGE = 1.5e-9
 # the current is read on the flat part of a long pulse, after the switch edges and the replica's step
@@ -378,7 +379,7 @@ def detector(env, vctrl, code, cpu):
     time = columns["time"]
     try:
         charges = measure.pulse_charges(time, columns["i(vmeter)"], [edge - PERIOD / 2 for edge in references], PERIOD)
-        leading = references[-1]
+        leading = references[1]
         rises = measure.rising_crossings(time, columns["v(dn)"], vdd / 2)
         falls = measure.falling_crossings(time, columns["v(dn)"], vdd / 2)
         late = rises[rises > leading]
@@ -387,7 +388,7 @@ def detector(env, vctrl, code, cpu):
         on_time = falls[falls > late[0]][0] - late[0]
     except MeasureError as problem:
         raise BenchError(f"{name}: {problem}") from None
-    zero, lagging, leading_charge = charges[1], charges[3], charges[4]
+    zero, leading_charge, lagging = charges[0], charges[1], charges[3]
     down = (zero - lagging) / DETECTOR_STEP
     up = (leading_charge - zero) / DETECTOR_STEP
     if up <= 0 or down <= 0:
@@ -469,7 +470,7 @@ def loop_filter(env, cpu):
         raise BenchError(f"{name}: {problem}") from None
 
 
-DIVIDER_STOP = 15e-9
+DIVIDER_STOP = 14e-9
 DIVIDER_FROM = 5e-9
 DIVIDER_SWING = 0.8
 DIVIDER_SOURCE = 100
