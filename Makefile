@@ -34,6 +34,8 @@ model-params:
 plots:
 	signoff sim signoff/rudil.toml vco --corner $(CORNERS) -j $(JOBS) --out build/signoff/plots_vco
 	$(PYTHON) doc/plots/plot_tuning.py build/signoff/plots_vco/spec/vco doc/plots/tuning.png
+	signoff sim signoff/rudil.toml model --corner typical -j 1 --out build/signoff/plots_model
+	$(PYTHON) doc/plots/plot_noise.py build/signoff/plots_model/spec/model/typical/noise/phase_noise.csv "typical, schematic (estimate)" doc/plots/noise.png
 	$(PYTHON) doc/plots/plot_lock.py build/signoff/loop_full/spec/loop_full/typical/phase_error.csv doc/plots/lock.png
 
 corners:
