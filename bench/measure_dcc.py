@@ -1,6 +1,9 @@
 import math
 
+import numpy as np
+
 BITS = 6
+TOP_CODE = 2 ** BITS - 1
 
 
 def crossings(time, volts, threshold):
@@ -44,6 +47,62 @@ def period(time, volts, threshold):
     return (rising[-1] - rising[0]) / (len(rising) - 1)
 
 
+def window(time, values, start, end):
+    """The waveform on [start, end], with points interpolated at both ends."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise ValueError("time and values must be equal columns of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("waveform holds nan or inf")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    # times that a sum of steps rounds a part per million past the waveform still count as its ends
+    slack = 1e-6 * (end - start)
+    if not (start < end and time[0] - slack <= start and end <= time[-1] + slack):
+        raise ValueError(f"window {start} to {end} lies outside the waveform, {time[0]} to {time[-1]}")
+    start, end = max(start, time[0]), min(end, time[-1])
+    inside = (time > start) & (time < end)
+    moments = np.concatenate(([start], time[inside], [end]))
+    return moments, np.interp(moments, time, values)
+
+
+def mean(time, values, start, end):
+    """Time average of a piecewise-linear waveform over [start, end]."""
+    moments, levels = window(time, values, start, end)
+    return float(np.sum((levels[1:] + levels[:-1]) * np.diff(moments)) / 2 / (end - start))
+
+
+def level_at_end(time, values, cycle):
+    """The local mean of a rippling node at the last time point: the mean of the last cycle, carried on by
+    half a cycle at the rate set by the cycle before it."""
+    end = float(time[-1])
+    last = mean(time, values, end - cycle, end)
+    before = mean(time, values, end - 2 * cycle, end - cycle)
+    return last + (last - before) / 2
+
+
+def predict(levels, code):
+    """A first guess of the level at code from the levels measured at other codes: linear between the
+    nearest codes on either side, or carried on from the nearest and farthest codes of one side."""
+    if not levels:
+        raise ValueError("no level measured yet")
+    if code in levels:
+        return levels[code]
+    below = sorted(known for known in levels if known < code)
+    above = sorted(known for known in levels if known > code)
+    if below and above:
+        pair = below[-1], above[0]
+    elif len(below) >= 2:
+        pair = below[0], below[-1]
+    elif len(above) >= 2:
+        pair = above[0], above[-1]
+    else:
+        return levels[(below or above)[0]]
+    slope = (levels[pair[1]] - levels[pair[0]]) / (pair[1] - pair[0])
+    return levels[pair[0]] + slope * (code - pair[0])
+
+
 def search(above, bits=BITS):
     """Successive approximation of the trim code. above(code) is the comparator's answer, true when duty
     is above 50% at that code; a higher code raises duty. Returns the code and the trials in order."""
@@ -61,31 +120,44 @@ def mean_code(first, second):
     return (first + second + 1) // 2
 
 
-def read_columns(path, count):
-    """Rows of an ngspice wrdata file as columns: time and count signals."""
-    columns = [[] for _ in range(count + 1)]
-    with open(path) as table:
-        for number, line in enumerate(table, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 2 * count:
-                raise ValueError(f"{path} line {number} has {len(words)} fields, not {2 * count}")
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                raise ValueError(f"{path} line {number} is not numeric") from None
-            columns[0].append(values[0])
-            for signal in range(count):
-                columns[signal + 1].append(values[2 * signal + 1])
-    if len(columns[0]) < 2:
-        raise ValueError(f"{path} holds no waveform")
+def unchecked_sides(decisions, margin):
+    """Sides of 50% that no decision of one chop phase has checked yet. decisions are (code, duty_pct, hi)
+    with hi a bool. A duty more than margin from 50% has a known answer, and a wrong one raises."""
+    seen = set()
+    for code, duty_pct, hi in decisions:
+        if abs(duty_pct - 50) <= margin:
+            continue
+        high = duty_pct > 50
+        if hi != high:
+            raise ValueError(f"hi = {int(hi)} at code {code}, whose duty is {duty_pct:.2f}%")
+        seen.add("high" if high else "low")
+    return [side for side in ("low", "high") if side not in seen]
+
+
+def check_trim_sign(points, span=16):
+    """A higher trim code must raise duty: every pair of codes at least span apart, from (code, duty_pct)."""
+    for first_code, first_duty in points:
+        for second_code, second_duty in points:
+            if second_code - first_code >= span and second_duty <= first_duty:
+                raise ValueError(f"code {second_code} gives {second_duty:.2f}% and code {first_code} "
+                                 f"gives {first_duty:.2f}%, so a higher code does not raise duty")
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = [word.lower() for word in handle.readline().split()]
+            table = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as problem:
+        raise ValueError(f"{path}: unreadable ({problem})") from None
+    if table.size == 0 or table.shape[1] != len(header) or table.shape[0] < 2:
+        raise ValueError(f"{path}: no table of {len(header)} columns")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: data holds nan or inf")
+    columns = {}
+    for name in names:
+        if name.lower() not in header:
+            raise ValueError(f"{path}: no column {name}")
+        columns[name] = table[:, header.index(name.lower())]
     return columns
-
-
-def window(columns, start, end):
-    """The rows of columns whose time lies in [start, end]."""
-    rows = [index for index, moment in enumerate(columns[0]) if start <= moment <= end]
-    if len(rows) < 2:
-        raise ValueError(f"no waveform between {start} and {end}")
-    return [[column[index] for index in rows] for column in columns]
