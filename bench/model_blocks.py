@@ -410,9 +410,10 @@ def pump_table(env, cpu, code=ICP_CODE):
     middle = PUMP_VCTRL.index(PRESET)
     reference = 0.5 * (ups[middle] + downs[middle])
     on_time, charge, up, down = detector(env, PRESET, code, cpu)
-    # the long pulses give the shape against vctrl and the comparisons the gain that the loop sees
+    # The long pulses give the shape against vctrl and the comparisons the gain that the
+    # loop sees. The two part by up to a third at slow, so only a gross error fails here.
     up_scale, down_scale = up / ups[middle], down / downs[middle]
-    if not (0.7 < up_scale < 1.4 and 0.7 < down_scale < 1.4):
+    if not (0.5 < up_scale < 2 and 0.5 < down_scale < 2):
         raise BenchError(f"the detector's comparisons give {up * 1e6:.0f} and {down * 1e6:.0f} uA against "
                          f"the pump's own {ups[middle] * 1e6:.0f} and {downs[middle] * 1e6:.0f} uA")
     ups = [value * up_scale for value in ups]
