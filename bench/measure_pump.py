@@ -54,6 +54,11 @@ def charge_per_cycle(time, current, start, period, cycles):
     return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2)) / cycles
 
 
+def cycle_charges(time, current, starts, length):
+    """Charge that a current carries in each window [start, start + length]."""
+    return np.array([charge_per_cycle(time, current, start, length, 1) for start in starts])
+
+
 def fourier_peak(time, value, start, period, cycles, harmonic=1, points=400):
     """Peak amplitude of one harmonic of the cycle frequency, over whole cycles.
 
@@ -93,47 +98,71 @@ def rising_edges(time, value, level):
     return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
 
 
-def find_balance(charge, slope, first=0.0, runs=5, tolerance=0.0, largest=60e-12):
-    """Offset at which charge(offset) crosses zero, in at most runs calls of charge.
+def edge_offsets(ref_edges, fb_edges, nominal, reach):
+    """fb minus ref for the pair of edges found within reach of each nominal time."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    offsets = []
+    for when in nominal:
+        ref = ref_edges[np.abs(ref_edges - when) < reach]
+        fb = fb_edges[np.abs(fb_edges - when) < reach]
+        if len(ref) != 1 or len(fb) != 1:
+            raise MeasureError(f"{len(ref)} reference and {len(fb)} feedback edges near {when * 1e9:.3f} ns, "
+                               "one of each expected")
+        offsets.append(fb[0] - ref[0])
+    return np.array(offsets)
 
-    slope is the expected charge per second of offset (the pump current), used for the first
-    step. Once the zero is bracketed, the next offset is the secant's, or the bracket's middle
-    when the secant would leave the bracket. The result is the secant zero of the two best points."""
-    if slope <= 0 or runs < 2:
-        raise MeasureError("the search needs a positive slope and two runs or more")
-    points = [(first, charge(first))]
-    step = -points[0][1] / slope
-    step = math.copysign(min(max(abs(step), 1e-12), largest), step if step != 0 else 1.0)
-    points.append((first + step, charge(first + step)))
-    response = (points[1][1] - points[0][1]) / step
-    if response < slope / 4:
-        raise MeasureError(f"the charge moves {response * 1e3:.3g} fC/ps with the offset against about "
-                           f"{slope * 1e3:.3g} fC/ps expected: a dead zone or a reversed pump")
-    while len(points) < runs:
-        best = sorted(points, key=lambda point: abs(point[1]))
-        if abs(best[0][1]) <= tolerance:
-            break
-        below = [point for point in points if point[1] < 0]
-        above = [point for point in points if point[1] > 0]
-        (x0, q0), (x1, q1) = best[0], best[1]
-        guess = x0 - q0 * (x1 - x0) / (q1 - q0) if q1 != q0 else x0
-        if below and above:
-            low = max(below, key=lambda point: point[1])
-            high = min(above, key=lambda point: point[1])
-            left, right = sorted([low[0], high[0]])
-            if not left < guess < right:
-                guess = (left + right) / 2
-        elif abs(guess - x0) > largest:
-            guess = x0 + math.copysign(largest, guess - x0)
-        points.append((guess, charge(guess)))
-    best = sorted(points, key=lambda point: abs(point[1]))
-    (x0, q0), (x1, q1) = best[0], best[1]
-    if q0 == 0 or q1 == q0:
-        return x0, points
-    zero = x0 - q0 * (x1 - x0) / (q1 - q0)
-    if abs(zero - x0) > largest:
-        raise MeasureError(f"no balance within {largest * 1e12:.0f} ps of the search's points")
-    return zero, points
+
+def balance(offsets, charges, signs, expected_slope):
+    """Offset of zero net charge from cycles stepped up (+1) and down (-1) around a centre.
+
+    Each group must hold as many even cycles as odd ones, so that a load that alternates from
+    cycle to cycle cancels. The slope between the groups must be positive, because a reference
+    that leads further must charge the control node up, and near the expected pump current.
+    Returns the offset and the slope in coulombs a second of offset."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    signs = np.asarray(signs)
+    if not (len(offsets) == len(charges) == len(signs)) or len(signs) < 2:
+        raise MeasureError("offsets, charges and signs differ in length")
+    if not np.all((signs == 1) | (signs == -1)):
+        raise MeasureError("signs must be +1 or -1")
+    parity = np.arange(len(signs)) % 2
+    for sign in (1, -1):
+        group = parity[signs == sign]
+        if len(group) == 0 or 2 * np.sum(group) != len(group):
+            raise MeasureError("each step group needs as many even cycles as odd ones")
+    up, down = signs == 1, signs == -1
+    spread = offsets[up].mean() - offsets[down].mean()
+    if spread <= 0:
+        raise MeasureError("the stepped-up cycles do not lead the stepped-down ones")
+    slope = (charges[up].mean() - charges[down].mean()) / spread
+    if slope <= 0:
+        raise MeasureError(f"the charge falls by {-slope * 1e3:.3g} fC/ps as the reference leads further: "
+                           "the pump is reversed")
+    if not expected_slope / 2 < slope < 2 * expected_slope:
+        raise MeasureError(f"the charge moves {slope * 1e3:.3g} fC/ps with the offset against about "
+                           f"{expected_slope * 1e3:.3g} fC/ps expected")
+    return float(offsets.mean() - charges.mean() / slope), float(slope)
+
+
+def window_flags(points, vlow, vhigh, low_tap, high_tap, threshold):
+    """Check the window comparators against the stated polarity at control voltages clear of the taps.
+
+    vlow must be 1 below the low tap and 0 above it, vhigh 1 above the high tap and 0 below it.
+    Returns the list of (point, vlow, vhigh) read as logic levels."""
+    if not len(points) == len(vlow) == len(vhigh) or len(points) == 0:
+        raise MeasureError("points and comparator outputs differ in length")
+    read = []
+    for point, low, high in zip(points, vlow, vhigh):
+        if abs(point - low_tap) < 0.02 or abs(point - high_tap) < 0.02:
+            raise MeasureError(f"{point:.3f} V lies too near a tap for a known answer")
+        got = (int(low > threshold), int(high > threshold))
+        want = (int(point < low_tap), int(point > high_tap))
+        if got != want:
+            raise MeasureError(f"at {point:.3f} V vlow, vhigh read {got[0]}, {got[1]} and must be {want[0]}, {want[1]}")
+        read.append((point, *got))
+    return read
 
 
 def frequency(time, value, start, stop):

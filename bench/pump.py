@@ -15,26 +15,36 @@ PARENTS = ["analog/coil.spice", "analog/vco.spice"]
 FREF = 200e6
 PERIOD = 1 / FREF
 EDGE = 30e-12
-FIRST_EDGE = 2e-9
-SETTLE_CYCLES = 1.5
-CYCLES = 2
-LOCK_POINTS = (0.35, 0.6, 0.85)
+FIRST_EDGE = 1.5e-9
 ICP_CODE = 1
 ICP_NOMINAL = 300e-6
-# charge a second of offset near balance, a little under the pump current
-SLOPE = 0.8 * ICP_NOMINAL
-SEARCH_RUNS = 3
-TOLERANCE = ICP_NOMINAL * 0.1e-12
+LOCK_POINTS = (0.35, 0.6, 0.85)
+# the balance moves by under 2 ps over the window at every corner, so a mismatch sample runs the middle alone
+SAMPLE_POINTS = (0.6,)
 
-TARGET = 6.0e9
-START_CODE = 8
-KVCO_SPAN = 0.1
-VCO_STOP = 10e-9
-VCO_SETTLE = 3e-9
+# offsets are fb minus ref at the detector pins, at half supply
+CENTRE = 5e-12
+STEP = 15e-12
+SIGNS = (1, -1, -1, 1)
+BEFORE = 0.5e-9
+AFTER = 2.5e-9
+
+REACH = 0.5e-9
+START_LEAD = 0.5e-9
+
+WIRE_CLOCK = "10f"
+WIRE_VTUNE = "30f"
+
+WINDOW_POINTS = (0.25, 0.5, 0.75)
+TAPS = (0.35 / 1.2, 0.85 / 1.2)
+
+VCO_CODE = 8
+VCO_POINTS = (0.55, 0.65)
+VCO_STOP = 4e-9
+VCO_SETTLE = 2e-9
 VCO_STEP = 1 / (6.5e9 * 50)
 # the divider's injection input, 66 fF of cap_cmim on each output
 VCO_LOAD = "w=6.63u l=6.63u"
-
 
 
 def includes(env):
@@ -42,20 +52,156 @@ def includes(env):
     return [f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"', f'.include "{kit_cells()}"']
 
 
-def simulate(env, name, text, columns):
+def simulate(env, name, text, columns, cpu):
     folder = Path(env["SIGNOFF_DIR"])
-    _, cpu = ngspice.run(folder, name, text)
+    _, seconds = ngspice.run(folder, name, text)
+    cpu.append(seconds)
     data = folder / f"{name}.txt"
     try:
         result = measure.read_columns(data, columns)
     except MeasureError as problem:
         raise BenchError(f"{name}: {problem}") from None
     data.unlink()
-    return result, cpu
+    return result
 
 
 def band_sources(vdd, code):
     return [f"vband{bit} band{bit} 0 {vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value}" for time, value in points) + ")"
+
+
+def clock_source(vdd, rises, start_high=False, inverted=False):
+    """Pulses rising at the given times, each high for half a period."""
+    low, high = (vdd, 0) if inverted else (0, vdd)
+    points = [(0, high), (0.2e-9, high), (0.2e-9 + EDGE, low)] if start_high else [(0, low)]
+    for rise in rises:
+        points += [(rise, low), (rise + EDGE, high), (rise + PERIOD / 2, high), (rise + PERIOD / 2 + EDGE, low)]
+    return pwl(points)
+
+
+def detector_inputs(vdd, reference, feedback):
+    """ref and fb driven and loaded as in rudil: a kit buffer on each, the logic-clock divide-by-2s and wires."""
+    return [
+        f"vrefsource refin 0 {reference}",
+        "xrefbuffer ref refin vdd 0 sg13g2_buf_2",
+        f"cwire_ref ref 0 {WIRE_CLOCK}",
+        "xrefdivider vdd 0 ref clk_ref100 clk_ref100b div2",
+        "* a kit inverter stands for the output stage of div5, which drives the fb buffer",
+        f"vfbsource fbin 0 {feedback}",
+        "xfbdriver fb_divider fbin vdd 0 sg13g2_inv_1",
+        "xfbbuffer fb fb_divider vdd 0 sg13g2_buf_2",
+        f"cwire_fb fb 0 {WIRE_CLOCK}",
+        "xfbdivider vdd 0 fb clk_fb100 clk_fb100b div2",
+    ]
+
+
+def held_detector(vdd):
+    # the detector starts held, so every one of its nodes has a known level for the operating point
+    nodes = {"rst": 0, "held": vdd, "qu": 0, "qd": 0, "qun": vdd, "qdn": vdd, "rsth": vdd, "nu": 0, "nd": 0}
+    return ".nodeset " + " ".join(f"v(xpfd.{node})={level}" for node, level in nodes.items())
+
+
+def transient(stop, step, name, vectors):
+    return [
+        f".tran {step} {stop:.6e} 0 50p",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {name}.txt " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+
+
+def start_deck(env, name):
+    vdd = float(env["SIGNOFF_VDD"])
+    release = FIRST_EDGE - START_LEAD / 2
+    lines = [
+        f"detector start and edge timing {name}",
+        *includes(env),
+        "",
+        f"vsupply vdd 0 {vdd}",
+        f"vholdsource holdin 0 pwl(0 {vdd} {release:.6e} {vdd} {release + EDGE:.6e} 0)",
+        "xholdbuffer hold holdin vdd 0 sg13g2_buf_1",
+        "",
+        *detector_inputs(vdd, clock_source(vdd, [FIRST_EDGE - START_LEAD]),
+                         clock_source(vdd, [FIRST_EDGE], inverted=True)),
+        "",
+        "xpfd vdd 0 ref fb hold up upb dn dnb pfd",
+        *[f"xload{node} load{node} {node} vdd 0 sg13g2_inv_1" for node in ("up", "upb", "dn", "dnb")],
+        "",
+        held_detector(vdd),
+        ".option rshunt=1e9",
+        ".option reltol=1e-4",
+        *transient(FIRST_EDGE + PERIOD / 2 + 1.5e-9, "20p", name, ["v(ref)", "v(fb)", "v(up)", "v(dn)"]),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def detector_start(env, cpu):
+    """Check that a release between a reference edge and its feedback edge leaves the detector quiet.
+
+    The release waits for the next falling reference edge, so neither edge of the pair may pulse.
+    Returns fb minus ref at the pins for edges of the two sources that coincide."""
+    name = "detector_start"
+    vdd = float(env["SIGNOFF_VDD"])
+    columns = simulate(env, name, start_deck(env, name), ["time", "v(ref)", "v(fb)", "v(up)", "v(dn)"], cpu)
+    time = columns["time"]
+    ref = measure.rising_edges(time, columns["v(ref)"], vdd / 2)
+    fb = measure.rising_edges(time, columns["v(fb)"], vdd / 2)
+    try:
+        offset = measure.edge_offsets(ref, fb, [FIRST_EDGE - START_LEAD / 2], START_LEAD)[0] - START_LEAD
+    except MeasureError as problem:
+        raise BenchError(f"{name}: {problem}") from None
+    for pulse in ("v(up)", "v(dn)"):
+        if np.max(columns[pulse]) > vdd / 2:
+            raise BenchError(f"{name}: {pulse} pulsed after a release between a reference edge and its feedback edge")
+    return offset
+
+
+def window_deck(env, name):
+    vdd = float(env["SIGNOFF_VDD"])
+    first, last = WINDOW_POINTS[0] * vdd, WINDOW_POINTS[-1] * vdd
+    step = (WINDOW_POINTS[1] - WINDOW_POINTS[0]) * vdd
+    lines = [
+        f"window comparator polarity {name}",
+        *includes(env),
+        "",
+        f"vsupply vdd 0 {vdd}",
+        f"ven en 0 {vdd}",
+        "vpreset preset 0 0",
+        "vcontrol vctrl 0 0",
+        "xlpf vdd 0 vctrl preset vtap_lo vtap_hi lpf",
+        "xvwin vdd 0 vctrl vtap_lo vtap_hi vlow vhigh en vwin",
+        "",
+        ".option rshunt=1e9",
+        f".dc vcontrol {first:.4f} {last + step / 2:.4f} {step:.4f}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {name}.txt v(vctrl) v(vlow) v(vhigh)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def window_polarity(env, cpu):
+    name = "window_polarity"
+    vdd = float(env["SIGNOFF_VDD"])
+    columns = simulate(env, name, window_deck(env, name), ["v(vctrl)", "v(vlow)", "v(vhigh)"], cpu)
+    if len(columns["v(vctrl)"]) != len(WINDOW_POINTS):
+        raise BenchError(f"{name}: {len(columns['v(vctrl)'])} points where {len(WINDOW_POINTS)} were swept")
+    try:
+        return measure.window_flags(columns["v(vctrl)"], columns["v(vlow)"], columns["v(vhigh)"],
+                                    TAPS[0] * vdd, TAPS[1] * vdd, vdd / 2)
+    except MeasureError as problem:
+        raise BenchError(f"{name}: {problem}") from None
 
 
 def vco_deck(env, name, code, vtune):
@@ -93,8 +239,7 @@ def vco_deck(env, name, code, vtune):
 
 def vco_frequency(env, code, vtune, cpu):
     name = f"vco_code{code:02d}_v{round(vtune * 1000):04d}"
-    columns, seconds = simulate(env, name, vco_deck(env, name, code, vtune), ["time", "v(outp)", "v(outn)"])
-    cpu.append(seconds)
+    columns = simulate(env, name, vco_deck(env, name, code, vtune), ["time", "v(outp)", "v(outn)"], cpu)
     differential = columns["v(outp)"] - columns["v(outn)"]
     if np.ptp(differential[columns["time"] >= VCO_SETTLE]) < 0.1:
         raise BenchError(f"{name}: the VCO does not oscillate")
@@ -104,33 +249,11 @@ def vco_frequency(env, code, vtune, cpu):
         raise BenchError(f"{name}: {problem}") from None
 
 
-def nearest_code(env, cpu):
-    """Band code whose frequency at 0.6 V lies nearest the target, in at most four runs."""
-    found = {START_CODE: vco_frequency(env, START_CODE, 0.6, cpu)}
-    # a higher code adds bank capacitance and lowers the frequency
-    neighbour = START_CODE - 1 if found[START_CODE] < TARGET else START_CODE + 1
-    found[neighbour] = vco_frequency(env, neighbour, 0.6, cpu)
-    step = abs(found[START_CODE] - found[neighbour])
-    if step <= 0:
-        raise BenchError("two band codes give the same frequency")
-    for _ in range(2):
-        best = min(found, key=lambda code: abs(found[code] - TARGET))
-        guess = best + round((found[best] - TARGET) / step)
-        guess = min(max(guess, 0), 15)
-        if guess in found:
-            break
-        found[guess] = vco_frequency(env, guess, 0.6, cpu)
-    return min(found, key=lambda code: abs(found[code] - TARGET)), found
-
-
-def equilibrium_deck(env, name, code, vctrl, offset):
+def equilibrium_deck(env, name, vctrl, rises, fb_rises):
     vdd = float(env["SIGNOFF_VDD"])
-    low = "0"
-    high = f"{vdd}"
-    width = PERIOD / 2 - EDGE
-    stop = FIRST_EDGE + (SETTLE_CYCLES + CYCLES + 0.5) * PERIOD
+    stop = FIRST_EDGE + (len(rises) - 1) * PERIOD + AFTER + 0.05e-9
     lines = [
-        f"pump equilibrium vctrl {vctrl} offset {offset * 1e12:.3f} ps",
+        f"pump equilibrium {name}",
         *includes(env),
         "",
         f"vsupply vdd 0 {vdd}",
@@ -138,121 +261,100 @@ def equilibrium_deck(env, name, code, vctrl, offset):
         f"vbiassupply vdd_bias 0 {vdd}",
         f"ven en 0 {vdd}",
         "vpreset preset 0 0",
-        f"vicp0 icp0 0 {high if ICP_CODE & 1 else low}",
-        f"vicp1 icp1 0 {high if ICP_CODE & 2 else low}",
-        *band_sources(vdd, code),
+        f"vicp0 icp0 0 {vdd if ICP_CODE & 1 else 0}",
+        f"vicp1 icp1 0 {vdd if ICP_CODE & 2 else 0}",
+        *band_sources(vdd, VCO_CODE),
+        f"vholdsource holdin 0 pwl(0 {vdd} 0.05n {vdd} {0.05e-9 + EDGE:.4e} 0)",
+        "xholdbuffer hold holdin vdd 0 sg13g2_buf_1",
         "",
-        "* clocks, each through a kit inverter",
-        f"vrefsource refin 0 pulse({vdd} 0 {FIRST_EDGE:.4e} {EDGE:.4e} {EDGE:.4e} {width:.4e} {PERIOD:.4e})",
-        f"vfbsource fbin 0 pulse({vdd} 0 {FIRST_EDGE + offset:.4e} {EDGE:.4e} {EDGE:.4e} {width:.4e} {PERIOD:.4e})",
-        "xrefinverter ref refin vdd 0 sg13g2_inv_1",
-        "xfbinverter fb fbin vdd 0 sg13g2_inv_1",
+        *detector_inputs(vdd, clock_source(vdd, rises, start_high=True), clock_source(vdd, fb_rises, inverted=True)),
         "",
         "xbias vdd_bias 0 en nbias_vco nbias_ilfd vinj nbias_c2c iref_cp bias",
-        "xpfd vdd 0 ref fb preset up upb dn dnb pfd",
+        "xpfd vdd 0 ref fb hold up upb dn dnb pfd",
         "xcp vdd_pump 0 up upb dn dnb pump_out iref_cp icp0 icp1 en cp",
         "vmeter pump_out vctrl 0",
         "xlpf vdd 0 vctrl preset vtap_lo vtap_hi lpf",
         "xvwin vdd 0 vctrl vtap_lo vtap_hi vlow vhigh en vwin",
+        f"cwire_vtune vctrl 0 {WIRE_VTUNE}",
         "",
-        "* the VCO bank's varactors load vtune; its tank nodes sit at the supply",
-        "xbank vdd vdd vctrl band0 band1 band2 band3 vdd 0 vco_bank",
+        "* both banks' varactors load vtune; their tank nodes sit at the supply",
+        "xvcobank vdd vdd vctrl band0 band1 band2 band3 vdd 0 vco_bank",
+        "xilfdbank vdd vdd vctrl band0 band1 band2 band3 vdd 0 ilfd_bank",
         "",
         f".ic v(vctrl)={vctrl} v(xlpf.zero)={vctrl}",
+        held_detector(vdd),
         "* 1 gohm from every node keeps the operating point well posed, so gmin stepping holds the initial condition",
         ".option rshunt=1e9",
         "* the net charge is a small difference of two large ones and needs the tighter tolerance",
         ".option reltol=1e-4",
-        f".tran 10p {stop:.4e} 0 50p",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata {name}.txt v(vctrl) i(vmeter) v(ref) v(fb) i(vpump) i(vbiassupply)",
-        ".endc",
-        ".end",
+        *transient(stop, "100p", name, ["v(vctrl)", "i(vmeter)", "v(ref)", "v(fb)", "i(vpump)", "i(vbiassupply)"]),
     ]
     return "\n".join(lines) + "\n"
 
 
-def equilibrium(env, code, vctrl, offset, cpu):
-    name = f"pump_v{round(vctrl * 1000):04d}_o{round(offset * 1e15):+08d}"
-    names = ["time", "v(vctrl)", "i(vmeter)", "v(ref)", "v(fb)", "i(vpump)", "i(vbiassupply)"]
-    columns, seconds = simulate(env, name, equilibrium_deck(env, name, code, vctrl, offset), names)
-    cpu.append(seconds)
+def equilibrium(env, vctrl, edge_offset, cpu):
+    """Balance offset, slope, ripple and supply power at one control voltage."""
+    name = f"pump_v{round(vctrl * 1000):04d}"
     vdd = float(env["SIGNOFF_VDD"])
+    nominal = FIRST_EDGE + PERIOD * np.arange(len(SIGNS))
+    wanted = CENTRE + STEP * np.array(SIGNS)
+    rises = nominal + edge_offset - wanted
+    names = ["time", "v(vctrl)", "i(vmeter)", "v(ref)", "v(fb)", "i(vpump)", "i(vbiassupply)"]
+    columns = simulate(env, name, equilibrium_deck(env, name, vctrl, rises, nominal), names, cpu)
     time = columns["time"]
-    start = FIRST_EDGE + SETTLE_CYCLES * PERIOD
-    for clock in ("v(ref)", "v(fb)"):
-        edges = measure.rising_edges(time, columns[clock], vdd / 2)
-        edges = edges[edges > FIRST_EDGE - PERIOD / 2]
-        if len(edges) < SETTLE_CYCLES + CYCLES or np.max(np.abs(np.diff(edges) - PERIOD)) > 5e-12:
-            raise BenchError(f"{name}: {clock} does not run at the reference period")
     vtune = columns["v(vctrl)"]
-    if np.min(vtune) < vctrl - 0.2 or np.max(vtune) > vctrl + 0.2:
-        raise BenchError(f"{name}: the control voltage left {vctrl} V by over 0.2 V")
+    if np.min(vtune) < vctrl - 0.05 or np.max(vtune) > vctrl + 0.05:
+        raise BenchError(f"{name}: the control voltage left {vctrl} V by over 50 mV")
+    ref = measure.rising_edges(time, columns["v(ref)"], vdd / 2)
+    fb = measure.rising_edges(time, columns["v(fb)"], vdd / 2)
     try:
-        charge = measure.charge_per_cycle(time, columns["i(vmeter)"], start, PERIOD, CYCLES)
-        ripple = measure.fourier_peak(time, vtune, start, PERIOD, CYCLES)
-        pump = -measure.charge_per_cycle(time, columns["i(vpump)"], start, PERIOD, CYCLES) * FREF * vdd
-        bias = -measure.charge_per_cycle(time, columns["i(vbiassupply)"], start, PERIOD, CYCLES) * FREF * vdd
+        offsets = measure.edge_offsets(ref, fb, nominal, REACH)
+        if np.max(np.abs(offsets - wanted)) > 10e-12:
+            raise MeasureError(f"offsets {np.round(offsets * 1e12, 1)} ps missed {np.round(wanted * 1e12, 1)} ps")
+        charges = measure.cycle_charges(time, columns["i(vmeter)"], nominal - BEFORE, BEFORE + AFTER)
+        offset, slope = measure.balance(offsets, charges, SIGNS, ICP_NOMINAL)
+        start, cycles = nominal[0] - BEFORE, len(SIGNS) - 1
+        ripple = measure.fourier_peak(time, vtune, start, PERIOD, cycles)
+        pump = -measure.charge_per_cycle(time, columns["i(vpump)"], start, PERIOD, cycles) * FREF * vdd
+        bias = -measure.charge_per_cycle(time, columns["i(vbiassupply)"], start, PERIOD, cycles) * FREF * vdd
     except MeasureError as problem:
         raise BenchError(f"{name}: {problem}") from None
-    print(f"# {name}: {charge * 1e15:+.3f} fC a cycle, ripple {ripple * 1e3:.3f} mV, {seconds:.1f} s cpu",
-          file=sys.stderr)
-    return charge, ripple, pump, bias
+    print(f"# {name}: " + ", ".join(f"{o * 1e12:+.2f} ps {q * 1e15:+.3f} fC" for o, q in zip(offsets, charges))
+          + f"; balance {offset * 1e12:+.2f} ps, {slope * 1e3:.3f} fC/ps, ripple {ripple * 1e3:.3f} mV", file=sys.stderr)
+    return offset, slope, ripple, pump, bias
 
 
 def run(env):
     cpu = []
-    code, found = nearest_code(env, cpu)
-    print(f"# band code {code}: " + ", ".join(f"{c}: {f / 1e9:.4f} GHz" for c, f in sorted(found.items())),
-          file=sys.stderr)
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    for point, low, high in window_polarity(env, cpu):
+        print(f"# vctrl {point:.3f} V: vlow {low}, vhigh {high}", file=sys.stderr)
+    edge_offset = detector_start(env, cpu)
+    print(f"# detector quiet through a straddled release; fb lags ref by {edge_offset * 1e12:.1f} ps "
+          "for coincident source edges", file=sys.stderr)
 
-    errors, spurs, gains, ripples = [], [], [], []
-    pump_power = bias_power = None
-    for vctrl in LOCK_POINTS:
-        low = vco_frequency(env, code, vctrl - KVCO_SPAN / 2, cpu)
-        high = vco_frequency(env, code, vctrl + KVCO_SPAN / 2, cpu)
-        kvco = (high - low) / KVCO_SPAN
-        if kvco <= 0:
-            raise BenchError(f"the VCO gain at {vctrl} V is not positive ({kvco / 1e6:.1f} MHz/V)")
-
-        results = {}
-
-        def charge(offset):
-            results[offset] = equilibrium(env, code, vctrl, offset, cpu)
-            return results[offset][0]
-
-        try:
-            offset, points = measure.find_balance(charge, SLOPE, runs=SEARCH_RUNS, tolerance=TOLERANCE)
-        except MeasureError as problem:
-            raise BenchError(f"vctrl {vctrl} V: {problem}") from None
-        closest = min(results, key=lambda point: abs(point - offset))
-        _, ripple, pump, bias = results[closest]
-        spur = measure.spur_dbc(kvco, ripple, FREF)
-        print(f"# vctrl {vctrl} V: offset {offset * 1e12:+.2f} ps, kvco {kvco / 1e6:.1f} MHz/V, "
-              f"ripple {ripple * 1e3:.3f} mV, spur {spur:.1f} dBc", file=sys.stderr)
-        errors.append(offset)
-        spurs.append(spur)
-        gains.append(kvco)
-        ripples.append(ripple)
-        if vctrl == 0.6:
-            pump_power, bias_power = pump, bias
-
+    results = {vctrl: equilibrium(env, vctrl, edge_offset, cpu) for vctrl in (SAMPLE_POINTS if sample else LOCK_POINTS)}
+    errors = [result[0] for result in results.values()]
     phase_error, _ = measure.worst(errors)
-    spur, _ = measure.worst(spurs, key=lambda value: value)
+    middle = results.get(0.6, next(iter(results.values())))
     figures = {
         "phase_error_ps": abs(phase_error) * 1e12,
-        "spur_dbc": spur,
-        "ripple_mv": max(ripples) * 1e3,
-        "kvco_min_mhz_per_v": min(gains) / 1e6,
-        "kvco_max_mhz_per_v": max(gains) / 1e6,
-        "band_code": code,
-        "pump_power_mw": pump_power * 1e3,
-        "bias_power_mw": bias_power * 1e3,
-        "cpu_s": sum(cpu),
+        "phase_offset_ps": phase_error * 1e12,
+        "pump_gain_ua": min(result[1] for result in results.values()) * 1e6,
+        "pump_power_mw": middle[3] * 1e3,
+        "bias_power_mw": middle[4] * 1e3,
     }
+
+    # the spur is judged at the corners alone, so a mismatch sample skips the oscillator runs
+    if not sample:
+        low, high = (vco_frequency(env, VCO_CODE, vtune, cpu) for vtune in VCO_POINTS)
+        kvco = (high - low) / (VCO_POINTS[1] - VCO_POINTS[0])
+        if kvco <= 0:
+            raise BenchError(f"the VCO gain at code {VCO_CODE} is not positive ({kvco / 1e6:.1f} MHz/V)")
+        ripples = [result[2] for result in results.values()]
+        spur, _ = measure.worst([measure.spur_dbc(kvco, ripple, FREF) for ripple in ripples], key=lambda value: value)
+        figures |= {"spur_dbc": spur, "ripple_mv": max(ripples) * 1e3, "kvco_mhz_per_v": kvco / 1e6}
+    figures["cpu_s"] = sum(cpu)
     ngspice.print_figures(figures)
 
 

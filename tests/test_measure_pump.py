@@ -57,19 +57,80 @@ def test_spur_needs_gain_and_ripple():
         pump.spur_dbc(200e6, 0, 200e6)
 
 
-def test_balance_of_a_linear_pump():
-    offset, points = pump.find_balance(lambda x: 400e-6 * (x - 12e-12), 320e-6, runs=4)
-    assert offset == pytest.approx(12e-12, abs=0.01e-12)
-    assert len(points) <= 4
-    offset, _ = pump.find_balance(lambda x: 400e-6 * (x + 7e-12), 320e-6, runs=4)
-    assert offset == pytest.approx(-7e-12, abs=0.01e-12)
+def test_cycle_charges_of_a_pulse_train():
+    time = np.linspace(0, 20e-9, 20001)
+    pulse = np.where((time % PERIOD) < 100e-12, 300e-6, 0.0) * np.where(time < 10e-9, 1, -1)
+    charges = pump.cycle_charges(time, pulse, [0, 5e-9, 10e-9, 15e-9], PERIOD / 2)
+    assert charges == pytest.approx([30e-15, 30e-15, -30e-15, -30e-15], rel=0.02)
+    with pytest.raises(MeasureError):
+        pump.cycle_charges(time, pulse, [18e-9], PERIOD)
+
+
+def test_edge_offsets_keep_their_sign():
+    ref = np.array([1.0e-9, 6.0e-9, 11.0e-9])
+    fb = ref + np.array([12e-12, -7e-12, 3e-12])
+    offsets = pump.edge_offsets(ref, fb, [1e-9, 6e-9, 11e-9], 0.5e-9)
+    assert offsets == pytest.approx([12e-12, -7e-12, 3e-12], abs=1e-15)
+    with pytest.raises(MeasureError):
+        pump.edge_offsets(ref, fb[:2], [1e-9, 6e-9, 11e-9], 0.5e-9)
+    with pytest.raises(MeasureError):
+        pump.edge_offsets(np.sort(np.concatenate([ref, ref + 0.1e-9])), fb, [1e-9], 0.5e-9)
+
+
+SIGNS = (1, -1, -1, 1)
+
+
+def linear_pump(centre, step, balance, slope, alternation):
+    offsets = centre + step * np.array(SIGNS) + np.array([0.5, -0.5, 0.5, -0.5]) * 1e-12
+    charges = slope * (offsets - balance) + alternation * np.array([1, -1, 1, -1])
+    return offsets, charges
+
+
+def test_balance_of_a_linear_pump_with_alternating_load():
+    offsets, charges = linear_pump(5e-12, 15e-12, 9e-12, 300e-6, 1e-15)
+    offset, slope = pump.balance(offsets, charges, SIGNS, 300e-6)
+    assert offset == pytest.approx(9e-12, abs=0.05e-12)
+    assert slope == pytest.approx(300e-6, rel=0.01)
+    offsets, charges = linear_pump(5e-12, 15e-12, -12e-12, 200e-6, -1e-15)
+    offset, slope = pump.balance(offsets, charges, SIGNS, 300e-6)
+    assert offset == pytest.approx(-12e-12, abs=0.05e-12)
+    assert slope == pytest.approx(200e-6, rel=0.01)
 
 
 def test_reversed_pump_and_dead_zone_fail():
+    offsets, charges = linear_pump(5e-12, 15e-12, 9e-12, 300e-6, 0)
+    with pytest.raises(MeasureError, match="reversed"):
+        pump.balance(offsets, -charges, SIGNS, 300e-6)
     with pytest.raises(MeasureError):
-        pump.find_balance(lambda x: -400e-6 * (x - 12e-12), 320e-6)
+        pump.balance(offsets, charges / 10, SIGNS, 300e-6)
     with pytest.raises(MeasureError):
-        pump.find_balance(lambda x: 1e-15, 320e-6)
+        pump.balance(offsets, charges * 10, SIGNS, 300e-6)
+
+
+def test_balance_needs_both_cycle_parities_in_each_group():
+    offsets, charges = linear_pump(5e-12, 15e-12, 9e-12, 300e-6, 0)
+    with pytest.raises(MeasureError):
+        pump.balance(offsets, charges, (1, -1, 1, -1), 300e-6)
+    with pytest.raises(MeasureError):
+        pump.balance(offsets[:3], charges, SIGNS, 300e-6)
+    with pytest.raises(MeasureError):
+        pump.balance(offsets, charges, (1, -1, -1, 2), 300e-6)
+    with pytest.raises(MeasureError):
+        pump.balance(offsets, charges, (-1, 1, 1, -1), 300e-6)
+
+
+def test_window_comparators_against_the_stated_polarity():
+    points = [0.30, 0.60, 0.90]
+    read = pump.window_flags(points, [1.2, 0.0, 0.0], [0.0, 0.0, 1.2], 0.35, 0.85, 0.6)
+    assert read == [(0.30, 1, 0), (0.60, 0, 0), (0.90, 0, 1)]
+    with pytest.raises(MeasureError, match="vlow"):
+        pump.window_flags(points, [0.0, 1.2, 1.2], [0.0, 0.0, 1.2], 0.35, 0.85, 0.6)
+    with pytest.raises(MeasureError):
+        pump.window_flags(points, [1.2, 0.0, 0.0], [1.2, 0.0, 0.0], 0.35, 0.85, 0.6)
+    with pytest.raises(MeasureError):
+        pump.window_flags([0.36], [1.2], [0.0], 0.35, 0.85, 0.6)
+    with pytest.raises(MeasureError):
+        pump.window_flags(points, [1.2, 0.0], [0.0, 0.0, 1.2], 0.35, 0.85, 0.6)
 
 
 def test_worst_in_both_orders():
