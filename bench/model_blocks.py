@@ -26,6 +26,7 @@ OSCILLATORS = {
 START = 4e-9
 # a band change kicks the tank, and the frequency takes about 1.5 ns to settle
 SETTLE = 1.5e-9
+SETTLED = 5e-4
 EDGE = 20e-12
 
 # the control voltage is driven past the grid because the bank's 10 kohm
@@ -152,10 +153,16 @@ def survey(env, which, cpu):
     for index, (start, code) in enumerate(schedule):
         end = schedule[index + 1][0] if index + 1 < len(schedule) else stop
         begin = max(start, end - dwell) + SETTLE
+        middle = 0.5 * (begin + end)
         try:
             found[code] = measure.window_frequency(edges, begin, end, least=4, per_cycle=2)
+            early = measure.window_frequency(edges, begin, middle, least=1, per_cycle=2)
+            late = measure.window_frequency(edges, middle, end, least=1, per_cycle=2)
         except MeasureError as problem:
             raise BenchError(f"{name}, code {code}: {problem}") from None
+        if abs(late / early - 1) > SETTLED:
+            raise BenchError(f"{name}, code {code}: the frequency still moves by {abs(late / early - 1):.2%} "
+                             f"after the band change")
         inside = (time >= begin) & (time <= end)
         swings[code] = float(np.ptp(differential[inside])) / 2
     return found, swings
