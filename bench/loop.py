@@ -32,7 +32,8 @@ DRIFT_CYCLES = 400
 
 def measure_parameters(env, cpu):
     """Every block measured at the corner and fitted into the model's parameters."""
-    table, points, swings, centre, ramped = blocks.tuning_table(env, cpu)
+    low, high, preset = blocks.window_taps(env, cpu)
+    table, points, swings, centre, ramped = blocks.tuning_table(env, (low, high), cpu)
     errors, free_points = blocks.ratio_errors(env, table, centre, cpu)
     below, above = blocks.lock_range(env, centre, swings[centre], free_points[centre], cpu)
     pump, on_time = blocks.pump_table(env, cpu)
@@ -56,8 +57,8 @@ def measure_parameters(env, cpu):
         "filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2},
         "pfd": {"on_time_s": on_time},
         "dividers": {"delay_s": delay, "ratio": 10},
-        "window_v": list(blocks.WINDOW),
-        "preset_v": blocks.PRESET,
+        "window_v": [low, high],
+        "preset_v": preset,
     }
     try:
         return save_parameters(parameters, Path(env["SIGNOFF_DIR"]) / "parameters.json")

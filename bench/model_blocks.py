@@ -11,7 +11,6 @@ from ngspice import BenchError
 
 ROOT = Path(os.getcwd())
 CODES = range(16)
-WINDOW = (0.35, 0.85)
 PRESET = 0.6
 TARGETS = (5.85e9, 6.0e9, 6.15e9)
 
@@ -214,9 +213,9 @@ def anchored(rows, points):
     return {code: row * points[code] / np.interp(PRESET, GRID, row) for code, row in rows.items()}
 
 
-def reaches(row, target, margin=0.0):
-    inside = (GRID >= WINDOW[0] - 1e-9) & (GRID <= WINDOW[1] + 1e-9)
-    return row[inside].min() - margin <= target <= row[inside].max() + margin
+def reaches(row, target, window, margin=0.0):
+    low, high = np.interp(window, GRID, row)
+    return low - margin <= target <= high + margin
 
 
 def shaped(rows, points, code):
@@ -226,17 +225,17 @@ def shaped(rows, points, code):
     return rows[nearest] * points[code] / at_preset
 
 
-def tuning_table(env, cpu):
+def tuning_table(env, window, cpu):
     """The VCO's tuning table. The code nearest 6.0 GHz is ramped first, and then every
     code whose curve, shaped like its nearest ramped neighbour, comes within
-    PREDICT_MARGIN of an accepted frequency inside the window."""
+    PREDICT_MARGIN of an accepted frequency inside the window (low, high)."""
     points, swings = survey(env, "vco", cpu)
     log("vco at 0.6 V: " + ", ".join(f"{code}: {f / 1e9:.4f}" for code, f in points.items()))
     centre = min(points, key=lambda code: abs(points[code] - TARGETS[1]))
     rows = anchored(ramps(env, "vco", [centre], cpu, "vco_ramp_centre"), points)
     for attempt in range(2):
         needed = [code for code in CODES if code not in rows
-                  and any(reaches(shaped(rows, points, code), target, PREDICT_MARGIN) for target in TARGETS)]
+                  and any(reaches(shaped(rows, points, code), target, window, PREDICT_MARGIN) for target in TARGETS)]
         if not needed:
             break
         rows.update(anchored(ramps(env, "vco", needed, cpu, f"vco_ramps_{attempt + 1}"), points))
@@ -244,7 +243,7 @@ def tuning_table(env, cpu):
     for code, row in enumerate(table):
         if np.any(np.diff(row) <= 0):
             raise BenchError(f"code {code}: the frequency does not rise with vtune")
-        if code not in rows and any(reaches(row, target) for target in TARGETS):
+        if code not in rows and any(reaches(row, target, window) for target in TARGETS):
             raise BenchError(f"code {code} reaches an accepted frequency but was not ramped")
     for code in range(15):
         if np.interp(PRESET, GRID, table[code + 1]) >= np.interp(PRESET, GRID, table[code]):
@@ -476,6 +475,34 @@ def loop_filter(env, cpu):
         return measure.fit_filter(columns["frequency"], admittance, FILTER_TOLERANCE)
     except MeasureError as problem:
         raise BenchError(f"{name}: {problem}") from None
+
+
+def taps_deck(env):
+    vdd = float(env["SIGNOFF_VDD"])
+    return [
+        "window taps and preset level",
+        *includes(env),
+        "",
+        f"vsupply vdd 0 {vdd}",
+        f"ven en 0 {vdd}",
+        f"vpreset preset 0 {vdd}",
+        "xlpf vdd 0 vtune preset vtap_lo vtap_hi lpf",
+        "xvwin vdd 0 vtune vtap_lo vtap_hi vlow vhigh en vwin",
+        "xvcobank vdd vdd vtune 0 0 0 0 vdd 0 vco_bank",
+        "xilfdbank vdd vdd vtune 0 0 0 0 vdd 0 ilfd_bank",
+        ".tran 10p 100p",
+    ]
+
+
+def window_taps(env, cpu):
+    """The window comparators' taps and the level that preset holds vtune at, which follow vdd."""
+    name = "taps"
+    columns = run_deck(env, name, taps_deck(env), ["time", "v(vtune)", "v(vtap_lo)", "v(vtap_hi)"], cpu)
+    low, high, preset = columns["v(vtap_lo)"][-1], columns["v(vtap_hi)"][-1], columns["v(vtune)"][-1]
+    if not 0 < low < preset < high < float(env["SIGNOFF_VDD"]):
+        raise BenchError(f"{name}: taps at {low:.3f} and {high:.3f} V around a preset of {preset:.3f} V")
+    log(f"{name}: window {low:.3f} to {high:.3f} V, preset {preset:.3f} V")
+    return float(low), float(high), float(preset)
 
 
 DIVIDER_STOP = 14e-9

@@ -1,3 +1,4 @@
+import bisect
 import math
 
 import numpy as np
@@ -15,6 +16,7 @@ class Curve:
     def __init__(self, x, y):
         self.x = np.asarray(x, dtype=float)
         self.y = np.asarray(y, dtype=float)
+        self.grid = self.x.tolist()
         secant = np.diff(self.y) / np.diff(self.x)
         slope = np.empty_like(self.y)
         slope[0], slope[-1] = secant[0], secant[-1]
@@ -24,9 +26,9 @@ class Curve:
         self.slope = slope
 
     def _segment(self, v):
-        index = int(np.clip(np.searchsorted(self.x, v) - 1, 0, len(self.x) - 2))
-        width = self.x[index + 1] - self.x[index]
-        return index, width, (v - self.x[index]) / width
+        index = min(max(bisect.bisect_left(self.grid, v) - 1, 0), len(self.grid) - 2)
+        width = self.grid[index + 1] - self.grid[index]
+        return index, width, (v - self.grid[index]) / width
 
     def value(self, v):
         if v <= self.x[0]:
@@ -454,7 +456,7 @@ class Loop:
         self.advance(self._next_reference + (settle_cycles - 0.5) / self.f_ref_hz)
         return vtune
 
-    def step_response(self, step_s, cycles, start="lock", vtune_start=None):
+    def step_response(self, step_s, cycles, start=None, vtune_start=None):
         """Phase error (feedback edge less reference edge, positive when the
         feedback is late) at each reference edge after the reference is moved
         step_s earlier. With start="lock" the step is applied in lock. With
@@ -462,9 +464,12 @@ class Loop:
         before a feedback edge, and the reference edge is placed step_s ahead of
         that feedback edge, so the first comparison carries the step. vtune_start
         replaces the preset level for that start, for a preset that holds vtune
-        a little away from preset_v."""
+        a little away from preset_v. Without start, the loop starts from preset
+        when vtune_start is given and in lock otherwise."""
         if cycles < 1:
             raise ValueError("at least one cycle is needed")
+        if start is None:
+            start = "lock" if vtune_start is None else "preset"
         if vtune_start is not None and start != "preset":
             raise ValueError("vtune_start applies to start='preset' only")
         period = 1 / self.f_ref_hz

@@ -130,3 +130,24 @@ def test_stage_delay_takes_the_latest_trigger():
     assert stage_delay(triggers, outputs, 0.0) == pytest.approx(60e-12)
     with pytest.raises(MeasureError):
         stage_delay(triggers, outputs, 10e-9)
+
+
+def test_reaches_within_the_window_only():
+    from model_blocks import GRID, reaches
+
+    row = 6.0e9 + 200e6 * (GRID - 0.6)
+    assert reaches(row, 5.96e9, (0.35, 0.85))
+    assert not reaches(row, 5.94e9, (0.35, 0.85))
+    assert reaches(row, 5.94e9, (0.3, 0.85))
+    assert reaches(row, 5.94e9, (0.35, 0.85), margin=11e6)
+
+
+def test_shaped_and_anchored_rows():
+    from model_blocks import GRID, anchored, shaped
+
+    row = 6.0e9 + 200e6 * (GRID - 0.6)
+    rows = anchored({6: row * 0.999}, {6: 6.0e9, 9: 5.8e9})
+    assert np.interp(0.6, GRID, rows[6]) == pytest.approx(6.0e9)
+    other = shaped(rows, {6: 6.0e9, 9: 5.8e9}, 9)
+    assert np.interp(0.6, GRID, other) == pytest.approx(5.8e9)
+    assert np.allclose(other / rows[6], 5.8 / 6.0)
