@@ -19,13 +19,14 @@ GRID = np.round(np.arange(0.25, 0.951, 0.025), 3)
 
 # time step, time at each survey code, and half-width of the local fits to a ramp
 OSCILLATORS = {
-    "vco": {"step": 3e-12, "dwell": 2.2e-9, "half_width": 0.05},
-    "ilfd": {"step": 8e-12, "dwell": 3e-9, "half_width": 0.12},
+    "vco": {"step": 3e-12, "dwell": 2.7e-9, "half_width": 0.05},
+    "ilfd": {"step": 8e-12, "dwell": 3.5e-9, "half_width": 0.12},
 }
 START = 4e-9
-# a band change kicks the tank, and the frequency takes about 1.5 ns to settle
-SETTLE = 1.5e-9
-SETTLED = 5e-4
+# A band change kicks the tank. Its frequency is within 0.05% after 1.5 ns at
+# typical, and within 0.1% after 2 ns at slow, where the swing settles slowly.
+SETTLE = 2e-9
+SETTLED = 1.5e-3
 EDGE = 20e-12
 
 # the control voltage is driven past the grid because the bank's 10 kohm
