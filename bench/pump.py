@@ -30,7 +30,11 @@ BEFORE = 0.5e-9
 AFTER = 2.5e-9
 
 REACH = 0.5e-9
-START_LEAD = 0.5e-9
+
+# the start run releases hold between a reference edge and a feedback edge 1.5 ns later, far
+# enough apart that the detector's own reset delay cannot hide a release that is not retimed
+START_FEEDBACK = 2.0e-9
+START_LEAD = 1.5e-9
 
 WIRE_CLOCK = "10f"
 WIRE_VTUNE = "30f"
@@ -56,6 +60,7 @@ def simulate(env, name, text, columns, cpu):
     folder = Path(env["SIGNOFF_DIR"])
     _, seconds = ngspice.run(folder, name, text)
     cpu.append(seconds)
+    print(f"# {name}: {seconds:.1f} s cpu", file=sys.stderr)
     data = folder / f"{name}.txt"
     try:
         result = measure.read_columns(data, columns)
@@ -119,7 +124,8 @@ def transient(stop, step, name, vectors):
 
 def start_deck(env, name):
     vdd = float(env["SIGNOFF_VDD"])
-    release = FIRST_EDGE - START_LEAD / 2
+    reference = START_FEEDBACK - START_LEAD
+    release = reference + 0.5e-9
     lines = [
         f"detector start and edge timing {name}",
         *includes(env),
@@ -128,8 +134,7 @@ def start_deck(env, name):
         f"vholdsource holdin 0 pwl(0 {vdd} {release:.6e} {vdd} {release + EDGE:.6e} 0)",
         "xholdbuffer hold holdin vdd 0 sg13g2_buf_1",
         "",
-        *detector_inputs(vdd, clock_source(vdd, [FIRST_EDGE - START_LEAD]),
-                         clock_source(vdd, [FIRST_EDGE], inverted=True)),
+        *detector_inputs(vdd, clock_source(vdd, [reference]), clock_source(vdd, [START_FEEDBACK], inverted=True)),
         "",
         "xpfd vdd 0 ref fb hold up upb dn dnb pfd",
         *[f"xload{node} load{node} {node} vdd 0 sg13g2_inv_1" for node in ("up", "upb", "dn", "dnb")],
@@ -137,7 +142,7 @@ def start_deck(env, name):
         held_detector(vdd),
         ".option rshunt=1e9",
         ".option reltol=1e-4",
-        *transient(FIRST_EDGE + PERIOD / 2 + 1.5e-9, "20p", name, ["v(ref)", "v(fb)", "v(up)", "v(dn)"]),
+        *transient(reference + PERIOD / 2 + 1.5e-9, "20p", name, ["v(ref)", "v(fb)", "v(up)", "v(dn)"]),
     ]
     return "\n".join(lines) + "\n"
 
@@ -154,7 +159,7 @@ def detector_start(env, cpu):
     ref = measure.rising_edges(time, columns["v(ref)"], vdd / 2)
     fb = measure.rising_edges(time, columns["v(fb)"], vdd / 2)
     try:
-        offset = measure.edge_offsets(ref, fb, [FIRST_EDGE - START_LEAD / 2], START_LEAD)[0] - START_LEAD
+        offset = measure.edge_offsets(ref, fb, [START_FEEDBACK - START_LEAD / 2], START_LEAD * 2 / 3)[0] - START_LEAD
     except MeasureError as problem:
         raise BenchError(f"{name}: {problem}") from None
     for pulse in ("v(up)", "v(dn)"):
