@@ -85,22 +85,23 @@ Four equal chains of three inverters (2u/1u, 4u/2u, 8u/4u) drive the switch gate
 with 25 ps edges that cross near mid-supply, so each pair breaks briefly before it
 makes and never joins vctrl to rep. up drives the source's vctrl switch and upb its
 replica switch. The down pair takes crossed inputs, dnb for the vctrl switch and dn
-for the replica switch, which gives its chains the same three stages. Both windows
-therefore open and close together at every corner, and while they are open vctrl
-sees only the difference of the two currents. The charge of a window runs from the
-replica switch opening to the control switch opening. The up window opens on upb
-and closes on up, and the down window opens on dn and closes on dnb, so a skew
-between the detector's true and complement outputs moves the balance. Each input
-sees one 2u/1u stage (about 5 fF).
+for the replica switch, which gives its chains the same three stages. The charge
+of a window runs from the replica switch opening to the control switch opening.
+The up window opens on upb and closes on up, and the down window opens on dn and
+closes on dnb. At slow the down window opens within 3 ps of the up window and
+closes 19 ps after it, because the detector's complement outputs lag their true
+outputs by that much at the end of a pulse (scratch run with meters in the switch
+drains, schematic). Each input sees one 2u/1u stage (about 5 fF).
 
 The first cut had three stages on the up pair and two on the down pair, with a weak
-first down stage to make up the delay. Its windows opened about 50 ps apart at
-typical, and in that time one current alone stepped vctrl by about 12 mV, which
-psrc and nsrc then shared with it. With the same detector and the method of the
-pump bench (fb buffer driven by div5, schematic), the first cut's balance moved by
-20 ps over the window at typical and by 18 ps at slow, and the equal chains move it
-by 2.0 and 3.4 ps. The 200 MHz ripple on vctrl fell from 0.53 to 0.83 mV to 0.19
-to 0.26 mV at slow, and from 0.47 to 0.81 mV to 0.47 to 0.68 mV at typical.
+first down stage to make up the delay. Its down window opened and closed about
+37 ps after its up window at typical and at slow, and in that time one current
+alone stepped vctrl by about 10 mV, which psrc and nsrc then shared with it. With
+the same detector and the method of the pump bench (fb buffer driven by div5,
+schematic), the first cut's balance moved by 20 ps over the window at typical and
+by 18 ps at slow, and the equal chains move it by 2.0 and 3.4 ps. The 200 MHz
+ripple on vctrl fell from 0.53 to 0.83 mV to 0.19 to 0.26 mV at slow, and from 0.47
+to 0.81 mV to 0.47 to 0.68 mV at typical.
 
 .. list-table:: Pump currents (scratch deck, ideal 25 uA reference, idle current at 0.6 V, typical)
    :header-rows: 1
@@ -263,8 +264,8 @@ gain leaves 150 to 600 uA, which catches a reversed or dead pump. The offsets ar
 read at the pins at half supply.
 
 The corner runs measure 0.35, 0.6 and 0.85 V. The balance moves by at most 3.4 ps
-over that range at the three corners and is largest at 0.6 V at typical and slow,
-so a mismatch sample measures 0.6 V alone and skips the VCO runs, which only the
+over that range at the three corners (6.8 ps at the crossed corners) and is largest
+at 0.6 V at typical, so a mismatch sample measures 0.6 V alone and skips the VCO runs, which only the
 spur needs. The equilibrium runs use reltol=1e-4, because 4e-4 moved the balance
 by up to 3.4 ps at slow. Every node has 1 GOhm to ground, so that gmin stepping
 keeps the preset control voltage, and the held detector's nodes get a nodeset,
@@ -337,6 +338,28 @@ pump`` at the corner named, with the committed detector and pump at code 1.
      - 191 MHz/V
      - 332 uA
      - 0.65 mW
+
+The crossed corners were run once, with ``--at temp=-40`` at slow and ``--at temp=105
+--at vdd=1.14`` at fast.
+
+.. list-table:: Pump bench at the crossed corners (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Balance at 0.35, 0.6, 0.85 V
+     - Phase error
+     - Spur
+     - Kvco at code 8
+   * - slow at -40 C
+     - +3.1, +9.9, +9.5 ps
+     - 9.9 ps
+     - -75.5 dBc
+     - 185 MHz/V
+   * - fast at 105 C and 1.14 V
+     - +3.7, +1.3, -2.4 ps
+     - 3.6 ps
+     - -69.2 dBc
+     - 221 MHz/V
 
 A positive balance means that fb lags ref in lock. The specification's 40 ps holds
 at every corner, and so do the spur's -42 dBc and its stretch goal of -45 dBc.
