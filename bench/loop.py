@@ -221,12 +221,12 @@ def model(env):
 
 
 def loop(env):
-    cpu = []
-    parameters = measure_parameters(env, cpu)
     try:
         import loop_runs
     except ImportError as problem:
         raise BenchError(f"the loop runs cannot be loaded ({problem})") from None
+    cpu = []
+    parameters = measure_parameters(env, cpu)
     loop_runs.run(env, parameters)
     ngspice.print_figures({"blocks_cpu_s": sum(cpu)})
 
