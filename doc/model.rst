@@ -1,0 +1,558 @@
+Loop model
+==========
+
+The loop model is an edge-by-edge time-domain model of the whole loop, written in
+``model/loop_model.py``. It steps from one event to the next: a reference edge, a
+feedback edge at the detector, the detector's reset, the end of the preset hold and
+the moment the divider chain completes a count. Between events the pump current is
+constant, so the filter and the VCO phase are integrated in closed form. Every
+parameter is measured at the corner by the model bench, through the netlist and
+header that signoff gives it, and written to ``parameters.json`` in the bench's run
+folder. ``model/typical.json`` is that file at the typical corner, made by
+``make model-params``, and is read by the logic bench.
+
+Equations
+---------
+
+Filter
+~~~~~~
+
+C2 lies from vctrl to ground and R in series with C1 beside it. The state is the
+mean voltage vm = Q / (C1 + C2), where Q is the charge on both capacitors, and the
+voltage x across R. A constant current I into vctrl for a time t gives
+
+.. code-block:: text
+
+   vm(t) = vm(0) + I t / (C1 + C2)
+   x(t)  = x_end + (x(0) - x_end) exp(-t / tau)
+   x_end = I R C1 / (C1 + C2),   tau = R C1 C2 / (C1 + C2)
+   vctrl = vm + x C1 / (C1 + C2),   vzero = vm - x C2 / (C1 + C2)
+
+and the integral of vctrl over the interval, which the VCO needs, follows in closed
+form too. While preset is high, vctrl and vzero relax to preset_v with the time
+constant preset_tau_s and the detector is held.
+
+VCO
+~~~
+
+The VCO's frequency is the measured tuning table f(band, vtune), interpolated along
+vtune by a monotone cubic, so that the table's slope K(band, vtune) is continuous.
+Over an interval the VCO is linearised about the control voltage v0 at its start,
+
+.. code-block:: text
+
+   f(t) = f(band, v0) + K(band, v0) (vctrl(t) - v0)
+
+so its phase in cycles is f(band, v0) t + K (integral of vctrl - v0 t). The error
+is second order in the change of vtune within an interval, which is millivolts in
+lock. Beyond the measured grid the table continues along its end slopes.
+
+Divide-by-3
+~~~~~~~~~~~
+
+The measured ratio error e = 3 f_free / f_vco - 1 gives the detuning of the
+injection, d = f_vco / (3 f_free) - 1 = 1 / (1 + e) - 1. Inside the lock range,
+-lock_below_pct <= 100 d <= lock_above_pct, the divider runs at exactly a third of
+the VCO. Outside it the divider beats by Adler's relation, at
+
+.. code-block:: text
+
+   f_div = (f_vco / 3) (1 + b),   b = sign(e) sqrt(e^2 - (l (1 + e))^2)
+
+where l is the fractional edge on the side of the detuning. The lock state is taken
+at the start of each interval. A divider_ratio other than 3 makes the divider divide
+by that ratio, which is how a fault case of the logic bench is made.
+
+Dividers and detector
+~~~~~~~~~~~~~~~~~~~~~
+
+The TSPC divide-by-2 and divide-by-5 count ten divider cycles, and the feedback edge
+reaches the detector delay_s after the divider's count completes. The detector is
+tristate. A reference edge sets up, a feedback edge sets down, and when both are set
+they clear on_time_s later, an edge that arrives in that time being lost. preset
+holds the detector at once, and its release takes effect on the next falling
+reference edge, as the hold input of the detector does.
+
+Pump
+~~~~
+
+The pump sources up_a(vctrl) while up alone is set and sinks down_a(vctrl) while
+down alone is set, both read at the start of the interval and scaled by code_scale
+for the pump code in use. While both are set the replica servo holds the two
+currents equal and the model delivers nothing, and when they clear it adds
+offset_c, the charge that a comparison at zero phase was measured to leave. The
+static phase error is then -offset_c over the current of the side that answers it,
+and the small-signal gain is that side's current. The pump delivers nothing while
+en is low.
+
+Reading the overlap as the difference of the two long-pulse currents instead gives
+the loop a false conductance on vctrl, because those currents part by up to 50 uA
+at slow, and that difference moves with vctrl where the servo's balance does not.
+The bandwidths at slow then came out 10 to 15% away from the linear loop with the
+same gain, in both directions.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+     - Measured by
+   * - vco.f_hz
+     - VCO frequency for 16 codes on a vtune grid from 0.25 to 0.95 V in 25 mV steps
+     - survey and ramps of the VCO
+   * - ilfd.ratio_error_pct
+     - 100 (3 f_free / f_vco - 1) on the same grid
+     - survey and ramp of the free-running divider
+   * - ilfd.lock_below_pct, lock_above_pct
+     - lock range of the divide-by-3 below and above three times its free-running frequency
+     - lock-range run
+   * - pump.up_a, down_a
+     - pump gain on either side at 0.25, 0.35, 0.6, 0.85 and 0.95 V of vctrl, at the loop's code
+     - pump runs for the shape, detector run for the gain
+   * - pump.code_scale
+     - current of each pump code against the loop's code
+     - pump runs at 0.6 V
+   * - pump.offset_c
+     - charge of a comparison at zero phase
+     - detector run
+   * - pfd.on_time_s
+     - time both detector outputs stay on
+     - detector run
+   * - filter.r_ohm, c1_f, c2_f
+     - filter values with every load on vtune
+     - filter run
+   * - filter.preset_tau_s
+     - time constant of the preset's pull on vtune, 20 ns
+     - not measured, it shapes only the approach to the preset level
+   * - dividers.delay_s
+     - divider output crossing to the feedback edge at the detector
+     - divider run
+   * - window_v, preset_v
+     - window comparator taps and the level preset holds vtune at, 7/24, 17/24 and 1/2 of vdd by design
+     - taps run
+
+Block measurements
+------------------
+
+``bench/model_blocks.py`` holds the decks and ``bench/measure_model.py`` the
+measurements, which are tested in ``tests/test_measure_model.py``. Every deck
+includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and nothing is read from another
+bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit and stimulus
+     - Result
+   * - VCO survey
+     - bias and VCO loaded by 66 fF a side and wire, vtune at 0.6 V, the band code stepped through all 16 codes, 2.7 ns each
+     - frequency and swing of every code at 0.6 V
+   * - VCO ramps
+     - the same VCO with vtune swept from 0.05 to 1.15 V and back in 7 ns, one sweep a code
+     - frequency against the varactor node's voltage, fitted onto the grid
+   * - divider survey and ramp
+     - bias and free-running divider with its inputs at the supply, loaded by the CML-to-CMOS buffer
+     - free-running frequency of every code at 0.6 V and along vtune on the centre code
+   * - lock-range run
+     - divider at the centre code and 0.6 V, driven through 50 Ohm by a sine at the VCO's swing that steps through four detunings
+     - settled injection phase at each detuning, fitted for the lock range
+   * - pump runs
+     - bias and pump with vctrl held, its switches driven by the detector's output cells, one 1 ns up and one 1 ns down pulse
+     - current on the flat part of each pulse
+   * - detector run
+     - bias, detector and pump, reference through a kit buffer and feedback through two kit inverters, comparisons at 0, -100 and +100 ps
+     - on-time, charge at zero phase, and the pump's gain on either side
+   * - filter run
+     - filter, window comparators, both banks and 30 fF of wire on vtune, AC from 10 kHz to 10 MHz
+     - R, C1 and C2 from the admittance
+   * - taps run
+     - filter with preset high, window comparators and both banks, a 100 ps transient
+     - window taps and preset level
+   * - divider run
+     - CML-to-CMOS buffer, duty corrector, divide-by-2, divide-by-5 and the detector's flip-flop, driven by a 2 GHz sine through 100 Ohm
+     - delay of each stage
+
+The survey gives every code at the preset voltage, which is what the band search
+counts. Only the codes that reach 5.85, 6.0 or 6.15 GHz inside the window are
+ramped. The code nearest 6.0 GHz goes first, and then every code whose curve, shaped
+like its nearest ramped neighbour and scaled to its own survey point, comes within
+5 MHz of an accepted frequency. A code that reaches an accepted frequency without a
+ramp fails the bench, and a code that reaches none keeps the shape of its nearest
+ramped neighbour. The divider's ratio error keeps the shape of the centre code
+along vtune, moved to each code's own survey point.
+
+Three effects of the tank shape the ramps. The bank's isolation resistor (10 kOhm
+at c018963) lags the varactor node about 2 ns behind vtune, so the drive runs past the grid at both ends
+and every sample is read against the varactor node's voltage averaged over its
+cycle, because the node also carries ripple at the oscillation. A band change kicks
+the tank, and its frequency is within 0.05% after 1.5 ns at typical and within
+0.1% after 2 ns at slow, where the swing settles slowly. Every code therefore starts
+with 2 ns at a fixed vtune that is left out of the fit, and the survey fails when the
+two halves of a code's window differ by more than 0.15%. A ramp still reads up to 0.1%
+low against static points while its slope agrees within 2%, so each ramped row is
+scaled through its own survey point at 0.6 V.
+
+The pump's currents against vctrl come from long pulses, which give their shape. The
+gain that the loop sees comes from the detector run, where each comparison level is
+repeated and read the second time because a comparison leaves the pump's switch
+nodes disturbed for the next. The charge per second of phase error between 0 and
+100 ps on either side scales the long-pulse currents, which read about 10% higher.
+
+The filter's C2 includes the banks' varactors, the window comparators' inputs and
+the wire, which act as a capacitance on vtune below about 10 MHz, where the fit is
+made. The lock range follows from the settled injection phase psi, in input cycles,
+at each detuning d, through sin(2 pi (psi - psi0)) = (d - centre) / half_range.
+The edges of a fit to four detunings between -2% and +0.25% are extrapolations, the
+farther one most of all.
+
+Closed-loop response
+--------------------
+
+Bandwidth and peaking come from the edge-by-edge model itself. The loop is placed in
+lock at an operating point and the reference edges are phase modulated by one tone of
+0.05 ps on every bin of a record of 2048 reference cycles up to 20 MHz, with
+Schroeder phases. After 1024 cycles of settling, the spectra of the reference and
+feedback edge times over the record give the closed-loop gain at every bin, about
+98 kHz apart. The -3 dB bandwidth is interpolated between bins in log frequency,
+and peaking is the largest gain in dB. Against the linear model of
+``model/linear.py`` this agrees within 3% in bandwidth and 0.15 dB in peaking, a
+check kept in ``tests/test_model.py``.
+
+The operating points are every band whose curve reaches 5.85, 6.0 or 6.15 GHz
+inside the window (the taps as measured at the corner, 0.35 to 0.85 V at typical),
+each at its own control voltage and at a reference of a thirtieth of the target.
+The bench prints the lowest and highest bandwidth and the highest peaking over them,
+and as bandwidth_mhz whichever of the two bandwidths lies nearer its bound of 3 or
+6 MHz.
+
+Lock time
+---------
+
+lock_us is the worst, over references of 195, 200 and 205 MHz, of the time from reset
+release to lock declared by the RTL in Icarus around this model, band search and duty
+trim included. The bench runs the logic's lock runner, ``bench/logic.py lock``, with
+its own fitted ``parameters.json``. A run that does not declare lock fails the bench.
+
+Interface
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Use
+   * - ``Loop(parameters, f_ref_hz=200e6)``
+     - a loop from a parameter dict or a JSON file, checked by ``model/params.py``
+   * - ``band``, ``icp``, ``preset``, ``enabled``, ``reference_running``, ``oscillator_running``, ``divider_ratio``, ``f_ref_hz``
+     - inputs, set at any time between calls
+   * - ``advance(until_s)``
+     - runs to until_s and returns the rising edges at the detector inputs, as (time_s, "ref" or "fb"), in time order
+   * - ``vtune``, ``vlow``, ``vhigh``, ``time``
+     - control voltage, window comparator outputs (vlow = 1 below the low tap, vhigh = 1 above the high tap) and model time
+   * - ``step_response(step_s, cycles, start=None, vtune_start=None)``
+     - phase error (feedback less reference) at each reference edge after the reference is moved step_s earlier, in lock, or at the release of preset when vtune_start is given or start is "preset"
+   * - ``place_in_lock(band)``, ``modulate_reference(offset)``
+     - set-ups for the benches
+
+Results
+-------
+
+The runs below are ``signoff sim signoff/rudil.toml model --corner C -j 1`` on the
+schematic netlists of commit c018963, one run a corner. Every figure is a model
+figure, and the jitter is the estimate of ``bench/noise.py``.
+
+.. list-table:: Model bench, schematic blocks, pump code 1
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - bandwidth_mhz (nearer a bound)
+     - 3.05
+     - 2.40 (unmet)
+     - 3.74
+   * - bandwidth_min_mhz
+     - 3.05
+     - 2.40
+     - 3.74
+   * - bandwidth_max_mhz
+     - 4.79
+     - 4.42
+     - 4.94
+   * - peaking_db
+     - 1.07
+     - 1.07
+     - 1.09
+   * - operating points
+     - 5
+     - 4
+     - 6
+   * - jitter_ps
+     - 0.33
+     - 0.44
+     - 0.28
+   * - lock_us
+     - 8.24
+     - 8.24
+     - 8.24
+   * - cpu_s
+     - 348
+     - 340
+     - 396
+
+.. list-table:: Operating points (band, control voltage, local gain, bandwidth, peaking)
+   :header-rows: 1
+
+   * - Corner
+     - 5.85 GHz
+     - 6.0 GHz
+     - 6.15 GHz
+   * - typical
+     - band 8, 0.372 V, 160 MHz/V, 3.05 MHz, 1.07 dB; band 9, 0.639 V, 213 MHz/V, 4.36 MHz, 0.85 dB
+     - band 6, 0.595 V, 234 MHz/V, 4.79 MHz, 0.80 dB
+     - band 3, 0.495 V, 229 MHz/V, 4.61 MHz, 0.82 dB; band 4, 0.745 V, 204 MHz/V, 4.15 MHz, 0.88 dB
+   * - slow
+     - band 4, 0.339 V, 159 MHz/V, 2.40 MHz, 1.07 dB; band 5, 0.654 V, 192 MHz/V, 3.65 MHz, 0.83 dB
+     - band 2, 0.494 V, 215 MHz/V, 3.82 MHz, 0.79 dB
+     - band 0, 0.567 V, 234 MHz/V, 4.42 MHz, 0.73 dB
+   * - fast
+     - band 13, 0.504 V, 179 MHz/V, 3.74 MHz, 1.09 dB; band 14, 0.730 V, 212 MHz/V, 4.60 MHz, 0.96 dB
+     - band 10, 0.539 V, 212 MHz/V, 4.53 MHz, 0.96 dB; band 11, 0.744 V, 226 MHz/V, 4.94 MHz, 0.91 dB
+     - band 7, 0.516 V, 227 MHz/V, 4.83 MHz, 0.92 dB; band 8, 0.742 V, 248 MHz/V, 4.55 MHz, 0.95 dB
+
+.. list-table:: Fitted parameters of the same runs
+   :header-rows: 1
+
+   * - Parameter
+     - Typical
+     - Slow
+     - Fast
+   * - window taps, preset level
+     - 0.351, 0.852, 0.602 V
+     - 0.334, 0.809, 0.572 V
+     - 0.371, 0.896, 0.636 V
+   * - pump gain up / down at 0.6 V
+     - 287 / 276 uA
+     - 245 / 233 uA
+     - 335 / 330 uA
+   * - pump gain down at 0.35 V
+     - 263 uA
+     - 192 uA
+     - 313 uA
+   * - charge at zero phase
+     - 5.3 fC
+     - 4.9 fC
+     - 5.5 fC
+   * - detector on-time
+     - 313 ps
+     - 441 ps
+     - 230 ps
+   * - R, C1, C2
+     - 9.85 kOhm, 45.1 pF, 1.68 pF
+     - 11.0 kOhm, 49.6 pF, 1.80 pF
+     - 8.79 kOhm, 40.6 pF, 1.58 pF
+   * - divider chain delay
+     - 437 ps
+     - 591 ps
+     - 317 ps
+   * - divide-by-3 lock range, below / above
+     - 8.2 / 1.14%
+     - 5.2 / 0.71%
+     - 11.6 / 0.84%
+   * - ratio error over all codes
+     - -0.44 to +0.42%
+     - -0.25 to +0.55%
+     - -1.31 to +0.10%
+   * - ramped codes
+     - 3, 4, 6 to 9
+     - 0, 2 to 5
+     - 7, 8, 10, 11, 13 to 15
+
+The static phase error that the model settles to is the charge at zero phase over
+the down gain, -19 ps at typical, -21 ps at slow and -17 ps at fast. At fast the
+ratio error of the lowest codes passes the upper lock edge, so the model lets the
+divider beat there. No accepted operating point lies on those codes.
+
+Bandwidth at slow
+~~~~~~~~~~~~~~~~~
+
+The specification's 3 MHz floor is missed at slow, on band 4 at 0.339 V, where the
+VCO's local gain falls to 159 MHz/V and the pump's down gain to about 190 uA. The
+bandwidth follows the product of pump gain, filter resistance and local VCO gain.
+At 0.6 V the pump's down gain times R holds within 13% over the corners (2.56 V at
+slow to 2.90 V at fast), because the pump current follows vdd over R. At slow the
+down gain falls by a fifth from 0.6 to 0.35 V, where the sink has little headroom.
+The local VCO gain over the accepted operating points spans 159 to 248 MHz/V,
+because the varactor curve flattens near both ends of the window. Together these
+take more than the factor of two that the specification allows.
+
+.. list-table:: Attempts on the bandwidth row
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - Result
+   * - pump code 1 with the first-cut pump drivers, window fixed at 0.35 to 0.85 V
+     - model bench at the three corners, commit 39e1678
+     - 2.57 to 5.51 MHz over the corners, 2.57 MHz at slow on band 3 at 0.834 V
+   * - pump code 1 with the matched pump drivers (commit 24f7f19)
+     - model bench at the three corners, commit c5ada59
+     - 2.61 to 4.89 MHz, slow still 2.61 MHz on band 3
+   * - pump code 2 on bands 0 to 3 and code 1 on the others, a rule the logic could apply
+     - ``response.closed_loop`` with icp set by band, on the parameters of the runs of c5ada59
+     - slow 3.43 to 5.63 MHz, fast unchanged, typical 6.04 MHz on band 3 at 6.15 GHz (over)
+   * - the window taken from the measured taps, which follow vdd
+     - model bench at the three corners, commit c018963 (tables above)
+     - slow 2.40 to 4.42 MHz, band 3 leaves the slow window and band 4 at 0.339 V enters it
+
+The rows below change only the pump tables of the parameters of c018963 and
+evaluate every accepted operating point with ``response.closed_loop``.
+
+.. list-table:: Evaluated mends (model, parameters of the runs of c018963)
+   :header-rows: 1
+
+   * - Change
+     - Typical
+     - Slow
+     - Fast
+   * - none
+     - 3.05 to 4.79 MHz
+     - 2.40 to 4.42 MHz
+     - 3.74 to 4.94 MHz
+   * - a pump code of 1.25 times code 1, used on bands 0 to 4
+     - 3.05 to 5.82 MHz
+     - 3.03 to 5.55 MHz
+     - 3.74 to 4.94 MHz
+   * - down gain held at its 0.6 V value down to the low tap
+     - 3.19 to 4.81 MHz
+     - 3.01 to 4.56 MHz
+     - 3.83 to 4.94 MHz
+   * - the same and 10% more pump current at every code
+     - 3.54 to 5.32 MHz
+     - 3.33 to 5.04 MHz
+     - 4.24 to 5.47 MHz
+
+Peaking stays at or below 1.07 dB in every row. Code 2 of the present pump (1.32
+times code 1) on bands 0 to 4 gives 3.13 MHz at slow but 6.17 MHz on typical band 3,
+because the band that carries 6.15 GHz at typical also carries the low tap at slow.
+The last row is the mend to ask for. It lies in the pump, whose sink loses a fifth of
+its gain between 0.6 V and the low tap at slow, and whose current at code 1 would
+rise by a tenth (for example 13 units in place of 12, or iref_cp 10% higher). It
+needs no rule in the logic and leaves at least 0.33 MHz to the floor and 0.5 MHz to
+the ceiling. A flatter varactor bank, whose local gain at the taps is 65 to 82% of
+its gain at the middle at typical and slow, would add margin at the crossings and
+under drift.
+
+Held-code drift
+---------------
+
+With the band held, the loop must keep working over 0.25 to 0.95 V of vtune. The
+bench places the loop on each band accepted at 6.0 GHz with vtune at 0.25 and
+0.95 V, at a reference of a thirtieth of that band's frequency there, and applies
+a 100 ps step. It prints drift_locked = 1 when every such step settles to within 5%
+of the step over its last 20 of 400 cycles with the divide-by-3 in lock, and the
+bandwidth and peaking there.
+
+.. list-table:: Held-code drift (model bench runs of c018963)
+   :header-rows: 1
+
+   * - Corner
+     - Bands
+     - Locked
+     - Bandwidth at 0.25 V
+     - Bandwidth at 0.95 V
+     - Largest peaking
+   * - typical
+     - 6
+     - 1
+     - 2.23 MHz
+     - 3.11 MHz
+     - 1.32 dB
+   * - slow
+     - 2
+     - 1
+     - 1.89 MHz
+     - 2.18 MHz
+     - 1.26 dB
+   * - fast
+     - 10, 11
+     - 1
+     - 1.98 to 2.04 MHz
+     - 3.79 to 4.12 MHz
+     - 1.70 dB
+
+The loop holds lock over the whole drift range at the three corners. Its bandwidth
+there falls to about 2 MHz, because the local VCO gain drops to 100 to 140 MHz/V at
+0.25 V, and its peaking reaches 1.70 dB at fast and 0.25 V. The specification's
+bandwidth and peaking rows apply inside the window only, so these figures gate
+nothing. The mend proposed above raises them by about a fifth at slow.
+
+Cost
+----
+
+.. list-table:: CPU time of the model bench runs of c018963, in seconds
+   :header-rows: 1
+
+   * - Part
+     - Typical
+     - Slow
+     - Fast
+   * - block runs (ngspice)
+     - 207
+     - 184
+     - 233
+   * - jitter estimate
+     - 121
+     - 137
+     - 135
+   * - model, responses and three lock runs
+     - 20
+     - 19
+     - 28
+   * - whole bench (cpu_s)
+     - 348
+     - 340
+     - 396
+
+The three corners take 18.1 core-minutes against the bench's 18, on a host shared
+with other runs, where the same deck's CPU time varied by up to half between runs.
+The VCO takes about half of the block time (survey 34 to 43 s, ramps 51 to 77 s),
+then the divider's survey, ramp and lock range (50 to 55 s) and the detector run
+(16 to 24 s).
+
+Planted fault
+-------------
+
+The halved pump sink leg of ``tests/faults/cp_half_sink.patch``, applied to a copy of
+commit c018963 and run by the model bench at typical, leaves the zero-phase charge at
+175 fC against 5.3 fC, and the bandwidth row fails at 2.61 MHz (band 8 at 0.372 V),
+with 2.61 to 5.24 MHz over the accepted operating points.
+
+Notes
+-----
+
+- The survey first read each code 0.5 ns after its band change, and code 8 came out
+  at 5.941 GHz, next to code 7, because switching all four bits kicks the tank and
+  its frequency takes 1.5 to 2 ns to settle. Each code now settles for 2 ns, and
+  the survey fails when the two halves of its window differ by more than 0.15%.
+- The window was first taken as 0.35 to 0.85 V at every corner. The taps follow
+  vdd, so at slow the window ends at 0.809 V and at fast at 0.896 V, which moved the
+  slow corner's worst operating point from band 3 at 0.834 V to band 4 at 0.339 V.
+  The taps are now measured at each corner.
+- Reading the varactor node at the middle of each cycle put the ramps 10 to 15 MHz
+  low, because that node carries ripple at the oscillation. It is now averaged over
+  each cycle.
+- The injection phase was first taken in divider cycles, which jumped by a third
+  between detunings as the count of input cycles restarted. It is now the position
+  of the divider's edge inside the input cycle, free of that choice.
+- Pump currents taken through the detector from 0.5 and 1 ns pulses read 120 to
+  250 uA and depended on the order of the comparisons, because a long one-sided
+  pulse leaves the replica node far from vctrl for the next. The shape against
+  vctrl now comes from the pump alone and the gain from repeated comparisons.
+- The model first gave the overlap of the two pulses the difference of the
+  long-pulse currents, which made the false conductance described under Pump.
