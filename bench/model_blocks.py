@@ -23,8 +23,8 @@ OSCILLATORS = {
     "ilfd": {"step": 8e-12, "dwell": 3.5e-9, "half_width": 0.12},
 }
 START = 4e-9
-# A band change kicks the tank. Its frequency is within 0.05% after 1.5 ns at
-# typical, and within 0.1% after 2 ns at slow, where the swing settles slowly.
+# a band change kicks the tank, and its frequency is within 0.05% after 1.5 ns at
+# typical and within 0.1% after 2 ns at slow, where the swing settles slowly
 SETTLE = 2e-9
 SETTLED = 1.5e-3
 EDGE = 20e-12
@@ -268,7 +268,7 @@ ICP_CODE = 1
 CLOCK_EDGE = 30e-12
 FIRST_EDGE = 3e-9
 PUMP_VCTRL = (0.25, 0.35, 0.6, 0.85, 0.95)
-# Feedback less reference in successive comparisons. A comparison leaves the pump's
+# feedback less reference in successive comparisons. a comparison leaves the pump's
 # switch nodes disturbed for the next one, so the late feedback, the side that
 # answers the positive charge at zero phase at every corner, is repeated and read
 # the second time.
@@ -417,8 +417,8 @@ def pump_table(env, cpu, code=ICP_CODE):
     middle = PUMP_VCTRL.index(PRESET)
     reference = 0.5 * (ups[middle] + downs[middle])
     on_time, charge, up, down = detector(env, PRESET, code, cpu)
-    # The long pulses give the shape against vctrl and the comparisons the gain that the
-    # loop sees. The two part by up to a third at slow, so only a gross error fails here.
+    # the long pulses give the shape against vctrl and the comparisons the gain that the
+    # loop sees. the two part by up to a third at slow, so only a gross error fails here.
     up_scale, down_scale = up / ups[middle], down / downs[middle]
     if not (0.5 < up_scale < 2 and 0.5 < down_scale < 2):
         raise BenchError(f"the detector's comparisons give {up * 1e6:.0f} and {down * 1e6:.0f} uA against "
