@@ -17,10 +17,11 @@ TARGETS = (5.85e9, 6.0e9, 6.15e9)
 # tuning table grid, wide enough for the held-code drift range
 GRID = np.round(np.arange(0.25, 0.951, 0.025), 3)
 
-# time step, time at each survey code, and half-width of the local fits to a ramp
+# time step, time at each survey code and the settling inside it, and half-width of
+# the local fits to a ramp; the divider's tank, loaded to a q near 3, settles sooner
 OSCILLATORS = {
-    "vco": {"step": 3e-12, "dwell": 2.7e-9, "half_width": 0.05},
-    "ilfd": {"step": 8e-12, "dwell": 3.5e-9, "half_width": 0.12},
+    "vco": {"step": 3e-12, "dwell": 2.7e-9, "settle": 2e-9, "half_width": 0.05},
+    "ilfd": {"step": 8e-12, "dwell": 3e-9, "settle": 1.5e-9, "half_width": 0.12},
 }
 START = 4e-9
 # a band change kicks the tank, and its frequency is within 0.05% after 1.5 ns at
@@ -152,7 +153,7 @@ def survey(env, which, cpu):
     found, swings = {}, {}
     for index, (start, code) in enumerate(schedule):
         end = schedule[index + 1][0] if index + 1 < len(schedule) else stop
-        begin = max(start, end - dwell) + SETTLE
+        begin = max(start, end - dwell) + OSCILLATORS[which]["settle"]
         middle = 0.5 * (begin + end)
         try:
             found[code] = measure.window_frequency(edges, begin, end, least=4, per_cycle=2)
