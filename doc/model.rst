@@ -373,6 +373,9 @@ figure, and the jitter is the estimate of ``bench/noise.py``.
      - 0, 2 to 5
      - 7, 8, 10, 11, 13 to 15
 
+A rerun at slow on commit fd8fef8, where the divider's survey settles 1.5 ns in
+place of 2 ns after a band change, gave the same figures.
+
 The static phase error that the model settles to is the charge at zero phase over
 the down gain, -19 ps at typical, -21 ps at slow and -17 ps at fast. At fast the
 ratio error of the lowest codes passes the upper lock edge, so the model lets the
