@@ -456,9 +456,9 @@ Every case runs from reset release with ``model/typical.json`` or a copy with an
      - cal_failed, never locked
      - passed, failure at 6.6 us
    * - drift_in_lock
-     - high tap moved 50 mV under the locked vtune
+     - the model's tank drifts slow in steps of 0.05% every 0.3 us until vtune passes the high tap, then returns
      - drift set, lock held, no loss of lock, band unchanged, drift cleared by a STATUS write
-     - passed
+     - passed, a drift of -1.00% moved vtune from 0.592 V to 0.888 V
    * - relock_after_loss
      - model divider at 4 in lock, with relock set and then cleared
      - loss of lock, relock within 15 us, then HOLD with the band kept, lock after restart
@@ -472,7 +472,7 @@ Every case runs from reset release with ``model/typical.json`` or a copy with an
      - each chop code is the highest the comparator reads as not above 50%, the trim is their rounded mean
      - passed, codes 27 and 34 (trim 31), 24 and 17 (trim 21)
 
-In drift_in_lock the high tap, not vtune, is moved, which the logic cannot tell apart from vtune drifting past 0.85 V with the loop locked.
+The drift in drift_in_lock scales the model's whole tuning table, which stands for the tank's temperature drift, so the loop itself carries vtune past the high tap on the held code. The result is from ``python3 bench/logic.py`` at the commit that added this drift, which again printed failures = 0, cases = 17 and unknown_outputs = 0 in 44 CPU-seconds.
 
 Run 7 is ``python3 bench/logic.py`` on a clean clone at the commit that added the manual band case, with ``model/loop_model.py`` and ``model/typical.json`` as committed by the model bench at typical. It printed failures = 0, cases = 17 and unknown_outputs = 0.
 

@@ -182,6 +182,7 @@ class Loop:
         self.oscillator_running = True
         self.divider_ratio = p["ilfd"]["ratio"]
         self.reference_offset = None
+        self.drift = 0.0
 
         self.time = 0.0
         self.held = True
@@ -211,13 +212,15 @@ class Loop:
 
     # block equations
 
+    # drift is a share of the whole tuning table, standing for the tank's temperature drift
+
     def frequency(self, band=None, vtune=None):
         band = self.band if band is None else band
-        return self.vco[band].value(self.vtune if vtune is None else vtune)
+        return (1 + self.drift) * self.vco[band].value(self.vtune if vtune is None else vtune)
 
     def gain(self, band=None, vtune=None):
         band = self.band if band is None else band
-        return self.vco[band].derivative(self.vtune if vtune is None else vtune)
+        return (1 + self.drift) * self.vco[band].derivative(self.vtune if vtune is None else vtune)
 
     def pump_currents(self, vctrl=None, icp=None):
         vctrl = self.vtune if vctrl is None else vctrl
@@ -437,7 +440,7 @@ class Loop:
         if band is not None:
             self.band = band
         target = self.f_ref_hz * self.divider_ratio * self.count
-        vtune = self.vco[self.band].solve(target)
+        vtune = self.vco[self.band].solve(target / (1 + self.drift))
         self.filter.set(vtune, vtune)
         self.enabled = True
         self.oscillator_running = True

@@ -269,14 +269,20 @@ async def wrong_divider_ratio(dut, record):
 
 @logic_case
 async def drift_in_lock(dut, record):
-    # the bench lowers its high tap under the locked vtune, which the logic sees as vtune drifting high
+    # the tank drifts slow in steps of 0.05%, so the loop walks vtune up past the high tap on its held code
     parameters = project_parameters()
     bench, lock_us = await locked_run(dut, record, parameters, "before drift")
     if lock_us is None:
         return
     band = bench.value("band")
-    bench.high_tap = bench.loop.vtune - 0.05
-    broke = await bench.hold(HOLD_US, lambda: bench.value("locked") == 1)
+    broke = None
+    while broke is None and bench.loop.vtune < bench.high_tap + 0.03 and bench.loop.drift > -0.03:
+        bench.loop.drift -= 0.0005
+        broke = await bench.hold(0.3, lambda: bench.value("locked") == 1)
+    if broke is None:
+        broke = await bench.hold(HOLD_US, lambda: bench.value("locked") == 1)
+    record.note(f"tank drift {100 * bench.loop.drift:.2f}% moved vtune to {bench.loop.vtune:.3f} V")
+    record.check(bench.loop.vtune > bench.high_tap, f"vtune {bench.loop.vtune:.3f} V never passed the high tap")
     record.check(broke is None, "lock dropped on drift")
     record.check(bench.value("drift") == 1, "drift output not set")
     record.check(bench.value("loss_of_lock") == 0, "drift read as loss of lock")
@@ -285,8 +291,11 @@ async def drift_in_lock(dut, record):
     status = await bench.read("STATUS")
     record.check(status & DRIFT and status & LOCKED, f"STATUS {status:#06x} with drift")
 
-    bench.high_tap = parameters["window_v"][1]
-    await bench.hold(0.2)
+    while bench.loop.drift < 0:
+        bench.loop.drift = min(0.0, bench.loop.drift + 0.0005)
+        await bench.hold(0.3)
+    await bench.hold(1.0)
+    record.check(bench.value("loss_of_lock") == 0, "return from drift read as loss of lock")
     await bench.write("STATUS", DRIFT)
     status = await bench.read("STATUS")
     record.check(not status & DRIFT, f"STATUS {status:#06x} after clearing drift")
