@@ -291,6 +291,8 @@ class Chain:
             passed = high["sel"] == high["qb" if chop == 0 else "q"] != high["hi"]
             if logic and taken and passed:
                 break
+            if self.now >= EDGE + LONGEST_EVALUATION and logic and taken:
+                raise BenchError(f"hi does not follow the latch side that chop {chop} selects, so its sign is wrong")
             if self.now >= EDGE + LONGEST_EVALUATION:
                 raise BenchError(f"the comparator did not resolve at code {code}, chop {chop}")
             self.advance(self.now + NEXT_LOOK)
@@ -370,10 +372,11 @@ def run(env):
         for chop in (0, 1):
             for side in measure.unchecked_sides(phase_decisions(chain.decisions, chop), MARGIN):
                 chain.decide(0 if side == "low" else measure.TOP_CODE, chop, known=True)
+        measure.check_trim_sign([(entry["code"], entry["duty"]) for entry in chain.decisions])
+        for chop in (0, 1):
             missing = measure.unchecked_sides(phase_decisions(chain.decisions, chop), MARGIN)
             if missing:
                 raise BenchError(f"no code gives a duty clearly {missing[0]} of 50% in chop phase {chop}")
-        measure.check_trim_sign([(entry["code"], entry["duty"]) for entry in chain.decisions])
     finally:
         simulator.close()
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]

@@ -62,7 +62,15 @@ logic runs a full 6-bit search in each phase and takes the mean.
      - static logic input, swaps the inputs and the output together
    * - dcomp
      - hi
-     - high when the duty of clk is above 50%, in both chop phases, held between rising edges of ck
+     - high when the duty of clk is above 50%, in both chop phases, sampled on the rising edge of ck (see below)
+
+``hi`` holds each decision from the end of the evaluation to the next rising
+edge of ck. Near the threshold both StrongARM outputs first fall together.
+Both buffers then rise, the set-reset latch briefly clears both sides, and
+``hi`` can pulse for up to a nanosecond after the edge. The decision is
+complete within 3 ns of the edge (bench dcc, slow corner). The logic
+therefore samples ``hi`` on the rising edge of ck, which takes the previous
+decision.
 
 Sizes
 -----
@@ -128,25 +136,91 @@ aimed at 49.75% of the supply.
 Trim search
 -----------
 
-In each chop phase the code starts at 0 and, from bit 5 down, the bit is set
-for a trial and kept when ``hi`` reads low after the average has settled. The
-bench allows 40 ns (four logic clocks) a decision. Chop 0 runs first, then
-chop 1, and the final code is the mean rounded up, (code0 + code1 + 1) / 2.
-The search is run by the bench in simulated time, and ``bench/measure_dcc.py``
-replays the logged answers through its own search and fails on any
-difference.
+The logic runs a 6-bit successive approximation in each chop phase. The code
+starts at 0 and, from bit 5 down, the bit is set for a trial and kept when
+``hi`` reads low. Chop 0 runs first, then chop 1, and the final code is the
+mean of the two rounded up, (code0 + code1 + 1) / 2. The two polarities that
+the logic relies on are part of the interface: ``hi`` = 1 means the duty of
+clk_out is above 50% in both chop phases, and a higher trim code raises the
+duty.
 
-The duty measurement takes the interpolated mid-rail crossings of a window,
-starts and ends on rising crossings so that only whole cycles count, and
-requires exactly one falling crossing in each cycle.
+Bench
+-----
+
+Bench ``dcc`` drives c2c from a 2.0 GHz sine of 0.8 V peak differential through
+50 Ohm a side. ``out`` drives a sg13g2_buf_16 with 100 fF on its output, 50 fF
+of wire and the comparator, and the c2c complement drives a sg13g2_inv_2 for the
+feedback divider. The logic clock reaches ``dcomp`` through a sg13g2_inv_1. The
+trim and chop inputs come from DC sources through 1 kOhm, because they change
+only between runs.
+
+The averaging network settles with a time constant near 7 ns, so a search that
+waits for it needs about 600 ns of simulated time. The bench instead takes each
+decision from a short run in one ngspice session, in these steps:
+
+#. When the comparator has decided, the code (and chop) changes and the chain
+   runs on for one to one and a half cycles.
+#. The next run starts from every node of that state. The clock-side
+   averaging nodes are moved to the expected mean of clk_out at the new code
+   and keep their ripple, and the half-supply network is set to its operating
+   point.
+#. After two cycles the mean of clk_out over the second cycle is taken as the
+   settled level at that code, and the logic clock rises.
+#. ``hi`` is read once the StrongARM outputs, their buffers, the set-reset
+   latch and the output swap all agree, which takes up to 3 ns.
+
+A decision stands when the mean of the averaging node (``xdcomp.avg``) over the
+cycle before the edge lies within 0.5 mV of the settled level. It also stands
+when the node was off the level in the direction that works against the
+answer (low with ``hi`` = 1, or high with ``hi`` = 0), because the settled
+input would give the same answer. Otherwise the run is repeated, pre-charged
+to the measured level. The first guess at a new code is interpolated from the
+levels already measured. Every run starts at the trough of tankp, where a
+restart disturbs the chain least, and the first cycle after a restart is never
+used. A sample keeps its mismatch across the restarts, and the bench checks
+this by comparing the operating points of its two ngspice sessions.
+
+Known answers check both polarities in every run. In each chop phase, ``hi``
+must give the right side of 50% for every decision whose duty lies more than
+2% from 50%, and there must be at least one such decision on each side. The
+search's own decisions count, and codes 0 and 63 are run after the searches
+for any side still missing. They start halfway from the half-supply level to
+the expected level, so that their first run stands. A higher code must give a
+higher duty for every pair of decisions 16 codes or more apart. The 2% margin
+is about eight times the comparator's offset sigma. A wrong sign ends the
+bench with a non-zero exit.
+
+.. list-table:: Figures printed by bench dcc
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - duty_pct
+     - duty of clk_out at the final code, mid-supply crossings over two cycles
+   * - duty_tree_pct
+     - duty at the sg13g2_buf_16 output
+   * - trim_code, trim_code_chop0, trim_code_chop1
+     - final code and the code of each chop phase
+   * - duty_untrimmed_pct
+     - duty at code 32 in chop 0
+   * - duty_step_pct
+     - step of the mean of clk_out between the last two trials, in % of vdd a code
+   * - power_mw, power_dcc_mw, power_dcomp_mw, power_c2c_mw
+     - supply power at the final code, without logic clock edges
+   * - decisions, reruns, evaluation_ns
+     - decisions taken, runs repeated, longest wait for ``hi`` after the edge
+   * - cpu_s
+     - CPU time of the bench and its ngspice sessions
 
 Measured figures
 ----------------
 
-Schematic, bench ``dcc`` through ``signoff sim`` with two mismatch samples at
-each corner (seeds 1 and 2). Ranges give both samples.
+Bench ``dcc`` was run through ``signoff sim`` on the schematic with the row's
+ten mismatch samples at each corner (seeds 1 to 10), after the c2c footers
+went in. Ranges cover the ten samples. Every sample meets the specification's
+50 +- 1.5% after trim.
 
-.. list-table:: Bench dcc, schematic, two mismatch samples a corner
+.. list-table:: Bench dcc, schematic, ten mismatch samples a corner
    :header-rows: 1
 
    * - Figure
@@ -154,71 +228,156 @@ each corner (seeds 1 and 2). Ranges give both samples.
      - slow
      - fast
    * - duty_pct
-     - 50.03 to 50.15
-     - 49.89 to 50.04
-     - 49.79 to 49.81
+     - 49.84 to 50.13
+     - 49.50 to 50.12
+     - 49.68 to 50.00
    * - duty_tree_pct (buf_16 output)
-     - 50.89 to 51.40
-     - 51.30 to 51.68
-     - 50.21 to 50.55
+     - 50.79 to 51.47
+     - 50.72 to 52.11
+     - 50.28 to 50.83
    * - trim_code
-     - 25 to 32
-     - 31 to 40
-     - 23 to 31
-   * - chop 0 and chop 1 codes, widest pair
-     - 28 and 21
-     - 33 and 29
-     - 27 and 19
+     - 26 to 50
+     - 35 to 55
+     - 25 to 50
+   * - chop 0 minus chop 1 code, widest
+     - 10
+     - 6
+     - 15
    * - duty_untrimmed_pct
-     - 50.03 to 51.46
-     - 47.21 to 50.36
-     - 50.06 to 50.98
+     - 46.81 to 51.16
+     - 41.10 to 49.15
+     - 47.64 to 50.73
    * - duty_step_pct
-     - 0.17 to 0.28
-     - 0.37 to 0.38
      - 0.14 to 0.19
+     - 0.29 to 0.44
+     - 0.11 to 0.16
    * - power_mw (dcc and dcomp)
      - 0.88
      - 0.73
-     - 1.04
-   * - power of dcomp alone
-     - 0.08 mW
-     - 0.07 mW
-     - 0.10 mW
-   * - CPU time a sample
-     - 159 to 167 s
-     - 169 to 171 s
-     - 195 to 222 s
+     - 1.03
+   * - power_dcomp_mw
+     - 0.073
+     - 0.059
+     - 0.090
+   * - power_c2c_mw
+     - 0.34
+     - 0.28
+     - 0.40
+   * - decisions
+     - 14 to 15
+     - 12 to 14
+     - 14 to 16
+   * - reruns
+     - 2 to 6
+     - 1 to 8
+     - 2 to 5
+   * - evaluation_ns, longest in the run
+     - 1.25 to 1.75
+     - 1.75 to 3.00
+     - 1.00 to 1.25
+   * - cpu_s a sample
+     - 35 to 68
+     - 31 to 54
+     - 28 to 41
+   * - CPU time of the ten runs
+     - 8.8 minutes
+     - 6.8 minutes
+     - 5.5 minutes
 
-The trim range comes from short transients of the same chain at fixed codes,
-run outside bench ``dcc`` (schematic, no mismatch, c2c driven by 0.8 V peak
-differential): code 0 gives 41.2% (typical), 25.9% (slow) and 43.6% (fast),
-and code 63 gives 60.8% (typical), 71.7% (slow) and 57.0% (fast). Near code
-32 the step is 0.16% to 0.24% at typical, 0.29% to 0.52% at slow (the largest
-at the change of the top bit) and 0.11% to 0.16% at fast.
+The 30 runs took 21.1 core minutes, against 24 in the CI budget. The time
+of a run depends strongly on the load of the machine, which carried five to
+seven other simulations throughout. The bench it replaces took 322 and 329 CPU
+seconds a sample (two typical samples) on the same machine during this work.
 
-The step at the slow corner is above the 0.3% that was aimed for. The search
-still lands within half a step of the target there, so the duty row holds,
-but a finer step at slow would need a trim stage whose range depends less on
-the corner. The range below 50% at the fast corner is the tighter end
-(43.6% at code 0), so the step cannot be cut by adding fixed legs alone.
+Comparison with a continuous run
+--------------------------------
 
-The input capacitance of ``dcc`` is 5.9 fF at typical (schematic), from the
-charge drawn by one rising input edge in a transient outside the bench. The
-same run showed ``out`` below 1 mV and ``outb`` above 1.15 V with ``en``
-low.
+``python3 bench/dcc.py reference`` runs the same two searches in one continuous
+transient, with the logic clock free-running at 100 MHz and each code held for
+40 ns (four clock edges), which is how the bench worked before. It was run by
+hand on the first three samples of each corner, with the header and netlist
+that signoff wrote for those samples.
 
-The typical corner was also run with the row's ten mismatch samples
-(schematic, seeds 1 to 10): duty_pct ranged from 49.84% to 50.32% with a
-sigma of 0.13%, the final codes from 23 to 39, and the untrimmed duty from
-48.67% to 52.06%. The ten samples took 27.9 CPU-minutes.
+.. list-table:: Codes and duty, bench dcc against the continuous run (schematic, same samples)
+   :header-rows: 1
 
-Bench ``dcc`` was also run at the crossings of the ranges, two mismatch
-samples each (schematic): the slow corner at -40 C gave 49.90% to 49.99%,
-and the fast corner at 105 C and 1.14 V gave 49.77% to 49.88%.
+   * - Corner and sample
+     - bench codes (chop 0, chop 1, final)
+     - continuous codes
+     - bench duty_pct
+     - continuous duty_pct
+   * - typical 1
+     - 36, 41, 39
+     - 36, 41, 39
+     - 50.07
+     - 50.08
+   * - typical 2
+     - 29, 30, 30
+     - 29, 30, 30
+     - 50.07
+     - 50.07
+   * - typical 3
+     - 39, 34, 37
+     - 39, 35, 37
+     - 50.13
+     - 50.13
+   * - slow 1
+     - 45, 47, 46
+     - 44, 47, 46
+     - 49.98
+     - 49.98
+   * - slow 2
+     - 38, 39, 39
+     - 38, 39, 39
+     - 49.99
+     - 49.99
+   * - slow 3
+     - 46, 43, 45
+     - 46, 43, 45
+     - 50.02
+     - 50.03
+   * - fast 1
+     - 34, 41, 38
+     - 34, 40, 37
+     - 49.89
+     - 49.79
+   * - fast 2
+     - 27, 29, 28
+     - 27, 31, 29
+     - 49.73
+     - 49.87
+   * - fast 3
+     - 40, 33, 37
+     - 39, 32, 36
+     - 50.00
+     - 49.88
+
+The final codes agree in six of the nine samples and differ by one code in
+the other three, all at the fast corner, where a code is 0.13% of duty. The
+duty after trim differs by at most 0.14%. The continuous run carries the
+comparator's kickback from the edges before each decision, which the bench
+leaves out. In a scratch run held at code 30 (typical, one mismatch sample,
+first-cut c2c) ten edges raised the averaging node by 2.9 mV and the
+half-supply node by 3.6 mV, and the difference of 0.7 mV is about a third of
+a code there. A
+continuous run took 239 to 341 CPU seconds a sample.
 
 Design failures
 ---------------
+
+Bench cost
+   The first bench ran both searches in one transient of 605 ns, 40 ns a
+   decision, and took 2.3 to 3.7 CPU minutes a sample in CI (128 core
+   minutes for the row's 30 runs). Each decision now comes from a short
+   restarted run with the averaging nodes pre-charged.
+
+Early read of the comparator
+   A read that checked only the StrongARM buffers and the latch could take
+   the moment when one buffer had risen and the other not yet for a
+   decision, and near the threshold the other side then won. The bench now
+   also requires the StrongARM outputs to be fully apart, and each stage to
+   agree with the one before it.
+
 
 Slow trim stage
    The first trim stage had minimum-width legs and a small input inverter.
