@@ -218,7 +218,7 @@ Measured figures
 Bench ``dcc`` was run through ``signoff sim`` on the schematic with the row's
 ten mismatch samples at each corner (seeds 1 to 10), after the c2c footers
 went in. Ranges cover the ten samples. Every sample meets the specification's
-50 +- 1.5% after trim.
+50 ± 1.5% after trim.
 
 .. list-table:: Bench dcc, schematic, ten mismatch samples a corner
    :header-rows: 1
