@@ -22,13 +22,7 @@ xstart3 pgate kick vss vss sg13_lv_nmos w=0.5u l=0.5u ; kick only
 xoffp pgate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; switch
 xoffn ngate enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
 
-* 50 uA output diodes
-xsrcvco nbias_vco pgate vdd vdd sg13_lv_pmos w=2u l=1u m=5 ; 5 x 10 uA
-xdiovco nbias_vco nbias_vco vss vss sg13_lv_nmos w=2u l=0.5u ; interface device
-xoffvco nbias_vco enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
-xsrcilfd nbias_ilfd pgate vdd vdd sg13_lv_pmos w=2u l=1u m=5 ; 5 x 10 uA
-xdioilfd nbias_ilfd nbias_ilfd vss vss sg13_lv_nmos w=2u l=0.5u ; interface device
-xoffilfd nbias_ilfd enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
+* 50 uA output diode for the buffer
 xsrcc2c nbias_c2c pgate vdd vdd sg13_lv_pmos w=2u l=1u m=5 ; 5 x 10 uA
 xdioc2c nbias_c2c nbias_c2c vss vss sg13_lv_nmos w=2u l=0.5u ; interface device
 xoffc2c nbias_c2c enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
@@ -56,4 +50,14 @@ xdrive sense amp vdd vdd sg13_lv_pmos w=4u l=1u ; 25 uA at 0.3 V drain
 xrref sense vss vss rppd w=0.5u l=23u ; 12 kOhm, 0.3 V / 25 uA, filter resistor type
 xcopy iref_cp amp vdd vdd sg13_lv_pmos w=4u l=1u ; copy of xdrive
 xoffamp amp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; switch
+
+* 50 uA oscillator diodes, vdd/R like the pump reference
+* The constant-gm current fell to two thirds at -40 C and the oscillator swings with it,
+* so both tails copy xdrive instead, whose current hardly moves with temperature.
+xsrcvco nbias_vco amp vdd vdd sg13_lv_pmos w=8u l=1u ; twice xdrive
+xdiovco nbias_vco nbias_vco vss vss sg13_lv_nmos w=2u l=0.5u ; interface device
+xoffvco nbias_vco enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
+xsrcilfd nbias_ilfd amp vdd vdd sg13_lv_pmos w=8u l=1u ; twice xdrive
+xdioilfd nbias_ilfd nbias_ilfd vss vss sg13_lv_nmos w=2u l=0.5u ; interface device
+xoffilfd nbias_ilfd enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
 .ends bias

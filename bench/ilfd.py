@@ -1,276 +1,549 @@
+import csv
+import json
+import math
 import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure_ilfd import frequency, locked_by_three, longest_run, peak_swing, rising_crossings
-from ngspice import ERRORS
+import measure
+import measure_ilfd as lock
+import measure_vco
+from measure_vco import MeasureError
+import ngspice
 
-ROOT = Path.cwd()
+ROOT = Path(os.getcwd())
+PARENTS = ["analog/coil.spice", "analog/vco.spice", "analog/ilfd.spice"]
+
 CODES = range(16)
-VOLTAGES = (0.35, 0.6, 0.85)
-STEP = 3e-12
-START = 8e-9
-RAMP = 1e-9
-SETTLE = 5e-9
-WINDOW = 5e-9
+VOLTAGES = tuple(float(v) for v in os.environ.get("ILFD_VOLTAGES", "0.35 0.6 0.85").split())
+REFERENCE = (8, 0.6)
+
+# Each code runs at 50 steps a cycle of the fastest VCO cycle of the code
+# before it. The free-running divider runs at three times that step, and its
+# frequencies are carried over to the locked run's step.
+FIRST_STEP = 1 / (6.9e9 * 50)
+CYCLE_STEPS = 50
 HYSTERESIS = 0.02
-LOCK_CODE = 8
-LOCK_VOLTAGE = 0.6
-STAIR_STEP = 0.0025
-STAIR_STEPS = 33
-STAIR_HOLD = 5e-9
-STAIR_SETTLE = 2.5e-9
+
+# The detuning is chosen to move the injection phase by about a twelfth of a
+# VCO cycle, enough to see the curvature of the lock characteristic.
+FIRST_OFFSET = 0.06
+EXCURSION = 0.08
+OFFSETS = (0.03, 0.3)
+
+START = 3e-9
+FREE_SETTLE = 3e-9
+FREE_MEASURE = 2e-9
+SKIP = 1e-9
+USABLE_SIGMA = 0.03
+SIGMA_FLOOR = 1e-6
+FIRST_SLOPE = 0.01
+SHORTEST = 5e-9
+LONGEST = 12e-9
+WATCH = 0.5e-6
+WATCH_START = 20e-9
+
+CHECK_VTUNE = 0.6
+CHECK_REACH = 0.6
+CHECK_ROUNDS = 4
+CHECK_BRACKET = 0.004
+TRIAL = 80e-9
+CHECK_WATCH = 40e-9
+CHECK_DRIFT = 0.01
 
 
+def sequence(offsets):
+    """(VCO vtune, divider vtune) of each settling window of a locked run.
 
-def fail(message):
-    print(f"ilfd bench: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def windows():
-    """Measurement windows, one for each control voltage, after its settling."""
-    spans = []
-    begin = START
-    for _ in VOLTAGES:
-        spans.append((begin, begin + WINDOW))
-        begin += WINDOW + RAMP + SETTLE
-    return spans
+    The offsets run in a snake so that the VCO's vtune steps with the
+    divider's offset unchanged."""
+    steps = []
+    for index, vtune in enumerate(VOLTAGES):
+        order = (-offsets[vtune], 0.0, offsets[vtune])
+        for offset in (order if index % 2 == 0 else order[::-1]):
+            steps.append((vtune, round(vtune + offset, 4)))
+    return steps
 
 
-def vtune_source():
-    points = [(0.0, VOLTAGES[0])]
-    for (_, end), level in zip(windows(), VOLTAGES[1:]):
-        points += [(end, points[-1][1]), (end + RAMP, level)]
-    return " ".join(f"{t:.4g} {v:.4g}" for t, v in points)
+def staircase(levels, first, hold):
+    """PWL text holding each level, the first for first seconds and the rest for hold."""
+    points = [(0.0, levels[0])]
+    time = first
+    for level in levels[1:]:
+        points += [(time, points[-1][1]), (time + 10e-12, level)]
+        time += hold
+    return " ".join(f"{t:.5g} {v:.4g}" for t, v in points), time
 
 
-def header(vdd):
-    includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
-    includes += [ROOT / "analog" / name for name in ("coil.spice", "vco.spice", "ilfd.spice")]
-    lines = [f".include {path}" for path in includes]
+def common_lines(env, code):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = [f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"']
+    lines += [f'.include "{ROOT / part}"' for part in PARENTS]
     lines += [
+        "",
         f"vsupply vdd 0 {vdd}",
         f"venable en 0 {vdd}",
+        *[f"vband{bit} band{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4)],
         "xbias vdd 0 en nbias_vco nbias_ilfd vinj nbias_c2c iref_cp bias",
-        "* pump reference diode",
         "xpumpdiode iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=1u",
+        "",
+        "* buffer load, with a wire estimate to the corrector and divide-by-2",
+        "xload vdd 0 ilfd_p ilfd_n load_out load_outb en c2c",
+        "cload_out load_out 0 20f",
+        "cload_outb load_outb 0 20f",
     ]
     return lines
 
 
-def band_sources(code, vdd):
-    return [f"vband{bit} band{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4)]
-
-
-def c2c_load(name, plus, minus):
+def transient(step, stop, vectors, name):
     return [
-        f"x{name} vdd 0 {plus} {minus} {name}_out {name}_outb en c2c",
-        "* wire estimate to the corrector and divide-by-2",
-        f"c{name}_out {name}_out 0 20f",
-        f"c{name}_outb {name}_outb 0 20f",
+        "",
+        "* 1 pS on every node keeps the first operating-point matrix regular. The first",
+        "* step is a fifth of the largest, because some step lengths stopped the run at",
+        "* its first point with a time step too small on the varactor node.",
+        ".option rshunt=1e12",
+        f".tran {step / 5:.4e} {stop:.4e} 0 {step:.4e}",
+        ".control",
+        "save " + " ".join(vectors),
+        "run",
+        f"write {name}.raw",
+        ".endc",
+        ".end",
     ]
 
 
-def kick(plus, minus):
-    """A short current pulse that starts the oscillator the same way every run."""
-    return [f"ikick_{plus} {plus} {minus} pwl(0 0 0.2n 0 0.25n 1m 0.3n 0)"]
-
-
-def system_deck(code, vdd, stop):
-    """VCO driving one divider, and a second divider running free beside it
-    with its inputs held at the VCO tank's DC level."""
-    lines = [f"ilfd bench, vco and divide-by-3 at code {code}"]
-    lines += header(vdd) + band_sources(code, vdd)
+def free_deck(env, name, code, levels, step):
+    """Divider alone with its inputs at the VCO tank's DC level, its vtune
+    stepping through levels."""
+    source, stop = staircase(levels, START + FREE_MEASURE, FREE_SETTLE + FREE_MEASURE)
+    lines = [f"ilfd bench, free-running divider at code {code}"] + common_lines(env, code)
     lines += [
-        f"vtune vtune 0 pwl({vtune_source()})",
+        f"vtuned vtuned 0 pwl({source})",
+        "xdivider vdd 0 vdd vdd ilfd_p ilfd_n vtuned band0 band1 band2 band3 nbias_ilfd vinj en ilfd",
+        "ikick ilfd_p ilfd_n pwl(0 0 0.1n 0 0.15n 4m 0.2n 0)",
+    ]
+    return "\n".join(lines + transient(step, stop, ["v(ilfd_p)", "v(ilfd_n)"], name)) + "\n"
+
+
+def locked_deck(env, name, code, steps, first, hold, step):
+    """VCO driving the divider, each with its own vtune."""
+    vco_source, stop = staircase([vco for vco, _ in steps], first, hold)
+    divider_source, _ = staircase([divider for _, divider in steps], first, hold)
+    lines = [f"ilfd bench, VCO and divide-by-3 at code {code}"] + common_lines(env, code)
+    lines += [
+        f"vtune vtune 0 pwl({vco_source})",
+        f"vtuned vtuned 0 pwl({divider_source})",
         "xvco vdd 0 vco_p vco_n vtune band0 band1 band2 band3 nbias_vco en vco",
-        "xlocked vdd 0 vco_p vco_n ilfd_p ilfd_n vtune band0 band1 band2 band3 nbias_ilfd vinj en ilfd",
-        "xfree vdd 0 vdd vdd free_p free_n vtune band0 band1 band2 band3 nbias_ilfd vinj en ilfd",
+        "xdivider vdd 0 vco_p vco_n ilfd_p ilfd_n vtuned band0 band1 band2 band3 nbias_ilfd vinj en ilfd",
         "* wire estimate between the tanks",
         "cwire_vco_p vco_p 0 15f",
         "cwire_vco_n vco_n 0 15f",
+        "ikick_vco vco_p vco_n pwl(0 0 0.1n 0 0.15n 4m 0.2n 0)",
+        "ikick_divider ilfd_p ilfd_n pwl(0 0 0.1n 0 0.15n 4m 0.2n 0)",
     ]
-    lines += c2c_load("load", "ilfd_p", "ilfd_n") + c2c_load("freeload", "free_p", "free_n")
-    lines += kick("vco_p", "vco_n") + kick("ilfd_p", "ilfd_n") + kick("free_p", "free_n")
-    lines += [
-        ".option method=trap",
-        f".tran {STEP} {stop} 0 {STEP}",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "wrdata waves.txt v(vco_p)-v(vco_n) v(ilfd_p)-v(ilfd_n) v(free_p)-v(free_n)",
-        ".endc",
-        ".end",
-    ]
-    return lines
+    return "\n".join(lines + transient(step, stop, LOCKED_VECTORS, name)) + "\n"
 
 
-def staircase_deck(code, voltage, vdd, amplitude, center):
-    """Divider alone, driven through 50 ohm at the VCO tank's DC level and
-    swing by a sine whose frequency climbs in equal steps with continuous phase."""
-    low = center * (1 - STAIR_STEP * (STAIR_STEPS - 1) / 2)
-    step = center * STAIR_STEP
-    elapsed = f"max(time-{START},0)"
-    index = f"floor({elapsed}/{STAIR_HOLD})"
-    cycles = (f"{STAIR_HOLD}*({index}*{low} + {step}*{index}*({index}-1)/2)"
-              f" + ({elapsed}-{index}*{STAIR_HOLD})*({low} + {step}*{index})")
-    drive = f"{amplitude / 2}*(time>{START})*sin(6.2831853*({cycles}))"
-    lines = [f"ilfd bench, divide-by-3 at code {code} driven by a frequency staircase"]
-    lines += header(vdd) + band_sources(code, vdd)
-    lines += [
-        f"vtune vtune 0 {voltage}",
-        f"bsource_p source_p 0 v = {vdd} + {drive}",
-        f"bsource_n source_n 0 v = {vdd} - {drive}",
-        "rsource_p source_p in_p 50",
-        "rsource_n source_n in_n 50",
-        "xdivider vdd 0 in_p in_n ilfd_p ilfd_n vtune band0 band1 band2 band3 nbias_ilfd vinj en ilfd",
-    ]
-    lines += c2c_load("load", "ilfd_p", "ilfd_n") + kick("ilfd_p", "ilfd_n")
-    lines += [
-        ".option method=trap",
-        f".tran {STEP} {START + STAIR_STEPS * STAIR_HOLD + 0.5e-9} 0 {STEP}",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "wrdata waves.txt v(in_p)-v(in_n) v(ilfd_p)-v(ilfd_n)",
-        ".endc",
-        ".end",
-    ]
-    return lines
+LOCKED_VECTORS = ["v(vco_p)", "v(vco_n)", "v(ilfd_p)", "v(ilfd_n)", "v(load_out)"]
 
 
-def simulate(name, lines, columns):
-    folder = Path(os.environ["SIGNOFF_DIR"]) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    waves = folder / "waves.txt"
-    if waves.exists():
-        waves.unlink()
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        fail(f"{name}: ngspice exited with {result.returncode}, see {folder / 'ngspice.log'}")
-    problem = ERRORS.search((folder / "ngspice.log").read_text(errors="replace"))
-    if problem:
-        fail(f"{name}: ngspice reported '{problem.group(0).strip()}', see {folder / 'ngspice.log'}")
-    if not waves.exists():
-        fail(f"{name}: no waveform written")
-    try:
-        data = np.loadtxt(waves, ndmin=2)
-    except ValueError as error:
-        fail(f"{name}: garbled waveform ({error})")
-    if data.shape[1] != columns + 1 or data.shape[0] < 100 or not np.all(np.isfinite(data)):
-        fail(f"{name}: waveform has the wrong shape or non-finite values")
-    return data[:, 0], [data[:, k + 1] for k in range(columns)]
+def simulate(env, name, text, names):
+    folder = Path(env["SIGNOFF_DIR"])
+    _, cpu = ngspice.run(folder, name, text)
+    raw = folder / f"{name}.raw"
+    vectors = measure.read_raw(raw, ["time"] + names)
+    raw.unlink()
+    return vectors, cpu
 
 
-def edges(name, time, signal):
-    found = rising_crossings(time, signal, HYSTERESIS)
-    if found.size < 4:
-        fail(f"{name}: the waveform does not oscillate")
-    return found
+def differential_edges(vectors, plus, minus, name):
+    edges = lock.rising_crossings(vectors["time"], vectors[plus] - vectors[minus], HYSTERESIS)
+    if edges.size < 10:
+        raise MeasureError(f"{name}: {plus} - {minus} does not oscillate")
+    return edges
 
 
-def measure_code(code, vdd):
-    stop = windows()[-1][1] + 1e-9
-    name = f"code{code:02d}"
-    time, (vco, locked, free) = simulate(name, system_deck(code, vdd, stop), 3)
-    vco_edges = edges(name, time, vco)
-    locked_edges = edges(name, time, locked)
-    free_edges = edges(name, time, free)
-    results = []
-    for voltage, (begin, end) in zip(VOLTAGES, windows()):
-        inside = (time >= begin) & (time <= end)
+def buffer_edges(vectors, vdd):
+    """Rising edges of the buffer's output, the clock that the next stage counts."""
+    return lock.rising_crossings(vectors["time"], vectors["v(load_out)"] - vdd / 2, 0.1 * vdd)
 
-        def within(found, margin=0.0):
-            return found[(found >= begin - margin) & (found <= end + margin)]
 
-        try:
-            f_vco = frequency(within(vco_edges))
-            f_free = frequency(within(free_edges))
-            lock = locked_by_three(within(vco_edges, 0.5e-9), within(locked_edges))
-        except ValueError as error:
-            fail(f"{name} at {voltage} V: {error}")
-        results.append({
-            "code": code,
-            "vtune": voltage,
-            "f_vco": f_vco,
-            "f_free": f_free,
-            "ratio_error": 3 * f_free / f_vco - 1,
-            "locked": lock,
-            "swing_vco": peak_swing(vco[inside]),
-            "swing_ilfd": peak_swing(locked[inside]),
+def frequency_sigma(edges):
+    """Uncertainty of the mean frequency of a run of edges, from the scatter of
+    its periods, which only the end edges carry into the mean."""
+    periods = np.diff(edges)
+    if periods.size < 2:
+        raise MeasureError("too few periods for a frequency uncertainty")
+    return float(periods.size * np.std(periods) / (edges[-1] - edges[0]) ** 2)
+
+
+def free_run(env, code, levels, step):
+    """Free-running divider frequency and its uncertainty at each vtune level,
+    as a run at step would give it.
+
+    The divider alone needs 50 steps a cycle of 2 GHz only, so it runs at
+    three times step and its frequencies are carried over to step by the
+    trapezoidal rule's known slowing of a resonator."""
+    name = f"free{code:02d}"
+    free_step = 3 * step
+    vectors, cpu = simulate(env, name, free_deck(env, name, code, levels, free_step), ["v(ilfd_p)", "v(ilfd_n)"])
+    edges = differential_edges(vectors, "v(ilfd_p)", "v(ilfd_n)", name)
+    found = {}
+    end = START + FREE_MEASURE
+    for level in levels:
+        inside = edges[(edges >= end - FREE_MEASURE) & (edges <= end)]
+        simulated = lock.frequency(inside)
+        carried = measure_vco.trap_simulated_frequency(measure_vco.trap_true_frequency(simulated, free_step), step)
+        found[level] = (carried, frequency_sigma(inside) * carried / simulated)
+        end += FREE_SETTLE + FREE_MEASURE
+    return found, cpu
+
+
+def window_points(env, code, steps, first, hold, step):
+    """Settled injection phase, VCO frequency and swings in each window of a locked run."""
+    name = f"locked{code:02d}"
+    vectors, cpu = simulate(env, name, locked_deck(env, name, code, steps, first, hold, step), LOCKED_VECTORS)
+    time = vectors["time"]
+    vco = differential_edges(vectors, "v(vco_p)", "v(vco_n)", name)
+    divider = differential_edges(vectors, "v(ilfd_p)", "v(ilfd_n)", name)
+    divider = divider[(divider > vco[0]) & (divider < vco[-1])]
+    buffered = buffer_edges(vectors, float(env["SIGNOFF_VDD"]))
+    points = []
+    begin, end = START, first
+    for vtune, divider_vtune in steps:
+        fast = vco[(vco >= begin) & (vco <= end + 1e-9)]
+        if fast.size < 10:
+            raise MeasureError(f"{name}: the VCO stops between {begin:.3g} and {end:.3g} s")
+        inside = divider[(divider >= max(begin + SKIP, fast[0])) & (divider <= min(end, fast[-1]))]
+        output = buffered[(buffered >= max(begin + SKIP, fast[0])) & (buffered <= min(end, fast[-1]))]
+        three = output.size >= 3 and bool(np.all(lock.cycles_per_period(fast, output) == 3))
+        if inside.size < 6:
+            raise MeasureError(f"{name}: the divider stops between {begin:.3g} and {end:.3g} s")
+        phase = lock.injection_phase(fast, inside)
+        final, tau, sigma = lock.settled_value(inside, phase)
+        tail = (time >= end - 1.5e-9) & (time <= end)
+        late_vco = vco[(vco >= end - 2e-9) & (vco <= end)]
+        points.append({
+            "vtune": vtune,
+            "divider_vtune": divider_vtune,
+            "three": three,
+            "phase": final % 1.0,
+            "phase_sigma": sigma,
+            "tau": tau,
+            "span": float(np.ptp(phase)),
+            "drift": float((phase[-1] - phase[0]) / (inside[-1] - inside[0])),
+            "f_vco": lock.frequency(late_vco),
+            "f_vco_sigma": frequency_sigma(late_vco),
+            "swing_vco": lock.peak_swing(vectors["v(vco_p)"][tail] - vectors["v(vco_n)"][tail]),
+            "swing_divider": lock.peak_swing(vectors["v(ilfd_p)"][tail] - vectors["v(ilfd_n)"][tail]),
         })
+        begin, end = end, end + hold
+    return points, cpu
+
+
+def warp(f_vco, f_divider, step):
+    """Ratio error of the circuit less that of its simulation at step."""
+    simulated = f_divider / f_vco
+    true = measure_vco.trap_true_frequency(f_divider, step) / measure_vco.trap_true_frequency(f_vco, step)
+    return 3 * (true - simulated)
+
+
+def fit_code(points, free, step):
+    """Lock fits at every control voltage of one code from its settled windows.
+
+    The three control voltages share the half width and the centre phase of
+    the lock characteristic and have their own centres. The fit runs on
+    simulated ratio errors; the circuit's nominal error, from which the margin
+    is taken, adds the integration error of the step."""
+    for p in points:
+        f_free, sigma = free[p["divider_vtune"]]
+        p["error"] = 3 * f_free / p["f_vco"] - 1
+        p["error_sigma"] = math.hypot(p["f_vco_sigma"] / p["f_vco"], sigma / f_free)
+        p["usable"] = bool(p["three"] and p["phase_sigma"] < USABLE_SIGMA and p["span"] < 0.5)
+    usable = [p for p in points if p["usable"]]
+    voltages = [v for v in VOLTAGES if any(p["vtune"] == v for p in usable)]
+    results = []
+    fit = None
+    if len(usable) >= len(voltages) + 2 and voltages:
+        groups = [voltages.index(p["vtune"]) for p in usable]
+        errors = np.array([p["error"] for p in usable])
+        phases = np.array([p["phase"] for p in usable])
+        phases = phases[0] + (phases - phases[0] + 0.5) % 1.0 - 0.5
+        slopes = np.full(len(usable), FIRST_SLOPE)
+        for _ in range(2):
+            sigmas = np.hypot([p["error_sigma"] for p in usable],
+                              2 * math.pi * slopes * np.array([p["phase_sigma"] for p in usable]))
+            fit = lock.lock_fit(errors, phases, groups, np.maximum(sigmas, SIGMA_FLOOR))
+            angle = 2 * math.pi * phases
+            slopes = np.abs(fit["sine"] * np.cos(angle) - fit["cosine"] * np.sin(angle))
+    for vtune in VOLTAGES:
+        chosen = [p for p in points if p["vtune"] == vtune]
+        nominal = [p for p in chosen if p["divider_vtune"] == vtune][0]
+        shift = warp(nominal["f_vco"], free[vtune][0], step)
+        result = {"vtune": vtune, "nominal": nominal, "points": chosen, "shift": shift,
+                  "true_error": nominal["error"] + shift, "three": nominal["three"], "fit": None}
+        if fit is not None and vtune in voltages:
+            group = voltages.index(vtune)
+            value, sigma = lock.group_margin(fit, group, result["true_error"], nominal["error_sigma"], scatter=False)
+            _, scatter = lock.group_margin(fit, group, result["true_error"], nominal["error_sigma"])
+            result.update(fit=fit, centre=fit["centres"][group], half=fit["half"], margin=value, sigma=sigma,
+                          scatter=scatter)
+        elif not nominal["three"] or nominal["span"] >= 0.5:
+            # out of lock the margin is reported as minus the beat, as a share
+            # of the VCO frequency
+            result.update(margin=-abs(nominal["drift"]) / nominal["f_vco"], sigma=0.0, scatter=0.0)
+        else:
+            raise MeasureError(f"code at {vtune} V holds three VCO cycles a cycle but never settles")
+        results.append(result)
     return results
 
 
-def lock_range(vdd, amplitude, center):
-    """Lowest and highest locked input frequency of the longest run of locked
-    stairs, as shares of the centre (negative below it), or None."""
-    name = "staircase"
-    time, (source, divider) = simulate(name, staircase_deck(LOCK_CODE, LOCK_VOLTAGE, vdd, amplitude, center), 2)
-    source_edges = edges(name, time, source)
-    divider_edges = edges(name, time, divider)
-    held = []
-    for stair in range(STAIR_STEPS):
-        begin = START + stair * STAIR_HOLD + STAIR_SETTLE
-        end = START + (stair + 1) * STAIR_HOLD
-        fast = source_edges[(source_edges >= begin - 0.5e-9) & (source_edges <= end + 0.5e-9)]
-        slow = divider_edges[(divider_edges >= begin) & (divider_edges <= end)]
-        try:
-            held.append(locked_by_three(fast, slow, minimum_cycles=3))
-        except ValueError as error:
-            fail(f"{name}, stair {stair}: {error}")
-    first, last = longest_run(held)
-    if last < first:
-        return None
-    middle = (STAIR_STEPS - 1) / 2
-    return STAIR_STEP * (first - middle), STAIR_STEP * (last - middle)
+def next_hold(points):
+    """Window for the next code: twice the typical settling time after the skip.
+    A window that does not settle leaves a wide phase uncertainty and little
+    weight in the fit."""
+    taus = [p["tau"] for p in points if p["usable"]]
+    return min(LONGEST, max(SHORTEST, SKIP + 2 * float(np.median(taus)) if taus else LONGEST))
 
 
-def main():
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if key not in os.environ:
-            fail(f"{key} is not set")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    codes = [int(code) for code in os.environ.get("ILFD_CODES", "").split()] or list(CODES)
+def next_offsets(results, free, offsets):
+    """Divider vtune offsets for the next code, from this code's slopes."""
+    chosen = {}
+    for result in results:
+        vtune = result["vtune"]
+        if result["fit"] is None:
+            chosen[vtune] = offsets[vtune]
+            continue
+        low, high = round(vtune - offsets[vtune], 4), round(vtune + offsets[vtune], 4)
+        gain = (free[high][0] - free[low][0]) / (free[vtune][0] * (high - low))
+        nominal = result["nominal"]
+        slope = abs(result["fit"]["sine"] * math.cos(2 * math.pi * nominal["phase"])
+                    - result["fit"]["cosine"] * math.sin(2 * math.pi * nominal["phase"]))
+        wanted = 2 * math.pi * EXCURSION * slope / gain
+        chosen[vtune] = round(min(OFFSETS[1], max(OFFSETS[0], wanted)), 3)
+    return chosen
 
-    results = []
+
+def slip_watch(env, code, vtune, step):
+    """Long run at one point: slips and the injection phase wander after settling."""
+    name = f"watch{code:02d}"
+    steps = [(vtune, vtune)]
+    vectors, cpu = simulate(env, name, locked_deck(env, name, code, steps, WATCH, WATCH, step), LOCKED_VECTORS)
+    vco = differential_edges(vectors, "v(vco_p)", "v(vco_n)", name)
+    output = buffer_edges(vectors, float(env["SIGNOFF_VDD"]))
+    output = output[(output > WATCH_START) & (output < vco[-1])]
+    phase = lock.injection_phase(vco, output)
+    wrong = int(np.count_nonzero(lock.cycles_per_period(vco, output) != 3))
+    return lock.slips(vco, output) + wrong, float(np.ptp(phase)), cpu
+
+
+def drive_trial(env, code, vco_vtune, step, f_free):
+    """Divider at CHECK_VTUNE driven by the VCO at vco_vtune for TRIAL seconds:
+    whether it holds lock over the last CHECK_WATCH seconds, and its ratio error."""
+    name = f"drive{code:02d}_{round(vco_vtune * 1e4):05d}"
+    steps = [(vco_vtune, CHECK_VTUNE)]
+    vectors, cpu = simulate(env, name, locked_deck(env, name, code, steps, TRIAL, TRIAL, step), LOCKED_VECTORS)
+    vco = differential_edges(vectors, "v(vco_p)", "v(vco_n)", name)
+    output = buffer_edges(vectors, float(env["SIGNOFF_VDD"]))
+    output = output[(output > TRIAL - CHECK_WATCH) & (output < vco[-1])]
+    phase = lock.injection_phase(vco, output)
+    late = vco[vco > TRIAL - CHECK_WATCH / 2]
+    held = (bool(np.all(lock.cycles_per_period(vco, output) == 3))
+            and abs(phase[-1] - phase[len(phase) // 2]) < CHECK_DRIFT)
+    return held, 3 * f_free / lock.frequency(late) - 1, cpu
+
+
+def edge_by_drive(env, code, step, f_free, inside, outside):
+    """Bisect the VCO's vtune between a locked and an unlocked setting; returns
+    the ratio errors of the last locked and first unlocked trials."""
+    total = 0.0
+    held, e_inside, cpu = drive_trial(env, code, inside, step, f_free)
+    total += cpu
+    if not held:
+        return None, None, total
+    held, e_outside, cpu = drive_trial(env, code, outside, step, f_free)
+    total += cpu
+    if held:
+        return e_outside, None, total
+    for _ in range(CHECK_ROUNDS):
+        middle = round((inside + outside) / 2, 4)
+        held, e_middle, cpu = drive_trial(env, code, middle, step, f_free)
+        total += cpu
+        if held:
+            inside, e_inside = middle, e_middle
+        else:
+            outside, e_outside = middle, e_middle
+    return e_inside, e_outside, total
+
+
+def check(env, codes):
+    """Lock edges found by stepping the VCO's vtune with the divider's held,
+    beside the fitted edges at the same code and control voltage."""
+    total = 0.0
     for code in codes:
-        for row in measure_code(code, vdd):
-            results.append(row)
-            print(f"code {row['code']:2d} vtune {row['vtune']:.2f}: vco {row['f_vco'] / 1e9:.4f} GHz, "
-                  f"free divider x3 {3 * row['f_free'] / 1e9:.4f} GHz, error {100 * row['ratio_error']:+.3f} %, "
-                  f"swings {row['swing_vco']:.3f} {row['swing_ilfd']:.3f} V, "
-                  f"{'locked' if row['locked'] else 'NOT LOCKED'}", file=sys.stderr, flush=True)
+        results, steps_used, cpu = measure_codes(env, [code])
+        total += cpu
+        by_vtune = {r["vtune"]: r for r in results}
+        fitted = by_vtune[CHECK_VTUNE]
+        step = steps_used[code]
+        f_free = fitted["nominal"]["f_vco"] * (1 + fitted["nominal"]["error"]) / 3
+        # fractional VCO gain; a higher VCO vtune lowers the ratio error
+        gain = ((by_vtune[0.85]["nominal"]["f_vco"] - by_vtune[0.35]["nominal"]["f_vco"])
+                / (0.5 * fitted["nominal"]["f_vco"]))
+        nominal = fitted["nominal"]["error"]
+        for side, sign in (("low", -1), ("high", 1)):
+            if fitted["fit"] is None:
+                fit_edge = math.nan
+                inside, outside = CHECK_VTUNE, CHECK_VTUNE - sign * CHECK_REACH
+            else:
+                fit_edge = fitted["centre"] + sign * fitted["half"]
+                inside = CHECK_VTUNE + (nominal - (fit_edge - sign * CHECK_BRACKET)) / gain
+                outside = CHECK_VTUNE + (nominal - (fit_edge + sign * CHECK_BRACKET)) / gain
+            inside, outside = (round(min(1.2, max(0.0, v)), 4) for v in (inside, outside))
+            e_in, e_out, cpu = edge_by_drive(env, code, step, f_free, inside, outside)
+            total += cpu
+            if e_in is None and fitted["fit"] is not None:
+                e_in, e_out, cpu = edge_by_drive(env, code, step, f_free, CHECK_VTUNE, inside)
+                total += cpu
+            found = "not bracketed" if e_in is None or e_out is None else \
+                f"between {100 * e_in:+.3f} and {100 * e_out:+.3f} %"
+            print(f"# code {code:2d} {side} edge: fitted {100 * fit_edge:+.3f} +- {100 * fitted['sigma']:.3f} %, "
+                  f"stepped drive {found}", file=sys.stderr, flush=True)
+            if e_in is not None and e_out is not None:
+                key = f"check_code{code}_{side}"
+                ngspice.print_figures({f"{key}_fitted_pct": 100 * fit_edge,
+                                       f"{key}_stepped_pct": 50 * (e_in + e_out),
+                                       f"{key}_resolution_pct": 50 * abs(e_in - e_out)})
+    ngspice.print_figures({"cpu_s": total})
 
-    locked_bands = sum(all(r["locked"] for r in results if r["code"] == code) for code in codes)
-    worst = max(results, key=lambda r: abs(r["ratio_error"]))
-    middle = [r for r in results if r["code"] == LOCK_CODE and r["vtune"] == LOCK_VOLTAGE]
-    reference = middle[0] if middle else results[len(results) // 2]
-    print(f"locked_bands = {locked_bands}")
-    print(f"ratio_error_pct = {100 * abs(worst['ratio_error']):.4f}")
-    print(f"ratio_error_min_pct = {100 * min(r['ratio_error'] for r in results):.4f}")
-    print(f"ratio_error_max_pct = {100 * max(r['ratio_error'] for r in results):.4f}")
-    print(f"swing_vco_v = {reference['swing_vco']:.4f}")
-    print(f"swing_ilfd_v = {reference['swing_ilfd']:.4f}")
 
-    if middle and os.environ.get("ILFD_LOCK_RANGE", "1") == "1":
-        edges_found = lock_range(vdd, reference["swing_vco"], reference["f_vco"])
-        low, high = edges_found if edges_found else (0.0, 0.0)
-        print(f"lock_range_pct = {100 * (high - low):.3f}")
-        print(f"lock_below_pct = {-100 * low:.3f}")
-        print(f"lock_above_pct = {100 * high:.3f}")
+def measure_codes(env, codes, report=None):
+    """Lock fits at every code and control voltage, with the step each code ran at."""
+    offsets = {vtune: FIRST_OFFSET for vtune in VOLTAGES}
+    step = FIRST_STEP
+    hold = SHORTEST + 2e-9
+    results, steps_used, total_cpu = [], {}, 0.0
+    # the first code runs twice, the second time with offsets from its own slopes
+    for index, code in enumerate([codes[0]] + list(codes)):
+        steps = sequence(offsets)
+        levels = sorted({divider for _, divider in steps})
+        free, cpu = free_run(env, code, levels, step)
+        total_cpu += cpu
+        points, cpu = window_points(env, code, steps, START + hold, hold, step)
+        total_cpu += cpu
+        steps_used[code] = step
+        mine = fit_code(points, free, step)
+        if index == 0:
+            offsets = next_offsets(mine, free, offsets)
+            hold = next_hold(points)
+            continue
+        for result in mine:
+            result["code"] = code
+            result["offset"] = offsets[result["vtune"]]
+            if report:
+                report(result)
+        results += mine
+        hold = next_hold(points)
+        offsets = next_offsets(mine, free, offsets)
+        step = max(step, 1 / (CYCLE_STEPS * max(p["f_vco"] for p in points)))
+    return results, steps_used, total_cpu
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+def describe(result):
+    nominal = result["nominal"]
+    if result["fit"] is None:
+        shape = "out of lock"
+    else:
+        shape = f"range {100 * (result['centre'] - result['half']):+.3f} to {100 * (result['centre'] + result['half']):+.3f} %"
+    print(f"# code {result['code']:2d} vtune {result['vtune']:.2f}: error {100 * result['true_error']:+.3f} %, "
+          f"{shape}, margin {100 * result['margin']:.3f} +- {100 * result['sigma']:.3f} "
+          f"(with misfit {100 * result['scatter']:.3f}) %, "
+          f"offset {result['offset']:.3f} V, swings {nominal['swing_vco']:.3f} {nominal['swing_divider']:.3f} V, "
+          f"tau {1e9 * max(p['tau'] for p in result['points']):.1f} ns", file=sys.stderr, flush=True)
+    if os.environ.get("ILFD_DEBUG"):
+        if result["fit"] is not None:
+            fit = result["fit"]
+            print(f"#   fit chi-square {fit['chi_square']:.2f} over {fit['freedom']} degrees of freedom",
+                  file=sys.stderr)
+        for p in result["points"]:
+            print(f"#   divider {p['divider_vtune']:.3f} V: error {100 * p['error']:+.4f} +- {100 * p['error_sigma']:.4f} %, "
+                  f"phase {p['phase']:.5f} +- {p['phase_sigma']:.5f}, tau {1e9 * p['tau']:.1f} ns, "
+                  f"span {p['span']:.3f}, {'used' if p['usable'] else 'not used'}", file=sys.stderr)
+
+
+def write_table(path, results):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "vtune", "f_vco_ghz", "ratio_error_pct", "lock_low_pct", "lock_high_pct",
+                         "margin_pct", "sigma_pct", "scatter_pct", "swing_vco_v", "swing_ilfd_v"])
+        for r in results:
+            low = high = ""
+            if r["fit"] is not None:
+                low, high = f"{100 * (r['centre'] - r['half']):.4f}", f"{100 * (r['centre'] + r['half']):.4f}"
+            writer.writerow([r["code"], f"{r['vtune']:.2f}", f"{r['nominal']['f_vco'] / 1e9:.5f}",
+                             f"{100 * r['true_error']:.4f}", low, high, f"{100 * r['margin']:.4f}",
+                             f"{100 * r['sigma']:.4f}", f"{100 * r['scatter']:.4f}", f"{r['nominal']['swing_vco']:.4f}",
+                             f"{r['nominal']['swing_divider']:.4f}"])
+
+
+def write_points(path, results):
+    """Every settled window of every code, for refitting without simulating again."""
+    rows = []
+    for r in results:
+        for p in r["points"]:
+            rows.append({"code": r["code"], "vtune": p["vtune"], "divider_vtune": p["divider_vtune"],
+                         "error": p["error"], "error_sigma": p["error_sigma"], "phase": p["phase"],
+                         "phase_sigma": p["phase_sigma"], "tau": p["tau"], "usable": bool(p["usable"]),
+                         "three": bool(p["three"]), "true_error": r["true_error"] if p is r["nominal"] else None})
+    path.write_text(json.dumps(rows, indent=1) + "\n")
+
+
+def run(env):
+    codes = [int(code) for code in os.environ.get("ILFD_CODES", "").split()] or list(CODES)
+    if os.environ.get("ILFD_MODE") == "check":
+        check(env, [int(code) for code in os.environ.get("ILFD_CODES", "0 8 15").split()])
+        return
+    results, steps_used, total_cpu = measure_codes(env, codes, describe)
+    write_table(Path(env["SIGNOFF_DIR"]) / "ilfd.csv", results)
+    write_points(Path(env["SIGNOFF_DIR"]) / "points.json", results)
+
+    worst = min(results, key=lambda r: r["margin"])
+    watch_slips, wander = 0, 0.0
+    if os.environ.get("ILFD_WATCH", "1") != "0":
+        watch_slips, wander, cpu = slip_watch(env, worst["code"], worst["vtune"], steps_used[worst["code"]])
+        total_cpu += cpu
+        print(f"# slip watch at code {worst['code']} vtune {worst['vtune']:.2f}: {watch_slips} slips, "
+              f"phase wander {wander:.4f} cycle, {cpu:.0f} s cpu", file=sys.stderr)
+
+    locked = 0
+    for code in codes:
+        held = all(r["three"] and r["margin"] > 0 for r in results if r["code"] == code)
+        locked += held and not (code == worst["code"] and watch_slips)
+    errors = [r["true_error"] for r in results]
+    reference = [r for r in results if (r["code"], r["vtune"]) == REFERENCE] or [results[len(results) // 2]]
+    reference = reference[0]["nominal"]
+    figures = {
+        "locked_bands": locked,
+        "margin_pct": 100 * worst["margin"],
+        "margin_sigma_pct": 100 * worst["sigma"],
+        "margin_scatter_pct": 100 * worst["scatter"],
+        "margin_code": worst["code"],
+        "margin_vtune_v": worst["vtune"],
+        "slips": watch_slips,
+        "watch_wander_cycles": wander,
+        "ratio_error_pct": 100 * max(abs(e) for e in errors),
+        "ratio_error_min_pct": 100 * min(errors),
+        "ratio_error_max_pct": 100 * max(errors),
+        "swing_vco_v": reference["swing_vco"],
+        "swing_ilfd_v": reference["swing_divider"],
+        "swing_vco_min_v": min(r["nominal"]["swing_vco"] for r in results),
+        "swing_ilfd_min_v": min(r["nominal"]["swing_divider"] for r in results),
+        "cpu_s": total_cpu,
+    }
+    ngspice.print_figures(figures)
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(ngspice.main("ilfd", run, (MeasureError, measure.MeasureError)))

@@ -1,7 +1,9 @@
+import math
+
 import numpy as np
 
 
-class MeasureError(Exception):
+class MeasureError(ValueError):
     pass
 
 
@@ -104,3 +106,55 @@ def local_gains(table, code):
     if len(points) < 2:
         raise MeasureError(f"code {code} has fewer than two control voltages")
     return [((v0 + v1) / 2, (f1 - f0) / (v1 - v0)) for (v0, f0), (v1, f1) in zip(points, points[1:])]
+
+
+def edges_frequency(edges, begin, end, least_cycles=6):
+    """Mean frequency of the rising edges that fall inside [begin, end]."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= begin) & (edges <= end)]
+    if len(inside) < least_cycles + 1:
+        raise MeasureError(f"{len(inside)} rising crossings between {begin:.4g} and {end:.4g} s, {least_cycles + 1} needed")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def check_polarity(table):
+    """Raise unless a higher band code lowers the frequency and a higher vtune
+    raises it, at every point of a {(code, vtune): f} table."""
+    codes = sorted({code for code, _ in table})
+    voltages = sorted({vtune for _, vtune in table})
+    for code in codes:
+        row = [table[(code, vtune)] for vtune in voltages if (code, vtune) in table]
+        if any(later <= earlier for earlier, later in zip(row, row[1:])):
+            raise MeasureError(f"code {code}: frequency does not rise with vtune")
+    for vtune in voltages:
+        column = [table[(code, vtune)] for code in codes if (code, vtune) in table]
+        if any(later >= earlier for earlier, later in zip(column, column[1:])):
+            raise MeasureError(f"vtune {vtune} V: frequency does not fall as the band code rises")
+
+
+def trap_true_frequency(frequency, step):
+    """Frequency of a lossless resonator whose trapezoidal simulation at a fixed
+    step runs at frequency. The rule slows a resonator by (pi f step)^2 / 3."""
+    argument = math.pi * frequency * step
+    if not 0 < argument < math.pi / 2:
+        raise MeasureError(f"step {step:.3g} s is too long for {frequency:.4g} Hz")
+    return math.tan(argument) / (math.pi * step)
+
+
+def trap_simulated_frequency(frequency, step):
+    """Inverse of trap_true_frequency."""
+    if frequency <= 0 or step <= 0:
+        raise MeasureError("frequency and step must be positive")
+    return math.atan(math.pi * frequency * step) / (math.pi * step)
+
+
+def vtune_for(table, code, target):
+    """Control voltage at which code reaches target, by linear interpolation
+    between its measured points, or None outside them."""
+    points = sorted((vtune, f) for (c, vtune), f in table.items() if c == code)
+    if len(points) < 2:
+        raise MeasureError(f"code {code} has fewer than two control voltages")
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if min(f0, f1) <= target <= max(f0, f1) and f1 != f0:
+            return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+    return None

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-import measure_vco as measure
+import measure
+import measure_vco
 from measure_vco import MeasureError
 import ngspice
 from ngspice import BenchError
@@ -14,33 +15,57 @@ ROOT = Path(os.getcwd())
 PARENTS = ["analog/coil.spice", "analog/vco.spice"]
 
 CODES = range(16)
+LEVELS = tuple(float(v) for v in os.environ.get("VCO_LEVELS", "0.35 0.475 0.6 0.725 0.85").split())
 WINDOW = (0.35, 0.85)
 MIDDLE = 0.6
-COARSE = (0.35, 0.6, 0.85)
-FINE = (0.35, 0.475, 0.6, 0.725, 0.85)
 TARGET = 6.0e9
-STOP = 24e-9
-SETTLE = 10e-9
-STEP = 1 / (6.5e9 * 50)
+
+# 50 steps a cycle at 6.9 GHz, above the fastest band at the fast corner;
+# each later code runs at 50 steps a cycle of the code before it, which is faster
+STEP = 1 / (6.9e9 * 50)
+CYCLE_STEPS = 50
+START = 2.5e-9
+SETTLE = 1.5e-9
+MEASURE = 1.4e-9
 
 # the divider's injection input, 66 fF of cap_cmim on each output
 LOAD = "w=6.63u l=6.63u"
 
 
+def level_times():
+    """(begin, end) of the measurement window at each control voltage."""
+    spans = []
+    begin = START + SETTLE
+    for _ in LEVELS:
+        spans.append((begin, begin + MEASURE))
+        begin += MEASURE + SETTLE
+    return spans
 
-def deck(env, name, code, vtune):
+
+def vtune_source():
+    """Staircase that enters every level by the same step, the first from
+    below the window, so that every level lags its step alike."""
+    spacing = LEVELS[1] - LEVELS[0]
+    points = [(0.0, LEVELS[0] - spacing)]
+    for (begin, _), level in zip(level_times(), LEVELS):
+        points += [(begin - SETTLE, points[-1][1]), (begin - SETTLE + 10e-12, level)]
+    return " ".join(f"{t:.5g} {v:.4g}" for t, v in points)
+
+
+def deck(env, name, code, step):
     vdd = float(env["SIGNOFF_VDD"])
     includes = [f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"']
     includes += [f'.include "{ROOT / part}"' for part in PARENTS]
     bands = [f"vband{bit} band{bit} 0 {vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
+    stop = level_times()[-1][1]
     lines = [
-        f"vco code {code} vtune {vtune}",
+        f"vco code {code}",
         *includes,
         "",
         f"vsupply vdd 0 {vdd}",
         f"vbench vddb 0 {vdd}",
         f"ven en 0 {vdd}",
-        f"vtune vtune 0 {vtune}",
+        f"vtune vtune 0 pwl({vtune_source()})",
         *bands,
         "",
         "xbias vddb 0 en nbias nbias_ilfd vinj nbias_c2c iref_cp bias",
@@ -49,69 +74,67 @@ def deck(env, name, code, vtune):
         f"xloadp outp 0 cap_cmim {LOAD}",
         f"xloadn outn 0 cap_cmim {LOAD}",
         "",
-        "* start-up kick",
-        "ikick outp outn pwl(0 0 0.1n 0 0.15n 50u 0.2n 0)",
+        "ikick outp outn pwl(0 0 0.1n 0 0.15n 4m 0.2n 0)",
         "",
-        f".tran {STEP:.4e} {STOP:.4e} 0 {STEP:.4e}",
-        ".save v(outp) v(outn) i(vsupply)",
+        "* 1 pS on every node keeps the first operating-point matrix regular; some band",
+        "* codes otherwise start with a singular matrix that only gmin stepping resolves",
+        ".option rshunt=1e12",
+        f".tran {step / 5:.4e} {stop:.4e} 0 {step:.4e}",
         ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        "save v(outp) v(outn) i(vsupply)",
         "run",
-        f"wrdata {name}.txt v(outp) v(outn) i(vsupply)",
+        f"write {name}.raw",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def simulate(env, name, code, vtune):
+def measure_code(env, code, step):
     folder = Path(env["SIGNOFF_DIR"])
-    _, cpu = ngspice.run(folder, name, deck(env, name, code, vtune))
-    data = folder / f"{name}.txt"
-    columns = measure.read_columns(data, ["time", "v(outp)", "v(outn)", "i(vsupply)"])
-    data.unlink()
-    return columns, cpu
-
-
-def evaluate(columns):
-    time = columns["time"]
-    if time[-1] < 0.999 * STOP:
-        raise MeasureError(f"the transient stops at {time[-1]:.3g} s")
-    differential = columns["v(outp)"] - columns["v(outn)"]
-    frequency = measure.frequency(time, differential, SETTLE)
-    swing = measure.peak_swing(time, differential, SETTLE)
-    settled = time >= SETTLE
-    current = -np.trapezoid(columns["i(vsupply)"][settled], time[settled]) / (time[-1] - SETTLE)
-    if swing < 0.05:
-        raise MeasureError(f"differential swing of {swing:.3f} V is no oscillation")
-    return frequency, swing, current
+    name = f"code{code:02d}"
+    _, cpu = ngspice.run(folder, name, deck(env, name, code, step))
+    raw = folder / f"{name}.raw"
+    vectors = measure.read_raw(raw, ["time", "v(outp)", "v(outn)", "i(vsupply)"])
+    raw.unlink()
+    time = vectors["time"]
+    differential = vectors["v(outp)"] - vectors["v(outn)"]
+    if time[-1] < 0.999 * level_times()[-1][1]:
+        raise MeasureError(f"{name}: the transient stops at {time[-1]:.3g} s")
+    edges = measure_vco.rising_crossings(time, differential)
+    points = {}
+    for vtune, (begin, end) in zip(LEVELS, level_times()):
+        simulated = measure_vco.edges_frequency(edges, begin, end)
+        inside = (time >= begin) & (time <= end)
+        swing = measure_vco.peak_swing(time[inside], differential[inside], begin)
+        if swing < 0.05:
+            raise MeasureError(f"{name} at {vtune} V: differential swing of {swing:.3f} V is no oscillation")
+        current = -np.trapezoid(vectors["i(vsupply)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
+        points[vtune] = (measure_vco.trap_true_frequency(simulated, step), simulated, swing, current)
+    return points, cpu
 
 
 def run(env):
     table, swings, currents = {}, {}, {}
-    total_cpu, runs = 0.0, 0
-
-    def point(code, vtune):
-        nonlocal total_cpu, runs
-        name = f"code{code:02d}_v{round(vtune * 1000):04d}"
-        columns, cpu = simulate(env, name, code, vtune)
-        total_cpu += cpu
-        runs += 1
-        try:
-            table[(code, vtune)], swings[(code, vtune)], currents[(code, vtune)] = evaluate(columns)
-        except MeasureError as problem:
-            raise BenchError(f"{name}: {problem}") from None
-        print(f"# {name}: {table[(code, vtune)] / 1e9:.4f} GHz, swing {swings[(code, vtune)]:.3f} V, "
-              f"{cpu:.1f} s cpu", file=sys.stderr)
-
+    total_cpu = 0.0
+    step = STEP
+    steps = {}
     for code in CODES:
-        for vtune in COARSE:
-            point(code, vtune)
-    centre = measure.nearest_code(table, TARGET, MIDDLE)
-    for vtune in FINE:
-        if (centre, vtune) not in table:
-            point(centre, vtune)
+        points, cpu = measure_code(env, code, step)
+        steps[code] = step
+        step = max(step, 1 / (CYCLE_STEPS * points[LEVELS[-1]][1]))
+        total_cpu += cpu
+        for vtune, (true, simulated, swing, current) in points.items():
+            table[(code, vtune)] = true
+            swings[(code, vtune)] = swing
+            currents[(code, vtune)] = current
+        print(f"# code {code:2d}: " + ", ".join(f"{points[v][0] / 1e9:.4f}" for v in LEVELS)
+              + f" GHz, swing {min(p[2] for p in points.values()):.3f} V, {cpu:.1f} s cpu", file=sys.stderr)
+
+    try:
+        measure_vco.check_polarity(table)
+    except MeasureError as problem:
+        raise BenchError(f"wrong tuning polarity: {problem}") from None
 
     with open(Path(env["SIGNOFF_DIR"]) / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -120,25 +143,70 @@ def run(env):
             writer.writerow([code, f"{vtune:.3f}", f"{f / 1e9:.5f}"])
 
     low, high = WINDOW
-    fmin, fmax = measure.window_range(table, low, high)
-    gains = measure.local_gains(table, centre)
-    middle_gain = (table[(centre, 0.725)] - table[(centre, 0.475)]) / 0.25
-    slopes = [slope for _, slope in gains]
+    fmin, fmax = measure_vco.window_range(table, low, high)
+    centre = measure_vco.nearest_code(table, TARGET, MIDDLE)
+    slopes = [slope for _, slope in measure_vco.local_gains(table, centre)]
+    every = [slope for code in CODES for _, slope in measure_vco.local_gains(table, code)]
     figures = {
         "fmin_ghz": fmin / 1e9,
         "fmax_ghz": fmax / 1e9,
-        "overlap_pct": measure.least_overlap(table, low, high, MIDDLE),
-        "kvco_mhz_per_v": middle_gain / 1e6,
+        "overlap_pct": measure_vco.least_overlap(table, low, high, MIDDLE),
+        "kvco_mhz_per_v": (table[(centre, 0.725)] - table[(centre, 0.475)]) / 0.25 / 1e6,
         "kvco_min_mhz_per_v": min(slopes) / 1e6,
         "kvco_max_mhz_per_v": max(slopes) / 1e6,
         "kvco_code": centre,
+        "kvco_all_min_mhz_per_v": min(every) / 1e6,
+        "kvco_all_max_mhz_per_v": max(every) / 1e6,
         "swing_v": swings[(centre, MIDDLE)],
         "swing_min_v": min(swings.values()),
         "current_ma": currents[(centre, MIDDLE)] * 1e3,
-        "cpu_s_per_run": total_cpu / runs,
+        "trap_correction_pct": 100 * (table[(centre, MIDDLE)] / measure_vco.trap_simulated_frequency(
+            table[(centre, MIDDLE)], steps[centre]) - 1),
+        "cpu_s": total_cpu,
     }
     ngspice.print_figures(figures)
 
 
+def read_tuning(path):
+    table = {}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            table[(int(row["code"]), float(row["vtune"]))] = float(row["f_ghz"]) * 1e9
+    if not table:
+        raise MeasureError(f"{path}: no tuning rows")
+    return table
+
+
+def drift(first_path, second_path):
+    """vtune that holds TARGET on the same code after the temperature moves
+    from the first table's to the second's, for every code that reaches TARGET
+    inside the window in the first."""
+    first, second = read_tuning(first_path), read_tuning(second_path)
+    low, high = WINDOW
+    moved = []
+    for code in CODES:
+        start = measure_vco.vtune_for(first, code, TARGET)
+        if start is None or not low <= start <= high:
+            continue
+        end = measure_vco.vtune_for(second, code, TARGET)
+        moved.append((code, start, end))
+        where = "outside the measured range" if end is None else f"{end:.3f} V"
+        print(f"# code {code:2d}: {start:.3f} V, then {where}", file=sys.stderr)
+    if not moved:
+        raise MeasureError("no code reaches the target inside the window")
+    if any(end is None for _, _, end in moved):
+        raise MeasureError("a held code leaves the measured vtune range")
+    ends = [end for _, _, end in moved]
+    ngspice.print_figures({"drift_vtune_min_v": min(ends), "drift_vtune_max_v": max(ends),
+                           "drift_codes": len(moved)})
+
+
 if __name__ == "__main__":
-    sys.exit(ngspice.main("vco", run, (MeasureError,)))
+    if sys.argv[1:2] == ["drift"] and len(sys.argv) == 4:
+        try:
+            drift(sys.argv[2], sys.argv[3])
+        except MeasureError as problem:
+            print(f"vco drift: {problem}", file=sys.stderr)
+            sys.exit(1)
+        sys.exit(0)
+    sys.exit(ngspice.main("vco", run, (MeasureError, measure.MeasureError)))

@@ -4,10 +4,15 @@ import numpy as np
 import pytest
 
 import measure_ilfd as ilfd
+from measure_vco import MeasureError
 
 
 def edges(frequency, count, start=0.0):
     return start + np.arange(count) / frequency
+
+
+def lopsided(phases, centre=-0.01, half=0.02, phase=0.75):
+    return centre + half * np.sin(2 * math.pi * (np.asarray(phases) - phase))
 
 
 def test_hysteresis_rejects_a_ripple_at_zero():
@@ -22,11 +27,11 @@ def test_hysteresis_rejects_a_ripple_at_zero():
 
 def test_garbled_waveform_fails():
     time = np.linspace(0, 1e-9, 11)
-    with pytest.raises(ValueError):
+    with pytest.raises(MeasureError):
         ilfd.rising_crossings(time, np.full(11, np.nan))
-    with pytest.raises(ValueError):
+    with pytest.raises(MeasureError):
         ilfd.rising_crossings(time[::-1], np.zeros(11))
-    with pytest.raises(ValueError):
+    with pytest.raises(MeasureError):
         ilfd.rising_crossings(time, np.zeros(10))
 
 
@@ -34,39 +39,134 @@ def test_three_cycles_a_divider_cycle():
     vco = edges(6e9, 300)
     divider = edges(2e9, 90, start=0.3e-9)
     assert set(ilfd.cycles_per_period(vco, divider)) == {3}
-    assert ilfd.phase_drift(vco, divider) == pytest.approx(0, abs=1e-9)
-    assert ilfd.locked_by_three(vco, divider)
+    assert ilfd.slips(vco, divider) == 0
+    assert set(ilfd.cycles_per_period(vco, edges(3e9, 120, start=0.3e-9))) == {2}
 
 
-def test_divide_by_two_and_a_beat_are_not_lock():
+def test_injection_phase_and_its_sign():
     vco = edges(6e9, 300)
-    assert not ilfd.locked_by_three(vco, edges(3e9, 120, start=0.3e-9))
-    beating = edges(2e9 * 1.003, 90, start=0.3e-9)
+    early = ilfd.injection_phase(vco, edges(2e9, 90, start=0.3e-9 / 6))
+    late = ilfd.injection_phase(vco, edges(2e9, 90, start=0.4e-9 / 6))
+    assert np.allclose(early, 0.3, atol=1e-9)
+    assert np.allclose(late - early, 0.1, atol=1e-9)
+
+
+def test_a_beat_moves_the_injection_phase_by_whole_cycles():
+    vco = edges(6e9, 3000)
+    beating = edges(2e9 * 0.999, 900, start=0.1e-9)
+    phase = ilfd.injection_phase(vco, beating)
+    assert phase[-1] - phase[0] == pytest.approx(3 * 899 * (1 / 0.999 - 1), rel=1e-6)
     assert set(ilfd.cycles_per_period(vco, beating)) == {3}
-    assert not ilfd.locked_by_three(vco, beating)
-
-
-def test_too_few_cycles_are_not_lock():
-    vco = edges(6e9, 300)
-    assert not ilfd.locked_by_three(vco, edges(2e9, 5, start=0.3e-9))
+    assert ilfd.slips(vco, beating) == 3
+    assert ilfd.slips(vco, edges(2e9, 900, start=0.1e-9)) == 0
 
 
 def test_divider_edges_outside_the_vco_edges_fail():
-    with pytest.raises(ValueError):
+    with pytest.raises(MeasureError):
         ilfd.cycles_per_period(edges(6e9, 30), edges(2e9, 20))
-
-
-def test_longest_run_in_both_orders():
-    assert ilfd.longest_run([True, True, False, True, True, True]) == (3, 5)
-    assert ilfd.longest_run([True, True, True, False, True, True]) == (0, 2)
-    assert ilfd.longest_run([True, False, True]) == (0, 0)
-    assert ilfd.longest_run([False, False]) == (0, -1)
 
 
 def test_frequency_and_swing():
     assert ilfd.frequency(edges(2e9, 11)) == pytest.approx(2e9)
-    with pytest.raises(ValueError):
+    with pytest.raises(MeasureError):
         ilfd.frequency(edges(2e9, 2))
     assert ilfd.peak_swing(0.3 * np.sin(np.linspace(0, 20, 2001))) == pytest.approx(0.3, rel=1e-3)
-    with pytest.raises(ValueError):
+    with pytest.raises(MeasureError):
         ilfd.peak_swing([])
+
+
+def test_settled_value_of_a_known_exponential():
+    time = np.arange(12) * 0.5e-9
+    values = 0.2 + 0.05 * np.exp(-time / 2e-9)
+    final, tau, sigma = ilfd.settled_value(time, values)
+    assert final == pytest.approx(0.2, abs=2e-4)
+    assert tau == pytest.approx(2e-9, rel=0.05)
+    assert sigma < 3e-4
+    rising = 0.2 - 0.05 * np.exp(-time / 2e-9)
+    assert ilfd.settled_value(time, rising)[0] == pytest.approx(0.2, abs=2e-4)
+
+
+def test_a_drift_does_not_settle():
+    time = np.arange(12) * 0.5e-9
+    _, tau, _ = ilfd.settled_value(time, 0.01 * time / 1e-9)
+    assert tau > time[-1] - time[0]
+
+
+def test_settled_value_needs_points_and_clean_data():
+    with pytest.raises(MeasureError):
+        ilfd.settled_value(np.arange(4.0), np.arange(4.0))
+    values = np.ones(8)
+    values[3] = np.nan
+    with pytest.raises(MeasureError):
+        ilfd.settled_value(np.arange(8.0), values)
+
+
+def test_lock_fit_recovers_a_lopsided_range():
+    phases = np.array([0.80, 0.84, 0.88])
+    fit = ilfd.lock_fit(lopsided(phases), phases)
+    assert fit["centre"] == pytest.approx(-0.01, abs=1e-9)
+    assert fit["half"] == pytest.approx(0.02, abs=1e-9)
+    assert fit["phase"] == pytest.approx(0.75, abs=1e-9)
+    assert fit["residual"] < 1e-12
+
+
+def test_lock_fit_needs_three_distinct_phases():
+    with pytest.raises(MeasureError):
+        ilfd.lock_fit([0.0, 0.001], [0.8, 0.82])
+    with pytest.raises(MeasureError):
+        ilfd.lock_fit([0.0, 0.001, 0.002], [0.8, 0.8, 0.8])
+    with pytest.raises(MeasureError):
+        ilfd.lock_fit([0.0, np.nan, 0.002], [0.8, 0.81, 0.82])
+
+
+def test_margin_to_the_nearer_edge_in_both_orders():
+    assert ilfd.margin(0.005, -0.01, 0.02) == pytest.approx(0.005)
+    assert ilfd.margin(-0.025, -0.01, 0.02) == pytest.approx(0.005)
+    assert ilfd.margin(0.004, -0.01, 0.02) == pytest.approx(0.006)
+    assert ilfd.margin(0.02, -0.01, 0.02) == pytest.approx(-0.01)
+
+
+def test_fitted_margin_and_its_uncertainty():
+    phases = np.array([0.85, 0.82, 0.88])
+    errors = lopsided(phases)
+    expected = ilfd.margin(errors[0], -0.01, 0.02)
+    assert ilfd.fitted_margin(errors, phases) == pytest.approx(expected, abs=1e-9)
+    assert ilfd.margin_sigma(errors, phases, 0.0, 0.0) == 0
+    small = ilfd.margin_sigma(errors, phases, 1e-6, 1e-5)
+    large = ilfd.margin_sigma(errors, phases, 2e-6, 2e-5)
+    assert 0 < small < 1e-3
+    assert large == pytest.approx(2 * small, rel=0.05)
+
+
+def test_shared_fit_recovers_each_group_centre():
+    phases = np.array([0.80, 0.84, 0.88, 0.70, 0.75, 0.81])
+    groups = np.array([0, 0, 0, 1, 1, 1])
+    centres = np.array([-0.01, 0.004])
+    errors = centres[groups] + 0.02 * np.sin(2 * math.pi * (phases - 0.75))
+    fit = ilfd.lock_fit(errors, phases, groups, np.full(6, 1e-5))
+    assert fit["centres"] == pytest.approx(centres, abs=1e-9)
+    assert fit["half"] == pytest.approx(0.02, abs=1e-9)
+    assert fit["freedom"] == 2
+    upper = ilfd.group_margin(fit, 1, 0.014, scatter=False)
+    lower = ilfd.group_margin(fit, 0, -0.025, scatter=False)
+    assert upper[0] == pytest.approx(0.01, abs=1e-9)
+    assert lower[0] == pytest.approx(0.005, abs=1e-9)
+    assert 0 < upper[1] < 1e-3
+
+
+def test_scatter_widens_the_margin_uncertainty():
+    phases = np.array([0.80, 0.84, 0.88, 0.70, 0.75, 0.81])
+    groups = np.array([0, 0, 0, 1, 1, 1])
+    errors = np.array([-0.01, 0.004])[groups] + 0.02 * np.sin(2 * math.pi * (phases - 0.75))
+    errors = errors + np.array([1, -1, 1, -1, 1, -1]) * 2e-4
+    fit = ilfd.lock_fit(errors, phases, groups, np.full(6, 1e-5))
+    measured = ilfd.group_margin(fit, 0, -0.02, scatter=False)[1]
+    scattered = ilfd.group_margin(fit, 0, -0.02)[1]
+    assert scattered > 5 * measured
+
+
+def test_shared_fit_needs_every_group():
+    with pytest.raises(MeasureError):
+        ilfd.lock_fit([0.0, 0.001, 0.002, 0.003], [0.8, 0.81, 0.82, 0.83], [0, 0, 2, 2])
+    with pytest.raises(MeasureError):
+        ilfd.lock_fit([0.0, 0.001, 0.002], [0.8, 0.81, 0.82], [0, 1, 1])

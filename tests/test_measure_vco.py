@@ -99,3 +99,40 @@ def test_columns(tmp_path):
         vco.read_columns(bad, ["v(a)"])
     with pytest.raises(MeasureError):
         vco.read_columns(tmp_path / "none.txt", ["v(a)"])
+
+
+def test_edges_frequency_uses_the_window_only():
+    edges = np.concatenate([np.arange(10) / 5e9, 2e-9 + np.arange(20) / 6e9])
+    assert vco.edges_frequency(edges, 2e-9, 4e-9) == pytest.approx(6e9)
+    with pytest.raises(MeasureError):
+        vco.edges_frequency(edges, 0, 0.5e-9)
+
+
+def test_polarity_known_answer_and_both_wrong_signs():
+    table = tuning_table()
+    vco.check_polarity(table)
+    swapped_codes = {(3 - code, vtune): f for (code, vtune), f in table.items()}
+    with pytest.raises(MeasureError, match="band code"):
+        vco.check_polarity(swapped_codes)
+    swapped_vtune = {(code, 1.2 - vtune): f for (code, vtune), f in table.items()}
+    with pytest.raises(MeasureError, match="vtune"):
+        vco.check_polarity(swapped_vtune)
+
+
+def test_trapezoidal_correction_of_an_ideal_tank():
+    # tests/cases/trap_lc.sp: 1 nH with 0.7036 pF runs at 5.992222 GHz in
+    # ngspice at a 3.33 ps step, against 6.000082 GHz in closed form
+    true = 1 / (2 * math.pi * math.sqrt(1e-9 * 0.7036e-12))
+    assert vco.trap_true_frequency(5.992222e9, 3.33e-12) == pytest.approx(true, rel=2e-6)
+    assert vco.trap_simulated_frequency(true, 3.33e-12) == pytest.approx(5.992222e9, rel=2e-6)
+    with pytest.raises(MeasureError):
+        vco.trap_true_frequency(6e9, 1e-10)
+
+
+def test_vtune_for_a_known_curve():
+    table = tuning_table(codes=2)
+    f = table[(1, 0.35)] + 0.25 * (table[(1, 0.6)] - table[(1, 0.35)])
+    assert vco.vtune_for(table, 1, f) == pytest.approx(0.4125)
+    assert vco.vtune_for(table, 1, 1e9) is None
+    with pytest.raises(MeasureError):
+        vco.vtune_for(table, 7, f)
