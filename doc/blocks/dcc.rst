@@ -289,6 +289,11 @@ of a run depends strongly on the load of the machine, which carried five to
 seven other simulations throughout. The bench it replaces took 322 and 329 CPU
 seconds a sample (two typical samples) on the same machine during this work.
 
+Bench ``dcc`` was also run at the crossings of the ranges, two mismatch
+samples each (schematic, seeds 1 and 2). The slow corner at -40 C gave
+49.83% to 49.99% with codes 36 and 44, and the fast corner at 105 C and
+1.14 V gave 49.58% to 49.84% with codes 33 and 41.
+
 Comparison with a continuous run
 --------------------------------
 
