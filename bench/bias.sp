@@ -41,7 +41,8 @@ meas tran vsupplyon find v(vdd) at=3.9u
 meas tran ioff find i(vsupply) at=4.9u
 meas tran vbiasoff find v(nbias_vco) at=4.9u
 meas tran irefoff find i(vmeterref) at=4.9u
-meas tran istart when i(vmetervco)=45u cross=1
+let startlevel = 0.9*ivco
+meas tran istart when i(vmetervco)=$&startlevel cross=1
 meas tran irestart find i(vmetervco) at=6.9u
 let nbias_vco_ua = ivco*1e6
 let nbias_ilfd_ua = iilfd*1e6

@@ -114,6 +114,13 @@ def measure_code(env, code, step):
     return points, cpu
 
 
+def middle_gain(table, code):
+    """Gain between the nearest control voltages on either side of MIDDLE."""
+    below = max(v for v in LEVELS if v < MIDDLE)
+    above = min(v for v in LEVELS if v > MIDDLE)
+    return (table[(code, above)] - table[(code, below)]) / (above - below)
+
+
 def run(env):
     table, swings, currents = {}, {}, {}
     total_cpu = 0.0
@@ -151,7 +158,7 @@ def run(env):
         "fmin_ghz": fmin / 1e9,
         "fmax_ghz": fmax / 1e9,
         "overlap_pct": measure_vco.least_overlap(table, low, high, MIDDLE),
-        "kvco_mhz_per_v": (table[(centre, 0.725)] - table[(centre, 0.475)]) / 0.25 / 1e6,
+        "kvco_mhz_per_v": middle_gain(table, centre) / 1e6,
         "kvco_min_mhz_per_v": min(slopes) / 1e6,
         "kvco_max_mhz_per_v": max(slopes) / 1e6,
         "kvco_code": centre,
