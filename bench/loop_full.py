@@ -1,35 +1,24 @@
-import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "model"))
+
 import measure
 from measure import MeasureError
 import ngspice
-from ngspice import BenchError, OperatingPointError, environment, kit_cells
+from ngspice import BenchError, OperatingPointError, environment
+import loop_runs
+from loop_runs import (CODES, EDGE, F_REF, FIRST_SHARE, KICKS, PARENTS, PERIOD, RATIO, SETTLE_CYCLES, SETTLE_SHARE,
+                       STATIC_LIMIT, STEP, STEPS_PER_CYCLE, comparisons, includes, tie)
 
-ROOT = Path(__file__).resolve().parents[1]
-PARENTS = ["analog/coil.spice", "analog/vco.spice", "analog/ilfd.spice", "analog/rudil.spice"]
-
-F_REF = 200e6
-RATIO = 30
-F_TARGET = F_REF * RATIO
-STEP = 200e-12
-SETTLE_CYCLES = 20
-STATIC_LIMIT = 40e-12
-STEPS_PER_CYCLE = 50
-STOP = 0.9e-6
 SEARCH_TIME = 12e-9
-OPEN_TIME = 30e-9
-OPEN_REF_DELAY = 5e-9
-KICK = 0.02
-KICKS = (0.02, 0.03, 0.01)
-WINDOW = (0.35, 0.85)
-PRESET = 0.6
-CODES = 16
-
+START = 1e-9
+HOLD_CYCLES = 5
+CLOSED_TIME = 0.9e-6
 PROBES = {
     "ref": "v(ref)",
     "fb": "v(xdut.fb)",
@@ -38,26 +27,19 @@ PROBES = {
     "ilfd_p": "v(xdut.ilfd_p)",
     "ilfd_n": "v(xdut.ilfd_n)",
     "vtune": "v(vtune)",
+    "preset": "v(preset)",
     "supply": "i(vsupply)",
 }
 
 
-def tie(node, level):
-    cell = "sg13g2_tiehi" if level else "sg13g2_tielo"
-    return f"xtie_{node} {node} vddb 0 {cell}"
-
-
-def oscillator_deck(env, name, code, vtune, stop):
+def oscillator_deck(env, name, code, vtune, stop, kick):
     """The oscillator, divider and buffer alone, loaded as in the loop, for the band search."""
     vdd = float(env["SIGNOFF_VDD"])
-    # the kit's cells come after the netlist, whose own copies ngspice keeps as the first definitions
-    includes = [f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"', f'.include "{kit_cells()}"']
-    includes += [f'.include "{ROOT / part}"' for part in PARENTS[:3]]
     bits = [(code >> bit) & 1 for bit in range(4)]
     probes = [PROBES["vco_p"], PROBES["vco_n"]]
     lines = [
         f"rudil band search {name}",
-        *includes,
+        *includes(env, PARENTS[:3]),
         "",
         f"vsupply vdd 0 {vdd}",
         f"vbench vddb 0 {vdd}",
@@ -80,8 +62,8 @@ def oscillator_deck(env, name, code, vtune, stop):
         "",
         f"vhold vtune_src 0 {vtune:.4f}",
         "rhold vtune_src vtune 1k",
-        f".ic v(xdut.vco_p)={vdd + KICK:.3f}",
-        f".tran 1p {stop:.6e} 0 {1 / (F_TARGET * STEPS_PER_CYCLE):.4e}",
+        f".ic v(xdut.vco_p)={vdd + kick:.3f}",
+        f".tran 1p {stop:.6e} 0 {1 / (RATIO * F_REF * STEPS_PER_CYCLE):.4e}",
         ".save " + " ".join(probes),
         ".control",
         "set filetype=binary",
@@ -93,54 +75,73 @@ def oscillator_deck(env, name, code, vtune, stop):
     return "\n".join(lines) + "\n"
 
 
-def deck(env, name, code, stop, ref_delay, pump_on=None, kick=None):
+def closed_deck(env, name, code, icp, kick):
+    """The whole transistor deck on preset, closed by the release of preset alone.
+
+    The run stops after the start-up, reads the feedback phase and moves the reference so that
+    its first compared edge leads a feedback edge by the step."""
     vdd = float(env["SIGNOFF_VDD"])
-    period = 1 / F_REF
-    high = period / 2 - 30e-12
-    # the kit's cells come after the netlist, whose own copies ngspice keeps as the first definitions
-    includes = [f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"', f'.include "{kit_cells()}"']
-    includes += [f'.include "{ROOT / part}"' for part in PARENTS]
+    half = vdd / 2
+    high = PERIOD / 2 - EDGE
     bits = [(code >> bit) & 1 for bit in range(4)]
-    # the open run keeps the same sources, so both runs share one operating point
-    closing = pump_on if pump_on is not None else 1.0
-    close = [f"vclose close_src 0 pwl(0 0 {closing:.6e} 0 {closing + 30e-12:.6e} {vdd})",
-             "xpump en_cp close_src vddb 0 sg13g2_buf_1",
-             "xpreset preset close_src vddb 0 sg13g2_inv_1"]
+    hold = START + (HOLD_CYCLES + 0.75) * PERIOD
+    release = hold + 0.2e-9
+    span = 2.1 * PERIOD
+    stop = hold + 3 * PERIOD + CLOSED_TIME
     lines = [
-        f"rudil closed loop {name}",
-        *includes,
+        f"rudil closed loop {name}, band {code}",
+        *includes(env, PARENTS),
         "",
         f"vsupply vdd 0 {vdd}",
         f"vbench vddb 0 {vdd}",
         "",
-        f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} 30p 30p {high:.6e} {period:.6e})",
+        f"vref ref_src 0 pulse(0 {vdd} {START:.6e} {EDGE:.6e} {EDGE:.6e} {high:.6e} {PERIOD:.6e})",
         "xrefbuf ref ref_src vddb 0 sg13g2_buf_2",
-        *close,
+        f"vpreset preset_src 0 pulse({vdd} 0 {release:.6e} {EDGE:.6e} {EDGE:.6e} 1 2)",
+        "xpresetbuf preset preset_src vddb 0 sg13g2_buf_1",
         tie("en", 1),
         tie("chop", 0),
-        tie("icp0", 1),
-        tie("icp1", 0),
+        tie("icp0", icp & 1),
+        tie("icp1", icp >> 1),
         *[tie(f"band{bit}", value) for bit, value in enumerate(bits)],
         *[tie(f"trim{bit}", (32 >> bit) & 1) for bit in range(6)],
         "",
-        "xdut vdd 0 ref en en_cp preset band0 band1 band2 band3 icp0 icp1 "
+        "xdut vdd 0 ref en preset band0 band1 band2 band3 icp0 icp1 "
         "trim0 trim1 trim2 trim3 trim4 trim5 chop clk_out clk_outb clk_ref100 clk_fb100 vlow vhigh hi vtune rudil",
         "xload clk_tree clk_out vddb 0 sg13g2_buf_16",
         "cwire clk_out 0 50f",
         "",
         f".ic v(xdut.vco_p)={vdd + kick:.3f}",
-        "* 1 gohm from every node keeps the operating point well posed at 1 na, far below the pump's 400 ua",
+        "* 1 gohm from every node keeps the operating point well posed at 1 na, far below the pump's current",
         ".option rshunt=1e9",
-        f".tran 1p {stop:.6e} 0 {1 / (F_TARGET * STEPS_PER_CYCLE):.4e}",
+        f".tran 1p {stop:.6e} 0 {1 / (RATIO * F_REF * STEPS_PER_CYCLE):.4e}",
         ".save " + " ".join(PROBES.values()),
         ".control",
         "set filetype=binary",
+        "set numdgt=12",
+        f"stop when time > {hold:.6e}",
         "run",
+        f"meas tran buffer_delay trig v(ref_src) val={half:.4f} rise=1 targ v(ref) val={half:.4f} rise=1",
+        f"meas tran fb_first when v(xdut.fb)={half:.4f} rise=1 td={hold - span:.6e}",
+        f"meas tran fb_last when v(xdut.fb)={half:.4f} rise=3 td={hold - span:.6e}",
+        "let fb_period = (fb_last - fb_first) / 2",
+        f"let fb_next = fb_last + fb_period * ceil(({hold + 2 * PERIOD:.6e} - fb_last) / fb_period)",
+        f"let closing = fb_next - {STEP:.6e} - buffer_delay - {EDGE / 2:.6e}",
+        "let reference = vector(7) * 0",
+        f"let reference[1] = {vdd}",
+        f"let reference[2] = closing - {PERIOD:.6e}",
+        f"let reference[3] = {EDGE:.4e}",
+        f"let reference[4] = {EDGE:.4e}",
+        f"let reference[5] = {high:.6e}",
+        f"let reference[6] = {PERIOD:.6e}",
+        "alter @vref[pulse] = reference",
+        "delete all",
+        "resume",
         f"write {name}.raw " + " ".join(PROBES.values()),
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", hold
 
 
 def simulate(env, name, text, probes=PROBES):
@@ -155,123 +156,100 @@ def differential_edges(wave, positive, negative):
     return measure.crossings(wave["time"], wave[positive] - wave[negative], 0.0)
 
 
-def vco_frequency(wave, start):
-    return measure.frequency(differential_edges(wave, "vco_p", "vco_n"), start)
-
-
-def search_band(env):
-    """Binary search for the code nearest the target at the preset voltage; a higher code is slower."""
+def search_band(env, preset_v):
+    """Binary search for the code nearest the target at the preset level; a higher code is slower."""
     measured = {}
 
     def at(code):
         if code not in measured:
             name = f"search_{code}"
             probes = {key: PROBES[key] for key in ("vco_p", "vco_n")}
-            wave = simulate(env, name, oscillator_deck(env, name, code, PRESET, SEARCH_TIME), probes)
-            measured[code] = vco_frequency(wave, SEARCH_TIME / 2)
+            wave = simulate(env, name, oscillator_deck(env, name, code, preset_v, SEARCH_TIME, KICKS[0]), probes)
+            measured[code] = measure.frequency(differential_edges(wave, "vco_p", "vco_n"), SEARCH_TIME / 2)
         return measured[code]
 
     low, high = 0, CODES - 1
     while low < high:
         middle = (low + high) // 2
-        if at(middle) > F_TARGET:
+        if at(middle) > RATIO * F_REF:
             low = middle + 1
         else:
             high = middle
     candidates = [code for code in (low - 1, low) if 0 <= code < CODES]
-    code = min(candidates, key=lambda one: abs(at(one) - F_TARGET))
-    return code, at(code), measured
+    code = min(candidates, key=lambda one: abs(at(one) - RATIO * F_REF))
+    return code, at(code)
 
 
-def aligned_reference(wave, open_time):
-    """Reference delay that puts a reference edge STEP ahead of a feedback edge after open_time."""
-    fb = measure.crossings(wave["time"], wave["fb"], float(os.environ["SIGNOFF_VDD"]) / 2)
-    fb = fb[fb > open_time / 3]
-    if len(fb) < 3:
-        raise BenchError(f"only {len(fb)} feedback edges in the open-loop run")
-    period = float(np.mean(np.diff(fb[-3:])))
-    if abs(period * F_REF - 1) > 0.02:
-        raise BenchError(f"feedback period {period * 1e9:.3f} ns is not near the reference's")
-    anchor = fb[-1]
-    while anchor < open_time + period / 2:
-        anchor += period
-    return anchor, period
+def model_comparison(env, code, icp, errors, vtune_start):
+    """The model's response from the same start, fitted to block runs at this corner."""
+    import loop as benches
+    from loop_model import Loop
+
+    parameters = benches.measure_parameters(env, [])
+    return loop_runs.model_error(Loop(parameters, f_ref_hz=F_REF), code, icp, {"errors": errors,
+                                                                              "vtune_start": vtune_start})
 
 
 def main():
     env = environment(["SIGNOFF_CORNER"])
-    started = time.process_time()
-    code, preset_frequency, measured = search_band(env)
-    print(f"# band {code}, {preset_frequency / 1e9:.4f} GHz at the preset", file=sys.stderr)
-
-    open_stop = OPEN_TIME + 8e-9
     vdd = float(env["SIGNOFF_VDD"])
+    icp = 1
+    code, preset_frequency = search_band(env, vdd / 2)
+    print(f"# band {code}, {preset_frequency / 1e9:.4f} GHz at the preset level", file=sys.stderr)
+
     for kick in KICKS:
+        text, hold = closed_deck(env, "closed", code, icp, kick)
         try:
-            wave = simulate(env, "open", deck(env, "open", code, open_stop, OPEN_REF_DELAY, kick=kick))
+            wave = simulate(env, "closed", text)
             break
         except OperatingPointError as error:
             print(f"# {error}; trying another start", file=sys.stderr)
     else:
         raise BenchError(f"no operating point for the whole deck from {len(KICKS)} starts")
-    anchor, period = aligned_reference(wave, OPEN_TIME)
-    buffered = measure.crossings(wave["time"], wave["ref"], vdd / 2)
-    if len(buffered) < 3:
-        raise BenchError("the reference buffer gave too few edges in the open-loop run")
-    buffer_delay = float(np.median(buffered - (OPEN_REF_DELAY + 15e-12 + np.arange(len(buffered)) / F_REF)))
-    first_ref = anchor - STEP
-    while first_ref - 1 / F_REF > 2e-9:
-        first_ref -= 1 / F_REF
-    pump_on = anchor - 0.5 / F_REF
-
-    text = deck(env, "closed", code, STOP, first_ref - buffer_delay - 15e-12, pump_on, kick)
-    wave = simulate(env, "closed", text)
-    ref = measure.crossings(wave["time"], wave["ref"], vdd / 2)
-    fb = measure.crossings(wave["time"], wave["fb"], vdd / 2)
-    times, errors = measure.phase_errors(ref[ref > pump_on], fb, 1 / F_REF)
-    if len(errors) < SETTLE_CYCLES + 5:
-        raise BenchError(f"only {len(errors)} phase comparisons after the pump was enabled")
-    first = errors[0]
+    grid = wave["time"]
+    ref = comparisons(grid, wave["ref"], wave["preset"], vdd, hold)
+    fb = measure.crossings(grid, wave["fb"], vdd / 2)
+    times, errors = measure.phase_errors(ref, fb, PERIOD)
+    if len(errors) < SETTLE_CYCLES + 5 or times[0] != ref[0]:
+        raise BenchError(f"only {len(errors)} comparisons after the release, or the first is lost")
 
     vco = differential_edges(wave, "vco_p", "vco_n")
     ilfd = differential_edges(wave, "ilfd_p", "ilfd_n")
-    held, counts = measure.ratio_held(vco, ilfd, 3, start=pump_on - 10e-9)
-    step_applied = abs(first - STEP) < 0.2 * STEP
-    settled = measure.settled(errors, STEP, SETTLE_CYCLES, 0.05, STATIC_LIMIT)
-    locked = int(step_applied and settled and held)
+    closing = times[0] - PERIOD
+    ilfd_held, _ = measure.ratio_by_phase(vco, ilfd[(ilfd > closing) & (ilfd < vco[-1])], 3)
+    fb_held, _ = measure.ratio_by_phase(vco, fb[(fb > closing) & (fb < vco[-1])], RATIO)
+    step_applied = abs(errors[0] - STEP) < FIRST_SHARE * STEP
+    settled = measure.settled(errors, STEP, SETTLE_CYCLES, SETTLE_SHARE, STATIC_LIMIT)
+    locked = int(step_applied and settled and ilfd_held and fb_held)
 
     last = times[-SETTLE_CYCLES]
-    power = measure.average_power(wave["time"], wave["supply"], vdd, last - 0.5 / F_REF, wave["time"][-1])
-    settle = settling_time(times, errors, pump_on)
+    power = measure.average_power(grid, wave["supply"], vdd, last - PERIOD / 2, grid[-1])
+    vtune_start = float(np.interp(closing, grid, wave["vtune"]))
     np.savetxt(Path(env["SIGNOFF_DIR"]) / "phase_error.csv", np.column_stack([times, errors]),
                delimiter=",", header="time_s,phase_error_s", comments="")
+    agreement = model_comparison(env, code, icp, errors, vtune_start)
 
-    print(f"# first error {first * 1e12:.1f} ps, final {np.mean(errors[-SETTLE_CYCLES:]) * 1e12:.1f} ps, "
-          f"ratio held {held} ({sorted(set(counts.tolist()))})", file=sys.stderr)
-    print(f"locked = {locked}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"band_code = {code}")
-    print(f"preset_error_mhz = {(preset_frequency - F_TARGET) / 1e6:.1f}")
-    print(f"vtune_end_v = {float(np.mean(wave['vtune'][-200:])):.4f}")
-    print(f"initial_error_ps = {first * 1e12:.1f}")
-    print(f"static_error_ps = {float(np.mean(errors[-SETTLE_CYCLES:])) * 1e12:.2f}")
-    print(f"settling_ns = {settle * 1e9:.0f}")
-    print(f"ilfd_ratio_held = {int(held)}")
-    print(f"cpu_minutes = {(time.process_time() - started + sum(os.times()[2:4])) / 60:.1f}")
-
-
-def settling_time(times, errors, start):
-    """Time from start until the error last left the 5% band around its final value."""
-    final = float(np.mean(errors[-SETTLE_CYCLES:]))
-    outside = np.flatnonzero(np.abs(errors - final) > 0.05 * STEP)
-    if len(outside) == 0:
-        return 0.0
-    return float(times[outside[-1]] - start)
+    ngspice.print_figures({
+        "locked": locked,
+        "power_mw": power * 1e3,
+        "band_code": code,
+        "preset_error_mhz": (preset_frequency - RATIO * F_REF) / 1e6,
+        "vtune_start_v": vtune_start,
+        "vtune_end_v": float(np.mean(np.interp(times[-SETTLE_CYCLES:] - PERIOD / 2, grid, wave["vtune"]))),
+        "initial_error_ps": errors[0] * 1e12,
+        "static_error_ps": float(np.mean(errors[-SETTLE_CYCLES:])) * 1e12,
+        "peak_error_ps": measure.peak_after_first(errors) * 1e12,
+        "settling_ns": measure.settling_time(times, errors, times[0], STEP, SETTLE_CYCLES, SETTLE_SHARE) * 1e9,
+        "ilfd_ratio_held": int(ilfd_held),
+        "fb_ratio_held": int(fb_held),
+        "model_error_pct": agreement * 100,
+        "cpu_minutes": loop_runs.cpu_seconds() / 60,
+    })
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
+    except (BenchError, MeasureError, ValueError) as error:
+        print(f"loop_full bench failed: {error}", file=sys.stderr)
         sys.exit(1)

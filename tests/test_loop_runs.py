@@ -1,0 +1,164 @@
+import re
+
+import numpy as np
+import pytest
+
+import loop_runs
+from measure import MeasureError
+from ngspice import BenchError
+
+
+class Tuning:
+    """Stand-in for the loop model: 60 MHz between bands, 200 MHz/V, code 6 at 6.0 GHz at 0.6 V."""
+
+    def __init__(self, locked=(0.3, 0.9)):
+        self.locked = locked
+
+    def frequency(self, band, vtune):
+        return 6.0e9 - 60e6 * (band - 6) + 200e6 * (vtune - 0.6)
+
+    def divider_rate(self, band, vtune):
+        return 1 / 3, self.locked[0] <= vtune <= self.locked[1]
+
+
+def table(delay=400e-12, code=1):
+    volts = [0.25, 0.6, 0.95]
+    model = Tuning()
+    return {
+        "vco": {"vtune_v": volts, "f_hz": [[model.frequency(band, v) for v in volts] for band in range(16)]},
+        "dividers": {"delay_s": delay},
+        "pump": {"code": code},
+    }
+
+
+ENV = {"SIGNOFF_HEADER": "/h/header.spice", "SIGNOFF_NETLIST": "/h/cells.spice", "SIGNOFF_VDD": "1.2"}
+
+
+# band
+
+def test_band_nearest_the_target_at_the_preset_level():
+    assert loop_runs.choose_band(Tuning(), 0.6) == 6
+    assert loop_runs.choose_band(Tuning(), 0.6 + 0.2) == 7
+    assert loop_runs.choose_band(Tuning(), 0.6 - 0.2) == 5
+
+
+# divider lock along the trajectory
+
+def test_divider_held_inside_its_range_only():
+    model = Tuning(locked=(0.3, 0.9))
+    assert loop_runs.divider_held(model, 6, [0.55, 0.62, 0.6])
+    assert not loop_runs.divider_held(model, 6, [0.55, 0.95, 0.6])
+    assert not loop_runs.divider_held(model, 6, [0.25, 0.6])
+
+
+def test_divider_check_needs_a_trajectory():
+    with pytest.raises(MeasureError):
+        loop_runs.divider_held(Tuning(), 6, [])
+    with pytest.raises(MeasureError):
+        loop_runs.divider_held(Tuning(), 6, [0.6, np.nan])
+
+
+# compared reference edges
+
+def square(period=5e-9, start=1e-9, stop=60e-9, points_per_period=200):
+    grid = np.linspace(0, stop, int(stop / period * points_per_period) + 1)
+    phase = (grid - start) / period
+    return grid, np.where((grid >= start) & (phase % 1 < 0.5), 1.2, 0.0)
+
+
+def test_comparisons_start_after_the_falling_edge_that_follows_preset():
+    grid, ref = square()
+    preset = np.where(grid < 12e-9, 1.2, 0.0)
+    rises = loop_runs.comparisons(grid, ref, preset, 1.2, 0.0)
+    assert rises[0] == pytest.approx(16e-9, abs=0.1e-9)
+    preset = np.where(grid < 14e-9, 1.2, 0.0)
+    rises = loop_runs.comparisons(grid, ref, preset, 1.2, 0.0)
+    assert rises[0] == pytest.approx(21e-9, abs=0.1e-9)
+
+
+def test_comparisons_need_a_release():
+    grid, ref = square()
+    with pytest.raises(MeasureError):
+        loop_runs.comparisons(grid, ref, np.full_like(grid, 1.2), 1.2, 0.0)
+    preset = np.where(grid < 12e-9, 1.2, 0.0)
+    with pytest.raises(MeasureError):
+        loop_runs.comparisons(grid, ref, preset, 1.2, 20e-9)
+
+
+# settling deck
+
+def pwl_pairs(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(name))
+    numbers = [float(value) for value in re.search(r"pwl\(v\(vtune\), ([^)]*)\)", line).group(1).split(",")]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_oscillator_runs_at_a_thirtieth_of_the_tuning_curve(monkeypatch):
+    monkeypatch.setattr(loop_runs, "kit_cells", lambda: "/kit/cells.spice")
+    parameters = table()
+    text, _ = loop_runs.settling_deck(ENV, parameters, 7, "settling")
+    volts, rate = pwl_pairs(text, "bphase")
+    assert np.allclose(volts, [0.25, 0.6, 0.95])
+    assert np.allclose(rate, np.array(parameters["vco"]["f_hz"][7]) / 30, rtol=1e-7)
+    volts, scaled = pwl_pairs(text, "brate")
+    assert np.allclose(scaled * 1e9, rate, rtol=1e-7)
+
+
+def test_settling_deck_ties_band_and_pump_code_and_offsets_the_divider_delay(monkeypatch):
+    monkeypatch.setattr(loop_runs, "kit_cells", lambda: "/kit/cells.spice")
+    text, _ = loop_runs.settling_deck(ENV, table(delay=400e-12, code=2), 5, "settling")
+    ties = dict(re.findall(r"^xtie_(\w+) \w+ vddb 0 sg13g2_tie(hi|lo)$", text, re.M))
+    assert [ties[f"band{bit}"] for bit in range(4)] == ["hi", "lo", "hi", "lo"]
+    assert (ties["icp0"], ties["icp1"]) == ("lo", "hi")
+    assert "v(phase)[last] - 0.080000" in text
+
+
+# ngspice log
+
+def test_logged_value_is_read_once():
+    assert loop_runs.logged("x\nbuffer_delay 4.5e-11\ny", "buffer_delay") == pytest.approx(45e-12)
+    with pytest.raises(BenchError):
+        loop_runs.logged("x\ny", "buffer_delay")
+    with pytest.raises(BenchError):
+        loop_runs.logged("buffer_delay 1e-11\nbuffer_delay 2e-11", "buffer_delay")
+
+
+# model agreement
+
+class Responder:
+    def __init__(self, response):
+        self.response = np.asarray(response)
+        self.calls = []
+
+    def step_response(self, step_s, cycles, start="lock", vtune_start=None):
+        self.calls.append((step_s, cycles, start, vtune_start))
+        return np.arange(cycles) * 5e-9, self.response[:cycles]
+
+
+def settled_run(errors):
+    return {"errors": np.asarray(errors), "vtune_start": 0.583}
+
+
+def test_model_error_is_the_largest_difference_over_the_step():
+    run = 200e-12 * np.exp(-np.arange(60) / 15)
+    model = run.copy()
+    model[3] += 24e-12
+    responder = Responder(model)
+    assert loop_runs.model_error(responder, 6, 1, settled_run(run)) == pytest.approx(0.12)
+    assert responder.calls == [(200e-12, 60, "preset", 0.583)]
+    assert (responder.band, responder.icp) == (6, 1)
+
+
+def test_model_error_picks_the_worst_in_both_orders():
+    run = 200e-12 * np.exp(-np.arange(60) / 15)
+    early = run.copy()
+    early[1] -= 30e-12
+    early[-1] += 10e-12
+    assert loop_runs.model_error(Responder(early), 6, 1, settled_run(run)) == pytest.approx(0.15)
+    assert loop_runs.model_error(Responder(run), 6, 1, settled_run(early)) == pytest.approx(0.15)
+
+
+def test_model_error_needs_enough_cycles():
+    run = 200e-12 * np.exp(-np.arange(60) / 15)
+    with pytest.raises(MeasureError):
+        loop_runs.model_error(Responder(run[:10]), 6, 1, settled_run(run[:10]))
