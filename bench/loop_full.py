@@ -156,8 +156,20 @@ def differential_edges(wave, positive, negative):
     return measure.crossings(wave["time"], wave[positive] - wave[negative], 0.0)
 
 
+def nearest_code(frequency_of, target=RATIO * F_REF):
+    """Binary search for the code nearest target, for a frequency that falls as the code rises."""
+    low, high = 0, CODES - 1
+    while low < high:
+        middle = (low + high) // 2
+        if frequency_of(middle) > target:
+            low = middle + 1
+        else:
+            high = middle
+    candidates = [code for code in (low - 1, low) if 0 <= code < CODES]
+    return min(candidates, key=lambda one: abs(frequency_of(one) - target))
+
+
 def search_band(env, preset_v):
-    """Binary search for the code nearest the target at the preset level; a higher code is slower."""
     measured = {}
 
     def at(code):
@@ -168,15 +180,7 @@ def search_band(env, preset_v):
             measured[code] = measure.frequency(differential_edges(wave, "vco_p", "vco_n"), SEARCH_TIME / 2)
         return measured[code]
 
-    low, high = 0, CODES - 1
-    while low < high:
-        middle = (low + high) // 2
-        if at(middle) > RATIO * F_REF:
-            low = middle + 1
-        else:
-            high = middle
-    candidates = [code for code in (low - 1, low) if 0 <= code < CODES]
-    code = min(candidates, key=lambda one: abs(at(one) - RATIO * F_REF))
+    code = nearest_code(at)
     return code, at(code)
 
 
