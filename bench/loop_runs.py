@@ -27,7 +27,7 @@ STATIC_LIMIT = 40e-12
 
 SETTLING_START = 1e-9
 SETTLING_HOLD_CYCLES = 3
-SETTLING_CYCLES = 240
+SETTLING_CYCLES = 400
 SETTLING_MAX_STEP = 1e-9
 LEAD = 2e-9
 SETTLING_RELTOL = 3e-4
@@ -86,7 +86,8 @@ def settling_control(vdd, delay, hold, name, probes):
 
     At each stop, two nanoseconds before the next feedback edge, the edge is computed
     from the phase node and placed as the corner of a pulse. The run ends once the
-    error estimated from the edges has stopped moving, or after its last cycle."""
+    error estimated from the edges has stopped moving inside the static limit, or after
+    its last cycle."""
     half = vdd / 2
     high = PERIOD / 2 - EDGE
     edges = hold + 4 + SETTLING_CYCLES
@@ -139,8 +140,10 @@ def settling_control(vdd, delay, hold, name, probes):
         f"let before = errors[index - {2 * SETTLE_CYCLES - 1}, index - {SETTLE_CYCLES}]",
         f"if vecmax(recent) - vecmin(recent) < {2 * SETTLED_SPREAD:.4e}",
         f"if abs(mean(recent) - mean(before)) < {SETTLED_DRIFT:.4e}",
+        f"if abs(mean(recent)) < {STATIC_LIMIT:.4e}",
         "if ending = 0",
         "let ending = count + 2",
+        "end",
         "end",
         "end",
         "end",
@@ -156,6 +159,8 @@ def settling_control(vdd, delay, hold, name, probes):
         "let count = count + 1",
         "end",
         "if ending = 0",
+        "let feedback[6] = 1",
+        "alter @vfb[pulse] = feedback",
         "resume",
         "end",
         f"write {name}.raw " + " ".join(probes),

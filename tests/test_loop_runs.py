@@ -1,9 +1,12 @@
 import re
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
 
 import loop_runs
+import measure
 from measure import MeasureError
 from ngspice import BenchError
 
@@ -162,3 +165,47 @@ def test_model_error_needs_enough_cycles():
     run = 200e-12 * np.exp(-np.arange(60) / 15)
     with pytest.raises(MeasureError):
         loop_runs.model_error(Responder(run[:10]), 6, 1, settled_run(run[:10]))
+
+
+# control loop of the settling run, on a small deck with a fixed oscillator
+
+def test_control_loop_places_feedback_on_whole_cycles_and_the_step(tmp_path, monkeypatch):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    monkeypatch.setattr(loop_runs, "SETTLING_CYCLES", 12)
+    rate = 6.006e9 / 30
+    delay = 0.05
+    probes = ["v(ref)", "v(fb)", "v(preset)", "v(fb_src)"]
+    lines = [
+        "settling control loop with a fixed oscillator",
+        "vref ref_src 0 pulse(0 1.2 1n 30p 30p 2.47n 5n)",
+        "rref ref_src ref 2k",
+        "cref ref 0 20f",
+        "vpreset preset 0 pulse(1.2 0 26n 30p 30p 1 2)",
+        f"bphase 0 phase i = {rate:.6e}",
+        "cphase phase 0 1",
+        f"brate rate 0 v = {rate * 1e-9:.9f}",
+        "vfb fb_src 0 pulse(0 0 1.5n 30p 30p 2.47n 1)",
+        "rfb fb_src fb 3k",
+        "cfb fb 0 20f",
+        ".ic v(phase)=0",
+        ".tran 1p 100n 0 1n",
+        ".save " + " ".join(probes) + " v(ref_src) v(phase) v(rate)",
+        *loop_runs.settling_control(1.2, delay, 3, "check", probes),
+        ".end",
+    ]
+    (tmp_path / "check.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0 and "rror" not in done.stdout + done.stderr, done.stdout + done.stderr
+    wave = measure.read_raw(tmp_path / "check.raw", probes)
+    grid = wave["time"]
+
+    placed = measure.crossings(grid, wave["v(fb_src)"], 0.6) - 15e-12
+    expected = (np.arange(1, len(placed) + 1) + delay) / rate
+    assert len(placed) >= 12
+    assert np.allclose(placed, expected, atol=0.2e-12)
+
+    compared = loop_runs.comparisons(grid, wave["v(ref)"], wave["v(preset)"], 1.2, 16e-9)
+    _, errors = measure.phase_errors(compared, measure.crossings(grid, wave["v(fb)"], 0.6), 5e-9)
+    assert errors[0] == pytest.approx(200e-12, abs=1e-12)
+    assert np.all(np.diff(errors) < 0)
