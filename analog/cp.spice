@@ -8,27 +8,38 @@ xinv0n icp0b icp0 vss vss sg13_lv_nmos w=0.5u l=0.13u ; logic only
 xinv1p icp1b icp1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; logic only
 xinv1n icp1b icp1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; logic only
 
-* reference diode, 25 uA unit
-xref iref iref vss vss sg13_lv_nmos w=8u l=2u ; one unit
+* reference, 25 uA unit
+xref refmid iref vss vss sg13_lv_nmos w=8u l=2u ; one unit
+xrefcas iref ncas refmid vss sg13_lv_nmos w=16u l=0.5u ng=2 ; as the legs' cascodes, so xref sees their drain voltage
 xrefoff iref enb vss vss sg13_lv_nmos w=1u l=0.13u ; power down, sinks iref
 
-* sink legs, 8 + 4 x icp0 + 8 x icp1 units
-xdn0 nsrc iref vss vss sg13_lv_nmos w=8u l=2u m=8 ; 200 uA base
-xdn1 nsrc ngate0 vss vss sg13_lv_nmos w=8u l=2u m=4 ; 100 uA step
-xdn2 nsrc ngate1 vss vss sg13_lv_nmos w=8u l=2u m=8 ; 200 uA step
+* cascode bias
+xcassrc ncas pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; copy of xpdiode, 0.85 unit
+xcasdiode ncas ncas vss vss sg13_lv_nmos w=3u l=2u ; leaves 0.16 to 0.23 V on the legs over the corners
+xcasoff ncas enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; power down
+
+* sink legs, 10 + 5 x icp0 + 8 x icp1 units
+xdn0 nsink0 iref vss vss sg13_lv_nmos w=8u l=2u m=10 ; 250 uA base
+xdn1 nsink1 ngate0 vss vss sg13_lv_nmos w=8u l=2u m=5 ; 125 uA step
+xdn2 nsink2 ngate1 vss vss sg13_lv_nmos w=8u l=2u m=8 ; 200 uA step
+xcas0 nsrc ncas nsink0 vss sg13_lv_nmos w=16u l=0.5u ng=2 m=10 ; one a unit, holds the leg current down to 0.3 V on nsrc
+xcas1 nsrc ncas nsink1 vss sg13_lv_nmos w=16u l=0.5u ng=2 m=5 ; one a unit
+xcas2 nsrc ncas nsink2 vss sg13_lv_nmos w=16u l=0.5u ng=2 m=8 ; one a unit
 xon0n ngate0 icp0 iref vss sg13_lv_nmos w=0.5u l=0.13u ; gate switch
 xoff0n ngate0 icp0b vss vss sg13_lv_nmos w=0.5u l=0.13u ; gate switch
 xon1n ngate1 icp1 iref vss sg13_lv_nmos w=0.5u l=0.13u ; gate switch
 xoff1n ngate1 icp1b vss vss sg13_lv_nmos w=0.5u l=0.13u ; gate switch
 
 * source legs, 85% from the mirror and the rest from the trim
-* The feeder is 15% short so that the trim device always conducts and the
-* servo can correct in both directions at every corner.
-xfeed pgate iref vss vss sg13_lv_nmos w=6.8u l=2u ; 0.85 unit
+* the feeder is 15% short so that the trim device always conducts and the
+* servo can correct in both directions at every corner. it has no cascode
+* because ncas comes from pgate, and a cascoded feeder would let the pump
+* rest with no current at all.
+xfeed pgate iref vss vss sg13_lv_nmos w=6.2u l=2u ; 0.85 unit at its higher drain voltage
 xpdiode pgate pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; one unit
 xpoff pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u ; power down
-xup0 psrc pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=8 ; 8 units
-xup1 psrc pgate0 vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=4 ; 4 units
+xup0 psrc pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=10 ; 10 units
+xup1 psrc pgate0 vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=5 ; 5 units
 xup2 psrc pgate1 vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=8 ; 8 units
 xon0p pgate0 icp0b pgate vdd sg13_lv_pmos w=0.5u l=0.13u ; gate switch
 xoff0p pgate0 icp0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; gate switch
@@ -72,9 +83,9 @@ xswdn vctrl swdn_gate nsrc vss sg13_lv_nmos w=32u l=0.13u ng=4 ; as wide as xswu
 xswdnr rep swdnr_gate nsrc vss sg13_lv_nmos w=32u l=0.13u ng=4 ; matches xswdn
 
 * replica amplifier
-* It trims the source current until the idle replica node sits at vctrl,
+* it trims the source current until the idle replica node sits at vctrl,
 * which equalises the two currents at the present vctrl and leaves no
-* step on psrc or nsrc when they are steered. It must follow the step that
+* step on psrc or nsrc when they are steered. it must follow the step that
 * the filter resistor puts on vctrl within a few reference cycles, because
 * psrc and nsrc (0.4 pF) otherwise share charge with vctrl at every pulse,
 * which acts as 12 kOhm from vctrl to rep and halves the detector gain.

@@ -377,8 +377,9 @@ def replica_node(elements, scope):
     switches = [(nodes[0], nodes[2]) for name, kind, nodes, _ in elements
                 if name.startswith(scope) and kind in measure_noise.MOS]
     feeds = {end for pair in switches if "vctrl" in pair for end in pair if end != "vctrl"}
-    found = {end for pair in switches if set(pair) & feeds and "vctrl" not in pair
-             for end in pair if end not in feeds}
+    ends = [{end for pair in switches if feed in pair and "vctrl" not in pair for end in pair if end != feed}
+            for feed in feeds]
+    found = set.intersection(*ends) if ends else set()
     found = {node for node in found if node not in ("vdd", "0") and node.startswith(scope)}
     if len(found) != 1:
         raise BenchError(f"the pump's replica node is not found ({sorted(found)})")

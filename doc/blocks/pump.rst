@@ -63,23 +63,39 @@ Charge pump
 -----------
 
 The pump steers a sink current and a source current between vctrl and a replica
-node rep. iref feeds an NMOS diode (w=8u l=2u), and sink legs of 8, 4 and 8 such
-units give 200, 300, 400 and 500 uA for icp1:icp0 = 0 to 3. An NMOS feeder of
-0.85 unit drives a PMOS diode whose legs copy the same code, and a wide PMOS trim
-device (w=96u l=0.5u) supplies the rest of the source current. Each current passes
-a pair of 32 um switches, one to vctrl and one to rep. The PMOS switches sit in
-their own well, tied to psrc, to avoid body effect at 0.85 V. The pump and its
-servo are enabled by en, with the bias.
+node rep. iref feeds an NMOS reference (w=8u l=2u), and sink legs of 10, 5 and 8
+such units give 250, 375, 450 and 575 uA for icp1:icp0 = 0 to 3. Every leg has
+its own cascode (w=16u l=0.5u for each unit), and so does the reference, so the
+legs and the reference all see about 0.2 V of drain voltage and the sink current
+no longer follows nsrc. The cascode gate ncas is the drain of a small NMOS diode
+(w=3u l=2u) fed with 0.85 unit from the PMOS mirror, which leaves about 0.17 V on the
+legs at fast and 0.22 V at slow. The cascoded sink holds its current to within 2%
+down to 0.3 V on nsrc.
 
-A replica amplifier compares rep with vctrl and moves the trim gate until the
-idle currents, which both flow into rep, are equal at the present control voltage.
-rep then sits within 6 mV of vctrl at every corner from 0.35 to 0.85 V, so psrc and
-nsrc do not step when they are steered, and the source matches the sink over the
-whole window without cascodes. The amplifier runs on 2 uA with 1 pF on the trim
-gate and 0.5 pF on rep, and settles a 50 mV step of vctrl in about 60 ns with 25%
-overshoot at every corner. It has to be that quick because the filter resistor
-steps vctrl at every pulse, and a rep that lags lets psrc and nsrc (about 0.4 pF)
-share charge with vctrl whenever they join it.
+An NMOS feeder of 0.85 unit drives a PMOS diode whose legs copy the same code, and
+a wide PMOS trim device (w=96u l=0.5u) supplies the rest of the source current.
+The feeder has no cascode, so it runs at about 0.6 V of drain voltage against the
+reference's 0.2 V, and its width (6.2u) allows for the extra current that this
+gives. It must stay uncascoded because ncas is taken from the PMOS mirror that the
+feeder starts, and a cascoded feeder would let the pump rest with no current. Each
+current passes a pair of 32 um switches, one to vctrl and one to rep. The PMOS
+switches sit in their own well, tied to psrc, to avoid body effect at 0.85 V. The
+pump and its servo are enabled by en, with the bias.
+
+A replica amplifier compares rep with vctrl and moves the trim gate until the idle
+currents, which both flow into rep, are equal at the present control voltage. rep
+then sits within 1.5 mV of vctrl at every corner from 0.25 to 0.9 V at code 1, so
+psrc and nsrc do not step when they are steered, and the source follows the cascoded
+sink over the whole window. The trim device keeps 0.39 to 0.49 V of gate drive over
+that range at codes 1 and 3, so the servo has room in both directions. The amplifier
+runs on 2 uA with 1 pF on the trim gate and 0.5 pF on rep. It has to be quick
+because the filter resistor steps vctrl at every pulse, and a rep that lags lets
+psrc and nsrc (about 0.4 pF) share charge with vctrl whenever they join it. After a
+50 mV step of vctrl, rep is back within 5 mV of vctrl in 49 to 61 ns with 43 to 53%
+overshoot at the three corners (scratch run of the pump alone at code 1, 0.6 V). The
+cascodes remove most of the sink's output conductance from rep, which damped the
+servo, so the overshoot is larger than the 36 to 38% of the uncascoded pump in the
+same run, while the settling time is the same.
 
 Four equal chains of three inverters (2u/1u, 4u/2u, 8u/4u) drive the switch gates
 with 25 ps edges that cross near mid-supply, so each pair breaks briefly before it
@@ -91,7 +107,7 @@ The up window opens on upb and closes on up, and the down window opens on dn and
 closes on dnb. At slow the down window opens within 3 ps of the up window and
 closes 19 ps after it, because the detector's complement outputs lag their true
 outputs by that much at the end of a pulse (scratch run with meters in the switch
-drains, schematic). Each input sees one 2u/1u stage (about 5 fF).
+drains, schematic, uncascoded sink). Each input sees one 2u/1u stage (about 5 fF).
 
 The first cut had three stages on the up pair and two on the down pair, with a weak
 first down stage to make up the delay. Its down window opened and closed about
@@ -103,25 +119,32 @@ by 18 ps at slow, and the equal chains move it by 2.0 and 3.4 ps. The 200 MHz
 ripple on vctrl fell from 0.53 to 0.83 mV to 0.19 to 0.26 mV at slow, and from 0.47
 to 0.81 mV to 0.47 to 0.68 mV at typical.
 
-.. list-table:: Pump currents (scratch deck, ideal 25 uA reference, idle current at 0.6 V, typical)
+The table gives the currents at code 1, read 0.55 to 0.95 ns after the edge of a
+1 ns pulse, with the bias block's own iref_cp and the pump's switches driven by kit
+inverters. The up and down pulses come from separate runs, so that neither is
+disturbed by the other.
+
+.. list-table:: Pump currents at code 1 (scratch decks, schematic)
    :header-rows: 1
 
-   * - icp1:icp0
-     - 0
-     - 1
-     - 2
-     - 3
-   * - current
-     - 210 uA
-     - 313 uA
-     - 416 uA
-     - 519 uA
+   * - Corner
+     - Up at 0.33, 0.6, 0.9 V
+     - Down at 0.33, 0.6, 0.9 V
+   * - typical
+     - 378, 381, 381 uA
+     - 378, 381, 385 uA
+   * - slow
+     - 315, 318, 317 uA
+     - 320, 322, 325 uA
+   * - fast
+     - 455, 458, 460 uA
+     - 453, 457, 460 uA
 
-At 0.35 V the same codes give 197, 295, 393 and 490 uA. The mismatch between the
-source and sink currents, measured 0.8 ns into a 1 ns pulse with both currents on
-a fixed vctrl, is within 1.4% at every code, corner and control voltage from 0.35
-to 0.85 V, except -2.5% at code 0, 0.6 V, fast. These figures are from the first
-cut, whose current sources and switches are unchanged.
+Every current stays within 1.1% of its value at 0.6 V from 0.33 to 0.9 V, at every
+corner and at every code (codes 0, 2 and 3 at typical give 254, 458 and 585 uA at
+0.6 V). The source and the sink differ by at most 2.4% (slow, 0.9 V). The sink
+before the cascodes fell by 5 to 7.5% from 0.6 V to 0.33 V at the three corners,
+because its legs' own output conductance reached through nsrc.
 
 Hold and release
 ----------------
@@ -138,14 +161,14 @@ Start, and closing the loop is the release of preset alone.
      - rep within 5 mV of vtune
      - rep within 2 mV of vtune
    * - typical
-     - 380 ns
-     - 390 ns
+     - 388 ns
+     - 444 ns
    * - slow
-     - 497 ns
-     - 599 ns
+     - 522 ns
+     - 597 ns
    * - fast
-     - 273 ns
-     - 281 ns
+     - 283 ns
+     - 326 ns
 
 rep stays far from vtune for the first 200 to 300 ns, while the bias starts. The
 band search takes about 4 us after Start, so the servo has settled long before
@@ -171,8 +194,9 @@ Loop filter
 
 The filter has C2 from vctrl to vss, and R in series with C1 from vctrl to vss,
 all of rppd and cap_cmim. The values follow the linear loop design for 400 uA
-and 150 MHz/V. The measured VCO gain is 216 MHz/V, and the loop keeps these
-values by running the pump at code 1 (300 uA), as Closed loop, section Filter, describes.
+and 150 MHz/V. The loop keeps these values and runs the pump at code 1 (375 uA),
+which places the bandwidth inside the specification's range at every corner with
+the measured VCO gain (Attempts on the bandwidth row).
 
 .. list-table:: Filter values
    :header-rows: 1
@@ -260,13 +284,13 @@ The bench does four things.
 Each pair of stepped cycles holds one even and one odd cycle, because the div2
 loads change state every cycle and move the detector's response by about 1 fC.
 The bench fails if the charge falls as the reference leads further, or if the
-gain leaves 150 to 600 uA, which catches a reversed or dead pump. The offsets are
-read at the pins at half supply.
+gain leaves 187 to 750 uA (half to twice the 375 uA of code 1), which catches a
+reversed or dead pump. The offsets are read at the pins at half supply.
 
 The corner runs measure 0.35, 0.6 and 0.85 V. The balance moves by at most 3.4 ps
-over that range at the three corners (6.8 ps at the crossed corners) and is largest
-at 0.6 V at typical, so a mismatch sample measures 0.6 V alone and skips the VCO runs, which only the
-spur needs. The equilibrium runs use reltol=1e-4, because 4e-4 moved the balance
+over that range at the three corners (10.1 ps at the crossed corners), so a
+mismatch sample measures 0.6 V alone and skips the VCO runs, which only the spur
+needs. The equilibrium runs use reltol=1e-4, because 4e-4 moved the balance
 by up to 3.4 ps at slow. Every node has 1 GOhm to ground, so that gmin stepping
 keeps the preset control voltage, and the held detector's nodes get a nodeset,
 which cuts the operating point from about 2400 Newton iterations to 740.
@@ -301,7 +325,8 @@ Results
 -------
 
 Every figure below is from the schematic, run by ``signoff sim signoff/rudil.toml
-pump`` at the corner named, with the committed detector and pump at code 1.
+pump`` at the corner named, with the committed detector and the cascoded pump at
+code 1.
 
 .. list-table:: Pump bench at code 1 (schematic)
    :header-rows: 1
@@ -315,32 +340,32 @@ pump`` at the corner named, with the committed detector and pump at code 1.
      - Pump gain
      - Pump power
    * - typical
-     - +3.2, +4.6, +3.2 ps
-     - 4.6 ps
-     - -73.3 dBc
-     - 0.44 mV
+     - +7.5, +7.0, +4.9 ps
+     - 7.5 ps
+     - -71.9 dBc
+     - 0.51 mV
      - 198 MHz/V
-     - 278 uA
-     - 0.52 mW
+     - 313 uA
+     - 0.62 mW
    * - slow
-     - +5.3, +8.7, +5.7 ps
-     - 8.7 ps
-     - -76.7 dBc
-     - 0.29 mV
+     - +10.2, +11.7, +8.8 ps
+     - 11.7 ps
+     - -71.8 dBc
+     - 0.51 mV
      - 202 MHz/V
-     - 232 uA
-     - 0.42 mW
+     - 254 uA
+     - 0.50 mW
    * - fast
-     - +2.0, +1.4, +1.1 ps
-     - 2.0 ps
-     - -70.9 dBc
-     - 0.60 mV
+     - +5.4, +3.6, +2.0 ps
+     - 5.4 ps
+     - -69.5 dBc
+     - 0.70 mV
      - 191 MHz/V
-     - 332 uA
-     - 0.65 mW
+     - 370 uA
+     - 0.78 mW
 
 The crossed corners were run once, with ``--at temp=-40`` at slow and ``--at temp=105
---at vdd=1.14`` at fast.
+--at vdd=1.14`` at fast, without samples.
 
 .. list-table:: Pump bench at the crossed corners (schematic)
    :header-rows: 1
@@ -351,34 +376,112 @@ The crossed corners were run once, with ``--at temp=-40`` at slow and ``--at tem
      - Spur
      - Kvco at code 8
    * - slow at -40 C
-     - +3.1, +9.9, +9.5 ps
-     - 9.9 ps
-     - -75.5 dBc
+     - +6.8, +11.1, +11.2 ps
+     - 11.2 ps
+     - -71.7 dBc
      - 185 MHz/V
    * - fast at 105 C and 1.14 V
-     - +3.7, +1.3, -2.4 ps
-     - 3.6 ps
-     - -69.2 dBc
+     - +10.3, +4.6, +0.2 ps
+     - 10.3 ps
+     - -67.2 dBc
      - 221 MHz/V
 
 A positive balance means that fb lags ref in lock. The specification's 40 ps holds
 at every corner, and so do the spur's -42 dBc and its stretch goal of -45 dBc.
 Kvco is measured at one point, code 8 and 0.6 V. The first pump bench found local
 gains of 137 to 236 MHz/V over the window at the code nearest 6.0 GHz, at most 24%
-above the figures here, which would raise the spur by less than 2 dB.
+above the figures here, which would raise the spur by less than 2 dB. Against the
+uncascoded pump at 300 uA, the phase error grew by 2.9 to 3.4 ps at the three
+corners and the spur by 1.4 to 4.9 dB, with 25% more current.
 
-With 10 mismatch samples at 0.6 V the balance lies between -13.9 and +24.0 ps at
-typical, which is the specification's row. The same bench at slow gave -12.8 to
-+32.8 ps and at fast -13.9 to +17.4 ps (one earlier run of each, with the same
-equilibrium runs and a start run that released hold 0.25 ns after the reference
-edge). The widest sample at slow balances outside its own stepped offsets, at
-+32.8 ps, and is extrapolated.
+With 10 mismatch samples at 0.6 V the balance lies between -1.6 and +24.2 ps at
+typical, which is the specification's row. The same run of signoff sim at slow gave
++0.7 to +33.5 ps and at fast -4.6 to +17.5 ps. The widest samples at typical and
+slow balance outside their own stepped offsets, at +24.2 and +33.5 ps, and are
+extrapolated.
 
-A run of 16 stepped cycles at 0.6 V, centred on the balance, checks that four
-cycles suffice although the servo keeps moving under the pulses for about 40 ns.
-The four groups of four cycles gave +4.65, +4.92, +4.95 and +4.99 ps at typical and
-+9.63, +9.35, +9.27 and +9.33 ps at slow (scratch runs of the bench's own decks,
-schematic), so the first group is within 0.4 ps of the settled value.
+A run of 16 stepped cycles at 0.6 V, centred near the balance (7 ps at typical and
+11 ps at slow), checks that four cycles suffice although the servo keeps moving
+under the pulses for about 40 ns. The four groups of four cycles gave +7.17, +7.71,
++7.67 and +7.77 ps at typical and +12.31, +11.96, +11.87 and +12.03 ps at slow
+(scratch runs of the bench's own decks, schematic), so the first group is within
+0.6 ps of the settled value.
+
+Attempts on the bandwidth row
+-----------------------------
+
+Attempts 1 to 4 are recorded in Loop model, section Bandwidth at slow. They left
+2.40 MHz at slow on band 4 at 0.339 V, where the model's down current had fallen
+by a fifth from its value at 0.6 V. The two attempts below changed the pump alone.
+Every figure is from the model bench (``signoff sim signoff/rudil.toml model``,
+schematic, one corner a run). The runs on a copy of commit b6ac61b have the
+oscillators of the model page's attempts. Commit d55ee75 changed the
+oscillators, and its model bench stops at slow in the divider survey (code 8 still
+moves by 0.19% after the band change) before any pump run, so d55ee75 was run at
+typical and fast only. The cascodes need a change in the noise estimate's search
+for the replica node (it took the cascodes' sources for further replica nodes), and
+every run below was made on a copy that has it.
+
+.. list-table:: Attempts on the bandwidth row (model bench, schematic)
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Run
+     - Bandwidth, peaking
+   * - 5
+     - cascoded sink, 14 units at code 1 (350 uA)
+     - slow on b6ac61b, typical and fast on d55ee75
+     - slow 3.25 to 5.11 MHz, 0.87 dB (the run stopped at the noise estimate after printing them), typical 3.43 to 5.01 MHz, 0.99 dB, fast 3.21 to 4.09 MHz, 1.22 dB
+   * - 6
+     - cascoded sink, 15 units at code 1 (375 uA)
+     - slow, typical and fast on b6ac61b
+     - slow 3.41 to 5.42 MHz, 0.85 dB, typical 3.79 to 5.49 MHz, 0.93 dB, fast 4.08 to 5.25 MHz, 1.03 dB
+   * - 6
+     - the same
+     - typical and fast on d55ee75
+     - typical 3.64 to 5.33 MHz, 0.96 dB, fast 3.46 to 4.42 MHz, 1.15 dB
+
+Attempt 6 is the committed pump. It meets the specification's 3 to 6 MHz and 1.5 dB
+in every run, with at least 0.41 MHz to the floor (fast on d55ee75, band 13 at
+0.641 V) and 0.51 MHz to the ceiling (typical on b6ac61b, band 6 at 0.595 V). At slow
+on band 4 at 0.339 V the model's down gain is about 265 uA against 192 uA before. The
+other figures of these runs stay met: jitter 0.28 to 0.44 ps and lock time 8.23 to
+8.24 us.
+
+.. list-table:: Pump figures of the model bench, attempt 6 (b6ac61b copies)
+   :header-rows: 1
+
+   * - Corner
+     - Down gain at 0.6 V (detector run)
+     - Long-pulse down at 0.35 V against 0.6 V
+     - Charge at zero phase
+   * - typical
+     - 312 uA
+     - +4%
+     - 5.5 fC
+   * - slow
+     - 277 uA
+     - -3%
+     - 5.2 fC
+   * - fast
+     - 346 uA
+     - +3%
+     - 5.5 fC
+
+The down gain seen through the detector rose by 13% at typical, 19% at slow and 5%
+at fast against the uncascoded pump, while the long-pulse current rose by 19 to 24%.
+A comparison leaves rep displaced, and with the sink's output conductance gone that
+displacement decays more slowly, so more of it is shared with vctrl at the next
+comparison. Attempt 5 showed that 14 units left 0.21 MHz to the floor at fast.
+
+The halved sink leg of ``tests/faults/cp_half_sink.patch`` (xdn0 at 5 units in place
+of 10) leaves 10 sink units at code 1 against a source mirror of 12.75, which the
+servo cannot trim down. On a copy of d55ee75 with the committed pump, the noise
+search change and the patch, the model bench at typical read 446 uA up and 254 uA
+down in the long pulses and 205 fC at zero phase against 5.5 fC, and the bandwidth
+row failed at 1.97 MHz (band 8 at 0.355 V), with 1.97 to 4.81 MHz over the
+operating points.
 
 Bench cost
 ----------
@@ -389,33 +492,34 @@ Bench cost
    * - Run
      - CPU
    * - typical
-     - 100 s
+     - 105 s
    * - slow
-     - 82 s
-   * - fast
      - 98 s
+   * - fast
+     - 119 s
    * - 10 samples at typical
-     - 25 to 33 s each, 294 s in all
+     - 32 to 39 s each, 354 s in all
    * - CI in all
-     - 574 s (9.6 core-minutes)
+     - 676 s (11.3 core-minutes)
 
-A corner run spends 21 to 31 s on each equilibrium run, 9 to 10 s on the two VCO
-runs, 2 to 4 s on the start run and under 1 s on the DC sweep. The same runs took up to 1.6
-times as long while other simulations shared the machine.
+A corner run spends 26 to 36 s on each equilibrium run, 9 to 11 s on the two VCO
+runs, 3 to 4 s on the start run and under 1 s on the DC sweep. The runs shared the
+machine with other simulations, and the same decks have taken up to 1.6 times as
+long under heavier load.
 
 Design notes
 ------------
 
 **Phase error of 46.6 ps at slow in the first bench.** The first-cut pump measured
-by this bench with equal inputs gave at most 11.7 ps at slow, so the 46.6 ps was
-not reproduced. The first bench's search moved the feedback by up to 60 ps a step
-and took the balance from a secant through its two best points. Away from the
-balance each pulse carries net charge, vctrl steps and psrc and nsrc share charge
-with it, and at slow the charge moves with the offset at about half the pump
-current (0.12 to 0.16 fC/ps in scratch runs 40 to 100 ps from the balance, against
-0.24 fC/ps near it). That is the likely cause. The bench now steps by 15 ps
-around a centre placed from the start run, and fails when the slope leaves 150 to
-600 uA. The pump's drive chains were made equal, which keeps the balance within
+by this bench with equal inputs gave at most 11.7 ps at slow, so the 46.6 ps was not
+reproduced. The first bench's search moved the feedback by up to 60 ps a step and
+took the balance from a secant through its two best points. Away from the balance
+each pulse carries net charge, vctrl steps and psrc and nsrc share charge with it,
+and at slow the charge moves with the offset at about half the pump current (0.12 to
+0.16 fC/ps in scratch runs 40 to 100 ps from the balance, against 0.24 fC/ps near
+it). That is the likely cause. The bench now steps by 15 ps around a centre placed
+from the start run, and fails when the slope leaves half to twice the pump's nominal
+current. The pump's drive chains were made equal, which keeps the balance within
 3.4 ps over the window.
 
 **Static phase error of the loop against the bench.** The cause was the unequal
@@ -436,3 +540,25 @@ reference edge and 0.25 ns before the feedback edge. The reset chain's own delay
 then hid a release that was not retimed, and a detector without the retiming
 passed. The release is now 0.5 ns after a reference edge and 1.0 ns before the
 feedback edge, and that detector fails.
+
+**Bandwidth below 3 MHz at slow.** The model bench gave 2.40 MHz on band 4 at
+0.339 V, with a down gain of 192 uA against 233 uA at 0.6 V. Most of that fall was
+in the model's reading of the current from 1 ns pulses. Its deck drives dnb through
+one more inverter than dn, so at slow the replica down switch opens about 70 ps
+before the control switch closes, nsrc droops by up to 0.19 V, and its recharge
+from vctrl falls inside the averaging window. The recharge is larger at 0.6 V than
+near the low tap, where the sink leaves saturation early in the gap. Through the
+detector the uncascoded pump gave 234, 233 and 232 uA of down gain at 0.35, 0.6 and
+0.85 V at slow, and the same long pulses read 0.55 to 0.95 ns after the edge fell by
+3.5% (scratch runs of the model bench's decks, schematic). The uncascoded legs' own
+output conductance made the current fall by 5 to 7.5% from 0.6 V to 0.33 V over the
+three corners. The fix is the cascoded sink, which holds both currents within 1.1%
+from 0.33 to 0.9 V and brings the model's down reading at 0.35 V to within 3% of
+its value at 0.6 V at slow, and 15 units at code 1 in place of 12 (Attempts on the
+bandwidth row).
+
+**Transmission-gate switches.** PMOS devices beside the NMOS down switches and NMOS
+devices beside the PMOS up switches, each 32 um and driven by the complementary
+chain, were tried first to shorten the dead time of the NMOS switches at 0.6 V and
+above. At slow the detector's down gain fell from 233 to 213 uA and the charge at
+zero phase rose from 4.9 to 8.2 fC (scratch runs, schematic), so they were dropped.
