@@ -126,32 +126,44 @@ def held_ratio(fast_edges, slow_edges, ratio=3, tolerance=0.1):
     return bool(np.all(np.abs(counts - ratio) < tolerance))
 
 
-def fit_lock_range(detunings, phases):
-    """Fits sin(2 pi (phase - phase0)) = (detuning - centre) / half_range to three or
-    more settled injection phases. Detunings are fractions, phases in cycles.
-    Returns centre, half_range and phase0."""
+def settled_phase(fast_edges, slow_edges, begin, end, drift, ratio=3):
+    """Injection phase of the slow edges inside [begin, end], or None when the divider is
+    not locked there: a slow cycle that does not hold ratio fast cycles, or a phase that
+    moves by more than drift cycles between the two halves of the window."""
+    slow = slow_edges[(slow_edges >= begin) & (slow_edges <= end)]
+    middle = 0.5 * (begin + end)
+    if np.count_nonzero(slow < middle) < 2 or np.count_nonzero(slow >= middle) < 2:
+        raise MeasureError(f"too few divider edges between {begin:.4g} and {end:.4g} s")
+    if not held_ratio(fast_edges, slow, ratio):
+        return None
+    phases = injection_phase(fast_edges, slow)
+    try:
+        first = circular_mean(phases[slow < middle])
+        second = circular_mean(phases[slow >= middle])
+    except MeasureError:
+        return None
+    if abs((second - first + 0.5) % 1.0 - 0.5) > drift:
+        return None
+    return circular_mean(phases)
+
+
+def staircase_edge(detunings, locked):
+    """Last detuning of a staircase that steps away from its first level, reached through
+    locked levels only, and whether an unlocked level beyond it was seen."""
     detunings = np.asarray(detunings, dtype=float)
-    phases = np.asarray(phases, dtype=float)
-    if len(detunings) < 3 or len(detunings) != len(phases):
-        raise MeasureError("three or more locked points are needed for the lock range")
-    if np.ptp(detunings) <= 0:
-        raise MeasureError("the detunings are all equal")
-    # unwrap about the first point so that the fit sees one branch
-    phases = phases[0] + ((phases - phases[0] + 0.5) % 1.0 - 0.5)
-    best = None
-    for phase0 in np.linspace(0.0, 1.0, 4001, endpoint=False):
-        sines = np.sin(2 * math.pi * (phases - phase0))
-        design = np.column_stack([sines, np.ones_like(sines)])
-        (half_range, centre), *_ = np.linalg.lstsq(design, detunings, rcond=None)
-        residual = float(np.sum((design @ np.array([half_range, centre]) - detunings) ** 2))
-        if half_range > 0 and (best is None or residual < best[0]):
-            best = (residual, centre, half_range, phase0)
-    if best is None:
-        raise MeasureError("no lock range fits the phases")
-    residual, centre, half_range, phase0 = best
-    if math.sqrt(residual / len(detunings)) > 0.05 * half_range:
-        raise MeasureError("the phases do not follow the injection-locking relation")
-    return centre, half_range, phase0 % 1.0
+    if len(detunings) < 2 or len(detunings) != len(locked):
+        raise MeasureError("a staircase needs two or more levels, each with its lock state")
+    steps = np.diff(detunings)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasureError("the staircase does not step one way")
+    if not locked[0]:
+        raise MeasureError(f"no lock at the staircase's first level, {100 * detunings[0]:+.2f}%")
+    edge = float(detunings[0])
+    for detuning, held in zip(detunings[1:], locked[1:]):
+        if not held:
+            return edge, True
+        edge = float(detuning)
+    return edge, False
 
 
 def pulse_charges(time, current, starts, width):

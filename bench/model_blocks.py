@@ -18,10 +18,12 @@ TARGETS = (5.85e9, 6.0e9, 6.15e9)
 GRID = np.round(np.arange(0.25, 0.951, 0.025), 3)
 
 # time step, time at each survey code and the settling inside it, and half-width of
-# the local fits to a ramp; the divider's tank, loaded to a q near 3, settles sooner
+# the local fits to a ramp; the divider's tank, loaded to a q near 3, settles within
+# 1.5 ns at typical, but its bank's weak pull-ups and 2 kohm varactor feed left code 8
+# moving by 0.19% after 1.5 ns at slow, so it is given 2.5 ns
 OSCILLATORS = {
     "vco": {"step": 3e-12, "dwell": 2.7e-9, "settle": 2e-9, "half_width": 0.05},
-    "ilfd": {"step": 8e-12, "dwell": 3e-9, "settle": 1.5e-9, "half_width": 0.12},
+    "ilfd": {"step": 8e-12, "dwell": 4e-9, "settle": 2.5e-9, "half_width": 0.12},
 }
 START = 4e-9
 # a band change kicks the tank, and its frequency is within 0.05% after 1.5 ns at
@@ -84,6 +86,20 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
+def without_repeats(columns):
+    """Columns without rows that repeat the row before them exactly.
+
+    ngspice can write the stop time twice when it falls on a breakpoint. A row at the
+    same time with other values is left in, so the crossing search still refuses it."""
+    time = columns["time"]
+    repeated = np.zeros(len(time), dtype=bool)
+    same = np.ones(len(time) - 1, dtype=bool)
+    for values in columns.values():
+        same &= values[1:] == values[:-1]
+    repeated[1:] = same
+    return {key: values[~repeated] for key, values in columns.items()}
+
+
 def run_deck(env, name, lines, columns, cpu):
     folder = Path(env["SIGNOFF_DIR"])
     text = "\n".join(lines + [
@@ -99,7 +115,7 @@ def run_deck(env, name, lines, columns, cpu):
     cpu.append(seconds)
     data = folder / f"{name}.txt"
     try:
-        result = measure.read_columns(data, columns)
+        result = without_repeats(measure.read_columns(data, columns))
     except MeasureError as problem:
         raise BenchError(f"{name}: {problem}") from None
     data.unlink()
@@ -577,28 +593,48 @@ def divider_delay(env, cpu):
     return sum(delays)
 
 
-LOCK_LEVELS = (0.0, 0.0025, -0.01, -0.02)
-LOCK_START = 4e-9
-LOCK_HOLD = 4.5e-9
-LOCK_MEASURE = 1.6e-9
+# detunings from three times the free-running frequency. each staircase starts inside
+# the lock range and steps outwards, so that every level starts from the lock point of
+# the one before and the first unlocked level ends the staircase
+LOCK_ABOVE = (-0.01, -0.005, -0.0025, 0.0, 0.0025, 0.005, 0.0075, 0.01, 0.0125)
+LOCK_BELOW = (-0.02, -0.03, -0.04, -0.06, -0.08)
+# the first level of a staircase includes the divider's start or its capture from a beat
+LOCK_FIRST = 8e-9
+LOCK_HOLD = 5e-9
+# a level is locked when its phase moves by less than LOCK_DRIFT between the halves of the
+# last LOCK_MEASURE. at slow the phase still creeps by 0.004 cycle a ns after 5 ns near
+# either edge, and a beat just past an edge lingers near the lost lock point, so the two
+# are told apart only to within about 0.1%
+LOCK_MEASURE = 2e-9
+LOCK_DRIFT = 0.01
+LOCK_STEP = 5e-12
 LOCK_SOURCE = 50
+
+
+def lock_schedule():
+    """(detuning, start, end) of every level, the staircase above and then the one below."""
+    levels, time = [], 0.0
+    for staircase in (LOCK_ABOVE, LOCK_BELOW):
+        for index, detuning in enumerate(staircase):
+            hold = LOCK_FIRST if index == 0 else LOCK_HOLD
+            levels.append((detuning, time, time + hold))
+            time += hold
+    return levels
 
 
 def lock_deck(env, code, swing, f_free):
     """Divider alone at the preset voltage, driven through 50 ohm by a sine at the VCO's swing
-    whose frequency steps through LOCK_LEVELS of detuning from three times f_free, phase continuous."""
+    whose frequency steps through the detunings of lock_schedule, phase continuous."""
     vdd = float(env["SIGNOFF_VDD"])
-    frequencies = [3 * f_free * (1 + level) for level in LOCK_LEVELS]
-    # each level starts at the phase where the last one ended, so the source never jumps
+    levels = lock_schedule()
     phase = 0.0
-    boundaries = [0.0] + [LOCK_START + index * LOCK_HOLD for index in range(len(frequencies))]
     terms = []
-    for index, frequency in enumerate(frequencies):
-        begin, end = boundaries[index], boundaries[index + 1]
+    for detuning, begin, end in levels:
+        frequency = 3 * f_free * (1 + detuning)
         terms.append(f"(time>={begin:.6e})*(time<{end:.6e})*({phase:.9f}+{frequency:.9e}*(time-{begin:.6e}))")
         phase += frequency * (end - begin)
     cycles = " + ".join(terms)
-    stop = boundaries[-1]
+    stop = levels[-1][2]
     drive = f"{swing / 2:.5f}*sin(6.283185307179586*({cycles}))"
     lines = [
         f"divider lock range at code {code}",
@@ -616,36 +652,37 @@ def lock_deck(env, code, swing, f_free):
         "cwireclk clk 0 20f",
         "cwireclkb clkb 0 20f",
         "ikick outp outn pwl(0 0 0.2n 0 0.25n 1m 0.3n 0)",
-        f".tran {OSCILLATORS['vco']['step']:.4e} {stop:.4e} 0 {OSCILLATORS['vco']['step']:.4e}",
+        f".tran {LOCK_STEP:.4e} {stop:.4e} 0 {LOCK_STEP:.4e}",
     ]
-    return lines, boundaries
+    return lines, levels
 
 
 def lock_range(env, code, swing, f_free, cpu):
-    """Edges of the divider's lock range in percent below and above three times f_free."""
+    """Edges of the divider's lock range in percent below and above three times f_free,
+    each the outermost level that the divider held."""
     name = "ilfd_lock"
-    lines, boundaries = lock_deck(env, code, swing, f_free)
+    lines, levels = lock_deck(env, code, swing, f_free)
     columns = run_deck(env, name, lines, ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)"], cpu)
     time = columns["time"]
     source = measure.rising_crossings(time, columns["v(inp)"] - columns["v(inn)"])
     divider = measure.rising_crossings(time, columns["v(outp)"] - columns["v(outn)"])
-    detunings, phases = [], []
-    for level, end in zip(LOCK_LEVELS, boundaries[1:]):
-        begin = end - LOCK_MEASURE
-        fast = source[(source >= begin - 1e-9) & (source <= end)]
-        slow = divider[(divider >= begin) & (divider <= end)]
+    locked = []
+    for detuning, _, end in levels:
         try:
-            if not measure.held_ratio(fast, slow):
-                log(f"{name}: no lock at {100 * level:+.2f}%")
-                continue
-            phases.append(measure.circular_mean(measure.injection_phase(source, slow)))
+            phase = measure.settled_phase(source, divider, end - LOCK_MEASURE, end, LOCK_DRIFT)
         except MeasureError as problem:
-            raise BenchError(f"{name} at {100 * level:+.2f}%: {problem}") from None
-        detunings.append(level)
-    try:
-        centre, half_range, _ = measure.fit_lock_range(detunings, phases)
-    except MeasureError as problem:
-        raise BenchError(f"{name}: {problem}") from None
-    below, above = 100 * (half_range - centre), 100 * (half_range + centre)
+            raise BenchError(f"{name} at {100 * detuning:+.2f}%: {problem}") from None
+        locked.append(phase is not None)
+        log(f"{name}: {100 * detuning:+.2f}%, " + ("no lock" if phase is None else f"phase {phase:.3f}"))
+    edges = []
+    for staircase, held in ((LOCK_ABOVE, locked[:len(LOCK_ABOVE)]), (LOCK_BELOW, locked[len(LOCK_ABOVE):])):
+        try:
+            edge, bounded = measure.staircase_edge(staircase, held)
+        except MeasureError as problem:
+            raise BenchError(f"{name}: {problem}") from None
+        if not bounded:
+            log(f"{name}: still locked at {100 * edge:+.2f}%, the last level")
+        edges.append(edge)
+    above, below = 100 * edges[0], -100 * edges[1]
     log(f"{name}: lock from {below:.2f}% below to {above:.2f}% above three times the free-running frequency")
     return below, above

@@ -84,19 +84,73 @@ def test_circular_mean_across_zero_and_a_drifting_phase():
         measure.circular_mean(np.linspace(0, 1, 10, endpoint=False))
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_lock_range_fit(order):
-    centre, half, phase0 = -0.015, 0.02, 0.3
-    detunings = np.array([-0.02, -0.01, 0.0, 0.0025])[::order]
-    phases = phase0 + np.arcsin((detunings - centre) / half) / (2 * math.pi)
-    found = measure.fit_lock_range(detunings, phases % 1.0)
-    assert found[0] == pytest.approx(centre, abs=2e-4)
-    assert found[1] == pytest.approx(half, rel=0.02)
+def divider_edges(fast, offset, count, slip_every=None):
+    """Every third fast edge moved by offset, with an extra fast cycle every slip_every cycles."""
+    index = 3 * np.arange(count)
+    if slip_every:
+        index += np.arange(count) // slip_every
+    return fast[index] + offset
 
 
-def test_lock_range_needs_three_points():
+def test_settled_phase_of_a_locked_divider():
+    fast = np.arange(400) * 1e-10
+    slow = divider_edges(fast, 0.3e-10, 120)
+    phase = measure.settled_phase(fast, slow, 2e-9, 10e-9, 0.01)
+    assert phase == pytest.approx(0.3)
+
+
+def test_a_creeping_phase_is_not_settled():
+    fast = np.arange(400) * 1e-10
+    slow = divider_edges(fast, 0.0, 120)
+    # 0.02 of a fast cycle a ns, twice the allowed drift between window halves 1 ns apart
+    creeping = slow + 0.02e-10 * slow / 1e-9
+    assert measure.settled_phase(fast, creeping, 8e-9, 10e-9, 0.01) is None
+    assert measure.settled_phase(fast, creeping, 8e-9, 10e-9, 0.03) is not None
+
+
+def test_a_slipping_divider_is_not_settled():
+    fast = np.arange(400) * 1e-10
+    slow = divider_edges(fast, 0.2e-10, 100, slip_every=7)
+    assert measure.settled_phase(fast, slow, 2e-9, 10e-9, 0.01) is None
+
+
+def test_settled_phase_needs_divider_edges():
+    fast = np.arange(400) * 1e-10
+    slow = divider_edges(fast, 0.2e-10, 10)
     with pytest.raises(MeasureError):
-        measure.fit_lock_range([0.0, 0.01], [0.1, 0.2])
+        measure.settled_phase(fast, slow, 20e-9, 30e-9, 0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_staircase_edge_stops_at_the_first_unlocked_level(sign):
+    detunings = sign * np.array([0.0, 0.0025, 0.005, 0.0075, 0.01])
+    edge, bounded = measure.staircase_edge(detunings, [True, True, False, True, False])
+    assert edge == pytest.approx(sign * 0.0025)
+    assert bounded
+    edge, bounded = measure.staircase_edge(detunings, [True] * 5)
+    assert edge == pytest.approx(sign * 0.01)
+    assert not bounded
+
+
+def test_staircase_edge_fails_without_lock_or_order():
+    with pytest.raises(MeasureError):
+        measure.staircase_edge([0.0, 0.01, 0.02], [False, True, True])
+    with pytest.raises(MeasureError):
+        measure.staircase_edge([0.0, 0.02, 0.01], [True, True, True])
+    with pytest.raises(MeasureError):
+        measure.staircase_edge([0.0, 0.01], [True])
+
+
+def test_lock_schedule_starts_each_staircase_inside_the_range():
+    from model_blocks import LOCK_ABOVE, LOCK_BELOW, LOCK_FIRST, LOCK_HOLD, lock_schedule
+
+    levels = lock_schedule()
+    assert [level[0] for level in levels] == list(LOCK_ABOVE) + list(LOCK_BELOW)
+    assert levels[0][1] == 0.0
+    assert all(later[1] == earlier[2] for earlier, later in zip(levels, levels[1:]))
+    first_below = levels[len(LOCK_ABOVE)]
+    assert first_below[2] - first_below[1] == pytest.approx(LOCK_FIRST)
+    assert levels[1][2] - levels[1][1] == pytest.approx(LOCK_HOLD)
 
 
 def test_pulse_charge_of_a_rectangle():
@@ -151,3 +205,16 @@ def test_shaped_and_anchored_rows():
     other = shaped(rows, {6: 6.0e9, 9: 5.8e9}, 9)
     assert np.interp(0.6, GRID, other) == pytest.approx(5.8e9)
     assert np.allclose(other / rows[6], 5.8 / 6.0)
+
+
+def test_only_exact_repeats_are_dropped():
+    from model_blocks import without_repeats
+    columns = {"time": np.array([0.0, 1.0, 2.0, 2.0]), "v(a)": np.array([0.1, 0.2, 0.3, 0.3])}
+    kept = without_repeats(columns)
+    assert list(kept["time"]) == [0.0, 1.0, 2.0]
+    assert list(kept["v(a)"]) == [0.1, 0.2, 0.3]
+    columns = {"time": np.array([0.0, 1.0, 2.0, 2.0]), "v(a)": np.array([0.1, 0.2, 0.3, 0.4])}
+    kept = without_repeats(columns)
+    assert list(kept["time"]) == [0.0, 1.0, 2.0, 2.0]
+    with pytest.raises(MeasureError):
+        measure.rising_crossings(kept["time"], kept["v(a)"], 0.25)
