@@ -91,9 +91,9 @@ def without_repeats(columns):
 
     ngspice can write the stop time twice when it falls on a breakpoint. A row at the
     same time with other values is left in, so the crossing search still refuses it."""
-    time = columns["time"]
-    repeated = np.zeros(len(time), dtype=bool)
-    same = np.ones(len(time) - 1, dtype=bool)
+    length = len(next(iter(columns.values())))
+    repeated = np.zeros(length, dtype=bool)
+    same = np.ones(length - 1, dtype=bool)
     for values in columns.values():
         same &= values[1:] == values[:-1]
     repeated[1:] = same

@@ -218,3 +218,11 @@ def test_only_exact_repeats_are_dropped():
     assert list(kept["time"]) == [0.0, 1.0, 2.0, 2.0]
     with pytest.raises(MeasureError):
         measure.rising_crossings(kept["time"], kept["v(a)"], 0.25)
+
+
+def test_repeats_dropped_from_an_ac_table():
+    from model_blocks import without_repeats
+    columns = {"frequency": np.array([1e4, 1e5, 1e5]), "real(i(vtune))": np.array([-1e-9, -2e-9, -2e-9])}
+    kept = without_repeats(columns)
+    assert list(kept["frequency"]) == [1e4, 1e5]
+    assert list(kept["real(i(vtune))"]) == [-1e-9, -2e-9]
