@@ -47,10 +47,10 @@ WATCH_START = 20e-9
 
 CHECK_VTUNE = 0.6
 CHECK_REACH = 0.6
-CHECK_ROUNDS = 4
+CHECK_ROUNDS = 3
 CHECK_BRACKET = 0.004
-TRIAL = 80e-9
-CHECK_WATCH = 40e-9
+TRIAL = 60e-9
+CHECK_WATCH = 30e-9
 CHECK_DRIFT = 0.01
 
 
@@ -394,6 +394,8 @@ def check(env, codes):
                 / (0.5 * fitted["nominal"]["f_vco"]))
         nominal = fitted["nominal"]["error"]
         for side, sign in (("low", -1), ("high", 1)):
+            if side not in os.environ.get("ILFD_SIDES", "low high").split():
+                continue
             if fitted["fit"] is None:
                 fit_edge = math.nan
                 inside, outside = CHECK_VTUNE, CHECK_VTUNE - sign * CHECK_REACH

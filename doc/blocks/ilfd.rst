@@ -14,7 +14,8 @@ Long, section III). The tank's second harmonic at its drains mixes with the
 product.
 
 The core draws about 3.2 mA at typical (3.8 mW), the tail's 2.4 mA and
-0.37 mA in each side of the injection pair.
+0.37 mA in each side of the injection pair. Its tail mirrors the same vdd/R
+reference as the VCO's, so the two swings move together over temperature.
 
 The parent cell ``ilfd`` holds a coil from the supply to each output, of
 nine times the VCO coil's inductance at its own frequency of 2 GHz and with
@@ -71,8 +72,8 @@ control voltage.
      - rppd 1.4 kohm across the tank
      - loaded Q near 3 with the injection pair, for lock range
    * - tracking trim
-     - cap_cmim 72 fF a side
-     - balances the dummy pair and the divider's input on the VCO tank
+     - cap_cmim 74 fF a side
+     - centres the free-running error in the lock range at slow and -40 C
 
 Tracking
 --------
@@ -80,125 +81,212 @@ Tracking
 The divider's free-running frequency follows a third of the VCO's at every
 band code and control voltage, because both tanks hold the same bank and
 varactors and the divider's coil has nine times the inductance. Its lock
-range then only has to cover the residual error between the tanks. That
-residual has three parts.
+range then only has to cover the residual error between the tanks, the
+free-running ratio error (three times the free-running divider frequency
+against the VCO frequency, positive for a fast divider). That residual has
+three parts.
 
 * Fixed capacitance that only one tank carries. The VCO tank carries the
   divider's input (66 fF a side at 6 GHz) and a dummy injection pair, and
   the divider tank carries its injection drains, its larger cross-coupled
   pair and the buffer input. The fixed trim in ``ilfd_core`` sets the
-  balance at typical, so it sits in the core next to the devices it
-  balances. The dummy pair in ``vco_core`` has the injection pair's size
-  (w=80u l=0.13u ng=40), and the trim grew from 32 fF to 72 fF a side when
-  the dummy and the banks' smaller fixed MIM went in.
-* Swing. A MOS varactor's large-signal capacitance depends on the swing,
-  so the divider's tail follows I(ILFD) = I(VCO) x Q(VCO) / (3 x Q(ILFD)).
-  With a VCO loaded Q of 6.6 at 3.06 mA and a divider loaded Q of 2.7 that
-  gives 2.5 mA, and the 2.4 mA used here brings the two swings within 5%
-  of each other at code 8. The ratio error then moves by under 0.07% over
-  the control window at that code, against 0.16% with a 1.4 mA tail.
-* Frequency-dependent bank branches. An off bit's plate is held at the
-  supply by a small PMOS, whose resistance is comparable with the plate's
-  parasitic reactance, so an off bit adds more capacitance at 2 GHz than at
-  6 GHz. Each bank step is then smaller in the divider, and the error moves
-  with the code (at typical from -0.12% at code 0 to +0.67% at code 15).
-  In a comparison on code 0 and code 7, weak pull-ups (w=0.5u l=4u) cut
-  the spread from 0.7% to 0.15%.
-  This change belongs in ``vco_bank`` and is not in the current bank.
+  balance, so it sits in the core next to the devices it balances. A fixed
+  difference is a larger share of a smaller tank, so the error still moves
+  with the band code, by about 0.5% from code 0 to code 15.
+* Swing. A MOS varactor's large-signal capacitance depends on the swing, so
+  the divider's tail follows I(ILFD) = I(VCO) x Q(VCO) / (3 x Q(ILFD)), and
+  both tails copy the same reference. The VCO's band-weighted tail keeps its
+  swing flat over the codes.
+* Frequency-dependent bank branches. An off bit's plate was first held at
+  the supply by a PMOS of about 4 kOhm, comparable with the plate's
+  parasitic reactance, so an off bit added more capacitance at 2 GHz than at
+  6 GHz and each bank step was smaller in the divider. A differential AC run
+  of the bank with the weak pull-up (about 70 kOhm) now shows the same
+  capacitance at 2 and 6 GHz within 0.4% of the bank.
 
-The lock range is not centred on the free-running frequency. Under
+The lock range is not centred on the free-running frequency. Under strong
 injection the injection pair conducts harder and the divider's tank
-frequency drops, so lock reaches further below three times the
-free-running frequency than above it. At typical, code 8 and 0.6 V, the
-VCO can move from 2.25% below to 1.5% above its own frequency with a
-free-running ratio error of +0.83%. The shift grows with the drive, and
-at the slow corner the VCO swing falls to 0.40 V on the high codes, where
-the window is narrow and nearly centred. A trim of 15 fF, which left the
-free-running divider 1.2% fast and centred the typical window, lost lock
-on codes 9 to 15 at the slow corner. The trim of 32 fF, with the earlier
-4 um dummy pair, held all three corners, as does the present 72 fF with
-the full dummy pair.
+frequency drops, so lock reaches further toward a fast divider. At typical
+the range is about -2% to +6% of ratio error, and the nearer edge is the low
+one. At slow and -40 C the drive is weakest and the range shrinks to about
+-1.1% to +1%, nearly centred. The trim of 74 fF puts the free-running error
+near the centre of that narrow range at code 0, where the error is lowest.
 
 Bench
 -----
 
 Bench ``ilfd`` (``bench/ilfd.py``) drives the divider from the VCO with the
-bias block feeding both cores and the CML-to-CMOS buffer loading the
-divider. One transient for each band code steps the control voltage through
-0.35, 0.6 and 0.85 V and measures a 5 ns window after 5 ns of settling at
-each level. A second divider in the same deck, with its inputs held at the
-VCO tank's DC level, gives the free-running frequency in the same windows.
+bias block feeding both cores and the CML-to-CMOS buffer loading the divider.
+It measures the divider's settled injection phase and fits its lock
+characteristic at every band code and at vtune of 0.35, 0.6 and 0.85 V.
 
-A window counts as locked when every divider cycle (rising zero crossings
-of outp - outn, 20 mV hysteresis) holds exactly three VCO cycles and the
-VCO phase at the divider's edges, less three cycles a divider cycle, moves
-by at most 0.04 VCO cycle across the window. The VCO phase is its edge
-count interpolated between edges, and a divider cycle's count is the
-rounded phase difference across it. A beat faster than about 0.13% of the
-VCO frequency fails the drift test within one window. A code is locked when all three
-windows are. ``ratio_error_pct`` is the largest magnitude over codes and
-voltages of three times the free-running divider frequency against the VCO
-frequency. Both swings are differential peaks at code 8 and 0.6 V.
+For each code, one locked run holds the VCO's vtune at each control voltage
+in turn, and the divider's own vtune at that voltage and at two known
+detunings above and below it, nine settling windows in all. The injection
+phase is the VCO's phase (its edge count, interpolated between its rising
+zero crossings) at each rising zero crossing of the divider, less three
+cycles a divider cycle. It settles to a constant in lock and moves by whole
+VCO cycles in a slip. In each window the phase is fitted by an exponential
+settling from 1 ns after the step, and the fitted final value is the settled
+phase. Its uncertainty is the larger of the fit's rms residual and the
+change in the final value when the earlier half of the window is left out.
+Each window is twice the median settling time of the previous code after
+the 1 ns skip, between 5 and 12 ns.
 
-The lock range comes from one more run at code 8 and 0.6 V, with the
-divider alone driven through 50 ohm at the VCO's swing by a sine whose
-frequency climbs in 33 steps of 0.25% around the VCO's frequency, with
-continuous phase. Each step is held for 5 ns and judged over its last
-2.5 ns by the same lock test, with at least three divider cycles. The
-longest run of locked steps gives ``lock_range_pct``, and its ends give
-``lock_below_pct`` and ``lock_above_pct`` relative to the VCO frequency, to
-the resolution of one step.
+A second run at each code, of the divider alone with its inputs at the VCO
+tank's DC level and its vtune stepping through the same levels, gives the
+free-running frequency at every level. It runs at three times the locked
+run's step, and its frequencies are carried over to that step by the
+trapezoidal rule's slowing of a resonator, f_sim = atan(pi f step)/(pi step).
 
-The bench takes 13 to 15 CPU-minutes a corner (45 s a code and 80 s for
-the lock-range run) and prints its own ``cpu_s``. For work on one band,
-``ILFD_CODES`` (a list of codes) limits the codes and ``ILFD_LOCK_RANGE=0``
-skips the lock-range run.
+The fit at each code is a weighted least-squares fit of
 
-Results
--------
+  error = centre(vtune) + half x sin(2 pi (phase - centre phase))
 
-Schematic, bench ``ilfd`` (``signoff sim signoff/rudil.toml ilfd --corner typical,slow,fast``), with the dummy injection pair of the divider's size on the VCO tank and the 72 fF trim.
+over the nine windows, with the half width and the centre phase shared by
+the three control voltages and a centre for each. The lock edges at a
+control voltage are centre - half and centre + half, and the margin is the
+distance from the nominal free-running error to the nearer edge. The
+detunings are chosen to move the phase by about a twelfth of a VCO cycle,
+from the previous code's fitted slope (between 0.03 and 0.3 V of the
+divider's vtune). The first code runs twice, the second time with detunings
+from its own first fit. A window whose phase does not settle to within 0.03
+cycle, or whose buffer output holds other than three VCO cycles in some
+divider cycle, is left out of the fit.
 
-.. list-table::
-   :header-rows: 1
+The fit runs on simulated ratio errors. The bench steps at 50 points a cycle
+of the fastest VCO cycle of the code, and the trapezoidal rule then slows
+the VCO by (pi f step)^2 / 3, about 0.1%, and the divider by a ninth of
+that. The nominal error of the circuit, from which the margin is taken, is
+the simulated error plus that difference (``warp`` in the bench, about
+-0.09%).
 
-   * - Figure
-     - Typical
-     - Slow
-     - Fast
-   * - locked_bands
-     - 16
-     - 16
-     - 16
-   * - ratio_error_pct (worst magnitude)
-     - 0.45
-     - 0.48
-     - 0.79
-   * - ratio error, lowest to highest (%)
-     - -0.39 to +0.45
-     - -0.48 to +0.27
-     - -0.79 to +0.44
-   * - swing_vco_v (code 8, 0.6 V)
-     - 0.70
-     - 0.55
-     - 0.76
-   * - swing_ilfd_v (code 8, 0.6 V, in lock)
-     - 0.69
-     - 0.67
-     - 0.68
-   * - lock_range_pct (code 8, 0.6 V)
-     - 4.0
-     - 2.5
-     - 4.75
-   * - lock_below_pct, lock_above_pct
-     - 3.5, 0.5
-     - 2.25, 0.25
-     - 4.0, 0.75
-   * - CPU time
-     - 16 min
-     - 15 min
-     - 16 min
+``margin_pct`` is the least margin over every code and control voltage.
+``margin_sigma_pct`` is its standard deviation propagated from the
+measurement uncertainties of the phases and frequencies, and
+``margin_scatter_pct`` the same after scaling the fit's covariance by its
+reduced chi-square, which carries the misfit of the sine characteristic.
+A code counts in ``locked_bands`` when at all three control voltages the
+buffer's output holds exactly three VCO cycles in every divider cycle of the
+nominal window and the margin is positive. A point that does not settle in
+lock reports minus its beat, as a share of the VCO frequency, as its margin.
 
-Lock holds for ratio errors from about -0.5% to +3.5% at typical (code 8, 0.6 V), and the lock range is lopsided toward a fast divider. The worst errors at typical and slow sit inside it. At the fast corner the most negative error (-0.79%) lies outside the range measured at code 8, yet every band locked, so the lock range on that code must be wider than at code 8, which was not measured. The lock range is measured at code 8 only, so the margin on the other codes is not measured directly, and the margin on the slow side of the divider is thin at every corner.
+One slip watch of 0.5 us then runs at the point with the least margin, with
+both vtunes at the nominal voltage, and counts the whole VCO cycles by which
+the injection phase at the buffer's output moves after 20 ns, together with
+the divider cycles that hold other than three VCO cycles (``slips``).
+``watch_wander_cycles`` is the phase's peak-to-peak over the watch.
 
-A trim of 52 fF, which puts the free-running divider about 1.5% fast and so near the middle of the code-8 lock range, was tried. It gave ratio errors of +0.35% to +1.37% and 16 bands at typical and fast, but only 15 at slow, where the lock range fell to 2.75% with a smaller divider swing (0.55 V). The 72 fF trim was kept.
+The bench also prints the worst magnitude and the range of the circuit's
+free-running ratio error, and both swings (differential peak, in the last
+1.5 ns of the nominal window) at code 8 and 0.6 V and at their least. It
+writes ``ilfd.csv`` (the fit at every point) and ``points.json`` (every
+window) in its run folder. The measurement functions are in
+``bench/measure_ilfd.py`` and tested in ``tests/test_measure_ilfd.py``.
+``ILFD_CODES`` (a list of codes), ``ILFD_VOLTAGES`` and ``ILFD_WATCH=0``
+narrow a run while designing.
+
+With ``ILFD_MODE=check`` the bench finds the lock edges directly at the codes
+in ``ILFD_CODES`` (0, 8 and 15 unless set) and 0.6 V, for comparison with
+the fit. After the usual fit at the code, the divider's vtune is held at
+0.6 V and the VCO's vtune is set so that the free-running error lies 0.4%
+inside and 0.4% outside the fitted edge. Each trial lasts 60 ns and holds
+lock when every divider cycle of its last 30 ns holds three VCO cycles and
+the injection phase moves by less than 0.01 cycle over its last 15 ns. The
+bracket is then halved three times. ``ILFD_SIDES`` (``low``, ``high`` or
+both) picks the edges. The check is run outside CI.
+
+The bench takes 47 to 61 CPU-minutes a corner on this machine, about
+2.3 minutes a code and 15 minutes for the slip watch, and prints ``cpu_s``.
+Its entry in the configuration sets a time-out of 180 minutes.
+
+Design notes
+------------
+
+Divider lost at the crossed corners
+  With the constant-gm tail the VCO current fell to 2.0 mA at slow and
+  -40 C and its swing to 0.39 V, and nine bands lost lock there. At fast,
+  105 C and 1.14 V the divider ran up to 1.34% slow and four bands lost
+  lock (Crossed corners). The oscillator tails now copy the vdd/R
+  reference, the bank's off plates are held by weak pull-ups, the VCO's tail
+  follows the band code and the trim moved from 72 to 74 fF. The attempts are
+  recorded below.
+
+Short windows pass a slipping divider
+  The first bench judged lock from 5 ns windows. At slow and -40 C with the
+  first mended design, a sweep of the divider's vtune held for 6 ns a step
+  called a point locked whose phase was still running, and the same point
+  held for 12 ns slipped. The bench now fits settled phases and runs a slip
+  watch of 0.5 us at the least margin.
+
+Three-point fits near the centre of the range
+  Near the centre of the lock range the characteristic is nearly straight,
+  and a fit of three points on each control voltage alone gave edges that
+  moved by 0.5% between runs at slow and -40 C, against edges found by a
+  wide sweep of the divider's vtune at code 0 and 0.6 V (lock from -1.0% to
+  +0.63%, beating at -1.29% and +0.83%, with the 72 fF trim). The fit now
+  shares the half width and the centre phase over the three control voltages
+  of a code, and the detunings are chosen from the previous code's slope to
+  move the phase by a twelfth of a cycle. Its edges at that point, -1.02%
+  and +1.26% with the 74 fF trim (ratio error 0.16% lower), still place the
+  high edge outside the sweep's bracket, so the sine characteristic misfits
+  on the fast side. The misfit is carried in ``margin_scatter_pct``.
+
+6 GHz on the divider output
+  At fast, 105 C and 1.14 V, code 0 and 0.6 V, with the first mended design
+  (VCO swing 0.94 V), the injection pair's 6 GHz current put a third harmonic
+  of a third of the divider's swing on its tank. Each output then crossed its
+  mean up to three times a cycle, and the buffer would have counted them. The
+  band-weighted tail lowered the VCO's swing at code 0 to 0.87 V there, and
+  the buffer output now holds three VCO cycles in every divider cycle, which
+  the bench checks in every window.
+
+Cost of a shorter bench
+  A run within 8 CPU-minutes a corner was sought and not reached. A 10 ns
+  run of the locked deck at slow and -40 C (code 5, ngspice ``rusage``)
+  needs 3.8 Newton iterations a time point at 1.15 ms each, nearly all of it
+  spent loading the 131 PSP transistors of the bias block, both oscillators
+  and the buffer. It costs 1.3 CPU-seconds a simulated nanosecond at a
+  3.3 ps step and 0.9 at 6.6 ps. Limits of 10 and 13.3 ps gave steps near
+  7.3 ps, set by the truncation error, and no further saving. The 0.5 us
+  slip watch alone then takes 7.5 to 11 CPU-minutes, and each of the 144
+  settling windows needs about 5 ns at least.
+
+Phase-rate fit, not adopted
+  In place of settled windows, a trial bench threw the injection phase off
+  its lock point with a 0.5 V pulse of 2.5 ns on the divider's vtune at each
+  code and control voltage, and took the ratio error of every following
+  divider cycle from the phase it advanced (dphi / (3 + dphi), dphi in VCO
+  cycles). In the first-order injection model that error is the lock
+  characteristic at the cycle's phase less the free-running error, so the
+  fit needs neither a settled phase nor the free-running run. At slow and
+  -40 C (schematic, trial bench at a 4 ps step) it took about 1 CPU-minute a
+  code. Its margins at code 3 were 0.48, 0.50 and 0.51% at 0.35, 0.6 and
+  0.85 V in one run and 0.33, 0.39 and 0.34% when the pulses went the other
+  way, against 0.73, 0.74 and 0.82% from the settled fit. The cycle's error
+  therefore depends on the path as well as on the phase. At code 0 and
+  0.6 V with the 72 fF trim it gave -1.16% to +0.46%, where a sweep of the
+  divider's vtune had held lock from -1.0% to +0.63%. With shorter pulses
+  and a shorter first settling its margin at code 3 and 0.35 V also grew
+  with the step, 0.47, 0.51 and 0.64% at 3, 4 and 6 ps. The bench keeps the
+  settled fit.
+
+Attempts at the crossed corners
+  All runs are schematic, bench ``ilfd`` or a sweep of the same circuit, at
+  slow and -40 C unless said.
+
+  #. Oscillator tails from the vdd/R reference, weak pull-ups, 2 kOhm
+     varactor feed, 72 fF trim. Codes 8 and 15 out of lock, VCO swing
+     0.54 V at code 15 against 0.86 V at code 0, ratio error +0.15% at
+     code 0 and +0.89% at code 15.
+  #. As 1 with a flat VCO tail of 4.5 mA. Swing 0.82 V at code 15 and locked,
+     but at typical code 0 the divider lost lock under a 1.35 V drive.
+  #. As 1 with a 500 Ohm shunt across the VCO tank and 6 mA. The swing still
+     fell by a quarter from code 0 to code 15, and at code 15 it was 0.49 V.
+  #. As 1 with the band-weighted VCO tail. Swing 0.78 V at code 0 and
+     0.74 V at code 15, ratio error +0.09% and +0.80%, lock from -1.0% to
+     +0.63% at code 0 and from -0.29% or lower to +1.29% at code 15, both at
+     0.6 V (divider vtune sweeps held 12 ns a step).
+  #. As 4 with a 77 fF trim. Margin 0.30% at code 0 and 0.35 V, the lower
+     edge now the nearer one.
+  #. As 4 with a 74 fF trim: the present design, results above.
