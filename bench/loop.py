@@ -33,9 +33,9 @@ DRIFT_CYCLES = 400
 def measure_parameters(env, cpu):
     """Every block measured at the corner and fitted into the model's parameters."""
     low, high, preset = blocks.window_taps(env, cpu)
-    table, points, swings, centre, ramped = blocks.tuning_table(env, (low, high), cpu)
+    table, points, centre, ramped = blocks.tuning_table(env, (low, high), cpu)
     errors, free_points = blocks.ratio_errors(env, table, centre, cpu)
-    below, above = blocks.lock_range(env, centre, swings[centre], free_points[centre], cpu)
+    below, above = blocks.lock_range(env, centre, free_points[centre], cpu)
     pump, on_time = blocks.pump_table(env, cpu)
     r, c1, c2 = blocks.loop_filter(env, cpu)
     delay = blocks.divider_delay(env, cpu)

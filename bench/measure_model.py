@@ -126,14 +126,25 @@ def held_ratio(fast_edges, slow_edges, ratio=3, tolerance=0.1):
     return bool(np.all(np.abs(counts - ratio) < tolerance))
 
 
+def trap_frequency(frequency, step, other_step):
+    """Frequency of a resonator simulated at step, carried over to other_step by the
+    trapezoidal rule's slowing, f_simulated = atan(pi f step) / (pi step)."""
+    true = math.tan(math.pi * frequency * step) / (math.pi * step)
+    return math.atan(math.pi * true * other_step) / (math.pi * other_step)
+
+
 def settled_phase(fast_edges, slow_edges, begin, end, drift, ratio=3):
     """Injection phase of the slow edges inside [begin, end], or None when the divider is
-    not locked there: a slow cycle that does not hold ratio fast cycles, or a phase that
-    moves by more than drift cycles between the two halves of the window."""
+    not locked there: too few slow edges, a slow cycle that does not hold ratio fast
+    cycles, or a phase that moves by more than drift cycles between the two halves of
+    the window."""
+    if np.count_nonzero((fast_edges >= begin) & (fast_edges <= end)) < 2 * ratio:
+        raise MeasureError(f"too few source edges between {begin:.4g} and {end:.4g} s")
     slow = slow_edges[(slow_edges >= begin) & (slow_edges <= end)]
     middle = 0.5 * (begin + end)
+    # far from lock the divider can stop, which is no lock rather than a failed run
     if np.count_nonzero(slow < middle) < 2 or np.count_nonzero(slow >= middle) < 2:
-        raise MeasureError(f"too few divider edges between {begin:.4g} and {end:.4g} s")
+        return None
     if not held_ratio(fast_edges, slow, ratio):
         return None
     phases = injection_phase(fast_edges, slow)
@@ -153,8 +164,11 @@ def staircase_edge(detunings, locked):
     detunings = np.asarray(detunings, dtype=float)
     if len(detunings) < 2 or len(detunings) != len(locked):
         raise MeasureError("a staircase needs two or more levels, each with its lock state")
-    steps = np.diff(detunings)
-    if not (np.all(steps > 0) or np.all(steps < 0)):
+    # only the levels up to the first one not held must step one way, because a beat
+    # pulls the source's mean frequency
+    unlocked = [index for index, held in enumerate(locked) if not held]
+    steps = np.diff(detunings[:unlocked[0] + 1] if unlocked else detunings)
+    if steps.size and not (np.all(steps > 0) or np.all(steps < 0)):
         raise MeasureError("the staircase does not step one way")
     if not locked[0]:
         raise MeasureError(f"no lock at the staircase's first level, {100 * detunings[0]:+.2f}%")

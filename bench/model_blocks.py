@@ -66,7 +66,7 @@ def supplies(vdd):
     ]
 
 
-def band_sources(vdd, schedule):
+def band_sources(vdd, schedule, node="band"):
     """Band bits stepping through (start_time, code) pairs."""
     lines = []
     for bit in range(4):
@@ -78,7 +78,7 @@ def band_sources(vdd, schedule):
             else:
                 points += [(start, points[-1][1]), (start + EDGE, level)]
         text = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-        lines.append(f"vband{bit} band{bit} 0 pwl({text})")
+        lines.append(f"v{node}{bit} {node}{bit} 0 pwl({text})")
     return lines
 
 
@@ -155,8 +155,7 @@ def oscillator_deck(env, title, which, schedule, vtune, stop):
 
 
 def survey(env, which, cpu):
-    """Frequency and differential swing (half its peak to peak) of every code at the
-    preset control voltage, from one run stepping the codes."""
+    """Frequency of every code at the preset control voltage, from one run stepping the codes."""
     dwell = OSCILLATORS[which]["dwell"]
     schedule = [(0.0, 0)] + [(START + dwell * (code - 1), code) for code in list(CODES)[1:]]
     stop = START + dwell * (len(CODES) - 1)
@@ -166,7 +165,7 @@ def survey(env, which, cpu):
     time = columns["time"]
     differential = columns["v(outp)"] - columns["v(outn)"]
     edges = measure.all_crossings(time, differential)
-    found, swings = {}, {}
+    found = {}
     for index, (start, code) in enumerate(schedule):
         end = schedule[index + 1][0] if index + 1 < len(schedule) else stop
         begin = max(start, end - dwell) + OSCILLATORS[which]["settle"]
@@ -180,9 +179,7 @@ def survey(env, which, cpu):
         if abs(late / early - 1) > SETTLED:
             raise BenchError(f"{name}, code {code}: the frequency still moves by {abs(late / early - 1):.2%} "
                              f"after the band change")
-        inside = (time >= begin) & (time <= end)
-        swings[code] = float(np.ptp(differential[inside])) / 2
-    return found, swings
+    return found
 
 
 def ramp_schedule(codes):
@@ -247,7 +244,7 @@ def tuning_table(env, window, cpu):
     """The VCO's tuning table. The code nearest 6.0 GHz is ramped first, and then every
     code whose curve, shaped like its nearest ramped neighbour, comes within
     PREDICT_MARGIN of an accepted frequency inside the window (low, high)."""
-    points, swings = survey(env, "vco", cpu)
+    points = survey(env, "vco", cpu)
     log("vco at 0.6 V: " + ", ".join(f"{code}: {f / 1e9:.4f}" for code, f in points.items()))
     centre = min(points, key=lambda code: abs(points[code] - TARGETS[1]))
     rows = anchored(ramps(env, "vco", [centre], cpu, "vco_ramp_centre"), points)
@@ -266,13 +263,13 @@ def tuning_table(env, window, cpu):
     for code in range(15):
         if np.interp(PRESET, GRID, table[code + 1]) >= np.interp(PRESET, GRID, table[code]):
             raise BenchError(f"code {code + 1} is not below code {code}: a higher code must lower the frequency")
-    return np.array(table), points, swings, centre, sorted(rows)
+    return np.array(table), points, centre, sorted(rows)
 
 
 def ratio_errors(env, vco_table, centre, cpu):
     """3 f_free / f_vco - 1 in percent. The free-running divider is surveyed at the preset
     voltage on every code and ramped on the centre code, whose shape the others take."""
-    points, _ = survey(env, "ilfd", cpu)
+    points = survey(env, "ilfd", cpu)
     rows = anchored(ramps(env, "ilfd", [centre], cpu), points)
     shape = 100 * (3 * rows[centre] / vco_table[centre] - 1)
     shape -= np.interp(PRESET, GRID, shape)
@@ -593,96 +590,105 @@ def divider_delay(env, cpu):
     return sum(delays)
 
 
-# detunings from three times the free-running frequency. each staircase starts inside
-# the lock range and steps outwards, so that every level starts from the lock point of
-# the one before and the first unlocked level ends the staircase
-LOCK_ABOVE = (-0.01, -0.005, -0.0025, 0.0, 0.0025, 0.005, 0.0075, 0.01, 0.0125)
-LOCK_BELOW = (-0.02, -0.03, -0.04, -0.06, -0.08)
-# the first level of a staircase includes the divider's start or its capture from a beat
+# the VCO drives the divider at the centre code, and its own code and vtune set the
+# detuning. one run a staircase, each from the start, because the divider can stop while
+# it beats far from lock and took more than 9 ns to capture again at slow. the first runs
+# the VCO one code faster with vtune rising, the second two codes slower with vtune
+# falling, so each starts inside the lock range and steps outwards from the lock point
+# of the level before
+LOCK_STAIRCASES = {"above": (-1, (0.2, 0.35, 0.5, 0.65, 0.8, 0.95, 1.1)),
+                   "below": (2, (1.1, 0.9, 0.7, 0.5, 0.3, 0.1))}
 LOCK_FIRST = 8e-9
 LOCK_HOLD = 5e-9
-# a level is locked when its phase moves by less than LOCK_DRIFT between the halves of the
+# a level is held when its phase moves by less than LOCK_DRIFT between the halves of the
 # last LOCK_MEASURE. at slow the phase still creeps by 0.004 cycle a ns after 5 ns near
 # either edge, and a beat just past an edge lingers near the lost lock point, so the two
-# are told apart only to within about 0.1%
+# are told apart only to within a step
 LOCK_MEASURE = 2e-9
 LOCK_DRIFT = 0.01
-LOCK_STEP = 5e-12
-LOCK_SOURCE = 50
+LOCK_STEP = 6e-12
 
 
-def lock_schedule():
-    """(detuning, start, end) of every level, the staircase above and then the one below."""
+def lock_schedule(code, side):
+    """(VCO code, vtune, start, end) of every level of one staircase."""
+    offset, voltages = LOCK_STAIRCASES[side]
+    vco_code = min(max(code + offset, CODES[0]), CODES[-1])
     levels, time = [], 0.0
-    for staircase in (LOCK_ABOVE, LOCK_BELOW):
-        for index, detuning in enumerate(staircase):
-            hold = LOCK_FIRST if index == 0 else LOCK_HOLD
-            levels.append((detuning, time, time + hold))
-            time += hold
+    for index, vtune in enumerate(voltages):
+        hold = LOCK_FIRST if index == 0 else LOCK_HOLD
+        levels.append((vco_code, vtune, time, time + hold))
+        time += hold
     return levels
 
 
-def lock_deck(env, code, swing, f_free):
-    """Divider alone at the preset voltage, driven through 50 ohm by a sine at the VCO's swing
-    whose frequency steps through the detunings of lock_schedule, phase continuous."""
+def lock_deck(env, code, side):
+    """VCO loaded by the divider, the divider at code and the preset voltage, loaded by its buffer."""
     vdd = float(env["SIGNOFF_VDD"])
-    levels = lock_schedule()
-    phase = 0.0
-    terms = []
-    for detuning, begin, end in levels:
-        frequency = 3 * f_free * (1 + detuning)
-        terms.append(f"(time>={begin:.6e})*(time<{end:.6e})*({phase:.9f}+{frequency:.9e}*(time-{begin:.6e}))")
-        phase += frequency * (end - begin)
-    cycles = " + ".join(terms)
-    stop = levels[-1][2]
-    drive = f"{swing / 2:.5f}*sin(6.283185307179586*({cycles}))"
+    levels = lock_schedule(code, side)
+    points = [(0.0, levels[0][1])]
+    for _, vtune, start, _ in levels[1:]:
+        points += [(start, points[-1][1]), (start + EDGE, vtune)]
+    stop = levels[-1][3]
     lines = [
-        f"divider lock range at code {code}",
-        *includes(env, ["coil.spice", "ilfd.spice"]),
+        f"divider lock range at code {code}, {side}",
+        *includes(env, ["coil.spice", "vco.spice", "ilfd.spice"]),
         "",
         *supplies(vdd),
+        *band_sources(vdd, [(0.0, levels[0][0])], "vcoband"),
         *band_sources(vdd, [(0.0, code)]),
-        f"vtune vtune 0 {PRESET}",
-        f"bsourcep sourcep 0 v = {vdd} + {drive}",
-        f"bsourcen sourcen 0 v = {vdd} - {drive}",
-        f"rsourcep sourcep inp {LOCK_SOURCE}",
-        f"rsourcen sourcen inn {LOCK_SOURCE}",
-        "xdut vdd 0 inp inn outp outn vtune band0 band1 band2 band3 nbias_ilfd vinj en ilfd",
+        f"vtune vtune 0 {pwl(points)}",
+        f"vtunedivider vtunedivider 0 {PRESET}",
+        "xvco vdd 0 inp inn vtune vcoband0 vcoband1 vcoband2 vcoband3 nbias_vco en vco",
+        "cwirep inp 0 15f",
+        "cwiren inn 0 15f",
+        "xdut vdd 0 inp inn outp outn vtunedivider band0 band1 band2 band3 nbias_ilfd vinj en ilfd",
         "xbuffer vdd 0 outp outn clk clkb en c2c",
         "cwireclk clk 0 20f",
         "cwireclkb clkb 0 20f",
+        "ikickvco inp inn pwl(0 0 0.2n 0 0.25n 1m 0.3n 0)",
         "ikick outp outn pwl(0 0 0.2n 0 0.25n 1m 0.3n 0)",
         f".tran {LOCK_STEP:.4e} {stop:.4e} 0 {LOCK_STEP:.4e}",
     ]
     return lines, levels
 
 
-def lock_range(env, code, swing, f_free, cpu):
-    """Edges of the divider's lock range in percent below and above three times f_free,
-    each the outermost level that the divider held."""
-    name = "ilfd_lock"
-    lines, levels = lock_deck(env, code, swing, f_free)
+def lock_edge(env, code, side, f_free, cpu):
+    """Detuning of the last level held on one staircase, as a fraction."""
+    name = f"ilfd_lock_{side}"
+    lines, levels = lock_deck(env, code, side)
     columns = run_deck(env, name, lines, ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)"], cpu)
     time = columns["time"]
-    source = measure.rising_crossings(time, columns["v(inp)"] - columns["v(inn)"])
-    divider = measure.rising_crossings(time, columns["v(outp)"] - columns["v(outn)"])
-    locked = []
-    for detuning, _, end in levels:
+    try:
+        source = measure.rising_crossings(time, columns["v(inp)"] - columns["v(inn)"])
+        divider = measure.rising_crossings(time, columns["v(outp)"] - columns["v(outn)"])
+    except MeasureError as problem:
+        raise BenchError(f"{name}: {problem}") from None
+    detunings, locked = [], []
+    for vco_code, vtune, _, end in levels:
+        begin = end - LOCK_MEASURE
         try:
-            phase = measure.settled_phase(source, divider, end - LOCK_MEASURE, end, LOCK_DRIFT)
+            detuning = measure.window_frequency(source, begin, end) / (3 * f_free) - 1
+            phase = measure.settled_phase(source, divider, begin, end, LOCK_DRIFT)
         except MeasureError as problem:
-            raise BenchError(f"{name} at {100 * detuning:+.2f}%: {problem}") from None
+            raise BenchError(f"{name}, VCO code {vco_code} at {vtune} V: {problem}") from None
+        detunings.append(detuning)
         locked.append(phase is not None)
-        log(f"{name}: {100 * detuning:+.2f}%, " + ("no lock" if phase is None else f"phase {phase:.3f}"))
-    edges = []
-    for staircase, held in ((LOCK_ABOVE, locked[:len(LOCK_ABOVE)]), (LOCK_BELOW, locked[len(LOCK_ABOVE):])):
-        try:
-            edge, bounded = measure.staircase_edge(staircase, held)
-        except MeasureError as problem:
-            raise BenchError(f"{name}: {problem}") from None
-        if not bounded:
-            log(f"{name}: still locked at {100 * edge:+.2f}%, the last level")
-        edges.append(edge)
-    above, below = 100 * edges[0], -100 * edges[1]
-    log(f"{name}: lock from {below:.2f}% below to {above:.2f}% above three times the free-running frequency")
+        log(f"{name}: VCO code {vco_code} at {vtune} V, {100 * detuning:+.2f}%, "
+            + ("no lock" if phase is None else f"phase {phase:.3f}"))
+    try:
+        edge, bounded = measure.staircase_edge(detunings, locked)
+    except MeasureError as problem:
+        raise BenchError(f"{name}: {problem}") from None
+    if not bounded:
+        log(f"{name}: still locked at {100 * edge:+.2f}%, the last level")
+    return edge
+
+
+def lock_range(env, code, f_free, cpu):
+    """Edges of the divider's lock range in percent below and above three times f_free, the
+    free-running frequency of the divider's survey, each the outermost detuning held."""
+    f_free = measure.trap_frequency(f_free, OSCILLATORS["ilfd"]["step"], LOCK_STEP)
+    above = 100 * lock_edge(env, code, "above", f_free, cpu)
+    below = -100 * lock_edge(env, code, "below", f_free, cpu)
+    log(f"ilfd_lock: lock from {below:.2f}% below to {above:.2f}% above three times the free-running frequency")
     return below, above

@@ -114,11 +114,12 @@ def test_a_slipping_divider_is_not_settled():
     assert measure.settled_phase(fast, slow, 2e-9, 10e-9, 0.01) is None
 
 
-def test_settled_phase_needs_divider_edges():
+def test_a_stopped_divider_is_not_settled_and_a_stopped_source_fails():
     fast = np.arange(400) * 1e-10
     slow = divider_edges(fast, 0.2e-10, 10)
+    assert measure.settled_phase(fast, slow, 20e-9, 30e-9, 0.01) is None
     with pytest.raises(MeasureError):
-        measure.settled_phase(fast, slow, 20e-9, 30e-9, 0.01)
+        measure.settled_phase(fast[:5], slow, 0.0, 3e-9, 0.01)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -141,16 +142,34 @@ def test_staircase_edge_fails_without_lock_or_order():
         measure.staircase_edge([0.0, 0.01], [True])
 
 
-def test_lock_schedule_starts_each_staircase_inside_the_range():
-    from model_blocks import LOCK_ABOVE, LOCK_BELOW, LOCK_FIRST, LOCK_HOLD, lock_schedule
+def test_staircase_edge_ignores_the_order_past_the_first_unlocked_level():
+    edge, bounded = measure.staircase_edge([0.0, 0.01, 0.02, 0.015], [True, True, False, False])
+    assert edge == pytest.approx(0.01)
+    assert bounded
 
-    levels = lock_schedule()
-    assert [level[0] for level in levels] == list(LOCK_ABOVE) + list(LOCK_BELOW)
-    assert levels[0][1] == 0.0
-    assert all(later[1] == earlier[2] for earlier, later in zip(levels, levels[1:]))
-    first_below = levels[len(LOCK_ABOVE)]
-    assert first_below[2] - first_below[1] == pytest.approx(LOCK_FIRST)
-    assert levels[1][2] - levels[1][1] == pytest.approx(LOCK_HOLD)
+
+def test_trap_frequency_between_steps():
+    # 2 GHz simulated at 8 ps is 0.084% slow, and 0.033% slow at 5 ps
+    carried = measure.trap_frequency(2.0e9, 8e-12, 5e-12)
+    assert carried / 2.0e9 - 1 == pytest.approx(0.00051, abs=0.00003)
+    assert measure.trap_frequency(2.0e9, 5e-12, 8e-12) < 2.0e9
+    assert measure.trap_frequency(2.0e9, 5e-12, 5e-12) == pytest.approx(2.0e9)
+
+
+def test_lock_schedule_starts_each_staircase_inside_the_range():
+    from model_blocks import LOCK_FIRST, LOCK_HOLD, LOCK_STAIRCASES, lock_schedule
+
+    above, below = lock_schedule(6, "above"), lock_schedule(6, "below")
+    assert {level[0] for level in above} == {5}
+    assert {level[0] for level in below} == {8}
+    assert [level[1] for level in above] == list(LOCK_STAIRCASES["above"][1])
+    assert all(np.diff([level[1] for level in above]) > 0)
+    assert all(np.diff([level[1] for level in below]) < 0)
+    assert all(later[2] == earlier[3] for earlier, later in zip(above, above[1:]))
+    assert above[0][3] == pytest.approx(LOCK_FIRST)
+    assert above[1][3] - above[1][2] == pytest.approx(LOCK_HOLD)
+    assert lock_schedule(0, "above")[0][0] == 0
+    assert lock_schedule(15, "below")[0][0] == 15
 
 
 def test_pulse_charge_of_a_rectangle():
