@@ -13,12 +13,13 @@ import ngspice
 from ngspice import BenchError, OperatingPointError, environment
 import loop_runs
 from loop_runs import (CODES, EDGE, F_REF, FIRST_SHARE, KICKS, PARENTS, PERIOD, RATIO, SETTLE_CYCLES, SETTLE_SHARE,
-                       STATIC_LIMIT, STEP, STEPS_PER_CYCLE, comparisons, includes, tie)
+                       STATIC_LIMIT, STEP, comparisons, includes, tie)
 
 SEARCH_TIME = 12e-9
 START = 1e-9
 HOLD_CYCLES = 5
 CLOSED_TIME = 0.9e-6
+STEPS_PER_CYCLE = 50
 PROBES = {
     "ref": "v(ref)",
     "fb": "v(xdut.fb)",

@@ -1,3 +1,5 @@
+import math
+import re
 import resource
 import sys
 from pathlib import Path
@@ -31,20 +33,24 @@ SETTLING_CYCLES = 400
 SETTLING_MAX_STEP = 1e-9
 LEAD = 2e-9
 SETTLING_RELTOL = 3e-4
-SETTLING_LEAST = 60
-SETTLED_SPREAD = 8e-12
-SETTLED_DRIFT = 2e-12
+SETTLED_SPREAD = 9e-12
+SETTLED_STATIC = 39e-12
+BANK_LEVELS = 5
+BANK_FREQUENCY = 10e6
 
 STARTUP = 7.5e-9
 OFFSET = 60e-12
 LEAST_OFFSET = 10e-12
 CYCLES = 10
-STEPS_PER_CYCLE = 50
+WHOLE_DECK_STEPS = 40
 PREDICT_PERIODS = 1
 PERIOD_TOLERANCE = 1e-3
-KICKS = (0.02, 0.03, 0.01)
+KICKS = (0.02, -0.02, 0.005, -0.005)
 VTUNE_SAMPLE = 0.5e-9
+START_WINDOW = 2e-9
+LARGEST_CORRECTION = 0.15
 
+START_PROBES = ["v(xdut.vco_p)", "v(xdut.vco_n)", "v(vtune)"]
 SETTLING_PROBES = ["v(ref)", "v(fb)", "v(vtune)", "v(up)", "v(dn)", "v(preset)"]
 CYCLES_PROBES = ["v(ref)", "v(xdut.fb)", "v(xdut.vco_p)", "v(xdut.vco_n)", "v(xdut.ilfd_p)", "v(xdut.ilfd_n)",
                  "v(vtune)", "v(xdut.xlpf.zero)", "v(xdut.up)", "v(xdut.dn)", "v(preset)", "i(vsupply)"]
@@ -81,13 +87,78 @@ def divider_held(model, code, vtune):
     return all(model.divider_rate(code, float(level))[1] for level in span)
 
 
+def lock_level(model, code):
+    """vtune at which the fitted tuning curve of the band meets the target."""
+    volts = np.asarray(model.parameters["vco"]["vtune_v"], dtype=float)
+    levels = np.linspace(volts.min(), volts.max(), 801)
+    errors = [abs(model.frequency(code, float(level)) - RATIO * F_REF) for level in levels]
+    return float(levels[int(np.argmin(errors))])
+
+
+def bank_deck(env, code, levels):
+    vdd = float(env["SIGNOFF_VDD"])
+    bits = [(code >> bit) & 1 for bit in range(4)]
+    return "\n".join([
+        f"rudil bank load on vtune, band {code}",
+        *includes(env),
+        "",
+        f"vsupply vdd 0 {vdd}",
+        f"vbench vddb 0 {vdd}",
+        "vdrive vtune 0 dc 0 ac 1",
+        *[tie(f"band{bit}", value) for bit, value in enumerate(bits)],
+        "xvcobank vdd vdd vtune band0 band1 band2 band3 vdd 0 vco_bank",
+        "xilfdbank vdd vdd vtune band0 band1 band2 band3 vdd 0 ilfd_bank",
+        "",
+        ".control",
+        "foreach level " + " ".join(f"{level:.5f}" for level in levels),
+        "alter vdrive dc = $level",
+        f"ac lin 1 {BANK_FREQUENCY:g} {BANK_FREQUENCY:g}",
+        f"let load = abs(imag(i(vdrive))) / (2 * pi * {BANK_FREQUENCY:g})",
+        "echo bank_load $level $&load",
+        "end",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read_bank_load(log, levels):
+    """Capacitance of both banks on vtune at each level, from the lines the deck echoes."""
+    found = re.findall(r"^bank_load (\S+) (\S+)\s*$", log, re.M)
+    if len(found) != len(levels):
+        raise BenchError(f"the bank deck reported {len(found)} loads for {len(levels)} levels")
+    loads = []
+    for (level, load), expected in zip(found, levels):
+        try:
+            level, load = float(level), float(load)
+        except ValueError:
+            raise BenchError(f"unreadable bank load line: {level} {load}") from None
+        if abs(level - expected) > 1e-4:
+            raise BenchError(f"bank load reported at {level} V where {expected:.5f} V was asked")
+        if not 10e-15 < load < 10e-12:
+            raise BenchError(f"bank load {load:.3g} F at {level} V is implausible")
+        loads.append(load)
+    return np.array(loads)
+
+
+def bank_load(env, model, code):
+    """Both banks' capacitance on vtune, measured between the preset level and the lock level."""
+    ends = (float(env["SIGNOFF_VDD"]) / 2, lock_level(model, code))
+    levels = np.linspace(min(ends), max(ends), BANK_LEVELS)
+    log, cpu = ngspice.run(env["SIGNOFF_DIR"], "banks", bank_deck(env, code, levels))
+    loads = read_bank_load(log, levels)
+    print(f"# banks: {cpu:.1f} s cpu, {np.round(loads * 1e15, 1).tolist()} fF from {levels[0]:.3f} "
+          f"to {levels[-1]:.3f} V", file=sys.stderr)
+    return float(np.mean(loads)), float(np.max(loads) - np.min(loads))
+
+
 def settling_control(vdd, delay, hold, name, probes):
     """Control loop of the settling run.
 
     At each stop, two nanoseconds before the next feedback edge, the edge is computed
-    from the phase node and placed as the corner of a pulse. The run ends once the
-    error estimated from the edges has stopped moving inside the static limit, or after
-    its last cycle."""
+    from the phase node and placed as the corner of a pulse, and the comparison of the edge
+    before is measured. The run ends two cycles after the measured error meets the lock rule
+    with a margin of 1 ps and is no farther from zero than 20 cycles before, or after its
+    last cycle."""
     half = vdd / 2
     high = PERIOD / 2 - EDGE
     edges = hold + 4 + SETTLING_CYCLES
@@ -100,6 +171,7 @@ def settling_control(vdd, delay, hold, name, probes):
         "let count = 0",
         "let closing = 0",
         "let ending = 0",
+        "let previous = 0",
         f"let errors = vector({SETTLING_CYCLES + 4}) * 0",
         "let feedback = vector(7) * 0",
         f"let feedback[1] = {vdd}",
@@ -132,17 +204,24 @@ def settling_control(vdd, delay, hold, name, probes):
         "echo buffer_delay $&ref_delay",
         "end",
         "if closing > 0",
-        f"if edge > closing - {PERIOD / 2:.6e}",
-        f"let index = floor((edge - closing) / {PERIOD:.6e} + 0.5)",
-        f"let errors[index] = edge + fb_delay - closing - {PERIOD:.6e} * index - ref_delay",
-        f"if index >= {SETTLING_LEAST - 1}",
+        f"if previous > closing - {PERIOD / 2:.6e}",
+        f"let index = floor((previous - closing) / {PERIOD:.6e} + 0.5)",
+        "let fb_from = previous - 1n",
+        f"let ref_from = closing + {PERIOD:.6e} * index - 1n",
+        f"meas tran fb_seen when v(fb)={half:.4f} rise=1 td=$&fb_from",
+        f"meas tran ref_seen when v(ref)={half:.4f} rise=1 td=$&ref_from",
+        "let errors[index] = fb_seen - ref_seen",
+        f"if index >= {2 * SETTLE_CYCLES - 1}",
         f"let recent = errors[index - {SETTLE_CYCLES - 1}, index]",
         f"let before = errors[index - {2 * SETTLE_CYCLES - 1}, index - {SETTLE_CYCLES}]",
-        f"if vecmax(recent) - vecmin(recent) < {2 * SETTLED_SPREAD:.4e}",
-        f"if abs(mean(recent) - mean(before)) < {SETTLED_DRIFT:.4e}",
-        f"if abs(mean(recent)) < {STATIC_LIMIT:.4e}",
+        "let centre = mean(recent)",
+        f"if vecmax(recent) - centre < {SETTLED_SPREAD:.4e}",
+        f"if centre - vecmin(recent) < {SETTLED_SPREAD:.4e}",
+        f"if abs(centre) < {SETTLED_STATIC:.4e}",
+        "if abs(centre) <= abs(mean(before))",
         "if ending = 0",
         "let ending = count + 2",
+        "end",
         "end",
         "end",
         "end",
@@ -156,6 +235,7 @@ def settling_control(vdd, delay, hold, name, probes):
         "end",
         "end",
         "let next_stop = edge + 1 / rate_now - lead",
+        "let previous = edge",
         "let count = count + 1",
         "end",
         "if ending = 0",
@@ -168,7 +248,7 @@ def settling_control(vdd, delay, hold, name, probes):
     ]
 
 
-def settling_deck(env, parameters, code, name):
+def settling_deck(env, parameters, code, name, load):
     vdd = float(env["SIGNOFF_VDD"])
     volts, freqs = tuning_curve(parameters, code)
     rate = ", ".join(f"{volt:.5f}, {freq / RATIO:.8e}" for volt, freq in zip(volts, freqs))
@@ -214,9 +294,8 @@ def settling_deck(env, parameters, code, name):
         "xlpf vdd 0 vtune preset vtap_lo vtap_hi lpf",
         "xvwin vdd 0 vtune vtap_lo vtap_hi vlow vhigh en vwin",
         "",
-        "* loads of the loop",
-        "xvcobank vdd vdd vtune band0 band1 band2 band3 vdd 0 vco_bank",
-        "xilfdbank vdd vdd vtune band0 band1 band2 band3 vdd 0 ilfd_bank",
+        "* loads of the loop, with both banks as their measured capacitance on vtune",
+        f"cbanks vtune 0 {load:.5e}",
         "xdivref vdd 0 ref clk_ref100 clk_ref100b div2",
         "xdivfb vdd 0 fb clk_fb100 clk_fb100b div2",
         "cwire_vtune vtune 0 30f",
@@ -268,10 +347,13 @@ def cycles_control(vdd, target, buffer_delay, name, probes):
     ]
 
 
-def cycles_deck(env, code, icp, vtune, buffer_delay, target, kick, name):
+def start_control(name, probes):
+    return [".control", "set filetype=binary", "run", f"write {name}.raw " + " ".join(probes), ".endc"]
+
+
+def cycles_deck(env, code, icp, vtune, kick, control, stop, probes):
     vdd = float(env["SIGNOFF_VDD"])
     bits = [(code >> bit) & 1 for bit in range(4)]
-    stop = STARTUP + (CYCLES + 1) * PERIOD + 1.2e-9
     lines = [
         f"rudil ten cycles in lock, band {code}",
         *includes(env, PARENTS),
@@ -300,9 +382,9 @@ def cycles_deck(env, code, icp, vtune, buffer_delay, target, kick, name):
         f".ic v(vtune)={vtune:.5f} v(xdut.xlpf.zero)={vtune:.5f} v(xdut.vco_p)={vdd + kick:.3f}",
         "* 1 gohm from every node keeps the operating point well posed at 1 na, far below the pump's current",
         ".option rshunt=1e9",
-        f".tran 1p {stop:.6e} 0 {1 / (RATIO * F_REF * STEPS_PER_CYCLE):.4e}",
-        ".save " + " ".join(CYCLES_PROBES),
-        *cycles_control(vdd, target, buffer_delay, name, CYCLES_PROBES),
+        f".tran 1p {stop:.6e} 0 {1 / (RATIO * F_REF * WHOLE_DECK_STEPS):.4e}",
+        ".save " + " ".join(probes),
+        *control,
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -341,7 +423,8 @@ def logged(log, name):
 
 def settling_run(env, parameters, model, code):
     vdd = float(env["SIGNOFF_VDD"])
-    text, place = settling_deck(env, parameters, code, "settling")
+    load, load_spread = bank_load(env, model, code)
+    text, place = settling_deck(env, parameters, code, "settling", load)
     wave, log, cpu = simulate(env, "settling", text, SETTLING_PROBES)
     grid = wave["time"]
     buffer_delay = logged(log, "buffer_delay")
@@ -369,6 +452,8 @@ def settling_run(env, parameters, model, code):
         "vtune_start": float(np.interp(times[0] - PERIOD, grid, vtune)),
         "vtune_end": float(np.mean(np.interp(times[-SETTLE_CYCLES:] - PERIOD / 2, grid, vtune))),
         "buffer_delay": buffer_delay,
+        "bank_load": load,
+        "bank_load_spread": load_spread,
         "held": divider_held(model, code, vtune[grid >= times[0] - PERIOD]),
         "cpu": cpu,
     }
@@ -378,18 +463,67 @@ def settling_run(env, parameters, model, code):
     return result
 
 
-def cycles_run(env, code, icp, settled):
+def failed_start(log_path, error):
+    """Whether a run failed while the oscillator was starting, where another kick may get past."""
+    if isinstance(error, OperatingPointError):
+        return True
+    try:
+        found = re.search(r"timestep too small; time = ([^,\s]+),", Path(log_path).read_text(), re.I)
+    except OSError:
+        return False
+    return found is not None and float(found.group(1)) < STARTUP
+
+
+def oscillator_frequency(grid, positive, negative, start):
+    """Mean frequency of a differential oscillator from its rising zero crossings after start."""
+    return measure.frequency(measure.crossings(grid, np.asarray(positive) - np.asarray(negative), 0.0), start)
+
+
+def corrected_level(vtune, measured, gain):
+    """vtune moved by the local gain so that the oscillator meets the target."""
+    if not (math.isfinite(measured) and math.isfinite(gain)) or gain <= 0:
+        raise MeasureError(f"no vtune correction from {measured:.6g} Hz at {gain:.4g} Hz/V")
+    shift = (RATIO * F_REF - measured) / gain
+    if abs(shift) > LARGEST_CORRECTION:
+        raise MeasureError(f"the whole deck would need vtune moved by {shift * 1e3:.0f} mV")
+    return vtune + shift
+
+
+def whole_deck(env, code, icp, vtune, name, control, stop, probes, kicks):
+    """Run the whole deck from the first kick that gets the oscillator started."""
+    for kick in kicks:
+        text = cycles_deck(env, code, icp, vtune, kick, control, stop, probes)
+        try:
+            wave, log, cpu = simulate(env, name, text, probes)
+            return kick, wave, log, cpu
+        except BenchError as error:
+            if not failed_start(Path(env["SIGNOFF_DIR"]) / f"{name}.log", error):
+                raise
+            print(f"# {error}; trying another start", file=sys.stderr)
+    raise BenchError(f"the whole deck did not start from {len(kicks)} kicks")
+
+
+def start_run(env, model, code, icp, vtune):
+    """Free-running start of the whole deck at vtune, which gives its own frequency there and the
+    vtune that corrects it."""
+    kick, wave, _, cpu = whole_deck(env, code, icp, vtune, "start", start_control("start", START_PROBES),
+                                    STARTUP, START_PROBES, KICKS)
+    grid = wave["time"]
+    measured = oscillator_frequency(grid, wave["v(xdut.vco_p)"], wave["v(xdut.vco_n)"], STARTUP - START_WINDOW)
+    corrected = corrected_level(vtune, measured, model.gain(code, vtune))
+    print(f"# start: {cpu:.0f} s cpu, {measured / 1e9:.5f} GHz at {vtune:.4f} V, corrected to {corrected:.4f} V",
+          file=sys.stderr)
+    return {"kick": kick, "frequency": measured, "vtune": corrected, "cpu": cpu}
+
+
+def cycles_run(env, model, code, icp, settled):
     vdd = float(env["SIGNOFF_VDD"])
     target = settled["static"] + OFFSET
-    for kick in KICKS:
-        text = cycles_deck(env, code, icp, settled["vtune_end"], settled["buffer_delay"], target, kick, "cycles")
-        try:
-            wave, log, cpu = simulate(env, "cycles", text, CYCLES_PROBES)
-            break
-        except OperatingPointError as error:
-            print(f"# {error}; trying another start", file=sys.stderr)
-    else:
-        raise BenchError(f"no operating point for the whole deck from {len(KICKS)} starts")
+    start = start_run(env, model, code, icp, settled["vtune_end"])
+    control = cycles_control(vdd, target, settled["buffer_delay"], "cycles", CYCLES_PROBES)
+    stop = STARTUP + (CYCLES + 1) * PERIOD + 1.2e-9
+    kicks = (start["kick"],) + tuple(kick for kick in KICKS if kick != start["kick"])
+    _, wave, _, cpu = whole_deck(env, code, icp, start["vtune"], "cycles", control, stop, CYCLES_PROBES, kicks)
     grid = wave["time"]
 
     ref = comparisons(grid, wave["v(ref)"], wave["v(preset)"], vdd, 0.0)
@@ -432,7 +566,9 @@ def cycles_run(env, code, icp, settled):
         "vtune_slope": vtune_slope,
         "sign": sign,
         "power": measure.average_power(grid, wave["i(vsupply)"], vdd, times[0], times[-1]),
-        "cpu": cpu,
+        "start_frequency": start["frequency"],
+        "vtune": start["vtune"],
+        "cpu": cpu + start["cpu"],
     }
     result["passed"] = bool(fb_held and ilfd_held and abs(period_error) <= PERIOD_TOLERANCE and sign == 1)
     return result
@@ -472,7 +608,7 @@ def runs(env, parameters):
                delimiter=",", header="time_s,phase_error_s", comments="")
     print(f"# settling run: first {settled['first'] * 1e12:.1f} ps, static {settled['static'] * 1e12:.1f} ps, "
           f"peak {settled['peak'] * 1e12:.1f} ps, {len(settled['errors'])} comparisons", file=sys.stderr)
-    cycles = cycles_run(env, code, icp, settled)
+    cycles = cycles_run(env, model, code, icp, settled)
     print(f"# ten cycles: errors {np.round(cycles['errors'] * 1e12, 1).tolist()} ps, "
           f"counts {sorted(set(cycles['fb_counts'].tolist()))} and {sorted(set(cycles['ilfd_counts'].tolist()))}",
           file=sys.stderr)
@@ -492,6 +628,10 @@ def runs(env, parameters):
         "settling_cycles": len(settled["errors"]),
         "vtune_end_v": settled["vtune_end"],
         "divider_held": int(settled["held"]),
+        "bank_load_ff": 1e15 * settled["bank_load"],
+        "bank_load_spread_ff": 1e15 * settled["bank_load_spread"],
+        "cycles_vtune_v": cycles["vtune"],
+        "cycles_start_error_ppm": 1e6 * (cycles["start_frequency"] / (RATIO * F_REF) - 1),
         "cycles_first_error_ps": 1e12 * cycles["errors"][0],
         "cycles_period_error_ppm": 1e6 * cycles["period_error"],
         "cycles_phase_offset_ps": 1e12 * cycles["phase_offset"],

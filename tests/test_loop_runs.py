@@ -16,6 +16,7 @@ class Tuning:
 
     def __init__(self, locked=(0.3, 0.9)):
         self.locked = locked
+        self.parameters = {"vco": {"vtune_v": [0.25, 0.6, 0.95]}}
 
     def frequency(self, band, vtune):
         return 6.0e9 - 60e6 * (band - 6) + 200e6 * (vtune - 0.6)
@@ -43,6 +44,77 @@ def test_band_nearest_the_target_at_the_preset_level():
     assert loop_runs.choose_band(Tuning(), 0.6) == 6
     assert loop_runs.choose_band(Tuning(), 0.6 + 0.2) == 7
     assert loop_runs.choose_band(Tuning(), 0.6 - 0.2) == 5
+
+
+def test_lock_level_on_the_fitted_curve():
+    assert loop_runs.lock_level(Tuning(), 6) == pytest.approx(0.6, abs=1e-3)
+    assert loop_runs.lock_level(Tuning(), 7) == pytest.approx(0.9, abs=1e-3)
+    assert loop_runs.lock_level(Tuning(), 5) == pytest.approx(0.3, abs=1e-3)
+
+
+# bank load on vtune
+
+def test_bank_deck_ties_the_band_and_sweeps_the_levels(monkeypatch):
+    monkeypatch.setattr(loop_runs, "kit_cells", lambda: "/kit/cells.spice")
+    text = loop_runs.bank_deck(ENV, 5, [0.5, 0.55, 0.6])
+    ties = dict(re.findall(r"^xtie_(\w+) \w+ vddb 0 sg13g2_tie(hi|lo)$", text, re.M))
+    assert [ties[f"band{bit}"] for bit in range(4)] == ["hi", "lo", "hi", "lo"]
+    assert "foreach level 0.50000 0.55000 0.60000" in text
+    assert "xvcobank vdd vdd vtune band0 band1 band2 band3 vdd 0 vco_bank" in text
+    assert "xilfdbank vdd vdd vtune band0 band1 band2 band3 vdd 0 ilfd_bank" in text
+
+
+def test_bank_load_read_at_each_level():
+    log = "x\nbank_load 0.5 4.5e-13\nbank_load 0.6 4.2E-13\ny\n"
+    assert loop_runs.read_bank_load(log, [0.5, 0.6]) == pytest.approx([450e-15, 420e-15])
+
+
+def test_bank_load_needs_every_level_readable_and_plausible():
+    with pytest.raises(BenchError):
+        loop_runs.read_bank_load("bank_load 0.5 4.5e-13\n", [0.5, 0.6])
+    with pytest.raises(BenchError):
+        loop_runs.read_bank_load("bank_load 0.5 4.5e-13\nbank_load 0.6 nan-ish\n", [0.5, 0.6])
+    with pytest.raises(BenchError):
+        loop_runs.read_bank_load("bank_load 0.6 4.5e-13\nbank_load 0.5 4.2e-13\n", [0.5, 0.6])
+    with pytest.raises(BenchError):
+        loop_runs.read_bank_load("bank_load 0.5 4.5e-10\nbank_load 0.6 4.2e-13\n", [0.5, 0.6])
+    with pytest.raises(BenchError):
+        loop_runs.read_bank_load("bank_load 0.5 0\nbank_load 0.6 4.2e-13\n", [0.5, 0.6])
+
+
+# start of the whole deck
+
+def test_oscillator_frequency_from_its_zero_crossings():
+    grid = np.linspace(0, 4e-9, 40001)
+    phase = 2 * np.pi * 6.012e9 * grid
+    found = loop_runs.oscillator_frequency(grid, 0.9 + 0.3 * np.sin(phase), 0.9 - 0.3 * np.sin(phase), 2e-9)
+    assert found == pytest.approx(6.012e9, rel=2e-5)
+    chirp = 2 * np.pi * (3e9 * grid + 1.506e9 * np.maximum(grid - 2e-9, 0) * 2)
+    found = loop_runs.oscillator_frequency(grid, np.sin(chirp), -np.sin(chirp), 2e-9)
+    assert found == pytest.approx(6.012e9, rel=1e-3)
+
+
+def test_oscillator_frequency_needs_edges():
+    grid = np.linspace(0, 4e-9, 4001)
+    with pytest.raises(MeasureError):
+        loop_runs.oscillator_frequency(grid, np.zeros_like(grid), np.zeros_like(grid), 2e-9)
+
+
+def test_vtune_corrected_by_the_local_gain_in_both_directions():
+    assert loop_runs.corrected_level(0.5, 6.02e9, 200e6) == pytest.approx(0.4)
+    assert loop_runs.corrected_level(0.5, 5.99e9, 200e6) == pytest.approx(0.55)
+    assert loop_runs.corrected_level(0.5, 6.0e9, 100e6) == pytest.approx(0.5)
+
+
+def test_vtune_correction_refuses_a_bad_gain_or_a_large_shift():
+    with pytest.raises(MeasureError):
+        loop_runs.corrected_level(0.5, 6.02e9, -200e6)
+    with pytest.raises(MeasureError):
+        loop_runs.corrected_level(0.5, 6.02e9, 0.0)
+    with pytest.raises(MeasureError):
+        loop_runs.corrected_level(0.5, float("nan"), 200e6)
+    with pytest.raises(MeasureError):
+        loop_runs.corrected_level(0.5, 6.04e9, 200e6)
 
 
 # divider lock along the trajectory
@@ -99,7 +171,7 @@ def pwl_pairs(text, name):
 def test_oscillator_runs_at_a_thirtieth_of_the_tuning_curve(monkeypatch):
     monkeypatch.setattr(loop_runs, "kit_cells", lambda: "/kit/cells.spice")
     parameters = table()
-    text, _ = loop_runs.settling_deck(ENV, parameters, 7, "settling")
+    text, _ = loop_runs.settling_deck(ENV, parameters, 7, "settling", 450e-15)
     volts, rate = pwl_pairs(text, "bphase")
     assert np.allclose(volts, [0.25, 0.6, 0.95])
     assert np.allclose(rate, np.array(parameters["vco"]["f_hz"][7]) / 30, rtol=1e-7)
@@ -109,11 +181,13 @@ def test_oscillator_runs_at_a_thirtieth_of_the_tuning_curve(monkeypatch):
 
 def test_settling_deck_ties_band_and_pump_code_and_offsets_the_divider_delay(monkeypatch):
     monkeypatch.setattr(loop_runs, "kit_cells", lambda: "/kit/cells.spice")
-    text, _ = loop_runs.settling_deck(ENV, table(delay=400e-12, code=2), 5, "settling")
+    text, _ = loop_runs.settling_deck(ENV, table(delay=400e-12, code=2), 5, "settling", 450e-15)
     ties = dict(re.findall(r"^xtie_(\w+) \w+ vddb 0 sg13g2_tie(hi|lo)$", text, re.M))
     assert [ties[f"band{bit}"] for bit in range(4)] == ["hi", "lo", "hi", "lo"]
     assert (ties["icp0"], ties["icp1"]) == ("lo", "hi")
     assert "v(phase)[last] - 0.080000" in text
+    assert re.search(r"^cbanks vtune 0 4.50000e-13$", text, re.M)
+    assert "vco_bank" not in text and "ilfd_bank" not in text
 
 
 # ngspice log
@@ -169,13 +243,12 @@ def test_model_error_needs_enough_cycles():
 
 # control loop of the settling run, on a small deck with a fixed oscillator
 
-def test_control_loop_places_feedback_on_whole_cycles_and_the_step(tmp_path, monkeypatch):
+PROBES = ["v(ref)", "v(fb)", "v(preset)", "v(fb_src)"]
+
+
+def control_run(tmp_path, rate, delay=0.05, stop="100n"):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    monkeypatch.setattr(loop_runs, "SETTLING_CYCLES", 12)
-    rate = 6.006e9 / 30
-    delay = 0.05
-    probes = ["v(ref)", "v(fb)", "v(preset)", "v(fb_src)"]
     lines = [
         "settling control loop with a fixed oscillator",
         "vref ref_src 0 pulse(0 1.2 1n 30p 30p 2.47n 5n)",
@@ -189,23 +262,69 @@ def test_control_loop_places_feedback_on_whole_cycles_and_the_step(tmp_path, mon
         "rfb fb_src fb 3k",
         "cfb fb 0 20f",
         ".ic v(phase)=0",
-        ".tran 1p 100n 0 1n",
-        ".save " + " ".join(probes) + " v(ref_src) v(phase) v(rate)",
-        *loop_runs.settling_control(1.2, delay, 3, "check", probes),
+        f".tran 1p {stop} 0 1n",
+        ".save " + " ".join(PROBES) + " v(ref_src) v(phase) v(rate)",
+        *loop_runs.settling_control(1.2, delay, 3, "check", PROBES),
         ".end",
     ]
     (tmp_path / "check.sp").write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0 and "rror" not in done.stdout + done.stderr, done.stdout + done.stderr
-    wave = measure.read_raw(tmp_path / "check.raw", probes)
-    grid = wave["time"]
+    output = done.stdout + done.stderr
+    assert done.returncode == 0 and "rror" not in output and "failed" not in output, output
+    return measure.read_raw(tmp_path / "check.raw", PROBES)
 
-    placed = measure.crossings(grid, wave["v(fb_src)"], 0.6) - 15e-12
+
+def compared_errors(wave):
+    grid = wave["time"]
+    compared = loop_runs.comparisons(grid, wave["v(ref)"], wave["v(preset)"], 1.2, 16e-9)
+    return measure.phase_errors(compared, measure.crossings(grid, wave["v(fb)"], 0.6), 5e-9)[1]
+
+
+def test_control_loop_places_feedback_on_whole_cycles_and_the_step(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop_runs, "SETTLING_CYCLES", 12)
+    rate = 6.006e9 / 30
+    delay = 0.05
+    wave = control_run(tmp_path, rate, delay)
+
+    placed = measure.crossings(wave["time"], wave["v(fb_src)"], 0.6) - 15e-12
     expected = (np.arange(1, len(placed) + 1) + delay) / rate
     assert len(placed) >= 12
     assert np.allclose(placed, expected, atol=0.2e-12)
 
-    compared = loop_runs.comparisons(grid, wave["v(ref)"], wave["v(preset)"], 1.2, 16e-9)
-    _, errors = measure.phase_errors(compared, measure.crossings(grid, wave["v(fb)"], 0.6), 5e-9)
+    errors = compared_errors(wave)
     assert errors[0] == pytest.approx(200e-12, abs=1e-12)
     assert np.all(np.diff(errors) < 0)
+
+
+def test_control_loop_stops_two_cycles_after_the_lock_rule_holds(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop_runs, "SETTLING_CYCLES", 70)
+    monkeypatch.setattr(loop_runs, "STEP", 20e-12)
+    errors = compared_errors(control_run(tmp_path, 6.0e9 / 30, stop="500n"))
+    assert np.allclose(errors, 20e-12, atol=1e-12)
+    assert 40 <= len(errors) <= 45
+
+
+def test_control_loop_runs_on_while_the_error_moves_or_stays_large(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop_runs, "SETTLING_CYCLES", 70)
+    monkeypatch.setattr(loop_runs, "STEP", 20e-12)
+    errors = compared_errors(control_run(tmp_path, 6.002e9 / 30, stop="500n"))
+    assert errors[-1] < -80e-12
+    assert len(errors) >= 70
+    monkeypatch.setattr(loop_runs, "STEP", 45e-12)
+    errors = compared_errors(control_run(tmp_path, 6.0e9 / 30, stop="500n"))
+    assert np.allclose(errors, 45e-12, atol=1e-12)
+    assert len(errors) >= 70
+
+
+# failed starts of the whole deck
+
+def test_only_an_early_failure_is_a_failed_start(tmp_path):
+    log = tmp_path / "cycles.log"
+    log.write_text('doAnalyses: TRAN:  Timestep too small; time = 1e-14, timestep = 4e-24: trouble with node "x"\n')
+    assert loop_runs.failed_start(log, BenchError("ngspice failed"))
+    log.write_text('doAnalyses: TRAN:  Timestep too small; time = 3.1e-08, timestep = 4e-24: trouble with node "x"\n')
+    assert not loop_runs.failed_start(log, BenchError("ngspice failed"))
+    log.write_text("Error: unknown subckt: xdut\n")
+    assert not loop_runs.failed_start(log, BenchError("ngspice failed"))
+    assert not loop_runs.failed_start(tmp_path / "none.log", BenchError("ngspice failed"))
+    assert loop_runs.failed_start(tmp_path / "none.log", loop_runs.OperatingPointError("no operating point"))
