@@ -135,27 +135,25 @@ def trap_frequency(frequency, step, other_step):
 
 def settled_phase(fast_edges, slow_edges, begin, end, drift, ratio=3):
     """Injection phase of the slow edges inside [begin, end], or None when the divider is
-    not locked there: too few slow edges, a slow cycle that does not hold ratio fast
-    cycles, or a phase that moves by more than drift cycles between the two halves of
-    the window."""
+    not locked there: fewer than three slow edges, a slow cycle that does not hold ratio
+    fast cycles, or a phase whose straight-line fit moves by more than drift cycles over
+    half the window."""
     if np.count_nonzero((fast_edges >= begin) & (fast_edges <= end)) < 2 * ratio:
         raise MeasureError(f"too few source edges between {begin:.4g} and {end:.4g} s")
     slow = slow_edges[(slow_edges >= begin) & (slow_edges <= end)]
-    middle = 0.5 * (begin + end)
     # far from lock the divider can stop, which is no lock rather than a failed run
-    if np.count_nonzero(slow < middle) < 2 or np.count_nonzero(slow >= middle) < 2:
-        return None
-    if not held_ratio(fast_edges, slow, ratio):
+    if len(slow) < 3 or not held_ratio(fast_edges, slow, ratio):
         return None
     phases = injection_phase(fast_edges, slow)
     try:
-        first = circular_mean(phases[slow < middle])
-        second = circular_mean(phases[slow >= middle])
+        mean = circular_mean(phases)
     except MeasureError:
         return None
-    if abs((second - first + 0.5) % 1.0 - 0.5) > drift:
+    unwrapped = mean + (phases - mean + 0.5) % 1.0 - 0.5
+    slope = np.polyfit(slow - slow[0], unwrapped, 1)[0]
+    if abs(slope) * 0.5 * (end - begin) > drift:
         return None
-    return circular_mean(phases)
+    return mean
 
 
 def staircase_edge(detunings, locked):

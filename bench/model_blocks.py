@@ -600,10 +600,10 @@ LOCK_STAIRCASES = {"above": (-1, (0.2, 0.35, 0.5, 0.65, 0.8, 0.95, 1.1)),
                    "below": (2, (1.1, 0.9, 0.7, 0.5, 0.3, 0.1))}
 LOCK_FIRST = 8e-9
 LOCK_HOLD = 5e-9
-# a level is held when its phase moves by less than LOCK_DRIFT between the halves of the
-# last LOCK_MEASURE. at slow the phase still creeps by 0.004 cycle a ns after 5 ns near
-# either edge, and a beat just past an edge lingers near the lost lock point, so the two
-# are told apart only to within a step
+# a level is held when its phase moves by less than LOCK_DRIFT over half of the last
+# LOCK_MEASURE, which holds only about four divider cycles. at slow the phase still
+# creeps by 0.004 cycle a ns after 5 ns near either edge, and a beat just past an edge
+# lingers near the lost lock point, so the two are told apart only to within a step
 LOCK_MEASURE = 2e-9
 LOCK_DRIFT = 0.01
 LOCK_STEP = 6e-12

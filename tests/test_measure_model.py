@@ -97,12 +97,16 @@ def test_settled_phase_of_a_locked_divider():
     slow = divider_edges(fast, 0.3e-10, 120)
     phase = measure.settled_phase(fast, slow, 2e-9, 10e-9, 0.01)
     assert phase == pytest.approx(0.3)
+    # a window whose second half holds a single divider edge
+    sparse = np.arange(0, 20e-9, 0.1667e-9)
+    edges = sparse[::3][:30] + 0.05e-9
+    assert measure.settled_phase(sparse, edges, edges[12] - 0.01e-9, edges[12] + 1.3e-9, 0.01) is not None
 
 
 def test_a_creeping_phase_is_not_settled():
     fast = np.arange(400) * 1e-10
     slow = divider_edges(fast, 0.0, 120)
-    # 0.02 of a fast cycle a ns, twice the allowed drift between window halves 1 ns apart
+    # 0.02 of a fast cycle a ns, twice the allowed drift over half of a 2 ns window
     creeping = slow + 0.02e-10 * slow / 1e-9
     assert measure.settled_phase(fast, creeping, 8e-9, 10e-9, 0.01) is None
     assert measure.settled_phase(fast, creeping, 8e-9, 10e-9, 0.03) is not None
