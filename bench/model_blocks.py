@@ -32,8 +32,8 @@ SETTLE = 2e-9
 SETTLED = 1.5e-3
 EDGE = 20e-12
 
-# the control voltage is driven past the grid because the bank's 10 kohm
-# isolation lags it by about 2 ns, and the table is read at the varactor node
+# the control voltage is driven past the grid because the bank's isolation resistor
+# lags it, and the table is read at the varactor node
 RAMP_LOW = 0.05
 RAMP_HIGH = 1.15
 RAMP = 7e-9
@@ -453,7 +453,7 @@ def pump_table(env, cpu, code=ICP_CODE):
     return pump, on_time
 
 
-# the banks' 10 kohm isolation and varactors act as part of C2 below about 10 MHz
+# the banks' isolation resistors and varactors act as part of C2 below about 10 MHz
 FILTER_FROM = 10e3
 FILTER_TO = 10e6
 FILTER_TOLERANCE = 0.03

@@ -9,7 +9,13 @@ constant, so the filter and the VCO phase are integrated in closed form. Every
 parameter is measured at the corner by the model bench, through the netlist and
 header that signoff gives it, and written to ``parameters.json`` in the bench's run
 folder. ``model/typical.json`` is that file at the typical corner, made by
-``make model-params``, and is read by the logic bench.
+``make model-params``, and is read by the logic bench. The committed file comes from
+the typical run of commit c018963. The typical run of commit 101eb0f was not
+committed in its place, because with it the logic bench's band_correction case locks
+on band 8 without the expected correction. That case cuts every band's reach by the
+smaller of band 8's span below the preset voltage and band 9's span above it, and in
+the new table these are 46.1 and 40.7 MHz (47.9 and 48.5 MHz before), so band 8
+still reaches the case's target.
 
 Equations
 ---------
@@ -150,7 +156,7 @@ bench.
      - Result
    * - VCO survey
      - bias and VCO loaded by 66 fF a side and wire, vtune at 0.6 V, the band code stepped through all 16 codes, 2.7 ns each
-     - frequency and swing of every code at 0.6 V
+     - frequency of every code at 0.6 V
    * - VCO ramps
      - the same VCO with vtune swept from 0.05 to 1.15 V and back in 7 ns, one sweep a code
      - frequency against the varactor node's voltage, fitted onto the grid
@@ -158,8 +164,8 @@ bench.
      - bias and free-running divider with its inputs at the supply, loaded by the CML-to-CMOS buffer
      - free-running frequency of every code at 0.6 V and along vtune on the centre code
    * - lock-range run
-     - divider at the centre code and 0.6 V, driven through 50 Ohm by a sine at the VCO's swing that steps through four detunings
-     - settled injection phase at each detuning, fitted for the lock range
+     - VCO driving the divider, which sits at the centre code and 0.6 V and is loaded by its buffer, the VCO's code and vtune stepped to set the detuning
+     - the outermost detuning held on each side
    * - pump runs
      - bias and pump with vctrl held, its switches driven by the detector's output cells, one 1 ns up and one 1 ns down pulse
      - current on the flat part of each pulse
@@ -185,14 +191,17 @@ ramp fails the bench, and a code that reaches none keeps the shape of its neares
 ramped neighbour. The divider's ratio error keeps the shape of the centre code
 along vtune, moved to each code's own survey point.
 
-Three effects of the tank shape the ramps. The bank's isolation resistor (10 kOhm
-at c018963) lags the varactor node about 2 ns behind vtune, so the drive runs past the grid at both ends
-and every sample is read against the varactor node's voltage averaged over its
-cycle, because the node also carries ripple at the oscillation. A band change kicks
-the tank, and its frequency is within 0.05% after 1.5 ns at typical and within
-0.1% after 2 ns at slow, where the swing settles slowly. Every code therefore starts
-with 2 ns at a fixed vtune that is left out of the fit, and the survey fails when the
-two halves of a code's window differ by more than 0.15%. A ramp still reads up to 0.1%
+Three effects of the tank shape the ramps. The bank's isolation resistor lags the
+varactor node behind vtune (about 2 ns with the 10 kOhm of commit c018963, less with
+the 2 kOhm of commit e43a808), so the drive runs past the grid at both ends and
+every sample is read against the varactor node's voltage averaged over its cycle,
+because the node also carries ripple at the oscillation. A band change kicks the
+tank, and its frequency is within 0.05% after 1.5 ns at typical and within 0.1%
+after 2 ns at slow, where the swing settles slowly. Every code therefore starts with
+2 ns at a fixed vtune that is left out of the fit, and the survey fails when the two
+halves of a code's window differ by more than 0.15%. The divider's bank settles more
+slowly through its weak pull-ups and 2 kOhm varactor feed, so the divider's survey
+holds each code for 4 ns and reads the last 1.5 ns. A ramp still reads up to 0.1%
 low against static points while its slope agrees within 2%, so each ramped row is
 scaled through its own survey point at 0.6 V.
 
@@ -204,10 +213,28 @@ nodes disturbed for the next. The charge per second of phase error between 0 and
 
 The filter's C2 includes the banks' varactors, the window comparators' inputs and
 the wire, which act as a capacitance on vtune below about 10 MHz, where the fit is
-made. The lock range follows from the settled injection phase psi, in input cycles,
-at each detuning d, through sin(2 pi (psi - psi0)) = (d - centre) / half_range.
-The edges of a fit to four detunings between -2% and +0.25% are extrapolations, the
-farther one most of all.
+made.
+
+The lock range is read from two runs in which the VCO drives the divider, as in the
+loop, while the divider's own vtune stays at 0.6 V. The detuning d = f_vco / (3
+f_free) - 1 of each level comes from the VCO's frequency over its last 2 ns and the
+divider's survey frequency, carried from the survey's 8 ps step to the run's 6 ps by
+the trapezoidal rule's slowing of a resonator, f_sim = atan(pi f step) / (pi step).
+Each run is a staircase that starts inside the lock range and steps outwards. For
+the upper edge the VCO runs one code faster than the divider, with vtune rising from
+0.2 to 1.1 V in steps of 0.15 V. For the lower edge it runs two codes slower, with
+vtune falling from 1.1 to 0.1 V in steps of 0.2 V. The first level of each run lasts
+8 ns, which covers both oscillators' start and the divider's capture, and every
+other level lasts 5 ns. A level is held when every divider cycle over its last 2 ns
+spans three VCO cycles and the injection phase, the position of the divider's edge
+inside the VCO cycle, moves by less than 0.01 cycle a ns along a straight line
+fitted to every edge of those 2 ns. Each edge is the detuning of the last level held
+before the first one that is not, and a staircase whose first level is not held
+fails the bench. An edge is known to within one step, 0.3 to 0.6%, because a level
+just inside an edge can fail while its phase still creeps, and a level just past an
+edge can pass while a beat lingers near the lost lock point. When a staircase holds
+lock to its last level, that level is taken as the edge and the bench says so in its
+log, so the range is then a lower bound.
 
 Closed-loop response
 --------------------
@@ -262,8 +289,10 @@ Results
 -------
 
 The runs below are ``signoff sim signoff/rudil.toml model --corner C -j 1`` on the
-schematic netlists of commit c018963, one run a corner. Every figure is a model
-figure, and the jitter is the estimate of ``bench/noise.py``.
+schematic netlists of commit 101eb0f, one run a corner. Its blocks are those of
+commit 9304716, whose pump has a cascoded sink and 15 units (375 uA) at code 1. Every
+figure is a model figure, and the jitter is the estimate of ``bench/noise.py``. Every
+row of the model bench is met at the three corners.
 
 .. list-table:: Model bench, schematic blocks, pump code 1
    :header-rows: 1
@@ -273,37 +302,37 @@ figure, and the jitter is the estimate of ``bench/noise.py``.
      - Slow
      - Fast
    * - bandwidth_mhz (nearer a bound)
-     - 3.05
-     - 2.40 (unmet)
-     - 3.74
+     - 3.64
+     - 5.63
+     - 3.46
    * - bandwidth_min_mhz
-     - 3.05
-     - 2.40
-     - 3.74
+     - 3.64
+     - 3.56
+     - 3.46
    * - bandwidth_max_mhz
-     - 4.79
+     - 5.33
+     - 5.63
      - 4.42
-     - 4.94
    * - peaking_db
-     - 1.07
-     - 1.07
-     - 1.09
+     - 0.96
+     - 0.85
+     - 1.15
    * - operating points
      - 5
      - 4
-     - 6
+     - 3
    * - jitter_ps
-     - 0.33
-     - 0.44
-     - 0.28
+     - 0.38
+     - 0.46
+     - 0.45
    * - lock_us
      - 8.24
-     - 8.24
+     - 9.47
      - 8.24
    * - cpu_s
-     - 348
-     - 340
-     - 396
+     - 459
+     - 407
+     - 488
 
 .. list-table:: Operating points (band, control voltage, local gain, bandwidth, peaking)
    :header-rows: 1
@@ -313,17 +342,17 @@ figure, and the jitter is the estimate of ``bench/noise.py``.
      - 6.0 GHz
      - 6.15 GHz
    * - typical
-     - band 8, 0.372 V, 160 MHz/V, 3.05 MHz, 1.07 dB; band 9, 0.639 V, 213 MHz/V, 4.36 MHz, 0.85 dB
-     - band 6, 0.595 V, 234 MHz/V, 4.79 MHz, 0.80 dB
-     - band 3, 0.495 V, 229 MHz/V, 4.61 MHz, 0.82 dB; band 4, 0.745 V, 204 MHz/V, 4.15 MHz, 0.88 dB
+     - band 8, 0.355 V, 153 MHz/V, 3.64 MHz, 0.96 dB; band 9, 0.669 V, 176 MHz/V, 4.01 MHz, 0.90 dB
+     - band 6, 0.596 V, 205 MHz/V, 4.79 MHz, 0.80 dB
+     - band 3, 0.498 V, 224 MHz/V, 5.33 MHz, 0.75 dB; band 4, 0.756 V, 180 MHz/V, 4.02 MHz, 0.90 dB
    * - slow
-     - band 4, 0.339 V, 159 MHz/V, 2.40 MHz, 1.07 dB; band 5, 0.654 V, 192 MHz/V, 3.65 MHz, 0.83 dB
-     - band 2, 0.494 V, 215 MHz/V, 3.82 MHz, 0.79 dB
-     - band 0, 0.567 V, 234 MHz/V, 4.42 MHz, 0.73 dB
+     - band 5, 0.635 V, 201 MHz/V, 4.62 MHz, 0.72 dB
+     - band 2, 0.465 V, 213 MHz/V, 4.87 MHz, 0.69 dB; band 3, 0.793 V, 169 MHz/V, 3.56 MHz, 0.85 dB
+     - band 0, 0.539 V, 244 MHz/V, 5.63 MHz, 0.64 dB
    * - fast
-     - band 13, 0.504 V, 179 MHz/V, 3.74 MHz, 1.09 dB; band 14, 0.730 V, 212 MHz/V, 4.60 MHz, 0.96 dB
-     - band 10, 0.539 V, 212 MHz/V, 4.53 MHz, 0.96 dB; band 11, 0.744 V, 226 MHz/V, 4.94 MHz, 0.91 dB
-     - band 7, 0.516 V, 227 MHz/V, 4.83 MHz, 0.92 dB; band 8, 0.742 V, 248 MHz/V, 4.55 MHz, 0.95 dB
+     - band 13, 0.641 V, 155 MHz/V, 3.46 MHz, 1.16 dB
+     - band 10, 0.642 V, 180 MHz/V, 4.03 MHz, 1.04 dB
+     - band 7, 0.644 V, 196 MHz/V, 4.42 MHz, 0.98 dB
 
 .. list-table:: Fitted parameters of the same runs
    :header-rows: 1
@@ -335,83 +364,109 @@ figure, and the jitter is the estimate of ``bench/noise.py``.
    * - window taps, preset level
      - 0.351, 0.852, 0.602 V
      - 0.334, 0.809, 0.572 V
-     - 0.371, 0.896, 0.636 V
+     - 0.371, 0.896, 0.635 V
    * - pump gain up / down at 0.6 V
-     - 287 / 276 uA
-     - 245 / 233 uA
-     - 335 / 330 uA
+     - 328 / 312 uA
+     - 290 / 277 uA
+     - 372 / 346 uA
    * - pump gain down at 0.35 V
-     - 263 uA
-     - 192 uA
-     - 313 uA
+     - 324 uA
+     - 268 uA
+     - 357 uA
    * - charge at zero phase
-     - 5.3 fC
-     - 4.9 fC
+     - 5.5 fC
+     - 5.2 fC
      - 5.5 fC
    * - detector on-time
      - 313 ps
      - 441 ps
      - 230 ps
    * - R, C1, C2
-     - 9.85 kOhm, 45.1 pF, 1.68 pF
-     - 11.0 kOhm, 49.6 pF, 1.80 pF
+     - 9.85 kOhm, 45.1 pF, 1.69 pF
+     - 11.00 kOhm, 49.6 pF, 1.80 pF
      - 8.79 kOhm, 40.6 pF, 1.58 pF
    * - divider chain delay
      - 437 ps
      - 591 ps
      - 317 ps
+   * - lock centre code
+     - 6
+     - 2
+     - 10
    * - divide-by-3 lock range, below / above
-     - 8.2 / 1.14%
-     - 5.2 / 0.71%
-     - 11.6 / 0.84%
+     - at least 3.32 / at least 1.79%
+     - 1.83 / 0.38%
+     - at least 2.73 / at least 2.15%
    * - ratio error over all codes
-     - -0.44 to +0.42%
-     - -0.25 to +0.55%
-     - -1.31 to +0.10%
+     - -0.14 to +0.45%
+     - +0.10 to +0.36%
+     - -1.31 to -0.17%
    * - ramped codes
-     - 3, 4, 6 to 9
-     - 0, 2 to 5
-     - 7, 8, 10, 11, 13 to 15
-
-A rerun at slow on commit fd8fef8, where the divider's survey settles 1.5 ns in
-place of 2 ns after a band change, gave the same figures.
+     - 3, 4, 6, 8, 9
+     - 0, 2, 3, 4, 5
+     - 7, 8, 9, 10, 13, 14
 
 The static phase error that the model settles to is the charge at zero phase over
-the down gain, -19 ps at typical, -21 ps at slow and -17 ps at fast. At fast the
-ratio error of the lowest codes passes the upper lock edge, so the model lets the
-divider beat there. No accepted operating point lies on those codes.
+the down gain, -18 ps at typical, -19 ps at slow and -16 ps at fast. The operating
+points lie at detunings of -0.25 to +0.03% at typical, -0.17 to -0.10% at slow and
++0.41 to +0.77% at fast, so the divider is locked at each of them with at least
+0.48% to the nearer measured edge (slow, band 0). At typical and fast both lock-range
+staircases hold lock to their last level, and the range given is what was seen. At
+slow both edges are found, the upper one between +0.38 and +0.97% and the lower one
+between -1.83 and -2.52%. The slow run at commit 2f17d50, whose lock-range runs read
+the phase drift from window halves, gave the same figures.
 
-Bandwidth at slow
-~~~~~~~~~~~~~~~~~
+Bandwidth row
+~~~~~~~~~~~~~
 
-The specification's 3 MHz floor is missed at slow, on band 4 at 0.339 V, where the
-VCO's local gain falls to 159 MHz/V and the pump's down gain to about 190 uA. The
-bandwidth follows the product of pump gain, filter resistance and local VCO gain.
-At 0.6 V the pump's down gain times R holds within 13% over the corners (2.56 V at
-slow to 2.90 V at fast), because the pump current follows vdd over R. At slow the
-down gain falls by a fifth from 0.6 to 0.35 V, where the sink has little headroom.
-The local VCO gain over the accepted operating points spans 159 to 248 MHz/V,
-because the varactor curve flattens near both ends of the window. Together these
-take more than the factor of two that the specification allows.
+The bandwidth row is met at every corner with at least 0.46 MHz to the floor (fast,
+band 13 at 0.641 V) and 0.37 MHz to the ceiling (slow, band 0 at 0.539 V). Until the
+pump change of commit 9304716 the specification's 3 MHz floor was missed at slow, on
+band 4 at 0.339 V, where the VCO's local gain fell to 159 MHz/V and the pump's down
+gain to about 190 uA. The bandwidth follows the product of pump gain, filter
+resistance and local VCO gain. At 0.6 V the pump's down gain times R held within 13%
+over the corners, because the pump current follows vdd over R, but at slow the down
+gain fell by a fifth from 0.6 to 0.35 V, where the sink had little headroom. The
+local VCO gain over the accepted operating points spans about 150 to 250 MHz/V,
+because the varactor curve flattens near both ends of the window. Attempts 5 and 6
+are recorded in Bias, charge pump, loop filter and window comparators, section
+Attempts on the bandwidth row.
 
 .. list-table:: Attempts on the bandwidth row
    :header-rows: 1
 
    * - Attempt
+     - Change
      - Run
      - Result
-   * - pump code 1 with the first-cut pump drivers, window fixed at 0.35 to 0.85 V
+   * - 1
+     - pump code 1 with the first-cut pump drivers, window fixed at 0.35 to 0.85 V
      - model bench at the three corners, commit 39e1678
      - 2.57 to 5.51 MHz over the corners, 2.57 MHz at slow on band 3 at 0.834 V
-   * - pump code 1 with the matched pump drivers (commit 24f7f19)
+   * - 2
+     - pump code 1 with the matched pump drivers (commit 24f7f19)
      - model bench at the three corners, commit c5ada59
      - 2.61 to 4.89 MHz, slow still 2.61 MHz on band 3
-   * - pump code 2 on bands 0 to 3 and code 1 on the others, a rule the logic could apply
+   * - 3
+     - pump code 2 on bands 0 to 3 and code 1 on the others, a rule the logic could apply
      - ``response.closed_loop`` with icp set by band, on the parameters of the runs of c5ada59
      - slow 3.43 to 5.63 MHz, fast unchanged, typical 6.04 MHz on band 3 at 6.15 GHz (over)
-   * - the window taken from the measured taps, which follow vdd
-     - model bench at the three corners, commit c018963 (tables above)
+   * - 4
+     - the window taken from the measured taps, which follow vdd
+     - model bench at the three corners, commit c018963
      - slow 2.40 to 4.42 MHz, band 3 leaves the slow window and band 4 at 0.339 V enters it
+   * - 5
+     - cascoded sink, 14 units at code 1 (350 uA)
+     - model bench on copies of commits b6ac61b and d55ee75
+     - slow 3.25 to 5.11 MHz, typical 3.43 to 5.01 MHz, fast 3.21 to 4.09 MHz
+   * - 6
+     - cascoded sink, 15 units at code 1 (375 uA), committed as 9304716
+     - model bench on copies of commits b6ac61b and d55ee75
+     - slow 3.41 to 5.42 MHz, typical 3.64 to 5.49 MHz and fast 3.46 to 5.25 MHz over the runs on both copies, peaking at most 1.15 dB
+   * - 7
+     - none, the pump of attempt 6 with the divider of commit e43a808 and the lock-range run of 101eb0f
+     - model bench at the three corners, commit 101eb0f (tables above)
+     - typical 3.64 to 5.33 MHz, slow 3.56 to 5.63 MHz, fast 3.46 to 4.42 MHz, peaking at most 1.15 dB
 
 The rows below change only the pump tables of the parameters of c018963 and
 evaluate every accepted operating point with ``response.closed_loop``.
@@ -443,13 +498,9 @@ evaluate every accepted operating point with ``response.closed_loop``.
 Peaking stays at or below 1.07 dB in every row. Code 2 of the present pump (1.32
 times code 1) on bands 0 to 4 gives 3.13 MHz at slow but 6.17 MHz on typical band 3,
 because the band that carries 6.15 GHz at typical also carries the low tap at slow.
-The last row is the mend to ask for. It lies in the pump, whose sink loses a fifth of
-its gain between 0.6 V and the low tap at slow, and whose current at code 1 would
-rise by a tenth (for example 13 units in place of 12, or iref_cp 10% higher). It
-needs no rule in the logic and leaves at least 0.33 MHz to the floor and 0.5 MHz to
-the ceiling. A flatter varactor bank, whose local gain at the taps is 65 to 82% of
-its gain at the middle at typical and slow, would add margin at the crossings and
-under drift.
+The last row was the mend asked of the pump, whose sink lost a fifth of its gain
+between 0.6 V and the low tap at slow. It needed no rule in the logic, and attempts 5
+and 6 made it in the pump.
 
 Held-code drift
 ---------------
@@ -461,7 +512,7 @@ a 100 ps step. It prints drift_locked = 1 when every such step settles to within
 of the step over its last 20 of 400 cycles with the divide-by-3 in lock, and the
 bandwidth and peaking there.
 
-.. list-table:: Held-code drift (model bench runs of c018963)
+.. list-table:: Held-code drift (the model bench runs above)
    :header-rows: 1
 
    * - Corner
@@ -473,32 +524,32 @@ bandwidth and peaking there.
    * - typical
      - 6
      - 1
-     - 2.23 MHz
-     - 3.11 MHz
-     - 1.32 dB
+     - 2.64 MHz
+     - 2.90 MHz
+     - 1.16 dB
    * - slow
-     - 2
+     - 2, 3
      - 1
-     - 1.89 MHz
-     - 2.18 MHz
-     - 1.26 dB
+     - 2.57 to 2.72 MHz
+     - 2.21 to 2.54 MHz
+     - 1.14 dB
    * - fast
-     - 10, 11
+     - 10
      - 1
-     - 1.98 to 2.04 MHz
-     - 3.79 to 4.12 MHz
-     - 1.70 dB
+     - 2.55 MHz
+     - 2.96 MHz
+     - 1.42 dB
 
 The loop holds lock over the whole drift range at the three corners. Its bandwidth
-there falls to about 2 MHz, because the local VCO gain drops to 100 to 140 MHz/V at
-0.25 V, and its peaking reaches 1.70 dB at fast and 0.25 V. The specification's
-bandwidth and peaking rows apply inside the window only, so these figures gate
-nothing. The mend proposed above raises them by about a fifth at slow.
+there falls to 2.2 to 3.0 MHz, because the local VCO gain drops to 115 to 144 MHz/V
+at the ends of the drift range, and its peaking reaches 1.42 dB at fast and 0.25 V.
+The specification's bandwidth and peaking rows apply inside the window only, so these
+figures gate nothing.
 
 Cost
 ----
 
-.. list-table:: CPU time of the model bench runs of c018963, in seconds
+.. list-table:: CPU time of the model bench runs above, in seconds
    :header-rows: 1
 
    * - Part
@@ -506,35 +557,41 @@ Cost
      - Slow
      - Fast
    * - block runs (ngspice)
-     - 207
-     - 184
-     - 233
+     - 299
+     - 274
+     - 347
+   * - of which the two lock-range runs
+     - 85
+     - 74
+     - 98
    * - jitter estimate
-     - 121
-     - 137
-     - 135
+     - 142
+     - 113
+     - 123
    * - model, responses and three lock runs
+     - 18
      - 20
-     - 19
-     - 28
+     - 18
    * - whole bench (cpu_s)
-     - 348
-     - 340
-     - 396
+     - 459
+     - 407
+     - 488
 
-The three corners take 18.1 core-minutes against the bench's 18, on a host shared
+The three corners take 22.6 core-minutes against the bench's 18, on a host shared
 with other runs, where the same deck's CPU time varied by up to half between runs.
-The VCO takes about half of the block time (survey 34 to 43 s, ramps 51 to 77 s),
-then the divider's survey, ramp and lock range (50 to 55 s) and the detector run
-(16 to 24 s).
+The two lock-range runs take 73 to 98 s a corner, where the former run with a sine
+source took about 20 s, and the divider's survey holds each code 4 ns in place of
+3 ns. The VCO survey takes 44 to 53 s, the VCO ramps 64 to 91 s, the divider's
+survey and ramp 33 to 44 s and the detector run about 21 s.
 
 Planted fault
 -------------
 
-The halved pump sink leg of ``tests/faults/cp_half_sink.patch``, applied to a copy of
-commit c018963 and run by the model bench at typical, leaves the zero-phase charge at
-175 fC against 5.3 fC, and the bandwidth row fails at 2.61 MHz (band 8 at 0.372 V),
-with 2.61 to 5.24 MHz over the accepted operating points.
+The halved pump sink leg of ``tests/faults/cp_half_sink.patch``, applied to a copy
+of commit c018963 and run by the model bench at typical, leaves the zero-phase
+charge at 175 fC against 5.3 fC, and the bandwidth row fails at 2.61 MHz (band 8 at
+0.372 V), with 2.61 to 5.24 MHz over the accepted operating points. The fault was
+not run again on the present pump.
 
 Notes
 -----
@@ -559,3 +616,35 @@ Notes
   vctrl now comes from the pump alone and the gain from repeated comparisons.
 - The model first gave the overlap of the two pulses the difference of the
   long-pulse currents, which made the false conductance described under Pump.
+- After the divider's bank gained weak pull-ups and a 2 kOhm varactor feed, the
+  divider's survey at slow failed on code 8, whose frequency still moved by 0.19%
+  1.5 ns after the band change. The divider's survey now holds each code for 4 ns
+  and settles for 2.5 ns, and the VCO keeps its own 2.7 ns and 2 ns.
+- The same survey at slow then failed with "time must increase", because ngspice
+  wrote the stop time twice where it fell on a breakpoint. A row that repeats the row
+  before it exactly is now dropped on reading, and a repeated time with other values
+  still fails the crossing search. The first version of that check looked for a time
+  column and stopped the filter's AC run, whose table has none.
+- The lock range was first fitted by Adler's relation to the settled injection
+  phases at 0, +0.25, -1 and -2%, with the divider driven through 50 Ohm by a sine
+  at the VCO's swing, and at slow the fit failed. Scratch runs of that deck at slow
+  on code 2 showed three causes. At 0% the divider was not locked but beat with a
+  period of about 22 ns. The other levels still crept by 0.004 cycle a ns after 5
+  ns. The phase spans only 0.23 cycle from -3 to -0.25%, far from the half cycle of
+  Adler's relation, so fits to five settled levels and to subsets of them put the
+  upper edge anywhere from -0.12% to +1.15%. Staircases that find the edges without
+  a fit then placed the range at -3 to 0% with the sine source, while the same
+  staircases with the VCO as the source gave -1.74 to +0.48% (scratch runs at slow
+  on code 2). The operating points at slow lie at -0.10 to -0.17%, on the upper edge
+  of the first range and at least 0.58% inside the second. The sine lacks the VCO's
+  waveform and source impedance, so the VCO now drives the divider in the lock-range
+  run.
+- Both staircases first ran in one deck, and at slow the lower one failed at its
+  first level, because after beating at the end of the upper staircase the divider
+  did not capture again within 9 ns. Further from lock it also stopped, which the
+  phase reading took for a failed run. Each staircase now has its own run from the
+  start, and a level where the divider stops counts as not held.
+- At fast the upper staircase then failed at its first level, whose divider runs at
+  1.98 GHz, because the second half of the 2 ns window held a single divider edge
+  and the phase was compared between halves. The drift is now the slope of a
+  straight line through every edge of the window.
