@@ -10,12 +10,12 @@ parameter is measured at the corner by the model bench, through the netlist and
 header that signoff gives it, and written to ``parameters.json`` in the bench's run
 folder. ``model/typical.json`` is that file at the typical corner, made by
 ``make model-params``, and is read by the logic bench. The committed file comes from
-the typical run of commit c018963. The typical run of commit 101eb0f was not
-committed in its place, because with it the logic bench's band_correction case locks
-on band 8 without the expected correction. That case cuts every band's reach by the
-smaller of band 8's span below the preset voltage and band 9's span above it, and in
-the new table these are 46.1 and 40.7 MHz (47.9 and 48.5 MHz before), so band 8
-still reaches the case's target.
+the typical run of commit 101eb0f (``model/params.py`` on that run's
+``parameters.json``). With it the logic bench's band_correction case first locked
+on band 8 without the expected correction, because the case cut every band's reach
+by the smaller of band 8's span below the preset voltage and band 9's span above it
+(46.1 and 40.7 MHz in the new table). The case now uses band 8's own span, and the
+logic bench passes with the new file (Logic, Cases).
 
 Equations
 ---------

@@ -137,7 +137,8 @@ async def band_correction(dut, record):
     for label, reach, corrections in (("one correction", 0.55, 1), ("corrections exhausted", 0.3, 2)):
         wide = reshaped(base, 2.0, 1.0)
         step = frequency(wide, 8, middle) - frequency(wide, 9, middle)
-        span = min(frequency(wide, 8, middle) - frequency(wide, 8, low), frequency(wide, 9, high) - frequency(wide, 9, middle))
+        # band 8's own reach below the preset decides whether the target lies beyond it
+        span = frequency(wide, 8, middle) - frequency(wide, 8, low)
         shaped = reshaped(base, 2.0, reach * step / span)
         parameters = scaled(shaped, target / (frequency(shaped, 8, middle) - 0.6 * step))
         bench = Bench(dut, record, parameters)
