@@ -225,7 +225,7 @@ The worst corner is slow, at 0.457 ps against the specification's 1.5 ps and its
 
 .. figure:: plots/noise.png
 
-   Estimated phase noise of the 2.0 GHz clock by source at typical (schematic), from the run above, drawn by ``doc/plots/plot_noise.py`` from its ``phase_noise.csv``.
+   Estimated phase noise of the 2.0 GHz clock by source at typical (schematic), from the model bench run at typical on commit 101eb0f, drawn by ``doc/plots/plot_noise.py`` from its ``phase_noise.csv``.
 
 Assumptions and limits
 ----------------------
