@@ -72,8 +72,8 @@ control voltage.
      - rppd 1.4 kohm across the tank
      - loaded Q near 3 with the injection pair, for lock range
    * - tracking trim
-     - cap_cmim 74 fF a side
-     - centres the free-running error in the lock range at slow and -40 C
+     - cap_cmim 71 fF a side
+     - centres the free-running error between the slow corner and slow at -40 C
 
 Tracking
 --------
@@ -109,8 +109,11 @@ injection the injection pair conducts harder and the divider's tank
 frequency drops, so lock reaches further toward a fast divider. At typical
 the range is about -2% to +6% of ratio error, and the nearer edge is the low
 one. At slow and -40 C the drive is weakest and the range shrinks to about
--1.1% to +1%, nearly centred. The trim of 74 fF puts the free-running error
-near the centre of that narrow range at code 0, where the error is lowest.
+-1.1% to +1%, nearly centred. The free-running error also moves with
+temperature, and the divider runs up to 0.67% fast at slow and -40 C and up
+to 0.26% slow at the slow corner (105 C), where the VCO swing falls to
+0.51 V and the low edge comes within 0.33 to 0.67%. The trim of 71 fF places
+the error between those two cases.
 
 Bench
 -----
@@ -200,6 +203,88 @@ The bench takes 47 to 61 CPU-minutes a corner on this machine, about
 2.3 minutes a code and 15 minutes for the slip watch, and prints ``cpu_s``.
 Its entry in the configuration sets a time-out of 180 minutes.
 
+Results
+-------
+
+Schematic, bench ``ilfd``, with the earlier 74 fF trim, at the sign-off
+corners and at the two crossings of temperature and supply. The corner runs pin their own temperature and
+supply (for example ``signoff sim signoff/rudil.toml ilfd --corner slow --at
+temp=105 --at vdd=1.14 -j 1``), because the crossing rows of the bench would
+otherwise add their own runs. Margins are in % of ratio error, with the
+standard deviation from the measurement and, in brackets, the one that
+carries the misfit of the sine characteristic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+     - slow, -40 C
+     - fast, 105 C, 1.14 V
+   * - locked_bands
+     - 16
+     - 16
+     - FAST_LOCKED
+     - 16
+     - 16
+   * - margin_pct
+     - 1.68 +- 0.11 (0.73)
+     - 0.19 +- 0.25 (0.40)
+     - FAST_MARGIN
+     - 0.73 +- 0.03 (0.17)
+     - 0.81 +- 0.04 (0.54)
+   * - least margin at
+     - code 9, 0.35 V
+     - code 7, 0.85 V
+     - FAST_WHERE
+     - code 3, 0.35 V
+     - code 1, 0.35 V
+   * - nearer edge there
+     - low
+     - low
+     - FAST_EDGE
+     - high
+     - low
+   * - slips in the 0.5 us watch
+     - 0
+     - 0
+     - FAST_SLIPS
+     - 0
+     - 0
+   * - ratio error, lowest to highest
+     - -0.31 to +0.36%
+     - -0.26 to -0.09%
+     - FAST_ERROR
+     - -0.21 to +0.67%
+     - -0.27 to 0.00%
+   * - VCO swing at code 8, 0.6 V (least)
+     - 0.92 V (0.89 V)
+     - 0.59 V (0.51 V)
+     - FAST_VSWING
+     - 0.75 V (0.73 V)
+     - 0.88 V (0.86 V)
+   * - divider swing at code 8, 0.6 V (least)
+     - 0.74 V (0.70 V)
+     - 0.64 V (0.53 V)
+     - FAST_ISWING
+     - 0.62 V (0.55 V)
+     - 0.70 V (0.66 V)
+   * - cpu_s
+     - 2498
+     - 3013
+     - FAST_CPU
+     - 3650
+     - 2824
+
+The crossing runs were made on the present circuits with the bench before
+its check mode was split by side, which does not change a sweep. At slow
+the margin falls short of the specification's 0.5% at seven points (codes 6
+and 7 at every control voltage, and code 12 at 0.85 V). The trim is now
+71 fF, and the note "Margin at the slow corner" gives the cause and the
+runs that support the change.
+
 Design notes
 ------------
 
@@ -271,6 +356,26 @@ Phase-rate fit, not adopted
   with the step, 0.47, 0.51 and 0.64% at 3, 4 and 6 ps. The bench keeps the
   settled fit.
 
+Margin at the slow corner
+  With the 74 fF trim the slow corner (ss, 105 C, 1.14 V) gave a margin of
+  0.19 +- 0.25% at code 7 and 0.85 V, and seven points fell short of 0.5%,
+  all on the low edge. The VCO swing there is only 0.51 to 0.63 V, so the
+  injection is weak and the low edge sits at -0.33 to -0.67%, while the
+  divider runs 0.09 to 0.26% slow. At slow and -40 C the divider runs fast
+  instead and the high edge is the nearer one, so the trim must split the
+  difference between the two. Attempts, all schematic, bench ``ilfd``:
+
+  #. 74 fF (full runs, results table). Slow 0.19% at code 7 and 0.85 V,
+     slow and -40 C 0.73% at code 3 and 0.35 V.
+  #. 71 fF, codes 6 and 7 at the slow corner (``ILFD_CODES='6 7'
+     ILFD_WATCH=0``, 3 code runs). Ratio error +0.005 to +0.030%, margins
+     0.57 to 0.68%, least 0.567 +- 0.036% at code 7 and 0.85 V. Codes 3 and
+     4 at slow and -40 C (``ILFD_CODES='3 4'``). Ratio error +0.16 to
+     +0.43%, margins 0.61 to 0.73%, least 0.610 +- 0.017% at code 3 and
+     0.6 V. The trim moves the ratio error by about 0.054% a femtofarad.
+     This is the present design. The full runs at every corner have not
+     been repeated with it.
+
 Attempts at the crossed corners
   All runs are schematic, bench ``ilfd`` or a sweep of the same circuit, at
   slow and -40 C unless said.
@@ -289,4 +394,4 @@ Attempts at the crossed corners
      0.6 V (divider vtune sweeps held 12 ns a step).
   #. As 4 with a 77 fF trim. Margin 0.30% at code 0 and 0.35 V, the lower
      edge now the nearer one.
-  #. As 4 with a 74 fF trim: the present design, results above.
+  #. As 4 with a 74 fF trim. The full runs in the results table.
