@@ -199,8 +199,9 @@ the injection phase moves by less than 0.01 cycle over its last 15 ns. The
 bracket is then halved three times. ``ILFD_SIDES`` (``low``, ``high`` or
 both) picks the edges. The check is run outside CI.
 
-The bench takes 47 to 61 CPU-minutes a corner on this machine, about
-2.3 minutes a code and 15 minutes for the slip watch, and prints ``cpu_s``.
+The bench takes 42 to 61 CPU-minutes a corner on this machine (results
+below), about 2.3 minutes a code and 11 to 15 minutes for the slip watch,
+and prints ``cpu_s``.
 Its entry in the configuration sets a time-out of 180 minutes.
 
 Results
@@ -226,55 +227,55 @@ carries the misfit of the sine characteristic.
    * - locked_bands
      - 16
      - 16
-     - FAST_LOCKED
+     - 16
      - 16
      - 16
    * - margin_pct
      - 1.68 +- 0.11 (0.73)
      - 0.19 +- 0.25 (0.40)
-     - FAST_MARGIN
+     - 1.01 +- 0.09 (0.39)
      - 0.73 +- 0.03 (0.17)
      - 0.81 +- 0.04 (0.54)
    * - least margin at
      - code 9, 0.35 V
      - code 7, 0.85 V
-     - FAST_WHERE
+     - code 8, 0.35 V
      - code 3, 0.35 V
      - code 1, 0.35 V
    * - nearer edge there
      - low
      - low
-     - FAST_EDGE
+     - low
      - high
      - low
    * - slips in the 0.5 us watch
      - 0
      - 0
-     - FAST_SLIPS
+     - 0
      - 0
      - 0
    * - ratio error, lowest to highest
      - -0.31 to +0.36%
      - -0.26 to -0.09%
-     - FAST_ERROR
+     - -1.13 to -0.03%
      - -0.21 to +0.67%
      - -0.27 to 0.00%
    * - VCO swing at code 8, 0.6 V (least)
      - 0.92 V (0.89 V)
      - 0.59 V (0.51 V)
-     - FAST_VSWING
+     - 1.19 V (1.11 V)
      - 0.75 V (0.73 V)
      - 0.88 V (0.86 V)
    * - divider swing at code 8, 0.6 V (least)
      - 0.74 V (0.70 V)
      - 0.64 V (0.53 V)
-     - FAST_ISWING
+     - 0.86 V (0.82 V)
      - 0.62 V (0.55 V)
      - 0.70 V (0.66 V)
    * - cpu_s
      - 2498
      - 3013
-     - FAST_CPU
+     - 2679
      - 3650
      - 2824
 
@@ -374,7 +375,8 @@ Margin at the slow corner
      +0.43%, margins 0.61 to 0.73%, least 0.610 +- 0.017% at code 3 and
      0.6 V. The trim moves the ratio error by about 0.054% a femtofarad.
      This is the present design. The full runs at every corner have not
-     been repeated with it.
+     been repeated with it. At typical, fast and fast, 105 C and 1.14 V the
+     nearer edge is the low one, so the higher error widens their margins.
 
 Attempts at the crossed corners
   All runs are schematic, bench ``ilfd`` or a sweep of the same circuit, at
