@@ -87,7 +87,7 @@ def closed_deck(env, name, code, icp, kick):
     bits = [(code >> bit) & 1 for bit in range(4)]
     hold = START + (HOLD_CYCLES + 0.75) * PERIOD
     release = hold + 0.2e-9
-    span = 2.1 * PERIOD
+    span = 3.1 * PERIOD
     stop = hold + 3 * PERIOD + CLOSED_TIME
     lines = [
         f"rudil closed loop {name}, band {code}",
@@ -116,7 +116,7 @@ def closed_deck(env, name, code, icp, kick):
         "* 1 gohm from every node keeps the operating point well posed at 1 na, far below the pump's current",
         ".option rshunt=1e9",
         f".tran 1p {stop:.6e} 0 {1 / (RATIO * F_REF * STEPS_PER_CYCLE):.4e}",
-        ".save " + " ".join(PROBES.values()),
+        ".save " + " ".join(PROBES.values()) + " v(ref_src)",
         ".control",
         "set filetype=binary",
         "set numdgt=12",
