@@ -377,6 +377,11 @@ Margin at the slow corner
      This is the present design. The full runs at every corner have not
      been repeated with it. At typical, fast and fast, 105 C and 1.14 V the
      nearer edge is the low one, so the higher error widens their margins.
+     The drift run on codes 3 and 4 at the slow corner, at 0.25 and 0.95 V,
+     gives 0.41 to 0.47% to a low edge fitted at -0.40 to -0.47% (Held-code
+     drift), so the slow corner is not yet shown to reach 0.5% on every code
+     with this trim. The fitted low edge of those codes moved by up to 0.8%
+     between runs, which is the misfit of the sine characteristic.
 
 Attempts at the crossed corners
   All runs are schematic, bench ``ilfd`` or a sweep of the same circuit, at
