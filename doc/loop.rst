@@ -248,7 +248,7 @@ Full transistor runs
 
 ``make loop-full`` runs the ``loop_full`` bench (``bench/loop_full.toml``, ``python3 bench/loop_full.py``) at each corner. It searches the band on the oscillator, divider and buffer alone at the preset level, then runs the whole transistor deck on preset, closes the loop by the release of preset with the 200 ps step in the first comparison, and runs 0.9 us after closing at 50 steps a VCO cycle. It is judged by the same lock rule, and the model is compared with it as with the settling run.
 
-The full runs were started at the three corners on the pump's final circuit and did not give a result. The reference is placed after the start-up from two measurements on the waveform (the reference buffer's delay and the feedback period), and neither could be made. The deck did not save the reference source's node, and the window before the stop held only two of the three feedback rises that the period needs. The reference therefore stayed where the start-up left it, and the slow run ended after nearly two CPU-hours with the bench's failure on those measurements. The typical and fast runs had the same deck and were stopped after about 118 CPU-minutes. The deck now saves the node and looks back 3.1 reference periods, and ``tests/test_loop_full.py`` checks that every measured vector is saved and that the window holds the rises it needs. The full runs have not been repeated since, so no full-run figure or model comparison for the present circuits is recorded.
+The full runs were started at the three corners on the pump's final circuit and did not give a result. The reference is placed after the start-up from two measurements on the waveform (the reference buffer's delay and the feedback period), and neither could be made. The deck did not save the reference source's node, and the window before the stop held only two of the three feedback rises that the period needs. The reference therefore stayed where the start-up left it, and the slow run ended after nearly two CPU-hours with the bench's failure on those measurements. The typical and fast runs had the same deck and were stopped after about 118 CPU-minutes. The deck now saves the node and looks back 3.1 reference periods, and ``tests/test_loop_full.py`` checks that every measured vector is saved and that the window holds the rises it needs. A development run of the corrected deck at typical, stopped five reference periods after the hold, placed the reference (buffer delay 80 ps) and gave 203.0 ps at the first comparison (whole deck, schematic, 489 CPU-seconds). The full runs have not been repeated since, so no full-run figure or model comparison for the present circuits is recorded.
 
 The last full runs that finished were made before the pump's final change and before the loop was closed by preset alone. They locked at typical and fast (static phase error -28.8 and -17.5 ps, 62 and 65 CPU-minutes) and missed the lock rule at slow, where the error settled only 862 ns after closing (full run, schematic).
 
