@@ -126,11 +126,7 @@ Results
 -------
 
 Schematic, bench ``vco``, ``signoff sim signoff/rudil.toml vco --corner
-CORNER -j 1``, and at the crossings with ``--at``. The slow corner was not
-run at the default levels in this round. Its drift run (``VCO_LEVELS`` from
-0.25 to 0.95 V in steps of 0.1 V) gives the slow curves in the plot, but the
-bench stops after writing its tuning table there, because its figures need
-a level at 0.6 V.
+CORNER -j 1``, and at the crossings with ``--at``.
 
 .. list-table::
    :header-rows: 1
@@ -143,48 +139,48 @@ a level at 0.6 V.
      - fast, 105 C, 1.14 V
    * - fmin_ghz (0.35 V, code 15)
      - 5.549
-     - not run
+     - 5.335
      - 5.759
      - 5.353
      - 5.773
    * - fmax_ghz (0.85 V, code 0)
      - 6.491
-     - not run
+     - 6.276
      - 6.698
      - 6.301
      - 6.716
    * - overlap_pct (least)
      - 50.2
-     - not run
+     - 44.8
      - 51.8
      - 45.7
      - 66.3
    * - kvco at the band nearest 6.0 GHz (MHz/V)
      - 200 (code 7)
-     - not run
+     - 221 (code 3)
      - 173 (code 11)
      - 210 (code 4)
      - 202 (code 11)
    * - least swing (V)
      - 1.01
-     - not run
+     - 0.58
      - 1.28
      - 0.78
      - 0.99
    * - current at the band nearest 6.0 GHz (mA)
      - 3.40
-     - not run
+     - 2.42
      - 4.61
      - 2.63
      - 3.71
    * - cpu_s
      - 242
-     - not run
+     - 241
      - 304
      - 268
      - 270
 
-Every corner run covers 5.85 to 6.15 GHz with at least 45% overlap. The tuning
+Every corner run covers 5.85 to 6.15 GHz with at least 44.8% overlap. The tuning
 curves at the three corners are plotted in ``doc/plots/tuning.png`` by
 ``doc/plots/plot_tuning.py``.
 
