@@ -73,8 +73,33 @@ Results
      - 268 s, 3650 s
      - 270 s, 2824 s
 
-The VCO and divider benches were not run at slow_bcs and fast_wcs in this
-round. The runs above are ``signoff sim signoff/rudil.toml vco --corner slow
+The divider bench was not run at slow_bcs and fast_wcs in this round. The
+VCO bench there (``signoff sim CONFIG vco --corner slow_bcs,fast_wcs -j 1``)
+gives the following.
+
+.. list-table:: VCO at the passives crossings (schematic, bench ``vco``)
+   :header-rows: 1
+
+   * - Figure
+     - slow_bcs
+     - fast_wcs
+   * - VCO range
+     - 5.817 to 6.780 GHz
+     - 5.310 to 6.229 GHz
+   * - least band overlap
+     - 56.5%
+     - 45.0%
+   * - least VCO swing
+     - 0.86 V
+     - 0.98 V
+   * - VCO current at the band nearest 6 GHz
+     - 3.29 mA
+     - 3.18 mA
+   * - bench CPU time
+     - 272 s
+     - 267 s
+
+The temperature crossings above are ``signoff sim signoff/rudil.toml vco --corner slow
 --at temp=-40 -j 1`` and the same for ``ilfd``, and their counterparts with
 ``--corner fast --at temp=105 --at vdd=1.14``. The divider figures are with
 the earlier 74 fF trim.
