@@ -99,9 +99,9 @@ gives the following.
      - 272 s
      - 267 s
 
-The temperature crossings above are ``signoff sim signoff/rudil.toml vco --corner slow
---at temp=-40 -j 1`` and the same for ``ilfd``, and their counterparts with
-``--corner fast --at temp=105 --at vdd=1.14``. The divider figures are with
+The first table comes from ``signoff sim signoff/rudil.toml vco --corner
+slow --at temp=-40 -j 1``, the same command for ``ilfd``, and both again
+with ``--corner fast --at temp=105 --at vdd=1.14``. The divider figures are with
 the earlier 74 fF trim.
 
 .. list-table:: Bias block at the crossings (schematic, bench ``bias``)
