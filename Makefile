@@ -4,7 +4,7 @@ CORNER ?= typical
 CORNERS ?= typical,slow,fast
 JOBS ?= 1
 
-.PHONY: all requirements test signoff sim plots corners loop-full model-params clean
+.PHONY: all requirements test signoff sim plots corners loop-full ilfd-check model-params clean
 
 all: test
 
@@ -25,6 +25,10 @@ sim:
 # full transistor loop, outside CI
 loop-full:
 	signoff sim bench/loop_full.toml loop_full --corner $(CORNERS) -j $(JOBS) --out build/signoff/loop_full
+
+# divider lock edges found by stepping the drive at codes 0, 8 and 15, outside CI
+ilfd-check:
+	ILFD_MODE=check ILFD_CODES='0 8 15' signoff sim signoff/rudil.toml ilfd --corner slow --at temp=-40 --at vdd=1.14 -j $(JOBS) --out build/signoff/ilfd_check
 
 # loop model parameters at typical for the logic bench
 model-params:

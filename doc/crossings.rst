@@ -207,7 +207,10 @@ crossings in runs px_slow and px_fast of the same pump.
      - -67.2 dBc
      - -72.6 dBc
    * - corrected duty (dcc)
-     - not run
-     - not run
+     - 49.83% to 49.99%, codes 36 and 44
+     - 49.58% to 49.84%, codes 33 and 41
      - 49.99%, code 40
      - 49.74%, code 30
+
+The duty corrector at the two temperature crossings is from its own bench with two
+mismatch samples each (seeds 1 and 2), described in Duty-cycle corrector and duty comparator, Measured figures.
