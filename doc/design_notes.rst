@@ -16,7 +16,7 @@ With the first detector, up and down were both on for about 80 ps and did not re
 Dummy injection pair and centring
 ---------------------------------
 
-The VCO was first centred with a 4 um dummy injection pair and a 30 fF stand-in for the divider's input, while the divider's injection pair had grown to 80 um and its input to 66 fF a side. In the loop this put 6.0 GHz on band 4 instead of band 7, and the slow corner's top frequency would have fallen below 6.15 GHz. The dummy pair now has the injection pair's size (about 37 fF of drain capacitance at 1.2 V, from an AC run), the ``vco`` bench loads the tank with 66 fF, the fixed MIM of both banks is 76 fF smaller, and the divider's tracking trim grows from 32 fF to 72 fF a side to keep the two tanks equal. The ``vco`` and ``ilfd`` benches then met their rows at all three corners. A 52 fF trim that centred the divider in its code-8 lock range lost one band at slow and was not kept (``doc/blocks/ilfd.rst``).
+The VCO was first centred with a 4 um dummy injection pair and a 30 fF stand-in for the divider's input, while the divider's injection pair had grown to 80 um and its input to 66 fF a side. In the loop this put 6.0 GHz on band 4 instead of band 7, and the slow corner's top frequency would have fallen below 6.15 GHz. The dummy pair now has the injection pair's size (about 37 fF of drain capacitance at 1.2 V, from an AC run), the ``vco`` bench loads the tank with 66 fF, the fixed MIM of both banks is 76 fF smaller, and the divider's tracking trim grows from 32 fF to 72 fF a side to keep the two tanks equal. The ``vco`` and ``ilfd`` benches then met their rows at all three corners. A 52 fF trim that centred the divider in its code-8 lock range lost one band at slow and was not kept (Divide-by-3 injection-locked divider).
 
 VCO gain above the loop's design value
 --------------------------------------

@@ -15,7 +15,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - 1
      - Filter of 9 kOhm, 23 pF and 2 pF with 400 uA and 150 MHz/V peaks 1.85 dB at typical and 2.4 dB at 111 MHz/V, since a zero at a quarter of the crossover always peaks near 1.8 dB.
      - breaks peaking
-     - 10 kOhm, 45 pF and 1.2 pF, then rescaled from the measured VCO gain (see the filter section of ``doc/loop.rst``).
+     - 10 kOhm, 45 pF and 1.2 pF, then rescaled from the measured VCO gain (Bias, charge pump, loop filter and window comparators, Loop filter).
      - Model bench rows bandwidth and peaking at every corner (Loop model, Results).
    * - 2
      - One count in a 128-cycle window is 0.7 of a band step, so a tie between two bands can rail vtune while the count still reads 128 and lock is declared.
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - Four 128-cycle lock windows take 5.1 us, and the sequence totals 13.6 to 15.5 us against 15 us.
      - risks lock time
      - Search windows of 64, 64, 128 and 128 cycles (see case 15), two 64-cycle lock windows, and the duty trim in parallel.
-     - Model bench row lock_time at every corner, from the RTL in Icarus around the model (8.24 us at typical). The search takes 5.05 us of it, against 4.2 us in the plan, because each window has its own overhead (Logic, Lock time).
+     - Model bench row lock_time at every corner, from the RTL in Icarus around the model (8.24 us at typical). The search takes 5.05 us of it, against 4.2 us in the plan, because each window has its own overhead (Control logic, Start-up timing).
    * - 5
      - In lock the reference and feedback edges coincide at the dividers, so counts read 127 to 129 from the window phase alone.
      - false calibration failures and relocks
@@ -81,7 +81,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - A part locked cold at vtune 0.83 V drifts past 0.85 V as it warms, and two window checks would declare loss of lock and restart the search on a running clock, since acceptance and loss share one threshold.
      - false relock in the field
      - Loss of lock is judged on the 128-cycle count alone. vwin at 0.35 V and 0.85 V gates acceptance and the band correction only, and out of window in lock sets a drift flag in STATUS. The loop and divider must then work with a held code over 0.25 to 0.95 V.
-     - Logic bench case drift_in_lock, and the held-code drift run of the model (Loop model, Drift) and of the divider (Held-code drift).
+     - Logic bench case drift_in_lock, and the held-code drift run of the model (Loop model, Held-code drift) and of the divider (Held-code drift, Divider).
    * - 15
      - A 32-cycle first window can read a VCO 2.95% slow as on target, and the search then ends where two corrections cannot reach a good code.
      - calibration fails with a good code available
@@ -106,17 +106,17 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The 200 ps step grew to 713 ps and stayed there for 150 ns after closing. The pump was enabled at the closing edge, and its servo slewed 1 pF from the rail on 2 uA, so the switch nodes shared charge with vctrl at every pulse.
      - breaks lock at slow, and the step response
      - The pump and its servo start with the bias. Preset holds vtune at the middle tap and the detector in reset (the hold input of pfd), and closing the loop is the release of preset alone.
-     - Loop bench settling run and ``make loop-full`` at three corners, both with peak_error_ps, and the lock rows (Closed loop).
+     - Loop bench settling run with peak_error_ps and the lock rows at three corners (Closed loop). ``make loop-full`` at three corners has not yet completed on the present circuits.
    * - 20
      - Static phase error at slow was 46.6 ps against 40 ps, and the loop's settled error at typical had the opposite sign to the pump bench's, because the up and down drives had unequal chains and the bench did not drive and load the pump as the loop does.
      - breaks phase_error, and the bench does not represent the loop
      - Four equal three-stage switch drivers, a buffered feedback input with the reference's wire, and a pump bench with the loop's code, drive and loads.
-     - Pump bench rows phase_error and phase_error_mismatch at three corners (Charge pump and detector). The planted fault ``cp_slow_up_edge`` weakens one chain.
+     - Pump bench rows phase_error and phase_error_mismatch at three corners (Bias, charge pump, loop filter and window comparators, Results). The planted fault ``cp_slow_up_edge`` weakens one chain.
    * - 21
      - At slow and -40 C the VCO tail fell to 2.0 mA and 9 of 16 bands lost lock, and at fast, 105 C and 1.14 V the divider ran 1.34% slow and 4 bands lost lock.
      - breaks divider lock at the crossings
      - Oscillator tails from the vdd/R reference with a band-weighted VCO tail, weak pull-ups on the off bank plates, a 2 kOhm varactor feed and a centred trim.
-     - ilfd bench rows divider_lock and margin at every corner, and the crossing rows divider_lock_cold, margin_cold, divider_lock_hot and margin_hot (Injection-locked divider, Crossings).
+     - ilfd bench rows divider_lock and margin at every corner, and the crossing rows divider_lock_cold, margin_cold, divider_lock_hot and margin_hot (Divide-by-3 injection-locked divider, Results; Crossed corners).
    * - 22
      - The full transistor loop took 62 to 70 core-minutes a corner, and a fresh-clone CI took about 480 core-minutes and failed on its time-outs.
      - CI cannot land
@@ -131,7 +131,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The CI table priced the dcc bench's 30 runs at under 50 s each against about 450 s, and the layout fault had no line.
      - CI past 120 minutes on 2 cores
      - Each search decision of the dcc bench comes from a short transient at the visited code with the averaging nodes started settled, and the table is checked against one timed run of each bench.
-     - dcc bench cost (Duty-cycle corrector, Bench cost) and CI cost.
+     - dcc bench cost (Duty-cycle corrector and duty comparator, Measured figures) and CI cost.
    * - 25
      - Counting thirty VCO cycles inside each reference cycle gives 31 whenever a VCO edge sits within the added offset of a reference edge.
      - lock rows fail on a sound design

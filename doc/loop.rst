@@ -3,7 +3,7 @@ Closed loop
 
 Rudil's loop is a type-II charge-pump loop with a division ratio of 30. The tristate detector drives the current-steering pump, the pump charges the second-order rppd and cap_cmim filter, and the filter's output is vtune, which tunes both the VCO and the divider's replica tank. The logic sets the band code and the pump code. Preset holds the loop open. It ties vtune and the filter's C1 node to the middle tap of the filter's divider and holds the detector in reset. The pump and its replica servo run from Start with en, so the servo has settled long before the loop closes. Closing the loop is the release of preset alone. The detector then starts on the next falling reference edge, and the next rising reference edge is the first comparison.
 
-The filter values and the pump code are given on the pump page (Charge pump, Loop filter). The bandwidth and peaking rows belong to the model bench, which takes them over every band and control voltage that the logic accepts (Loop model, Closed-loop response).
+The filter values and the pump code are given in Bias, charge pump, loop filter and window comparators, Loop filter. The bandwidth and peaking rows belong to the model bench, which takes them over every band and control voltage that the logic accepts (Loop model, Closed-loop response).
 
 Lock on transistors
 -------------------

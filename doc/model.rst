@@ -15,7 +15,7 @@ the typical run of commit 101eb0f (``model/params.py`` on that run's
 on band 8 without the expected correction, because the case cut every band's reach
 by the smaller of band 8's span below the preset voltage and band 9's span above it
 (46.1 and 40.7 MHz in the new table). The case now uses band 8's own span, and the
-logic bench passes with the new file (Logic, Cases).
+logic bench passes with the new file (Control logic, Cases).
 
 Equations
 ---------

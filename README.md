@@ -13,23 +13,29 @@ Rudil is a 6.0 GHz integer-N clock generator on IHP SG13G2 at 1.2 V for the cloc
 
 ## Results
 
-Every figure below comes from the schematic netlists of the first-cut blocks, simulated with ngspice 45 by `signoff sim` on the bench named, at the corner named (typical: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 105 C, wcs passives; fast: ff, 1.26 V, -40 C, bcs passives). None comes from a layout or from the time-domain model, which are not built yet. `signoff/pending` lists every row that is not met yet.
+Every figure below comes from ngspice 45 through `signoff sim` on the bench named, at the corner named (typical: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 105 C, wcs passives; fast: ff, 1.26 V, -40 C, bcs passives), on the schematic netlists. Rows marked (model) come from the edge-by-edge loop model that the model bench fits to block runs at the same corner. Nothing comes from a layout yet. `signoff/pending` lists every row that is not met and every part that is not built.
 
 | Specification row | Limit | Figure | Run |
 |---|---|---|---|
-| Lowest VCO frequency | at most 5.85 GHz | 5.549 / 5.330 / 5.780 GHz | `vco`, typical / slow / fast |
-| Highest VCO frequency | at least 6.15 GHz | 6.485 / 6.255 / 6.722 GHz | `vco`, typical / slow / fast |
-| Band overlap | at least 25% of a step | 65.2 / 43.1 / 92.1% | `vco`, typical / slow / fast |
-| Divide-by-3 locked, bands | 16 | 16 / 16 / 16 | `ilfd`, typical / slow / fast |
-| Static phase error, pump code 1 | at most 40 ps | 12.6 / 46.6 / 12.1 ps (slow unmet) | `pump`, typical / slow / fast |
-| Static phase error, 10 mismatch samples | at most 40 ps | 10.9 to 30.2 ps | `pump`, typical |
-| Reference spur | at most -42 dBc | -66.0 / -64.1 / -68.1 dBc | `pump`, typical / slow / fast |
-| Duty after trim, 10 samples | 48.5 to 51.5% | 49.84 to 50.32% | `dcc`, typical |
-| Closed loop on transistors locks | locked | 1 (200 ps step settled to -28.8 ps, three VCO cycles in every divider cycle) | `loop`, typical |
-| Power in lock | at most 36 mW | 13.3 mW | `loop`, typical |
-| Bandwidth, peaking, jitter, lock time, model agreement | | not measured | the model is not built yet |
+| Lowest VCO frequency | at most 5.85 GHz | 5.549 / 5.335 / 5.759 GHz | `vco`, typical / slow / fast |
+| Highest VCO frequency | at least 6.15 GHz | 6.491 / 6.276 / 6.698 GHz | `vco`, typical / slow / fast |
+| Band overlap | at least 25% of a step | 50.2 / 44.8 / 51.8% | `vco`, typical / slow / fast |
+| Divide-by-3 locked, bands | 16 | 16 at every corner and both crossings | `ilfd`, typical / slow / fast, slow at -40 C, fast at 105 C and 1.14 V |
+| Divider lock margin (project row) | at least 0.5% | 1.42 / 0.36 / 0.69% (slow unmet), 0.59% at slow and -40 C, 1.03% at fast, 105 C and 1.14 V | `ilfd`, the same five runs |
+| Static phase error, pump code 1 | at most 40 ps | 7.5 / 11.7 / 5.4 ps | `pump`, typical / slow / fast |
+| Static phase error, 10 mismatch samples | at most 40 ps | -1.6 to +24.2 ps | `pump`, typical |
+| Reference spur | at most -42 dBc | -71.9 / -71.8 / -69.5 dBc | `pump`, typical / slow / fast |
+| Duty after trim, 10 samples a corner | 48.5 to 51.5% | 49.50 to 50.13% | `dcc`, typical, slow and fast |
+| Loop bandwidth (model) | 3 to 6 MHz | 3.64 to 5.33 / 3.56 to 5.63 / 3.46 to 4.42 MHz | `model`, typical / slow / fast |
+| Peaking (model) | at most 1.5 dB | 0.96 / 0.85 / 1.15 dB | `model`, typical / slow / fast |
+| Integrated jitter, 10 kHz to 100 MHz (model estimate) | at most 1.5 ps | 0.38 / 0.46 / 0.45 ps | `model`, typical / slow / fast |
+| Lock time from reset release (model and RTL) | at most 15 us | 8.24 / 9.47 / 8.24 us | `model`, typical / slow / fast |
+| Closed loop locks on transistors (two-run method) | locked | 1 / 1 / 1 | `loop`, typical / slow / fast (settling run with a behavioural oscillator, then ten cycles of the whole transistor deck) |
+| Model against the settling run | at most 20% | 19.9 / 48.1 / 15.9% (slow unmet) | `loop`, typical / slow / fast |
+| Power in lock | at most 36 mW | 15.0 mW | `loop`, typical (ten transistor cycles) |
+| Logic bench | no failure | 0 failures in 17 cases, 0 unknown output bits | `logic` |
 
-The closed-loop figures are described in `doc/loop.rst`, the blocks in `doc/blocks/`, the runs at the crossed corners in `doc/crossings.rst`, the design review in `doc/design_review.rst` and the failures met on the way in `doc/design_notes.rst`.
+The pages in `doc/` are VCO; Divide-by-3 injection-locked divider; Bias, charge pump, loop filter and window comparators; Dividers and detector; Duty-cycle corrector and duty comparator; Closed loop; Loop model; Random jitter estimate; Control logic; Crossed corners; Held-code drift; CI cost; Design review; and Design notes.
 
 ## Use
 
@@ -37,22 +43,23 @@ Two commands do all the set-up and work. Both need the tools listed below on the
 
 | Command | What it does |
 |---|---|
-| `make signoff` | runs `signoff run` on every configuration in `signoff/` and prints the open items |
-| `make test` | runs the project's own tests (measurement code and the linear loop model) |
+| `make signoff` | installs the Python requirements, runs `signoff run` on every configuration in `signoff/` and prints the open items |
+| `make test` | installs the Python requirements and runs the project's own tests (measurement code, model, window polarity) |
 
-`make sim BENCH=loop CORNER=typical` runs one bench at one corner while designing. `make plots` remakes the tuning-curve and lock-transient plots in `doc/plots/` from fresh runs. `make corners` runs the vco, ilfd and loop benches at all three corners.
+`make sim BENCH=loop CORNER=typical` runs one bench at one corner while designing. `make loop-full` runs the whole transistor loop from preset at the three corners (about an hour a corner, outside CI). `make model-params` renews `model/typical.json` from the model bench at typical. `make plots` remakes the tuning-curve, phase-noise and lock-transient plots in `doc/plots/` from fresh runs. `make corners` runs the analog benches at all three corners.
 
 Rudil is signed off by `signoff`, the project's sign-off command, which must be installed and on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 
-Tools: ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, pytest and matplotlib (`requirements.txt`). `.ci/run` installs the Python packages and runs `make test` and `signoff run` on each configuration.
+Tools: ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with numpy, pytest, matplotlib and cocotb (`requirements.txt`). `.ci/run` installs make, patch and the Python packages, runs `make test` and `signoff run` on each configuration, and prints its wall minutes and core-minutes.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `analog/` | one hand-written SPICE subcircuit a block, the coil model and the parents `vco`, `ilfd` and `rudil` |
-| `bench/` | ngspice decks and command benches, and the measurement code they share (`measure.py`) |
-| `model/` | the linear loop model used to size the filter |
+| `bench/` | ngspice decks and command benches, the measurement code they share, and the cocotb logic bench (`logic_tb/`) |
+| `model/` | the edge-by-edge loop model, its parameter loader, the linear response used to size the filter, and `typical.json` |
+| `rtl/` | the SystemVerilog logic, one module a file |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code and model, with their inputs in `tests/cases/` |
+| `tests/` | tests of the measurement code and model with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | block pages, the loop page, the design review, design notes and plots with their generators |
