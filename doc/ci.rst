@@ -32,9 +32,9 @@ is the architecture's.
    * - ilfd
      - 16 codes at 3 control voltages, each at two known detunings, and a 0.5 us
        slip watch, at 3 corners and the 2 crossings
-     - 2498, 3013 and 2679 s at typical, slow and fast, 3650 and 2824 s at
-       slow and -40 C and at fast, 105 C and 1.14 V (74 fF trim)
-     - about 244
+     - 2710, 3427 and 2974 s at typical, slow and fast, 3670 and 2818 s at
+       slow and -40 C and at fast, 105 C and 1.14 V (commit 626f1ea)
+     - 260
      - 24 and 16
    * - pump
      - equilibrium at 3 control voltages, 3 corners, 10 mismatch samples at typical
@@ -48,8 +48,8 @@ is the architecture's.
      - 24
    * - model
      - block runs, noise estimate, model, RTL lock runs in Icarus, 3 corners
-     - 459, 407 and 488 s at typical, slow and fast (commit 101eb0f)
-     - 22.6
+     - 450, 438 and 500 s at typical, slow and fast (commit 94e5546)
+     - 23.1
      - 18
    * - loop
      - block runs, settling run, ten transistor cycles, 3 corners
@@ -73,8 +73,8 @@ is the architecture's.
      - 0.2
      - 
 
-The timed runs add up to about 390 core-minutes, about twice the budget, and the
-divider bench alone takes about 244 of them. On this build machine (8 cores) CI
+The timed runs add up to about 405 core-minutes, about twice the budget, and the
+divider bench alone takes 260 of them. On this build machine (8 cores) CI
 still ends within its 120 minutes, because the longest single run (the divider at
 slow and -40 C, about an hour) sets its length. On a machine with two cores it would
 not. The loop bench is over its allocation too. At slow its settling run needs 363

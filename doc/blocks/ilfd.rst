@@ -383,6 +383,52 @@ Margin at the slow corner
      with this trim. The fitted low edge of those codes moved by up to 0.8%
      between runs, which is the misfit of the sine characteristic.
 
+  Full runs with the 71 fF trim (schematic, commit 626f1ea, bench ``ilfd``
+  at the three corners and both crossings, one run each) gave the margins
+  below. Slow keeps seven points under 0.5%, now on codes 0 to 2 at the low
+  edge, so attempt 2 moved the least margin from code 7 to code 0 without
+  meeting the row.
+
+  .. list-table:: Least margin with the 71 fF trim
+     :header-rows: 1
+
+     * - Corner
+       - Margin
+       - At
+       - Ratio error, lowest to highest
+       - cpu_s
+     * - typical
+       - 1.42 +- 0.11%
+       - code 14, 0.35 V, low edge
+       - -0.15 to +0.48%
+       - 2710
+     * - slow
+       - 0.36 +- 0.07%
+       - code 0, 0.85 V, low edge
+       - -0.08 to +0.05%
+       - 3427
+     * - fast
+       - 0.69 +- 0.10%
+       - code 8, 0.35 V, low edge
+       - -0.99 to +0.09%
+       - 2974
+     * - slow, -40 C
+       - 0.59 +- 0.03%
+       - code 6, 0.35 V, high edge
+       - -0.05 to +0.79%
+       - 3670
+     * - fast, 105 C, 1.14 V
+       - 1.03 +- 0.04%
+       - code 0, 0.35 V, low edge
+       - -0.11 to +0.13%
+       - 2818
+
+  The trim moves the error toward the high edge by 0.054% a femtofarad, so
+  the margin gained at slow is lost at slow and -40 C, where the high edge is
+  the nearer one. Their least margins add to 0.95%, so no trim gives both
+  0.5%. The mend needs a wider lock range at slow, where the VCO swing of
+  0.51 to 0.63 V gives the weakest injection.
+
 Attempts at the crossed corners
   All runs are schematic, bench ``ilfd`` or a sweep of the same circuit, at
   slow and -40 C unless said.
