@@ -30,13 +30,17 @@ DRIFT_STEP = 100e-12
 DRIFT_CYCLES = 400
 
 
-def measure_parameters(env, cpu):
-    """Every block measured at the corner and fitted into the model's parameters."""
+def measure_parameters(env, cpu, whole=True):
+    """Every block measured at the corner and fitted into the model's parameters. Without
+    whole, only the band that holds 6.0 GHz is ramped, the divider's lock range need cover
+    only that band, and the replica servo is measured, which is what the loop bench's runs
+    use."""
     low, high, preset = blocks.window_taps(env, cpu)
-    table, points, centre, ramped = blocks.tuning_table(env, (low, high), cpu)
+    table, points, centre, ramped = blocks.tuning_table(env, (low, high), cpu, whole)
     errors, free_points = blocks.ratio_errors(env, table, centre, cpu)
-    below, above = blocks.lock_range(env, centre, free_points[centre], cpu)
-    pump, on_time = blocks.pump_table(env, cpu)
+    below, above = blocks.lock_range(env, centre, free_points[centre], cpu, table,
+                                     errors if whole else errors[max(centre - 1, 0):centre + 2])
+    pump, on_time = blocks.pump_table(env, cpu, servo=not whole)
     r, c1, c2 = blocks.loop_filter(env, cpu)
     delay = blocks.divider_delay(env, cpu)
     blocks.log(f"filter {r / 1e3:.2f} kohm, {c1 * 1e12:.2f} pF, {c2 * 1e12:.3f} pF; "
@@ -49,7 +53,8 @@ def measure_parameters(env, cpu):
         "generated_by": f"bench/loop.py at the {corner} corner, from schematic block runs",
         "f_ref_hz": 200e6,
         "vco": {"codes": list(blocks.CODES), "vtune_v": [float(v) for v in blocks.GRID],
-                "f_hz": [[float(f) for f in row] for row in table], "ramped_codes": ramped},
+                "f_hz": [[float(f) for f in row] for row in table], "ramped_codes": ramped,
+                "surveyed_codes": sorted(points)},
         "ilfd": {"ratio": 3, "lock_below_pct": below, "lock_above_pct": above, "lock_code": centre,
                  "vtune_v": [float(v) for v in blocks.GRID],
                  "ratio_error_pct": [[float(e) for e in row] for row in errors]},
@@ -226,7 +231,7 @@ def loop(env):
     except ImportError as problem:
         raise BenchError(f"the loop runs cannot be loaded ({problem})") from None
     cpu = []
-    parameters = measure_parameters(env, cpu)
+    parameters = measure_parameters(env, cpu, whole=False)
     loop_runs.run(env, parameters)
     ngspice.print_figures({"blocks_cpu_s": sum(cpu)})
 

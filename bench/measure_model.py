@@ -141,6 +141,8 @@ def settled_phase(fast_edges, slow_edges, begin, end, drift, ratio=3):
     if np.count_nonzero((fast_edges >= begin) & (fast_edges <= end)) < 2 * ratio:
         raise MeasureError(f"too few source edges between {begin:.4g} and {end:.4g} s")
     slow = slow_edges[(slow_edges >= begin) & (slow_edges <= end)]
+    # a slow edge after the record's last fast edge has no fast cycle around it
+    slow = slow[(slow > fast_edges[0]) & (slow < fast_edges[-1])]
     # far from lock the divider can stop, which is no lock rather than a failed run
     if len(slow) < 3 or not held_ratio(fast_edges, slow, ratio):
         return None
@@ -235,3 +237,135 @@ def fit_filter(frequency, admittance, tolerance=0.02):
     if worst > tolerance:
         raise MeasureError(f"the filter fit misses the admittance by {100 * worst:.1f}%")
     return r, c1, float(c2)
+
+
+SERVO_PIECE = 0.5e-9
+
+
+def servo_charges(offsets, period, on_time, up, down, zero, rep_f, share_f, gain):
+    """Charge into a held vctrl at each comparison of a detector and pump whose replica
+    node rep (rep_f) collects the current steered away from vctrl and whose servo trims
+    the source current by gain times rep - vctrl. Offsets are feedback less reference. A
+    switch that joins vctrl brings half of share_f charged to rep, and the two leave rep
+    together at the reset."""
+    rep, imbalance = 0.0, 0.0
+    charges = []
+    for offset in offsets:
+        reference, feedback = 0.0, float(offset)
+        end = max(reference, feedback) + on_time
+        first = min(reference, feedback)
+        charge = zero
+        spans = [(first, max(reference, feedback), "up" if reference < feedback else "down"),
+                 (max(reference, feedback), end, "both"), (end, first + period, "idle")]
+        for begin, stop, state in spans:
+            if state != "idle":
+                charge += 0.5 * share_f * rep
+            duration = stop - begin
+            if duration <= 0:
+                continue
+            pieces = max(1, int(math.ceil(duration / SERVO_PIECE)))
+            step = duration / pieces
+            for _ in range(pieces):
+                def slopes(level, trim):
+                    into_rep = {"up": -down, "down": up + trim, "both": 0.0, "idle": trim}[state]
+                    into_vctrl = {"up": up + trim, "down": -down, "both": trim, "idle": 0.0}[state]
+                    return into_rep / rep_f, -gain * level, into_vctrl
+                a = slopes(rep, imbalance)
+                b = slopes(rep + step * a[0], imbalance + step * a[1])
+                charge += 0.5 * step * (a[2] + b[2])
+                rep += 0.5 * step * (a[0] + b[0])
+                imbalance += 0.5 * step * (a[1] + b[1])
+            if state == "both":
+                rep -= share_f * rep / rep_f
+        charges.append(charge - up * max(offset, 0.0) + down * max(-offset, 0.0) - zero)
+    return np.array(charges)
+
+
+def fit_servo(offsets, charges, period, on_time, up, down, zero, rep_f):
+    """share_f and gain of servo_charges that best fit the measured charges beyond the
+    linear pump (up or down times the offset, plus zero), and the rms misfit."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.size < 6 or offsets.shape != charges.shape or not np.all(np.isfinite(charges)):
+        raise MeasureError("the servo fit needs six or more finite charges, one for each offset")
+    beyond = charges - (np.where(offsets > 0, up * offsets, down * offsets) + zero)
+
+    def misfit(point):
+        share, rate = rep_f / (1 + math.exp(-point[0])), math.exp(point[1])
+        predicted = servo_charges(offsets, period, on_time, up, down, zero, rep_f, share, rate)
+        return float(np.mean((predicted - beyond) ** 2))
+
+    best = None
+    for start in ((-1.0, math.log(1e3)), (-1.0, math.log(1e4)), (1.0, math.log(3e3))):
+        point, value = simplex(misfit, np.array(start), 60)
+        if best is None or value < best[1]:
+            best = (point, value)
+    point, value = best
+    return rep_f / (1 + math.exp(-point[0])), math.exp(point[1]), math.sqrt(value)
+
+
+def simplex(function, start, iterations, spread=0.5):
+    """Nelder-Mead minimum of function from start."""
+    points = [start] + [start + spread * row for row in np.eye(len(start))]
+    values = [function(point) for point in points]
+    for _ in range(iterations):
+        order = np.argsort(values)
+        points = [points[index] for index in order]
+        values = [values[index] for index in order]
+        centre = np.mean(points[:-1], axis=0)
+        reflected = centre + (centre - points[-1])
+        value = function(reflected)
+        if value < values[0]:
+            expanded = centre + 2 * (centre - points[-1])
+            other = function(expanded)
+            points[-1], values[-1] = (expanded, other) if other < value else (reflected, value)
+        elif value < values[-2]:
+            points[-1], values[-1] = reflected, value
+        else:
+            contracted = centre + 0.5 * (points[-1] - centre)
+            other = function(contracted)
+            if other < values[-1]:
+                points[-1], values[-1] = contracted, other
+            else:
+                points = [points[0] + 0.5 * (point - points[0]) for point in points]
+                values = [function(point) for point in points]
+    index = int(np.argmin(values))
+    return points[index], values[index]
+
+
+def input_offsets(time, reference, feedback, edges, level):
+    """Feedback less reference at the detector's inputs, from the rising crossings of both
+    inputs nearest each source edge."""
+    ref_rises = rising_crossings(time, reference, level)
+    fb_rises = rising_crossings(time, feedback, level)
+    offsets = []
+    for edge in edges:
+        if ref_rises.size == 0 or fb_rises.size == 0:
+            raise MeasureError("an input never rises")
+        ref = ref_rises[np.argmin(np.abs(ref_rises - edge))]
+        fb = fb_rises[np.argmin(np.abs(fb_rises - ref))]
+        if abs(ref - edge) > 0.5e-9 or abs(fb - ref) > 1e-9:
+            raise MeasureError(f"no input edge near the comparison at {edge:.4g} s")
+        offsets.append(fb - ref)
+    return np.array(offsets)
+
+
+def detector_gains(offsets, charges):
+    """Charge at zero phase and the gain on either side, from comparisons at a small offset,
+    a late feedback and an early one, with the phase taken at the detector's inputs. The
+    charge is zero plus up times a late offset or down times an early one."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.size != 3 or charges.size != 3 or not np.all(np.isfinite(charges)):
+        raise MeasureError("three comparisons are needed")
+    near, late, early = offsets
+    if not early < near < late:
+        raise MeasureError("the comparisons are not early, near and late in feedback")
+    if not early < 0 < late:
+        raise MeasureError("the comparisons do not straddle zero phase")
+    rows = np.array([[1.0, max(offset, 0.0), min(offset, 0.0)] for offset in offsets])
+    zero, up, down = np.linalg.solve(rows, charges)
+    if up <= 0 or down <= 0:
+        raise MeasureError(f"a leading reference must charge vctrl and a late one discharge it "
+                           f"(up {up * 1e6:.1f} uA, down {down * 1e6:.1f} uA)")
+    return float(zero), float(up), float(down)

@@ -33,15 +33,19 @@ SETTLED = 1.5e-3
 EDGE = 20e-12
 
 # the control voltage is driven past the grid because the bank's isolation resistor
-# lags it, and the table is read at the varactor node
-RAMP_LOW = 0.05
-RAMP_HIGH = 1.15
-RAMP = 7e-9
-HOLD = 2.5e-9
+# lags it, and the table is read at the varactor node. the vco's sweep keeps the
+# divider's slope but ends closer to the grid, with only a short hold at each end.
+RAMPS = {
+    "vco": {"low": 0.1, "high": 1.1, "ramp": 6.4e-9, "hold": 0.5e-9},
+    "ilfd": {"low": 0.05, "high": 1.15, "ramp": 7e-9, "hold": 2.5e-9},
+}
 RAMP_SETTLE = SETTLE
 
 # codes that no accepted frequency needs take the shape of the nearest ramped code
 PREDICT_MARGIN = 5e6
+# surveyed codes, which give every bit its own weight and include the transition of all
+# four bits; the others are fitted
+SURVEY_CODES = (0, 1, 2, 4, 7, 8, 15)
 
 
 def log(message):
@@ -154,12 +158,13 @@ def oscillator_deck(env, title, which, schedule, vtune, stop):
     return lines
 
 
-def survey(env, which, cpu):
-    """Frequency of every code at the preset control voltage, from one run stepping the codes."""
+def survey(env, which, cpu, codes=CODES, name=None):
+    """Frequency of each code at the preset control voltage, from one run stepping the codes."""
     dwell = OSCILLATORS[which]["dwell"]
-    schedule = [(0.0, 0)] + [(START + dwell * (code - 1), code) for code in list(CODES)[1:]]
-    stop = START + dwell * (len(CODES) - 1)
-    name = f"{which}_survey"
+    codes = list(codes)
+    schedule = [(0.0, codes[0])] + [(START + dwell * index, code) for index, code in enumerate(codes[1:])]
+    stop = START + dwell * (len(codes) - 1)
+    name = name or f"{which}_survey"
     lines = oscillator_deck(env, f"{which} survey at {PRESET} V", which, schedule, PRESET, stop)
     columns = run_deck(env, name, lines, ["time", "v(outp)", "v(outn)"], cpu)
     time = columns["time"]
@@ -182,23 +187,23 @@ def survey(env, which, cpu):
     return found
 
 
-def ramp_schedule(codes):
+def ramp_schedule(codes, low, high, ramp, hold):
     """Band changes and the vtune drive, one sweep a code, alternately up and down."""
-    schedule, points = [], [(0.0, RAMP_LOW)]
+    schedule, points = [], [(0.0, low)]
     begin = START
-    level = RAMP_LOW
+    level = low
     for index, code in enumerate(codes):
         schedule.append((0.0 if index == 0 else begin, code))
-        other = RAMP_HIGH if level == RAMP_LOW else RAMP_LOW
-        points += [(begin + RAMP_SETTLE, level), (begin + RAMP_SETTLE + RAMP, other)]
-        begin += RAMP_SETTLE + RAMP + HOLD
+        other = high if level == low else low
+        points += [(begin + RAMP_SETTLE, level), (begin + RAMP_SETTLE + ramp, other)]
+        begin += RAMP_SETTLE + ramp + hold
         level = other
     return schedule, points, begin
 
 
 def ramps(env, which, codes, cpu, name=None):
     """Frequency against the varactor node's voltage on the grid, for each code, from one run."""
-    schedule, points, stop = ramp_schedule(codes)
+    schedule, points, stop = ramp_schedule(codes, **RAMPS[which])
     name = name or f"{which}_ramps"
     lines = oscillator_deck(env, f"{which} tuning ramps", which, schedule, pwl(points), stop)
     varactor = "v(xdut.xbank.varbias)"
@@ -240,25 +245,53 @@ def shaped(rows, points, code):
     return rows[nearest] * points[code] / at_preset
 
 
-def tuning_table(env, window, cpu):
-    """The VCO's tuning table. The code nearest 6.0 GHz is ramped first, and then every
-    code whose curve, shaped like its nearest ramped neighbour, comes within
-    PREDICT_MARGIN of an accepted frequency inside the window (low, high)."""
-    points = survey(env, "vco", cpu)
-    log("vco at 0.6 V: " + ", ".join(f"{code}: {f / 1e9:.4f}" for code, f in points.items()))
-    centre = min(points, key=lambda code: abs(points[code] - TARGETS[1]))
-    rows = anchored(ramps(env, "vco", [centre], cpu, "vco_ramp_centre"), points)
-    for attempt in range(2):
+def bank_levels(points, codes=CODES):
+    """Frequency at the preset voltage of every code. The surveyed codes keep their
+    measured value and the others follow a fit of 1 / f^2 to a constant and one term for
+    each bit, because each bit of the bank adds its own capacitance."""
+    surveyed = sorted(points)
+    bits = np.array([[1.0] + [(code >> bit) & 1 for bit in range(4)] for code in surveyed])
+    if len(surveyed) < bits.shape[1] or np.linalg.matrix_rank(bits) < bits.shape[1]:
+        raise MeasureError(f"codes {surveyed} do not separate the four bits")
+    inverse = np.array([points[code] ** -2 for code in surveyed])
+    weights = np.linalg.lstsq(bits, inverse, rcond=None)[0]
+    levels = {}
+    for code in codes:
+        value = weights @ np.array([1.0] + [(code >> bit) & 1 for bit in range(4)])
+        if value <= 0:
+            raise MeasureError(f"code {code} fits to no frequency")
+        levels[code] = points.get(code, value ** -0.5)
+    return levels
+
+
+def nearest_code(levels, target=TARGETS[1]):
+    return min(levels, key=lambda code: abs(levels[code] - target))
+
+
+def tuning_table(env, window, cpu, whole=True):
+    """The VCO's tuning table. The code nearest 6.0 GHz is ramped first. For the whole
+    table every code whose curve, shaped like its nearest ramped neighbour, comes within
+    PREDICT_MARGIN of an accepted frequency inside the window (low, high) is ramped too.
+    Otherwise only that first code is ramped, which is all that the loop bench uses."""
+    points = survey(env, "vco", cpu, SURVEY_CODES)
+    log("vco at 0.6 V: " + ", ".join(f"{code}: {f / 1e9:.4f}" for code, f in sorted(points.items())))
+    try:
+        levels = bank_levels(points)
+    except MeasureError as problem:
+        raise BenchError(f"vco survey: {problem}") from None
+    centre = nearest_code(levels)
+    rows = anchored(ramps(env, "vco", [centre], cpu, "vco_ramp_centre"), levels)
+    for attempt in range(2 if whole else 0):
         needed = [code for code in CODES if code not in rows
-                  and any(reaches(shaped(rows, points, code), target, window, PREDICT_MARGIN) for target in TARGETS)]
+                  and any(reaches(shaped(rows, levels, code), target, window, PREDICT_MARGIN) for target in TARGETS)]
         if not needed:
             break
-        rows.update(anchored(ramps(env, "vco", needed, cpu, f"vco_ramps_{attempt + 1}"), points))
-    table = [rows[code] if code in rows else shaped(rows, points, code) for code in CODES]
+        rows.update(anchored(ramps(env, "vco", needed, cpu, f"vco_ramps_{attempt + 1}"), levels))
+    table = [rows[code] if code in rows else shaped(rows, levels, code) for code in CODES]
     for code, row in enumerate(table):
         if np.any(np.diff(row) <= 0):
             raise BenchError(f"code {code}: the frequency does not rise with vtune")
-        if code not in rows and any(reaches(row, target, window) for target in TARGETS):
+        if whole and code not in rows and any(reaches(row, target, window) for target in TARGETS):
             raise BenchError(f"code {code} reaches an accepted frequency but was not ramped")
     for code in range(15):
         if np.interp(PRESET, GRID, table[code + 1]) >= np.interp(PRESET, GRID, table[code]):
@@ -268,13 +301,18 @@ def tuning_table(env, window, cpu):
 
 def ratio_errors(env, vco_table, centre, cpu):
     """3 f_free / f_vco - 1 in percent. The free-running divider is surveyed at the preset
-    voltage on every code and ramped on the centre code, whose shape the others take."""
-    points = survey(env, "ilfd", cpu)
-    rows = anchored(ramps(env, "ilfd", [centre], cpu), points)
+    voltage on the survey's codes and the centre code, fitted by bit like the VCO, and
+    ramped on the centre code, whose shape the others take."""
+    points = survey(env, "ilfd", cpu, sorted(set(SURVEY_CODES) | {centre}))
+    try:
+        levels = bank_levels(points)
+    except MeasureError as problem:
+        raise BenchError(f"ilfd survey: {problem}") from None
+    rows = anchored(ramps(env, "ilfd", [centre], cpu), levels)
     shape = 100 * (3 * rows[centre] / vco_table[centre] - 1)
     shape -= np.interp(PRESET, GRID, shape)
-    errors = [shape + 100 * (3 * points[code] / np.interp(PRESET, GRID, vco_table[code]) - 1) for code in CODES]
-    return np.array(errors), points
+    errors = [shape + 100 * (3 * levels[code] / np.interp(PRESET, GRID, vco_table[code]) - 1) for code in CODES]
+    return np.array(errors), levels
 
 
 PERIOD = 5e-9
@@ -365,10 +403,11 @@ def pump_point(env, vctrl, code, cpu):
     return up, down
 
 
-def detector_deck(env, vctrl, code):
+def detector_deck(env, vctrl, code, offsets=None):
     vdd = float(env["SIGNOFF_VDD"])
-    references = [FIRST_EDGE + index * PERIOD for index in range(len(DETECTOR_OFFSETS))]
-    feedback = [edge + offset for edge, offset in zip(references, DETECTOR_OFFSETS)]
+    offsets = DETECTOR_OFFSETS if offsets is None else offsets
+    references = [FIRST_EDGE + index * PERIOD for index in range(len(offsets))]
+    feedback = [edge + offset for edge, offset in zip(references, offsets)]
     stop = references[-1] + PERIOD / 2 + 0.1e-9
     lines = [
         f"detector and pump at {vctrl} V, code {code}",
@@ -376,12 +415,13 @@ def detector_deck(env, vctrl, code):
         "",
         *pump_lines(vdd, vctrl, code),
         f"vhold hold 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)",
-        "* reference through a kit buffer, feedback through an inverter like the divide-by-5 output",
+        "* both inputs through the kit buffer and wire that drive them in the loop",
         f"vrefsource refin 0 {clock_points(references, vdd)}",
         f"vfbsource fbin 0 {clock_points(feedback, vdd)}",
         "xrefbuffer ref refin vdd 0 sg13g2_buf_2",
-        "xfbpre fbd fbin vdd 0 sg13g2_inv_1",
-        "xfbdrive fb fbd vdd 0 sg13g2_inv_1",
+        "xfbbuffer fb fbin vdd 0 sg13g2_buf_2",
+        "cwire_ref ref 0 10f",
+        "cwire_fb fb 0 10f",
         "xrefclock vdd 0 ref clk_ref100 clk_ref100b div2",
         "xfbclock vdd 0 fb clk_fb100 clk_fb100b div2",
         "xpfd vdd 0 ref fb hold up upb dn dnb pfd",
@@ -396,10 +436,13 @@ def detector(env, vctrl, code, cpu):
     vdd = float(env["SIGNOFF_VDD"])
     name = f"detector_c{code}_v{round(vctrl * 1000):04d}"
     lines, references = detector_deck(env, vctrl, code)
-    columns = run_deck(env, name, lines, ["time", "i(vmeter)", "v(up)", "v(dn)"], cpu)
+    columns = run_deck(env, name, lines, ["time", "i(vmeter)", "v(up)", "v(dn)", "v(ref)", "v(fb)"], cpu)
     time = columns["time"]
     try:
         charges = measure.pulse_charges(time, columns["i(vmeter)"], [edge - PERIOD / 2 for edge in references], PERIOD)
+        offsets = measure.input_offsets(time, columns["v(ref)"], columns["v(fb)"], references, vdd / 2)
+        # the late feedback is read on its second comparison
+        zero, up, down = measure.detector_gains(offsets[[0, 1, 3]], charges[[0, 1, 3]])
         leading = references[1]
         rises = measure.rising_crossings(time, columns["v(dn)"], vdd / 2)
         falls = measure.falling_crossings(time, columns["v(dn)"], vdd / 2)
@@ -409,18 +452,12 @@ def detector(env, vctrl, code, cpu):
         on_time = falls[falls > late[0]][0] - late[0]
     except MeasureError as problem:
         raise BenchError(f"{name}: {problem}") from None
-    zero, leading_charge, lagging = charges[0], charges[1], charges[3]
-    down = (zero - lagging) / DETECTOR_STEP
-    up = (leading_charge - zero) / DETECTOR_STEP
-    if up <= 0 or down <= 0:
-        raise BenchError(f"{name}: a leading reference must charge vctrl and a late one discharge it "
-                         f"(up {up * 1e6:.1f} uA, down {down * 1e6:.1f} uA)")
-    log(f"{name}: on-time {on_time * 1e12:.0f} ps, charge at zero phase {zero * 1e15:+.2f} fC, "
-        f"gain {up * 1e6:.1f} uA up and {down * 1e6:.1f} uA down")
+    log(f"{name}: inputs {offsets[0] * 1e12:+.1f} ps apart at the source's zero, on-time {on_time * 1e12:.0f} ps, "
+        f"charge at zero phase {zero * 1e15:+.2f} fC, gain {up * 1e6:.1f} uA up and {down * 1e6:.1f} uA down")
     return on_time, zero, up, down
 
 
-def pump_table(env, cpu, code=ICP_CODE):
+def pump_table(env, cpu, code=ICP_CODE, servo=False):
     """Up and down currents against vctrl at the loop's code, the code scale, the on-time,
     and the charge that a comparison at zero phase leaves."""
     ups, downs = [], []
@@ -437,6 +474,7 @@ def pump_table(env, cpu, code=ICP_CODE):
     if not (0.5 < up_scale < 2 and 0.5 < down_scale < 2):
         raise BenchError(f"the detector's comparisons give {up * 1e6:.0f} and {down * 1e6:.0f} uA against "
                          f"the pump's own {ups[middle] * 1e6:.0f} and {downs[middle] * 1e6:.0f} uA")
+    gains = (up, down)
     ups = [value * up_scale for value in ups]
     downs = [value * down_scale for value in downs]
     scale = []
@@ -450,7 +488,37 @@ def pump_table(env, cpu, code=ICP_CODE):
         raise BenchError(f"the pump current does not rise with its code ({scale})")
     pump = {"code": code, "vctrl_v": list(PUMP_VCTRL), "up_a": ups, "down_a": downs,
             "offset_c": [charge] * len(PUMP_VCTRL), "code_scale": scale}
+    if servo:
+        pump["servo"] = replica_servo(env, code, on_time, charge, gains, cpu)
     return pump, on_time
+
+
+# a train of one-sided comparisons at the detector's period shows the replica servo,
+# which needs tens of nanoseconds to answer the current that one side steers onto rep
+SERVO_STEP = 250e-12
+SERVO_OFFSETS = (0.0,) + (-SERVO_STEP,) * 6 + (0.0,) * 3 + (SERVO_STEP,) * 3
+# rep's own capacitor, which the fit cannot tell from the servo's gain with vctrl held
+SERVO_REP = 0.5e-12
+
+
+def replica_servo(env, code, on_time, zero, gains, cpu):
+    """Sharing capacitance and gain of the replica servo, fitted to the charge of every
+    comparison of a train at the preset voltage (measure_model.servo_charges)."""
+    vdd = float(env["SIGNOFF_VDD"])
+    name = f"servo_c{code}"
+    lines, references = detector_deck(env, PRESET, code, SERVO_OFFSETS)
+    columns = run_deck(env, name, lines, ["time", "i(vmeter)", "v(ref)", "v(fb)"], cpu)
+    try:
+        charges = measure.pulse_charges(columns["time"], columns["i(vmeter)"],
+                                        [edge - PERIOD / 2 for edge in references], PERIOD)
+        offsets = measure.input_offsets(columns["time"], columns["v(ref)"], columns["v(fb)"], references, vdd / 2)
+        share, gain, misfit = measure.fit_servo(offsets, charges, PERIOD, on_time, gains[0], gains[1],
+                                                zero, SERVO_REP)
+    except MeasureError as problem:
+        raise BenchError(f"{name}: {problem}") from None
+    log(f"{name}: charges " + ", ".join(f"{value * 1e15:.1f}" for value in charges)
+        + f" fC; share {share * 1e15:.0f} fF, gain {gain:.0f} A/V/s, misfit {misfit * 1e15:.1f} fC")
+    return {"rep_f": SERVO_REP, "share_f": share, "gain_a_per_v_s": gain, "misfit_c": misfit}
 
 
 # the banks' isolation resistors and varactors act as part of C2 below about 10 MHz
@@ -607,24 +675,65 @@ LOCK_HOLD = 5e-9
 LOCK_MEASURE = 2e-9
 LOCK_DRIFT = 0.01
 LOCK_STEP = 6e-12
+# a staircase stops at the first level predicted past every detuning that the tables
+# reach, with this much to spare for the prediction, which leaves out both runs'
+# start-up and the VCO's load by the divider
+LOCK_SPARE = 0.3e-2
 
 
-def lock_schedule(code, side):
-    """(VCO code, vtune, start, end) of every level of one staircase."""
+def lock_schedule(code, side, count=None):
+    """(VCO code, vtune, start, end) of the first count levels of one staircase."""
     offset, voltages = LOCK_STAIRCASES[side]
     vco_code = min(max(code + offset, CODES[0]), CODES[-1])
     levels, time = [], 0.0
-    for index, vtune in enumerate(voltages):
+    for index, vtune in enumerate(voltages[:count]):
         hold = LOCK_FIRST if index == 0 else LOCK_HOLD
         levels.append((vco_code, vtune, time, time + hold))
         time += hold
     return levels
 
 
-def lock_deck(env, code, side):
+def needed_detunings(errors):
+    """Largest detuning below and above three times the free-running frequency, as
+    fractions, over every row of ratio errors in percent."""
+    errors = np.asarray(errors, dtype=float) / 100
+    if errors.size == 0 or not np.all(np.isfinite(errors)) or np.any(errors <= -1):
+        raise MeasureError("no usable ratio errors")
+    detunings = 1 / (1 + errors) - 1
+    return float(-detunings.min()), float(detunings.max())
+
+
+def staircase_count(side, predicted, needed):
+    """Levels to run: up to the first whose predicted detuning lies past the needed one
+    on its side by LOCK_SPARE, and never fewer than two."""
+    outward = np.asarray(predicted, dtype=float) * (1 if side == "above" else -1)
+    if outward.size < 2 or np.any(np.diff(outward) <= 0):
+        raise MeasureError(f"the {side} staircase does not step outwards")
+    past = np.flatnonzero(outward > needed + LOCK_SPARE)
+    return max(2, int(past[0]) + 1) if past.size else int(outward.size)
+
+
+def predicted_detunings(code, side, vco_table, f_free):
+    """Detuning of each level from the tuning table and the divider's survey, carried to
+    the run's step. Beyond the grid the table continues along its end slopes."""
+    result = []
+    for vco_code, vtune, _, _ in lock_schedule(code, side):
+        row = vco_table[vco_code]
+        if vtune < GRID[0]:
+            f_vco = row[0] + (row[1] - row[0]) / (GRID[1] - GRID[0]) * (vtune - GRID[0])
+        elif vtune > GRID[-1]:
+            f_vco = row[-1] + (row[-1] - row[-2]) / (GRID[-1] - GRID[-2]) * (vtune - GRID[-1])
+        else:
+            f_vco = np.interp(vtune, GRID, row)
+        f_vco = measure.trap_frequency(f_vco, OSCILLATORS["vco"]["step"], LOCK_STEP)
+        result.append(f_vco / (3 * f_free) - 1)
+    return result
+
+
+def lock_deck(env, code, side, count=None):
     """VCO loaded by the divider, the divider at code and the preset voltage, loaded by its buffer."""
     vdd = float(env["SIGNOFF_VDD"])
-    levels = lock_schedule(code, side)
+    levels = lock_schedule(code, side, count)
     points = [(0.0, levels[0][1])]
     for _, vtune, start, _ in levels[1:]:
         points += [(start, points[-1][1]), (start + EDGE, vtune)]
@@ -652,10 +761,10 @@ def lock_deck(env, code, side):
     return lines, levels
 
 
-def lock_edge(env, code, side, f_free, cpu):
+def lock_edge(env, code, side, f_free, cpu, count=None):
     """Detuning of the last level held on one staircase, as a fraction."""
     name = f"ilfd_lock_{side}"
-    lines, levels = lock_deck(env, code, side)
+    lines, levels = lock_deck(env, code, side, count)
     columns = run_deck(env, name, lines, ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)"], cpu)
     time = columns["time"]
     try:
@@ -684,11 +793,21 @@ def lock_edge(env, code, side, f_free, cpu):
     return edge
 
 
-def lock_range(env, code, f_free, cpu):
+def lock_range(env, code, f_free, cpu, vco_table, errors):
     """Edges of the divider's lock range in percent below and above three times f_free, the
-    free-running frequency of the divider's survey, each the outermost detuning held."""
+    free-running frequency of the divider's survey, each the outermost detuning held. Each
+    staircase stops once it has passed every detuning that the ratio errors reach, so an
+    edge that it does not find is a lower bound that covers them."""
     f_free = measure.trap_frequency(f_free, OSCILLATORS["ilfd"]["step"], LOCK_STEP)
-    above = 100 * lock_edge(env, code, "above", f_free, cpu)
-    below = -100 * lock_edge(env, code, "below", f_free, cpu)
+    try:
+        needed = dict(zip(("below", "above"), needed_detunings(errors)))
+        counts = {side: staircase_count(side, predicted_detunings(code, side, vco_table, f_free), needed[side])
+                  for side in ("above", "below")}
+    except MeasureError as problem:
+        raise BenchError(f"ilfd_lock: {problem}") from None
+    log(f"ilfd_lock: the tables reach {100 * needed['below']:.2f}% below and {100 * needed['above']:.2f}% above; "
+        f"{counts['above']} and {counts['below']} levels")
+    above = 100 * lock_edge(env, code, "above", f_free, cpu, counts["above"])
+    below = -100 * lock_edge(env, code, "below", f_free, cpu, counts["below"])
     log(f"ilfd_lock: lock from {below:.2f}% below to {above:.2f}% above three times the free-running frequency")
     return below, above

@@ -139,6 +139,9 @@ class Preset:
         return self.level * duration + (start - self.level) * self.tau * (1 - math.exp(-duration / self.tau))
 
 
+SERVO_STEP = 0.5e-9
+
+
 class Loop:
     """Edge-by-edge model of the loop.
 
@@ -166,6 +169,9 @@ class Loop:
         self.pump_down = np.array(pump["down_a"])
         self.pump_offset = np.array(pump["offset_c"])
         self.code_scale = pump["code_scale"]
+        self.servo = pump.get("servo")
+        self.rep = None
+        self.imbalance = 0.0
         self.filter = Filter(p["filter"]["r_ohm"], p["filter"]["c1_f"], p["filter"]["c2_f"], p["preset_v"])
         self.preset_pull = Preset(p["preset_v"], p["filter"]["preset_tau_s"])
         self.on_time = p["pfd"]["on_time_s"]
@@ -298,10 +304,60 @@ class Loop:
     def _current(self, vctrl):
         """Pump current into vctrl. While both switches are on the replica servo holds
         the two currents equal, and what a comparison leaves beyond that is offset_c."""
-        if not self.enabled or self.up == self.down:
+        if not self.enabled:
+            return 0.0
+        if self.up and self.down:
+            return self.imbalance
+        if self.up == self.down:
             return 0.0
         up, down = self.pump_currents(vctrl)
-        return up if self.up else -down
+        return up + self.imbalance if self.up else -down
+
+    # replica servo
+
+    def _servo_rest(self):
+        """While the detector is held the servo has settled with rep at vctrl."""
+        self.rep = self.filter.vctrl
+        self.imbalance = 0.0
+
+    def _servo_move(self, vctrl, duration):
+        """rep collects whichever pump current is steered away from vctrl, and the servo
+        trims the source current by its gain times rep - vctrl."""
+        if self.servo is None or not self.enabled:
+            return
+        if self.rep is None or self.held:
+            self._servo_rest()
+            return
+        up, down = self.pump_currents(vctrl)
+        pieces = max(1, int(math.ceil(duration / SERVO_STEP)))
+        step = duration / pieces
+        rep_f, gain = self.servo["rep_f"], self.servo["gain_a_per_v_s"]
+
+        def slopes(rep, imbalance):
+            if self.up and self.down:
+                into_rep = 0.0
+            elif self.up:
+                into_rep = -down
+            elif self.down:
+                into_rep = up + imbalance
+            else:
+                into_rep = imbalance
+            return into_rep / rep_f, -gain * (rep - vctrl)
+
+        for _ in range(pieces):
+            first = slopes(self.rep, self.imbalance)
+            second = slopes(self.rep + step * first[0], self.imbalance + step * first[1])
+            self.rep += 0.5 * step * (first[0] + second[0])
+            self.imbalance += 0.5 * step * (first[1] + second[1])
+
+    def _switch_on(self):
+        """A switch node that sat at rep joins vctrl and shares its charge."""
+        if self.servo is not None and self.rep is not None and self.enabled:
+            self.filter.inject(0.5 * self.servo["share_f"] * (self.rep - self.filter.vctrl))
+
+    def _switch_off(self):
+        if self.servo is not None and self.rep is not None and self.enabled:
+            self.rep -= self.servo["share_f"] * (self.rep - self.filter.vctrl) / self.servo["rep_f"]
 
     def _vco_phase(self, v0, f0, k, current, duration):
         if self.preset:
@@ -336,6 +392,8 @@ class Loop:
     def _move(self, current, duration, stop=None):
         if duration <= 0:
             return
+        if self.servo is not None:
+            self._servo_move(self.filter.vctrl_after(current, duration / 2), duration)
         if self.preset:
             vctrl = self.preset_pull.after(self.filter.vctrl, duration)
             vzero = self.preset_pull.after(self.filter.vzero, duration)
@@ -348,8 +406,12 @@ class Loop:
         if self.reset_at is not None:
             return
         if edge == "ref":
+            if not self.up:
+                self._switch_on()
             self.up = True
         else:
+            if not self.down:
+                self._switch_on()
             self.down = True
         if self.up and self.down:
             self.reset_at = self.time + self.on_time
@@ -357,6 +419,7 @@ class Loop:
     def _reset(self):
         offset = float(np.interp(self.vtune, self.pump_grid, self.pump_offset))
         self.filter.inject(offset * self.code_scale[self.icp])
+        self._switch_off()
         self.up = self.down = False
         self.reset_at = None
 

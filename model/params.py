@@ -93,6 +93,12 @@ def check(parameters):
     pump["code_scale"] = _vector(_key(pump, "code_scale", "pump"), "pump.code_scale", 4, positive=True)
     if abs(pump["code_scale"][code] - 1) > 1e-6:
         raise ParameterError("pump.code_scale must be 1 at the measured code")
+    if "servo" in pump:
+        servo = pump["servo"]
+        if not isinstance(servo, dict):
+            raise ParameterError("pump.servo must be an object")
+        for key in ("rep_f", "share_f", "gain_a_per_v_s"):
+            servo[key] = _number(_key(servo, key, "pump.servo"), f"pump.servo.{key}", positive=True)
 
     lpf = _section(checked, "filter")
     for key in ("r_ohm", "c1_f", "c2_f"):

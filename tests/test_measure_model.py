@@ -103,6 +103,13 @@ def test_settled_phase_of_a_locked_divider():
     assert measure.settled_phase(sparse, edges, edges[12] - 0.01e-9, edges[12] + 1.3e-9, 0.01) is not None
 
 
+def test_a_divider_edge_past_the_last_source_edge_is_left_out():
+    fast = np.arange(100) * 1e-10
+    slow = divider_edges(fast, 0.3e-10, 33)
+    slow = np.append(slow[slow < fast[-1]], fast[-1] + 0.3e-10)
+    assert measure.settled_phase(fast, slow, 6e-9, fast[-1] + 0.5e-10, 0.01) == pytest.approx(0.3)
+
+
 def test_a_creeping_phase_is_not_settled():
     fast = np.arange(400) * 1e-10
     slow = divider_edges(fast, 0.0, 120)
@@ -249,3 +256,113 @@ def test_repeats_dropped_from_an_ac_table():
     kept = without_repeats(columns)
     assert list(kept["frequency"]) == [1e4, 1e5]
     assert list(kept["real(i(vtune))"]) == [-1e-9, -2e-9]
+
+
+def test_needed_detunings_known_answer_and_garbled_errors():
+    from model_blocks import needed_detunings
+
+    below, above = needed_detunings([[0.5, 0.1], [-0.2, 0.0]])
+    assert below == pytest.approx(1 - 1 / 1.005)
+    assert above == pytest.approx(1 / 0.998 - 1)
+    for garbled in ([], [[float("nan")]], [[-100.0]]):
+        with pytest.raises(MeasureError):
+            needed_detunings(garbled)
+
+
+@pytest.mark.parametrize("side, sign", [("above", 1), ("below", -1)])
+def test_staircase_stops_past_the_needed_detuning(side, sign):
+    from model_blocks import LOCK_SPARE, staircase_count
+
+    predicted = sign * np.array([-0.8, -0.5, 0.0, 0.5, 1.0, 1.5]) / 100
+    assert staircase_count(side, predicted, 0.1e-2) == 4
+    assert staircase_count(side, predicted, 0.5e-2 + LOCK_SPARE + 1e-4) == 6
+    assert staircase_count(side, predicted, -0.1e-2 - LOCK_SPARE) == 3
+    assert staircase_count(side, predicted, -5e-2) == 2
+    assert staircase_count(side, predicted, 5e-2) == 6
+    with pytest.raises(MeasureError):
+        staircase_count(side, predicted[::-1], 0.1e-2)
+
+
+def test_lock_schedule_keeps_the_first_levels():
+    from model_blocks import lock_schedule
+
+    assert [level[1] for level in lock_schedule(6, "below", 2)] == [1.1, 0.9]
+    assert len(lock_schedule(6, "above", None)) == 7
+
+
+def test_bank_levels_follow_a_bank_with_unequal_bits():
+    from model_blocks import SURVEY_CODES, bank_levels, nearest_code
+
+    weights = (2.7e-20, 0.061e-20, 0.118e-20, 0.25e-20, 0.47e-20)
+
+    def exact(code):
+        return (weights[0] + sum(weights[bit + 1] for bit in range(4) if (code >> bit) & 1)) ** -0.5
+
+    levels = bank_levels({code: exact(code) for code in SURVEY_CODES})
+    assert all(levels[code] == pytest.approx(exact(code), rel=1e-9) for code in range(16))
+    surveyed = {code: exact(code) for code in SURVEY_CODES}
+    surveyed[7] *= 1.001
+    levels = bank_levels(surveyed)
+    assert levels[7] == surveyed[7]
+    assert all(levels[code] == pytest.approx(exact(code), rel=5e-4) for code in range(16) if code != 7)
+    assert levels[12] < levels[11]
+    assert nearest_code({4: 6.05e9, 5: 5.99e9, 6: 5.93e9}) == 5
+    with pytest.raises(MeasureError):
+        bank_levels({code: 6.2e9 - 0.05e9 * code for code in range(6)})
+
+
+SERVO = dict(period=5e-9, on_time=440e-12, up=256e-6, down=289e-6, zero=6e-15)
+
+
+def test_servo_charge_of_one_comparison():
+    # a 250 ps early feedback steers the source onto rep for 250 ps, which lifts the
+    # 0.5 pF rep by 128 mV, and the up switch then brings half of 0.2 pF at that level
+    charges = measure.servo_charges([-250e-12, 0.0], rep_f=0.5e-12, share_f=0.2e-12, gain=0.0, **SERVO)
+    assert charges[0] == pytest.approx(0.5 * 0.2e-12 * 256e-6 * 250e-12 / 0.5e-12, rel=1e-6)
+    assert charges[1] == pytest.approx(0.2e-12 * 0.128 * 0.6, rel=1e-6)
+    late = measure.servo_charges([250e-12], rep_f=0.5e-12, share_f=0.2e-12, gain=0.0, **SERVO)
+    assert late[0] == pytest.approx(-0.5 * 0.2e-12 * 289e-6 * 250e-12 / 0.5e-12, rel=1e-6)
+    assert np.allclose(measure.servo_charges([-250e-12] * 5, rep_f=0.5e-12, share_f=1e-18, gain=0.0, **SERVO), 0,
+                       atol=1e-18)
+
+
+def test_servo_fit_recovers_a_known_servo_and_rejects_garbled_charges():
+    offsets = [0.0] + [-250e-12] * 6 + [0.0] * 3 + [250e-12] * 3
+    beyond = measure.servo_charges(offsets, rep_f=0.5e-12, share_f=0.15e-12, gain=2000.0, **SERVO)
+    linear = np.where(np.array(offsets) > 0, SERVO["up"], SERVO["down"]) * np.array(offsets) + SERVO["zero"]
+    share, gain, misfit = measure.fit_servo(offsets, beyond + linear, SERVO["period"], SERVO["on_time"],
+                                            SERVO["up"], SERVO["down"], SERVO["zero"], 0.5e-12)
+    assert share == pytest.approx(0.15e-12, rel=0.1)
+    assert gain == pytest.approx(2000.0, rel=0.1)
+    assert misfit < 1e-15
+    for garbled in (offsets[:4], offsets[:-1]):
+        with pytest.raises(MeasureError):
+            measure.fit_servo(garbled, (beyond + linear)[:4], 5e-9, 440e-12, 256e-6, 289e-6, 6e-15, 0.5e-12)
+    with pytest.raises(MeasureError):
+        measure.fit_servo(offsets, np.full(len(offsets), np.nan), 5e-9, 440e-12, 256e-6, 289e-6, 6e-15, 0.5e-12)
+
+
+def test_input_offsets_read_the_detector_inputs():
+    time = np.linspace(0, 20e-9, 200001)
+    reference = np.where((time % 5e-9) > 1e-9, 1.2, 0.0) * (time > 0.5e-9)
+    feedback = np.where(((time - 30e-12) % 5e-9) > 1e-9, 1.2, 0.0) * (time > 0.5e-9)
+    offsets = measure.input_offsets(time, reference, feedback, [6e-9, 11e-9, 16e-9], 0.6)
+    assert np.allclose(offsets, 30e-12, atol=0.2e-12)
+    with pytest.raises(MeasureError):
+        measure.input_offsets(time, reference, np.zeros_like(time), [6e-9], 0.6)
+
+
+def test_detector_gains_known_answer_in_both_orders():
+    # 300 uA up, 280 uA down, 5 fC at zero, with the inputs 20 ps apart at the source's zero
+    offsets = np.array([20e-12, 120e-12, -80e-12])
+    charges = np.array([5e-15 + 300e-6 * 20e-12, 5e-15 + 300e-6 * 120e-12, 5e-15 - 280e-6 * 80e-12])
+    zero, up, down = measure.detector_gains(offsets, charges)
+    assert (zero, up, down) == pytest.approx((5e-15, 300e-6, 280e-6))
+    zero, up, down = measure.detector_gains(-offsets[[0, 2, 1]], -charges[[0, 2, 1]] + 10e-15)
+    assert (zero, up, down) == pytest.approx((5e-15, 280e-6, 300e-6))
+    with pytest.raises(MeasureError):
+        measure.detector_gains(offsets, -charges)
+    with pytest.raises(MeasureError):
+        measure.detector_gains(offsets[[1, 0, 2]], charges)
+    with pytest.raises(MeasureError):
+        measure.detector_gains(offsets[:2], charges[:2])

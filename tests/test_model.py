@@ -264,6 +264,8 @@ def test_response_summary_known_answer():
     lambda p: p.update(preset_v=0.9),
     lambda p: p["ilfd"].update(lock_below_pct=-1, lock_above_pct=0.5),
     lambda p: p["pfd"].update(on_time_s="300p"),
+    lambda p: p["pump"].update(servo={"rep_f": 0.5e-12, "share_f": -0.1e-12, "gain_a_per_v_s": 2000.0}),
+    lambda p: p["pump"].update(servo={"rep_f": 0.5e-12, "share_f": 0.1e-12}),
 ])
 def test_damaged_parameters_fail(damage):
     parameters = synthetic()
@@ -283,3 +285,16 @@ def test_parameters_survive_a_round_trip(tmp_path):
     path = tmp_path / "parameters.json"
     path.write_text(json.dumps(synthetic()))
     assert load_parameters(path) == load_parameters(synthetic())
+
+
+def test_servo_is_at_rest_in_lock_and_remembers_a_pull_in():
+    plain = synthetic()
+    servo = synthetic()
+    servo["pump"]["servo"] = {"rep_f": 0.5e-12, "share_f": 0.15e-12, "gain_a_per_v_s": 2000.0}
+    _, small_plain = Loop(plain).step_response(20e-12, 200)
+    _, small_servo = Loop(servo).step_response(20e-12, 200)
+    assert np.mean(small_servo[-20:]) == pytest.approx(np.mean(small_plain[-20:]), abs=0.5e-12)
+    _, large_plain = Loop(plain).step_response(200e-12, 200, vtune_start=0.65)
+    _, large_servo = Loop(servo).step_response(200e-12, 200, vtune_start=0.65)
+    assert np.max(np.abs(large_servo - large_plain)) > 10e-12
+    assert np.mean(large_servo[-20:]) == pytest.approx(np.mean(large_plain[-20:]), abs=2e-12)
