@@ -28,8 +28,9 @@ CYCLE_STEPS = 50
 HYSTERESIS = 0.02
 
 # The detuning is chosen to move the injection phase by about a twelfth of a
-# VCO cycle, enough to see the curvature of the lock characteristic.
-FIRST_OFFSET = 0.06
+# VCO cycle, enough to see the curvature of the lock characteristic. The first
+# code starts from the detuning that most codes settle on at the slow corners.
+FIRST_OFFSET = 0.2
 EXCURSION = 0.08
 OFFSETS = (0.03, 0.3)
 
@@ -40,8 +41,10 @@ SKIP = 1e-9
 USABLE_SIGMA = 0.03
 SIGMA_FLOOR = 1e-6
 FIRST_SLOPE = 0.01
-SHORTEST = 5e-9
-LONGEST = 12e-9
+SETTLE_TAUS = 1.5
+FIRST_HOLD = 8e-9
+SHORTEST = 3.5e-9
+LONGEST = 10e-9
 WATCH = 0.5e-6
 WATCH_START = 20e-9
 
@@ -52,6 +55,12 @@ CHECK_BRACKET = 0.004
 TRIAL = 60e-9
 CHECK_WATCH = 30e-9
 CHECK_DRIFT = 0.01
+
+BIAS_HELD = ("pgate", "amp", "enb")
+BIAS_DROPPED = ("xinvp", "xinvn", "xcore1", "xcore2", "xrs", "xcore3", "xcore4", "xstart1", "xstart2", "xstart3",
+                "xoffp", "xoffn", "xsrcc2c", "xdioc2c", "xoffc2c", "xhead", "xdiv1", "xdiv2", "xdiv3", "xtail",
+                "xina", "xinb", "xlda", "xldb", "xfoot", "xcomp", "xdrive", "xrref", "xcopy", "xoffamp")
+BIAS_PORTS = ("vdd", "vss", "nbias_vco", "nbias_ilfd", "vinj")
 
 
 def sequence(offsets):
@@ -77,7 +86,12 @@ def staircase(levels, first, hold):
     return " ".join(f"{t:.5g} {v:.4g}" for t, v in points), time
 
 
-def common_lines(env, code):
+def bias_lines():
+    return ["xbias vdd 0 en nbias_vco nbias_ilfd vinj nbias_c2c iref_cp bias",
+            "xpumpdiode iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=1u"]
+
+
+def supply_lines(env, code):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"']
     lines += [f'.include "{ROOT / part}"' for part in PARENTS]
@@ -86,8 +100,47 @@ def common_lines(env, code):
         f"vsupply vdd 0 {vdd}",
         f"venable en 0 {vdd}",
         *[f"vband{bit} band{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4)],
-        "xbias vdd 0 en nbias_vco nbias_ilfd vinj nbias_c2c iref_cp bias",
-        "xpumpdiode iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=1u",
+    ]
+    return lines
+
+
+def prepare(env):
+    """Bias for every deck of the run, and the CPU seconds that finding it took.
+
+    The bias block keeps only its output branches, whose gates are held at the
+    whole block's operating point from a .op in this run. Holding the outputs
+    themselves moved the free-running divider by 0.035% at the slow corner,
+    because the output diodes set the impedance at the tail and injection
+    gates. ILFD_BIAS=block puts the whole block back."""
+    setup = dict(env)
+    setup["bias"] = None
+    cpu = 0.0
+    if os.environ.get("ILFD_BIAS", "outputs") != "block":
+        netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+        text, ports = lock.trimmed_subcircuit(netlist, "bias", "bias_outputs", BIAS_DROPPED, BIAS_PORTS, BIAS_HELD)
+        held = ports[len(BIAS_PORTS):]
+        if not held:
+            raise MeasureError("the bias output branches have no gate to hold")
+        lines = ["ilfd bench, bias operating point"] + supply_lines(env, 0) + bias_lines()
+        lines += [".control", "op", "print " + " ".join(f"v(xbias.{node})" for node in held), ".endc", ".end"]
+        log, cpu = ngspice.run(Path(env["SIGNOFF_DIR"]), "bias", "\n".join(lines) + "\n")
+        found = lock.operating_point(log, [f"xbias.{node}" for node in held])
+        setup["bias"] = {node: found[f"xbias.{node}"] for node in held}
+        setup["bias_outputs"] = text
+        setup["bias_ports"] = ports
+    return setup, cpu
+
+
+def common_lines(env, code):
+    lines = supply_lines(env, code)
+    if env["bias"] is None:
+        lines += bias_lines()
+    else:
+        lines += ["", "* bias output branches, their gates held at the block's operating point",
+                  env["bias_outputs"].rstrip(),
+                  "xbias vdd 0 " + " ".join(env["bias_ports"][2:]) + " bias_outputs"]
+        lines += [f"vhold_{node} {node} 0 {value:.7f}" for node, value in env["bias"].items()]
+    lines += [
         "",
         "* buffer load, with a wire estimate to the corrector and divide-by-2",
         "xload vdd 0 ilfd_p ilfd_n load_out load_outb en c2c",
@@ -301,11 +354,11 @@ def fit_code(points, free, step):
 
 
 def next_hold(points):
-    """Window for the next code: twice the typical settling time after the skip.
+    """Window for the next code: 1.5 times the typical settling time after the skip.
     A window that does not settle leaves a wide phase uncertainty and little
     weight in the fit."""
     taus = [p["tau"] for p in points if p["usable"]]
-    return min(LONGEST, max(SHORTEST, SKIP + 2 * float(np.median(taus)) if taus else LONGEST))
+    return min(LONGEST, max(SHORTEST, SKIP + SETTLE_TAUS * float(np.median(taus)) if taus else LONGEST))
 
 
 def next_offsets(results, free, offsets):
@@ -378,10 +431,9 @@ def edge_by_drive(env, code, step, f_free, inside, outside):
     return e_inside, e_outside, total
 
 
-def check(env, codes):
+def check(env, codes, total=0.0):
     """Lock edges found by stepping the VCO's vtune with the divider's held,
     beside the fitted edges at the same code and control voltage."""
-    total = 0.0
     for code in codes:
         results, steps_used, cpu = measure_codes(env, [code])
         total += cpu
@@ -425,10 +477,9 @@ def measure_codes(env, codes, report=None):
     """Lock fits at every code and control voltage, with the step each code ran at."""
     offsets = {vtune: FIRST_OFFSET for vtune in VOLTAGES}
     step = FIRST_STEP
-    hold = SHORTEST + 2e-9
+    hold = FIRST_HOLD
     results, steps_used, total_cpu = [], {}, 0.0
-    # the first code runs twice, the second time with offsets from its own slopes
-    for index, code in enumerate([codes[0]] + list(codes)):
+    for code in codes:
         steps = sequence(offsets)
         levels = sorted({divider for _, divider in steps})
         free, cpu = free_run(env, code, levels, step)
@@ -437,10 +488,6 @@ def measure_codes(env, codes, report=None):
         total_cpu += cpu
         steps_used[code] = step
         mine = fit_code(points, free, step)
-        if index == 0:
-            offsets = next_offsets(mine, free, offsets)
-            hold = next_hold(points)
-            continue
         for result in mine:
             result["code"] = code
             result["offset"] = offsets[result["vtune"]]
@@ -504,10 +551,12 @@ def write_points(path, results):
 
 def run(env):
     codes = [int(code) for code in os.environ.get("ILFD_CODES", "").split()] or list(CODES)
+    env, setup_cpu = prepare(env)
     if os.environ.get("ILFD_MODE") == "check":
-        check(env, [int(code) for code in os.environ.get("ILFD_CODES", "0 8 15").split()])
+        check(env, [int(code) for code in os.environ.get("ILFD_CODES", "0 8 15").split()], setup_cpu)
         return
     results, steps_used, total_cpu = measure_codes(env, codes, describe)
+    total_cpu += setup_cpu
     write_table(Path(env["SIGNOFF_DIR"]) / "ilfd.csv", results)
     write_points(Path(env["SIGNOFF_DIR"]) / "points.json", results)
 
