@@ -790,7 +790,7 @@ def lock_edge(env, code, side, f_free, cpu, count=None):
         raise BenchError(f"{name}: {problem}") from None
     if not bounded:
         log(f"{name}: still locked at {100 * edge:+.2f}%, the last level")
-    return edge
+    return edge, bounded
 
 
 def lock_range(env, code, f_free, cpu, vco_table, errors):
@@ -807,7 +807,12 @@ def lock_range(env, code, f_free, cpu, vco_table, errors):
         raise BenchError(f"ilfd_lock: {problem}") from None
     log(f"ilfd_lock: the tables reach {100 * needed['below']:.2f}% below and {100 * needed['above']:.2f}% above; "
         f"{counts['above']} and {counts['below']} levels")
-    above = 100 * lock_edge(env, code, "above", f_free, cpu, counts["above"])
-    below = -100 * lock_edge(env, code, "below", f_free, cpu, counts["below"])
+    edges = {side: lock_edge(env, code, side, f_free, cpu, counts[side]) for side in ("above", "below")}
+    for side, sign in (("above", 1), ("below", -1)):
+        edge, bounded = edges[side]
+        if not bounded and sign * edge < needed[side]:
+            raise BenchError(f"ilfd_lock: the {side} staircase stopped at {100 * edge:+.2f}%, short of the "
+                             f"{100 * needed[side]:.2f}% that the tables reach")
+    above, below = 100 * edges["above"][0], -100 * edges["below"][0]
     log(f"ilfd_lock: lock from {below:.2f}% below to {above:.2f}% above three times the free-running frequency")
     return below, above

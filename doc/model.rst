@@ -97,6 +97,28 @@ at slow, and that difference moves with vctrl where the servo's balance does not
 The bandwidths at slow then came out 10 to 15% away from the linear loop with the
 same gain, in both directions.
 
+Replica servo
+~~~~~~~~~~~~~
+
+When the parameters carry pump.servo, the model follows the pump's replica node
+rep and the servo's trim of the source current, u. rep (rep_f) collects the current
+that is steered away from vctrl: the source and the sink cancel on it while both
+switches are off (u is left over), the sink draws from it while up alone is on, the
+source charges it while down alone is on, and nothing reaches it while both are on.
+The servo integrates the difference,
+
+.. code-block:: text
+
+   du/dt = -gain (rep - vctrl)
+
+and u adds to the source current whenever up is on, including the overlap of the two
+pulses. Each switch that joins vctrl brings half of share_f charged to rep, and both
+leave rep together at the reset. With the detector held, rep sits at vctrl and u is
+zero. A train of one-sided comparisons lifts rep by the steered charge over rep_f
+each cycle, and the servo answers over tens of nanoseconds, so the charge of a
+comparison depends on the comparisons before it. The model bench leaves the section
+out, and the loop bench measures it (Block measurements).
+
 Parameters
 ----------
 
@@ -109,6 +131,9 @@ Parameters
    * - vco.f_hz
      - VCO frequency for 16 codes on a vtune grid from 0.25 to 0.95 V in 25 mV steps
      - survey and ramps of the VCO
+   * - vco.surveyed_codes
+     - codes whose level at 0.6 V was measured, the others being fitted by bit
+     - VCO survey
    * - ilfd.ratio_error_pct
      - 100 (3 f_free / f_vco - 1) on the same grid
      - survey and ramp of the free-running divider
@@ -122,8 +147,11 @@ Parameters
      - current of each pump code against the loop's code
      - pump runs at 0.6 V
    * - pump.offset_c
-     - charge of a comparison at zero phase
+     - charge of a comparison at zero phase, with the phase taken at the detector's inputs
      - detector run
+   * - pump.servo
+     - replica node capacitance (rep_f, 0.5 pF, the design value), sharing capacitance, servo gain and the fit's misfit
+     - servo run (loop bench only)
    * - pfd.on_time_s
      - time both detector outputs stay on
      - detector run
@@ -155,23 +183,26 @@ bench.
      - Circuit and stimulus
      - Result
    * - VCO survey
-     - bias and VCO loaded by 66 fF a side and wire, vtune at 0.6 V, the band code stepped through all 16 codes, 2.7 ns each
-     - frequency of every code at 0.6 V
+     - bias and VCO loaded by 66 fF a side and wire, vtune at 0.6 V, codes 0, 1, 2, 4, 7, 8 and 15 in turn, 2.7 ns each
+     - frequency of those codes at 0.6 V, and of the others from a fit by bit
    * - VCO ramps
-     - the same VCO with vtune swept from 0.05 to 1.15 V and back in 7 ns, one sweep a code
+     - the same VCO with vtune swept from 0.1 to 1.1 V and back in 6.4 ns, one sweep a code
      - frequency against the varactor node's voltage, fitted onto the grid
    * - divider survey and ramp
      - bias and free-running divider with its inputs at the supply, loaded by the CML-to-CMOS buffer
-     - free-running frequency of every code at 0.6 V and along vtune on the centre code
+     - free-running frequency of the surveyed codes and the centre code at 0.6 V, the others fitted by bit, and along vtune on the centre code
    * - lock-range run
      - VCO driving the divider, which sits at the centre code and 0.6 V and is loaded by its buffer, the VCO's code and vtune stepped to set the detuning
-     - the outermost detuning held on each side
+     - the outermost detuning held on each side, up to the detunings that the ratio errors reach
    * - pump runs
      - bias and pump with vctrl held, its switches driven by the detector's output cells, one 1 ns up and one 1 ns down pulse
      - current on the flat part of each pulse
    * - detector run
-     - bias, detector and pump, reference through a kit buffer and feedback through two kit inverters, comparisons at 0, -100 and +100 ps
-     - on-time, charge at zero phase, and the pump's gain on either side
+     - bias, detector and pump, both inputs through sg13g2_buf_2 with 10 fF of wire as in the loop, comparisons at 0, +100, -100 and -100 ps at the sources
+     - on-time, and the charge at zero phase and the pump's gain on either side against the phase at the detector's inputs
+   * - servo run (loop bench)
+     - the detector run's circuit with a train of comparisons at 0, six at -250 ps, three at 0 and three at +250 ps
+     - sharing capacitance and gain of the replica servo
    * - filter run
      - filter, window comparators, both banks and 30 fF of wire on vtune, AC from 10 kHz to 10 MHz
      - R, C1 and C2 from the admittance
@@ -182,8 +213,15 @@ bench.
      - CML-to-CMOS buffer, duty corrector, divide-by-2, divide-by-5 and the detector's flip-flop, driven by a 2 GHz sine through 100 Ohm
      - delay of each stage
 
-The survey gives every code at the preset voltage, which is what the band search
-counts. Only the codes that reach 5.85, 6.0 or 6.15 GHz inside the window are
+The survey gives the codes at the preset voltage that the band search counts. Seven
+codes are measured and the others follow a least-squares fit of 1 / f^2 to a
+constant and one weight for each bit, since each bit adds its own capacitance to the
+tank. The measured codes give every bit its own weight and include the change of all
+four bits from 7 to 8, which kicks the tank hardest. Against a survey of all 16
+codes (model bench at commit e9869dd, schematic) the fit from these codes is within
+1.3 MHz at typical and 1.5 MHz at fast, and within 6.1 MHz at slow, where code 8 of
+the full survey itself lies 6.4 MHz off a fit through all 16 codes. A band step is
+about 60 MHz. Only the codes that reach 5.85, 6.0 or 6.15 GHz inside the window are
 ramped. The code nearest 6.0 GHz goes first, and then every code whose curve, shaped
 like its nearest ramped neighbour and scaled to its own survey point, comes within
 5 MHz of an accepted frequency. A code that reaches an accepted frequency without a
@@ -235,6 +273,29 @@ just inside an edge can fail while its phase still creeps, and a level just past
 edge can pass while a beat lingers near the lost lock point. When a staircase holds
 lock to its last level, that level is taken as the edge and the bench says so in its
 log, so the range is then a lower bound.
+
+Each staircase stops at its first level whose detuning, predicted from the tuning
+table and the divider's survey, lies 0.3% past the largest detuning that the ratio
+errors reach on that side over every code and the whole grid, and it keeps at least
+two levels. The 0.3% covers the prediction, which leaves out the VCO's load by the
+divider and both oscillators' start and was within 0.28% of the measured detunings at
+the three corners (parameters and lock-range runs of the model bench at commit
+e9869dd). The model never visits a detuning beyond the ratio errors, so an edge that
+the shortened staircase does not find is a lower bound that covers every state the
+model can reach. A staircase that stops while still locked short of the needed
+detuning fails the bench. At slow the upper edge is still found (+0.22%). In the
+loop bench the ratio errors of the centre code and its neighbours set the stop.
+
+The servo run repeats the detector run's circuit with a train of comparisons. The
+charge of each comparison, with the phase read at the detector's inputs, is fitted by
+the servo equations of the model (``measure_model.servo_charges``) with the gains and
+the zero-phase charge of the detector run and the design value of 0.5 pF for rep, for
+the sharing capacitance and the servo's gain. With vctrl held the fit cannot tell
+rep's capacitance from the gain, so that one is not fitted. At slow the train showed
+the charge of a -250 ps comparison moving from -70 to -50 and back to -84 fC over ten
+comparisons, and three comparisons at zero phase after it gave -12, -28 and -36 fC
+against +6 fC before the train (held vctrl of 0.45 V, development run on the
+detector run's circuit, schematic).
 
 Closed-loop response
 --------------------
@@ -583,6 +644,83 @@ The two lock-range runs take 73 to 98 s a corner, where the former run with a si
 source took about 20 s, and the divider's survey holds each code 4 ns in place of
 3 ns. The VCO survey takes 44 to 53 s, the VCO ramps 64 to 91 s, the divider's
 survey and ramp 33 to 44 s and the detector run about 21 s.
+
+Agreement with the settling run
+-------------------------------
+
+The loop bench compares the model with its settling run, which has the transistor
+detector, pump and filter and a behavioural oscillator on the model's own tuning
+curve (Closed loop, Model comparison). At slow the band nearest 6.0 GHz lies 0.4%
+away at the preset level, so the loop pulls vtune in by 0.11 V, and the model's
+error followed the run's to within 48% of the step, against the specification's
+20%. Two causes were found.
+
+The first is the replica servo. The settling run's per-cycle charge was read back in
+two ways: from its vtune through the fitted filter, and from a run of the detector,
+pump and filter alone driven by the settling run's own ref and fb waveforms with a
+meter at the pump's output (development run, slow, schematic, 60 comparisons). Over
+comparisons 20 to 45, where the error stays beyond -150 ps, the pump drew up to 50 fC
+a comparison more from vctrl than the model's down gain and zero-phase charge give, and
+the excess did not follow vctrl when vctrl was held (detector runs at 0.35, 0.45 and
+0.85 V gave zero-phase charges of 5.6 to 6.8 fC and down gains of 273 to 296 uA). A
+train of comparisons at a held vctrl then showed the memory described under Replica
+servo: after ten comparisons at -250 ps, a comparison at zero phase left -36 fC.
+During a one-sided pulse the steered current lifts rep by about 0.13 V, and the
+servo (about 2 uA into 1 pF) takes tens of nanoseconds to answer.
+
+The second is the detector's inputs. The settling run drives fb through
+sg13g2_buf_1 and ref through sg13g2_buf_2, the model's detector run drove fb through
+two inverters, and the loop drives both through sg13g2_buf_2 with 10 fF of wire.
+With the settling run's drivers the detector run puts fb 52 ps behind ref at slow
+when their sources are aligned, and the zero-phase charge read at the inputs is
++15.5 fC with a down gain of 388 uA, which sets a static error of -40 ps against the
+settling run's -38.7 ps. The model as committed at e9869dd settled to -26 ps.
+
+.. list-table:: Attempts on model agreement (largest difference from the settling run, % of the 200 ps step)
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Run
+     - Typical
+     - Slow
+     - Fast
+   * - 1
+     - none (recorded in Closed loop, Attempts)
+     - loop bench, schematic, model as committed at e9869dd
+     - 19.9
+     - 48.1
+     - 15.9
+   * - 2
+     - the replica servo in the model, fitted to a servo run with the settling run's detector drivers
+     - the settling runs of attempt 1 against the model with their parameters and the servo added
+     - 13.9
+     - 37.5
+     - 12.4
+   * - 3
+     - as 2, with the on-time, zero-phase charge and gains of a detector run with the settling run's drivers, the phase read at the detector's inputs
+     - the same settling runs against the model with those parameters
+     - 15.0
+     - 41.3
+     - 12.8
+
+The servo runs and detector runs of attempts 2 and 3 are ``bench/model_blocks.py``
+as committed in 26a1fc2, with the fb driver of the detector deck replaced by
+sg13g2_buf_1 and the ref wire removed (development runs, schematic, 25 to 31 s and
+60 to 81 s of CPU a corner). Their servo fits gave a sharing capacitance of 95 to
+108 fF and a gain of 4700 to 8700 A/V/s, with 5 to 12 fC of misfit. At slow attempt 3
+brings the model's static error to -44.7 ps and follows the run's slow tail from the
+100th comparison on within 4 ps, but the transistors still undershoot to -273 ps
+where the model reaches -223 ps, and then swing back to -85 ps where the model
+creeps from -150 ps. The difference is largest near the 26th comparison. The model
+agreement row therefore stays missed at slow after three attempts. The servo's
+memory is a property of the pump that a faster replica amplifier or a larger rep
+capacitor would shrink, and that would also shorten the transistor loop's pull-in.
+
+As committed, the detector run drives both inputs as the loop does and the loop
+bench measures the servo. The loop bench's own comparison will reflect both only
+when the settling run drives its detector inputs as the loop does, which is a change
+in ``bench/loop_runs.py``.
 
 Planted fault
 -------------
