@@ -1,4 +1,3 @@
-import math
 import re
 import resource
 import sys
@@ -43,14 +42,12 @@ OFFSET = 60e-12
 LEAST_OFFSET = 10e-12
 CYCLES = 10
 WHOLE_DECK_STEPS = 40
-PREDICT_PERIODS = 1
 PERIOD_TOLERANCE = 1e-3
 KICKS = (0.02, -0.02, 0.005, -0.005)
 VTUNE_SAMPLE = 0.5e-9
 START_WINDOW = 2e-9
-LARGEST_CORRECTION = 0.15
-
-START_PROBES = ["v(xdut.vco_p)", "v(xdut.vco_n)", "v(vtune)"]
+START_PERIODS = 10
+LARGEST_START_ERROR = 5e-3
 SETTLING_PROBES = ["v(ref)", "v(fb)", "v(vtune)", "v(up)", "v(dn)", "v(preset)"]
 CYCLES_PROBES = ["v(ref)", "v(xdut.fb)", "v(xdut.vco_p)", "v(xdut.vco_n)", "v(xdut.ilfd_p)", "v(xdut.ilfd_n)",
                  "v(vtune)", "v(xdut.xlpf.zero)", "v(xdut.up)", "v(xdut.dn)", "v(preset)", "i(vsupply)"]
@@ -75,7 +72,11 @@ def tuning_curve(parameters, code):
 def choose_band(model, preset_v):
     """The code nearest the target at the preset level, as the band search leaves it."""
     errors = [abs(model.frequency(code, preset_v) - RATIO * F_REF) for code in range(CODES)]
-    return int(np.argmin(errors))
+    code = int(np.argmin(errors))
+    ramped = model.parameters["vco"].get("ramped_codes")
+    if ramped is not None and code not in ramped:
+        raise BenchError(f"band {code} is nearest the target at the preset level, but its tuning curve was not measured")
+    return code
 
 
 def divider_held(model, code, vtune):
@@ -285,7 +286,9 @@ def settling_deck(env, parameters, code, name, load):
         "* every feedback edge is the corner of a pulse placed by the control loop, because",
         "* a corner is a breakpoint and an edge computed from phase alone would be stepped over",
         f"vfb fb_src 0 pulse(0 0 1.5n {EDGE:.6e} {EDGE:.6e} {high:.6e} 1)",
-        "xfbbuf fb fb_src vddb 0 sg13g2_buf_1",
+        "* the detector's balance follows the edge rate at its inputs, so both are driven and",
+        "* loaded as in rudil",
+        "xfbbuf fb fb_src vddb 0 sg13g2_buf_2",
         "",
         "* detector, pump, filter, window and bias",
         "xbias vdd 0 en nbias_vco nbias_ilfd vinj nbias_c2c iref_cp bias",
@@ -299,6 +302,7 @@ def settling_deck(env, parameters, code, name, load):
         "xdivref vdd 0 ref clk_ref100 clk_ref100b div2",
         "xdivfb vdd 0 fb clk_fb100 clk_fb100b div2",
         "cwire_vtune vtune 0 30f",
+        "cwire_ref ref 0 10f",
         "cwire_fb fb 0 10f",
         "",
         ".ic v(phase)=0",
@@ -314,11 +318,11 @@ def settling_deck(env, parameters, code, name, load):
 
 
 def cycles_control(vdd, target, buffer_delay, name, probes):
-    """Control lines that read the feedback phase at the end of the start-up and place the
-    reference so that its first compared edge leads a feedback edge by target."""
+    """Control lines that read the oscillator's period at the end of the start-up, run the
+    reference at a thirtieth of its frequency, and place it so that its first compared edge
+    leads a feedback edge by target."""
     half = vdd / 2
-    high = PERIOD / 2 - EDGE
-    span = (PREDICT_PERIODS + 1.1) * PERIOD
+    window = STARTUP - START_WINDOW
     earliest = STARTUP + PERIOD + 0.4e-9
     return [
         ".control",
@@ -326,29 +330,26 @@ def cycles_control(vdd, target, buffer_delay, name, probes):
         "set numdgt=12",
         f"stop when time > {STARTUP:.6e}",
         "run",
-        f"meas tran fb_first when v(xdut.fb)={half:.4f} rise=1 td={max(STARTUP - span, 0.5e-9):.6e}",
-        f"meas tran fb_last when v(xdut.fb)={half:.4f} rise={PREDICT_PERIODS + 1} td={max(STARTUP - span, 0.5e-9):.6e}",
-        f"let fb_period = (fb_last - fb_first) / {PREDICT_PERIODS}",
-        f"let fb_next = fb_last + fb_period * ceil(({earliest:.6e} - fb_last) / fb_period)",
+        f"meas tran vco_first when v(xdut.vco_p)=v(xdut.vco_n) rise=1 td={window:.6e}",
+        f"meas tran vco_last when v(xdut.vco_p)=v(xdut.vco_n) rise={START_PERIODS + 1} td={window:.6e}",
+        f"meas tran fb_seen when v(xdut.fb)={half:.4f} rise=1 td={STARTUP - 1.1 * PERIOD:.6e}",
+        f"let reference_period = {RATIO} * (vco_last - vco_first) / {START_PERIODS}",
+        f"let fb_next = fb_seen + reference_period * ceil(({earliest:.6e} - fb_seen) / reference_period)",
         f"let closing = fb_next - {target:.6e} - {buffer_delay + EDGE / 2:.6e}",
         "let reference = vector(7) * 0",
         f"let reference[1] = {vdd}",
-        f"let reference[2] = closing - {PERIOD:.6e}",
+        "let reference[2] = closing - reference_period",
         f"let reference[3] = {EDGE:.4e}",
         f"let reference[4] = {EDGE:.4e}",
-        f"let reference[5] = {high:.6e}",
-        f"let reference[6] = {PERIOD:.6e}",
+        f"let reference[5] = reference_period / 2 - {EDGE:.4e}",
+        "let reference[6] = reference_period",
         "alter @vref[pulse] = reference",
-        "echo feedback_period $&fb_period",
+        "echo reference_period $&reference_period",
         "delete all",
         "resume",
         f"write {name}.raw " + " ".join(probes),
         ".endc",
     ]
-
-
-def start_control(name, probes):
-    return [".control", "set filetype=binary", "run", f"write {name}.raw " + " ".join(probes), ".endc"]
 
 
 def cycles_deck(env, code, icp, vtune, kick, control, stop, probes):
@@ -474,21 +475,6 @@ def failed_start(log_path, error):
     return found is not None and float(found.group(1)) < STARTUP
 
 
-def oscillator_frequency(grid, positive, negative, start):
-    """Mean frequency of a differential oscillator from its rising zero crossings after start."""
-    return measure.frequency(measure.crossings(grid, np.asarray(positive) - np.asarray(negative), 0.0), start)
-
-
-def corrected_level(vtune, measured, gain):
-    """vtune moved by the local gain so that the oscillator meets the target."""
-    if not (math.isfinite(measured) and math.isfinite(gain)) or gain <= 0:
-        raise MeasureError(f"no vtune correction from {measured:.6g} Hz at {gain:.4g} Hz/V")
-    shift = (RATIO * F_REF - measured) / gain
-    if abs(shift) > LARGEST_CORRECTION:
-        raise MeasureError(f"the whole deck would need vtune moved by {shift * 1e3:.0f} mV")
-    return vtune + shift
-
-
 def whole_deck(env, code, icp, vtune, name, control, stop, probes, kicks):
     """Run the whole deck from the first kick that gets the oscillator started."""
     for kick in kicks:
@@ -503,27 +489,21 @@ def whole_deck(env, code, icp, vtune, name, control, stop, probes, kicks):
     raise BenchError(f"the whole deck did not start from {len(kicks)} kicks")
 
 
-def start_run(env, model, code, icp, vtune):
-    """Free-running start of the whole deck at vtune, which gives its own frequency there and the
-    vtune that corrects it."""
-    kick, wave, _, cpu = whole_deck(env, code, icp, vtune, "start", start_control("start", START_PROBES),
-                                    STARTUP, START_PROBES, KICKS)
-    grid = wave["time"]
-    measured = oscillator_frequency(grid, wave["v(xdut.vco_p)"], wave["v(xdut.vco_n)"], STARTUP - START_WINDOW)
-    corrected = corrected_level(vtune, measured, model.gain(code, vtune))
-    print(f"# start: {cpu:.0f} s cpu, {measured / 1e9:.5f} GHz at {vtune:.4f} V, corrected to {corrected:.4f} V",
-          file=sys.stderr)
-    return {"kick": kick, "frequency": measured, "vtune": corrected, "cpu": cpu}
+def reference_frequency(ref_edges):
+    """Frequency of the reference from its compared edges, which must lie within 0.5% of 200 MHz."""
+    frequency = 1 / measure.mean_period(ref_edges)
+    if abs(frequency / F_REF - 1) > LARGEST_START_ERROR:
+        raise MeasureError(f"the whole deck runs at {frequency * RATIO / 1e9:.5f} GHz at the settled vtune, "
+                           f"over {LARGEST_START_ERROR:.1%} from the target")
+    return frequency
 
 
-def cycles_run(env, model, code, icp, settled):
+def cycles_run(env, code, icp, settled):
     vdd = float(env["SIGNOFF_VDD"])
     target = settled["static"] + OFFSET
-    start = start_run(env, model, code, icp, settled["vtune_end"])
     control = cycles_control(vdd, target, settled["buffer_delay"], "cycles", CYCLES_PROBES)
-    stop = STARTUP + (CYCLES + 1) * PERIOD + 1.2e-9
-    kicks = (start["kick"],) + tuple(kick for kick in KICKS if kick != start["kick"])
-    _, wave, _, cpu = whole_deck(env, code, icp, start["vtune"], "cycles", control, stop, CYCLES_PROBES, kicks)
+    stop = STARTUP + (CYCLES + 1) * PERIOD * (1 + LARGEST_START_ERROR) + 1.2e-9
+    _, wave, _, cpu = whole_deck(env, code, icp, settled["vtune_end"], "cycles", control, stop, CYCLES_PROBES, KICKS)
     grid = wave["time"]
 
     ref = comparisons(grid, wave["v(ref)"], wave["v(preset)"], vdd, 0.0)
@@ -532,6 +512,7 @@ def cycles_run(env, model, code, icp, settled):
     if len(errors) < CYCLES or times[0] != ref[0]:
         raise BenchError(f"the transistor run gave {len(errors)} comparisons, or lost the first")
     times, errors = times[:CYCLES], errors[:CYCLES]
+    reference = reference_frequency(times)
 
     vco = measure.crossings(grid, wave["v(xdut.vco_p)"] - wave["v(xdut.vco_n)"], 0.0)
     ilfd = measure.crossings(grid, wave["v(xdut.ilfd_p)"] - wave["v(xdut.ilfd_n)"], 0.0)
@@ -539,7 +520,7 @@ def cycles_run(env, model, code, icp, settled):
     fb_held, fb_counts = measure.ratio_by_phase(vco, compared, RATIO)
     divided = ilfd[(ilfd >= compared[0]) & (ilfd <= compared[-1])]
     ilfd_held, ilfd_counts = measure.ratio_by_phase(vco, divided, 3)
-    period_error = measure.mean_period(compared) / PERIOD - 1
+    period_error = measure.mean_period(compared) * reference - 1
 
     up = measure.pulses(grid, wave["v(xdut.up)"], vdd / 2)
     down = measure.pulses(grid, wave["v(xdut.dn)"], vdd / 2)
@@ -566,9 +547,8 @@ def cycles_run(env, model, code, icp, settled):
         "vtune_slope": vtune_slope,
         "sign": sign,
         "power": measure.average_power(grid, wave["i(vsupply)"], vdd, times[0], times[-1]),
-        "start_frequency": start["frequency"],
-        "vtune": start["vtune"],
-        "cpu": cpu + start["cpu"],
+        "reference": reference,
+        "cpu": cpu,
     }
     result["passed"] = bool(fb_held and ilfd_held and abs(period_error) <= PERIOD_TOLERANCE and sign == 1)
     return result
@@ -608,7 +588,7 @@ def runs(env, parameters):
                delimiter=",", header="time_s,phase_error_s", comments="")
     print(f"# settling run: first {settled['first'] * 1e12:.1f} ps, static {settled['static'] * 1e12:.1f} ps, "
           f"peak {settled['peak'] * 1e12:.1f} ps, {len(settled['errors'])} comparisons", file=sys.stderr)
-    cycles = cycles_run(env, model, code, icp, settled)
+    cycles = cycles_run(env, code, icp, settled)
     print(f"# ten cycles: errors {np.round(cycles['errors'] * 1e12, 1).tolist()} ps, "
           f"counts {sorted(set(cycles['fb_counts'].tolist()))} and {sorted(set(cycles['ilfd_counts'].tolist()))}",
           file=sys.stderr)
@@ -630,8 +610,7 @@ def runs(env, parameters):
         "divider_held": int(settled["held"]),
         "bank_load_ff": 1e15 * settled["bank_load"],
         "bank_load_spread_ff": 1e15 * settled["bank_load_spread"],
-        "cycles_vtune_v": cycles["vtune"],
-        "cycles_start_error_ppm": 1e6 * (cycles["start_frequency"] / (RATIO * F_REF) - 1),
+        "cycles_reference_error_ppm": 1e6 * (cycles["reference"] / F_REF - 1),
         "cycles_first_error_ps": 1e12 * cycles["errors"][0],
         "cycles_period_error_ppm": 1e6 * cycles["period_error"],
         "cycles_phase_offset_ps": 1e12 * cycles["phase_offset"],

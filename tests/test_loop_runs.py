@@ -46,6 +46,15 @@ def test_band_nearest_the_target_at_the_preset_level():
     assert loop_runs.choose_band(Tuning(), 0.6 - 0.2) == 5
 
 
+def test_band_must_have_a_measured_curve():
+    model = Tuning()
+    model.parameters["vco"]["ramped_codes"] = [5, 6]
+    assert loop_runs.choose_band(model, 0.6) == 6
+    model.parameters["vco"]["ramped_codes"] = [5, 7]
+    with pytest.raises(BenchError):
+        loop_runs.choose_band(model, 0.6)
+
+
 def test_lock_level_on_the_fitted_curve():
     assert loop_runs.lock_level(Tuning(), 6) == pytest.approx(0.6, abs=1e-3)
     assert loop_runs.lock_level(Tuning(), 7) == pytest.approx(0.9, abs=1e-3)
@@ -82,39 +91,29 @@ def test_bank_load_needs_every_level_readable_and_plausible():
         loop_runs.read_bank_load("bank_load 0.5 0\nbank_load 0.6 4.2e-13\n", [0.5, 0.6])
 
 
-# start of the whole deck
+# reference of the ten cycles
 
-def test_oscillator_frequency_from_its_zero_crossings():
-    grid = np.linspace(0, 4e-9, 40001)
-    phase = 2 * np.pi * 6.012e9 * grid
-    found = loop_runs.oscillator_frequency(grid, 0.9 + 0.3 * np.sin(phase), 0.9 - 0.3 * np.sin(phase), 2e-9)
-    assert found == pytest.approx(6.012e9, rel=2e-5)
-    chirp = 2 * np.pi * (3e9 * grid + 1.506e9 * np.maximum(grid - 2e-9, 0) * 2)
-    found = loop_runs.oscillator_frequency(grid, np.sin(chirp), -np.sin(chirp), 2e-9)
-    assert found == pytest.approx(6.012e9, rel=1e-3)
+def test_reference_frequency_from_its_edges():
+    edges = 3e-9 + np.arange(10) * 4.99e-9 + 1e-13 * np.sin(np.arange(10))
+    assert loop_runs.reference_frequency(edges) == pytest.approx(1 / 4.99e-9, rel=1e-5)
+    edges = np.arange(10) * 5.02e-9
+    assert loop_runs.reference_frequency(edges) == pytest.approx(1 / 5.02e-9, rel=1e-9)
 
 
-def test_oscillator_frequency_needs_edges():
-    grid = np.linspace(0, 4e-9, 4001)
+def test_reference_frequency_refuses_a_deck_far_from_the_target_in_both_directions():
     with pytest.raises(MeasureError):
-        loop_runs.oscillator_frequency(grid, np.zeros_like(grid), np.zeros_like(grid), 2e-9)
+        loop_runs.reference_frequency(np.arange(10) * 5e-9 * 1.006)
+    with pytest.raises(MeasureError):
+        loop_runs.reference_frequency(np.arange(10) * 5e-9 / 1.006)
 
 
-def test_vtune_corrected_by_the_local_gain_in_both_directions():
-    assert loop_runs.corrected_level(0.5, 6.02e9, 200e6) == pytest.approx(0.4)
-    assert loop_runs.corrected_level(0.5, 5.99e9, 200e6) == pytest.approx(0.55)
-    assert loop_runs.corrected_level(0.5, 6.0e9, 100e6) == pytest.approx(0.5)
-
-
-def test_vtune_correction_refuses_a_bad_gain_or_a_large_shift():
+def test_reference_frequency_needs_ordered_edges():
     with pytest.raises(MeasureError):
-        loop_runs.corrected_level(0.5, 6.02e9, -200e6)
+        loop_runs.reference_frequency([5e-9, 10e-9])
     with pytest.raises(MeasureError):
-        loop_runs.corrected_level(0.5, 6.02e9, 0.0)
+        loop_runs.reference_frequency([5e-9, 15e-9, 10e-9, 20e-9])
     with pytest.raises(MeasureError):
-        loop_runs.corrected_level(0.5, float("nan"), 200e6)
-    with pytest.raises(MeasureError):
-        loop_runs.corrected_level(0.5, 6.04e9, 200e6)
+        loop_runs.reference_frequency([5e-9, np.nan, 15e-9, 20e-9])
 
 
 # divider lock along the trajectory
@@ -188,6 +187,25 @@ def test_settling_deck_ties_band_and_pump_code_and_offsets_the_divider_delay(mon
     assert "v(phase)[last] - 0.080000" in text
     assert re.search(r"^cbanks vtune 0 4.50000e-13$", text, re.M)
     assert "vco_bank" not in text and "ilfd_bank" not in text
+
+
+def instance_cells(text):
+    return {words[1]: words[-1] for words in (line.split() for line in text.splitlines())
+            if len(words) > 2 and words[0].startswith("x") and words[1] in ("ref", "fb")}
+
+
+def wires(text):
+    return {words[1]: words[3] for words in (line.split() for line in text.splitlines())
+            if len(words) == 4 and words[0].startswith("cwire_") and words[1] in ("ref", "fb")}
+
+
+def test_settling_deck_drives_and_loads_ref_and_fb_as_rudil(monkeypatch):
+    monkeypatch.setattr(loop_runs, "kit_cells", lambda: "/kit/cells.spice")
+    text, _ = loop_runs.settling_deck(ENV, table(), 6, "settling", 450e-15)
+    rudil = "\n".join(line.split(";")[0] for line in (loop_runs.ROOT / "analog/rudil.spice").read_text().splitlines())
+    assert instance_cells(text)["fb"] == instance_cells(rudil)["fb"] == "sg13g2_buf_2"
+    assert instance_cells(text)["ref"] == "sg13g2_buf_2"
+    assert wires(text) == wires(rudil) == {"ref": "10f", "fb": "10f"}
 
 
 # ngspice log
@@ -314,6 +332,52 @@ def test_control_loop_runs_on_while_the_error_moves_or_stays_large(tmp_path, mon
     errors = compared_errors(control_run(tmp_path, 6.0e9 / 30, stop="500n"))
     assert np.allclose(errors, 45e-12, atol=1e-12)
     assert len(errors) >= 70
+
+
+# control of the ten cycles, on a small deck with a fixed oscillator
+
+CYCLES_PROBES = ["v(ref)", "v(xdut.fb)"]
+
+
+def cycles_control_run(tmp_path, frequency, target, buffer_delay):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    fb_period = 30 / frequency
+    lines = [
+        "ten cycles control with a fixed oscillator",
+        "xdut vdd fake",
+        ".subckt fake vdd",
+        f"vp vco_p 0 sin(0.9 0.3 {frequency:.6e})",
+        f"vn vco_n 0 sin(0.9 -0.3 {frequency:.6e})",
+        f"vfb fb 0 pulse(0 1.2 1.3n 30p 30p {fb_period / 2:.6e} {fb_period:.6e})",
+        ".ends fake",
+        "vsupply vdd 0 1.2",
+        "vref ref 0 pulse(0 0 7.6n 30p 30p 1n 5n)",
+        ".tran 1p 66n 0 4p",
+        ".save " + " ".join(CYCLES_PROBES) + " v(xdut.vco_p) v(xdut.vco_n)",
+        *loop_runs.cycles_control(1.2, target, buffer_delay, "check", CYCLES_PROBES),
+        ".end",
+    ]
+    (tmp_path / "check.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0 and "rror" not in output and "failed" not in output, output
+    wave = measure.read_raw(tmp_path / "check.raw", CYCLES_PROBES)
+    ref = measure.crossings(wave["time"], wave["v(ref)"], 0.6)
+    fb = measure.crossings(wave["time"], wave["v(xdut.fb)"], 0.6)
+    return ref[ref > loop_runs.STARTUP], fb
+
+
+def test_cycles_reference_runs_at_the_oscillator_thirtieth_and_leads_by_the_target(tmp_path):
+    # the reference here has no buffer, so a stated buffer delay makes the feedback that much later
+    for frequency, target, buffer_delay in ((6.012e9, 25e-12, 0.0), (5.985e9, -40e-12, 0.0), (6.0e9, 60e-12, 40e-12)):
+        ref, fb = cycles_control_run(tmp_path, frequency, target, buffer_delay)
+        assert len(ref) >= 11
+        assert 1 / measure.mean_period(ref) == pytest.approx(frequency / 30, rel=2e-5)
+        # the first rise arms the detector, and the second is the first comparison
+        _, errors = measure.phase_errors(ref[1:11], fb, 5e-9)
+        assert len(errors) == 10
+        assert np.allclose(errors, target + buffer_delay, atol=1.5e-12)
 
 
 # failed starts of the whole deck
