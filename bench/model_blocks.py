@@ -320,6 +320,8 @@ ICP_CODE = 1
 CLOCK_EDGE = 30e-12
 FIRST_EDGE = 3e-9
 PUMP_VCTRL = (0.25, 0.35, 0.6, 0.85, 0.95)
+# the loop bench's settling run stays between the low tap and 0.7 V
+LOOP_PUMP_VCTRL = (0.35, 0.6, 0.85)
 # feedback less reference in successive comparisons. a comparison leaves the pump's
 # switch nodes disturbed for the next one, so the late feedback, the side that
 # answers the positive charge at zero phase at every corner, is repeated and read
@@ -403,7 +405,17 @@ def pump_point(env, vctrl, code, cpu):
     return up, down
 
 
-def detector_deck(env, vctrl, code, offsets=None):
+# the detector's input drivers: as in rudil, or as in the loop bench's settling run,
+# whose feedback buffer is smaller and whose reference carries no wire
+DRIVERS = {
+    "loop": ["xrefbuffer ref refin vdd 0 sg13g2_buf_2", "xfbbuffer fb fbin vdd 0 sg13g2_buf_2",
+             "cwire_ref ref 0 10f", "cwire_fb fb 0 10f"],
+    "settling": ["xrefbuffer ref refin vdd 0 sg13g2_buf_2", "xfbbuffer fb fbin vdd 0 sg13g2_buf_1",
+                 "cwire_fb fb 0 10f"],
+}
+
+
+def detector_deck(env, vctrl, code, offsets=None, drivers="loop"):
     vdd = float(env["SIGNOFF_VDD"])
     offsets = DETECTOR_OFFSETS if offsets is None else offsets
     references = [FIRST_EDGE + index * PERIOD for index in range(len(offsets))]
@@ -415,13 +427,9 @@ def detector_deck(env, vctrl, code, offsets=None):
         "",
         *pump_lines(vdd, vctrl, code),
         f"vhold hold 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)",
-        "* both inputs through the kit buffer and wire that drive them in the loop",
         f"vrefsource refin 0 {clock_points(references, vdd)}",
         f"vfbsource fbin 0 {clock_points(feedback, vdd)}",
-        "xrefbuffer ref refin vdd 0 sg13g2_buf_2",
-        "xfbbuffer fb fbin vdd 0 sg13g2_buf_2",
-        "cwire_ref ref 0 10f",
-        "cwire_fb fb 0 10f",
+        *DRIVERS[drivers],
         "xrefclock vdd 0 ref clk_ref100 clk_ref100b div2",
         "xfbclock vdd 0 fb clk_fb100 clk_fb100b div2",
         "xpfd vdd 0 ref fb hold up upb dn dnb pfd",
@@ -430,12 +438,12 @@ def detector_deck(env, vctrl, code, offsets=None):
     return lines, references
 
 
-def detector(env, vctrl, code, cpu):
+def detector(env, vctrl, code, cpu, drivers="loop"):
     """On-time of the detector, the charge of a comparison at zero phase, and the pump's
     charge for each second of phase error on either side, with the pump it drives."""
     vdd = float(env["SIGNOFF_VDD"])
     name = f"detector_c{code}_v{round(vctrl * 1000):04d}"
-    lines, references = detector_deck(env, vctrl, code)
+    lines, references = detector_deck(env, vctrl, code, drivers=drivers)
     columns = run_deck(env, name, lines, ["time", "i(vmeter)", "v(up)", "v(dn)", "v(ref)", "v(fb)"], cpu)
     time = columns["time"]
     try:
@@ -457,17 +465,17 @@ def detector(env, vctrl, code, cpu):
     return on_time, zero, up, down
 
 
-def pump_table(env, cpu, code=ICP_CODE, servo=False):
+def pump_table(env, cpu, code=ICP_CODE, servo=False, drivers="loop", levels=PUMP_VCTRL):
     """Up and down currents against vctrl at the loop's code, the code scale, the on-time,
     and the charge that a comparison at zero phase leaves."""
     ups, downs = [], []
-    for vctrl in PUMP_VCTRL:
+    for vctrl in levels:
         up, down = pump_point(env, vctrl, code, cpu)
         ups.append(up)
         downs.append(down)
-    middle = PUMP_VCTRL.index(PRESET)
+    middle = levels.index(PRESET)
     reference = 0.5 * (ups[middle] + downs[middle])
-    on_time, charge, up, down = detector(env, PRESET, code, cpu)
+    on_time, charge, up, down = detector(env, PRESET, code, cpu, drivers)
     # the long pulses give the shape against vctrl and the comparisons the gain that the
     # loop sees. the two part by up to a third at slow, so only a gross error fails here.
     up_scale, down_scale = up / ups[middle], down / downs[middle]
@@ -486,10 +494,10 @@ def pump_table(env, cpu, code=ICP_CODE, servo=False):
         scale.append(0.5 * (up + down) / reference)
     if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
         raise BenchError(f"the pump current does not rise with its code ({scale})")
-    pump = {"code": code, "vctrl_v": list(PUMP_VCTRL), "up_a": ups, "down_a": downs,
-            "offset_c": [charge] * len(PUMP_VCTRL), "code_scale": scale}
+    pump = {"code": code, "vctrl_v": list(levels), "up_a": ups, "down_a": downs,
+            "offset_c": [charge] * len(levels), "code_scale": scale, "drivers": drivers}
     if servo:
-        pump["servo"] = replica_servo(env, code, on_time, charge, gains, cpu)
+        pump["servo"] = replica_servo(env, code, on_time, charge, gains, cpu, drivers)
     return pump, on_time
 
 
@@ -501,12 +509,12 @@ SERVO_OFFSETS = (0.0,) + (-SERVO_STEP,) * 6 + (0.0,) * 3 + (SERVO_STEP,) * 3
 SERVO_REP = 0.5e-12
 
 
-def replica_servo(env, code, on_time, zero, gains, cpu):
+def replica_servo(env, code, on_time, zero, gains, cpu, drivers="loop"):
     """Sharing capacitance and gain of the replica servo, fitted to the charge of every
     comparison of a train at the preset voltage (measure_model.servo_charges)."""
     vdd = float(env["SIGNOFF_VDD"])
     name = f"servo_c{code}"
-    lines, references = detector_deck(env, PRESET, code, SERVO_OFFSETS)
+    lines, references = detector_deck(env, PRESET, code, SERVO_OFFSETS, drivers)
     columns = run_deck(env, name, lines, ["time", "i(vmeter)", "v(ref)", "v(fb)"], cpu)
     try:
         charges = measure.pulse_charges(columns["time"], columns["i(vmeter)"],

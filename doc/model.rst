@@ -198,10 +198,10 @@ bench.
      - bias and pump with vctrl held, its switches driven by the detector's output cells, one 1 ns up and one 1 ns down pulse
      - current on the flat part of each pulse
    * - detector run
-     - bias, detector and pump, both inputs through sg13g2_buf_2 with 10 fF of wire as in the loop, comparisons at 0, +100, -100 and -100 ps at the sources
+     - bias, detector and pump, both inputs through sg13g2_buf_2 with 10 fF of wire as in the loop (in the loop bench, driven as in its settling run), comparisons at 0, +100, -100 and -100 ps at the sources
      - on-time, and the charge at zero phase and the pump's gain on either side against the phase at the detector's inputs
    * - servo run (loop bench)
-     - the detector run's circuit with a train of comparisons at 0, six at -250 ps, three at 0 and three at +250 ps
+     - the loop bench's detector run with a train of comparisons at 0, six at -250 ps, three at 0 and three at +250 ps
      - sharing capacitance and gain of the replica servo
    * - filter run
      - filter, window comparators, both banks and 30 fF of wire on vtune, AC from 10 kHz to 10 MHz
@@ -349,11 +349,11 @@ Interface
 Results
 -------
 
-The runs below are ``signoff sim signoff/rudil.toml model --corner C -j 1`` on the
-schematic netlists of commit 101eb0f, one run a corner. Its blocks are those of
-commit 9304716, whose pump has a cascoded sink and 15 units (375 uA) at code 1. Every
-figure is a model figure, and the jitter is the estimate of ``bench/noise.py``. Every
-row of the model bench is met at the three corners.
+The runs below are ``signoff sim signoff/rudil.toml model --corner C -j 1`` with the
+bench of commit 26a1fc2 on the schematic netlists of e9869dd, one run a corner, made
+on a host shared with other runs. Every figure is a model figure, and the jitter is
+the estimate of ``bench/noise.py``. The bandwidth row is missed at slow (Bandwidth
+at slow over 6 MHz), and every other row of the model bench is met.
 
 .. list-table:: Model bench, schematic blocks, pump code 1
    :header-rows: 1
@@ -363,37 +363,45 @@ row of the model bench is met at the three corners.
      - Slow
      - Fast
    * - bandwidth_mhz (nearer a bound)
-     - 3.64
-     - 5.63
-     - 3.46
+     - 5.84
+     - 6.16
+     - 3.97
    * - bandwidth_min_mhz
-     - 3.64
-     - 3.56
-     - 3.46
+     - 3.91
+     - 4.43
+     - 3.97
    * - bandwidth_max_mhz
-     - 5.33
-     - 5.63
-     - 4.42
+     - 5.84
+     - 6.16
+     - 4.75
    * - peaking_db
-     - 0.96
-     - 0.85
-     - 1.15
+     - 0.91
+     - 0.73
+     - 1.05
    * - operating points
      - 5
      - 4
      - 3
    * - jitter_ps
-     - 0.38
-     - 0.46
      - 0.45
+     - 0.47
+     - 0.53
    * - lock_us
      - 8.24
-     - 9.47
      - 8.24
+     - 8.24
+   * - block runs, ngspice_cpu_s
+     - 229
+     - 196
+     - 228
+   * - jitter estimate, jitter_cpu_s
+     - 128
+     - 130
+     - 140
    * - cpu_s
-     - 459
-     - 407
-     - 488
+     - 377
+     - 345
+     - 387
 
 .. list-table:: Operating points (band, control voltage, local gain, bandwidth, peaking)
    :header-rows: 1
@@ -403,17 +411,17 @@ row of the model bench is met at the three corners.
      - 6.0 GHz
      - 6.15 GHz
    * - typical
-     - band 8, 0.355 V, 153 MHz/V, 3.64 MHz, 0.96 dB; band 9, 0.669 V, 176 MHz/V, 4.01 MHz, 0.90 dB
-     - band 6, 0.596 V, 205 MHz/V, 4.79 MHz, 0.80 dB
-     - band 3, 0.498 V, 224 MHz/V, 5.33 MHz, 0.75 dB; band 4, 0.756 V, 180 MHz/V, 4.02 MHz, 0.90 dB
+     - band 8, 0.356 V, 153 MHz/V, 3.91 MHz, 0.91 dB; band 9, 0.670 V, 176 MHz/V, 4.58 MHz, 0.82 dB
+     - band 6, 0.599 V, 205 MHz/V, 5.40 MHz, 0.75 dB
+     - band 3, 0.498 V, 223 MHz/V, 5.84 MHz, 0.71 dB; band 4, 0.757 V, 179 MHz/V, 4.63 MHz, 0.82 dB
    * - slow
-     - band 5, 0.635 V, 201 MHz/V, 4.62 MHz, 0.72 dB
-     - band 2, 0.465 V, 213 MHz/V, 4.87 MHz, 0.69 dB; band 3, 0.793 V, 169 MHz/V, 3.56 MHz, 0.85 dB
-     - band 0, 0.539 V, 244 MHz/V, 5.63 MHz, 0.64 dB
+     - band 5, 0.630 V, 203 MHz/V, 5.22 MHz, 0.67 dB
+     - band 2, 0.464 V, 210 MHz/V, 5.37 MHz, 0.66 dB; band 3, 0.783 V, 173 MHz/V, 4.43 MHz, 0.73 dB
+     - band 0, 0.539 V, 241 MHz/V, 6.16 MHz, 0.63 dB
    * - fast
-     - band 13, 0.641 V, 155 MHz/V, 3.46 MHz, 1.16 dB
-     - band 10, 0.642 V, 180 MHz/V, 4.03 MHz, 1.04 dB
-     - band 7, 0.644 V, 196 MHz/V, 4.42 MHz, 0.98 dB
+     - band 13, 0.651 V, 156 MHz/V, 3.97 MHz, 1.05 dB
+     - band 10, 0.644 V, 182 MHz/V, 4.69 MHz, 0.95 dB
+     - band 7, 0.648 V, 184 MHz/V, 4.75 MHz, 0.94 dB
 
 .. list-table:: Fitted parameters of the same runs
    :header-rows: 1
@@ -427,20 +435,16 @@ row of the model bench is met at the three corners.
      - 0.334, 0.809, 0.572 V
      - 0.371, 0.896, 0.635 V
    * - pump gain up / down at 0.6 V
-     - 328 / 312 uA
-     - 290 / 277 uA
-     - 372 / 346 uA
-   * - pump gain down at 0.35 V
-     - 324 uA
-     - 268 uA
-     - 357 uA
+     - 350 / 307 uA
+     - 306 / 268 uA
+     - 391 / 342 uA
    * - charge at zero phase
-     - 5.5 fC
-     - 5.2 fC
-     - 5.5 fC
+     - -2.1 fC
+     - -3.3 fC
+     - -0.7 fC
    * - detector on-time
      - 313 ps
-     - 441 ps
+     - 440 ps
      - 230 ps
    * - R, C1, C2
      - 9.85 kOhm, 45.1 pF, 1.69 pF
@@ -450,32 +454,64 @@ row of the model bench is met at the three corners.
      - 437 ps
      - 591 ps
      - 317 ps
-   * - lock centre code
-     - 6
-     - 2
-     - 10
    * - divide-by-3 lock range, below / above
-     - at least 3.32 / at least 1.79%
-     - 1.83 / 0.38%
-     - at least 2.73 / at least 2.15%
-   * - ratio error over all codes
-     - -0.14 to +0.45%
-     - +0.10 to +0.36%
-     - -1.31 to -0.17%
+     - at least 1.36 / at least 0.50%
+     - at least 1.44 / 0.22%
+     - at least 0.85 / at least 1.33%
    * - ramped codes
      - 3, 4, 6, 8, 9
      - 0, 2, 3, 4, 5
      - 7, 8, 9, 10, 13, 14
 
 The static phase error that the model settles to is the charge at zero phase over
-the down gain, -18 ps at typical, -19 ps at slow and -16 ps at fast. The operating
-points lie at detunings of -0.25 to +0.03% at typical, -0.17 to -0.10% at slow and
-+0.41 to +0.77% at fast, so the divider is locked at each of them with at least
-0.48% to the nearer measured edge (slow, band 0). At typical and fast both lock-range
-staircases hold lock to their last level, and the range given is what was seen. At
-slow both edges are found, the upper one between +0.38 and +0.97% and the lower one
-between -1.83 and -2.52%. The slow run at commit 2f17d50, whose lock-range runs read
-the phase drift from window halves, gave the same figures.
+the up gain, +5.9 ps at typical, +10.9 ps at slow and +1.8 ps at fast, with fb late,
+as in the pump bench. The lock ranges are lower bounds except the upper edge at slow,
+because each staircase stops once it has passed the detunings that the tables reach.
+
+Checks of the shortened measurements
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The finer run is the model bench as committed at e9869dd (all 16 codes surveyed,
+7 ns ramps with 2.5 ns holds, full staircases) at the three corners on the same
+netlists. To separate the shortcuts from the new detector drive, the loop responses
+were computed again from the shortened runs' parameters with the finer runs' pump and
+detector parameters (``response.closed_loop`` over the same operating points, model).
+
+.. list-table:: Finer run against the shortened measurements, detector parameters held
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - bandwidth_min_mhz
+     - 3.64, 3.63
+     - 3.56, 3.67
+     - 3.46, 3.47
+   * - bandwidth_max_mhz
+     - 5.33, 5.30
+     - 5.63, 5.56
+     - 4.42, 4.14
+   * - peaking_db
+     - 0.96, 0.96
+     - 0.85, 0.83
+     - 1.16, 1.15
+   * - drift bandwidth, min to max
+     - 2.64 to 2.91, 2.66 to 2.89 MHz
+     - 2.21 to 2.72, 2.22 to 2.71 MHz
+     - 2.55 to 2.96, 2.57 to 3.01 MHz
+
+The highest bandwidth moved by 0.06 MHz at slow, where it lies nearest the 6 MHz
+ceiling (0.37 MHz below it in the finer run), and by 0.28 MHz at fast, 1.6 MHz below
+it. The lowest moved by at most 0.12 MHz (slow) against 0.46 MHz to the 3 MHz floor,
+and peaking by at most 0.02 dB. The largest move (fast, band 7) comes from the local gain
+of one ramp, 195 MHz/V against 186 MHz/V at 0.65 V, and the ramped rows agree within
+1.8 MHz at 0.6 V and within 4.5% in local gain over the window at every corner. The
+jitter estimate rose from 0.38, 0.46 and 0.46 ps to 0.45, 0.47 and 0.53 ps, because
+the shortened lower staircase gives a smaller lock range, which the noise estimate
+reads as a lower injection lock corner (21 MHz against 46 MHz at fast), so it is
+pessimistic. lock_us stayed at 8.24 us at typical and fast, and at slow it fell from
+9.47 to 8.24 us with the new detector drive.
 
 Bandwidth row
 ~~~~~~~~~~~~~
@@ -610,40 +646,73 @@ figures gate nothing.
 Cost
 ----
 
-.. list-table:: CPU time of the model bench runs above, in seconds
+.. list-table:: CPU seconds of the model bench runs under Results
    :header-rows: 1
 
    * - Part
      - Typical
      - Slow
      - Fast
-   * - block runs (ngspice)
-     - 299
-     - 274
-     - 347
-   * - of which the two lock-range runs
-     - 85
-     - 74
-     - 98
+   * - VCO survey (seven codes)
+     - 22
+     - 23
+     - 23
+   * - VCO ramps
+     - 63
+     - 57
+     - 61
+   * - divider survey and ramp
+     - 28
+     - 22
+     - 21
+   * - lock-range runs
+     - 51
+     - 37
+     - 55
+   * - pump, detector, filter, taps and divider runs
+     - 66
+     - 58
+     - 68
    * - jitter estimate
-     - 142
-     - 113
-     - 123
+     - 128
+     - 130
+     - 140
    * - model, responses and three lock runs
-     - 18
      - 20
      - 18
+     - 19
    * - whole bench (cpu_s)
-     - 459
-     - 407
-     - 488
+     - 377
+     - 345
+     - 387
 
-The three corners take 22.6 core-minutes against the bench's 18, on a host shared
-with other runs, where the same deck's CPU time varied by up to half between runs.
-The two lock-range runs take 73 to 98 s a corner, where the former run with a sine
-source took about 20 s, and the divider's survey holds each code 4 ns in place of
-3 ns. The VCO survey takes 44 to 53 s, the VCO ramps 64 to 91 s, the divider's
-survey and ramp 33 to 44 s and the detector run about 21 s.
+The finer runs took 450, 438 and 500 s. The three corners now take 18.5
+core-minutes against the bench's 18, and the typical and fast runs stay above the
+6 minutes a corner that the CI budget allows, by 17 and 27 s, on a host where the same
+deck's CPU time varies by a fifth between runs. The jitter estimate is now the largest
+part. Its two kick runs take 66 to 75 s at 200 steps a cycle, and the kick spacing of
+2.5 VCO cycles and 2 divider cycles, with 2 and 3 ns of settling, is above the fit's
+minimum of 1.5 cycles, so spacing the kicks at 1.6 cycles would save about 25 s a
+corner. That change is not made or checked.
+
+LOOP_BLOCKS
+
+Bandwidth at slow over 6 MHz
+----------------------------
+
+With the detector run's inputs driven as in the loop (commit 26a1fc2), the
+zero-phase charge at slow is -3.3 fC against +5.2 fC with the former inverter-driven
+feedback, so the loop balances with fb about 11 ps late, as the pump bench also finds
+(+11.7 ps at slow, Bias, charge pump, loop filter and window comparators, Results).
+The up side then answers every small error, and at slow its gain (306 uA at 0.6 V) is
+10 to 20% above the down gain (268 uA at 0.6 V and 250 uA near 0.8 V) that the model
+used before. The bandwidth on band 0 at 0.539 V (6.15 GHz) becomes 6.16 MHz against
+the specification's 6 MHz (model bench at slow on commit 26a1fc2, schematic), so the
+bandwidth row is missed at slow. The cause is the pump's unequal up and down gains at
+slow together with the highest local VCO gain of the window (241 MHz/V). The mend
+belongs to the pump: an up gain within about 5% of the down gain at slow, or 3% less
+pump current on the bands that carry 6.15 GHz at slow, would bring band 0 below 6 MHz
+and keep the lowest bandwidth (4.43 MHz at slow) above 3 MHz. It is not made.
 
 Agreement with the settling run
 -------------------------------
@@ -717,10 +786,13 @@ agreement row therefore stays missed at slow after three attempts. The servo's
 memory is a property of the pump that a faster replica amplifier or a larger rep
 capacitor would shrink, and that would also shorten the transistor loop's pull-in.
 
-As committed, the detector run drives both inputs as the loop does and the loop
-bench measures the servo. The loop bench's own comparison will reflect both only
-when the settling run drives its detector inputs as the loop does, which is a change
-in ``bench/loop_runs.py``.
+As committed, the model bench drives the detector as the loop does, because its
+rows describe the loop. The loop bench compares the model with its settling run, so
+it drives the detector as the settling run does (ref through sg13g2_buf_2, fb through
+sg13g2_buf_1 with 10 fF of wire), measures the servo, and reads the pump at 0.35,
+0.6 and 0.85 V only, which is the method of attempt 3. When the settling run drives
+its detector as the loop does, a change in ``bench/loop_runs.py``, the loop bench's
+drivers in ``bench/loop.py`` must follow.
 
 Planted fault
 -------------
