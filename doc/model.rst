@@ -695,7 +695,52 @@ part. Its two kick runs take 66 to 75 s at 200 steps a cycle, and the kick spaci
 minimum of 1.5 cycles, so spacing the kicks at 1.6 cycles would save about 25 s a
 corner. That change is not made or checked.
 
-LOOP_BLOCKS
+The loop bench's block measurements (``measure_parameters`` without whole, as in
+``python3 bench/loop.py loop``) were run alone at each corner on the same netlists
+(development runs of commit 62735a3, schematic) and took 185 s at slow, 205 s at
+typical and 230 s at fast, against the finer runs' 257 to 335 s and the 180 s that
+the budget allows. They survey the same seven codes, ramp one VCO code, run both
+staircases only as far as the centre code and its neighbours need, read the pump at
+three control voltages and add the servo run, which alone takes 47 to 77 s. Running
+the detector's four comparisons and the servo train as one deck would save one run's
+start and about 20 s, and a train of nine comparisons about 15 s more. Neither is
+made or checked.
+
+.. list-table:: Loop bench block runs, CPU seconds
+   :header-rows: 1
+
+   * - Part
+     - Typical
+     - Slow
+     - Fast
+   * - VCO survey and centre ramp
+     - 30
+     - 36
+     - 37
+   * - divider survey and ramp
+     - 27
+     - 21
+     - 25
+   * - lock-range runs
+     - 34
+     - 40
+     - 46
+   * - pump and detector runs
+     - 38
+     - 33
+     - 34
+   * - servo run
+     - 66
+     - 47
+     - 77
+   * - filter, taps and divider runs
+     - 9
+     - 9
+     - 11
+   * - blocks_cpu_s
+     - 205
+     - 185
+     - 230
 
 Bandwidth at slow over 6 MHz
 ----------------------------
@@ -710,9 +755,12 @@ used before. The bandwidth on band 0 at 0.539 V (6.15 GHz) becomes 6.16 MHz agai
 the specification's 6 MHz (model bench at slow on commit 26a1fc2, schematic), so the
 bandwidth row is missed at slow. The cause is the pump's unequal up and down gains at
 slow together with the highest local VCO gain of the window (241 MHz/V). The mend
-belongs to the pump: an up gain within about 5% of the down gain at slow, or 3% less
-pump current on the bands that carry 6.15 GHz at slow, would bring band 0 below 6 MHz
-and keep the lowest bandwidth (4.43 MHz at slow) above 3 MHz. It is not made.
+belongs to the pump. With the pump's currents scaled by 0.94 at every corner, the
+same parameters give 3.66 to 5.48 MHz at typical, 4.15 to 5.81 MHz at slow and 3.72
+to 4.44 MHz at fast, with peaking of at most 1.10 dB (model, ``response.closed_loop``
+on the parameters of the runs under Results), while a scale of 0.96 leaves slow at
+5.93 MHz. An up gain nearer the down gain at slow would serve as well. Neither is
+made.
 
 Agreement with the settling run
 -------------------------------
@@ -790,9 +838,11 @@ As committed, the model bench drives the detector as the loop does, because its
 rows describe the loop. The loop bench compares the model with its settling run, so
 it drives the detector as the settling run does (ref through sg13g2_buf_2, fb through
 sg13g2_buf_1 with 10 fF of wire), measures the servo, and reads the pump at 0.35,
-0.6 and 0.85 V only, which is the method of attempt 3. When the settling run drives
-its detector as the loop does, a change in ``bench/loop_runs.py``, the loop bench's
-drivers in ``bench/loop.py`` must follow.
+0.6 and 0.85 V only, which is the method of attempt 3. Its parameters, from the
+block runs under Cost, against the settling runs of attempt 1 give 13.6% at typical,
+40.7% at slow and 11.8% at fast (model). When the settling run drives its detector as
+the loop does, a change in ``bench/loop_runs.py``, the loop bench's drivers in
+``bench/loop.py`` must follow.
 
 Planted fault
 -------------
@@ -858,3 +908,13 @@ Notes
   1.98 GHz, because the second half of the 2 ns window held a single divider edge
   and the phase was compared between halves. The drift is now the slope of a
   straight line through every edge of the window.
+- The first shortened lock-range run at slow stopped with a length mismatch in the
+  phase fit, because the last divider edge of the run fell after the last VCO edge,
+  which a full staircase had never left in its final window. A divider edge outside
+  the VCO record is now left out of the phase fit.
+- The detector run read the zero-phase charge and the gains at the sources of its
+  clocks, which drove fb through two inverters and ref through a buffer. With equal
+  drivers that is the phase at the inputs, but with the settling run's drivers fb
+  reaches the detector 52 ps after ref at slow. The phase is now read at the
+  detector's inputs, and the charge at zero phase and both gains are solved from the
+  three comparisons with the pump's charge taken as up or down times the phase.
