@@ -102,10 +102,10 @@ Replica servo
 
 When the parameters carry pump.servo, the model follows the pump's replica node
 rep and the servo's trim of the source current, u. rep (rep_f) collects the current
-that is steered away from vctrl: the source and the sink cancel on it while both
-switches are off (u is left over), the sink draws from it while up alone is on, the
-source charges it while down alone is on, and nothing reaches it while both are on.
-The servo integrates the difference,
+that is steered away from vctrl. While both switches are off the source and the sink
+cancel on it except for u, while up alone is on the sink draws from it, while down
+alone is on the source charges it, and while both are on nothing reaches it. The
+servo integrates the difference,
 
 .. code-block:: text
 
@@ -507,18 +507,20 @@ it. The lowest moved by at most 0.12 MHz (slow) against 0.46 MHz to the 3 MHz fl
 and peaking by at most 0.02 dB. The largest move (fast, band 7) comes from the local gain
 of one ramp, 195 MHz/V against 186 MHz/V at 0.65 V, and the ramped rows agree within
 1.8 MHz at 0.6 V and within 4.5% in local gain over the window at every corner. The
-jitter estimate rose from 0.38, 0.46 and 0.46 ps to 0.45, 0.47 and 0.53 ps, because
-the shortened lower staircase gives a smaller lock range, which the noise estimate
-reads as a lower injection lock corner (21 MHz against 46 MHz at fast), so it is
-pessimistic. lock_us stayed at 8.24 us at typical and fast, and at slow it fell from
+jitter estimate rose from 0.38, 0.46 and 0.46 ps to 0.45, 0.47 and 0.53 ps, mainly
+because the shortened lower staircase gives a smaller lock range, which the noise
+estimate reads as a lower injection lock corner (21 MHz against 46 MHz at fast), so
+it is pessimistic. lock_us stayed at 8.24 us at typical and fast, and at slow it fell from
 9.47 to 8.24 us with the new detector drive.
 
 Bandwidth row
 ~~~~~~~~~~~~~
 
-The bandwidth row is met at every corner with at least 0.46 MHz to the floor (fast,
-band 13 at 0.641 V) and 0.37 MHz to the ceiling (slow, band 0 at 0.539 V). Until the
-pump change of commit 9304716 the specification's 3 MHz floor was missed at slow, on
+With the detector driven as in the loop the bandwidth row is missed at slow, on band
+0 at 0.539 V (6.16 MHz, Bandwidth at slow over 6 MHz), and met at typical and fast
+with at least 0.91 MHz to the floor (typical, band 8 at 0.356 V). The attempts below
+were made with the former inverter-driven feedback, which placed the loop's balance
+on the down side. Until the pump change of commit 9304716 the specification's 3 MHz floor was missed at slow, on
 band 4 at 0.339 V, where the VCO's local gain fell to 159 MHz/V and the pump's down
 gain to about 190 uA. The bandwidth follows the product of pump gain, filter
 resistance and local VCO gain. At 0.6 V the pump's down gain times R held within 13%
@@ -823,7 +825,7 @@ settling run's -38.7 ps. The model as committed at e9869dd settled to -26 ps.
 
 The servo runs and detector runs of attempts 2 and 3 are ``bench/model_blocks.py``
 as committed in 26a1fc2, with the fb driver of the detector deck replaced by
-sg13g2_buf_1 and the ref wire removed (development runs, schematic, 25 to 31 s and
+sg13g2_buf_1 and the ref wire removed (development runs, schematic, 24 to 31 s and
 60 to 81 s of CPU a corner). Their servo fits gave a sharing capacitance of 95 to
 108 fF and a gain of 4700 to 8700 A/V/s, with 5 to 12 fC of misfit. At slow attempt 3
 brings the model's static error to -44.7 ps and follows the run's slow tail from the
