@@ -223,6 +223,65 @@ The figures below are model estimates from ``.noise`` and simulated sensitivitie
 
 The worst corner is slow, at 0.457 ps against the specification's 1.5 ps and its stretch of 1.1 ps. The total stays inside the architecture's budget of 0.5 ps at every corner, but three of its lines are missed at some corner: the VCO (0.16 to 0.20 ps against 0.1 ps), the divider at fast (0.157 ps against 0.1 ps) and the pump, detector and filter together at slow (0.34 ps against 0.3 ps). The detector and the dividers set the noise inside the loop's bandwidth with the flicker of their edges, and the VCO and the divider set it from the bandwidth up to a few tens of MHz.
 
+The model bench with its shortened measurements (commit 26a1fc2 on the netlists of
+e9869dd, ``signoff sim signoff/rudil.toml model --corner C -j 1``, schematic) gives
+the figures below. Its lock-range staircases stop once they cover the detunings that
+the tuning tables reach, so the divider's lock range is a lower bound and its lock
+corner comes out lower, which raises the divider's share. The worst corner is then
+fast, at 0.534 ps against the specification's 1.5 ps and its stretch of 1.1 ps.
+
+.. list-table:: Estimated jitter of the 2.0 GHz clock with the shortened model bench (ps unless stated)
+   :header-rows: 1
+
+   * - Source
+     - typical
+     - slow
+     - fast
+   * - VCO
+     - 0.262
+     - 0.185
+     - 0.389
+   * - Divider (ILFD)
+     - 0.244
+     - 0.150
+     - 0.322
+   * - Pump
+     - 0.100
+     - 0.133
+     - 0.074
+   * - Filter
+     - 0.050
+     - 0.062
+     - 0.039
+   * - Detector
+     - 0.180
+     - 0.292
+     - 0.108
+   * - Dividers
+     - 0.109
+     - 0.167
+     - 0.068
+   * - Output
+     - 0.114
+     - 0.167
+     - 0.079
+   * - Total (jitter_ps)
+     - 0.445
+     - 0.468
+     - 0.534
+   * - With the reference profile
+     - 0.455
+     - 0.478
+     - 0.541
+   * - Divider lock corner (MHz)
+     - 18.2
+     - 15.5
+     - 21.3
+   * - Band
+     - 6
+     - 2
+     - 10
+
 .. figure:: plots/noise.png
 
    Estimated phase noise of the 2.0 GHz clock by source at typical (schematic), from the model bench run at typical on commit 101eb0f, drawn by ``doc/plots/plot_noise.py`` from its ``phase_noise.csv``.
