@@ -623,25 +623,25 @@ bandwidth and peaking there.
    * - typical
      - 6
      - 1
-     - 2.64 MHz
-     - 2.90 MHz
-     - 1.16 dB
+     - 3.05 MHz
+     - 3.45 MHz
+     - 1.07 dB
    * - slow
      - 2, 3
      - 1
-     - 2.57 to 2.72 MHz
-     - 2.21 to 2.54 MHz
-     - 1.14 dB
+     - 3.34 to 3.47 MHz
+     - 2.85 to 3.21 MHz
+     - 0.97 dB
    * - fast
      - 10
      - 1
-     - 2.55 MHz
-     - 2.96 MHz
-     - 1.42 dB
+     - 2.89 MHz
+     - 3.62 MHz
+     - 1.31 dB
 
 The loop holds lock over the whole drift range at the three corners. Its bandwidth
-there falls to 2.2 to 3.0 MHz, because the local VCO gain drops to 115 to 144 MHz/V
-at the ends of the drift range, and its peaking reaches 1.42 dB at fast and 0.25 V.
+there falls to 2.85 to 3.62 MHz, because the local VCO gain drops toward the ends of
+the drift range, and its peaking reaches 1.31 dB at fast and 0.25 V.
 The specification's bandwidth and peaking rows apply inside the window only, so these
 figures gate nothing.
 
