@@ -28,11 +28,8 @@ xdioc2c nbias_c2c nbias_c2c vss vss sg13_lv_nmos w=2u l=0.5u ; interface device
 xoffc2c nbias_c2c enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
 
 * injection gate bias
-* With a long diode on the constant-gm current the injection pair carried 0.04 mA a side at slow
-* and -40 C and 1.4 mA at fast, 105 C and 1.14 V, and the lock range followed. A short diode fed
-* from the vdd/R branch holds the pair near 1.4 mA a side at every corner.
-xsrcinj vinj amp vdd vdd sg13_lv_pmos w=0.8u l=2u ; about 2.5 uA from the vdd/R branch
-xdioinj vinj vinj vss vss sg13_lv_nmos w=0.3u l=0.13u ; short like the injection pair, so the pair follows its current over temperature
+xsrcinj vinj pgate vdd vdd sg13_lv_pmos w=0.8u l=2u ; about 2 uA
+xdioinj vinj vinj vss vss sg13_lv_nmos w=0.55u l=2u ; 0.45 V at 2 uA, tracks threshold
 xoffinj vinj enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
 
 * pump reference, vdd/4 over rppd

@@ -16,8 +16,8 @@ xtailcap tail vss cap_cmim w=20u l=20u ; 600 fF lets the pair conduct in pulses,
 
 * tracking trim
 * The lock range reaches further below than above, because injection pulls the divider down.
-xtrimp outp vss cap_cmim w=6.53u l=6.53u ; 64 fF, centres the free-running error between the slow corner and slow at -40 C
-xtrimn outn vss cap_cmim w=6.53u l=6.53u ; 64 fF, centres the free-running error between the slow corner and slow at -40 C
+xtrimp outp vss cap_cmim w=6.89u l=6.89u ; 71 fF, centres the free-running error between the slow corner and slow at -40 C
+xtrimn outn vss cap_cmim w=6.89u l=6.89u ; 71 fF, centres the free-running error between the slow corner and slow at -40 C
 
 * injection couplers and gate bias
 xcouplep inp gatep cap_cmim w=16u l=16u ; 384 fF, about six times the injection gate
@@ -26,8 +26,8 @@ xbiasp gatep vinj vss rppd w=0.5u l=10u ; 5 kohm, corner near 80 mhz with the co
 xbiasn gaten vinj vss rppd w=0.5u l=10u ; 5 kohm, corner near 80 mhz with the coupler
 
 * injection pair
-xinjectp outp gatep vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; wide and short for drain mixing, about 1.4 mA a side from the short vinj diode
-xinjectn outn gaten vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; wide and short for drain mixing, about 1.4 mA a side from the short vinj diode
+xinjectp outp gatep vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; wide and short for drain mixing, 0.37 mA a side near threshold
+xinjectn outn gaten vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; wide and short for drain mixing, 0.37 mA a side near threshold
 
 * q-lowering shunt
 xshunt outp outn vss rppd w=2u l=11u ; 1.4 kohm, loaded q near 3 with the injection pair, for lock range
