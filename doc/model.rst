@@ -842,8 +842,11 @@ it drives the detector as the settling run does (ref through sg13g2_buf_2, fb th
 sg13g2_buf_1 with 10 fF of wire), measures the servo, and reads the pump at 0.35,
 0.6 and 0.85 V only, which is the method of attempt 3. Its parameters, from the
 block runs under Cost, against the settling runs of attempt 1 give 13.6% at typical,
-40.7% at slow and 11.8% at fast (model). When the settling run drives its detector as
-the loop does, a change in ``bench/loop_runs.py``, the loop bench's drivers in
+40.7% at slow and 11.8% at fast (model). The whole loop bench at typical (``signoff
+sim signoff/rudil.toml loop --corner typical -j 1`` on the bench of 2f000a5 and the
+netlists of e9869dd, schematic) printed locked = 1 and model_error_pct = 14.6, with
+blocks_cpu_s = 255 and cpu_s = 1024. When the settling run drives its detector as the
+loop does, a change in ``bench/loop_runs.py``, the loop bench's drivers in
 ``bench/loop.py`` must follow.
 
 Planted fault
