@@ -701,7 +701,7 @@ The loop bench's block measurements (``measure_parameters`` without whole, as in
 ``python3 bench/loop.py loop``) were run alone at each corner on the same netlists
 (development runs of commit 62735a3, schematic) and took 185 s at slow, 205 s at
 typical and 230 s at fast, against the finer runs' 257 to 335 s and the 180 s that
-the budget allows. They survey the same seven codes, ramp one VCO code, run both
+the budget allows, and 255 s inside the whole loop bench at typical. They survey the same seven codes, ramp one VCO code, run both
 staircases only as far as the centre code and its neighbours need, read the pump at
 three control voltages and add the servo run, which alone takes 47 to 77 s. Running
 the detector's four comparisons and the servo train as one deck would save one run's
