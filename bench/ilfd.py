@@ -28,9 +28,8 @@ CYCLE_STEPS = 50
 HYSTERESIS = 0.02
 
 # The detuning is chosen to move the injection phase by about a twelfth of a
-# VCO cycle, enough to see the curvature of the lock characteristic. The first
-# code starts from the detuning that most codes settle on at the slow corners.
-FIRST_OFFSET = 0.2
+# VCO cycle, enough to see the curvature of the lock characteristic.
+FIRST_OFFSET = 0.06
 EXCURSION = 0.08
 OFFSETS = (0.03, 0.3)
 
@@ -41,10 +40,8 @@ SKIP = 1e-9
 USABLE_SIGMA = 0.03
 SIGMA_FLOOR = 1e-6
 FIRST_SLOPE = 0.01
-SETTLE_TAUS = 1.5
-FIRST_HOLD = 8e-9
 SHORTEST = 5e-9
-LONGEST = 10e-9
+LONGEST = 12e-9
 WATCH = 0.5e-6
 WATCH_START = 20e-9
 
@@ -354,11 +351,11 @@ def fit_code(points, free, step):
 
 
 def next_hold(points):
-    """Window for the next code: 1.5 times the typical settling time after the skip.
+    """Window for the next code: twice the typical settling time after the skip.
     A window that does not settle leaves a wide phase uncertainty and little
     weight in the fit."""
     taus = [p["tau"] for p in points if p["usable"]]
-    return min(LONGEST, max(SHORTEST, SKIP + SETTLE_TAUS * float(np.median(taus)) if taus else LONGEST))
+    return min(LONGEST, max(SHORTEST, SKIP + 2 * float(np.median(taus)) if taus else LONGEST))
 
 
 def next_offsets(results, free, offsets):
@@ -477,9 +474,10 @@ def measure_codes(env, codes, report=None):
     """Lock fits at every code and control voltage, with the step each code ran at."""
     offsets = {vtune: FIRST_OFFSET for vtune in VOLTAGES}
     step = FIRST_STEP
-    hold = FIRST_HOLD
+    hold = SHORTEST + 2e-9
     results, steps_used, total_cpu = [], {}, 0.0
-    for code in codes:
+    # the first code runs twice, the second time with offsets from its own slopes
+    for index, code in enumerate([codes[0]] + list(codes)):
         steps = sequence(offsets)
         levels = sorted({divider for _, divider in steps})
         free, cpu = free_run(env, code, levels, step)
@@ -488,6 +486,10 @@ def measure_codes(env, codes, report=None):
         total_cpu += cpu
         steps_used[code] = step
         mine = fit_code(points, free, step)
+        if index == 0:
+            offsets = next_offsets(mine, free, offsets)
+            hold = next_hold(points)
+            continue
         for result in mine:
             result["code"] = code
             result["offset"] = offsets[result["vtune"]]

@@ -225,9 +225,9 @@ def test_trimmed_subcircuit_with_a_renamed_device_or_port_fails():
 def test_window_follows_the_median_settling():
     import ilfd as bench
     points = [{"tau": tau, "usable": True} for tau in (2e-9, 4e-9, 9e-9)]
-    assert bench.next_hold(points) == pytest.approx(bench.SKIP + 1.5 * 4e-9)
+    assert bench.next_hold(points) == pytest.approx(bench.SKIP + 2 * 4e-9)
     points.append({"tau": 1e-12, "usable": False})
-    assert bench.next_hold(points) == pytest.approx(bench.SKIP + 1.5 * 4e-9)
+    assert bench.next_hold(points) == pytest.approx(bench.SKIP + 2 * 4e-9)
     assert bench.next_hold([{"tau": 0.1e-9, "usable": True}]) == bench.SHORTEST
     assert bench.next_hold([{"tau": 50e-9, "usable": True}]) == bench.LONGEST
     assert bench.next_hold([{"tau": 2e-9, "usable": False}]) == bench.LONGEST
