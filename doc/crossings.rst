@@ -64,17 +64,28 @@ Results
      - 16 of 16
      - 16 of 16
    * - divider margin
-     - 0.73%, high edge
-     - 0.81%, low edge
+     - 0.59%, high edge
+     - 1.03%, low edge
    * - divider ratio error, lowest to highest
-     - -0.21% to +0.67%
-     - -0.27% to 0.00%
+     - -0.05% to +0.79%
+     - -0.11% to +0.13%
    * - bench CPU time (vco, ilfd)
-     - 268 s, 3650 s
-     - 270 s, 2824 s
+     - 268 s, 3670 s
+     - 270 s, 2818 s
 
-The divider bench was not run at slow_bcs and fast_wcs in this round. The
-VCO bench there (``signoff sim CONFIG vco --corner slow_bcs,fast_wcs -j 1``)
+The divider bench has not been run to the end at slow_bcs and fast_wcs. A
+run at slow_bcs with the short-window variant of the bench (Divide-by-3
+injection-locked divider, Cost of a shorter bench) was stopped after codes 0
+to 5, when the bench's windows were changed back. Those codes locked at
+every control voltage with fitted margins of 1.65% (code 0, 0.35 V, low
+edge) and more and ratio errors of +0.29 to +0.57%, with misfit deviations
+of 0.8 to 3.3%. The divider's lock edges found by stepping the drive at slow
+and -40 C are in Divide-by-3 injection-locked divider, Lock-edge check. At
+code 0 the high edge lies between +0.68% and +0.84% of ratio error against
++1.55% from the fit, and no low edge was bracketed.
+
+The VCO bench at slow_bcs and fast_wcs (``signoff sim CONFIG vco --corner
+slow_bcs,fast_wcs -j 1``)
 gives the following.
 
 .. list-table:: VCO at the passives crossings (schematic, bench ``vco``)
@@ -102,7 +113,7 @@ gives the following.
 The first table comes from ``signoff sim signoff/rudil.toml vco --corner
 slow --at temp=-40 -j 1``, the same command for ``ilfd``, and both again
 with ``--corner fast --at temp=105 --at vdd=1.14``. The divider figures are with
-the earlier 74 fF trim.
+the 71 fF trim and the bench as it stood at commit 626f1ea.
 
 .. list-table:: Bias block at the crossings (schematic, bench ``bias``)
    :header-rows: 1

@@ -123,6 +123,14 @@ bias block feeding both cores and the CML-to-CMOS buffer loading the divider.
 It measures the divider's settled injection phase and fits its lock
 characteristic at every band code and at vtune of 0.35, 0.6 and 0.85 V.
 
+The bias block keeps only its output branches in these runs (the PMOS
+sources, the diodes and their enable switches), and the gates of those
+sources are held at the levels that a .op of the whole block gives at the
+same corner in the same run. The outputs themselves are not held, because
+the diodes set the impedance at the tail and injection gates, and holding
+them moved the free-running divider by 0.035% at the slow corner.
+``ILFD_BIAS=block`` runs the whole block.
+
 For each code, one locked run holds the VCO's vtune at each control voltage
 in turn, and the divider's own vtune at that voltage and at two known
 detunings above and below it, nine settling windows in all. The injection
@@ -152,10 +160,10 @@ control voltage are centre - half and centre + half, and the margin is the
 distance from the nominal free-running error to the nearer edge. The
 detunings are chosen to move the phase by about a twelfth of a VCO cycle,
 from the previous code's fitted slope (between 0.03 and 0.3 V of the
-divider's vtune). The first code runs twice, the second time with detunings
-from its own first fit. A window whose phase does not settle to within 0.03
-cycle, or whose buffer output holds other than three VCO cycles in some
-divider cycle, is left out of the fit.
+divider's vtune). The first code runs twice, the second time with
+detunings from its own first fit. A window whose phase does not settle to
+within 0.03 cycle, or whose buffer output holds other than three VCO cycles
+in some divider cycle, is left out of the fit.
 
 The fit runs on simulated ratio errors. The bench steps at 50 points a cycle
 of the fastest VCO cycle of the code, and the trapezoidal rule then slows
@@ -199,21 +207,25 @@ the injection phase moves by less than 0.01 cycle over its last 15 ns. The
 bracket is then halved three times. ``ILFD_SIDES`` (``low``, ``high`` or
 both) picks the edges. The check is run outside CI.
 
-The bench takes 42 to 61 CPU-minutes a corner on this machine (results
-below), about 2.3 minutes a code and 11 to 15 minutes for the slip watch,
-and prints ``cpu_s``.
-Its entry in the configuration sets a time-out of 180 minutes.
+The bench takes about 32 CPU-minutes a setting on this machine (results
+below), about 1.3 minutes a code and 11 minutes for the slip watch, and
+prints ``cpu_s``. Its entry in the configuration sets a time-out of 180
+minutes.
 
 Results
 -------
 
-Schematic, bench ``ilfd``, with the earlier 74 fF trim, at the sign-off
-corners and at the two crossings of temperature and supply. The corner runs pin their own temperature and
-supply (for example ``signoff sim signoff/rudil.toml ilfd --corner slow --at
-temp=105 --at vdd=1.14 -j 1``), because the crossing rows of the bench would
-otherwise add their own runs. Margins are in % of ratio error, with the
-standard deviation from the measurement and, in brackets, the one that
-carries the misfit of the sine characteristic.
+Schematic, bench ``ilfd``, 71 fF trim, at the sign-off corners and at the
+two crossings of temperature and supply, with the circuits of commit
+626f1ea, which the present ones equal, and the bench as it stood then
+(whole bias block, windows of two settling times, first code run twice).
+The corner runs pin their own temperature and supply (for example ``signoff
+sim signoff/rudil.toml ilfd --corner slow --at temp=105 --at vdd=1.14 -j
+1``), because the crossing rows of the bench would otherwise add their own
+runs. Margins are in % of ratio error, with the standard deviation from the
+measurement and, in brackets, the one that carries the misfit of the sine
+characteristic. The runs shared the machine with other simulations, so
+cpu_s can read up to a third high.
 
 .. list-table::
    :header-rows: 1
@@ -231,17 +243,17 @@ carries the misfit of the sine characteristic.
      - 16
      - 16
    * - margin_pct
-     - 1.68 +- 0.11 (0.73)
-     - 0.19 +- 0.25 (0.40)
-     - 1.01 +- 0.09 (0.39)
-     - 0.73 +- 0.03 (0.17)
-     - 0.81 +- 0.04 (0.54)
+     - 1.42 +- 0.11 (0.57)
+     - 0.36 +- 0.07 (0.07)
+     - 0.69 +- 0.10 (0.18)
+     - 0.59 +- 0.03 (0.12)
+     - 1.03 +- 0.04 (0.65)
    * - least margin at
-     - code 9, 0.35 V
-     - code 7, 0.85 V
+     - code 14, 0.35 V
+     - code 0, 0.85 V
      - code 8, 0.35 V
-     - code 3, 0.35 V
-     - code 1, 0.35 V
+     - code 6, 0.35 V
+     - code 0, 0.35 V
    * - nearer edge there
      - low
      - low
@@ -255,36 +267,33 @@ carries the misfit of the sine characteristic.
      - 0
      - 0
    * - ratio error, lowest to highest
-     - -0.31 to +0.36%
-     - -0.26 to -0.09%
-     - -1.13 to -0.03%
-     - -0.21 to +0.67%
-     - -0.27 to 0.00%
+     - -0.15 to +0.48%
+     - -0.08 to +0.05%
+     - -0.99 to +0.09%
+     - -0.05 to +0.79%
+     - -0.11 to +0.13%
    * - VCO swing at code 8, 0.6 V (least)
      - 0.92 V (0.89 V)
      - 0.59 V (0.51 V)
      - 1.19 V (1.11 V)
-     - 0.75 V (0.73 V)
+     - 0.75 V (0.72 V)
      - 0.88 V (0.86 V)
    * - divider swing at code 8, 0.6 V (least)
-     - 0.74 V (0.70 V)
-     - 0.64 V (0.53 V)
-     - 0.86 V (0.82 V)
+     - 0.73 V (0.69 V)
      - 0.62 V (0.55 V)
+     - 0.85 V (0.82 V)
+     - 0.59 V (0.53 V)
      - 0.70 V (0.66 V)
    * - cpu_s
-     - 2498
-     - 3013
-     - 2679
-     - 3650
-     - 2824
+     - 2710
+     - 3427
+     - 2974
+     - 3670
+     - 2818
 
-The crossing runs were made on the present circuits with the bench before
-its check mode was split by side, which does not change a sweep. At slow
-the margin falls short of the specification's 0.5% at seven points (codes 6
-and 7 at every control voltage, and code 12 at 0.85 V). The trim is now
-71 fF, and the note "Margin at the slow corner" gives the cause and the
-runs that support the change.
+The bench as it stands (bias cut to its output branches) was run again at
+slow and at slow and -40 C, and those runs had not ended when this page was
+last written.
 
 Design notes
 ------------
@@ -338,6 +347,95 @@ Cost of a shorter bench
   slip watch alone then takes 7.5 to 11 CPU-minutes, and each of the 144
   settling windows needs about 5 ns at least.
 
+  A second round aimed at 9 CPU-minutes a run. Each shortcut was checked on
+  code 0 at the slow corner and at slow and -40 C (schematic, 71 fF trim,
+  ``ILFD_CODES=0 ILFD_WATCH=0``, the same detunings and windows in each
+  pair of runs), against the same run with the whole bias block and buffer.
+
+  .. list-table:: Checks of the shortcuts at code 0
+     :header-rows: 1
+
+     * - Shortcut
+       - Ratio error moved by
+       - Margin moved by
+       - cpu_s at slow
+       - Kept
+     * - bias outputs held at their .op levels
+       - +0.035% at slow (free-running run)
+       - not run
+       - not run
+       - no
+     * - bias cut to its output branches, their gates held
+       - under 0.001% at slow
+       - under 0.001% at slow
+       - 152 against 170
+       - yes
+     * - as above, and the buffer cut to its two input stages
+       - +0.022 to +0.025% at slow, +0.01% at slow and -40 C
+       - +0.05 to +0.14% at slow (sigma 0.03 to 0.06%), -0.01 to -0.02% at
+         slow and -40 C
+       - 130
+       - no
+
+  Ngspice needs three Newton iterations a time point whatever the
+  tolerance (reltol of 1e-3, 3e-3 and 1e-2 gave 3.07, 3.06 and 3.03 on a
+  6 ns run), so the cost follows the number of transistors and the
+  simulated time. Shorter windows were tried and dropped. At 1.5 settling
+  times after the skip and at least 3.5 ns, a window kept fewer than six
+  divider edges after the skip and stopped the runs at code 1. At 1.5
+  settling times and at least 5 ns, with the first code run once from a
+  0.2 V detuning, code 0 at slow gave 0.27 to 0.37% against 0.36 to 0.46%
+  from the bench before (the detunings differ, and the sine's misfit moves
+  the edge with them), and code 1 at 0.85 V did not settle, which stopped
+  the run. The windows and the first code are therefore as before.
+
+  The target of 9 CPU-minutes is out of reach with this measurement. The
+  0.5 us slip watch alone needs about 500 ns of the locked deck at 1.2 to
+  1.7 CPU-seconds a nanosecond on this machine, more than 9 minutes, before
+  any of the 144 windows.
+
+Lock-edge check
+  The check mode of ``make ilfd-check`` was run at slow and -40 C on the
+  present circuits, one code a run (for example ``ILFD_MODE=check
+  ILFD_CODES=8 signoff sim signoff/rudil.toml ilfd --corner slow --at
+  temp=-40 --at vdd=1.14 -j 1``). Code 0 ran with the bench's short-window
+  variant, which the check uses only for its first fit.
+
+  .. list-table:: Lock edges at slow and -40 C, 0.6 V (schematic)
+     :header-rows: 1
+
+     * - Code
+       - Edge
+       - Fitted
+       - Stepped drive
+       - cpu_s of the run
+     * - 0
+       - low
+       - -0.81 +- 0.06%
+       - not bracketed
+       - 1017
+     * - 0
+       - high
+       - +1.55 +- 0.06%
+       - between +0.678 and +0.838%
+       - 1017
+     * - 8
+       - low
+       - -1.15 +- 0.02%
+       - not bracketed
+       - run stopped
+
+  Where the stepped drive found the high edge, it lies well inside the
+  fitted one, which is the misfit of the sine characteristic on the fast
+  side (Three-point fits near the centre of the range). The fitted margin
+  at slow and -40 C, where the high edge is the nearer, is therefore too
+  large. No low edge was bracketed, because the trial at the nominal
+  setting (both vtunes at 0.6 V) already failed the check's lock rule,
+  although the bench's own window there settled. Which part of the rule
+  failed (three VCO cycles in every divider cycle of the last 30 ns, or a
+  phase movement under 0.01 cycle in the last 15 ns) was not found in this
+  round.
+
 Phase-rate fit, not adopted
   In place of settled windows, a trial bench threw the injection phase off
   its lock point with a 0.5 V pulse of 2.5 ns on the divider's vtune at each
@@ -366,7 +464,7 @@ Margin at the slow corner
   instead and the high edge is the nearer one, so the trim must split the
   difference between the two. Attempts, all schematic, bench ``ilfd``:
 
-  #. 74 fF (full runs, results table). Slow 0.19% at code 7 and 0.85 V,
+  #. 74 fF (full runs). Slow 0.19% at code 7 and 0.85 V,
      slow and -40 C 0.73% at code 3 and 0.35 V.
   #. 71 fF, codes 6 and 7 at the slow corner (``ILFD_CODES='6 7'
      ILFD_WATCH=0``, 3 code runs). Ratio error +0.005 to +0.030%, margins
@@ -383,51 +481,63 @@ Margin at the slow corner
      with this trim. The fitted low edge of those codes moved by up to 0.8%
      between runs, which is the misfit of the sine characteristic.
 
-  Full runs with the 71 fF trim (schematic, commit 626f1ea, bench ``ilfd``
-  at the three corners and both crossings, one run each) gave the margins
-  below. Slow keeps seven points under 0.5%, now on codes 0 to 2 at the low
-  edge, so attempt 2 moved the least margin from code 7 to code 0 without
-  meeting the row.
-
-  .. list-table:: Least margin with the 71 fF trim
-     :header-rows: 1
-
-     * - Corner
-       - Margin
-       - At
-       - Ratio error, lowest to highest
-       - cpu_s
-     * - typical
-       - 1.42 +- 0.11%
-       - code 14, 0.35 V, low edge
-       - -0.15 to +0.48%
-       - 2710
-     * - slow
-       - 0.36 +- 0.07%
-       - code 0, 0.85 V, low edge
-       - -0.08 to +0.05%
-       - 3427
-     * - fast
-       - 0.69 +- 0.10%
-       - code 8, 0.35 V, low edge
-       - -0.99 to +0.09%
-       - 2974
-     * - slow, -40 C
-       - 0.59 +- 0.03%
-       - code 6, 0.35 V, high edge
-       - -0.05 to +0.79%
-       - 3670
-     * - fast, 105 C, 1.14 V
-       - 1.03 +- 0.04%
-       - code 0, 0.35 V, low edge
-       - -0.11 to +0.13%
-       - 2818
+  Full runs with the 71 fF trim (Results) keep eight points under 0.5% at
+  slow, on codes 0 to 2 at the low edge and code 6 at 0.85 V (0.4998%), so
+  attempt 2 moved the least margin from code 7 to code 0 without meeting the
+  row.
 
   The trim moves the error toward the high edge by 0.054% a femtofarad, so
   the margin gained at slow is lost at slow and -40 C, where the high edge is
   the nearer one. Their least margins add to 0.95%, so no trim gives both
   0.5%. The mend needs a wider lock range at slow, where the VCO swing of
   0.51 to 0.63 V gives the weakest injection.
+
+  3. Stronger injection, the third attempt, on the lock range itself. With
+     the long vinj diode (w=0.55u l=2u) on the constant-gm current, the
+     injection pair carries 0.36 mA a side at typical, 0.66 mA at slow,
+     0.04 mA at slow and -40 C, 0.20 mA at fast and 1.40 mA at fast, 105 C
+     and 1.14 V (operating point with the inputs at the supply). All runs
+     below are schematic, bench ``ilfd`` as it stands now (commit 2e90050),
+     with ``ILFD_WATCH=0`` on the single-code runs.
+
+     a. Twice the diode current (xsrcinj w=1.6u) and a 62 fF trim. Code 0
+        at slow gave 0.81 to 0.93% and code 6 at slow and -40 C 1.75 to
+        1.80%. The pair then carried 2.0 mA a side at slow and 3.7 mA at
+        fast, 105 C and 1.14 V, where code 0 lost lock at every control
+        voltage (divider swing 0.55 V).
+     b. A short diode like the pair (w=0.3u l=0.13u) fed from the vdd/R
+        branch (xsrcinj w=0.8u l=2u on amp), 71 fF trim. The pair carries
+        1.47, 1.36, 1.33, 1.54 and 1.42 mA a side at typical, slow, slow
+        and -40 C, fast and fast, 105 C and 1.14 V. Code 0 at slow gave
+        0.23 to 0.37% (error 0.1% lower, low edge about where it was), code
+        6 at slow and -40 C 2.5% and code 0 at fast, 105 C and 1.14 V 0.60
+        to 0.72%.
+     c. As b with a 64 fF trim (commit 719fd49), full runs. The slow corner
+        gave 1.06 +- 0.10% (code 1, 0.85 V, low edge, 1912 cpu_s), slow and
+        -40 C 2.50 +- 0.12% (code 6, 0.85 V, high edge, 1964 cpu_s) and
+        fast, 105 C and 1.14 V 0.89 +- 0.04% (code 12, 0.35 V, low edge,
+        1942 cpu_s), each with 16 locked bands and no slip in the watch.
+        At typical codes 0 to 3 were out of lock at 0.85 V (ratio error
+        +1.14 to +1.19%), and at fast codes 0 and 1 at every control
+        voltage (ratio error +1.27 to +1.52%, VCO swing 1.04 to 1.07 V).
+        Both runs were stopped there.
+
+  The design is back at the long diode and the 71 fF trim, which locks
+  every band at every setting and misses 0.5% at the slow corner only.
+
+  The stronger injection widens the range where it was narrowest, but it
+  also moves the free-running error by an amount that depends on the
+  corner. Against the 71 fF design the error in c rose by about 0.25% at
+  slow, 0.7% at slow and -40 C, 1.2% at typical and 2.3% at fast (at the
+  codes run), of which about 0.38% is the trim. The spread of the error over
+  the settings stayed near 1.4%, and fast moved past its high edge. Part of the rise is the VCO itself. The higher vinj
+  adds gate capacitance at the injection pair, which loads the VCO tank
+  through the couplers, and the VCO in the divider bench runs up to 0.54%
+  lower at slow and -40 C (0.15 to 0.22% at slow). The VCO's dummy pair
+  carries the divider's drain capacitance but not this gate load. A fourth
+  attempt would give the dummy pair gates on vinj behind matching couplers,
+  so that the bias moves both tanks alike, and then raise the injection.
+  The three attempts do not show the row out of reach.
 
 Attempts at the crossed corners
   All runs are schematic, bench ``ilfd`` or a sweep of the same circuit, at
@@ -447,4 +557,5 @@ Attempts at the crossed corners
      0.6 V (divider vtune sweeps held 12 ns a step).
   #. As 4 with a 77 fF trim. Margin 0.30% at code 0 and 0.35 V, the lower
      edge now the nearer one.
-  #. As 4 with a 74 fF trim. The full runs in the results table.
+  #. As 4 with a 74 fF trim. The full runs gave 0.19% at slow and 0.73% at
+     slow and -40 C (Margin at the slow corner, attempt 1).
