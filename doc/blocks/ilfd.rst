@@ -390,9 +390,9 @@ Cost of a shorter bench
   the run. The windows and the first code are therefore as before.
 
   The target of 9 CPU-minutes is out of reach with this measurement. The
-  0.5 us slip watch alone needs about 500 ns of the locked deck at 1.2 to
-  1.7 CPU-seconds a nanosecond on this machine, more than 9 minutes, before
-  any of the 144 windows.
+  0.5 us slip watch alone needs about 500 ns of the locked deck at 1.3 to
+  1.9 CPU-seconds a nanosecond on this machine (631 to 972 cpu_s in the
+  runs here), more than 9 minutes, before any of the 144 windows.
 
 Lock-edge check
   The check mode of ``make ilfd-check`` was run at slow and -40 C on the
@@ -497,8 +497,10 @@ Margin at the slow corner
      injection pair carries 0.36 mA a side at typical, 0.66 mA at slow,
      0.04 mA at slow and -40 C, 0.20 mA at fast and 1.40 mA at fast, 105 C
      and 1.14 V (operating point with the inputs at the supply). All runs
-     below are schematic, bench ``ilfd`` as it stands now (commit 2e90050),
-     with ``ILFD_WATCH=0`` on the single-code runs.
+     below are schematic, bench ``ilfd`` with the bias cut to its output
+     branches and the short windows tried then (commits e1ca248 and
+     2e90050, and in a the buffer cut to its input stages as well), with
+     ``ILFD_WATCH=0`` on the single-code runs.
 
      a. Twice the diode current (xsrcinj w=1.6u) and a 62 fF trim. Code 0
         at slow gave 0.81 to 0.93% and code 6 at slow and -40 C 1.75 to
