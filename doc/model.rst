@@ -847,7 +847,7 @@ sim signoff/rudil.toml loop --corner typical -j 1`` on the bench of 2f000a5 and 
 netlists of e9869dd, schematic) printed locked = 1 and model_error_pct = 14.6, with
 blocks_cpu_s = 255 and cpu_s = 1024. The same bench at slow gave model_error_pct =
 40.9 with its own settling run (static error -38.6 ps, lowest -273.3 ps, against
--44.8 and -223.1 ps in the model), with blocks_cpu_s = 233. When the settling run drives its detector as the
+-44.8 and -223.1 ps in the model), locked = 1, blocks_cpu_s = 233 and cpu_s = 1859. When the settling run drives its detector as the
 loop does, a change in ``bench/loop_runs.py``, the loop bench's drivers in
 ``bench/loop.py`` must follow.
 
