@@ -82,7 +82,9 @@ edge) and more and ratio errors of +0.29 to +0.57%, with misfit deviations
 of 0.8 to 3.3%. The divider's lock edges found by stepping the drive at slow
 and -40 C are in Divide-by-3 injection-locked divider, Lock-edge check. At
 code 0 the high edge lies between +0.68% and +0.84% of ratio error against
-+1.55% from the fit, and no low edge was bracketed.
++1.55% from the fit, at code 8 between +1.17% and +1.32% against +1.22%, at
+code 15 between +1.27% and +1.39% against +1.43%, and no low edge was
+bracketed.
 
 The VCO bench at slow_bcs and fast_wcs (``signoff sim CONFIG vco --corner
 slow_bcs,fast_wcs -j 1``)

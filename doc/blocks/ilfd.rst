@@ -423,18 +423,33 @@ Lock-edge check
        - low
        - -1.15 +- 0.02%
        - not bracketed
-       - run stopped
+       - 921
+     * - 8
+       - high
+       - +1.22 +- 0.02%
+       - between +1.172 and +1.315%
+       - 921
+     * - 15
+       - low
+       - -1.16 +- 0.02%
+       - not bracketed
+       - 806
+     * - 15
+       - high
+       - +1.43 +- 0.02%
+       - between +1.268 and +1.389%
+       - 806
 
-  Where the stepped drive found the high edge, it lies well inside the
-  fitted one, which is the misfit of the sine characteristic on the fast
-  side (Three-point fits near the centre of the range). The fitted margin
-  at slow and -40 C, where the high edge is the nearer, is therefore too
-  large. No low edge was bracketed, because the trial at the nominal
-  setting (both vtunes at 0.6 V) already failed the check's lock rule,
-  although the bench's own window there settled. Which part of the rule
-  failed (three VCO cycles in every divider cycle of the last 30 ns, or a
-  phase movement under 0.01 cycle in the last 15 ns) was not found in this
-  round.
+  At codes 8 and 15 the stepped high edge lies within 0.16% of the fit. At
+  code 0 it lies 0.8% inside the fitted one, which is the misfit of the sine
+  characteristic on the fast side (Three-point fits near the centre of the
+  range), so a fitted margin at slow and -40 C, where the high edge is the
+  nearer, can be too large by that much. No low edge was bracketed, because
+  the trial at the nominal setting (both vtunes at 0.6 V) already failed the
+  check's lock rule, although the bench's own window there settled. Which part
+  of the rule failed (three VCO cycles in every divider cycle of the last 30
+  ns, or a phase movement under 0.01 cycle in the last 15 ns) was not found in
+  this round.
 
 Phase-rate fit, not adopted
   In place of settled windows, a trial bench threw the injection phase off
