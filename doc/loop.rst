@@ -20,7 +20,7 @@ Settling run
 
 The settling run has the transistor bias, detector, pump, filter and window comparators. The oscillator and dividers are behavioural and are fitted to the block runs of the same corner. A phase node integrates the measured frequency of the band at the present vtune, divided by 30, and the dividers' measured delay is a fixed phase offset. The two banks belong to the oscillator, so they are represented by their capacitance on vtune. It is measured by a small-signal run of both banks (tanks at the supply, band code tied) at 10 MHz, at five levels from the preset level to the level where the fitted curve meets 6.0 GHz, and the mean is placed on vtune. The window comparators, the pump and 30 fF of wire load vtune as transistors. The logic clock dividers hang on the reference and feedback nodes, as in the loop.
 
-The reference comes from a 30 ps edge source through a ``sg13g2_buf_2``, and the feedback from a pulse source through a ``sg13g2_buf_1``. The loop starts on preset. After three reference cycles the run stops, reads the delays of both buffers and moves the reference so that its first compared edge leads a feedback edge by 200 ps. Preset falls two cycles later, and the first comparison after the release carries the 200 ps step.
+The reference and the feedback come from 30 ps edge sources through a ``sg13g2_buf_2`` each and carry 10 fF of wire, as in rudil, because the detector's balance follows the edge rate at its inputs (Static phase error). The loop starts on preset. After three reference cycles the run stops, reads the delays of both buffers and moves the reference so that its first compared edge leads a feedback edge by 200 ps. Preset falls two cycles later, and the first comparison after the release carries the 200 ps step.
 
 A feedback edge computed from the phase node alone would fall between two time steps, and the detector would see it late by up to 150 ps. Each feedback edge is therefore the corner of a pulse that the run's control loop places. The run stops 2 ns before the next edge, computes the edge from the phase node and the present frequency, and moves the pulse there. A pulse corner is a breakpoint, so the solver takes small steps across it. The run uses a relative tolerance of 3e-4, because the default tolerance leaves an error of about 5 fC a cycle in the pump's net charge, worth about 15 ps of static phase error.
 
@@ -29,13 +29,13 @@ At each stop the control loop also measures the comparison before, from the mid-
 Ten transistor cycles
 ~~~~~~~~~~~~~~~~~~~~~
 
-The second run is the whole transistor deck (``analog/rudil.spice`` with every block from the netlist), started in lock. It is made twice. vtune and the filter's C1 node start at a given level, preset falls 20 ps into the run, and the VCO starts from a 20 mV offset on one tank node. The reference stays flat meanwhile, so the detector stays held, because its release waits for a falling reference edge.
+The second run is the whole transistor deck (``analog/rudil.spice`` with every block from the netlist), started in lock. vtune and the filter's C1 node start at the settling run's final vtune (``vtune_end_v``), preset falls 20 ps into the run, and the VCO starts from a 20 mV offset on one tank node. The reference stays flat meanwhile, so the detector stays held, because its release waits for a falling reference edge.
 
-The first start runs for 7.5 ns from the settling run's final vtune (``vtune_end_v``). The VCO frequency is read from its zero crossings over the last 2 ns, and vtune is moved by the frequency error divided by the fitted gain of the band at that level. The second start begins at the corrected vtune. After 7.5 ns it stops, reads the feedback period and phase, and places the reference so that the first comparison sees the settling run's static error plus 60 ps (feedback late). Ten comparisons follow. Without the correction the whole deck's VCO is not at 6.0 GHz at the settling run's vtune, because the fitted curve comes from block runs with their own load and time step (Results). The feedback then drifts through the ten cycles and the period check fails, although nothing has slipped.
+After 7.5 ns the run stops and reads the VCO period from ten cycles of its zero crossings in the last 2 ns. The reference then runs at a thirtieth of that frequency, which puts the loop in lock at the settled vtune, and it is placed so that the first comparison sees the settling run's static error plus 60 ps (feedback late). Ten comparisons follow. A 200 MHz reference would not do, because the whole deck's VCO is not exactly at 6.0 GHz at the settling run's vtune. The fitted curve comes from block runs with their own load and time step (Results), and the feedback would drift through the ten cycles and fail the period check although nothing slips. The reference must lie within 0.5% of 200 MHz, inside the accepted reference range, or the bench fails.
 
-When ngspice cannot take the first time step of a start, the start is repeated with a kick of -20, 5 and -5 mV, and the second start uses the kick that worked.
+When ngspice cannot take the first time step, the run is repeated with a kick of -20, 5 and -5 mV.
 
-The added 60 ps must be larger than the difference between the settling run's balance point and the whole deck's, so that the sign of the answer is decided by the offset and not by that difference. The phase offset read from the ten cycles was 44 to 68 ps at the three corners (Results).
+The added 60 ps must be larger than the difference between the settling run's balance point and the whole deck's, so that the sign of the answer is decided by the offset and not by that difference. The phase offset read from the ten cycles was 57 to 65 ps at the three corners (Results).
 
 Lock rule
 ~~~~~~~~~
@@ -114,12 +114,9 @@ Figures
    * - ``bank_load_ff``, ``bank_load_spread_ff``
      - settling
      - mean capacitance of both banks on vtune, and its spread over the five levels
-   * - ``cycles_vtune_v``
+   * - ``cycles_reference_error_ppm``
      - ten cycles
-     - corrected starting vtune
-   * - ``cycles_start_error_ppm``
-     - ten cycles
-     - frequency error of the whole deck's VCO at ``vtune_end_v``, from the first start
+     - reference frequency against 200 MHz, which is the whole deck's frequency error at ``vtune_end_v``
    * - ``cycles_first_error_ps``
      - ten cycles
      - phase error at the first comparison
@@ -134,14 +131,14 @@ Figures
      - 1 or -1 when all three agree, 0 otherwise
    * - ``settling_cpu_s``, ``cycles_cpu_s``, ``blocks_cpu_s``, ``cpu_s``
      - both
-     - CPU seconds of the settling run, of both starts of the whole deck, of the block measurements, and of the whole bench
+     - CPU seconds of the settling run, of the whole deck, of the block measurements, and of the whole bench
 
 The measurement code is in ``bench/measure.py`` with its tests in ``tests/test_measure.py``, and the runs are in ``bench/loop_runs.py`` with their tests in ``tests/test_loop_runs.py``.
 
 Results
 -------
 
-The runs below are ``signoff sim signoff/rudil.toml loop --corner X -j 1`` at each corner, on the schematic netlists. Each figure names its run (settling run, ten cycles on the whole deck, or the model).
+The runs below are ``signoff sim signoff/rudil.toml loop --corner X -j 1`` at each corner on commit 129ed29, on the schematic netlists. Each figure names its run (settling run, ten cycles on the whole deck, or the model).
 
 .. list-table::
    :header-rows: 1
@@ -158,9 +155,9 @@ The runs below are ``signoff sim signoff/rudil.toml loop --corner X -j 1`` at ea
      - 1
    * - model_error_pct
      - settling and model
-     - 19.9
-     - 48.1
-     - 15.9
+     - 31.8
+     - 49.0
+     - 24.8
    * - power_mw
      - ten cycles
      - 15.0
@@ -173,84 +170,184 @@ The runs below are ``signoff sim signoff/rudil.toml loop --corner X -j 1`` at ea
      - 10
    * - initial_error_ps
      - settling
-     - 197.5
-     - 196.1
-     - 199.3
+     - 197.6
+     - 198.6
+     - 199.5
    * - static_error_ps
      - settling
-     - -38.2
-     - -38.7
-     - -35.4
+     - -2.7
+     - -37.2
+     - -8.3
    * - peak_error_ps
      - settling
-     - 194.4
-     - 273.2
-     - 195.9
+     - 195.8
+     - 213.8
+     - 197.3
    * - settling_ns
      - settling
-     - 160
-     - 1360
+     - 150
+     - 550
      - 90
    * - settling_cycles
      - settling
-     - 55
-     - 363
+     - 53
+     - 133
      - 42
    * - vtune_end_v
      - settling
-     - 0.594
-     - 0.464
-     - 0.640
-   * - cycles_start_error_ppm
+     - 0.597
+     - 0.459
+     - 0.643
+   * - cycles_reference_error_ppm
      - ten cycles
-     - -50
-     - 2488
-     - -2665
-   * - cycles_vtune_v
+     - 121
+     - 2386
+     - -2540
+   * - cycles_first_error_ps
      - ten cycles
-     - 0.596
-     - 0.394
-     - 0.729
+     - 60.0
+     - 19.6
+     - 53.3
    * - cycles_period_error_ppm
      - ten cycles
-     - 245
-     - 278
-     - 332
+     - -354
+     - 380
+     - -357
    * - cycles_phase_offset_ps
      - ten cycles
-     - 58.4
-     - 67.8
-     - 44.0
+     - 58.0
+     - 65.3
+     - 56.6
    * - cycles_width_offset_ps
      - ten cycles
-     - 25.8
-     - 23.1
-     - 21.3
+     - 58.2
+     - 67.1
+     - 57.3
    * - cycles_vtune_slope_mv_per_us
      - ten cycles
-     - 14.4
-     - 14.5
-     - 6.0
+     - 52.7
+     - 12.3
+     - 74.7
    * - cycles_correction_sign
      - ten cycles
      - 1
      - 1
      - 1
 
-Every ten-cycle run counted exactly 30 VCO cycles in each feedback cycle and 3 in each divider cycle. At typical and fast the settling run met the lock rule within 55 comparisons, because the band's fitted frequency at the preset level lies within 0.1% of 6.0 GHz and the step alone has to be answered. At slow the band nearest 6.0 GHz is 0.4% away at the preset level, so vtune must travel 0.11 V. The error undershoots to -273 ps while the loop pulls in, rings once more near the 45th comparison and then creeps towards its balance point for 300 cycles.
+Every ten-cycle run counted exactly 30 VCO cycles in each feedback cycle and 3 in each divider cycle, and read a correction of the right sign in the pulse widths and in the slope of C1. At typical and fast the settling run met the lock rule at 53 and 42 comparisons, because the band's fitted frequency at the preset level lies within 0.1% of 6.0 GHz and the step alone has to be answered. At slow the band nearest 6.0 GHz is 0.4% away at the preset level, so vtune must travel 0.11 V. The error undershoots to -214 ps while the loop pulls in, comes back to -41 ps at the 46th comparison, dips to -94 ps at the 65th and then approaches its balance point. The run stops at 133 comparisons, once the mean of the last 20 is inside the rule.
 
-The static phase error of the settling run lies between -35 and -39 ps at the three corners, inside the specification's 40 ps with little margin. The detector and pump runs of the same benches put the charge at zero phase near +5.5 fC, worth about -17 ps, so about half of the static error is not explained by the pump's measured mismatch.
+The ten cycles' reference lay +121, +2386 and -2540 ppm from 200 MHz at typical, slow and fast, which is the whole deck's frequency error at the settling run's vtune. Part of this is numerical. Trapezoidal integration lowers an LC oscillator's frequency by about (2 pi / N)^2 / 12 at N steps a cycle, which is 0.21% at the 40 steps a cycle of the whole deck. An earlier start at fast read 5.98862 GHz at 50 steps a cycle and 5.98423 GHz at 40 (0.073% apart, against 0.074% from that expression). The rest is the difference between the oscillator bench's load and the whole deck's.
 
-The whole deck's VCO at the settling run's vtune was 50 ppm slow at typical, 0.27% slow at fast and 0.24% fast at slow. Part of this is numerical. Trapezoidal integration lowers an LC oscillator's frequency by about (2 pi / N)^2 / 12 at N steps a cycle, which is 0.21% at the 40 steps a cycle of the whole deck. The first start at fast read 5.98862 GHz at 50 steps a cycle and 5.98423 GHz at 40 (0.073% apart, against 0.074% from that expression). The rest is the difference between the oscillator bench's load and the whole deck's.
+Static phase error
+~~~~~~~~~~~~~~~~~~
+
+``static_error_ps`` is the mean of the last 20 comparisons when the settling run stops. The run stops in the tail of the step response, where the error still approaches the detector's balance point, so the figure lies below that point. At typical the settling run on the deck described in Failures (Feedback drive of the settling run) gave -38.2 ps after 55 comparisons, and the same deck run to 301 comparisons with its stop disabled gave -26.4 ps over the last 20 (settling run, typical, schematic, 906 CPU-seconds). The model has the same tail. Its mean over comparisons 36 to 55 is -45.9 ps, and its final value is -17.6 ps.
+
+The balance point is read on an open-loop form of the settling deck. The feedback source runs at exactly 200 MHz with a fixed offset from the reference, vtune and C1 start at 0.596 V with preset low, and the pump's charge is integrated over each cycle through a 0 V source in its output. The charge at a fixed offset settles about eight cycles after the release, so each offset runs 30 cycles and the last 10 are averaged. Two offsets give the balance by interpolation.
+
+.. list-table:: Open-loop balance of the settling deck (typical, schematic, about 90 CPU-seconds a run)
+   :header-rows: 1
+
+   * - Drive of ref and fb
+     - First offset and charge
+     - Second offset and charge
+     - Balance
+     - Gain
+   * - ``sg13g2_buf_2`` on ref without wire, ``sg13g2_buf_1`` on fb with 10 fF
+     - +58.5 ps, +35.7 fC
+     - +6.7 ps, +14.4 fC
+     - -28.2 ps
+     - 0.41 fC/ps
+   * - ``sg13g2_buf_2`` and 10 fF on both, as in rudil
+     - +20.0 ps, +5.7 fC
+     - -30.3 ps, -16.7 fC
+     - +7.2 ps
+     - 0.45 fC/ps
+
+With rudil's drive the balance agrees with the pump bench's +7.5 ps at typical. The old drive moved it by -35 ps, and stopping in the tail moved the figure by about another -12 ps. The settling deck now has rudil's drive (Settling run).
 
 Full transistor runs
 --------------------
 
 ``make loop-full`` runs the ``loop_full`` bench (``bench/loop_full.toml``, ``python3 bench/loop_full.py``) at each corner. It searches the band on the oscillator, divider and buffer alone at the preset level, then runs the whole transistor deck on preset, closes the loop by the release of preset with the 200 ps step in the first comparison, and runs 0.9 us after closing at 50 steps a VCO cycle. It is judged by the same lock rule, and the model is compared with it as with the settling run.
 
-The full runs were started at the three corners on the pump's final circuit and did not give a result. The reference is placed after the start-up from two measurements on the waveform (the reference buffer's delay and the feedback period), and neither could be made. The deck did not save the reference source's node, and the window before the stop held only two of the three feedback rises that the period needs. The reference therefore stayed where the start-up left it, and the slow run ended after nearly two CPU-hours with the bench's failure on those measurements. The typical and fast runs had the same deck and were stopped after about 118 CPU-minutes. The deck now saves the node and looks back 3.1 reference periods, and ``tests/test_loop_full.py`` checks that every measured vector is saved and that the window holds the rises it needs. A development run of the corrected deck at typical, stopped five reference periods after the hold, placed the reference (buffer delay 80 ps) and gave 203.0 ps at the first comparison (whole deck, schematic, 489 CPU-seconds). The full runs have not been repeated since, so no full-run figure or model comparison for the present circuits is recorded.
+The full runs below were made on the circuits of commit e9869dd (the same as those of the loop bench's runs above), one corner a process, with ``signoff sim bench/loop_full.toml loop_full --corner X -j 1``. The bench's time-out is 300 minutes, because a run takes about two CPU-hours.
 
-The last full runs that finished were made before the pump's final change and before the loop was closed by preset alone. They locked at typical and fast (static phase error -28.8 and -17.5 ps, 62 and 65 CPU-minutes) and missed the lock rule at slow, where the error settled only 862 ns after closing (full run, schematic).
+.. list-table:: Full transistor runs (whole deck, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - locked
+     - 1
+     - 0
+     - 1
+   * - band_code
+     - 6
+     - 3
+     - 10
+   * - preset_error_mhz
+     - 3.2
+     - -28.2
+     - -15.5
+   * - initial_error_ps
+     - 203.0
+     - 203.2
+     - 202.7
+   * - static_error_ps
+     - 3.8
+     - 42.6
+     - 9.8
+   * - peak_error_ps
+     - 195.3
+     - 308.7
+     - 224.4
+   * - settling_ns
+     - 325
+     - 720
+     - 550
+   * - vtune_start_v
+     - 0.603
+     - 0.573
+     - 0.636
+   * - vtune_end_v
+     - 0.594
+     - 0.711
+     - 0.723
+   * - ilfd_ratio_held
+     - 1
+     - 1
+     - 1
+   * - fb_ratio_held
+     - 1
+     - 1
+     - 1
+   * - power_mw
+     - 15.26
+     - 10.84
+     - 22.31
+   * - model_error_pct
+     - 23.5
+     - 95.7
+     - 51.5
+   * - cpu_minutes
+     - 135
+     - 127
+     - 145
+
+At typical the full run locked. The error undershoots to -47 ps about 0.1 us after closing, returns near zero by 0.2 us and then rises slowly towards its balance point, with the last 20 comparisons at +3.8 ps within 1.4 ps of their mean. This agrees with the settling run's balance near +7 ps (Static phase error). Every feedback cycle held 30 VCO cycles and every divider cycle 3, and the model's response differs from the run by 23.5% of the step (model from the full set of block measurements at commit e9869dd).
+
+At slow the band search on the oscillator deck picked band 3 (5.9718 GHz at the preset level), where the settling run takes band 2 from the fitted curves. The oscillator in the whole deck runs about 0.24% faster than the fitted curve at slow (the ten cycles' reference lay +2386 ppm from 200 MHz), which moves the nearest band by one. The loop pulls vtune up from 0.573 to 0.711 V, and the error overshoots to +309 ps and then falls slowly. After 0.9 us (181 comparisons) the last 20 lie within 3.8 ps of their mean, but the mean is +42.6 ps, outside the lock rule's 40 ps, so the run is not locked by the rule. The mean of the 20 before was +49.6 ps, so the error was still approaching zero when the run ended. The divider held its ratio throughout. The model's response from band 3 differs from the run by 95.7% of the step.
+
+At fast the full run locked. The band search picked band 10 (5.9845 GHz at the preset level), which lies below 6.0 GHz, so the error first grows to +224 ps while vtune pulls in and then falls to +9.8 ps over the last 20 comparisons, within 1.5 ps of their mean, without crossing zero. Every feedback cycle held 30 VCO cycles and every divider cycle 3, and the model's response differs from the run by 51.5% of the step.
+
+.. figure:: plots/lock.png
+
+   Phase error of the full transistor run at typical after the release of preset (loop_full bench, typical, schematic, circuits of commit e9869dd), drawn by ``doc/plots/plot_lock.py`` from its ``phase_error.csv``.
+
+The deck saves the reference source's node and looks back 3.1 reference periods before it places the reference, and ``tests/test_loop_full.py`` checks that every measured vector is saved and that the window holds the rises it needs. Earlier full runs at the three corners failed because the deck lacked both.
 
 Bench cost
 ----------
@@ -263,32 +360,32 @@ Bench cost
      - Slow
      - Fast
    * - block measurements (``blocks_cpu_s``)
-     - 315
-     - 257
-     - 335
+     - 258
+     - 227
+     - 240
    * - settling run (``settling_cpu_s``)
-     - 175
-     - 1057
-     - 153
-   * - both starts of the whole deck (``cycles_cpu_s``)
-     - 536
-     - 455
-     - 548
+     - 179
+     - 444
+     - 136
+   * - whole deck (``cycles_cpu_s``)
+     - 438
+     - 459
+     - 503
    * - whole bench (``cpu_s``)
-     - 1028
-     - 1771
-     - 1037
+     - 878
+     - 1133
+     - 882
 
-The runs shared the machine with other work (load near 8 on 8 cores), so the figures are upper bounds for an idle core. At typical and fast the two runs take under 12 CPU-minutes and the whole bench about 17. At slow the settling run needs 363 comparisons, which brings the bench to 30 CPU-minutes. The bench's time-out is set to 70 minutes, so that no corner uses more than half of it.
+The runs shared the machine with other work (load near 8 on 8 cores), so the figures are upper bounds for an idle core. The settling run costs about 3 CPU-seconds a reference cycle, and the whole deck 420 to 520 s for its 64 ns at 40 steps a VCO cycle. The whole bench took 14.6, 18.9 and 14.7 CPU-minutes at typical, slow and fast, against the 12 a corner allotted, so the allotment is not met at any corner on this loaded machine. The whole deck alone takes 7.3 to 8.4 of them, the block measurements 3.8 to 4.3 and the settling run 2.3 to 7.4. The bench's time-out is 70 minutes, so that no corner uses more than half of it.
 
-The settling run costs about 3 CPU-seconds a reference cycle at every corner. The first start costs about 90 s and the second about 450 s, because the whole deck runs 64 ns at 40 steps a VCO cycle.
+At slow the settling run now stops at 133 comparisons instead of 363. With rudil's drive the balance point lies near +7 ps, so the tail crosses the rule's 39 ps earlier.
 
 Checks of the shortcuts
 -----------------------
 
-Three changes made the bench cheaper, and each was checked against the finer run it replaces.
+Four changes made the bench cheaper, and each was checked against the finer run it replaces.
 
-The banks' load on vtune is 424 fF at typical, 439 fF at slow and 427 fF at fast (mean of the five levels), and it varies by at most 26 fF (slow) over the span, against C2 and the pump's own load. A development settling run at typical with both banks as transistors, on the same netlist and fitted parameters, stayed within 3.5 ps of the bench's settling run over their 55 common comparisons. Its mean over comparisons 36 to 55 was -39.2 ps against -38.2 ps, and it took 195 CPU-seconds against 175 (schematic).
+The banks' load on vtune is 424 fF at typical, 439 fF at slow and 427 fF at fast (mean of the five levels), and it varies by at most 26 fF (slow) over the span, against C2 and the pump's own load. A development settling run at typical with both banks as transistors, on the same netlist, fitted parameters and the earlier feedback drive, stayed within 3.5 ps of the bench's settling run over their 55 common comparisons. Its mean over comparisons 36 to 55 was -39.2 ps against -38.2 ps, and it took 195 CPU-seconds against 175 (schematic).
 
 The ten cycles run at 40 steps a VCO cycle instead of 50. Development runs of the whole deck at fast, started from the same settled state, gave the following (schematic).
 
@@ -314,13 +411,52 @@ The ten cycles run at 40 steps a VCO cycle instead of 50. Development runs of th
      - 668 s
      - 614 s
 
-Every phase error moved by less than 0.5 ps. The settling run stops on the lock rule instead of the earlier test (20 comparisons within 8 ps of their middle and their mean within 4 ps of the mean of the 20 before). The earlier test waited for the slow tail to stop moving, which took over 200 comparisons at fast and slow before the pump's final change.
+Every phase error moved by less than 0.5 ps.
+
+The ten cycles are one start of the whole deck with the reference at a thirtieth of the deck's own frequency. They replace a free-running start that corrected vtune by the fitted gain, followed by a second start at 200 MHz. Both were run at fast from the settled state of a development run of the bench (loop runs of commit 838802c on the circuits of e9869dd, ``vtune_end_v`` 0.640 V, static error -9.5 ps, target of the first comparison 50.5 ps), where the whole deck's VCO lies furthest from 6.0 GHz (schematic, 40 steps a VCO cycle).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - One start
+     - Two starts
+   * - starting vtune, reference
+     - 0.640 V, 199.477 MHz
+     - 0.729 V, 200 MHz
+   * - ten phase errors
+     - 37.4 to 52.5 ps
+     - 26.8 to 36.8 ps
+   * - counts
+     - 30 and 3 in every cycle
+     - 30 and 3 in every cycle
+   * - mean period error
+     - -340 ppm
+     - -227 ppm
+   * - phase offset, width offset
+     - 56.9 ps, 57.8 ps
+     - 42.8 ps, 43.3 ps
+   * - slope of C1
+     - 73.4 mV/us
+     - 53.7 mV/us
+   * - power
+     - 21.85 mW
+     - 21.94 mW
+   * - CPU
+     - 520 s
+     - 617 s
+
+Both give the same answer to the offset, about 1.0 ps of width offset and 1.3 mV/us of C1 slope for each picosecond of phase offset. The one start meets its target more closely, because it places the reference from the VCO's period, where the two starts used a single feedback period of the start-up.
+
+Fewer steps were tried and not taken. At 30 steps a VCO cycle the same start at fast gave phase errors within 1.2 ps of the 40-step run and the same counts, offsets within 0.7 ps and power, and saved 14% of the CPU (448 s). It also lowered the deck's frequency by a further 0.14%, to -0.40% at fast, which leaves too little room inside the 0.5% bound on the reference.
+
+The settling run stops on the lock rule instead of the earlier test (20 comparisons within 8 ps of their middle and their mean within 4 ps of the mean of the 20 before). The earlier test waited for the slow tail to stop moving, which took over 200 comparisons at fast and slow before the pump's final change.
 
 Failures
 --------
 
 Ten cycles drifting at slow
-  The ten cycles started at the settling run's vtune failed at slow. The phase error fell from 2.0 to -142.7 ps over the ten comparisons, so the feedback period was 0.32% short, although every count held. The whole deck's VCO is not at the fitted frequency at that vtune (Results). The first start now measures the deck's own frequency and corrects vtune by the fitted gain before the reference is placed.
+  The ten cycles started at the settling run's vtune failed at slow. The phase error fell from 2.0 to -142.7 ps over the ten comparisons, so the feedback period was 0.32% short, although every count held. The whole deck's VCO is not at the fitted frequency at that vtune (Results). The reference now runs at a thirtieth of the deck's own frequency, read at the end of the start-up.
 
 Start at fast
   The whole deck at fast once stopped at its first time step (time step too small near 10 fs at the VCO bank's varactor bias), after the operating point was found only by source stepping. The cause was not isolated. The failure no longer appeared after the pump's final change and the vtune correction, and a start that fails before 7.5 ns is repeated with another kick.
@@ -328,8 +464,14 @@ Start at fast
 Settling run stopped early at slow
   A development settling run at slow stopped on its own rule at 336 comparisons, while the measured static error was -41.8 ps. The control loop then estimated each comparison from the edges it placed and buffer delays read while the detector was held, and that estimate was at least 3.8 ps away from the measured error. The control loop now measures the ref and fb crossings of each comparison itself.
 
+Feedback drive of the settling run
+  The settling deck drove fb through a ``sg13g2_buf_1`` and left ref without wire, where rudil drives fb through a ``sg13g2_buf_2`` and puts 10 fF on both. The slower feedback edge reaches the detector's flip-flop later, which moved the balance point by -35 ps (Static phase error), and the settling run's static error read -35 to -39 ps at the three corners against 5 to 12 ps from the pump bench. The ten cycles inherited the error, because their added offset is counted from the settling run's static error, and the phase offset they read was 44 to 68 ps instead of about 60 ps. The deck now drives and loads both inputs as rudil does, and ``tests/test_loop_runs.py`` compares its drivers and wires with rudil's.
+
+Model agreement at typical and fast
+  With rudil's drive in the settling deck, the model's response differs from the settling run's by 31.8% of the step at typical and 24.8% at fast (loop bench, commit 129ed29, schematic), where the earlier deck gave 19.9% and 15.9%. The run now settles near its balance point of about +7 ps, and the model runs to a final static error of -38 ps. The model's detector run reads +13.6 fC at zero phase on the first comparison after the detector's release. The open-loop settling deck with rudil's drive reads about -3.2 fC at zero phase once the charge has settled, about eight cycles after the release (Static phase error). The pump bench's +7.5 ps and the full transistor run at typical (Full transistor runs) agree with the settling run. The earlier agreement came from the settling deck's own -35 ps error, which lay close to the model's. This is not fixed here, because the mend belongs to the model's detector measurement.
+
 Model agreement at slow
-  The model's response at slow differs from the settling run's by 48% of the step. Both start from the same vtune and band and carry the same step, and the run's oscillator is the model's own fitted tuning curve. The transistor detector, pump and filter undershoot to -273 ps where the model reaches -215 ps, and they ring once more near the 45th comparison while vtune swings between 0.40 and 0.50 V. At typical and fast, where vtune moves by less than 10 mV, the difference is 20% and 16%. The model's pump and detector therefore do not follow the transistors over a pull-in of 0.11 V at slow. This is not fixed.
+  The model's response at slow differs from the settling run's by 49% of the step (loop bench, slow, commit 129ed29, schematic). Both start from the same vtune and band and carry the same step, and the run's oscillator is the model's own fitted tuning curve. Both undershoot, the run to -214 ps at the 23rd comparison and the model to -223 ps at the 18th. The transistor detector, pump and filter then bring the error back to -41 ps at the 46th comparison, where the model is still at -138 ps, and the model is at -83 ps when the run stops at the 133rd. The model's pump and detector therefore answer a large phase error during a pull-in of 0.11 V more weakly than the transistors. At typical and fast, where vtune moves by less than 10 mV, the difference is 31.8% and 24.8% (Model agreement at typical and fast). This is not fixed.
 
 Attempts
 --------
@@ -349,3 +491,15 @@ Attempts
      - development settling run before the change of stop rule, with the pump's final circuit
      - development run of the settling run, slow, schematic
      - 48.1%
+   * - model_agreement (slow)
+     - settling deck with rudil's drive of ref and fb, model from the shortened block measurements
+     - loop bench, slow, commit 129ed29, schematic
+     - 49.0%
+   * - model_agreement (typical)
+     - settling deck with rudil's drive of ref and fb, model from the shortened block measurements
+     - loop bench, typical, commit 129ed29, schematic
+     - 31.8%
+   * - model_agreement (fast)
+     - settling deck with rudil's drive of ref and fb, model from the shortened block measurements
+     - loop bench, fast, commit 129ed29, schematic
+     - 24.8%
