@@ -207,10 +207,10 @@ the injection phase moves by less than 0.01 cycle over its last 15 ns. The
 bracket is then halved three times. ``ILFD_SIDES`` (``low``, ``high`` or
 both) picks the edges. The check is run outside CI.
 
-The bench takes about 32 CPU-minutes a setting on this machine (results
-below), about 1.3 minutes a code and 11 minutes for the slip watch, and
-prints ``cpu_s``. Its entry in the configuration sets a time-out of 180
-minutes.
+The bench takes 43 CPU-minutes at slow and 48 at slow and -40 C on this
+machine (2608 and 2882 cpu_s, Results), about 2 minutes a code and 12
+minutes for the slip watch, and prints ``cpu_s``. Its entry in the
+configuration sets a time-out of 180 minutes.
 
 Results
 -------
@@ -291,9 +291,60 @@ cpu_s can read up to a third high.
      - 3670
      - 2818
 
-The bench as it stands (bias cut to its output branches) was run again at
-slow and at slow and -40 C, and those runs had not ended when this page was
-last written.
+The bench as it stands (bias cut to its output branches, circuits of
+commit 129ed29) was run again at slow and at slow and -40 C, as the check
+of that shortcut over every code.
+
+.. list-table:: Bench as it stands against the bench before (schematic, 71 fF trim)
+   :header-rows: 1
+
+   * - Figure
+     - slow, before
+     - slow, now
+     - slow, -40 C, before
+     - slow, -40 C, now
+   * - margin_pct
+     - 0.36 +- 0.07 (0.07)
+     - 0.36 +- 0.07 (0.07)
+     - 0.59 +- 0.03 (0.12)
+     - 0.60 +- 0.03 (0.14)
+   * - least margin at
+     - code 0, 0.85 V
+     - code 0, 0.85 V
+     - code 6, 0.35 V
+     - code 6, 0.35 V
+   * - points under 0.5%
+     - 8
+     - 7
+     - 0
+     - 0
+   * - locked_bands
+     - 16
+     - 16
+     - 16
+     - 16
+   * - slips in the 0.5 us watch
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ratio error, lowest to highest
+     - -0.08 to +0.05%
+     - -0.08 to +0.06%
+     - -0.05 to +0.79%
+     - -0.05 to +0.79%
+   * - cpu_s
+     - 3427
+     - 2608
+     - 3670
+     - 2882
+
+The least margin moved by 0.0001% at slow and by 0.006% at slow and -40 C,
+against measurement deviations of 0.07 and 0.03%. Single points moved by
+more where the detunings differ, because each code's detunings follow the
+previous code's fit. At slow two points moved by 0.06 to 0.09%, and at slow
+and -40 C fourteen points on codes 9 to 15 moved by up to 0.41%, within the
+misfit deviations of those points (up to 0.51%).
 
 Design notes
 ------------
