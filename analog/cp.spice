@@ -18,12 +18,12 @@ xcassrc ncas pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; copy of xpdiode, 0.85 
 xcasdiode ncas ncas vss vss sg13_lv_nmos w=3u l=2u ; leaves 0.16 to 0.23 V on the legs over the corners
 xcasoff ncas enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; power down
 
-* sink legs, 10 + 5 x icp0 + 8 x icp1 units
+* sink legs, 10 + 4 x icp0 + 8 x icp1 units
 xdn0 nsink0 iref vss vss sg13_lv_nmos w=8u l=2u m=10 ; 250 uA base
-xdn1 nsink1 ngate0 vss vss sg13_lv_nmos w=8u l=2u m=5 ; 125 uA step
+xdn1 nsink1 ngate0 vss vss sg13_lv_nmos w=8u l=2u m=4 ; 100 uA step
 xdn2 nsink2 ngate1 vss vss sg13_lv_nmos w=8u l=2u m=8 ; 200 uA step
 xcas0 nsrc ncas nsink0 vss sg13_lv_nmos w=16u l=0.5u ng=2 m=10 ; one a unit, holds the leg current down to 0.3 V on nsrc
-xcas1 nsrc ncas nsink1 vss sg13_lv_nmos w=16u l=0.5u ng=2 m=5 ; one a unit
+xcas1 nsrc ncas nsink1 vss sg13_lv_nmos w=16u l=0.5u ng=2 m=4 ; one a unit
 xcas2 nsrc ncas nsink2 vss sg13_lv_nmos w=16u l=0.5u ng=2 m=8 ; one a unit
 xon0n ngate0 icp0 iref vss sg13_lv_nmos w=0.5u l=0.13u ; gate switch
 xoff0n ngate0 icp0b vss vss sg13_lv_nmos w=0.5u l=0.13u ; gate switch
@@ -39,7 +39,7 @@ xfeed pgate iref vss vss sg13_lv_nmos w=6.2u l=2u ; 0.85 unit at its higher drai
 xpdiode pgate pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; one unit
 xpoff pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u ; power down
 xup0 psrc pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=10 ; 10 units
-xup1 psrc pgate0 vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=5 ; 5 units
+xup1 psrc pgate0 vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=4 ; 4 units
 xup2 psrc pgate1 vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=8 ; 8 units
 xon0p pgate0 icp0b pgate vdd sg13_lv_pmos w=0.5u l=0.13u ; gate switch
 xoff0p pgate0 icp0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; gate switch

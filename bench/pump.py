@@ -17,7 +17,7 @@ PERIOD = 1 / FREF
 EDGE = 30e-12
 FIRST_EDGE = 1.5e-9
 ICP_CODE = 1
-ICP_NOMINAL = 375e-6
+ICP_NOMINAL = 350e-6
 LOCK_POINTS = (0.35, 0.6, 0.85)
 # the balance moves by under 3 ps over the window at typical, so a mismatch sample runs 0.6 V alone
 SAMPLE_POINTS = (0.6,)

@@ -516,9 +516,10 @@ it is pessimistic. lock_us stayed at 8.24 us at typical and fast, and at slow it
 Bandwidth row
 ~~~~~~~~~~~~~
 
-With the detector driven as in the loop the bandwidth row is missed at slow, on band
-0 at 0.539 V (6.16 MHz, Bandwidth at slow over 6 MHz), and met at typical and fast
-with at least 0.91 MHz to the floor (typical, band 8 at 0.356 V). The attempts below
+With the detector driven as in the loop and the 15-unit pump, the bandwidth row was
+missed at slow, on band 0 at 0.539 V (6.16 MHz, Bandwidth at slow over 6 MHz). The
+14-unit pump meets it at every corner (Bias, charge pump, loop filter and window
+comparators, Attempts on the bandwidth row, attempt 8). The attempts below
 were made with the former inverter-driven feedback, which placed the loop's balance
 on the down side. Until the pump change of commit 9304716 the specification's 3 MHz floor was missed at slow, on
 band 4 at 0.339 V, where the VCO's local gain fell to 159 MHz/V and the pump's down
@@ -566,6 +567,10 @@ Attempts on the bandwidth row.
      - none, the pump of attempt 6 with the divider of commit e43a808 and the lock-range run of 101eb0f
      - model bench at the three corners, commit 101eb0f (tables above)
      - typical 3.64 to 5.33 MHz, slow 3.56 to 5.63 MHz, fast 3.46 to 4.42 MHz, peaking at most 1.15 dB
+   * - 8
+     - cascoded sink, 14 units at code 1 (350 uA), detector driven as in the loop
+     - model bench at the three corners on a copy of commit 9c64cd3 with that pump
+     - typical 3.66 to 5.49 MHz, slow 4.14 to 5.80 MHz, fast 3.74 to 4.46 MHz, peaking at most 1.10 dB
 
 The rows below change only the pump tables of the parameters of c018963 and
 evaluate every accepted operating point with ``response.closed_loop``.
@@ -761,8 +766,11 @@ belongs to the pump. With the pump's currents scaled by 0.94 at every corner, th
 same parameters give 3.66 to 5.48 MHz at typical, 4.15 to 5.81 MHz at slow and 3.72
 to 4.44 MHz at fast, with peaking of at most 1.10 dB (model, ``response.closed_loop``
 on the parameters of the runs under Results), while a scale of 0.96 leaves slow at
-5.93 MHz. An up gain nearer the down gain at slow would serve as well. Neither is
-made.
+5.93 MHz. An up gain nearer the down gain at slow would serve as well. The pump now
+runs 14 units at code 1 in place of 15 (a scale of 0.933), and the model bench gives
+3.66 to 5.49 MHz at typical, 4.14 to 5.80 MHz at slow and 3.74 to 4.46 MHz at fast,
+with peaking of at most 1.10 dB (model bench at the three corners on a copy of commit
+9c64cd3 with that pump, schematic, 317 to 390 CPU-s).
 
 Agreement with the settling run
 -------------------------------

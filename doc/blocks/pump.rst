@@ -63,8 +63,8 @@ Charge pump
 -----------
 
 The pump steers a sink current and a source current between vctrl and a replica
-node rep. iref feeds an NMOS reference (w=8u l=2u), and sink legs of 10, 5 and 8
-such units give 250, 375, 450 and 575 uA for icp1:icp0 = 0 to 3. Every leg has
+node rep. iref feeds an NMOS reference (w=8u l=2u), and sink legs of 10, 4 and 8
+such units give 250, 350, 450 and 550 uA for icp1:icp0 = 0 to 3. Every leg has
 its own cascode (w=16u l=0.5u for each unit), and so does the reference, so the
 legs and the reference all see about 0.2 V of drain voltage and the sink current
 no longer follows nsrc. The cascode gate ncas is the drain of a small NMOS diode
@@ -194,7 +194,7 @@ Loop filter
 
 The filter has C2 from vctrl to vss, and R in series with C1 from vctrl to vss,
 all of rppd and cap_cmim. The values follow the linear loop design for 400 uA
-and 150 MHz/V. The loop keeps these values and runs the pump at code 1 (375 uA),
+and 150 MHz/V. The loop keeps these values and runs the pump at code 1 (350 uA),
 which places the bandwidth inside the specification's range at every corner with
 the measured VCO gain (Attempts on the bandwidth row).
 
@@ -284,7 +284,7 @@ The bench does four things.
 Each pair of stepped cycles holds one even and one odd cycle, because the div2
 loads change state every cycle and move the detector's response by about 1 fC.
 The bench fails if the charge falls as the reference leads further, or if the
-gain leaves 187 to 750 uA (half to twice the 375 uA of code 1), which catches a
+gain leaves 175 to 700 uA (half to twice the 350 uA of code 1), which catches a
 reversed or dead pump. The offsets are read at the pins at half supply.
 
 The corner runs measure 0.35, 0.6 and 0.85 V. The balance moves by at most 3.4 ps
@@ -325,8 +325,8 @@ Results
 -------
 
 Every figure below is from the schematic, run by ``signoff sim signoff/rudil.toml
-pump`` at the corner named, with the committed detector and the cascoded pump at
-code 1.
+pump --samples 0`` at the corner named, with the committed detector and the cascoded
+pump at code 1 (14 units), on a copy of commit 9c64cd3 with the pump of attempt 8.
 
 .. list-table:: Pump bench at code 1 (schematic)
    :header-rows: 1
@@ -340,29 +340,29 @@ code 1.
      - Pump gain
      - Pump power
    * - typical
-     - +7.5, +7.0, +4.9 ps
-     - 7.5 ps
-     - -71.9 dBc
-     - 0.51 mV
+     - +6.6, +6.3, +4.2 ps
+     - 6.6 ps
+     - -73.2 dBc
+     - 0.44 mV
      - 198 MHz/V
-     - 313 uA
-     - 0.62 mW
+     - 302 uA
+     - 0.59 mW
    * - slow
-     - +10.2, +11.7, +8.8 ps
-     - 11.7 ps
-     - -71.8 dBc
-     - 0.51 mV
+     - +9.2, +10.9, +7.8 ps
+     - 10.9 ps
+     - -73.0 dBc
+     - 0.45 mV
      - 202 MHz/V
-     - 254 uA
-     - 0.50 mW
+     - 243 uA
+     - 0.48 mW
    * - fast
-     - +5.4, +3.6, +2.0 ps
-     - 5.4 ps
-     - -69.5 dBc
-     - 0.70 mV
+     - +4.6, +2.9, +1.4 ps
+     - 4.6 ps
+     - -70.6 dBc
+     - 0.62 mV
      - 191 MHz/V
-     - 370 uA
-     - 0.78 mW
+     - 353 uA
+     - 0.74 mW
 
 The crossed corners were run once, with ``--at temp=-40`` at slow and ``--at temp=105
 --at vdd=1.14`` at fast, without samples.
@@ -441,8 +441,22 @@ every run below was made on a copy that has it.
      - the same
      - typical and fast on d55ee75
      - typical 3.64 to 5.33 MHz, 0.96 dB, fast 3.46 to 4.42 MHz, 1.15 dB
+   * - 8
+     - cascoded sink, 14 units at code 1 (350 uA), model bench driving the detector as the loop does
+     - slow, typical and fast on a copy of 9c64cd3 with this pump
+     - slow 4.14 to 5.80 MHz, 0.76 dB, typical 3.66 to 5.49 MHz, 0.95 dB, fast 3.74 to 4.46 MHz, 1.10 dB
 
-Attempt 6 is the committed pump. It meets the specification's 3 to 6 MHz and 1.5 dB
+Attempt 8 is the committed pump. Attempt 7, a rerun of attempt 6 on later commits, is on the Loop model page. Once the model bench drove the detector's inputs
+as the loop does (both through sg13g2_buf_2 with 10 fF of wire), the loop balanced
+with fb about 11 ps late at slow, so the up gain (306 uA against 268 uA down) set the
+bandwidth, and attempt 6 read 6.16 MHz at slow on band 0 at 0.539 V (Loop model,
+Bandwidth at slow over 6 MHz). One unit less on the icp0 legs brings code 1 to 14 units and meets the
+specification's 3 to 6 MHz and 1.5 dB at every corner, with 0.20 MHz to the ceiling
+(slow, band 0) and 0.66 MHz to the floor (typical). The pump bench figures of this
+pump are in Results. The jitter estimate reads 0.47 ps at slow and lock_us stays at
+8.24 us.
+
+Attempt 6 was the committed pump until then. It meets the specification's 3 to 6 MHz and 1.5 dB
 in every run, with at least 0.41 MHz to the floor (fast on d55ee75, band 13 at
 0.641 V) and 0.51 MHz to the ceiling (typical on b6ac61b, band 6 at 0.595 V). At slow
 on band 4 at 0.339 V the model's down gain is about 265 uA against 192 uA before. The
