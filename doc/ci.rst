@@ -11,88 +11,100 @@ within 120 minutes on a machine with two cores.
 Cost of each bench
 ------------------
 
-Each line below is one timed run of the bench (``cpu_s`` as the bench prints it,
-schematic, one thread), taken on this project's build machine while other
-simulations shared it, so the figures can read up to a third high. The allocation
-is the architecture's.
+Each line below is the bench's own ``cpu_s`` summed over its runs in the CI run of
+commit 9109468 (``.ci/run`` on a fresh clone, empty HOME, schematic, one thread a
+ngspice run, 8 cores shared by the benches). The allocation is the architecture's.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Work in CI
-     - Timed run
-     - CI core-minutes
+     - CPU in the CI run
+     - Core-minutes
      - Allocation
    * - vco
      - 16 codes at 5 control voltages, 3 corners
-     - 242 s at typical (commit 626f1ea)
-     - about 12
+     - 276, 250 and 284 s at typical, slow and fast
+     - 13.5
      - 9
    * - ilfd
      - 16 codes at 3 control voltages, each at two known detunings, and a 0.5 us
        slip watch, at 3 corners and the 2 crossings
-     - 2710, 3427 and 2974 s at typical, slow and fast, 3670 and 2818 s at
-       slow and -40 C and at fast, 105 C and 1.14 V (commit 626f1ea)
-     - 260
+     - 2049, 2523 and 2285 s at typical, slow and fast, 2475 and 2007 s at slow
+       and -40 C and at fast, 105 C and 1.14 V
+     - 189.0
      - 24 and 16
    * - pump
      - equilibrium at 3 control voltages, 3 corners, 10 mismatch samples at typical
-     - 105 s at typical, 354 s for the samples (commit 9304716)
-     - 11.3
+     - 90, 78 and 94 s, and 28 to 34 s a sample
+     - 9.6
      - 12
    * - dcc
      - both chopped searches, 10 samples at each of 3 corners
-     - 8.8 CPU-minutes for the ten typical samples
-     - 21.1
+     - 36 to 57 s a sample
+     - 23.1
      - 24
    * - model
      - block runs, noise estimate, model, RTL lock runs in Icarus, 3 corners
-     - 450, 438 and 500 s at typical, slow and fast (commit 94e5546)
-     - 23.1
+     - 344, 332 and 397 s
+     - 17.9
      - 18
    * - loop
      - block runs, settling run, ten transistor cycles, 3 corners
-     - 1028, 1771 and 1037 s at typical, slow and fast (commit da330b9)
-     - 63.9
+     - 836, 1001 and 861 s (blocks 217, 185 and 210 s, settling run 156, 397 and
+       138 s, ten cycles 460, 417 and 511 s)
+     - 45.0
      - 33
    * - logic
      - cocotb bench with 17 cases, once
-     - 34.7 s (commit 7ab99cd)
-     - 0.6
+     - 42 s
+     - 0.7
      - 3
    * - faults
      - cp_half_sink (model at typical), cp_slow_up_edge (pump at 3 corners),
        band_search_inverted (logic bench), vwin_swapped (polarity test)
-     - sums of the benches above
-     - about 14
+     - the faults check took 382 s of wall time
+     - about 12
      - 18
    * - tests
      - ``make test``
-     - 10 s
-     - 0.2
-     - 
+     - about 20 s
+     - 0.4
+     -
 
-The timed runs add up to about 405 core-minutes, about twice the budget, and the
-divider bench alone takes 260 of them. On this build machine (8 cores) CI
-still ends within its 120 minutes, because the longest single run (the divider at
-slow and -40 C, about an hour) sets its length. On a machine with two cores it would
-not. The loop bench is over its allocation too. At slow its settling run needs 363
-comparisons, because the band chosen there sits 0.4% from 6.0 GHz at the preset
-level, and its block measurements repeat those of the model bench (about 5
-CPU-minutes a corner).
+The benches add up to 298.7 core-minutes, and ``.ci/run`` printed 313.1
+core-minutes and 61 minutes for the whole run, which ended in SIGNOFF OPEN with the
+faults check at 4 of 4. The budget of 200 is not met,
+and the divider bench alone takes 189 of the total. The run ends within its 120
+minutes on this build machine (8 cores), because the longest single run (the
+divider at slow, about 42 minutes) sets its length. On a machine with two cores it
+would not.
+
+Since the CI run of commit eec2127 (478.6 core-minutes) three benches were made
+cheaper. The divider bench holds the bias block's inner gates at the block's own
+operating point and keeps only its output branches, which saves about a quarter and
+moves the margin by under 0.01% (Divide-by-3 injection-locked divider, Cost of a shorter bench).
+The loop bench's settling deck drives the detector as rudil does, so the settling
+run at slow stops after 142 comparisons in place of 363, and the ten transistor
+cycles run from one start (Closed loop, Bench cost). The model bench surveys seven
+codes and fits the rest by bit, and the loop bench ramps only the band that it uses
+(Loop model, Cost).
 
 Divider bench
 -------------
 
 The divider bench is over its allocation by the largest factor. Its cost is set by
-the settling of the divider's injection phase. The phase settles with a time
-constant of about 1 / (2 pi f_L), where f_L is half the lock range at 2 GHz, so
-5 to 8 ns at the corners where the range is narrowest, and each of the 144 windows
-needs more than that. The whole locked deck (bias, both oscillators and the buffer,
-131 PSP transistors) costs 1.3 CPU-seconds a simulated nanosecond at the 3.3 ps
-step that keeps the trapezoidal rule's frequency error of the 6 GHz VCO near 0.13%,
-so 144 windows and the 0.5 us watch cannot fall below about 25 CPU-minutes a run.
-A phase-rate fit that needs no settled window was tried and gave margins that
-depend on the direction of the disturbance (Injection-locked divider, Phase-rate
-fit, not adopted).
+the settling of the divider's injection phase and by the slip watch. The phase
+settles with a time constant of about 1 / (2 pi f_L), where f_L is half the lock
+range at 2 GHz, so 5 to 8 ns at the corners where the range is narrowest, and each
+of the 144 windows needs two such times and at least six divider edges after its
+skip. The locked deck costs about 1.2 CPU-seconds a simulated nanosecond at the
+3.3 ps step that keeps the trapezoidal rule's frequency error of the 6 GHz VCO near
+0.13%, so the 0.5 us watch alone takes 10 to 16 CPU-minutes. Looser tolerances
+leave the Newton iterations near three a point and save nothing, a buffer cut to its
+input stage moved the margin by up to 0.14%, and a phase-rate fit that needs no
+settled window gave margins that depend on the direction of the disturbance
+(Divide-by-3 injection-locked divider, Phase-rate fit, not adopted). Within the
+budget the divider's five settings can hold about 8 CPU-minutes each, which needs a
+different measurement of the lock range and not a leaner deck.

@@ -13,7 +13,7 @@ Rudil is a 6.0 GHz integer-N clock generator on IHP SG13G2 at 1.2 V for the cloc
 
 ## Results
 
-Every figure below comes from ngspice 45 through `signoff sim` on the bench named, at the corner named (typical: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 105 C, wcs passives; fast: ff, 1.26 V, -40 C, bcs passives), on the schematic netlists. Rows marked (model) come from the edge-by-edge loop model that the model bench fits to block runs at the same corner. Nothing comes from a layout yet. `signoff/pending` lists every row that is not met and every part that is not built.
+Every figure below comes from ngspice 45 in the CI run of commit 9109468 (`signoff run signoff/rudil.toml` from `.ci/run` on a fresh clone), on the bench named, at the corner named (typical: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 105 C, wcs passives; fast: ff, 1.26 V, -40 C, bcs passives), on the schematic netlists. Rows marked (model) come from the edge-by-edge loop model that the model bench fits to block runs at the same corner. Nothing comes from a layout yet. `signoff/pending` lists every row that is not met and every part that is not built.
 
 | Specification row | Limit | Figure | Run |
 |---|---|---|---|
@@ -21,17 +21,17 @@ Every figure below comes from ngspice 45 through `signoff sim` on the bench name
 | Highest VCO frequency | at least 6.15 GHz | 6.491 / 6.276 / 6.698 GHz | `vco`, typical / slow / fast |
 | Band overlap | at least 25% of a step | 50.2 / 44.8 / 51.8% | `vco`, typical / slow / fast |
 | Divide-by-3 locked, bands | 16 | 16 at every corner and both crossings | `ilfd`, typical / slow / fast, slow at -40 C, fast at 105 C and 1.14 V |
-| Divider lock margin (project row) | at least 0.5% | 1.42 / 0.36 / 0.69% (slow unmet), 0.59% at slow and -40 C, 1.03% at fast, 105 C and 1.14 V | `ilfd`, the same five runs |
-| Static phase error, pump code 1 | at most 40 ps | 7.5 / 11.7 / 5.4 ps | `pump`, typical / slow / fast |
-| Static phase error, 10 mismatch samples | at most 40 ps | -1.6 to +24.2 ps | `pump`, typical |
-| Reference spur | at most -42 dBc | -71.9 / -71.8 / -69.5 dBc | `pump`, typical / slow / fast |
+| Divider lock margin (project row) | at least 0.5% | 1.42 / 0.36 / 0.69% (slow unmet), 0.60% at slow and -40 C, 1.03% at fast, 105 C and 1.14 V | `ilfd`, the same five runs |
+| Static phase error, pump code 1 | at most 40 ps | 6.6 / 10.9 / 4.6 ps | `pump`, typical / slow / fast |
+| Static phase error, 10 mismatch samples | at most 40 ps | -2.2 to +23.5 ps | `pump`, typical |
+| Reference spur | at most -42 dBc | -73.2 / -73.0 / -70.6 dBc | `pump`, typical / slow / fast |
 | Duty after trim, 10 samples a corner | 48.5 to 51.5% | 49.50 to 50.13% | `dcc`, typical, slow and fast |
-| Loop bandwidth (model) | 3 to 6 MHz | 3.64 to 5.33 / 3.56 to 5.63 / 3.46 to 4.42 MHz | `model`, typical / slow / fast |
-| Peaking (model) | at most 1.5 dB | 0.96 / 0.85 / 1.15 dB | `model`, typical / slow / fast |
-| Integrated jitter, 10 kHz to 100 MHz (model estimate) | at most 1.5 ps | 0.38 / 0.46 / 0.45 ps | `model`, typical / slow / fast |
-| Lock time from reset release (model and RTL) | at most 15 us | 8.24 / 9.47 / 8.24 us | `model`, typical / slow / fast |
+| Loop bandwidth (model) | 3 to 6 MHz | 3.66 to 5.49 / 4.14 to 5.80 / 3.74 to 4.46 MHz | `model`, typical / slow / fast |
+| Peaking (model) | at most 1.5 dB | 0.95 / 0.76 / 1.10 dB | `model`, typical / slow / fast |
+| Integrated jitter, 10 kHz to 100 MHz (model estimate) | at most 1.5 ps | 0.45 / 0.47 / 0.54 ps | `model`, typical / slow / fast |
+| Lock time from reset release (model and RTL) | at most 15 us | 8.24 / 8.24 / 8.24 us | `model`, typical / slow / fast |
 | Closed loop locks on transistors (two-run method) | locked | 1 / 1 / 1 | `loop`, typical / slow / fast (settling run with a behavioural oscillator, then ten cycles of the whole transistor deck) |
-| Model against the settling run | at most 20% | 19.9 / 48.1 / 15.9% (slow unmet) | `loop`, typical / slow / fast |
+| Model against the settling run | at most 20% | 31.8 / 42.3 / 24.7% (unmet) | `loop`, typical / slow / fast |
 | Power in lock | at most 36 mW | 15.0 mW | `loop`, typical (ten transistor cycles) |
 | Logic bench | no failure | 0 failures in 17 cases, 0 unknown output bits | `logic` |
 
@@ -46,7 +46,7 @@ Two commands do all the set-up and work. Both need the tools listed below on the
 | `make signoff` | installs the Python requirements, runs `signoff run` on every configuration in `signoff/` and prints the open items |
 | `make test` | installs the Python requirements and runs the project's own tests (measurement code, model, window polarity) |
 
-`make sim BENCH=loop CORNER=typical` runs one bench at one corner while designing. `make loop-full` runs the whole transistor loop from preset at the three corners (about an hour a corner, outside CI). `make model-params` renews `model/typical.json` from the model bench at typical. `make plots` remakes the tuning-curve, phase-noise and lock-transient plots in `doc/plots/` from fresh runs. `make corners` runs the analog benches at all three corners.
+`make sim BENCH=loop CORNER=typical` runs one bench at one corner while designing. `make loop-full` runs the whole transistor loop from preset at the three corners (about two CPU-hours a corner, outside CI). `make model-params` renews `model/typical.json` from the model bench at typical. `make plots` remakes the tuning-curve, phase-noise and lock-transient plots in `doc/plots/` from fresh runs. `make corners` runs the analog benches at all three corners.
 
 Rudil is signed off by `signoff`, the project's sign-off command, which must be installed and on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 
