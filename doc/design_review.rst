@@ -106,7 +106,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The 200 ps step grew to 713 ps and stayed there for 150 ns after closing. The pump was enabled at the closing edge, and its servo slewed 1 pF from the rail on 2 uA, so the switch nodes shared charge with vctrl at every pulse.
      - breaks lock at slow, and the step response
      - The pump and its servo start with the bias. Preset holds vtune at the middle tap and the detector in reset (the hold input of pfd), and closing the loop is the release of preset alone.
-     - Loop bench settling run with peak_error_ps and the lock rows at three corners (Closed loop). ``make loop-full`` at three corners has not yet completed on the present circuits.
+     - Loop bench settling run with peak_error_ps and the lock rows at three corners (Closed loop). ``make loop-full`` ran at three corners on the circuits of e9869dd (the 15-unit pump) and locked at typical and fast, with no plateau at typical (Closed loop, Full transistor runs). At slow it was not locked by the rule within 0.9 us, and the 14-unit pump came after, so the three corners must run again.
    * - 20
      - Static phase error at slow was 46.6 ps against 40 ps, and the loop's settled error at typical had the opposite sign to the pump bench's, because the up and down drives had unequal chains and the bench did not drive and load the pump as the loop does.
      - breaks phase_error, and the bench does not represent the loop
@@ -121,7 +121,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The full transistor loop took 62 to 70 core-minutes a corner, and a fresh-clone CI took about 480 core-minutes and failed on its time-outs.
      - CI cannot land
      - The two-run method for the loop rows, the full run as ``make loop-full``, and a budget of 200 core-minutes that .ci/run prints.
-     - The core-minutes that .ci/run prints, and each bench's timed cost (CI cost).
+     - The core-minutes that .ci/run prints, and each bench's timed cost (CI cost). The CI run of 9109468 used 313.1 core-minutes, so the budget is not met yet.
    * - 23
      - A divider just past its lock edge slips once every 100 to 200 ns, so a window of 5 to 20 ns passes it.
      - divider_lock and the crossing rows can pass a slipping divider
