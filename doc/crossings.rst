@@ -73,13 +73,38 @@ Results
      - 268 s, 3670 s
      - 270 s, 2818 s
 
-The divider bench has not been run to the end at slow_bcs and fast_wcs. A
-run at slow_bcs with the short-window variant of the bench (Divide-by-3
-injection-locked divider, Cost of a shorter bench) was stopped after codes 0
-to 5, when the bench's windows were changed back. Those codes locked at
-every control voltage with fitted margins of 1.65% (code 0, 0.35 V, low
-edge) and more and ratio errors of +0.29 to +0.57%, with misfit deviations
-of 0.8 to 3.3%. The divider's lock edges found by stepping the drive at slow
+The divider bench was run to the end at slow_bcs and fast_wcs on commit 9109468
+(``signoff sim CONFIG ilfd --corner slow_bcs`` and ``--corner fast_wcs``, scratch
+configuration as above, schematic, one run each).
+
+.. list-table:: Divider with crossed passives (schematic, commit 9109468)
+   :header-rows: 1
+
+   * - Figure
+     - slow_bcs
+     - fast_wcs
+   * - divider locked bands
+     - 16 of 16
+     - 16 of 16
+   * - divider margin
+     - 1.70% (code 1, 0.35 V, sigma 0.06%)
+     - 1.27% (code 0, 0.35 V, sigma 0.05%)
+   * - divider ratio error, lowest to highest
+     - +0.21% to +0.57%
+     - -1.53% to -0.25%
+   * - slips in the 0.5 us watch
+     - 0
+     - 0
+   * - least VCO and divider swing
+     - 0.75 V, 0.61 V
+     - 0.89 V, 0.70 V
+   * - bench CPU time
+     - 2371 s
+     - 2440 s
+
+An earlier run at slow_bcs with the short-window variant of the bench (Divide-by-3
+injection-locked divider, Cost of a shorter bench) was stopped after codes 0 to 5.
+Those codes gave fitted margins of 1.65% and more. The divider's lock edges found by stepping the drive at slow
 and -40 C are in Divide-by-3 injection-locked divider, Lock-edge check. At
 code 0 the high edge lies between +0.68% and +0.84% of ratio error against
 +1.55% from the fit, at code 8 between +1.17% and +1.32% against +1.22%, at
