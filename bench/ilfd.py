@@ -53,12 +53,6 @@ TRIAL = 60e-9
 CHECK_WATCH = 30e-9
 CHECK_DRIFT = 0.01
 
-BIAS_HELD = ("pgate", "amp", "enb")
-BIAS_DROPPED = ("xinvp", "xinvn", "xcore1", "xcore2", "xrs", "xcore3", "xcore4", "xstart1", "xstart2", "xstart3",
-                "xoffp", "xoffn", "xsrcc2c", "xdioc2c", "xoffc2c", "xhead", "xdiv1", "xdiv2", "xdiv3", "xtail",
-                "xina", "xinb", "xlda", "xldb", "xfoot", "xcomp", "xdrive", "xrref", "xcopy", "xoffamp")
-BIAS_PORTS = ("vdd", "vss", "nbias_vco", "nbias_ilfd", "vinj")
-
 
 def sequence(offsets):
     """(VCO vtune, divider vtune) of each settling window of a locked run.
@@ -83,12 +77,7 @@ def staircase(levels, first, hold):
     return " ".join(f"{t:.5g} {v:.4g}" for t, v in points), time
 
 
-def bias_lines():
-    return ["xbias vdd 0 en nbias_vco nbias_ilfd vinj nbias_c2c iref_cp bias",
-            "xpumpdiode iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=1u"]
-
-
-def supply_lines(env, code):
+def common_lines(env, code):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"']
     lines += [f'.include "{ROOT / part}"' for part in PARENTS]
@@ -97,47 +86,8 @@ def supply_lines(env, code):
         f"vsupply vdd 0 {vdd}",
         f"venable en 0 {vdd}",
         *[f"vband{bit} band{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4)],
-    ]
-    return lines
-
-
-def prepare(env):
-    """Bias for every deck of the run, and the CPU seconds that finding it took.
-
-    The bias block keeps only its output branches, whose gates are held at the
-    whole block's operating point from a .op in this run. Holding the outputs
-    themselves moved the free-running divider by 0.035% at the slow corner,
-    because the output diodes set the impedance at the tail and injection
-    gates. ILFD_BIAS=block puts the whole block back."""
-    setup = dict(env)
-    setup["bias"] = None
-    cpu = 0.0
-    if os.environ.get("ILFD_BIAS", "outputs") != "block":
-        netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-        text, ports = lock.trimmed_subcircuit(netlist, "bias", "bias_outputs", BIAS_DROPPED, BIAS_PORTS, BIAS_HELD)
-        held = ports[len(BIAS_PORTS):]
-        if not held:
-            raise MeasureError("the bias output branches have no gate to hold")
-        lines = ["ilfd bench, bias operating point"] + supply_lines(env, 0) + bias_lines()
-        lines += [".control", "op", "print " + " ".join(f"v(xbias.{node})" for node in held), ".endc", ".end"]
-        log, cpu = ngspice.run(Path(env["SIGNOFF_DIR"]), "bias", "\n".join(lines) + "\n")
-        found = lock.operating_point(log, [f"xbias.{node}" for node in held])
-        setup["bias"] = {node: found[f"xbias.{node}"] for node in held}
-        setup["bias_outputs"] = text
-        setup["bias_ports"] = ports
-    return setup, cpu
-
-
-def common_lines(env, code):
-    lines = supply_lines(env, code)
-    if env["bias"] is None:
-        lines += bias_lines()
-    else:
-        lines += ["", "* bias output branches, their gates held at the block's operating point",
-                  env["bias_outputs"].rstrip(),
-                  "xbias vdd 0 " + " ".join(env["bias_ports"][2:]) + " bias_outputs"]
-        lines += [f"vhold_{node} {node} 0 {value:.7f}" for node, value in env["bias"].items()]
-    lines += [
+        "xbias vdd 0 en nbias_vco nbias_ilfd vinj nbias_c2c iref_cp bias",
+        "xpumpdiode iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=1u",
         "",
         "* buffer load, with a wire estimate to the corrector and divide-by-2",
         "xload vdd 0 ilfd_p ilfd_n load_out load_outb en c2c",
@@ -428,9 +378,10 @@ def edge_by_drive(env, code, step, f_free, inside, outside):
     return e_inside, e_outside, total
 
 
-def check(env, codes, total=0.0):
+def check(env, codes):
     """Lock edges found by stepping the VCO's vtune with the divider's held,
     beside the fitted edges at the same code and control voltage."""
+    total = 0.0
     for code in codes:
         results, steps_used, cpu = measure_codes(env, [code])
         total += cpu
@@ -553,12 +504,10 @@ def write_points(path, results):
 
 def run(env):
     codes = [int(code) for code in os.environ.get("ILFD_CODES", "").split()] or list(CODES)
-    env, setup_cpu = prepare(env)
     if os.environ.get("ILFD_MODE") == "check":
-        check(env, [int(code) for code in os.environ.get("ILFD_CODES", "0 8 15").split()], setup_cpu)
+        check(env, [int(code) for code in os.environ.get("ILFD_CODES", "0 8 15").split()])
         return
     results, steps_used, total_cpu = measure_codes(env, codes, describe)
-    total_cpu += setup_cpu
     write_table(Path(env["SIGNOFF_DIR"]) / "ilfd.csv", results)
     write_points(Path(env["SIGNOFF_DIR"]) / "points.json", results)
 

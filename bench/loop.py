@@ -34,7 +34,7 @@ def measure_parameters(env, cpu, whole=True):
     """Every block measured at the corner and fitted into the model's parameters. Without
     whole, only the band that holds 6.0 GHz is ramped, the divider's lock range need cover
     only that band and its neighbours, the pump is read at three control voltages, and the
-    detector is driven as in the settling run and its replica servo measured, which is what
+    detector's replica servo is measured, which is what
     the loop bench's runs and comparison use."""
     low, high, preset = blocks.window_taps(env, cpu)
     table, points, centre, ramped = blocks.tuning_table(env, (low, high), cpu, whole)
@@ -44,8 +44,7 @@ def measure_parameters(env, cpu, whole=True):
     if whole:
         pump, on_time = blocks.pump_table(env, cpu)
     else:
-        # the model is compared with the settling run, so its detector is driven as there
-        pump, on_time = blocks.pump_table(env, cpu, servo=True, drivers="settling", levels=blocks.LOOP_PUMP_VCTRL)
+        pump, on_time = blocks.pump_table(env, cpu, servo=True, levels=blocks.LOOP_PUMP_VCTRL)
     r, c1, c2 = blocks.loop_filter(env, cpu)
     delay = blocks.divider_delay(env, cpu)
     blocks.log(f"filter {r / 1e3:.2f} kohm, {c1 * 1e12:.2f} pF, {c2 * 1e12:.3f} pF; "

@@ -1,5 +1,4 @@
 import math
-import re
 
 import numpy as np
 
@@ -220,56 +219,3 @@ def margin_sigma(errors, phases, error_sigmas, phase_sigmas, nominal=0):
         moved[index] += phase_sigmas[index]
         total += (fitted_margin(errors, moved, nominal) - base) ** 2
     return math.sqrt(total)
-
-
-def operating_point(log, names):
-    """Node voltages that an ngspice print of v(name) wrote into log, by name.
-
-    Every name must appear exactly once with a finite value."""
-    found = {}
-    for name in names:
-        values = re.findall(rf"^\s*v\({re.escape(name)}\)\s*=\s*(\S+)\s*$", log, re.M | re.I)
-        if len(values) != 1:
-            raise MeasureError(f"v({name}) printed {len(values)} times, once expected")
-        try:
-            value = float(values[0])
-        except ValueError:
-            raise MeasureError(f"v({name}) = {values[0]} is not a number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"v({name}) is not finite")
-        found[name] = value
-    return found
-
-
-def trimmed_subcircuit(netlist, name, new_name, dropped, ports, optional=()):
-    """Copy of subcircuit name from netlist without the devices in dropped,
-    renamed new_name, and its port list: ports, then those of optional that
-    the kept devices use.
-
-    Every dropped device must be found and every port in ports must stay in
-    use, so a renamed device or node fails here rather than leaving a
-    changed load unnoticed."""
-    lines = netlist.splitlines()
-    starts = [i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(name)}\s", line, re.I)]
-    if len(starts) != 1:
-        raise MeasureError(f"subcircuit {name} found {len(starts)} times, once expected")
-    start = starts[0]
-    ends = [i for i in range(start + 1, len(lines)) if re.match(r"\.(ends|subckt)\b", lines[i], re.I)]
-    if not ends or not re.match(rf"\.ends(\s+{re.escape(name)})?\s*$", lines[ends[0]], re.I):
-        raise MeasureError(f"subcircuit {name} has no .ends of its own")
-    body, missing = [], set(dropped)
-    for line in lines[start + 1:ends[0]]:
-        words = line.split()
-        if words and words[0].lower() in missing:
-            missing.discard(words[0].lower())
-            continue
-        body.append(line)
-    if missing:
-        raise MeasureError(f"{name} holds no device " + ", ".join(sorted(missing)))
-    nodes = {word for line in body if line.strip() and not line.lstrip().startswith(("*", "+"))
-             for word in line.split()[1:] if "=" not in word}
-    absent = [port for port in ports if port not in nodes]
-    if absent:
-        raise MeasureError(f"the trimmed {name} leaves ports {', '.join(absent)} unconnected")
-    ports = list(ports) + [port for port in optional if port in nodes]
-    return "\n".join([f".subckt {new_name} " + " ".join(ports)] + body + [f".ends {new_name}"]) + "\n", ports

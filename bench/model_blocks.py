@@ -405,17 +405,12 @@ def pump_point(env, vctrl, code, cpu):
     return up, down
 
 
-# the detector's input drivers: as in rudil, or as in the loop bench's settling run,
-# whose feedback buffer is smaller and whose reference carries no wire
-DRIVERS = {
-    "loop": ["xrefbuffer ref refin vdd 0 sg13g2_buf_2", "xfbbuffer fb fbin vdd 0 sg13g2_buf_2",
-             "cwire_ref ref 0 10f", "cwire_fb fb 0 10f"],
-    "settling": ["xrefbuffer ref refin vdd 0 sg13g2_buf_2", "xfbbuffer fb fbin vdd 0 sg13g2_buf_1",
-                 "cwire_fb fb 0 10f"],
-}
+# detector inputs driven and loaded as in rudil and the loop bench's settling run
+DRIVERS = ["xrefbuffer ref refin vdd 0 sg13g2_buf_2", "xfbbuffer fb fbin vdd 0 sg13g2_buf_2",
+           "cwire_ref ref 0 10f", "cwire_fb fb 0 10f"]
 
 
-def detector_deck(env, vctrl, code, offsets=None, drivers="loop"):
+def detector_deck(env, vctrl, code, offsets=None):
     vdd = float(env["SIGNOFF_VDD"])
     offsets = DETECTOR_OFFSETS if offsets is None else offsets
     references = [FIRST_EDGE + index * PERIOD for index in range(len(offsets))]
@@ -429,7 +424,7 @@ def detector_deck(env, vctrl, code, offsets=None, drivers="loop"):
         f"vhold hold 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)",
         f"vrefsource refin 0 {clock_points(references, vdd)}",
         f"vfbsource fbin 0 {clock_points(feedback, vdd)}",
-        *DRIVERS[drivers],
+        *DRIVERS,
         "xrefclock vdd 0 ref clk_ref100 clk_ref100b div2",
         "xfbclock vdd 0 fb clk_fb100 clk_fb100b div2",
         "xpfd vdd 0 ref fb hold up upb dn dnb pfd",
@@ -438,12 +433,12 @@ def detector_deck(env, vctrl, code, offsets=None, drivers="loop"):
     return lines, references
 
 
-def detector(env, vctrl, code, cpu, drivers="loop"):
+def detector(env, vctrl, code, cpu):
     """On-time of the detector, the charge of a comparison at zero phase, and the pump's
     charge for each second of phase error on either side, with the pump it drives."""
     vdd = float(env["SIGNOFF_VDD"])
     name = f"detector_c{code}_v{round(vctrl * 1000):04d}"
-    lines, references = detector_deck(env, vctrl, code, drivers=drivers)
+    lines, references = detector_deck(env, vctrl, code)
     columns = run_deck(env, name, lines, ["time", "i(vmeter)", "v(up)", "v(dn)", "v(ref)", "v(fb)"], cpu)
     time = columns["time"]
     try:
@@ -465,7 +460,7 @@ def detector(env, vctrl, code, cpu, drivers="loop"):
     return on_time, zero, up, down
 
 
-def pump_table(env, cpu, code=ICP_CODE, servo=False, drivers="loop", levels=PUMP_VCTRL):
+def pump_table(env, cpu, code=ICP_CODE, servo=False, levels=PUMP_VCTRL):
     """Up and down currents against vctrl at the loop's code, the code scale, the on-time,
     and the charge that a comparison at zero phase leaves."""
     ups, downs = [], []
@@ -475,7 +470,7 @@ def pump_table(env, cpu, code=ICP_CODE, servo=False, drivers="loop", levels=PUMP
         downs.append(down)
     middle = levels.index(PRESET)
     reference = 0.5 * (ups[middle] + downs[middle])
-    on_time, charge, up, down = detector(env, PRESET, code, cpu, drivers)
+    on_time, charge, up, down = detector(env, PRESET, code, cpu)
     # the long pulses give the shape against vctrl and the comparisons the gain that the
     # loop sees. the two part by up to a third at slow, so only a gross error fails here.
     up_scale, down_scale = up / ups[middle], down / downs[middle]
@@ -495,9 +490,9 @@ def pump_table(env, cpu, code=ICP_CODE, servo=False, drivers="loop", levels=PUMP
     if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
         raise BenchError(f"the pump current does not rise with its code ({scale})")
     pump = {"code": code, "vctrl_v": list(levels), "up_a": ups, "down_a": downs,
-            "offset_c": [charge] * len(levels), "code_scale": scale, "drivers": drivers}
+            "offset_c": [charge] * len(levels), "code_scale": scale}
     if servo:
-        pump["servo"] = replica_servo(env, code, on_time, charge, gains, cpu, drivers)
+        pump["servo"] = replica_servo(env, code, on_time, charge, gains, cpu)
     return pump, on_time
 
 
@@ -509,12 +504,12 @@ SERVO_OFFSETS = (0.0,) + (-SERVO_STEP,) * 6 + (0.0,) * 3 + (SERVO_STEP,) * 3
 SERVO_REP = 0.5e-12
 
 
-def replica_servo(env, code, on_time, zero, gains, cpu, drivers="loop"):
+def replica_servo(env, code, on_time, zero, gains, cpu):
     """Sharing capacitance and gain of the replica servo, fitted to the charge of every
     comparison of a train at the preset voltage (measure_model.servo_charges)."""
     vdd = float(env["SIGNOFF_VDD"])
     name = f"servo_c{code}"
-    lines, references = detector_deck(env, PRESET, code, SERVO_OFFSETS, drivers)
+    lines, references = detector_deck(env, PRESET, code, SERVO_OFFSETS)
     columns = run_deck(env, name, lines, ["time", "i(vmeter)", "v(ref)", "v(fb)"], cpu)
     try:
         charges = measure.pulse_charges(columns["time"], columns["i(vmeter)"],

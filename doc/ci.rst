@@ -82,10 +82,13 @@ divider at slow, about 42 minutes) sets its length. On a machine with two cores 
 would not.
 
 Since the CI run of commit eec2127 (478.6 core-minutes) three benches were made
-cheaper. The divider bench holds the bias block's inner gates at the block's own
-operating point and keeps only its output branches, which saves about a quarter and
-moves the margin by under 0.01% (Divide-by-3 injection-locked divider, Cost of a shorter bench).
-The loop bench's settling deck drives the detector as rudil does, so the settling
+cheaper. In the run of 9109468 the divider bench kept only the bias block's output
+branches and held their gates with voltage sources at the block's own operating
+point, which saved about a quarter and moved the margin by under 0.01% (Divide-by-3
+injection-locked divider, Cost of a shorter bench). That variant was dropped after
+the run, because an ideal source then stands inside the bias block, so the divider
+bench is back near 250 core-minutes (its runs of commit eec2127) and the whole CI
+near 370. The loop bench's settling deck drives the detector as rudil does, so the settling
 run at slow stops after 142 comparisons in place of 363, and the ten transistor
 cycles run from one start (Closed loop, Bench cost). The model bench surveys seven
 codes and fits the rest by bit, and the loop bench ramps only the band that it uses

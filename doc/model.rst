@@ -844,10 +844,9 @@ agreement row therefore stays missed at slow after three attempts. The servo's
 memory is a property of the pump that a faster replica amplifier or a larger rep
 capacitor would shrink, and that would also shorten the transistor loop's pull-in.
 
-As committed, the model bench drives the detector as the loop does, because its
-rows describe the loop. The loop bench compares the model with its settling run, so
-it drives the detector as the settling run does (ref through sg13g2_buf_2, fb through
-sg13g2_buf_1 with 10 fF of wire), measures the servo, and reads the pump at 0.35,
+In the runs below the model bench drove the detector as the loop does, and the loop
+bench drove it as the settling run then did (ref through sg13g2_buf_2, fb through
+sg13g2_buf_1 with 10 fF of wire), measured the servo, and reads the pump at 0.35,
 0.6 and 0.85 V only, which is the method of attempt 3. Its parameters, from the
 block runs under Cost, against the settling runs of attempt 1 give 13.6% at typical,
 40.7% at slow and 11.8% at fast (model). The whole loop bench at typical (``signoff
@@ -855,9 +854,12 @@ sim signoff/rudil.toml loop --corner typical -j 1`` on the bench of 2f000a5 and 
 netlists of e9869dd, schematic) printed locked = 1 and model_error_pct = 14.6, with
 blocks_cpu_s = 255 and cpu_s = 1024. The same bench at slow gave model_error_pct =
 40.9 with its own settling run (static error -38.6 ps, lowest -273.3 ps, against
--44.8 and -223.1 ps in the model), locked = 1, blocks_cpu_s = 233 and cpu_s = 1859. When the settling run drives its detector as the
-loop does, a change in ``bench/loop_runs.py``, the loop bench's drivers in
-``bench/loop.py`` must follow.
+-44.8 and -223.1 ps in the model), locked = 1, blocks_cpu_s = 233 and cpu_s = 1859. The settling run now drives its detector as rudil does (Closed loop, Static
+phase error), but the loop bench of 9109468 still drove the model's detector run
+as the former settling deck had, and its CI run gave 31.8, 42.3 and 24.7% with the
+model settling near -38 ps. Both benches now drive the detector as rudil does, one
+set of drivers in ``bench/model_blocks.py``. No loop bench run has been made with
+that change yet.
 
 Planted fault
 -------------

@@ -5,7 +5,18 @@ import numpy as np
 
 from params import ParameterError, load_parameters
 
-__all__ = ["Loop", "load_parameters", "ParameterError", "Curve", "Filter"]
+__all__ = ["Loop", "load_parameters", "ParameterError", "Curve", "Filter", "rising_root"]
+
+
+def rising_root(value, target, low, high, rounds=100):
+    """Bisection for the x in (low, high) at which a rising value reaches target."""
+    for _ in range(rounds):
+        middle = 0.5 * (low + high)
+        if value(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
 
 
 class Curve:
@@ -53,13 +64,7 @@ class Curve:
         low, high = self.x[0] - 1.0, self.x[-1] + 1.0
         if not self.value(low) <= target <= self.value(high):
             raise ValueError(f"{target:.6g} is outside the row")
-        for _ in range(100):
-            middle = 0.5 * (low + high)
-            if self.value(middle) < target:
-                low = middle
-            else:
-                high = middle
-        return 0.5 * (low + high)
+        return rising_root(self.value, target, low, high)
 
 
 class Filter:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from loop_model import Curve
+from loop_model import Curve, rising_root
 
 BAND = (5.85e9, 6.15e9)
 MIDDLE = 0.6
@@ -52,14 +52,7 @@ class Drifted:
         return self.first.value(vtune) + self.share * (self.second.value(vtune) - self.first.value(vtune))
 
     def solve(self, target):
-        low, high = -1.0, 2.0
-        for _ in range(40):
-            middle = 0.5 * (low + high)
-            if self.value(middle) < target:
-                low = middle
-            else:
-                high = middle
-        return 0.5 * (low + high)
+        return rising_root(self.value, target, -1.0, 2.0, rounds=40)
 
 
 def drift_ends(first, second, window, share=1.0, band=BAND):

@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -172,54 +171,6 @@ def test_shared_fit_needs_every_group():
     with pytest.raises(MeasureError):
         ilfd.lock_fit([0.0, 0.001, 0.002], [0.8, 0.81, 0.82], [0, 1, 1])
 
-
-CASES = Path(__file__).parent / "cases"
-
-
-def test_operating_point_reads_each_node():
-    log = (CASES / "ilfd_bias_op.log").read_text()
-    found = ilfd.operating_point(log, ["nbias_ilfd", "vinj"])
-    assert found == {"nbias_ilfd": pytest.approx(0.59012), "vinj": pytest.approx(0.50351392774)}
-    assert ilfd.operating_point(log, ["vinj", "nbias_vco"])["nbias_vco"] == pytest.approx(0.58686638550)
-
-
-def test_operating_point_missing_or_garbled_fails():
-    log = (CASES / "ilfd_bias_op.log").read_text()
-    with pytest.raises(MeasureError):
-        ilfd.operating_point(log, ["nbias_cp"])
-    with pytest.raises(MeasureError):
-        ilfd.operating_point(log.replace("5.0351392774e-01", "nan"), ["vinj"])
-    with pytest.raises(MeasureError):
-        ilfd.operating_point(log.replace("5.0351392774e-01", "0.5x"), ["vinj"])
-    with pytest.raises(MeasureError):
-        ilfd.operating_point(log + "v(vinj) = 0.6\n", ["vinj"])
-
-
-def test_trimmed_subcircuit_keeps_the_rest():
-    netlist = (CASES / "ilfd_cells.spice").read_text()
-    text, ports = ilfd.trimmed_subcircuit(netlist, "c2c", "c2c_input", ["xnlp", "xnln", "xn3n", "xn3p"],
-                                          ["vdd", "vss", "inp", "inn", "yp", "yn"], ["out", "en", "xp"])
-    assert ports == ["vdd", "vss", "inp", "inn", "yp", "yn", "en", "xp"]
-    lines = text.splitlines()
-    assert lines[0] == ".subckt c2c_input vdd vss inp inn yp yn en xp"
-    assert lines[-1] == ".ends c2c_input"
-    names = [line.split()[0] for line in lines[1:-1]]
-    assert names == ["xcp", "xcn", "xn1p", "xn1n", "xp1p", "xf1p", "xn2p", "xn2n"]
-    assert "div2" not in text
-
-
-def test_trimmed_subcircuit_with_a_renamed_device_or_port_fails():
-    netlist = (CASES / "ilfd_cells.spice").read_text()
-    ports = ["vdd", "vss", "inp", "inn", "yp", "yn", "en"]
-    with pytest.raises(MeasureError):
-        ilfd.trimmed_subcircuit(netlist, "c2c", "c2c_input", ["xnlp", "xlatch"], ports)
-    with pytest.raises(MeasureError):
-        ilfd.trimmed_subcircuit(netlist.replace("yp xp", "zp xp"), "c2c", "c2c_input", ["xnlp", "xnln", "xn3n", "xn3p"],
-                                ports)
-    with pytest.raises(MeasureError):
-        ilfd.trimmed_subcircuit(netlist, "c2d", "c2c_input", ["xnlp"], ports)
-    with pytest.raises(MeasureError):
-        ilfd.trimmed_subcircuit(netlist.replace(".ends c2c", ""), "c2c", "c2c_input", ["xnlp"], ports)
 
 
 def test_window_follows_the_median_settling():

@@ -298,3 +298,10 @@ def test_servo_is_at_rest_in_lock_and_remembers_a_pull_in():
     _, large_servo = Loop(servo).step_response(200e-12, 200, vtune_start=0.65)
     assert np.max(np.abs(large_servo - large_plain)) > 10e-12
     assert np.mean(large_servo[-20:]) == pytest.approx(np.mean(large_plain[-20:]), abs=2e-12)
+
+
+def test_rising_root_finds_the_crossing_and_its_side():
+    from loop_model import rising_root
+    assert rising_root(lambda x: 2 * x, 1.0, -1.0, 2.0) == pytest.approx(0.5, abs=1e-9)
+    assert rising_root(lambda x: x ** 3, -8.0, -3.0, 3.0) == pytest.approx(-2.0, abs=1e-9)
+    assert rising_root(lambda x: 2 * x, 10.0, -1.0, 2.0) == pytest.approx(2.0, abs=1e-9)

@@ -123,13 +123,10 @@ bias block feeding both cores and the CML-to-CMOS buffer loading the divider.
 It measures the divider's settled injection phase and fits its lock
 characteristic at every band code and at vtune of 0.35, 0.6 and 0.85 V.
 
-The bias block keeps only its output branches in these runs (the PMOS
-sources, the diodes and their enable switches), and the gates of those
-sources are held at the levels that a .op of the whole block gives at the
-same corner in the same run. The outputs themselves are not held, because
-the diodes set the impedance at the tail and injection gates, and holding
-them moved the free-running divider by 0.035% at the slow corner.
-``ILFD_BIAS=block`` runs the whole block.
+The bench runs the whole bias block. A variant that kept only the block's
+output branches and held the gates of its PMOS sources with voltage sources at
+the block's own operating point was tried (Cost of a shorter bench) and
+dropped, because an ideal source would then stand inside the bias block.
 
 For each code, one locked run holds the VCO's vtune at each control voltage
 in turn, and the divider's own vtune at that voltage and at two known
@@ -291,9 +288,11 @@ cpu_s can read up to a third high.
      - 3670
      - 2818
 
-The bench as it stands (bias cut to its output branches, circuits of
-commit 129ed29) was run again at slow and at slow and -40 C, as the check
-of that shortcut over every code.
+The variant with the bias cut to its output branches (circuits of commit
+129ed29, bench of commit 1d31f2b) was run at slow and at slow and -40 C, as
+the check of that shortcut over every code. The CI run of commit 9109468 used
+that variant too. It was dropped afterwards, and the bench runs the whole bias
+block again, as in the runs before.
 
 .. list-table:: Bench as it stands against the bench before (schematic, 71 fF trim)
    :header-rows: 1
@@ -420,7 +419,7 @@ Cost of a shorter bench
        - under 0.001% at slow
        - under 0.001% at slow
        - 152 against 170
-       - yes
+       - no, the held gates are ideal sources inside the bias block
      * - as above, and the buffer cut to its two input stages
        - +0.022 to +0.025% at slow, +0.01% at slow and -40 C
        - +0.05 to +0.14% at slow (sigma 0.03 to 0.06%), -0.01 to -0.02% at
