@@ -41,6 +41,9 @@ STARTUP = 7.5e-9
 OFFSET = 60e-12
 LEAST_OFFSET = 10e-12
 CYCLES = 10
+# run after the start of the last compared reference edge, which covers its feedback edge,
+# the detector's reset and the oscillator edges around them
+CYCLES_TAIL = 1.2e-9
 WHOLE_DECK_STEPS = 40
 PERIOD_TOLERANCE = 1e-3
 KICKS = (0.02, -0.02, 0.005, -0.005)
@@ -48,6 +51,9 @@ VTUNE_SAMPLE = 0.5e-9
 START_WINDOW = 2e-9
 START_PERIODS = 10
 LARGEST_START_ERROR = 5e-3
+# both loop decks' operating points fail dynamic and true gmin stepping at every corner and
+# are found by source stepping, so gmin stepping is skipped
+SOURCE_STEPPING = ["* straight to source stepping when the first newton solve fails", ".option gminsteps=0"]
 SETTLING_PROBES = ["v(ref)", "v(fb)", "v(vtune)", "v(up)", "v(dn)", "v(preset)"]
 CYCLES_PROBES = ["v(ref)", "v(xdut.fb)", "v(xdut.vco_p)", "v(xdut.vco_n)", "v(xdut.ilfd_p)", "v(xdut.ilfd_n)",
                  "v(vtune)", "v(xdut.xlpf.zero)", "v(xdut.up)", "v(xdut.dn)", "v(preset)", "i(vsupply)"]
@@ -309,6 +315,7 @@ def settling_deck(env, parameters, code, name, load):
         "* the pump's charge in a cycle is a small difference of two large ones, and the default",
         "* tolerance leaves about 5 fc a cycle of error in it, worth 15 ps of static phase error",
         f".option reltol={SETTLING_RELTOL:g}",
+        *SOURCE_STEPPING,
         f".tran 1p {stop:.6e} 0 {SETTLING_MAX_STEP:.4e}",
         ".save " + " ".join(probes) + " v(ref_src) v(fb_src) v(phase) v(rate)",
         *settling_control(vdd, delay, SETTLING_HOLD_CYCLES, name, probes),
@@ -319,11 +326,11 @@ def settling_deck(env, parameters, code, name, load):
 
 def cycles_control(vdd, target, buffer_delay, name, probes):
     """Control lines that read the oscillator's period at the end of the start-up, run the
-    reference at a thirtieth of its frequency, and place it so that its first compared edge
-    leads a feedback edge by target."""
+    reference at a thirtieth of its frequency, place it so that its first compared edge
+    leads a feedback edge by target, and stop the run just after the last compared edge."""
     half = vdd / 2
     window = STARTUP - START_WINDOW
-    earliest = STARTUP + PERIOD + 0.4e-9
+    earliest = STARTUP + PERIOD / 2 + 0.4e-9
     return [
         ".control",
         "set filetype=binary",
@@ -336,16 +343,20 @@ def cycles_control(vdd, target, buffer_delay, name, probes):
         f"let reference_period = {RATIO} * (vco_last - vco_first) / {START_PERIODS}",
         f"let fb_next = fb_seen + reference_period * ceil(({earliest:.6e} - fb_seen) / reference_period)",
         f"let closing = fb_next - {target:.6e} - {buffer_delay + EDGE / 2:.6e}",
+        # the reference sits high through the start-up, so its first edge is the fall that
+        # releases the detector, and the rise half a period later is the first comparison
         "let reference = vector(7) * 0",
-        f"let reference[1] = {vdd}",
-        "let reference[2] = closing - reference_period",
+        f"let reference[0] = {vdd}",
+        "let reference[2] = closing - reference_period / 2",
         f"let reference[3] = {EDGE:.4e}",
         f"let reference[4] = {EDGE:.4e}",
         f"let reference[5] = reference_period / 2 - {EDGE:.4e}",
         "let reference[6] = reference_period",
         "alter @vref[pulse] = reference",
+        f"let finish = closing + {CYCLES - 1} * reference_period + {CYCLES_TAIL:.4e}",
         "echo reference_period $&reference_period",
         "delete all",
+        "stop when time > $&finish",
         "resume",
         f"write {name}.raw " + " ".join(probes),
         ".endc",
@@ -362,8 +373,8 @@ def cycles_deck(env, code, icp, vtune, kick, control, stop, probes):
         f"vsupply vdd 0 {vdd}",
         f"vbench vddb 0 {vdd}",
         "",
-        "* the reference stays flat until the stop, so the detector stays held after preset falls",
-        f"vref ref_src 0 pulse(0 0 {STARTUP + 0.1e-9:.6e} {EDGE:.6e} {EDGE:.6e} 1n {PERIOD:.6e})",
+        "* the reference stays high until the stop, so the detector stays held after preset falls",
+        f"vref ref_src 0 pulse({vdd} {vdd} {STARTUP + 0.1e-9:.6e} {EDGE:.6e} {EDGE:.6e} 1n {PERIOD:.6e})",
         "xrefbuf ref ref_src vddb 0 sg13g2_buf_2",
         f"vpreset preset_src 0 pulse({vdd} 0 20p {EDGE:.6e} {EDGE:.6e} 1 2)",
         "xpresetbuf preset preset_src vddb 0 sg13g2_buf_1",
@@ -383,6 +394,7 @@ def cycles_deck(env, code, icp, vtune, kick, control, stop, probes):
         f".ic v(vtune)={vtune:.5f} v(xdut.xlpf.zero)={vtune:.5f} v(xdut.vco_p)={vdd + kick:.3f}",
         "* 1 gohm from every node keeps the operating point well posed at 1 na, far below the pump's current",
         ".option rshunt=1e9",
+        *SOURCE_STEPPING,
         f".tran 1p {stop:.6e} 0 {1 / (RATIO * F_REF * WHOLE_DECK_STEPS):.4e}",
         ".save " + " ".join(probes),
         *control,
@@ -502,7 +514,7 @@ def cycles_run(env, code, icp, settled):
     vdd = float(env["SIGNOFF_VDD"])
     target = settled["static"] + OFFSET
     control = cycles_control(vdd, target, settled["buffer_delay"], "cycles", CYCLES_PROBES)
-    stop = STARTUP + (CYCLES + 1) * PERIOD * (1 + LARGEST_START_ERROR) + 1.2e-9
+    stop = STARTUP + (CYCLES + 0.5) * PERIOD * (1 + LARGEST_START_ERROR) + 0.4e-9 + 2 * CYCLES_TAIL
     _, wave, _, cpu = whole_deck(env, code, icp, settled["vtune_end"], "cycles", control, stop, CYCLES_PROBES, KICKS)
     grid = wave["time"]
 

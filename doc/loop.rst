@@ -29,9 +29,9 @@ At each stop the control loop also measures the comparison before, from the mid-
 Ten transistor cycles
 ~~~~~~~~~~~~~~~~~~~~~
 
-The second run is the whole transistor deck (``analog/rudil.spice`` with every block from the netlist), started in lock. vtune and the filter's C1 node start at the settling run's final vtune (``vtune_end_v``), preset falls 20 ps into the run, and the VCO starts from a 20 mV offset on one tank node. The reference stays flat meanwhile, so the detector stays held, because its release waits for a falling reference edge.
+The second run is the whole transistor deck (``analog/rudil.spice`` with every block from the netlist), started in lock. vtune and the filter's C1 node start at the settling run's final vtune (``vtune_end_v``), preset falls 20 ps into the run, and the VCO starts from a 20 mV offset on one tank node. The reference stays high meanwhile, so the detector stays held, because its release waits for a falling reference edge.
 
-After 7.5 ns the run stops and reads the VCO period from ten cycles of its zero crossings in the last 2 ns. The reference then runs at a thirtieth of that frequency, which puts the loop in lock at the settled vtune, and it is placed so that the first comparison sees the settling run's static error plus 60 ps (feedback late). Ten comparisons follow. A 200 MHz reference would not do, because the whole deck's VCO is not exactly at 6.0 GHz at the settling run's vtune. The fitted curve comes from block runs with their own load and time step (Results), and the feedback would drift through the ten cycles and fail the period check although nothing slips. The reference must lie within 0.5% of 200 MHz, inside the accepted reference range, or the bench fails.
+After 7.5 ns the run stops and reads the VCO period from ten cycles of its zero crossings in the last 2 ns. The reference then runs at a thirtieth of that frequency, which puts the loop in lock at the settled vtune, and it is placed so that the first comparison sees the settling run's static error plus 60 ps (feedback late). Its first edge is the fall that releases the detector, at least 0.4 ns after the stop, and the rise half a period later is the first comparison. Ten comparisons follow, and the run ends 1.2 ns after the start of the tenth compared reference edge, which covers its feedback edge, the detector's reset and the oscillator edges around them. A 200 MHz reference would not do, because the whole deck's VCO is not exactly at 6.0 GHz at the settling run's vtune. The fitted curve comes from block runs with their own load and time step (Results), and the feedback would drift through the ten cycles and fail the period check although nothing slips. The reference must lie within 0.5% of 200 MHz, inside the accepted reference range, or the bench fails.
 
 When ngspice cannot take the first time step, the run is repeated with a kick of -20, 5 and -5 mV.
 

@@ -208,6 +208,16 @@ def test_settling_deck_drives_and_loads_ref_and_fb_as_rudil(monkeypatch):
     assert wires(text) == wires(rudil) == {"ref": "10f", "fb": "10f"}
 
 
+def test_both_loop_decks_skip_gmin_stepping_and_the_whole_deck_holds_the_reference_high(monkeypatch):
+    monkeypatch.setattr(loop_runs, "kit_cells", lambda: "/kit/cells.spice")
+    settling, _ = loop_runs.settling_deck(ENV, table(), 6, "settling", 450e-15)
+    whole = loop_runs.cycles_deck(ENV, 6, 1, 0.6, 0.02, [], 60e-9, loop_runs.CYCLES_PROBES)
+    for text in (settling, whole):
+        assert re.search(r"^\.option gminsteps=0$", text, re.M)
+    source = next(line for line in whole.splitlines() if line.startswith("vref "))
+    assert re.search(r"pulse\(1\.2 1\.2 ", source)
+
+
 # ngspice log
 
 def test_logged_value_is_read_once():
@@ -352,7 +362,7 @@ def cycles_control_run(tmp_path, frequency, target, buffer_delay):
         f"vfb fb 0 pulse(0 1.2 1.3n 30p 30p {fb_period / 2:.6e} {fb_period:.6e})",
         ".ends fake",
         "vsupply vdd 0 1.2",
-        "vref ref 0 pulse(0 0 7.6n 30p 30p 1n 5n)",
+        "vref ref 0 pulse(1.2 1.2 7.6n 30p 30p 1n 5n)",
         ".tran 1p 66n 0 4p",
         ".save " + " ".join(CYCLES_PROBES) + " v(xdut.vco_p) v(xdut.vco_n)",
         *loop_runs.cycles_control(1.2, target, buffer_delay, "check", CYCLES_PROBES),
@@ -364,20 +374,25 @@ def cycles_control_run(tmp_path, frequency, target, buffer_delay):
     assert done.returncode == 0 and "rror" not in output and "failed" not in output, output
     wave = measure.read_raw(tmp_path / "check.raw", CYCLES_PROBES)
     ref = measure.crossings(wave["time"], wave["v(ref)"], 0.6)
+    falls = measure.crossings(wave["time"], wave["v(ref)"], 0.6, rising=False)
     fb = measure.crossings(wave["time"], wave["v(xdut.fb)"], 0.6)
-    return ref[ref > loop_runs.STARTUP], fb
+    return ref[ref > loop_runs.STARTUP], falls[falls > loop_runs.STARTUP], fb, wave["time"][-1]
 
 
 def test_cycles_reference_runs_at_the_oscillator_thirtieth_and_leads_by_the_target(tmp_path):
     # the reference here has no buffer, so a stated buffer delay makes the feedback that much later
     for frequency, target, buffer_delay in ((6.012e9, 25e-12, 0.0), (5.985e9, -40e-12, 0.0), (6.0e9, 60e-12, 40e-12)):
-        ref, fb = cycles_control_run(tmp_path, frequency, target, buffer_delay)
-        assert len(ref) >= 11
+        ref, falls, fb, end = cycles_control_run(tmp_path, frequency, target, buffer_delay)
+        assert len(ref) == 10
         assert 1 / measure.mean_period(ref) == pytest.approx(frequency / 30, rel=2e-5)
-        # the first rise arms the detector, and the second is the first comparison
-        _, errors = measure.phase_errors(ref[1:11], fb, 5e-9)
+        # the fall that releases the detector comes half a period before the first comparison
+        assert falls[0] == pytest.approx(ref[0] - 15 / frequency, abs=1e-12)
+        assert falls[0] > loop_runs.STARTUP + 0.3e-9
+        _, errors = measure.phase_errors(ref, fb, 5e-9)
         assert len(errors) == 10
         assert np.allclose(errors, target + buffer_delay, atol=1.5e-12)
+        # the run ends just after the last compared edge
+        assert ref[-1] + 1e-9 < end < ref[-1] + 1.5e-9
 
 
 # failed starts of the whole deck
