@@ -35,7 +35,7 @@ After 7.5 ns the run stops and reads the VCO period from ten cycles of its zero 
 
 When ngspice cannot take the first time step, the run is repeated with a kick of -20, 5 and -5 mV.
 
-The added 60 ps must be larger than the difference between the settling run's balance point and the whole deck's, so that the sign of the answer is decided by the offset and not by that difference. The phase offset read from the ten cycles was 57 to 65 ps at the three corners (Results).
+The added 60 ps must be larger than the difference between the settling run's balance point and the whole deck's, so that the sign of the answer is decided by the offset and not by that difference. The phase offset read from the ten cycles was 55 to 63 ps at the three corners (Results).
 
 Lock rule
 ~~~~~~~~~
@@ -138,7 +138,7 @@ The measurement code is in ``bench/measure.py`` with its tests in ``tests/test_m
 Results
 -------
 
-The runs below are ``signoff sim signoff/rudil.toml loop --corner X -j 1`` at each corner on commit 129ed29, on the schematic netlists. Each figure names its run (settling run, ten cycles on the whole deck, or the model).
+The runs below are ``signoff sim signoff/rudil.toml loop --corner typical,slow -j 2`` and then ``--corner fast -j 1`` on commit d2c9fad, on the schematic netlists. Each figure names its run (settling run, ten cycles on the whole deck, or the model).
 
 .. list-table::
    :header-rows: 1
@@ -155,14 +155,14 @@ The runs below are ``signoff sim signoff/rudil.toml loop --corner X -j 1`` at ea
      - 1
    * - model_error_pct
      - settling and model
-     - 31.8
-     - 49.0
-     - 24.8
+     - 9.0
+     - 40.7
+     - 6.1
    * - power_mw
      - ten cycles
      - 15.0
      - 10.5
-     - 21.9
+     - 21.8
    * - band_code
      - both
      - 6
@@ -175,68 +175,68 @@ The runs below are ``signoff sim signoff/rudil.toml loop --corner X -j 1`` at ea
      - 199.5
    * - static_error_ps
      - settling
-     - -2.7
-     - -37.2
-     - -8.3
+     - -4.2
+     - -37.7
+     - -9.3
    * - peak_error_ps
      - settling
-     - 195.8
-     - 213.8
-     - 197.3
+     - 196.0
+     - 220.9
+     - 197.7
    * - settling_ns
      - settling
-     - 150
-     - 550
-     - 90
+     - 160
+     - 580
+     - 95
    * - settling_cycles
      - settling
-     - 53
-     - 133
+     - 55
+     - 142
      - 42
    * - vtune_end_v
      - settling
-     - 0.597
+     - 0.598
      - 0.459
-     - 0.643
+     - 0.645
    * - cycles_reference_error_ppm
      - ten cycles
-     - 121
-     - 2386
-     - -2540
+     - 131
+     - 2392
+     - -2481
    * - cycles_first_error_ps
      - ten cycles
-     - 60.0
-     - 19.6
-     - 53.3
+     - 58.4
+     - 18.4
+     - 52.0
    * - cycles_period_error_ppm
      - ten cycles
-     - -354
-     - 380
-     - -357
+     - -333
+     - 357
+     - -353
    * - cycles_phase_offset_ps
      - ten cycles
-     - 58.0
-     - 65.3
-     - 56.6
+     - 57.0
+     - 63.1
+     - 55.2
    * - cycles_width_offset_ps
      - ten cycles
-     - 58.2
-     - 67.1
-     - 57.3
+     - 57.4
+     - 64.8
+     - 56.0
    * - cycles_vtune_slope_mv_per_us
      - ten cycles
-     - 52.7
-     - 12.3
-     - 74.7
+     - 49.1
+     - 11.5
+     - 71.0
    * - cycles_correction_sign
      - ten cycles
      - 1
      - 1
      - 1
 
-Every ten-cycle run counted exactly 30 VCO cycles in each feedback cycle and 3 in each divider cycle, and read a correction of the right sign in the pulse widths and in the slope of C1. At typical and fast the settling run met the lock rule at 53 and 42 comparisons, because the band's fitted frequency at the preset level lies within 0.1% of 6.0 GHz and the step alone has to be answered. At slow the band nearest 6.0 GHz is 0.4% away at the preset level, so vtune must travel 0.11 V. The error undershoots to -214 ps while the loop pulls in, comes back to -41 ps at the 46th comparison, dips to -94 ps at the 65th and then approaches its balance point. The run stops at 133 comparisons, once the mean of the last 20 is inside the rule.
+Every ten-cycle run counted exactly 30 VCO cycles in each feedback cycle and 3 in each divider cycle, and read a correction of the right sign in the pulse widths and in the slope of C1. At typical and fast the settling run met the lock rule at 55 and 42 comparisons, because the band's fitted frequency at the preset level lies within 0.1% of 6.0 GHz and the step alone has to be answered. At slow the band nearest 6.0 GHz is 0.4% away at the preset level, so vtune must travel 0.11 V. The error undershoots to -221 ps at the 23rd comparison while the loop pulls in, comes back to -56 ps at the 48th, dips to -94 ps at the 65th and then approaches its balance point. The run stops at 142 comparisons, once the mean of the last 20 is inside the rule.
 
-The ten cycles' reference lay +121, +2386 and -2540 ppm from 200 MHz at typical, slow and fast, which is the whole deck's frequency error at the settling run's vtune. Part of this is numerical. Trapezoidal integration lowers an LC oscillator's frequency by about (2 pi / N)^2 / 12 at N steps a cycle, which is 0.21% at the 40 steps a cycle of the whole deck. An earlier start at fast read 5.98862 GHz at 50 steps a cycle and 5.98423 GHz at 40 (0.073% apart, against 0.074% from that expression). The rest is the difference between the oscillator bench's load and the whole deck's.
+The ten cycles' reference lay +131, +2392 and -2481 ppm from 200 MHz at typical, slow and fast, which is the whole deck's frequency error at the settling run's vtune. Part of this is numerical. Trapezoidal integration lowers an LC oscillator's frequency by about (2 pi / N)^2 / 12 at N steps a cycle, which is 0.21% at the 40 steps a cycle of the whole deck. An earlier start at fast read 5.98862 GHz at 50 steps a cycle and 5.98423 GHz at 40 (0.073% apart, against 0.074% from that expression). The rest is the difference between the oscillator bench's load and the whole deck's.
 
 Static phase error
 ~~~~~~~~~~~~~~~~~~
@@ -352,38 +352,92 @@ The deck saves the reference source's node and looks back 3.1 reference periods 
 Bench cost
 ----------
 
-.. list-table:: CPU seconds of the loop bench runs above
+.. list-table:: CPU seconds of the loop bench at 95a1003 and at d2c9fad (schematic)
    :header-rows: 1
 
    * - Part
+     - Commit
      - Typical
      - Slow
      - Fast
    * - block measurements (``blocks_cpu_s``)
-     - 258
-     - 227
-     - 240
+     - 95a1003
+     - 156
+     - 126
+     - 175
+   * -
+     - d2c9fad
+     - 175
+     - 161
+     - 142
    * - settling run (``settling_cpu_s``)
-     - 179
-     - 444
-     - 136
+     - 95a1003
+     - 129
+     - 330
+     - 104
+   * -
+     - d2c9fad
+     - 123
+     - 249
+     - 73
    * - whole deck (``cycles_cpu_s``)
-     - 438
-     - 459
-     - 503
+     - 95a1003
+     - 379
+     - 340
+     - 407
+   * -
+     - d2c9fad
+     - 220
+     - 181
+     - 251
    * - whole bench (``cpu_s``)
-     - 878
-     - 1133
-     - 882
+     - 95a1003
+     - 665
+     - 799
+     - 688
+   * -
+     - d2c9fad
+     - 520
+     - 592
+     - 466
 
-The runs shared the machine with other work (load near 8 on 8 cores), so the figures are upper bounds for an idle core. The settling run costs about 3 CPU-seconds a reference cycle, and the whole deck 420 to 520 s for its 64 ns at 40 steps a VCO cycle. The whole bench took 14.6, 18.9 and 14.7 CPU-minutes at typical, slow and fast, against the 12 a corner allotted, so the allotment is not met at any corner on this loaded machine. The whole deck alone takes 7.3 to 8.4 of them, the block measurements 3.8 to 4.3 and the settling run 2.3 to 7.4. The bench's time-out is 70 minutes, so that no corner uses more than half of it.
+The runs of 95a1003 are those of Loop model, Agreement with the settling run, and those of d2c9fad are the runs under Results. Both sets shared the machine with other work (load 5 to 7 on 8 cores), and the same deck's CPU time moved by up to a fifth between them. The block measurements, which did not change, took 156 and 175 s at typical and 175 and 142 s at fast. The three corners took 35.9 core-minutes at 95a1003 and 26.3 at d2c9fad, against the 33 allotted, but only part of that fall comes from the changes below. The bench's time-out is 70 minutes, so that no corner uses more than half of it.
 
-At slow the settling run now stops at 133 comparisons instead of 363. With rudil's drive the balance point lies near +7 ps, so the tail crosses the rule's 39 ps earlier.
+The whole deck spends its steps as follows, from a paired run of both versions of the deck at typical, side by side on the same machine and from the same settled state (ngspice's own counts, schematic).
+
+.. list-table:: Whole deck at typical, 95a1003 against d2c9fad
+   :header-rows: 1
+
+   * - Part
+     - 95a1003
+     - d2c9fad
+   * - operating point
+     - 3086 Newton iterations (gmin stepping fails twice, source stepping succeeds)
+     - 630 Newton iterations (source stepping)
+   * - operating point and 7.5 ns start-up
+     - 34.6 s, 1832 points
+     - 25.7 s, 1832 points
+   * - from the stop to the first comparison
+     - 8.8 ns, 2144 points
+     - 3.8 ns, 938 points
+   * - ten comparisons
+     - 45 ns, 10908 points
+     - 45 ns, 10908 points
+   * - after the tenth comparison
+     - 2.7 ns, 643 points
+     - 1.1 ns, 267 points
+   * - whole deck
+     - 192.0 s, 15527 points
+     - 166.1 s, 13945 points
+
+All but about 300 steps after the operating point sit at the ceiling of 40 steps a VCO cycle (4.17 ps), so the cost follows the simulated time. The start-up holds the oscillator's start and the read of its period, and the ten comparisons are what the lock rule judges. The reference of 95a1003 rose once before its releasing fall, which cost a reference period, and the run went on to a fixed end 2.7 ns past the tenth comparison. The reference now sits high through the start-up, the first comparison follows the releasing fall by half a period, and the run stops 1.2 ns after the tenth comparison. Together with the operating point this takes 13% off the whole deck. The deck saves and writes only the 12 vectors that the bench reads.
+
+The settling run at slow spends 19482 points on 147 reference cycles, about 132 a cycle. About 35% of them lie at the edges of ref and fb (from 150 ps before to 50 ps after each crossing, where the sources' corners cut the step below 1 ps), 35% in the 1.2 ns after each reference edge, where the detector resets and the pump and its servo settle, and 30% in between. At typical it takes 4 Newton iterations a point, rejects 19% of the points it tries, and spends 92% of its time in the device models. The step is set by those edges and by the relative tolerance of 3e-4 that the pump's charge needs, and the number of cycles by the lock rule, so only the operating point was cut. Going straight to source stepping takes the settling deck's operating point at typical from 3085 to 291 Newton iterations and from 8.4 to 2.1 s. The deck saves the 6 vectors that the bench reads and the 4 that its control loop reads.
 
 Checks of the shortcuts
 -----------------------
 
-Four changes made the bench cheaper, and each was checked against the finer run it replaces.
+Six changes made the bench cheaper, and each was checked against the finer run it replaces.
 
 The banks' load on vtune is 424 fF at typical, 439 fF at slow and 427 fF at fast (mean of the five levels), and it varies by at most 26 fF (slow) over the span, against C2 and the pump's own load. A development settling run at typical with both banks as transistors, on the same netlist, fitted parameters and the earlier feedback drive, stayed within 3.5 ps of the bench's settling run over their 55 common comparisons. Its mean over comparisons 36 to 55 was -39.2 ps against -38.2 ps, and it took 195 CPU-seconds against 175 (schematic).
 
@@ -452,6 +506,10 @@ Fewer steps were tried and not taken. At 30 steps a VCO cycle the same start at 
 
 The settling run stops on the lock rule instead of the earlier test (20 comparisons within 8 ps of their middle and their mean within 4 ps of the mean of the 20 before). The earlier test waited for the slow tail to stop moving, which took over 200 comparisons at fast and slow before the pump's final change.
 
+The early release and the stop after the tenth comparison were checked in the paired run of both whole decks at typical under Bench cost, started from the same settled state. Every count held at 30 and 3 in both. The mean period error was -296 ppm before and -327 ppm after, the phase offset 59.0 and 57.1 ps, the width offset 58.6 and 56.7 ps, the slope of C1 49.3 and 48.7 mV/us, and the power 15.00 and 14.97 mW. The ten phase errors were 58.0 to 44.7 ps before and 57.8 to 41.7 ps after, and they now alternate by up to 2 ps between odd and even comparisons. The logic dividers on ref and fb each move their input's edge by about 1 ps on alternate cycles. Before, the two alternated together and cancelled in the phase error, and now they alternate against each other. In rudil either relation can occur.
+
+Going straight to source stepping was checked on the operating points themselves. Every node of the settling deck at typical agreed within 1.2 uV with the operating point found after the two failed gmin methods, and every node of the whole deck within 1 nV. Both decks reached their operating point by source stepping at every corner in the runs of 95a1003. When source stepping fails, the operating point fails and the bench fails with it, and the whole deck is retried with another kick.
+
 Failures
 --------
 
@@ -468,10 +526,10 @@ Feedback drive of the settling run
   The settling deck drove fb through a ``sg13g2_buf_1`` and left ref without wire, where rudil drives fb through a ``sg13g2_buf_2`` and puts 10 fF on both. The slower feedback edge reaches the detector's flip-flop later, which moved the balance point by -35 ps (Static phase error), and the settling run's static error read -35 to -39 ps at the three corners against 5 to 12 ps from the pump bench. The ten cycles inherited the error, because their added offset is counted from the settling run's static error, and the phase offset they read was 44 to 68 ps instead of about 60 ps. The deck now drives and loads both inputs as rudil does, and ``tests/test_loop_runs.py`` compares its drivers and wires with rudil's.
 
 Model agreement at typical and fast
-  With rudil's drive in the settling deck, the model's response differs from the settling run's by 31.8% of the step at typical and 24.8% at fast (loop bench, commit 129ed29, schematic), where the earlier deck gave 19.9% and 15.9%. The run now settles near its balance point of about +7 ps, and the model runs to a final static error of -38 ps. The model's detector run reads +13.6 fC at zero phase on the first comparison after the detector's release. The open-loop settling deck with rudil's drive reads about -3.2 fC at zero phase once the charge has settled, about eight cycles after the release (Static phase error). The pump bench's +7.5 ps and the full transistor run at typical (Full transistor runs) agree with the settling run. The earlier agreement came from the settling deck's own -35 ps error, which lay close to the model's. This is not fixed here, because the mend belongs to the model's detector measurement.
+  With rudil's drive in the settling deck, the model's response differs from the settling run's by 31.8% of the step at typical and 24.8% at fast (loop bench, commit 129ed29, schematic), where the earlier deck gave 19.9% and 15.9%. The run now settles near its balance point of about +7 ps, and the model runs to a final static error of -38 ps. The model's detector run reads +13.6 fC at zero phase on the first comparison after the detector's release. The open-loop settling deck with rudil's drive reads about -3.2 fC at zero phase once the charge has settled, about eight cycles after the release (Static phase error). The pump bench's +7.5 ps and the full transistor run at typical (Full transistor runs) agree with the settling run. The earlier agreement came from the settling deck's own -35 ps error, which lay close to the model's. The mend belonged to the model's detector measurement, which now drives ref and fb as rudil does (commit 0327829). The loop bench on commit 95a1003 then gave 8.7% at typical and 6.0% at fast, and the model's detector run reads -1.7 and -0.4 fC at zero phase there, settled from the first comparison (Loop model, Agreement with the settling run).
 
 Model agreement at slow
-  The model's response at slow differs from the settling run's by 49% of the step (loop bench, slow, commit 129ed29, schematic). Both start from the same vtune and band and carry the same step, and the run's oscillator is the model's own fitted tuning curve. Both undershoot, the run to -214 ps at the 23rd comparison and the model to -223 ps at the 18th. The transistor detector, pump and filter then bring the error back to -41 ps at the 46th comparison, where the model is still at -138 ps, and the model is at -83 ps when the run stops at the 133rd. The model's pump and detector therefore answer a large phase error during a pull-in of 0.11 V more weakly than the transistors. At typical and fast, where vtune moves by less than 10 mV, the difference is 31.8% and 24.8% (Model agreement at typical and fast). This is not fixed.
+  The model's response at slow differs from the settling run's by 49% of the step (loop bench, slow, commit 129ed29, schematic). Both start from the same vtune and band and carry the same step, and the run's oscillator is the model's own fitted tuning curve. Both undershoot, the run to -214 ps at the 23rd comparison and the model to -223 ps at the 18th. The transistor detector, pump and filter then bring the error back to -41 ps at the 46th comparison, where the model is still at -138 ps, and the model is at -83 ps when the run stops at the 133rd. The model's pump and detector therefore answer a large phase error during a pull-in of 0.11 V more weakly than the transistors. At typical and fast, where vtune moves by less than 10 mV, the difference is 31.8% and 24.8% (Model agreement at typical and fast). On commit 95a1003 the difference at slow is 40.5%. A detector deck held at 0.42 V through sixteen comparisons at -200 ps shows the pump's charge growing to -83 fC where the model's fitted servo gives -62 fC, and a servo refitted to that train leaves the model at 40.5% (Loop model, Agreement with the settling run). This is not fixed.
 
 Attempts
 --------
@@ -503,3 +561,11 @@ Attempts
      - settling deck with rudil's drive of ref and fb, model from the shortened block measurements
      - loop bench, fast, commit 129ed29, schematic
      - 24.8%
+   * - model_agreement (typical, slow, fast)
+     - the model's detector run driven as rudil (commit 0327829)
+     - loop bench, commit 95a1003, schematic
+     - 8.7%, 40.5%, 6.0%
+   * - model_agreement (slow)
+     - servo refitted to sixteen comparisons at -200 ps with vctrl held at 0.42 V
+     - the settling run of 95a1003 at slow against the model with the refit
+     - 40.5%

@@ -10,12 +10,18 @@ parameter is measured at the corner by the model bench, through the netlist and
 header that signoff gives it, and written to ``parameters.json`` in the bench's run
 folder. ``model/typical.json`` is that file at the typical corner, made by
 ``make model-params``, and is read by the logic bench. The committed file comes from
-the typical run of commit 101eb0f (``model/params.py`` on that run's
-``parameters.json``). With it the logic bench's band_correction case first locked
-on band 8 without the expected correction, because the case cut every band's reach
-by the smaller of band 8's span below the preset voltage and band 9's span above it
-(46.1 and 40.7 MHz in the new table). The case now uses band 8's own span, and the
-logic bench passes with the new file (Control logic, Cases).
+the model bench's typical run on commit d2c9fad (``model/params.py`` on that run's
+``parameters.json``), which carries the pump of 14 units at code 1 and the detector
+run driven as rudil. Against the file of commit 101eb0f it reads -1.67 fC at zero
+phase in place of +5.49 fC, down currents about 8% lower and code scales of 0.717,
+1.278 and 1.567 in place of 0.669, 1.199 and 1.527. The logic bench with it printed
+failures = 0, cases = 17 and unknown_outputs = 0 in 14.8 CPU-seconds, with lock at
+8.24, 8.03 and 7.83 us at 195, 200 and 205 MHz on bands 9, 6 and 4 (``signoff sim
+signoff/rudil.toml logic``). With the file of 101eb0f the band_correction case first
+locked on band 8 without the expected correction, because the case cut every band's
+reach by the smaller of band 8's span below the preset voltage and band 9's span above
+it (46.1 and 40.7 MHz in that table). The case now uses band 8's own span (Control
+logic, Cases).
 
 Equations
 ---------
@@ -830,6 +836,12 @@ settling run's -38.7 ps. The model as committed at e9869dd settled to -26 ps.
      - 15.0
      - 41.3
      - 12.8
+   * - 4
+     - zero-phase charge read where settled, found settled on the first comparison and left; servo refitted to sixteen comparisons at -200 ps (slow)
+     - loop bench on 95a1003 (model as committed); the refit against that slow settling run
+     - 8.7
+     - 40.5 (refit 40.5)
+     - 6.0
 
 The servo runs and detector runs of attempts 2 and 3 are ``bench/model_blocks.py``
 as committed in 26a1fc2, with the fb driver of the detector deck replaced by
@@ -858,8 +870,78 @@ blocks_cpu_s = 255 and cpu_s = 1024. The same bench at slow gave model_error_pct
 phase error), but the loop bench of 9109468 still drove the model's detector run
 as the former settling deck had, and its CI run gave 31.8, 42.3 and 24.7% with the
 model settling near -38 ps. Both benches now drive the detector as rudil does, one
-set of drivers in ``bench/model_blocks.py``. No loop bench run has been made with
-that change yet.
+set of drivers in ``bench/model_blocks.py``.
+
+The loop bench on commit 95a1003, which carries that change (``signoff sim
+signoff/rudil.toml loop --corner typical,slow -j 2`` and then ``--corner fast``,
+schematic), gave model_error_pct = 8.7 at typical, 40.5 at slow and 6.0 at fast,
+with static errors of -4.8, -37.9 and -9.4 ps in its settling runs. The row is met
+at typical and fast and missed at slow.
+
+The fourth attempt began from the analysis of the third, which held that the
+detector run read the zero-phase charge on the first comparison after the
+detector's release, where a fixed offset takes about eight cycles to settle. With
+rudil's drive that no longer holds. The loop bench's detector deck at 0.6 V, with
+twelve comparisons at zero phase ahead of the three offset ones, gave the charges
+below (development runs on the netlists of 95a1003, schematic, 48 to 55 CPU-s each).
+
+.. list-table:: Zero-phase charge on the first and the twelfth comparison after the release
+   :header-rows: 1
+
+   * - Corner
+     - First
+     - Twelfth
+     - Gains with the twelfth, up and down
+   * - typical
+     - -1.66 fC
+     - -1.64 fC
+     - 328 and 289 uA
+   * - slow
+     - -2.91 fC
+     - -3.23 fC
+     - 286 and 254 uA
+   * - fast
+     - -0.41 fC
+     - -0.14 fC
+     - 370 and 321 uA
+
+The charge is settled on the first comparison to within 0.3 fC, about 1 ps of
+static error, and the gains move by at most 3 uA, so the reading was left as it is.
+The eight cycles of the earlier analysis belonged to the former feedback drive.
+
+At slow the model follows the run to the 30th comparison (-182.7 ps against
+-184.3 ps). The run then comes back to -56 ps by the 48th comparison while the
+model is still at -136 ps, and the largest difference is at the 46th (-58.3 against
+-139.4 ps). The charge of each comparison, read back from the run's vtune through
+the fitted filter, lies 17 to 31 fC beyond the linear pump (gain times phase error
+plus the zero-phase charge) on the down side from the 25th to the 40th comparison,
+where the model's own charge lies 4 to 9 fC beyond. vtune falls to 0.397 V in the
+run and to 0.438 V in the model. The detector run held at 0.45 V instead of 0.6 V
+gives 264 uA up, 260 uA down and -1.5 fC at zero phase, and with those the model
+gives 40.2%.
+
+The pump's memory was then measured on its own, with the loop bench's detector deck
+at slow, vctrl held at 0.42 V, sixteen comparisons at -200 ps and eight at zero phase
+after them (development run, schematic, 83 CPU-s). The charge grew from -42 fC at
+the fourth of the sixteen to -83 fC at the fifteenth, where the fitted servo gives -39
+and -62 fC, and the first four zero-phase comparisons after the train left -23 to
+-40 fC against -11 to -18 fC. The servo's trim node rose from 0.728 to 0.756 V
+through the train and fell back over the eight comparisons after it, and the idle
+rep sat 0.07 V above vctrl early in the train and 0.07 V below it after the train.
+A fit of the sharing capacitance and the servo gain to this train leaves 11.7 fC rms
+of misfit, the same with rep's capacitance fitted too, and with that fit the model
+gives 40.5% against the slow settling run. The model's linear servo (Replica servo)
+therefore cannot follow the pump through a long one-sided train at slow, and the row
+stays missed at slow after the fourth attempt. A servo whose trim moves less during
+a pull-in, or a model of the trim's large-signal response, remains. Neither is made.
+
+The loop bench on commit d2c9fad, whose changes touch only the whole-deck run and
+the loop decks' operating points (Closed loop, Bench cost), gave 9.0% at typical,
+40.7% at slow and 6.1% at fast with the same model (Closed loop, Results, schematic),
+so the row is met at typical and fast and missed at slow there too. The model bench
+at typical on d2c9fad (``signoff sim signoff/rudil.toml model --corner typical``,
+schematic) gave 3.66 to 5.49 MHz of bandwidth with 0.95 dB of peaking, 0.447 ps of
+jitter (estimate) and lock in 8.24 us, in 154 CPU-seconds.
 
 Planted fault
 -------------
