@@ -932,7 +932,11 @@ A fit of the sharing capacitance and the servo gain to this train leaves 11.7 fC
 of misfit, the same with rep's capacitance fitted too, and with that fit the model
 gives 40.5% against the slow settling run. The model's linear servo (Replica servo)
 therefore cannot follow the pump through a long one-sided train at slow, and the row
-stays missed at slow after the fourth attempt. A servo whose trim moves less during
+stays missed at slow after the fourth attempt. Late in the train each comparison
+drew about 410 uA times its 200 ps, close to the pump's long-pulse down current at
+slow (428 uA at 0.35 V and 434 uA at 0.6 V), where the first four drew 205 to
+290 uA, around the detector run's 250 uA, so the pump's gain on a one-sided train moves from the
+detector run's value towards the long-pulse value within about ten comparisons. A servo whose trim moves less during
 a pull-in, or a model of the trim's large-signal response, remains. Neither is made.
 
 The loop bench on commit d2c9fad, whose changes touch only the whole-deck run and
