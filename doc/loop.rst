@@ -432,7 +432,7 @@ The whole deck spends its steps as follows, from a paired run of both versions o
 
 All but about 300 steps after the operating point sit at the ceiling of 40 steps a VCO cycle (4.17 ps), so the cost follows the simulated time. The start-up holds the oscillator's start and the read of its period, and the ten comparisons are what the lock rule judges. The reference of 95a1003 rose once before its releasing fall, which cost a reference period, and the run went on to a fixed end 2.7 ns past the tenth comparison. The reference now sits high through the start-up, the first comparison follows the releasing fall by half a period, and the run stops 1.2 ns after the tenth comparison. Together with the operating point this takes 13% off the whole deck. The deck saves and writes only the 12 vectors that the bench reads.
 
-The settling run at slow spends 19482 points on 147 reference cycles, about 132 a cycle. About 35% of them lie at the edges of ref and fb (from 150 ps before to 50 ps after each crossing, where the sources' corners cut the step below 1 ps), 35% in the 1.2 ns after each reference edge, where the detector resets and the pump and its servo settle, and 30% in between. At typical it takes 4 Newton iterations a point, rejects 19% of the points it tries, and spends 92% of its time in the device models. The step is set by those edges and by the relative tolerance of 3e-4 that the pump's charge needs, and the number of cycles by the lock rule, so only the operating point was cut. Going straight to source stepping takes the settling deck's operating point at typical from 3085 to 291 Newton iterations and from 8.4 to 2.1 s. The deck saves the 6 vectors that the bench reads and the 4 that its control loop reads.
+The settling run at slow spends 19482 points on 147 reference cycles, about 132 a cycle. About 35% of them lie at the edges of ref and fb (from 150 ps before to 50 ps after each crossing, where the sources' corners cut the step below 1 ps), 35% in the 1.2 ns after each reference edge, where the detector resets and the pump and its servo settle, and 30% in between. At typical it takes 4 Newton iterations a point, rejects 19% of the points it tries, and spends 92% of its time in the device models. The step is set by those edges and by the relative tolerance of 3e-4 that the pump's charge needs, and the number of cycles by the lock rule, so only the operating point was cut. With rudil's drive the slow run stops at 133 to 142 comparisons, against 363 with the former feedback drive, because with the balance point near +7 ps the tail crosses the rule's 39 ps earlier. Going straight to source stepping takes the settling deck's operating point at typical from 3085 to 291 Newton iterations and from 8.4 to 2.1 s. The deck saves the 6 vectors that the bench reads and the 4 that its control loop reads.
 
 Checks of the shortcuts
 -----------------------
