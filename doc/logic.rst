@@ -472,11 +472,13 @@ Every case runs from reset release with ``model/typical.json`` or a copy with an
      - each chop code is the highest the comparator reads as not above 50%, the trim is their rounded mean
      - passed, codes 27 and 34 (trim 31), 24 and 17 (trim 21)
 
-The parameters in ``model/typical.json`` were renewed from the model bench's typical run of commit 101eb0f, and band_correction now cuts each band's reach by band 8's own span below the preset voltage, which is the span the case relies on. ``python3 bench/logic.py`` then printed failures = 0, cases = 17 and unknown_outputs = 0 in 34.7 CPU-seconds, with lock at 8.24, 8.03 and 7.83 us at 195, 200 and 205 MHz on bands 9, 6 and 4.
+The parameters in ``model/typical.json`` were renewed from the model bench's typical run of commit 101eb0f at the time of this run, and band_correction now cuts each band's reach by band 8's own span below the preset voltage, which is the span the case relies on. ``python3 bench/logic.py`` then printed failures = 0, cases = 17 and unknown_outputs = 0 in 34.7 CPU-seconds, with lock at 8.24, 8.03 and 7.83 us at 195, 200 and 205 MHz on bands 9, 6 and 4.
 
 The drift in drift_in_lock scales the model's whole tuning table, which stands for the tank's temperature drift, so the loop itself carries vtune past the high tap on the held code. The result is from ``python3 bench/logic.py`` at the commit that added this drift, which again printed failures = 0, cases = 17 and unknown_outputs = 0 in 44 CPU-seconds.
 
 Run 7 is ``python3 bench/logic.py`` on a clean clone at the commit that added the manual band case, with ``model/loop_model.py`` and ``model/typical.json`` as committed by the model bench at typical. It printed failures = 0, cases = 17 and unknown_outputs = 0.
+
+The committed ``model/typical.json`` now comes from the model bench's typical run of commit d2c9fad (Loop model). ``signoff sim signoff/rudil.toml logic`` with that file printed failures = 0, cases = 17 and unknown_outputs = 0, with lock at 8.24, 8.03 and 7.83 us at 195, 200 and 205 MHz on bands 9, 6 and 4.
 
 Lock-time runner
 ----------------
