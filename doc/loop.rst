@@ -271,9 +271,9 @@ Full transistor runs
 
 ``make loop-full`` runs the ``loop_full`` bench (``bench/loop_full.toml``, ``python3 bench/loop_full.py``) at each corner. It searches the band on the oscillator, divider and buffer alone at the preset level, then runs the whole transistor deck on preset, closes the loop by the release of preset with the 200 ps step in the first comparison, and runs 0.9 us after closing at 50 steps a VCO cycle. It is judged by the same lock rule, and the model is compared with it as with the settling run.
 
-The full runs below were made on the circuits of commit e9869dd (the same as those of the loop bench's runs above), one corner a process, with ``signoff sim bench/loop_full.toml loop_full --corner X -j 1``. The bench's time-out is 300 minutes, because a run takes about two CPU-hours.
+The full runs below were made on the circuits of commit 95a1003 (pump of 14 units at code 1), the three corners side by side, with ``make loop-full CORNERS=typical,slow,fast JOBS=3``. The model that each run is compared with is the one of that commit, fitted to the block runs that the bench makes at its corner. The bench's time-out is 300 minutes. A run took 74 to 85 CPU-minutes.
 
-.. list-table:: Full transistor runs (whole deck, schematic)
+.. list-table:: Full transistor runs (whole deck, schematic, commit 95a1003)
    :header-rows: 1
 
    * - Figure
@@ -297,17 +297,17 @@ The full runs below were made on the circuits of commit e9869dd (the same as tho
      - 203.2
      - 202.7
    * - static_error_ps
-     - 3.8
-     - 42.6
-     - 9.8
+     - 2.9
+     - 44.1
+     - 9.6
    * - peak_error_ps
-     - 195.3
-     - 308.7
-     - 224.4
+     - 195.4
+     - 314.6
+     - 226.0
    * - settling_ns
-     - 325
-     - 720
-     - 550
+     - 345
+     - 730
+     - 560
    * - vtune_start_v
      - 0.603
      - 0.573
@@ -325,27 +325,29 @@ The full runs below were made on the circuits of commit e9869dd (the same as tho
      - 1
      - 1
    * - power_mw
-     - 15.26
-     - 10.84
-     - 22.31
+     - 15.23
+     - 10.81
+     - 22.27
    * - model_error_pct
-     - 23.5
-     - 95.7
-     - 51.5
+     - 17.5
+     - 96.7
+     - 48.3
    * - cpu_minutes
-     - 135
-     - 127
-     - 145
+     - 77.8
+     - 73.6
+     - 84.7
 
-At typical the full run locked. The error undershoots to -47 ps about 0.1 us after closing, returns near zero by 0.2 us and then rises slowly towards its balance point, with the last 20 comparisons at +3.8 ps within 1.4 ps of their mean. This agrees with the settling run's balance near +7 ps (Static phase error). Every feedback cycle held 30 VCO cycles and every divider cycle 3, and the model's response differs from the run by 23.5% of the step (model from the full set of block measurements at commit e9869dd).
+At typical the full run locked. The error undershoots to -45 ps about 0.12 us after closing, returns near zero by 0.2 us and then rises slowly to its balance point, with the last 20 comparisons at +2.9 ps within 2.8 ps of each other. Every feedback cycle held 30 VCO cycles and every divider cycle 3, and the model's response differs from the run by 17.5% of the step.
 
-At slow the band search on the oscillator deck picked band 3 (5.9718 GHz at the preset level), where the settling run takes band 2 from the fitted curves. The oscillator in the whole deck runs about 0.24% faster than the fitted curve at slow (the ten cycles' reference lay +2386 ppm from 200 MHz), which moves the nearest band by one. The loop pulls vtune up from 0.573 to 0.711 V, and the error overshoots to +309 ps and then falls slowly. After 0.9 us (181 comparisons) the last 20 lie within 3.8 ps of their mean, but the mean is +42.6 ps, outside the lock rule's 40 ps, so the run is not locked by the rule. The mean of the 20 before was +49.6 ps, so the error was still approaching zero when the run ended. The divider held its ratio throughout. The model's response from band 3 differs from the run by 95.7% of the step.
+At slow the band search on the oscillator deck picked band 3 (5.9718 GHz at the preset level), where the settling run takes band 2 from the fitted curves, because the oscillator in the whole deck runs about 0.24% faster than the fitted curve at slow. The loop pulls vtune up from 0.573 to 0.711 V, the error grows to +315 ps 50 ns after closing and then falls slowly. After 0.9 us (181 comparisons) the last 20 lie within 8 ps of each other at a mean of +44.1 ps, outside the lock rule's 40 ps, so the run is not locked by the rule. The mean of the 20 before was +51.6 ps. An exponential fitted to the comparisons after 0.3 us (least squares, 2.3 ps rms) has a time constant of 0.39 us and ends at +21.8 ps, so by that fit the mean would enter 39 ps about 1.0 us after closing, which the run did not reach. The divider held its ratio throughout. The model's response differs from the run by 96.7% of the step, because the model settles in about 0.3 us. The slow tail is taken to be the pump's memory during a long one-sided train, the behaviour that leaves the model short of the settling run at slow (Loop model, Agreement with the settling run), because the 28 MHz pull-in gives a long run of pulses of one sign. The full run itself does not separate that cause from others, since its pump nodes were not saved. A pump whose servo drifts less is the mend named there, and it is not made.
 
-At fast the full run locked. The band search picked band 10 (5.9845 GHz at the preset level), which lies below 6.0 GHz, so the error first grows to +224 ps while vtune pulls in and then falls to +9.8 ps over the last 20 comparisons, within 1.5 ps of their mean, without crossing zero. Every feedback cycle held 30 VCO cycles and every divider cycle 3, and the model's response differs from the run by 51.5% of the step.
+At fast the full run locked. The band search picked band 10 (5.9845 GHz at the preset level), which lies below 6.0 GHz, so the error first grows to +226 ps while vtune pulls in and then falls to +9.6 ps over the last 20 comparisons, within 3.1 ps of each other, without crossing zero. Every feedback cycle held 30 VCO cycles and every divider cycle 3, and the model's response differs from the run by 48.3% of the step.
+
+None of the three runs shows a plateau after closing. The earlier full runs, on the 15-unit pump of commit e9869dd, gave nearly the same figures (static error +3.8, +42.6 and +9.8 ps).
 
 .. figure:: plots/lock.png
 
-   Phase error of the full transistor run at typical after the release of preset (loop_full bench, typical, schematic, circuits of commit e9869dd), drawn by ``doc/plots/plot_lock.py`` from its ``phase_error.csv``.
+   Phase error of the full transistor runs after the release of preset (loop_full bench, typical, slow and fast, schematic, commit 95a1003), drawn by ``doc/plots/plot_lock.py`` from their ``phase_error.csv``.
 
 The deck saves the reference source's node and looks back 3.1 reference periods before it places the reference, and ``tests/test_loop_full.py`` checks that every measured vector is saved and that the window holds the rises it needs. Earlier full runs at the three corners failed because the deck lacked both.
 
