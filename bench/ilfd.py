@@ -250,6 +250,34 @@ def warp(f_vco, f_divider, step):
     return 3 * (true - simulated)
 
 
+def shared_fit(points, order):
+    """Lock fit over the usable windows of one code, with the control voltages
+    it covers in the given order; no fit when too few windows are usable."""
+    usable = [p for p in points if p["usable"]]
+    voltages = [v for v in order if any(p["vtune"] == v for p in usable)]
+    if len(usable) < len(voltages) + 2 or not voltages:
+        return None, voltages
+    groups = [voltages.index(p["vtune"]) for p in usable]
+    errors = np.array([p["error"] for p in usable])
+    phases = np.array([p["phase"] for p in usable])
+    phases = phases[0] + (phases - phases[0] + 0.5) % 1.0 - 0.5
+    slopes = np.full(len(usable), FIRST_SLOPE)
+    for _ in range(2):
+        sigmas = np.hypot([p["error_sigma"] for p in usable],
+                          2 * math.pi * slopes * np.array([p["phase_sigma"] for p in usable]))
+        fit = lock.lock_fit(errors, phases, groups, np.maximum(sigmas, SIGMA_FLOOR))
+        angle = 2 * math.pi * phases
+        slopes = np.abs(fit["sine"] * np.cos(angle) - fit["cosine"] * np.sin(angle))
+    return fit, voltages
+
+
+def voltage_margin(fit, group, true_error, error_sigma):
+    value, sigma = lock.group_margin(fit, group, true_error, error_sigma, scatter=False)
+    _, scatter = lock.group_margin(fit, group, true_error, error_sigma)
+    return {"fit": fit, "centre": fit["centres"][group], "half": fit["half"], "margin": value, "sigma": sigma,
+            "scatter": scatter}
+
+
 def fit_code(points, free, step):
     """Lock fits at every control voltage of one code from its settled windows.
 
@@ -262,22 +290,8 @@ def fit_code(points, free, step):
         p["error"] = 3 * f_free / p["f_vco"] - 1
         p["error_sigma"] = math.hypot(p["f_vco_sigma"] / p["f_vco"], sigma / f_free)
         p["usable"] = bool(p["three"] and p["phase_sigma"] < USABLE_SIGMA and p["span"] < 0.5)
-    usable = [p for p in points if p["usable"]]
-    voltages = [v for v in VOLTAGES if any(p["vtune"] == v for p in usable)]
+    fit, voltages = shared_fit(points, VOLTAGES)
     results = []
-    fit = None
-    if len(usable) >= len(voltages) + 2 and voltages:
-        groups = [voltages.index(p["vtune"]) for p in usable]
-        errors = np.array([p["error"] for p in usable])
-        phases = np.array([p["phase"] for p in usable])
-        phases = phases[0] + (phases - phases[0] + 0.5) % 1.0 - 0.5
-        slopes = np.full(len(usable), FIRST_SLOPE)
-        for _ in range(2):
-            sigmas = np.hypot([p["error_sigma"] for p in usable],
-                              2 * math.pi * slopes * np.array([p["phase_sigma"] for p in usable]))
-            fit = lock.lock_fit(errors, phases, groups, np.maximum(sigmas, SIGMA_FLOOR))
-            angle = 2 * math.pi * phases
-            slopes = np.abs(fit["sine"] * np.cos(angle) - fit["cosine"] * np.sin(angle))
     for vtune in VOLTAGES:
         chosen = [p for p in points if p["vtune"] == vtune]
         nominal = [p for p in chosen if p["divider_vtune"] == vtune][0]
@@ -285,11 +299,7 @@ def fit_code(points, free, step):
         result = {"vtune": vtune, "nominal": nominal, "points": chosen, "shift": shift,
                   "true_error": nominal["error"] + shift, "three": nominal["three"], "fit": None}
         if fit is not None and vtune in voltages:
-            group = voltages.index(vtune)
-            value, sigma = lock.group_margin(fit, group, result["true_error"], nominal["error_sigma"], scatter=False)
-            _, scatter = lock.group_margin(fit, group, result["true_error"], nominal["error_sigma"])
-            result.update(fit=fit, centre=fit["centres"][group], half=fit["half"], margin=value, sigma=sigma,
-                          scatter=scatter)
+            result.update(voltage_margin(fit, voltages.index(vtune), result["true_error"], nominal["error_sigma"]))
         elif not nominal["three"] or nominal["span"] >= 0.5:
             # out of lock the margin is reported as minus the beat, as a share
             # of the VCO frequency
@@ -502,6 +512,95 @@ def write_points(path, results):
     path.write_text(json.dumps(rows, indent=1) + "\n")
 
 
+POINT_KEYS = ("code", "vtune", "divider_vtune", "error", "error_sigma", "phase", "phase_sigma", "usable")
+
+
+def read_points(path):
+    """Windows of a points.json, checked for every field the refit uses."""
+    try:
+        rows = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as problem:
+        raise MeasureError(f"{path}: {problem}")
+    if not isinstance(rows, list) or not rows:
+        raise MeasureError(f"{path}: no windows")
+    for index, row in enumerate(rows):
+        if not isinstance(row, dict) or any(key not in row for key in POINT_KEYS):
+            raise MeasureError(f"{path}: window {index} lacks a field")
+        numbers = [row[key] for key in POINT_KEYS if key not in ("code", "usable")]
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in numbers) \
+                or not isinstance(row["code"], int) or not isinstance(row["usable"], bool):
+            raise MeasureError(f"{path}: window {index} holds a garbled value")
+    return rows
+
+
+def refit(rows, kept=None):
+    """Lock fits of every code from settled windows as points.json holds them,
+    using every nominal window and only the detuned windows named in kept, as
+    (control voltage, sign of the detuning) pairs, or every window when kept
+    is None. Returns one row a code and control voltage, with no fit where too
+    few windows are usable."""
+    order = sorted({row["vtune"] for row in rows})
+    if kept is not None:
+        unknown = [vtune for vtune, _ in kept if vtune not in order]
+        if unknown:
+            raise MeasureError(f"no windows at {unknown[0]} V to keep")
+    found = []
+    for code in sorted({row["code"] for row in rows}):
+        points = [row for row in rows if row["code"] == code]
+        nominals = {}
+        for vtune in order:
+            matching = [p for p in points if p["vtune"] == vtune and p["divider_vtune"] == vtune]
+            if len(matching) != 1 or not isinstance(matching[0].get("true_error"), (int, float)) \
+                    or not math.isfinite(matching[0]["true_error"]):
+                raise MeasureError(f"code {code} has no single nominal window with its error at {vtune} V")
+            nominals[vtune] = matching[0]
+        chosen = [p for p in points if p is nominals[p["vtune"]] or kept is None
+                  or (p["vtune"], math.copysign(1, p["divider_vtune"] - p["vtune"])) in kept]
+        fit, voltages = shared_fit(chosen, order)
+        for vtune in order:
+            row = {"code": code, "vtune": vtune, "windows": sum(p["vtune"] == vtune for p in chosen), "fit": None}
+            if fit is not None and vtune in voltages:
+                nominal = nominals[vtune]
+                row.update(voltage_margin(fit, voltages.index(vtune), nominal["true_error"], nominal["error_sigma"]))
+            found.append(row)
+    return found
+
+
+def refit_main(arguments):
+    """python3 bench/ilfd.py refit POINTS [VTUNE:SIGN ...], for example 0.6:- 0.6:+"""
+    if not arguments:
+        print("ilfd refit: no points file given", file=sys.stderr)
+        return 1
+    try:
+        rows = read_points(arguments[0])
+        kept = None
+        if len(arguments) > 1:
+            kept = set()
+            for word in arguments[1:]:
+                vtune, _, sign = word.partition(":")
+                if sign not in ("-", "+"):
+                    raise MeasureError(f"window {word} is not VTUNE:- or VTUNE:+")
+                kept.add((float(vtune), -1.0 if sign == "-" else 1.0))
+        found = refit(rows, kept)
+    except (MeasureError, ValueError) as problem:
+        print(f"ilfd refit: {problem}", file=sys.stderr)
+        return 1
+    for row in found:
+        if row["fit"] is None:
+            print(f"code {row['code']:2d} vtune {row['vtune']:.2f}: no fit from {row['windows']} windows")
+        else:
+            print(f"code {row['code']:2d} vtune {row['vtune']:.2f}: margin {100 * row['margin']:.3f} "
+                  f"+- {100 * row['sigma']:.3f} (with misfit {100 * row['scatter']:.3f}) %, "
+                  f"range {100 * (row['centre'] - row['half']):+.3f} to {100 * (row['centre'] + row['half']):+.3f} %")
+    fitted = [row for row in found if row["fit"] is not None]
+    if len(fitted) < len(found):
+        print("ilfd refit: some codes have no fit", file=sys.stderr)
+        return 1
+    worst = min(fitted, key=lambda row: row["margin"])
+    print(f"least margin {100 * worst['margin']:.3f} % at code {worst['code']} and {worst['vtune']:.2f} V")
+    return 0
+
+
 def run(env):
     codes = [int(code) for code in os.environ.get("ILFD_CODES", "").split()] or list(CODES)
     if os.environ.get("ILFD_MODE") == "check":
@@ -548,4 +647,6 @@ def run(env):
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["refit"]:
+        sys.exit(refit_main(sys.argv[2:]))
     sys.exit(ngspice.main("ilfd", run, (MeasureError, measure.MeasureError)))

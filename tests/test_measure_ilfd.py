@@ -1,4 +1,6 @@
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -182,3 +184,122 @@ def test_window_follows_the_median_settling():
     assert bench.next_hold([{"tau": 0.1e-9, "usable": True}]) == bench.SHORTEST
     assert bench.next_hold([{"tau": 50e-9, "usable": True}]) == bench.LONGEST
     assert bench.next_hold([{"tau": 2e-9, "usable": False}]) == bench.LONGEST
+
+
+def synthetic_windows(code, centres, half=0.02, phase=0.75, shift=-0.0009, detuned=(-0.3, 0.3)):
+    """Windows of one code on an exact lopsided characteristic, as points.json holds them."""
+    rows = []
+    for vtune, centre in centres.items():
+        for index, offset in enumerate((0.0,) + tuple(detuned)):
+            settled = phase + 0.05 + 0.04 * index * (1 if index == 1 else -1) + 0.1 * vtune
+            error = centre + half * math.sin(2 * math.pi * (settled - phase))
+            rows.append({"code": code, "vtune": vtune, "divider_vtune": round(vtune + offset * 0.1, 4),
+                         "error": error, "error_sigma": 1e-5, "phase": settled % 1.0, "phase_sigma": 1e-4,
+                         "tau": 2e-9, "usable": True, "three": True,
+                         "true_error": error + shift if offset == 0.0 else None})
+    return rows
+
+
+def test_refit_recovers_known_margins_from_every_subset():
+    import ilfd as bench
+    rows = synthetic_windows(3, {0.35: -0.012, 0.6: -0.010, 0.85: -0.006})
+    expected = {}
+    for row in rows:
+        if row["true_error"] is not None:
+            centre = {0.35: -0.012, 0.6: -0.010, 0.85: -0.006}[row["vtune"]]
+            expected[row["vtune"]] = ilfd.margin(row["true_error"], centre, 0.02)
+    middle = {(0.6, -1.0), (0.6, 1.0)}
+    for kept in (None, middle, middle | {(0.35, -1.0), (0.85, 1.0)}):
+        found = bench.refit(rows, kept)
+        assert len(found) == 3
+        for row in found:
+            assert row["margin"] == pytest.approx(expected[row["vtune"]], abs=1e-9)
+            assert row["half"] == pytest.approx(0.02, abs=1e-9)
+    assert [row["windows"] for row in bench.refit(rows, middle)] == [1, 3, 1]
+
+
+def test_refit_takes_the_nearer_edge():
+    import ilfd as bench
+    for shift, side in ((0.0, 1), (-0.02, -1)):
+        rows = synthetic_windows(0, {0.35: 0.002, 0.6: 0.002, 0.85: 0.002}, shift=shift)
+        for row in bench.refit(rows):
+            error = [r for r in rows if r["vtune"] == row["vtune"] and r["true_error"] is not None][0]["true_error"]
+            high, low = row["centre"] + row["half"] - error, error - (row["centre"] - row["half"])
+            assert row["margin"] == pytest.approx(high if side > 0 else low, abs=1e-9)
+            assert (high < low) == (side > 0)
+
+
+def test_refit_least_margin_in_both_orders(tmp_path, capsys):
+    import ilfd as bench
+    tight = synthetic_windows(4, {0.35: -0.010, 0.6: -0.010, 0.85: -0.010}, shift=0.006)
+    loose = synthetic_windows(5, {0.35: -0.010, 0.6: -0.010, 0.85: -0.010}, shift=0.002)
+    for first, second, code in ((tight, loose, 4), (loose, tight, 4)):
+        path = tmp_path / "points.json"
+        path.write_text(json.dumps(first + second))
+        assert bench.refit_main([str(path)]) == 0
+        last = capsys.readouterr().out.strip().splitlines()[-1]
+        assert f"at code {code} and" in last
+    swapped = synthetic_windows(4, {0.35: -0.010, 0.6: -0.010, 0.85: -0.010}, shift=0.002) + \
+        synthetic_windows(5, {0.35: -0.010, 0.6: -0.010, 0.85: -0.010}, shift=0.006)
+    path.write_text(json.dumps(swapped))
+    assert bench.refit_main([str(path)]) == 0
+    assert "at code 5 and" in capsys.readouterr().out.strip().splitlines()[-1]
+
+
+def test_refit_agrees_with_the_bench_fit(tmp_path):
+    import ilfd as bench
+    rng = np.random.default_rng(7)
+    free, points = {}, []
+    for vtune in bench.VOLTAGES:
+        for offset in (-0.1, 0.0, 0.1):
+            level = round(vtune + offset, 4)
+            free[level] = (2.0e9 * (1 + 0.03 * (level - 0.6)), 1e4)
+            phase = 0.8 + 0.3 * offset + 0.01 * rng.standard_normal()
+            points.append({"vtune": vtune, "divider_vtune": level, "three": True, "phase": phase,
+                           "phase_sigma": 1e-3, "tau": 2e-9, "span": 0.05, "drift": 0.0,
+                           "f_vco": 6.0e9 * (1 + 0.03 * (vtune - 0.6)) * (1 - 0.4 * offset * 0.03),
+                           "f_vco_sigma": 1e5})
+    results = bench.fit_code(points, free, 3e-12)
+    for result in results:
+        result["code"] = 7
+    bench.write_points(tmp_path / "points.json", results)
+    refitted = bench.refit(bench.read_points(tmp_path / "points.json"))
+    for result, row in zip(results, refitted):
+        assert row["vtune"] == result["vtune"]
+        for key in ("margin", "sigma", "scatter", "centre", "half"):
+            assert row[key] == pytest.approx(result[key], rel=1e-12, abs=1e-15)
+
+
+def test_refit_without_enough_windows_fails(tmp_path, capsys):
+    import ilfd as bench
+    rows = synthetic_windows(2, {0.35: -0.012, 0.6: -0.010, 0.85: -0.006})
+    assert all(row["fit"] is None for row in bench.refit(rows, set()))
+    path = tmp_path / "points.json"
+    path.write_text(json.dumps(rows))
+    assert bench.refit_main([str(path), "0.35:-"]) == 1
+    assert "no fit" in capsys.readouterr().out
+
+
+def test_refit_of_missing_or_garbled_points_fails(tmp_path):
+    import ilfd as bench
+    cases = Path(__file__).parent / "cases"
+    assert bench.refit_main([]) == 1
+    assert bench.refit_main([str(tmp_path / "absent.json")]) == 1
+    assert bench.refit_main([str(cases / "ilfd_points_garbled.json")]) == 1
+    rows = synthetic_windows(2, {0.35: -0.012, 0.6: -0.010, 0.85: -0.006})
+    path = tmp_path / "points.json"
+    for spoil in ("drop", "nan", "nominal", "word"):
+        broken = [dict(row) for row in rows]
+        if spoil == "drop":
+            del broken[4]["phase"]
+        elif spoil == "nan":
+            broken[4]["error"] = float("nan")
+        elif spoil == "nominal":
+            broken[3]["true_error"] = None
+        path.write_text(json.dumps(broken))
+        arguments = [str(path)] + (["0.6:x"] if spoil == "word" else [])
+        assert bench.refit_main(arguments) == 1, spoil
+    path.write_text(json.dumps(rows))
+    assert bench.refit_main([str(path), "0.7:-"]) == 1
+    with pytest.raises(MeasureError):
+        bench.read_points(cases / "ilfd_points_garbled.json")

@@ -194,6 +194,13 @@ window) in its run folder. The measurement functions are in
 ``ILFD_CODES`` (a list of codes), ``ILFD_VOLTAGES`` and ``ILFD_WATCH=0``
 narrow a run while designing.
 
+``python3 bench/ilfd.py refit POINTS [VTUNE:SIGN ...]`` fits the windows of a
+run's ``points.json`` again without simulating, and prints the margin at every
+code and control voltage and the least one. With window arguments (for
+example ``0.6:- 0.6:+``) it keeps every nominal window and only the named
+detuned windows, and it exits non-zero when a code is left without a fit. With
+none it repeats the bench's own fit.
+
 With ``ILFD_MODE=check`` the bench finds the lock edges directly at the codes
 in ``ILFD_CODES`` (0, 8 and 15 unless set) and 0.6 V, for comparison with
 the fit. After the usual fit at the code, the divider's vtune is held at
@@ -443,6 +450,100 @@ Cost of a shorter bench
   0.5 us slip watch alone needs about 500 ns of the locked deck at 1.3 to
   1.9 CPU-seconds a nanosecond on this machine (631 to 972 cpu_s in the
   runs here), more than 9 minutes, before any of the 144 windows.
+
+Fewer detuned windows, not adopted
+  A setting of the bench costs about 2000 to 2500 CPU-seconds. Each code
+  takes 60 to 100 CPU-seconds for its locked run and about 15 for its
+  free-running run, the first code runs twice, and the slip watch takes 600
+  to 700. A 6 ns locked run (code 3 at slow, ngspice ``rusage``) needs 3.06
+  Newton iterations a time point at 1.0 ms an iteration, and loading the
+  devices takes 85% of it, so the cost follows the simulated time. Halving
+  it was sought by dropping detuned windows, since the half width and the
+  centre phase are already shared by the three control voltages of a code.
+
+  Five schemes were judged by refitting the windows of nine-window runs, so
+  that every scheme sees the same settled phases. The runs are schematic,
+  bench ``ilfd`` at commit 95a1003, codes 0, 3, 6, 8, 11, 14 and 15 with
+  ``ILFD_WATCH=0``, one for each setting, refitted with ``python3
+  bench/ilfd.py refit``. Five windows keep the nominal windows and both
+  detunings at 0.6 V only. Seven windows add one detuning at each outer
+  control voltage, on the side named. Each cell gives the least margin over
+  the points that have a fit, and in brackets the largest move of any point
+  from the nine-window fit, both in %.
+
+  .. list-table:: Least margin from fewer windows (schematic, commit 95a1003)
+     :header-rows: 1
+
+     * - Windows a code
+       - typical
+       - slow
+       - fast
+       - slow, -40 C
+       - fast, 105 C, 1.14 V
+     * - nine, as the bench
+       - 1.92 +- 0.15 (0.61)
+       - 0.36 +- 0.07 (0.07)
+       - 1.97 +- 0.41 (0.88)
+       - 0.61 +- 0.02 (0.12)
+       - 1.03 +- 0.04 (0.65)
+     * - five
+       - 0.90 (1.63)
+       - 0.60 (0.22), no fit at code 0 and at 0.85 V of codes 3, 6 and 8
+       - 1.97 (7.3)
+       - 0.47 (0.42)
+       - 0.84 (1.23)
+     * - seven, both outer detunings low
+       - 1.58 (1.40)
+       - 0.41 (0.18), no fit at 0.85 V of codes 3, 6 and 8
+       - 1.70 (8.5)
+       - 0.48 (0.27)
+       - 0.91 (1.53)
+     * - seven, both high
+       - 1.69 (0.56)
+       - 0.60 (0.49)
+       - 1.10 (5.4)
+       - 0.75 (0.31)
+       - 1.37 (1.06)
+     * - seven, low at 0.35 V and high at 0.85 V
+       - 1.25 (1.18)
+       - 0.38 (0.04)
+       - 1.05 (8.5)
+       - 0.49 (0.30)
+       - 0.92 (1.27)
+     * - seven, high at 0.35 V and low at 0.85 V
+       - 2.17 (0.59)
+       - 0.51 (0.24), no fit at 0.85 V of codes 3, 6 and 8
+       - 1.98 (8.4)
+       - 0.65 (0.21)
+       - 1.53 (1.07)
+
+  No scheme keeps the figures. Every one moves some point by 12 to 21 times
+  its measurement deviation in the nine-window fit, and the five-window
+  scheme and two of the seven-window schemes take the least margin at slow
+  and -40 C below 0.5%. The sine characteristic with a shared half width and
+  centre phase does not describe the three control voltages of a code to
+  within the measurement (reduced chi-square up to 47 at typical), so the fit
+  follows whichever windows it is given. At slow the detuned window below
+  0.85 V lies beyond the low edge and does not settle at any code, and at
+  codes 3, 6 and 8 the nominal window after it does not settle either, so
+  fewer windows leave no fit there, and the bench would stop.
+
+  The first code's first pass was also cut to its three nominal windows and
+  the two detunings at 0.6 V, keeping the second pass as it is. At slow the
+  second pass's detunings moved from 0.256, 0.180 and 0.254 V to 0.271,
+  0.191 and 0.266 V, and the margins of code 0 from 0.46, 0.40 and 0.36% to
+  0.77, 0.59 and 0.60%, with the misfit deviation up from 0.07 to 0.61%. At
+  slow and -40 C the nominal window at 0.35 V, now the run's first, did not
+  settle, and the run stopped. The first code therefore still runs twice.
+
+  The fit at code 0 at slow rests on the windows nearest the low edge, whose
+  phases settle least (0.015 to 0.02 cycle). A change of about 6% in the
+  detunings moved its least margin from 0.36 to 0.59%, so the present fit
+  does not resolve the margin row at slow (0.5%) to better than about 0.2%.
+  At typical and fast the detunings reach their limit of 0.3 V and move the
+  phase by only 0.01 to 0.04 cycle, and the fitted half width there depends on
+  which codes ran before. The bench keeps nine windows a code. The slip
+  watch alone is about 30% of a setting, so no choice of windows halves it.
 
 Lock-edge check
   The check mode of ``make ilfd-check`` was run at slow and -40 C on the
