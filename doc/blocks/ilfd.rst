@@ -452,14 +452,15 @@ Cost of a shorter bench
   runs here), more than 9 minutes, before any of the 144 windows.
 
 Fewer detuned windows, not adopted
-  A setting of the bench costs about 2000 to 2500 CPU-seconds. Each code
-  takes 60 to 100 CPU-seconds for its locked run and about 15 for its
-  free-running run, the first code runs twice, and the slip watch takes 600
-  to 700. A 6 ns locked run (code 3 at slow, ngspice ``rusage``) needs 3.06
-  Newton iterations a time point at 1.0 ms an iteration, and loading the
-  devices takes 85% of it, so the cost follows the simulated time. Halving
-  it was sought by dropping detuned windows, since the half width and the
-  centre phase are already shared by the three control voltages of a code.
+  A setting of the bench took 2007 to 2523 CPU-seconds in the CI run of
+  commit 9109468 (CI cost). Each code takes 75 to 110 CPU-seconds in the runs
+  below, about 15 of them for its free-running run, the first code runs
+  twice, and the slip watch takes the rest. A 6 ns locked run (code 3 at
+  slow, ngspice ``rusage``) needs 3.06 Newton iterations a time point at
+  1.0 ms an iteration, and loading the devices takes 85% of it, so the cost
+  follows the simulated time. Halving it was sought by dropping detuned
+  windows, since the half width and the centre phase are already shared by
+  the three control voltages of a code.
 
   Five schemes were judged by refitting the windows of nine-window runs, so
   that every scheme sees the same settled phases. The runs are schematic,
@@ -529,7 +530,9 @@ Fewer detuned windows, not adopted
   fewer windows leave no fit there, and the bench would stop.
 
   The first code's first pass was also cut to its three nominal windows and
-  the two detunings at 0.6 V, keeping the second pass as it is. At slow the
+  the two detunings at 0.6 V, keeping the second pass as it is (schematic,
+  bench ``ilfd`` at commit 95a1003 with that change, ``ILFD_CODES=0
+  ILFD_WATCH=0``). At slow the
   second pass's detunings moved from 0.256, 0.180 and 0.254 V to 0.271,
   0.191 and 0.266 V, and the margins of code 0 from 0.46, 0.40 and 0.36% to
   0.77, 0.59 and 0.60%, with the misfit deviation up from 0.07 to 0.61%. At
@@ -541,9 +544,20 @@ Fewer detuned windows, not adopted
   detunings moved its least margin from 0.36 to 0.59%, so the present fit
   does not resolve the margin row at slow (0.5%) to better than about 0.2%.
   At typical and fast the detunings reach their limit of 0.3 V and move the
-  phase by only 0.01 to 0.04 cycle, and the fitted half width there depends on
-  which codes ran before. The bench keeps nine windows a code. The slip
-  watch alone is about 30% of a setting, so no choice of windows halves it.
+  phase by only 0.01 to 0.04 cycle, so the fit barely sees the curvature of
+  the characteristic. At fast, code 8 and 0.35 V, the run of all 16 codes
+  (``ILFD_WATCH=0``, commit 95a1003, 1125 cpu_s) repeats the Results exactly,
+  0.69 +- 0.10 (0.18)% with a fitted range of -1.04 to +128.8%. The run of
+  seven codes above, whose windows at that code agree with it within 0.007%
+  in error and 0.001 cycle in phase but carry other phase deviations, gives
+  a range of -6.05 to +20.8% and a margin of 5.70 +- 0.74 (1.29)%. The fast
+  margin is therefore not resolved either. The typical run of all 16 codes
+  also repeats the Results (1.42 +- 0.11 (0.57)% at code 14 and 0.35 V,
+  1039 cpu_s).
+
+  The bench keeps nine windows a code and both passes of the first code. The
+  slip watch takes 630 to 970 cpu_s (Cost of a shorter bench), a quarter to
+  two fifths of a setting, so no choice of windows halves the cost.
 
 Lock-edge check
   The check mode of ``make ilfd-check`` was run at slow and -40 C on the
