@@ -295,6 +295,9 @@ cpu_s can read up to a third high.
      - 3670
      - 2818
 
+Runs of the present bench repeat every figure of this table (Fewer detuned
+windows, not adopted).
+
 The variant with the bias cut to its output branches (circuits of commit
 129ed29, bench of commit 1d31f2b) was run at slow and at slow and -40 C, as
 the check of that shortcut over every code. The CI run of commit 9109468 used
@@ -555,9 +558,44 @@ Fewer detuned windows, not adopted
   also repeats the Results (1.42 +- 0.11 (0.57)% at code 14 and 0.35 V,
   1039 cpu_s).
 
-  The bench keeps nine windows a code and both passes of the first code. The
-  slip watch takes 630 to 970 cpu_s (Cost of a shorter bench), a quarter to
-  two fifths of a setting, so no choice of windows halves the cost.
+  The bench at commit 3ed3e68, which differs from 95a1003 only by the refit
+  mode, was run in full at slow, at slow and -40 C and at fast, 105 C and
+  1.14 V, on a machine with fewer runs beside it than in Results. It repeats
+  every figure of the first table in Results at those settings, with no slip
+  in the watch, and the runs of all 16 codes above repeat those at typical
+  and fast.
+
+  .. list-table:: CPU of the present bench (schematic)
+     :header-rows: 1
+
+     * - Setting
+       - Run
+       - cpu_s
+       - Slip watch
+     * - typical
+       - commit 95a1003, ``ILFD_WATCH=0``
+       - 1039
+       - not run
+     * - slow
+       - commit 3ed3e68
+       - 1588
+       - 576
+     * - fast
+       - commit 95a1003, ``ILFD_WATCH=0``
+       - 1125
+       - not run
+     * - slow, -40 C
+       - commit 3ed3e68
+       - 1752
+       - 515
+     * - fast, 105 C, 1.14 V
+       - commit 3ed3e68
+       - 1222
+       - 540
+
+  The slip watch is 29 to 44% of a setting, so no choice of windows halves
+  the cost. The bench keeps nine windows a code and both passes of the first
+  code.
 
 Lock-edge check
   The check mode of ``make ilfd-check`` was run at slow and -40 C on the
