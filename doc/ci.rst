@@ -94,6 +94,19 @@ cycles run from one start (Closed loop, Bench cost). The model bench surveys sev
 codes and fits the rest by bit, and the loop bench ramps only the band that it uses
 (Loop model, Cost).
 
+After commit 95a1003 two more attempts were made. The loop bench's ten transistor
+cycles now release the detector on the reference's first fall and stop just after
+the tenth comparison, and both loop decks go straight to source stepping for their
+operating point, which cut the ten-cycle run by 13% in side-by-side runs (Closed
+loop, Bench cost). The loop bench then took 520, 592 and 466 CPU-seconds at typical,
+slow and fast (commit d2c9fad, run with one other bench beside it), about 26
+core-minutes against the 33 allotted. The divider bench was refitted with five and
+with seven windows a code in place of nine, and with a shorter first pass, and every
+scheme moved some margin by 12 to 21 times its deviation, so none was adopted
+(Divide-by-3 injection-locked divider, Fewer detuned windows, not adopted). The same
+bench at the five settings took 1039 to 1752 CPU-seconds with fewer runs beside it
+than in CI, of which the slip watch took 515 to 576.
+
 Divider bench
 -------------
 
