@@ -52,6 +52,7 @@ CHECK_BRACKET = 0.004
 TRIAL = 60e-9
 CHECK_WATCH = 30e-9
 CHECK_DRIFT = 0.01
+CHECK_LOW_ROUNDS = 4
 
 
 def sequence(offsets):
@@ -349,37 +350,79 @@ def slip_watch(env, code, vtune, step):
     return lock.slips(vco, output) + wrong, float(np.ptp(phase)), cpu
 
 
-def drive_trial(env, code, vco_vtune, step, f_free):
-    """Divider at CHECK_VTUNE driven by the VCO at vco_vtune for TRIAL seconds:
-    whether it holds lock over the last CHECK_WATCH seconds, and its ratio error."""
-    name = f"drive{code:02d}_{round(vco_vtune * 1e4):05d}"
-    steps = [(vco_vtune, CHECK_VTUNE)]
+def trial_held(vco, output, end):
+    """Whether a drive trial that ran until end held lock over its last
+    CHECK_WATCH: three VCO cycles in every buffer cycle, buffer edges over the
+    whole watch, and the injection phase moving less than CHECK_DRIFT between
+    the middle and the end of the watch."""
+    vco = np.asarray(vco, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if vco.ndim != 1 or output.ndim != 1 or not (np.all(np.isfinite(vco)) and np.all(np.isfinite(output))):
+        raise MeasureError("drive trial record is garbled")
+    start = end - CHECK_WATCH
+    watched = vco[vco >= start]
+    if watched.size < 10 or np.any(np.diff(vco) <= 0) or np.any(np.diff(output) <= 0):
+        raise MeasureError("drive trial record holds too few or unordered VCO edges")
+    period = (watched[-1] - watched[0]) / (watched.size - 1)
+    if vco[0] > start or watched[-1] < end - 2 * period:
+        raise MeasureError("the VCO edges of the drive trial do not span its watch")
+    output = output[(output > start) & (output < vco[-1])]
+    if output.size < 4 or output[0] - start > 4 * period or vco[-1] - output[-1] > 4 * period:
+        return False
+    if not np.all(lock.cycles_per_period(vco, output) == 3):
+        return False
+    phase = lock.injection_phase(vco, output)
+    return bool(abs(phase[-1] - phase[len(phase) // 2]) < CHECK_DRIFT)
+
+
+def drive_trial(env, code, vco_vtune, step, f_free, divider_vtune=CHECK_VTUNE):
+    """Divider at divider_vtune, free-running at f_free, driven by the VCO at
+    vco_vtune for TRIAL seconds: whether it holds lock, and its ratio error."""
+    name = f"drive{code:02d}_{round(vco_vtune * 1e4):05d}_{round(divider_vtune * 1e4):05d}"
+    steps = [(vco_vtune, divider_vtune)]
     vectors, cpu = simulate(env, name, locked_deck(env, name, code, steps, TRIAL, TRIAL, step), LOCKED_VECTORS)
     vco = differential_edges(vectors, "v(vco_p)", "v(vco_n)", name)
-    output = buffer_edges(vectors, float(env["SIGNOFF_VDD"]))
-    output = output[(output > TRIAL - CHECK_WATCH) & (output < vco[-1])]
-    phase = lock.injection_phase(vco, output)
+    held = trial_held(vco, buffer_edges(vectors, float(env["SIGNOFF_VDD"])), TRIAL)
     late = vco[vco > TRIAL - CHECK_WATCH / 2]
-    held = (bool(np.all(lock.cycles_per_period(vco, output) == 3))
-            and abs(phase[-1] - phase[len(phase) // 2]) < CHECK_DRIFT)
     return held, 3 * f_free / lock.frequency(late) - 1, cpu
 
 
-def edge_by_drive(env, code, step, f_free, inside, outside):
-    """Bisect the VCO's vtune between a locked and an unlocked setting; returns
+def low_setting(fraction, vdd):
+    """(VCO vtune, divider vtune) at a fraction of the low side's path, along
+    which the ratio error falls: the divider's vtune from CHECK_VTUNE down to
+    0, then the VCO's from CHECK_VTUNE up to vdd."""
+    if fraction <= 0.5:
+        return CHECK_VTUNE, round(CHECK_VTUNE * (1 - 2 * fraction), 4)
+    return round(CHECK_VTUNE + (vdd - CHECK_VTUNE) * (2 * fraction - 1), 4), 0.0
+
+
+def low_trial(env, code, fraction, step, f_free):
+    """Drive trial at a fraction of the low side's path, with the divider's own
+    free-running frequency at its vtune."""
+    vco_vtune, divider_vtune = low_setting(fraction, float(env["SIGNOFF_VDD"]))
+    cpu = 0.0
+    if divider_vtune != CHECK_VTUNE:
+        free, cpu = free_run(env, code, [CHECK_VTUNE, divider_vtune], step)
+        f_free = free[divider_vtune][0]
+    held, error, trial_cpu = drive_trial(env, code, vco_vtune, step, f_free, divider_vtune)
+    return held, error, cpu + trial_cpu
+
+
+def edge_by_drive(trial, inside, outside, rounds=CHECK_ROUNDS):
+    """Bisect a trial's setting between a locked and an unlocked one; returns
     the ratio errors of the last locked and first unlocked trials."""
     total = 0.0
-    held, e_inside, cpu = drive_trial(env, code, inside, step, f_free)
+    held, e_inside, cpu = trial(inside)
     total += cpu
     if not held:
         return None, None, total
-    held, e_outside, cpu = drive_trial(env, code, outside, step, f_free)
+    held, e_outside, cpu = trial(outside)
     total += cpu
     if held:
         return e_outside, None, total
-    for _ in range(CHECK_ROUNDS):
+    for _ in range(rounds):
         middle = round((inside + outside) / 2, 4)
-        held, e_middle, cpu = drive_trial(env, code, middle, step, f_free)
+        held, e_middle, cpu = trial(middle)
         total += cpu
         if held:
             inside, e_inside = middle, e_middle
@@ -389,8 +432,9 @@ def edge_by_drive(env, code, step, f_free, inside, outside):
 
 
 def check(env, codes):
-    """Lock edges found by stepping the VCO's vtune with the divider's held,
-    beside the fitted edges at the same code and control voltage."""
+    """Lock edges found by drive trials, beside the fitted edges at the same
+    code and control voltage: the high edge by stepping the VCO's vtune with
+    the divider's held, the low edge along low_setting's path."""
     total = 0.0
     for code in codes:
         results, steps_used, cpu = measure_codes(env, [code])
@@ -406,6 +450,7 @@ def check(env, codes):
         for side, sign in (("low", -1), ("high", 1)):
             if side not in os.environ.get("ILFD_SIDES", "low high").split():
                 continue
+            by_vco = lambda vtune: drive_trial(env, code, vtune, step, f_free)
             if fitted["fit"] is None:
                 fit_edge = math.nan
                 inside, outside = CHECK_VTUNE, CHECK_VTUNE - sign * CHECK_REACH
@@ -414,11 +459,19 @@ def check(env, codes):
                 inside = CHECK_VTUNE + (nominal - (fit_edge - sign * CHECK_BRACKET)) / gain
                 outside = CHECK_VTUNE + (nominal - (fit_edge + sign * CHECK_BRACKET)) / gain
             inside, outside = (round(min(1.2, max(0.0, v)), 4) for v in (inside, outside))
-            e_in, e_out, cpu = edge_by_drive(env, code, step, f_free, inside, outside)
-            total += cpu
-            if e_in is None and fitted["fit"] is not None:
-                e_in, e_out, cpu = edge_by_drive(env, code, step, f_free, CHECK_VTUNE, inside)
+            if side == "low" and fitted["fit"] is not None:
+                # Above 0.6 V the VCO tunes by about 1%, short of the low edge, so
+                # the low side first lowers the divider's vtune and then raises
+                # the VCO's, from the nominal setting on.
+                by_path = lambda fraction: low_trial(env, code, fraction, step, f_free)
+                e_in, e_out, cpu = edge_by_drive(by_path, 0.0, 1.0, CHECK_LOW_ROUNDS)
                 total += cpu
+            else:
+                e_in, e_out, cpu = edge_by_drive(by_vco, inside, outside)
+                total += cpu
+                if e_in is None and fitted["fit"] is not None:
+                    e_in, e_out, cpu = edge_by_drive(by_vco, CHECK_VTUNE, inside)
+                    total += cpu
             found = "not bracketed" if e_in is None or e_out is None else \
                 f"between {100 * e_in:+.3f} and {100 * e_out:+.3f} %"
             print(f"# code {code:2d} {side} edge: fitted {100 * fit_edge:+.3f} +- {100 * fitted['sigma']:.3f} %, "

@@ -303,3 +303,90 @@ def test_refit_of_missing_or_garbled_points_fails(tmp_path):
     assert bench.refit_main([str(path), "0.7:-"]) == 1
     with pytest.raises(MeasureError):
         bench.read_points(cases / "ilfd_points_garbled.json")
+
+
+def trial_record(phase, frequency=5.7e9, stop=60e-9, stops_at=None):
+    """VCO edges and buffer edges whose injection phase follows phase(t), in VCO cycles."""
+    vco = edges(frequency, int(stop * frequency) + 1)
+    output, cycle = [], 0
+    while True:
+        time = (3 * cycle + phase(3 * cycle / frequency)) / frequency
+        if time > vco[-1] or (stops_at is not None and time > stops_at):
+            break
+        if time > vco[0]:
+            output.append(time)
+        cycle += 1
+    return vco, np.array(output)
+
+
+def settling(final, start, tau=5e-9):
+    return lambda t: final + (start - final) * math.exp(-t / tau)
+
+
+def test_trial_passes_a_settled_lock():
+    import ilfd as bench
+    for final in (0.3, 0.75, 2.4):
+        assert bench.trial_held(*trial_record(settling(final, final - 0.2)), bench.TRIAL)
+
+
+def test_trial_reads_a_phase_across_a_whole_cycle():
+    import ilfd as bench
+    assert bench.trial_held(*trial_record(settling(1.003, 0.95)), bench.TRIAL)
+    assert bench.trial_held(*trial_record(lambda t: 0.9995 + 0.002 * math.sin(t / 0.3e-9)), bench.TRIAL)
+    assert not bench.trial_held(*trial_record(lambda t: 0.99 + 0.03 * t / bench.CHECK_WATCH), bench.TRIAL)
+
+
+def test_trial_fails_a_slip_and_a_beat():
+    import ilfd as bench
+    slip = lambda t: 0.4 + (1.0 if t > 50e-9 else 0.0)
+    assert not bench.trial_held(*trial_record(slip), bench.TRIAL)
+    assert bench.trial_held(*trial_record(lambda t: 0.4 + (1.0 if t > 25e-9 else 0.0)), bench.TRIAL)
+    beat = lambda t: 0.4 - t / 40e-9
+    assert not bench.trial_held(*trial_record(beat), bench.TRIAL)
+
+
+def test_trial_fails_a_slow_drift():
+    import ilfd as bench
+    watch = bench.CHECK_WATCH
+    assert not bench.trial_held(*trial_record(lambda t: 0.3 + 3 * bench.CHECK_DRIFT * t / watch), bench.TRIAL)
+    assert not bench.trial_held(*trial_record(lambda t: 0.3 - 3 * bench.CHECK_DRIFT * t / watch), bench.TRIAL)
+    assert bench.trial_held(*trial_record(lambda t: 0.3 + bench.CHECK_DRIFT * t / watch), bench.TRIAL)
+
+
+def test_trial_fails_a_stopped_divider():
+    import ilfd as bench
+    vco, output = trial_record(settling(0.3, 0.1), stops_at=50e-9)
+    assert not bench.trial_held(vco, output, bench.TRIAL)
+    assert not bench.trial_held(vco, output[output < 20e-9], bench.TRIAL)
+    assert not bench.trial_held(vco, np.array([]), bench.TRIAL)
+    assert not bench.trial_held(vco, np.delete(output, -20), bench.TRIAL)
+
+
+def test_trial_of_a_missing_or_garbled_record_fails():
+    import ilfd as bench
+    vco, output = trial_record(settling(0.3, 0.1))
+    spoiled = output.copy()
+    spoiled[-5] = math.nan
+    reversed_vco = vco[::-1]
+    for record in ((np.array([]), output), (vco[vco < 40e-9], output), (vco, spoiled),
+                   (reversed_vco, output), (vco, output[::-1]), (vco.reshape(-1, 1), output)):
+        with pytest.raises(MeasureError):
+            bench.trial_held(*record, bench.TRIAL)
+
+
+def test_low_path_lowers_the_divider_then_raises_the_vco():
+    import ilfd as bench
+    assert bench.low_setting(0.0, 1.14) == (0.6, 0.6)
+    assert bench.low_setting(0.25, 1.14) == (0.6, 0.3)
+    assert bench.low_setting(0.5, 1.14) == (0.6, 0.0)
+    assert bench.low_setting(0.75, 1.14) == (0.87, 0.0)
+    assert bench.low_setting(1.0, 1.2) == (1.2, 0.0)
+
+
+def test_bisection_brackets_a_known_edge():
+    import ilfd as bench
+    trial = lambda setting: (setting < 0.3, -setting, 1.0)
+    assert bench.edge_by_drive(trial, 0.0, 1.0, 4) == (-0.25, -0.3125, 6.0)
+    assert bench.edge_by_drive(lambda setting: (setting > 0.3, setting, 1.0), 1.0, 0.0, 4) == (0.3125, 0.25, 6.0)
+    assert bench.edge_by_drive(lambda setting: (False, -setting, 1.0), 0.0, 1.0) == (None, None, 1.0)
+    assert bench.edge_by_drive(lambda setting: (True, -setting, 1.0), 0.0, 1.0) == (-1.0, None, 2.0)
