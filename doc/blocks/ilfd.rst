@@ -203,13 +203,21 @@ none it repeats the bench's own fit.
 
 With ``ILFD_MODE=check`` the bench finds the lock edges directly at the codes
 in ``ILFD_CODES`` (0, 8 and 15 unless set) and 0.6 V, for comparison with
-the fit. After the usual fit at the code, the divider's vtune is held at
-0.6 V and the VCO's vtune is set so that the free-running error lies 0.4%
-inside and 0.4% outside the fitted edge. Each trial lasts 60 ns and holds
-lock when every divider cycle of its last 30 ns holds three VCO cycles and
-the injection phase moves by less than 0.01 cycle over its last 15 ns. The
-bracket is then halved three times. ``ILFD_SIDES`` (``low``, ``high`` or
-both) picks the edges. The check is run outside CI.
+the fit. Each drive trial runs the VCO and the divider from start-up for
+60 ns, each at its own vtune. It holds lock when the buffer's edges cover its
+last 30 ns, every buffer cycle there holds three VCO cycles, and the
+injection phase moves by less than 0.01 cycle over the last 15 ns. A record
+whose VCO edges are too few, out of order or not finite, or stop before the
+end, fails the run. For the high edge the divider's vtune is held at 0.6 V
+and the VCO's vtune is set so that the free-running error lies 0.4% inside
+and 0.4% outside the fitted edge, and the bracket is halved three times. The
+VCO's vtune alone can't reach the low edge (Lock-edge check), so the low side
+follows a path from the nominal setting along which the error falls. The
+divider's vtune goes from 0.6 V down to 0 and then the VCO's from 0.6 V up
+to the supply, each trial takes the divider's free-running frequency at its
+own vtune from a short free run, and the path is halved four times.
+``ILFD_SIDES`` (``low``, ``high`` or both) picks the edges. The check is run
+outside CI.
 
 The bench takes 43 CPU-minutes at slow and 48 at slow and -40 C on this
 machine (2608 and 2882 cpu_s, Results), about 2 minutes a code and 12
@@ -647,12 +655,109 @@ Lock-edge check
   code 0 it lies 0.8% inside the fitted one, which is the misfit of the sine
   characteristic on the fast side (Three-point fits near the centre of the
   range), so a fitted margin at slow and -40 C, where the high edge is the
-  nearer, can be too large by that much. No low edge was bracketed, because
-  the trial at the nominal setting (both vtunes at 0.6 V) already failed the
-  check's lock rule, although the bench's own window there settled. Which part
-  of the rule failed (three VCO cycles in every divider cycle of the last 30
-  ns, or a phase movement under 0.01 cycle in the last 15 ns) was not found in
-  this round.
+  nearer, can be too large by that much.
+
+  No low edge was bracketed in those runs. The low side of code 8 was run
+  again at commit c08e22e, and there the trial at the nominal setting never
+  ran. With the divider's vtune held at 0.6 V the check set the VCO's vtune
+  from its gain between 0.35 and 0.85 V, which put both trials above 1 V
+  (1.043 V inside and 1.2 V outside, clipped), and both held, so the edge was
+  reported as not bracketed. The VCO tunes far less above 0.6 V than that
+  gain says. Single trials at code 8, built by the bench's own deck at commit
+  c08e22e, show both this and where the edge lies. Each ratio error is
+  simulated, from the divider's free-running frequency at its vtune (free
+  runs at 0, 0.3 and 0.6 V, linear between them).
+
+  .. list-table:: Drive trials at code 8, slow and -40 C, 1.14 V (schematic, commit c08e22e)
+     :header-rows: 1
+
+     * - VCO vtune
+       - Divider vtune
+       - Ratio error
+       - Trial
+     * - 0.6 V
+       - 0.6 V
+       - +0.67%
+       - held
+     * - 0.994 V
+       - 0.6 V
+       - -0.21%
+       - held
+     * - 1.2 V
+       - 0.6 V
+       - -0.30%
+       - held
+     * - 0.6 V
+       - 0.2 V
+       - -0.47%
+       - held
+     * - 0.675 V
+       - 0.3 V
+       - -0.51%
+       - held
+     * - 0.6 V
+       - 0.1 V
+       - -0.69%
+       - slips
+     * - 0.75 V
+       - 0.3 V
+       - -0.73%
+       - slips
+     * - 0.9 V
+       - 0.3 V
+       - -1.05%
+       - slips
+     * - 1.14 V
+       - 0.1 V
+       - -1.67%
+       - slips
+
+  From 0.6 to 1.2 V the VCO's vtune moves the error by 0.97% only, while the
+  fitted low edge lies 1.8% below the nominal error, so no VCO setting with
+  the divider at 0.6 V reaches it. Every held trial settled to within 0.004
+  cycle over its last 30 ns, and every slipping one moved by 0.9 cycle or
+  more there, so the lock rule itself separates the two cleanly. Two runs
+  that first held the nominal setting for 20 ns and then stepped to 0.6 and
+  0.1 V (-0.69%) or to 0.75 and 0.3 V (-0.74%) slipped as well, so the edge
+  does not depend on whether lock is captured or held. It lies near -0.6%
+  whichever vtune is stepped, about 0.5% inside the fitted -1.15%.
+
+  The check now reaches the low edge along a path from the nominal setting
+  (Bench), and the trial's decision is tested on synthetic records (a settled
+  lock, a phase across a whole cycle, a slip, a beat, slow drifts both ways, a
+  stopped divider, and missing or garbled edges).
+
+  .. list-table:: Low lock edges at slow and -40 C, 1.14 V, 0.6 V (schematic, commit 1538531)
+     :header-rows: 1
+
+     * - Code
+       - Fitted
+       - Stepped drive
+       - cpu_s of the run
+     * - 0
+       - -1.43 +- 0.02%
+       - between -0.643 and -0.909%
+       - 661
+     * - 8
+       - -1.15 +- 0.02%
+       - between -0.458 and -0.623%
+       - 674
+     * - 15
+       - -1.15 +- 0.02%
+       - between -0.437 and -0.532%
+       - 662
+
+  The runs were ``ILFD_MODE=check ILFD_SIDES=low`` with one code each
+  (``signoff sim signoff/rudil.toml ilfd --corner slow --at temp=-40 --at
+  vdd=1.14 -j 1``). At every code the trial at the nominal setting held and
+  the one at the far end of the path (VCO 1.14 V, divider 0) slipped. The
+  stepped low edge lies 0.5 to 0.8% inside the fitted one at all three codes,
+  so the sine characteristic misfits on the slow side as well, at every
+  code and not only at code 0. At codes 8 and 15 the high edge stays the nearer
+  even against the stepped low edge, so their least margins are unchanged.
+  Where the low edge is the nearer, as at the slow corner at 105 C
+  (Tracking), a fitted margin can be too large by as much, and that has not
+  been checked.
 
 Phase-rate fit, not adopted
   In place of settled windows, a trial bench threw the injection phase off
