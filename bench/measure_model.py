@@ -282,26 +282,38 @@ def servo_charges(offsets, period, on_time, up, down, zero, rep_f, share_f, gain
 
 
 def fit_servo(offsets, charges, period, on_time, up, down, zero, rep_f):
-    """share_f and gain of servo_charges that best fit the measured charges beyond the
-    linear pump (up or down times the offset, plus zero), and the rms misfit."""
+    """share_f, gain and the pump's one-sided currents under the servo that best fit the
+    charge of every comparison, and the rms misfit. up and down, the detector run's gains,
+    start the currents, which the fit moves because those gains already hold the charge that
+    rep shares in the first comparisons of a train."""
     offsets = np.asarray(offsets, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if offsets.size < 6 or offsets.shape != charges.shape or not np.all(np.isfinite(charges)):
         raise MeasureError("the servo fit needs six or more finite charges, one for each offset")
-    beyond = charges - (np.where(offsets > 0, up * offsets, down * offsets) + zero)
+    if not (np.any(offsets > 0) and np.any(offsets < 0)):
+        raise MeasureError("the servo fit needs comparisons on both sides")
+
+    def unpack(point):
+        return (rep_f / (1 + math.exp(-point[0])), math.exp(point[1]),
+                up * math.exp(point[2]), down * math.exp(point[3]))
 
     def misfit(point):
-        share, rate = rep_f / (1 + math.exp(-point[0])), math.exp(point[1])
-        predicted = servo_charges(offsets, period, on_time, up, down, zero, rep_f, share, rate)
-        return float(np.mean((predicted - beyond) ** 2))
+        share, rate, source, sink = unpack(point)
+        linear = np.where(offsets > 0, source * offsets, sink * offsets) + zero
+        predicted = linear + servo_charges(offsets, period, on_time, source, sink, zero, rep_f, share, rate)
+        return float(np.mean((predicted - charges) ** 2))
 
     best = None
-    for start in ((-1.0, math.log(1e3)), (-1.0, math.log(1e4)), (1.0, math.log(3e3))):
-        point, value = simplex(misfit, np.array(start), 60)
+    for start in ((-1.0, math.log(1e3), 0.0, 0.0), (-1.0, math.log(1e4), 0.0, 0.0), (1.0, math.log(3e3), 0.3, 0.3)):
+        point, value = simplex(misfit, np.array(start), 200)
         if best is None or value < best[1]:
             best = (point, value)
     point, value = best
-    return rep_f / (1 + math.exp(-point[0])), math.exp(point[1]), math.sqrt(value)
+    share, rate, source, sink = unpack(point)
+    if not (0.5 < source / up < 2 and 0.5 < sink / down < 2):
+        raise MeasureError(f"the servo fit gives {source * 1e6:.0f} and {sink * 1e6:.0f} uA against the "
+                           f"detector's {up * 1e6:.0f} and {down * 1e6:.0f} uA")
+    return share, rate, source, sink, math.sqrt(value)
 
 
 def simplex(function, start, iterations, spread=0.5):

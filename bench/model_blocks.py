@@ -497,16 +497,19 @@ def pump_table(env, cpu, code=ICP_CODE, servo=False, levels=PUMP_VCTRL):
 
 
 # a train of one-sided comparisons at the detector's period shows the replica servo,
-# which needs tens of nanoseconds to answer the current that one side steers onto rep
+# which needs tens of nanoseconds to answer the current that one side steers onto rep.
+# twelve early feedbacks carry the pump from its short-pulse charge towards its long-pulse
+# current, as a pull-in does at slow
 SERVO_STEP = 250e-12
-SERVO_OFFSETS = (0.0,) + (-SERVO_STEP,) * 6 + (0.0,) * 3 + (SERVO_STEP,) * 3
+SERVO_OFFSETS = (0.0,) + (-SERVO_STEP,) * 12 + (0.0,) * 3 + (SERVO_STEP,) * 6
 # rep's own capacitor, which the fit cannot tell from the servo's gain with vctrl held
 SERVO_REP = 0.5e-12
 
 
 def replica_servo(env, code, on_time, zero, gains, cpu):
-    """Sharing capacitance and gain of the replica servo, fitted to the charge of every
-    comparison of a train at the preset voltage (measure_model.servo_charges)."""
+    """Sharing capacitance and gain of the replica servo and the pump's one-sided currents
+    under it, fitted to the charge of every comparison of a train at the preset voltage
+    (measure_model.servo_charges). The currents are given against the detector run's gains."""
     vdd = float(env["SIGNOFF_VDD"])
     name = f"servo_c{code}"
     lines, references = detector_deck(env, PRESET, code, SERVO_OFFSETS)
@@ -515,13 +518,15 @@ def replica_servo(env, code, on_time, zero, gains, cpu):
         charges = measure.pulse_charges(columns["time"], columns["i(vmeter)"],
                                         [edge - PERIOD / 2 for edge in references], PERIOD)
         offsets = measure.input_offsets(columns["time"], columns["v(ref)"], columns["v(fb)"], references, vdd / 2)
-        share, gain, misfit = measure.fit_servo(offsets, charges, PERIOD, on_time, gains[0], gains[1],
-                                                zero, SERVO_REP)
+        share, gain, up, down, misfit = measure.fit_servo(offsets, charges, PERIOD, on_time, gains[0], gains[1],
+                                                          zero, SERVO_REP)
     except MeasureError as problem:
         raise BenchError(f"{name}: {problem}") from None
     log(f"{name}: charges " + ", ".join(f"{value * 1e15:.1f}" for value in charges)
-        + f" fC; share {share * 1e15:.0f} fF, gain {gain:.0f} A/V/s, misfit {misfit * 1e15:.1f} fC")
-    return {"rep_f": SERVO_REP, "share_f": share, "gain_a_per_v_s": gain, "misfit_c": misfit}
+        + f" fC; share {share * 1e15:.0f} fF, gain {gain:.0f} A/V/s, currents {up * 1e6:.1f} uA up and "
+        f"{down * 1e6:.1f} uA down, misfit {misfit * 1e15:.1f} fC")
+    return {"rep_f": SERVO_REP, "share_f": share, "gain_a_per_v_s": gain,
+            "up_scale": up / gains[0], "down_scale": down / gains[1], "misfit_c": misfit}
 
 
 # the banks' isolation resistors and varactors act as part of C2 below about 10 MHz

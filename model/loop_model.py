@@ -175,6 +175,11 @@ class Loop:
         self.pump_offset = np.array(pump["offset_c"])
         self.code_scale = pump["code_scale"]
         self.servo = pump.get("servo")
+        if self.servo is not None:
+            # the detector run's gains already hold the charge that rep shares in the first
+            # comparisons of a train, so the servo works on the pump's own currents
+            self.pump_up = self.pump_up * self.servo["up_scale"]
+            self.pump_down = self.pump_down * self.servo["down_scale"]
         self.rep = None
         self.imbalance = 0.0
         self.filter = Filter(p["filter"]["r_ohm"], p["filter"]["c1_f"], p["filter"]["c2_f"], p["preset_v"])

@@ -97,7 +97,7 @@ def check(parameters):
         servo = pump["servo"]
         if not isinstance(servo, dict):
             raise ParameterError("pump.servo must be an object")
-        for key in ("rep_f", "share_f", "gain_a_per_v_s"):
+        for key in ("rep_f", "share_f", "gain_a_per_v_s", "up_scale", "down_scale"):
             servo[key] = _number(_key(servo, key, "pump.servo"), f"pump.servo.{key}", positive=True)
 
     lpf = _section(checked, "filter")

@@ -327,19 +327,38 @@ def test_servo_charge_of_one_comparison():
 
 
 def test_servo_fit_recovers_a_known_servo_and_rejects_garbled_charges():
-    offsets = [0.0] + [-250e-12] * 6 + [0.0] * 3 + [250e-12] * 3
-    beyond = measure.servo_charges(offsets, rep_f=0.5e-12, share_f=0.15e-12, gain=2000.0, **SERVO)
-    linear = np.where(np.array(offsets) > 0, SERVO["up"], SERVO["down"]) * np.array(offsets) + SERVO["zero"]
-    share, gain, misfit = measure.fit_servo(offsets, beyond + linear, SERVO["period"], SERVO["on_time"],
-                                            SERVO["up"], SERVO["down"], SERVO["zero"], 0.5e-12)
-    assert share == pytest.approx(0.15e-12, rel=0.1)
-    assert gain == pytest.approx(2000.0, rel=0.1)
-    assert misfit < 1e-15
+    # the pump's own currents are 1.3 and 1.5 times the gains that start the fit
+    offsets = np.array([0.0] + [-250e-12] * 12 + [0.0] * 3 + [250e-12] * 6)
+    up, down = 1.3 * SERVO["up"], 1.5 * SERVO["down"]
+    known = dict(SERVO, up=up, down=down)
+    linear = np.where(offsets > 0, up, down) * offsets + SERVO["zero"]
+    charges = linear + measure.servo_charges(offsets, rep_f=0.5e-12, share_f=0.3e-12, gain=3000.0, **known)
+    share, gain, source, sink, misfit = measure.fit_servo(offsets, charges, SERVO["period"], SERVO["on_time"],
+                                                          SERVO["up"], SERVO["down"], SERVO["zero"], 0.5e-12)
+    assert share == pytest.approx(0.3e-12, rel=0.05)
+    assert gain == pytest.approx(3000.0, rel=0.05)
+    assert source == pytest.approx(up, rel=0.02)
+    assert sink == pytest.approx(down, rel=0.02)
+    assert misfit < 0.2e-15
+
+    # the two sides swapped in the train swap the fitted currents
+    mirrored = -offsets
+    linear = np.where(mirrored > 0, up, down) * mirrored + SERVO["zero"]
+    charges_mirrored = linear + measure.servo_charges(mirrored, rep_f=0.5e-12, share_f=0.3e-12, gain=3000.0, **known)
+    _, _, source, sink, _ = measure.fit_servo(mirrored, charges_mirrored, SERVO["period"], SERVO["on_time"],
+                                              SERVO["up"], SERVO["down"], SERVO["zero"], 0.5e-12)
+    assert source == pytest.approx(up, rel=0.02)
+    assert sink == pytest.approx(down, rel=0.02)
+
     for garbled in (offsets[:4], offsets[:-1]):
         with pytest.raises(MeasureError):
-            measure.fit_servo(garbled, (beyond + linear)[:4], 5e-9, 440e-12, 256e-6, 289e-6, 6e-15, 0.5e-12)
+            measure.fit_servo(garbled, charges[:4], 5e-9, 440e-12, 256e-6, 289e-6, 6e-15, 0.5e-12)
     with pytest.raises(MeasureError):
         measure.fit_servo(offsets, np.full(len(offsets), np.nan), 5e-9, 440e-12, 256e-6, 289e-6, 6e-15, 0.5e-12)
+    with pytest.raises(MeasureError):
+        measure.fit_servo(np.minimum(offsets, 0), charges, 5e-9, 440e-12, 256e-6, 289e-6, 6e-15, 0.5e-12)
+    with pytest.raises(MeasureError):
+        measure.fit_servo(offsets, -charges, 5e-9, 440e-12, 256e-6, 289e-6, 6e-15, 0.5e-12)
 
 
 def test_input_offsets_read_the_detector_inputs():

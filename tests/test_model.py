@@ -264,8 +264,12 @@ def test_response_summary_known_answer():
     lambda p: p.update(preset_v=0.9),
     lambda p: p["ilfd"].update(lock_below_pct=-1, lock_above_pct=0.5),
     lambda p: p["pfd"].update(on_time_s="300p"),
-    lambda p: p["pump"].update(servo={"rep_f": 0.5e-12, "share_f": -0.1e-12, "gain_a_per_v_s": 2000.0}),
-    lambda p: p["pump"].update(servo={"rep_f": 0.5e-12, "share_f": 0.1e-12}),
+    lambda p: p["pump"].update(servo={"rep_f": 0.5e-12, "share_f": -0.1e-12, "gain_a_per_v_s": 2000.0,
+                                      "up_scale": 1.0, "down_scale": 1.0}),
+    lambda p: p["pump"].update(servo={"rep_f": 0.5e-12, "share_f": 0.1e-12, "up_scale": 1.0, "down_scale": 1.0}),
+    lambda p: p["pump"].update(servo={"rep_f": 0.5e-12, "share_f": 0.1e-12, "gain_a_per_v_s": 2000.0}),
+    lambda p: p["pump"].update(servo={"rep_f": 0.5e-12, "share_f": 0.1e-12, "gain_a_per_v_s": 2000.0,
+                                      "up_scale": 1.0, "down_scale": "1.4"}),
 ])
 def test_damaged_parameters_fail(damage):
     parameters = synthetic()
@@ -290,7 +294,8 @@ def test_parameters_survive_a_round_trip(tmp_path):
 def test_servo_is_at_rest_in_lock_and_remembers_a_pull_in():
     plain = synthetic()
     servo = synthetic()
-    servo["pump"]["servo"] = {"rep_f": 0.5e-12, "share_f": 0.15e-12, "gain_a_per_v_s": 2000.0}
+    servo["pump"]["servo"] = {"rep_f": 0.5e-12, "share_f": 0.15e-12, "gain_a_per_v_s": 2000.0,
+                              "up_scale": 1.0, "down_scale": 1.0}
     _, small_plain = Loop(plain).step_response(20e-12, 200)
     _, small_servo = Loop(servo).step_response(20e-12, 200)
     assert np.mean(small_servo[-20:]) == pytest.approx(np.mean(small_plain[-20:]), abs=0.5e-12)
@@ -298,6 +303,25 @@ def test_servo_is_at_rest_in_lock_and_remembers_a_pull_in():
     _, large_servo = Loop(servo).step_response(200e-12, 200, vtune_start=0.65)
     assert np.max(np.abs(large_servo - large_plain)) > 10e-12
     assert np.mean(large_servo[-20:]) == pytest.approx(np.mean(large_plain[-20:]), abs=2e-12)
+
+
+def test_servo_works_on_the_pump_own_currents():
+    # with no sharing and no trim the servo leaves only its currents, which act as up_a and
+    # down_a scaled by up_scale and down_scale
+    scaled = synthetic()
+    scaled["pump"]["up_a"] = [1.2 * value for value in scaled["pump"]["up_a"]]
+    scaled["pump"]["down_a"] = [1.6 * value for value in scaled["pump"]["down_a"]]
+    servo = synthetic()
+    servo["pump"]["servo"] = {"rep_f": 0.5e-12, "share_f": 1e-21, "gain_a_per_v_s": 1e-6,
+                              "up_scale": 1.2, "down_scale": 1.6}
+    swapped = synthetic()
+    swapped["pump"]["servo"] = dict(servo["pump"]["servo"], up_scale=1.6, down_scale=1.2)
+    for step in (150e-12, -150e-12):
+        _, expected = Loop(scaled).step_response(step, 60)
+        _, found = Loop(servo).step_response(step, 60)
+        _, other = Loop(swapped).step_response(step, 60)
+        assert np.max(np.abs(found - expected)) < 0.05e-12
+        assert np.max(np.abs(other - expected)) > 2e-12
 
 
 def test_rising_root_finds_the_crossing_and_its_side():
