@@ -234,6 +234,8 @@ The runs below are ``signoff sim signoff/rudil.toml loop --corner typical,slow -
      - 1
      - 1
 
+The same bench on commit ad1a949, whose only change is the servo's fit in the block measurements, gave model_error_pct = 5.5 at typical, 10.0 at slow and 7.4 at fast (``signoff sim signoff/rudil.toml loop --corner slow``, then typical and fast, schematic), and every other figure of the settling runs and ten cycles above came out the same (Loop model, Agreement with the settling run).
+
 Every ten-cycle run counted exactly 30 VCO cycles in each feedback cycle and 3 in each divider cycle, and read a correction of the right sign in the pulse widths and in the slope of C1. At typical and fast the settling run met the lock rule at 55 and 42 comparisons, because the band's fitted frequency at the preset level lies within 0.1% of 6.0 GHz and the step alone has to be answered. At slow the band nearest 6.0 GHz is 0.4% away at the preset level, so vtune must travel 0.11 V. The error undershoots to -221 ps at the 23rd comparison while the loop pulls in, comes back to -56 ps at the 48th, dips to -94 ps at the 65th and then approaches its balance point. The run stops at 142 comparisons, once the mean of the last 20 is inside the rule.
 
 The ten cycles' reference lay +131, +2392 and -2481 ppm from 200 MHz at typical, slow and fast, which is the whole deck's frequency error at the settling run's vtune. Part of this is numerical. Trapezoidal integration lowers an LC oscillator's frequency by about (2 pi / N)^2 / 12 at N steps a cycle, which is 0.21% at the 40 steps a cycle of the whole deck. An earlier start at fast read 5.98862 GHz at 50 steps a cycle and 5.98423 GHz at 40 (0.073% apart, against 0.074% from that expression). The rest is the difference between the oscillator bench's load and the whole deck's.
@@ -354,7 +356,7 @@ The deck saves the reference source's node and looks back 3.1 reference periods 
 Bench cost
 ----------
 
-.. list-table:: CPU seconds of the loop bench at 95a1003 and at d2c9fad (schematic)
+.. list-table:: CPU seconds of the loop bench at 95a1003, d2c9fad and ad1a949 (schematic)
    :header-rows: 1
 
    * - Part
@@ -372,6 +374,11 @@ Bench cost
      - 175
      - 161
      - 142
+   * -
+     - ad1a949
+     - 205
+     - 190
+     - 184
    * - settling run (``settling_cpu_s``)
      - 95a1003
      - 129
@@ -382,6 +389,11 @@ Bench cost
      - 123
      - 249
      - 73
+   * -
+     - ad1a949
+     - 114
+     - 257
+     - 96
    * - whole deck (``cycles_cpu_s``)
      - 95a1003
      - 379
@@ -392,6 +404,11 @@ Bench cost
      - 220
      - 181
      - 251
+   * -
+     - ad1a949
+     - 247
+     - 225
+     - 302
    * - whole bench (``cpu_s``)
      - 95a1003
      - 665
@@ -402,8 +419,13 @@ Bench cost
      - 520
      - 592
      - 466
+   * -
+     - ad1a949
+     - 569
+     - 675
+     - 585
 
-The runs of 95a1003 are those of Loop model, Agreement with the settling run, and those of d2c9fad are the runs under Results. Both sets shared the machine with other work (load 5 to 7 on 8 cores), and the same deck's CPU time moved by up to a fifth between them. The block measurements, which did not change, took 156 and 175 s at typical and 175 and 142 s at fast. The three corners took 35.9 core-minutes at 95a1003 and 26.3 at d2c9fad, against the 33 allotted, but only part of that fall comes from the changes below. The bench's time-out is 70 minutes, so that no corner uses more than half of it.
+The runs of 95a1003 are those of Loop model, Agreement with the settling run, and those of d2c9fad are the runs under Results. Both sets shared the machine with other work (load 5 to 7 on 8 cores), and the same deck's CPU time moved by up to a fifth between them. The block measurements, which did not change, took 156 and 175 s at typical and 175 and 142 s at fast. The three corners took 35.9 core-minutes at 95a1003 and 26.3 at d2c9fad, against the 33 allotted, but only part of that fall comes from the changes below. The bench's time-out is 70 minutes, so that no corner uses more than half of it. The runs of ad1a949 differ from d2c9fad only in the servo run's longer train (Loop model, Agreement with the settling run), which adds 18 to 34 s a corner when the two trains run side by side. The three corners took 30.5 core-minutes. The other decks did not change, and the rest of the difference between the two sets is the machine's load, under which the servo run alone took 96, 87 and 86 s at typical, slow and fast.
 
 The whole deck spends its steps as follows, from a paired run of both versions of the deck at typical, side by side on the same machine and from the same settled state (ngspice's own counts, schematic).
 
@@ -531,7 +553,7 @@ Model agreement at typical and fast
   With rudil's drive in the settling deck, the model's response differs from the settling run's by 31.8% of the step at typical and 24.8% at fast (loop bench, commit 129ed29, schematic), where the earlier deck gave 19.9% and 15.9%. The run now settles near its balance point of about +7 ps, and the model runs to a final static error of -38 ps. The model's detector run reads +13.6 fC at zero phase on the first comparison after the detector's release. The open-loop settling deck with rudil's drive reads about -3.2 fC at zero phase once the charge has settled, about eight cycles after the release (Static phase error). The pump bench's +7.5 ps and the full transistor run at typical (Full transistor runs) agree with the settling run. The earlier agreement came from the settling deck's own -35 ps error, which lay close to the model's. The mend belonged to the model's detector measurement, which now drives ref and fb as rudil does (commit 0327829). The loop bench on commit 95a1003 then gave 8.7% at typical and 6.0% at fast, and the model's detector run reads -1.7 and -0.4 fC at zero phase there, settled from the first comparison (Loop model, Agreement with the settling run).
 
 Model agreement at slow
-  The model's response at slow differs from the settling run's by 49% of the step (loop bench, slow, commit 129ed29, schematic). Both start from the same vtune and band and carry the same step, and the run's oscillator is the model's own fitted tuning curve. Both undershoot, the run to -214 ps at the 23rd comparison and the model to -223 ps at the 18th. The transistor detector, pump and filter then bring the error back to -41 ps at the 46th comparison, where the model is still at -138 ps, and the model is at -83 ps when the run stops at the 133rd. The model's pump and detector therefore answer a large phase error during a pull-in of 0.11 V more weakly than the transistors. At typical and fast, where vtune moves by less than 10 mV, the difference is 31.8% and 24.8% (Model agreement at typical and fast). On commit 95a1003 the difference at slow is 40.5%. A detector deck held at 0.42 V through sixteen comparisons at -200 ps shows the pump's charge growing to -83 fC where the model's fitted servo gives -62 fC, and a servo refitted to that train leaves the model at 40.5% (Loop model, Agreement with the settling run). This is not fixed.
+  The model's response at slow differs from the settling run's by 49% of the step (loop bench, slow, commit 129ed29, schematic). Both start from the same vtune and band and carry the same step, and the run's oscillator is the model's own fitted tuning curve. Both undershoot, the run to -214 ps at the 23rd comparison and the model to -223 ps at the 18th. The transistor detector, pump and filter then bring the error back to -41 ps at the 46th comparison, where the model is still at -138 ps, and the model is at -83 ps when the run stops at the 133rd. The model's pump and detector therefore answer a large phase error during a pull-in of 0.11 V more weakly than the transistors. At typical and fast, where vtune moves by less than 10 mV, the difference is 31.8% and 24.8% (Model agreement at typical and fast). On commit 95a1003 the difference at slow is 40.5%. A detector deck held at 0.42 V through sixteen comparisons at -200 ps shows the pump's charge growing to -83 fC where the model's fitted servo gives -62 fC, and a servo refitted to that train leaves the model at 40.5% (Loop model, Agreement with the settling run). The servo fit had taken the detector run's gains, which already hold the servo's sharing, as the pump's currents. With the currents fitted too, on a servo train of twelve comparisons at -250 ps, the loop bench on commit ad1a949 gives 10.0% at slow, 5.5% at typical and 7.4% at fast.
 
 Attempts
 --------
@@ -571,3 +593,7 @@ Attempts
      - servo refitted to sixteen comparisons at -200 ps with vctrl held at 0.42 V
      - the settling run of 95a1003 at slow against the model with the refit
      - 40.5%
+   * - model_agreement (typical, slow, fast)
+     - servo fit solving for the pump's currents too, on a longer servo train
+     - loop bench, commit ad1a949, schematic
+     - 5.5%, 10.0%, 7.4%

@@ -125,6 +125,13 @@ each cycle, and the servo answers over tens of nanoseconds, so the charge of a
 comparison depends on the comparisons before it. The model bench leaves the section
 out, and the loop bench measures it (Block measurements).
 
+With the servo, the pump's currents are up_a and down_a times up_scale and
+down_scale. The detector run's gains come from the first comparisons after the
+release, where rep shares back part of each pulse's charge, so they read low against
+the pump's own currents. The servo equations carry that sharing themselves, and a
+long one-sided train, in which the servo brings rep back to vctrl, then draws nearly
+the pump's own current on each comparison.
+
 Parameters
 ----------
 
@@ -156,7 +163,7 @@ Parameters
      - charge of a comparison at zero phase, with the phase taken at the detector's inputs
      - detector run
    * - pump.servo
-     - replica node capacitance (rep_f, 0.5 pF, the design value), sharing capacitance, servo gain and the fit's misfit
+     - replica node capacitance (rep_f, 0.5 pF, the design value), sharing capacitance, servo gain, the pump's one-sided currents under the servo against the detector run's gains (up_scale, down_scale) and the fit's misfit
      - servo run (loop bench only)
    * - pfd.on_time_s
      - time both detector outputs stay on
@@ -207,8 +214,8 @@ bench.
      - bias, detector and pump, both inputs through sg13g2_buf_2 with 10 fF of wire as in the loop (in the loop bench, driven as in its settling run), comparisons at 0, +100, -100 and -100 ps at the sources
      - on-time, and the charge at zero phase and the pump's gain on either side against the phase at the detector's inputs
    * - servo run (loop bench)
-     - the loop bench's detector run with a train of comparisons at 0, six at -250 ps, three at 0 and three at +250 ps
-     - sharing capacitance and gain of the replica servo
+     - the loop bench's detector run with a train of comparisons at 0, twelve at -250 ps, three at 0 and six at +250 ps
+     - sharing capacitance and gain of the replica servo, and the pump's one-sided currents under it
    * - filter run
      - filter, window comparators, both banks and 30 fF of wire on vtune, AC from 10 kHz to 10 MHz
      - R, C1 and C2 from the admittance
@@ -294,10 +301,12 @@ loop bench the ratio errors of the centre code and its neighbours set the stop.
 
 The servo run repeats the detector run's circuit with a train of comparisons. The
 charge of each comparison, with the phase read at the detector's inputs, is fitted by
-the servo equations of the model (``measure_model.servo_charges``) with the gains and
-the zero-phase charge of the detector run and the design value of 0.5 pF for rep, for
-the sharing capacitance and the servo's gain. With vctrl held the fit cannot tell
-rep's capacitance from the gain, so that one is not fitted. At slow the train showed
+the servo equations of the model (``measure_model.servo_charges``) with the
+zero-phase charge of the detector run and the design value of 0.5 pF for rep, for the
+sharing capacitance, the servo's gain and the pump's up and down currents, which start
+at the detector run's gains. With vctrl held the fit cannot tell rep's capacitance
+from the gain, so that one is not fitted. The fit fails when a current comes out more
+than a factor of two from its gain, and it needs comparisons on both sides. At slow the train showed
 the charge of a -250 ps comparison moving from -70 to -50 and back to -84 fC over ten
 comparisons, and three comparisons at zero phase after it gave -12, -28 and -36 fC
 against +6 fC before the train (held vctrl of 0.45 V, development run on the
@@ -717,7 +726,8 @@ staircases only as far as the centre code and its neighbours need, read the pump
 three control voltages and add the servo run, which alone takes 47 to 77 s. Running
 the detector's four comparisons and the servo train as one deck would save one run's
 start and about 20 s, and a train of nine comparisons about 15 s more. Neither is
-made or checked.
+made or checked. The servo train has since grown to 22 comparisons, which adds 18 to
+34 s (Agreement with the settling run).
 
 .. list-table:: Loop bench block runs, CPU seconds
    :header-rows: 1
@@ -842,6 +852,12 @@ settling run's -38.7 ps. The model as committed at e9869dd settled to -26 ps.
      - 8.7
      - 40.5 (refit 40.5)
      - 6.0
+   * - 5
+     - the servo fit solves for the pump's one-sided currents too, on a train of twelve comparisons at -250 ps, three at 0 and six at +250 ps
+     - loop bench on ad1a949 (model as committed)
+     - 5.5
+     - 10.0
+     - 7.4
 
 The servo runs and detector runs of attempts 2 and 3 are ``bench/model_blocks.py``
 as committed in 26a1fc2, with the fb driver of the detector deck replaced by
@@ -946,6 +962,90 @@ so the row is met at typical and fast and missed at slow there too. The model be
 at typical on d2c9fad (``signoff sim signoff/rudil.toml model --corner typical``,
 schematic) gave 3.66 to 5.49 MHz of bandwidth with 0.95 dB of peaking, 0.447 ps of
 jitter (estimate) and lock in 8.24 us, in 154 CPU-seconds.
+
+The fifth attempt found the fault in the servo's fit rather than in its form. The fit
+took the detector run's gains as the pump's currents and fitted the servo on top of
+them. Those gains come from the first comparisons after the release, where each
+switch that joins vctrl brings back part of the charge that the pulse steered onto
+rep, so they already hold the servo's sharing once and the fitted servo counted it a
+second time. With the pump's down current fitted together with the sharing
+capacitance and the gain, and the up current held at 307 uA near its long-pulse
+value, the sixteen-comparison train of the fourth attempt gave 351 uA, 162 fF and
+2256 A/V/s with 2.1 fC rms of misfit, against 11.7 fC with the current held at
+250 uA. The model with that fit gave 8.3% against the slow settling run of d2c9fad.
+The fit of all four to the servo trains of the loop bench on d2c9fad (six comparisons
+at -250 ps) gave 16.6% at slow, 10.2% at typical and 6.9% at fast against the same
+settling runs. A train of twelve comparisons at -250 ps, three at zero and six at
++250 ps gave 10.0% at slow, 5.5% at typical and 7.4% at fast (development runs of
+that train on the netlists of d2c9fad, schematic, 59 to 80 CPU-s, and the model).
+The servo run now has that train, its fit solves for both currents as well, and the
+model uses them (Replica servo).
+
+The loop bench on commit ad1a949 (``signoff sim signoff/rudil.toml loop --corner
+slow``, then typical and fast, schematic) meets the model agreement row at every
+corner. Its settling runs and ten cycles give the same figures as those of d2c9fad,
+which the change does not touch. The runs were made on the same change applied to
+a8d8da0, and the commits from a8d8da0 to ae74226 change only the divider bench's files,
+the documents and the open items.
+
+.. list-table:: Loop bench on ad1a949, the model against the settling run
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - model_error_pct
+     - 5.5
+     - 10.0
+     - 7.4
+   * - static error, settling run
+     - -4.2 ps
+     - -37.7 ps
+     - -9.3 ps
+   * - static error, model (mean of the last 20 of the run's comparisons, read from the bench's parameters by a development script)
+     - -11.2 ps
+     - -39.4 ps
+     - -14.4 ps
+   * - servo fit, up and down current
+     - 355.9 and 388.0 uA
+     - 344.5 and 387.0 uA
+     - 452.1 and 452.9 uA
+   * - detector run's gains, up and down
+     - 328.9 and 286.0 uA
+     - 287.3 and 250.0 uA
+     - 369.3 and 317.7 uA
+   * - sharing capacitance and servo gain
+     - 225 fF, 5711 A/V/s
+     - 330 fF, 3195 A/V/s
+     - 230 fF, 9339 A/V/s
+   * - fit misfit (rms), d2c9fad and ad1a949
+     - 11.6 and 3.1 fC
+     - 7.3 and 2.2 fC
+     - 15.0 and 4.8 fC
+   * - servo run CPU-s, d2c9fad and ad1a949
+     - 55.5 and 96.1
+     - 48.7 and 86.8
+     - 39.4 and 86.4
+   * - blocks_cpu_s, d2c9fad and ad1a949
+     - 175 and 205
+     - 161 and 190
+     - 142 and 184
+
+At slow the largest difference is now at the 43rd comparison (-64.5 ps in the run
+against -84.5 ps in the model). The servo runs of the table shared the machine with
+other work, and the CPU time of one deck moved by up to half between runs of the same code. The former
+and the present train, run side by side on the netlists of these runs, took 57.5 and
+83.6 s at typical, 46.9 and 80.9 s at slow and 45.9 and 63.7 s at fast (development
+runs, schematic), so the longer train adds 18 to 34 CPU-s a corner, and the fit about
+1 s more, to the loop bench. The fitted sharing capacitance now lies near the 0.4 pF
+of psrc and nsrc (Bias, charge pump, loop filter and window comparators, Charge pump), where the
+former fit gave 79 to 81 fF. The model bench leaves the servo out, so its parameters and its cost do not
+change. Its run at typical on ad1a949 (``signoff sim signoff/rudil.toml model --corner
+typical``, schematic) gave a ``parameters.json`` from which ``model/params.py``
+writes a file identical to the committed ``model/typical.json``, with 3.66 to 5.49
+MHz of bandwidth, 0.95 dB of peaking, 0.447 ps of jitter (estimate) and lock in
+8.24 us, in 255 CPU-seconds.
 
 Planted fault
 -------------
