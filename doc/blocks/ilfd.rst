@@ -756,8 +756,37 @@ Lock-edge check
   code and not only at code 0. At codes 8 and 15 the high edge stays the nearer
   even against the stepped low edge, so their least margins are unchanged.
   Where the low edge is the nearer, as at the slow corner at 105 C
-  (Tracking), a fitted margin can be too large by as much, and that has not
-  been checked.
+  (Tracking), a fitted margin can be too large by as much.
+
+  The same check was then run at the slow corner (ss, 105 C, 1.14 V) on the
+  codes with the least margins there, one code a run (``ILFD_MODE=check
+  ILFD_SIDES=low ILFD_CODES=0 signoff sim signoff/rudil.toml ilfd --corner
+  slow --at temp=105 --at vdd=1.14 -j 1``, schematic, commit ae74226, 590 to
+  608 cpu_s a run).
+
+  .. list-table:: Low edges at the slow corner, 0.6 V (schematic)
+     :header-rows: 1
+
+     * - Code
+       - Fitted
+       - Stepped drive
+     * - 0
+       - -0.48 +- 0.07%
+       - between -0.239 and -0.508%
+     * - 1
+       - -0.44 +- 0.04%
+       - between -0.212 and -0.475%
+     * - 6
+       - -0.67 +- 0.03%
+       - between -0.360 and -0.580%
+
+  Four halvings leave the stepped edge uncertain by 0.11 to 0.13%. At this
+  corner the fitted low edges lie inside the stepped brackets or at their
+  outer end, so the fit's error is smaller here than at slow and -40 C, but
+  the stepped edges allow the low edge to sit up to 0.27% nearer than
+  fitted. With the nominal error of code 0 near -0.06%, the margin at code 0
+  and 0.6 V lies between about 0.18 and 0.45% by the stepped edge, under the
+  0.5% of the margin row either way.
 
 Phase-rate fit, not adopted
   In place of settled windows, a trial bench threw the injection phase off
