@@ -30,18 +30,19 @@ DRIFT_STEP = 100e-12
 DRIFT_CYCLES = 400
 
 
-def measure_parameters(env, cpu, whole=True):
+def measure_parameters(env, cpu, whole=True, servo=None):
     """Every block measured at the corner and fitted into the model's parameters. Without
     whole, only the band that holds 6.0 GHz is ramped, the divider's lock range need cover
     only that band and its neighbours, the pump is read at three control voltages, and the
     detector's replica servo is measured, which is what
-    the loop bench's runs and comparison use."""
+    the loop bench's runs and comparison use. servo asks for the servo with every band."""
+    servo = not whole if servo is None else servo
     low, high, preset = blocks.window_taps(env, cpu)
     table, points, centre, ramped = blocks.tuning_table(env, (low, high), cpu, whole)
     errors, free_points = blocks.ratio_errors(env, table, centre, cpu)
     below, above = blocks.lock_range(env, centre, free_points[centre], cpu, table,
                                      errors if whole else errors[max(centre - 1, 0):centre + 2])
-    if whole:
+    if not servo:
         pump, on_time = blocks.pump_table(env, cpu)
     else:
         pump, on_time = blocks.pump_table(env, cpu, servo=True, levels=blocks.LOOP_PUMP_VCTRL)

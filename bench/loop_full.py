@@ -186,11 +186,12 @@ def search_band(env, preset_v):
 
 
 def model_comparison(env, code, icp, errors, vtune_start):
-    """The model's response from the same start, fitted to block runs at this corner."""
+    """The model's response from the same start, fitted to block runs at this corner,
+    with the pump's replica servo as in the loop bench's comparison."""
     import loop as benches
     from loop_model import Loop
 
-    parameters = benches.measure_parameters(env, [])
+    parameters = benches.measure_parameters(env, [], servo=True)
     return loop_runs.model_error(Loop(parameters, f_ref_hz=F_REF), code, icp, {"errors": errors,
                                                                               "vtune_start": vtune_start})
 

@@ -341,9 +341,11 @@ The full runs below were made on the circuits of commit 95a1003 (pump of 14 unit
 
 At typical the full run locked. The error undershoots to -45 ps about 0.12 us after closing, returns near zero by 0.2 us and then rises slowly to its balance point, with the last 20 comparisons at +2.9 ps within 2.8 ps of each other. Every feedback cycle held 30 VCO cycles and every divider cycle 3, and the model's response differs from the run by 17.5% of the step.
 
-At slow the band search on the oscillator deck picked band 3 (5.9718 GHz at the preset level), where the settling run takes band 2 from the fitted curves, because the oscillator in the whole deck runs about 0.24% faster than the fitted curve at slow. The loop pulls vtune up from 0.573 to 0.711 V, the error grows to +315 ps 50 ns after closing and then falls slowly. After 0.9 us (181 comparisons) the last 20 lie within 8 ps of each other at a mean of +44.1 ps, outside the lock rule's 40 ps, so the run is not locked by the rule. The mean of the 20 before was +51.6 ps. An exponential fitted to the comparisons after 0.3 us (least squares, 2.3 ps rms) has a time constant of 0.39 us and ends at +21.8 ps, so by that fit the mean would enter 39 ps about 1.0 us after closing, which the run did not reach. The divider held its ratio throughout. The model's response differs from the run by 96.7% of the step, because the model settles in about 0.3 us. The slow tail is taken to be the pump's memory during a long one-sided train, the behaviour that leaves the model short of the settling run at slow (Loop model, Agreement with the settling run), because the 28 MHz pull-in gives a long run of pulses of one sign. The full run itself does not separate that cause from others, since its pump nodes were not saved. A pump whose servo drifts less is the mend named there, and it is not made.
+At slow the band search on the oscillator deck picked band 3 (5.9718 GHz at the preset level), where the settling run takes band 2 from the fitted curves, because the oscillator in the whole deck runs about 0.24% faster than the fitted curve at slow. The loop pulls vtune up from 0.573 to 0.711 V, the error grows to +315 ps 50 ns after closing and then falls slowly. After 0.9 us (181 comparisons) the last 20 lie within 8 ps of each other at a mean of +44.1 ps, outside the lock rule's 40 ps, so the run is not locked by the rule. The mean of the 20 before was +51.6 ps. An exponential fitted to the comparisons after 0.3 us (least squares, 2.3 ps rms) has a time constant of 0.39 us and ends at +21.8 ps, so by that fit the mean would enter 39 ps about 1.0 us after closing, which the run did not reach. The divider held its ratio throughout. The model's response differs from the run by 96.7% of the step, and the model settles in about 0.3 us. The slow tail follows the 28 MHz pull-in, a long run of pulses of one sign, in which the pump's charge per comparison grows (Loop model, Agreement with the settling run). The full run itself does not show the cause of the tail, since its pump nodes were not saved.
 
 At fast the full run locked. The band search picked band 10 (5.9845 GHz at the preset level), which lies below 6.0 GHz, so the error first grows to +226 ps while vtune pulls in and then falls to +9.6 ps over the last 20 comparisons, within 3.1 ps of each other, without crossing zero. Every feedback cycle held 30 VCO cycles and every divider cycle 3, and the model's response differs from the run by 48.3% of the step.
+
+The bench's model comparison used the model bench's parameters, which leave the pump's replica servo out. It now asks for the servo as the loop bench's comparison does. The comparison alone was made again from the saved phase errors of these runs (the bench's own ``model_comparison`` with fresh block runs at each corner, called by a script in a run folder, code of the commit that adds the servo to it): 7.5% at typical, 90.5% at slow and 57.4% at fast. The model now meets the agreement row against the full run at typical. At slow and fast the full run starts 28 and 15.5 MHz below 6.0 GHz on the band that its own search found, while the model places that band by the block runs' tuning curves, which the whole deck's VCO exceeds by about 0.24% at slow, so the two pull-ins start from different frequency errors and the comparison mostly measures that difference.
 
 None of the three runs shows a plateau after closing. The earlier full runs, on the 15-unit pump of commit e9869dd, gave nearly the same figures (static error +3.8, +42.6 and +9.8 ps).
 

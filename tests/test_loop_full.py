@@ -51,3 +51,20 @@ def test_closed_deck_saves_what_it_measures_and_sees_three_feedback_rises(monkey
     assert f"stop when time > {hold:.6e}" in text
     assert hold - start >= (rises + 0.05) * loop_full.PERIOD
     assert np.isclose(hold - start, 3.1 * loop_full.PERIOD)
+
+
+# model comparison
+
+def test_model_comparison_fits_the_pump_with_its_servo(monkeypatch):
+    import loop as benches
+
+    asked = {}
+
+    def parameters(env, cpu, whole=True, servo=None):
+        asked.update(whole=whole, servo=servo)
+        raise RuntimeError("stop after the request")
+
+    monkeypatch.setattr(benches, "measure_parameters", parameters)
+    with pytest.raises(RuntimeError):
+        loop_full.model_comparison({}, 3, 1, np.zeros(30), 0.6)
+    assert asked == {"whole": True, "servo": True}
