@@ -12,7 +12,7 @@ Cost of each bench
 ------------------
 
 Each line below is the bench's own ``cpu_s`` summed over its runs in the CI run of
-commit 9109468 (``.ci/run`` on a fresh clone, empty HOME, schematic, one thread a
+commit 4a5a995 (``.ci/run`` on a fresh clone, empty HOME, schematic, one thread a
 ngspice run, 8 cores shared by the benches). The allocation is the architecture's.
 
 .. list-table::
@@ -25,70 +25,77 @@ ngspice run, 8 cores shared by the benches). The allocation is the architecture'
      - Allocation
    * - vco
      - 16 codes at 5 control voltages, 3 corners
-     - 276, 250 and 284 s at typical, slow and fast
-     - 13.5
+     - 217, 191 and 240 s at typical, slow and fast
+     - 10.8
      - 9
    * - ilfd
      - 16 codes at 3 control voltages, each at two known detunings, and a 0.5 us
        slip watch, at 3 corners and the 2 crossings
-     - 2049, 2523 and 2285 s at typical, slow and fast, 2475 and 2007 s at slow
+     - 1977, 2387 and 2147 s at typical, slow and fast, 2364 and 1861 s at slow
        and -40 C and at fast, 105 C and 1.14 V
-     - 189.0
+     - 178.9
      - 24 and 16
    * - pump
      - equilibrium at 3 control voltages, 3 corners, 10 mismatch samples at typical
-     - 90, 78 and 94 s, and 28 to 34 s a sample
-     - 9.6
+     - 92, 86 and 79 s, and 18 to 31 s a sample
+     - 8.5
      - 12
    * - dcc
      - both chopped searches, 10 samples at each of 3 corners
-     - 36 to 57 s a sample
-     - 23.1
+     - 31 to 42 s a sample
+     - 17.5
      - 24
    * - model
      - block runs, noise estimate, model, RTL lock runs in Icarus, 3 corners
-     - 344, 332 and 397 s
-     - 17.9
+     - 297, 282 and 299 s
+     - 14.6
      - 18
    * - loop
-     - block runs, settling run, ten transistor cycles, 3 corners
-     - 836, 1001 and 861 s (blocks 217, 185 and 210 s, settling run 156, 397 and
-       138 s, ten cycles 460, 417 and 511 s)
-     - 45.0
+     - block runs with the servo train, settling run, ten transistor cycles, 3 corners
+     - 731, 878 and 736 s (blocks 208, 167 and 208 s, settling run 161, 376 and
+       127 s, ten cycles 360, 333 and 399 s)
+     - 39.1
      - 33
    * - logic
      - cocotb bench with 17 cases, once
-     - 42 s
-     - 0.7
+     - 27 s
+     - 0.4
      - 3
    * - faults
      - cp_half_sink (model at typical), cp_slow_up_edge (pump at 3 corners),
        band_search_inverted (logic bench), vwin_swapped (polarity test)
-     - the faults check took 382 s of wall time
-     - about 12
+     - the faults check took 261 s of wall time
+     - about 10
      - 18
    * - tests
      - ``make test``
-     - about 20 s
-     - 0.4
+     - 12 s
+     - 0.2
      -
 
-The benches add up to 298.7 core-minutes, and ``.ci/run`` printed 313.1
-core-minutes and 61 minutes for the whole run, which ended in SIGNOFF OPEN with the
-faults check at 4 of 4. The budget of 200 is not met,
-and the divider bench alone takes 189 of the total. The run ends within its 120
-minutes on this build machine (8 cores), because the longest single run (the
-divider at slow, about 42 minutes) sets its length. On a machine with two cores it
-would not.
+The benches add up to 269.9 core-minutes, and ``.ci/run`` printed 280.0
+core-minutes and 54 minutes for the whole run, which ended in SIGNOFF OPEN with the
+spec check at 24 of 28 (the three flow rows and the margin row, all open items) and
+the faults check at 4 of 4. The budget of 200 is not met, and the divider bench
+alone takes 179 of the total. The run ends within its 120 minutes on this build
+machine (8 cores), because the longest single run (the divider at slow, about 40
+minutes) sets its length. On a machine with two cores it would not.
+
+The CI run of commit 9109468 had printed 313.1 core-minutes and 61 minutes, with
+the divider bench at 189.0 and the loop bench at 45.0.
 
 Since the CI run of commit eec2127 (478.6 core-minutes) three benches were made
 cheaper. In the run of 9109468 the divider bench kept only the bias block's output
 branches and held their gates with voltage sources at the block's own operating
-point, which saved about a quarter and moved the margin by under 0.01% (Divide-by-3
-injection-locked divider, Cost of a shorter bench). That variant was dropped after
-the run, because an ideal source then stands inside the bias block, so the divider
-bench is back near 250 core-minutes (its runs of commit eec2127) and the whole CI
-near 370. The loop bench's settling deck drives the detector as rudil does, so the settling
+point, which moved the margin by under 0.01% (Divide-by-3 injection-locked divider,
+Cost of a shorter bench). That variant was dropped after the run, because an ideal
+source then stands inside the bias block. With the whole bias block again the
+divider bench took 178.9 core-minutes in the run of 4a5a995, against 189.0 with the
+cut in that of 9109468, so the saving of about a quarter that single runs had shown
+did not appear in CI. A 20 ns run of the locked deck at slow (code 0, commit 95a1003,
+ngspice ``rusage``, three runs side by side) took 21.6 CPU-seconds, 20.5 with ideal
+sources in place of the bias block and 19.7 without the buffer load, so the bias
+block costs about 5% of a step and the buffer 9%. The loop bench's settling deck drives the detector as rudil does, so the settling
 run at slow stops after 142 comparisons in place of 363, and the ten transistor
 cycles run from one start (Closed loop, Bench cost). The model bench surveys seven
 codes and fits the rest by bit, and the loop bench ramps only the band that it uses

@@ -121,7 +121,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The full transistor loop took 62 to 70 core-minutes a corner, and a fresh-clone CI took about 480 core-minutes and failed on its time-outs.
      - CI cannot land
      - The two-run method for the loop rows, the full run as ``make loop-full``, and a budget of 200 core-minutes that .ci/run prints.
-     - The core-minutes that .ci/run prints, and each bench's timed cost (CI cost). The CI run of 9109468 used 313.1 core-minutes, so the budget is not met yet.
+     - The core-minutes that .ci/run prints, and each bench's timed cost (CI cost). The CI run of 4a5a995 used 280.0 core-minutes, so the budget is not met yet.
    * - 23
      - A divider just past its lock edge slips once every 100 to 200 ns, so a window of 5 to 20 ns passes it.
      - divider_lock and the crossing rows can pass a slipping divider

@@ -13,7 +13,7 @@ Rudil is a 6.0 GHz integer-N clock generator on IHP SG13G2 at 1.2 V for the cloc
 
 ## Results
 
-Every figure below comes from ngspice 45 in the CI run of commit 9109468 (`signoff run signoff/rudil.toml` from `.ci/run` on a fresh clone), on the bench named, at the corner named (typical: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 105 C, wcs passives; fast: ff, 1.26 V, -40 C, bcs passives), on the schematic netlists. Rows marked (model) come from the edge-by-edge loop model that the model bench fits to block runs at the same corner. Nothing comes from a layout yet. In that run the divider bench held the bias block's inner gates with voltage sources, and the loop bench drove the model's detector run through a smaller feedback buffer than its settling run; both were changed after it (commit 0327829), and the figures of those two benches have not been remade since. `signoff/pending` lists every row that is not met and every part that is not built.
+Every figure below comes from ngspice 45 in the CI run of commit 4a5a995 (`signoff run signoff/rudil.toml` from `.ci/run` on a fresh clone), on the bench named, at the corner named (typical: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 105 C, wcs passives; fast: ff, 1.26 V, -40 C, bcs passives), on the schematic netlists. Rows marked (model) come from the edge-by-edge loop model that the model bench fits to block runs at the same corner. Nothing comes from a layout yet. `signoff/pending` lists every row that is not met and every part that is not built.
 
 | Specification row | Limit | Figure | Run |
 |---|---|---|---|
@@ -31,7 +31,7 @@ Every figure below comes from ngspice 45 in the CI run of commit 9109468 (`signo
 | Integrated jitter, 10 kHz to 100 MHz (model estimate) | at most 1.5 ps | 0.45 / 0.47 / 0.54 ps | `model`, typical / slow / fast |
 | Lock time from reset release (model and RTL) | at most 15 us | 8.24 / 8.24 / 8.24 us | `model`, typical / slow / fast |
 | Closed loop locks on transistors (two-run method) | locked | 1 / 1 / 1 | `loop`, typical / slow / fast (settling run with a behavioural oscillator, then ten cycles of the whole transistor deck) |
-| Model against the settling run | at most 20% | 31.8 / 42.3 / 24.7% (unmet) | `loop`, typical / slow / fast |
+| Model against the settling run | at most 20% | 5.5 / 10.0 / 7.4% | `loop`, typical / slow / fast |
 | Power in lock | at most 36 mW | 15.0 mW | `loop`, typical (ten transistor cycles) |
 | Logic bench | no failure | 0 failures in 17 cases, 0 unknown output bits | `logic` |
 
