@@ -435,6 +435,7 @@ def check(env, codes):
     """Lock edges found by drive trials, beside the fitted edges at the same
     code and control voltage: the high edge by stepping the VCO's vtune with
     the divider's held, the low edge along low_setting's path."""
+    vdd = float(env["SIGNOFF_VDD"])
     total = 0.0
     for code in codes:
         results, steps_used, cpu = measure_codes(env, [code])
@@ -458,11 +459,11 @@ def check(env, codes):
                 fit_edge = fitted["centre"] + sign * fitted["half"]
                 inside = CHECK_VTUNE + (nominal - (fit_edge - sign * CHECK_BRACKET)) / gain
                 outside = CHECK_VTUNE + (nominal - (fit_edge + sign * CHECK_BRACKET)) / gain
-            inside, outside = (round(min(1.2, max(0.0, v)), 4) for v in (inside, outside))
+            inside, outside = (round(min(vdd, max(0.0, v)), 4) for v in (inside, outside))
             if side == "low" and fitted["fit"] is not None:
-                # Above 0.6 V the VCO tunes by about 1%, short of the low edge, so
+                # above 0.6 v the vco tunes by about 1%, short of the low edge, so
                 # the low side first lowers the divider's vtune and then raises
-                # the VCO's, from the nominal setting on.
+                # the vco's, from the nominal setting on
                 by_path = lambda fraction: low_trial(env, code, fraction, step, f_free)
                 e_in, e_out, cpu = edge_by_drive(by_path, 0.0, 1.0, CHECK_LOW_ROUNDS)
                 total += cpu

@@ -84,6 +84,13 @@ minutes) sets its length. On a machine with two cores it would not.
 The CI run of commit 9109468 had printed 313.1 core-minutes and 61 minutes, with
 the divider bench at 189.0 and the loop bench at 45.0.
 
+``.ci/run`` on a fresh clone of commit 35fa26a, which differs from 4a5a995 only in
+the README, documents and open items, printed 212.9 core-minutes and 43 minutes with
+the same figures and verdicts (divider bench 135.9, loop 27.9, dcc 12.9, model 11.5,
+vco 8.5, pump 7.3, logic 0.4). The same benches thus cost about a quarter less in
+one run than in the other, so the machine's load moves these figures by that much.
+At 212.9 a machine with two cores would need at least 107 minutes.
+
 Since the CI run of commit eec2127 (478.6 core-minutes) three benches were made
 cheaper. In the run of 9109468 the divider bench kept only the bias block's output
 branches and held their gates with voltage sources at the block's own operating
