@@ -1,10 +1,12 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 CORNERS ?= typical,slow,fast
 JOBS ?= 1
 
-.PHONY: all requirements test signoff sim plots corners loop-full ilfd-check model-params clean
+.PHONY: all requirements test gds signoff sim plots corners loop-full ilfd-check model-params clean
 
 all: test
 
@@ -14,7 +16,14 @@ requirements:
 test: requirements
 	$(PYTHON) -m pytest -q tests
 
-signoff: requirements
+# layouts, built from their scripts and never committed
+gds: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) $< $@
+
+signoff: requirements gds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
