@@ -4,33 +4,36 @@ Duty-cycle corrector and duty comparator
 Design
 ------
 
-The corrector ``dcc`` takes the 2.0 GHz CMOS clock from the CML-to-CMOS
-buffer and drives clk_out, the root of the PHY's clock tree (a
-``sg13g2_buf_16`` and 50 fF of wire). Its duty is set by one trim stage, an
-inverter built from 63 units of binary-weighted legs and a fixed pair. Each
-leg is a stacked switch and input device, and each trim bit moves its leg
-from the pull-up to the pull-down side: a set bit turns on the NMOS leg and
-turns off the PMOS leg of the same weight. A stronger pull-down makes the
-trim node fall earlier and rise later, and three inversions later the output
-is high for longer. A higher code therefore raises the duty of ``out``, and
-no complement of the trim bits is needed.
-
-The chain is an input inverter, a buffer that gives the legs sharp edges,
-the trim stage, a restoring inverter, a NAND with ``en`` and the output
-driver. ``out`` is the inverse of ``in``. ``outb`` comes from a small NAND
-on the restoring inverter and leads ``out`` by one gate. With ``en`` low,
+The corrector ``dcc`` takes the 2.0 GHz CMOS clock from the CML-to-CMOS buffer
+and drives clk_out, the root of the PHY's clock tree (a ``sg13g2_buf_16`` and
+50 fF of wire). The chain is an input inverter, an edge buffer that gives the
+trim legs sharp edges, the trim stage, a restoring inverter, a NAND with en and
+the output driver, so ``out`` is the inverse of ``in``. ``outb`` comes from a
+small NAND on the restoring inverter and leads ``out`` by one gate. With en low,
 ``out`` is parked low and ``outb`` high.
+
+The trim stage is an inverter of a fixed pair and 63 units of binary-weighted
+legs. Each leg is a switch in series with an input device, and each trim bit
+moves its weight from the pull-up side to the pull-down side. A stronger
+pull-down makes the trim node fall earlier and rise later, and three inversions
+later the output is high for longer, so a higher code raises the duty of
+``out`` and no complement of the trim bits is needed.
 
 The comparator ``dcomp`` averages clk_out in two rppd and cap_cmim sections
 (5 kOhm and 0.5 pF each) and compares the result with a half-supply divider
-behind an identical network. A pair of transmission-gate swaps, a StrongARM
-latch clocked by the 100 MHz logic clock, inverters that isolate the latch
-outputs and a NOR set-reset latch follow. The output is taken from the latch
-side that ``chop`` selects, so ``hi`` keeps its sense in both chop phases.
-Switching ``chop`` reverses the comparator's offset in code terms, and the
-logic runs a full 6-bit search in each phase and takes the mean.
+behind an identical network. Transmission-gate swaps, a StrongARM latch clocked
+by the 100 MHz logic clock, inverters that isolate the latch outputs and a NOR
+set-reset latch follow. The output is taken from the latch side that ``chop``
+selects, so ``hi`` keeps its sense in both chop phases while the comparator's
+offset changes sign in code terms. The comparator makes the mean level of
+clk_out equal to the divider's. Unequal rise and fall shapes put the duty at
+mid-rail 0.07% (fast) to 0.38% (slow) above the mean level, so the divider is
+aimed at 49.75% of the supply.
 
-.. list-table:: Ports
+Ports
+-----
+
+.. list-table::
    :header-rows: 1
 
    * - Cell
@@ -41,7 +44,7 @@ logic runs a full 6-bit search in each phase and takes the mean.
      - 2.0 GHz CMOS clock from c2c out, 5.9 fF
    * - dcc
      - out
-     - clk_out, inverse of in, into sg13g2_buf_16 and 50 fF of wire and dcomp clk
+     - clk_out, inverse of in, into sg13g2_buf_16, 50 fF of wire and dcomp clk
    * - dcc
      - outb
      - complement of out, light load only
@@ -62,18 +65,17 @@ logic runs a full 6-bit search in each phase and takes the mean.
      - static logic input, swaps the inputs and the output together
    * - dcomp
      - hi
-     - high when the duty of clk is above 50%, in both chop phases, sampled on the rising edge of ck (see below)
+     - high when the duty of clk is above 50%, in both chop phases
 
 ``hi`` holds each decision from the end of the evaluation to the next rising
-edge of ck. Near the threshold both StrongARM outputs first fall together.
-Both buffers then rise, the set-reset latch briefly clears both sides, and
-``hi`` can pulse for up to a nanosecond after the edge. The decision is
-complete within 3 ns of the edge (bench dcc, slow corner). The logic
-therefore samples ``hi`` on the rising edge of ck, which takes the previous
-decision.
+edge of ck. Near the threshold both StrongARM outputs first fall together, the
+set-reset latch briefly clears both sides, and ``hi`` can pulse for up to a
+nanosecond after the edge. The decision is complete within 3 ns of the edge
+(bench dcc, slow), so the logic samples ``hi`` on the rising edge of ck, which
+takes the previous decision.
 
-Sizes
------
+Devices
+-------
 
 .. list-table:: Devices of dcc
    :header-rows: 1
@@ -82,14 +84,14 @@ Sizes
      - Size
      - Reason
    * - input inverter
-     - 1u and 2u
+     - NMOS 1u, PMOS 2u
      - light load on the c2c output
    * - edge buffer
-     - 5u and 10u
-     - the trim stage's range at the slow corner grows fast with input slew
+     - NMOS 5u, PMOS 10u
+     - the trim stage's range at slow grows fast with input slew
    * - legs of weight 2^k
      - NMOS 0.15u x 2^k, PMOS 0.3u x 2^k, switches four times wider
-     - minimum units for the finest step, switches wide so the input device sets the leg current
+     - minimum units for the finest step, wide switches so that the input device sets the leg current
    * - unit legs
      - l=0.2u
      - a minimum-width leg at l=0.13u drives more than half of the 2-unit leg
@@ -99,8 +101,11 @@ Sizes
    * - restoring inverter
      - NMOS 0.7u, PMOS 1u
      - weak NMOS centres the untrimmed duty near code 32
+   * - enable NAND
+     - stacked NMOS 2u, PMOS 2u
+     - drives the output stage
    * - output driver
-     - 6u and 12u
+     - NMOS 6u, PMOS 12u
      - fast edges, since the comparator regulates the mean level of out
 
 .. list-table:: Devices of dcomp
@@ -111,10 +116,10 @@ Sizes
      - Reason
    * - averaging sections
      - rppd w=1u l=19u, cap_cmim 18u x 18u, twice
-     - under 1 mV of 2 GHz ripple at the comparator, slow time constant near 7 ns
-   * - divider
-     - rppd w=1u l=38.4u over w=1u l=38u, 60 uA
-     - Thevenin resistance like the clock side, top 1% long (see below)
+     - under 1 mV of 2 GHz ripple at the comparator
+   * - half-supply divider
+     - rppd w=1u l=38.4u over w=1u l=38u, 60 uA, then the clock side's network
+     - Thevenin resistance like the clock side, top 1% long
    * - input swaps
      - NMOS 1u, PMOS 2u
      - low resistance, since their mismatch turns kickback into an offset that changes with chop
@@ -122,73 +127,64 @@ Sizes
      - cap_cmim 8u x 8u on each latch input
      - hold the gates while the pair kicks back
    * - input pair
-     - 4u, l=0.5u
-     - about 3 mV sigma and enough gain over the latch's offset
+     - w=4u l=0.5u ng=2
+     - about 3 mV sigma and gain over the latch's offset
    * - latch devices
-     - 1u, l=0.5u
+     - w=1u l=0.5u
      - long for matching, since regeneration has nanoseconds
-
-The comparator makes the mean level of clk_out equal to the divider's.
-Unequal rise and fall shapes put the duty at mid-rail 0.07% (fast) to 0.38%
-(slow) above the mean level with the 6u and 12u driver, so the divider is
-aimed at 49.75% of the supply.
+   * - isolating inverters
+     - NMOS 0.3u, PMOS 0.6u
+     - equal load on both StrongARM outputs
 
 Trim search
 -----------
 
 The logic runs a 6-bit successive approximation in each chop phase. The code
 starts at 0 and, from bit 5 down, the bit is set for a trial and kept when
-``hi`` reads low. Chop 0 runs first, then chop 1, and the final code is the
-mean of the two rounded up, (code0 + code1 + 1) / 2. The two polarities that
-the logic relies on are part of the interface: ``hi`` = 1 means the duty of
-clk_out is above 50% in both chop phases, and a higher trim code raises the
-duty.
+``hi`` reads low. Chop 0 runs first, then chop 1, and the final code is the mean
+of the two rounded up, (code0 + code1 + 1) / 2. The polarities are part of the
+analog-to-logic interface: ``hi`` = 1 means the duty of clk_out is above 50% in
+both chop phases, and a higher trim code raises the duty.
 
 Bench
 -----
 
-Bench ``dcc`` drives c2c from a 2.0 GHz sine of 0.8 V peak differential through
-50 Ohm a side. ``out`` drives a sg13g2_buf_16 with 100 fF on its output, 50 fF
-of wire and the comparator, and the c2c complement drives a sg13g2_inv_2 for the
-feedback divider. The logic clock reaches ``dcomp`` through a sg13g2_inv_1. The
-trim and chop inputs come from DC sources through 1 kOhm, because they change
-only between runs.
+Bench ``dcc`` (bench/dcc.py) drives c2c from a 2.0 GHz sine of 0.8 V peak
+differential through 50 Ohm a side. ``out`` drives a sg13g2_buf_16 with 100 fF
+on its output, 50 fF of wire and the comparator, and the c2c complement drives a
+sg13g2_inv_2 for the feedback divider. The logic clock reaches ``dcomp`` through
+a sg13g2_inv_1, and the trim and chop inputs come from DC sources through
+1 kOhm.
 
 The averaging network settles with a time constant near 7 ns, so a search that
 waits for it needs about 600 ns of simulated time. The bench instead takes each
-decision from a short run in one ngspice session, in these steps:
+decision from a short run in one ngspice session.
 
 #. When the comparator has decided, the code (and chop) changes and the chain
    runs on for one to one and a half cycles.
-#. The next run starts from every node of that state. The clock-side
-   averaging nodes are moved to the expected mean of clk_out at the new code
-   and keep their ripple, and the half-supply network is set to its operating
-   point.
+#. The next run starts from every node of that state. The clock-side averaging
+   nodes are moved to the expected mean of clk_out at the new code and keep
+   their ripple, and the half-supply network is set to its operating point.
 #. After two cycles the mean of clk_out over the second cycle is taken as the
    settled level at that code, and the logic clock rises.
-#. ``hi`` is read once the StrongARM outputs, their buffers, the set-reset
-   latch and the output swap all agree, which takes up to 3 ns.
+#. ``hi`` is read once the StrongARM outputs, their buffers, the set-reset latch
+   and the output swap all agree, which takes up to 3 ns.
 
-A decision stands when the mean of the averaging node (``xdcomp.avg``) over the
-cycle before the edge lies within 0.5 mV of the settled level. It also stands
-when the node was off the level in the direction that works against the
-answer (low with ``hi`` = 1, or high with ``hi`` = 0), because the settled
-input would give the same answer. Otherwise the run is repeated, pre-charged
-to the measured level. The first guess at a new code is interpolated from the
-levels already measured. Every run starts at the trough of tankp, where a
-restart disturbs the chain least, and the first cycle after a restart is never
-used. A sample keeps its mismatch across the restarts, and the bench checks
-this by comparing the operating points of its two ngspice sessions.
+A decision stands when the mean of the averaging node over the cycle before the
+edge lies within 0.5 mV of the settled level, or when the node was off the level
+in the direction that works against the answer. Otherwise the run is repeated,
+pre-charged to the measured level. Every run starts at the trough of the tank
+drive, where a restart disturbs the chain least, and the first cycle after a
+restart is never used. A sample keeps its mismatch across the restarts, which
+the bench checks by comparing the operating points of its two ngspice sessions.
 
-Known answers check both polarities in every run. In each chop phase, ``hi``
-must give the right side of 50% for every decision whose duty lies more than
-2% from 50%, and there must be at least one such decision on each side. The
-search's own decisions count, and codes 0 and 63 are run after the searches
-for any side still missing. They start halfway from the half-supply level to
-the expected level, so that their first run stands. A higher code must give a
-higher duty for every pair of decisions 16 codes or more apart. The 2% margin
-is about eight times the comparator's offset sigma. A wrong sign ends the
-bench with a non-zero exit.
+Known answers check both polarities in every run. In each chop phase ``hi`` must
+give the right side of 50% for every decision whose duty lies more than 2% from
+50% (about eight times the comparator's offset sigma), with at least one such
+decision on each side, and codes 0 and 63 are run after the searches for any
+side still missing. A higher code must give a higher duty for every pair of
+decisions 16 codes or more apart. A wrong sign ends the bench with a non-zero
+exit.
 
 .. list-table:: Figures printed by bench dcc
    :header-rows: 1
@@ -212,13 +208,19 @@ bench with a non-zero exit.
    * - cpu_s
      - CPU time of the bench and its ngspice sessions
 
-Measured figures
-----------------
+``python3 bench/dcc.py reference`` runs the same two searches in one continuous
+transient, each code held for four logic clock edges, for comparison with the
+bench. It runs outside CI.
 
-Bench ``dcc`` was run through ``signoff sim`` on the schematic with the row's
-ten mismatch samples at each corner (seeds 1 to 10), after the c2c footers
-went in. Ranges cover the ten samples. Every sample meets the specification's
-50 ± 1.5% after trim.
+Results
+-------
+
+Schematic, bench ``dcc`` (``signoff sim signoff/rudil.toml dcc``) with the row's
+ten mismatch samples at each corner (seeds 1 to 10), on the circuits and bench
+of commit 043f4f6, which the present ones equal. Ranges cover the ten samples.
+Every sample meets the specification's 50 ± 1.5% after trim, and the CI run of
+4a5a995 gave the same range over the three corners (49.50 to 50.13%). The crossed corners
+are in Crossed corners.
 
 .. list-table:: Bench dcc, schematic, ten mismatch samples a corner
    :header-rows: 1
@@ -231,7 +233,7 @@ went in. Ranges cover the ten samples. Every sample meets the specification's
      - 49.84 to 50.13
      - 49.50 to 50.12
      - 49.68 to 50.00
-   * - duty_tree_pct (buf_16 output)
+   * - duty_tree_pct
      - 50.79 to 51.47
      - 50.72 to 52.11
      - 50.28 to 50.83
@@ -239,7 +241,7 @@ went in. Ranges cover the ten samples. Every sample meets the specification's
      - 26 to 50
      - 35 to 55
      - 25 to 50
-   * - chop 0 minus chop 1 code, widest
+   * - widest difference of the chop codes
      - 10
      - 6
      - 15
@@ -271,7 +273,7 @@ went in. Ranges cover the ten samples. Every sample meets the specification's
      - 2 to 6
      - 1 to 8
      - 2 to 5
-   * - evaluation_ns, longest in the run
+   * - evaluation_ns, longest
      - 1.25 to 1.75
      - 1.75 to 3.00
      - 1.00 to 1.25
@@ -279,132 +281,58 @@ went in. Ranges cover the ten samples. Every sample meets the specification's
      - 35 to 68
      - 31 to 54
      - 28 to 41
-   * - CPU time of the ten runs
-     - 8.8 minutes
-     - 6.8 minutes
-     - 5.5 minutes
 
-The 30 runs took 21.1 core minutes, against 24 in the CI budget. The time
-of a run depends strongly on the load of the machine, which carried five to
-seven other simulations throughout. The bench it replaces took 322 and 329 CPU
-seconds a sample (two typical samples) on the same machine during this work.
+The continuous run was made on the first three samples of each corner with the
+header and netlist that signoff wrote for them. The final codes agree in six of
+the nine samples and differ by one code in the other three, all at fast, where a
+code is 0.13% of duty, and the duty after trim differs by at most 0.14%. The
+bench's cost in CI is in CI cost.
 
-Bench ``dcc`` was also run at the crossings of the ranges, two mismatch
-samples each (schematic, seeds 1 and 2). The slow corner at -40 C gave
-49.83% to 49.99% with codes 36 and 44, and the fast corner at 105 C and
-1.14 V gave 49.58% to 49.84% with codes 33 and 41.
+Limits
+------
 
-Comparison with a continuous run
---------------------------------
+The comparator regulates clk_out, the input of the tree's sg13g2_buf_16, so the
+duty at the buffer's output (duty_tree_pct) is not corrected and lies at 50.28
+to 52.11% over the corners. The bench leaves out the comparator's kickback from the edges before
+each decision, which the continuous run carries. In a scratch run held at code 30
+(typical, one mismatch sample, first-cut c2c) ten edges raised the averaging
+node by 2.9 mV and the half-supply node by 3.6 mV, and the difference is about a
+third of a code.
 
-``python3 bench/dcc.py reference`` runs the same two searches in one continuous
-transient, with the logic clock free-running at 100 MHz and each code held for
-40 ns (four clock edges), which is how the bench worked before. It was run by
-hand on the first three samples of each corner, with the header and netlist
-that signoff wrote for those samples.
-
-.. list-table:: Codes and duty, bench dcc against the continuous run (schematic, same samples)
-   :header-rows: 1
-
-   * - Corner and sample
-     - bench codes (chop 0, chop 1, final)
-     - continuous codes
-     - bench duty_pct
-     - continuous duty_pct
-   * - typical 1
-     - 36, 41, 39
-     - 36, 41, 39
-     - 50.07
-     - 50.08
-   * - typical 2
-     - 29, 30, 30
-     - 29, 30, 30
-     - 50.07
-     - 50.07
-   * - typical 3
-     - 39, 34, 37
-     - 39, 35, 37
-     - 50.13
-     - 50.13
-   * - slow 1
-     - 45, 47, 46
-     - 44, 47, 46
-     - 49.98
-     - 49.98
-   * - slow 2
-     - 38, 39, 39
-     - 38, 39, 39
-     - 49.99
-     - 49.99
-   * - slow 3
-     - 46, 43, 45
-     - 46, 43, 45
-     - 50.02
-     - 50.03
-   * - fast 1
-     - 34, 41, 38
-     - 34, 40, 37
-     - 49.89
-     - 49.79
-   * - fast 2
-     - 27, 29, 28
-     - 27, 31, 29
-     - 49.73
-     - 49.87
-   * - fast 3
-     - 40, 33, 37
-     - 39, 32, 36
-     - 50.00
-     - 49.88
-
-The final codes agree in six of the nine samples and differ by one code in
-the other three, all at the fast corner, where a code is 0.13% of duty. The
-duty after trim differs by at most 0.14%. The continuous run carries the
-comparator's kickback from the edges before each decision, which the bench
-leaves out. In a scratch run held at code 30 (typical, one mismatch sample,
-first-cut c2c) ten edges raised the averaging node by 2.9 mV and the
-half-supply node by 3.6 mV, and the difference of 0.7 mV is about a third of
-a code there. A
-continuous run took 239 to 341 CPU seconds a sample.
-
-Design failures
----------------
+Design notes
+------------
 
 Bench cost
-   The first bench ran both searches in one transient of 605 ns, 40 ns a
-   decision, and took 2.3 to 3.7 CPU minutes a sample in CI (128 core
-   minutes for the row's 30 runs). Each decision now comes from a short
-   restarted run with the averaging nodes pre-charged.
+   The first bench ran both searches in one transient of 605 ns and took 2.3
+   to 3.7 CPU-minutes a sample in CI (128 core-minutes for the row's 30 runs).
+   Each decision now comes from a short restarted run with the averaging nodes
+   pre-charged.
 
 Early read of the comparator
-   A read that checked only the StrongARM buffers and the latch could take
-   the moment when one buffer had risen and the other not yet for a
-   decision, and near the threshold the other side then won. The bench now
-   also requires the StrongARM outputs to be fully apart, and each stage to
-   agree with the one before it.
-
+   A read that checked only the StrongARM buffers and the latch could take the
+   moment when one buffer had risen and the other not yet for a decision. The
+   bench now also requires the StrongARM outputs to be fully apart and each
+   stage to agree with the one before it.
 
 Slow trim stage
-   The first trim stage had minimum-width legs and a small input inverter.
-   Its range at the slow corner was four to five times that at fast, so a
-   step small enough at slow left no range at fast. Sharper input edges,
-   switches four times the leg width and a balanced pair of fixed legs
-   brought the ratio near 2.5.
+   With minimum-width legs and a small input inverter the trim range at slow
+   was four to five times that at fast, so a step small enough at slow left no
+   range at fast. Sharper input edges, switches four times the leg width and a
+   balanced pair of fixed legs brought the ratio near 2.5.
 
 Comparator memory
-   The StrongARM outputs drove the set-reset NAND gates directly, and the
-   gate load that depends on the latch state biased the next decision by
-   more than 6 mV, so the comparator kept its first answer. Inverters now
-   isolate the latch from the StrongARM.
+   The StrongARM outputs drove the set-reset NAND gates directly, and the gate
+   load that depends on the latch state biased the next decision by more than
+   6 mV. Inverters now isolate the latch from the StrongARM.
 
 Offset that changes with chop
    With 0.5u switches, no capacitance at the latch inputs and a short latch,
-   the offset was about 12 mV in one chop phase and -3 mV in the other, so
-   the mean of the codes kept 0.6% of error. Wider switches, 0.1 pF at each
-   latch input and longer input and latch devices brought both phases within
-   about 1 mV of each other.
+   the offset was about 12 mV in one chop phase and -3 mV in the other, so the
+   mean of the codes kept 0.6% of error. Wider switches, 0.1 pF at each latch
+   input and longer input and latch devices brought both phases within about
+   1 mV of each other.
 
 Mean level against mid-rail duty
    With a 3u and 6u driver the duty at mid-rail was 0.6% above the duty that
-   the average sees. The driver was doubled, which halved the difference,
-   and the divider was aimed 0.25% low for the rest.
+   the average sees. The driver was doubled, which halved the difference, and
+   the divider was aimed 0.25% low for the rest.
