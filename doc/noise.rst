@@ -147,90 +147,14 @@ Figures
 Results
 -------
 
-The figures below are model estimates from ``.noise`` and simulated sensitivities on schematic netlists, not simulated random jitter. Each corner's run is a command bench that runs the model bench's own block measurements (VCO tuning table, divider ratio error and lock range, pump table with the detector's on-time, filter) at that corner and then ``noise.jitter``. The model bench's divider delay and lock-time runs were left out, because they do not enter the estimate. At slow the model bench's tuning table stops because code 8 reads above code 7 at 0.6 V (5.93 against 5.73 GHz). That check was left out of the slow run, whose locked band is code 2 and whose ramped codes are 0 and 2 to 5. At typical the model bench itself (``signoff sim signoff/rudil.toml model --corner typical``) printed the same figures to the last digit, with jitter_cpu_s = 123 s.
+The figures below are model estimates from ``.noise`` and simulated
+sensitivities on schematic netlists, not simulated random jitter. They come from
+the model bench of commit 26a1fc2 on the netlists of e9869dd (``signoff sim
+signoff/rudil.toml model --corner C -j 1``, one run a corner), whose block
+measurements feed the estimate. The CI run of 4a5a995 printed jitter_ps of 0.45,
+0.47 and 0.54 ps at typical, slow and fast.
 
-.. list-table:: Estimated jitter of the 2.0 GHz clock, 10 kHz to 100 MHz, rms (ps)
-   :header-rows: 1
-
-   * - Source
-     - typical
-     - slow
-     - fast
-   * - VCO
-     - 0.183
-     - 0.195
-     - 0.161
-   * - Divider (ILFD)
-     - 0.080
-     - 0.079
-     - 0.157
-   * - Pump
-     - 0.104
-     - 0.134
-     - 0.080
-   * - Filter
-     - 0.054
-     - 0.064
-     - 0.043
-   * - Detector
-     - 0.194
-     - 0.301
-     - 0.122
-   * - Dividers
-     - 0.107
-     - 0.158
-     - 0.068
-   * - Output
-     - 0.113
-     - 0.164
-     - 0.065
-   * - Total (jitter_ps)
-     - 0.340
-     - 0.457
-     - 0.287
-   * - With the reference profile
-     - 0.352
-     - 0.465
-     - 0.301
-
-.. list-table:: Operating points and checks of the same runs
-   :header-rows: 1
-
-   * - Quantity
-     - typical
-     - slow
-     - fast
-   * - Band at 6.0 GHz
-     - 6
-     - 2
-     - 10
-   * - Free-running VCO at 1 MHz
-     - -103.2 dBc/Hz
-     - -103.8 dBc/Hz
-     - -104.4 dBc/Hz
-   * - Divider lock corner
-     - 59.6 MHz
-     - 37.6 MHz
-     - 34.1 MHz
-   * - Sensitivity misfit, VCO and divider
-     - 4.3%, 1.7%
-     - 3.6%, 2.7%
-     - 3.6%, 1.5%
-   * - Edge nodes traced
-     - 51
-     - 51
-     - 48
-
-The worst corner is slow, at 0.457 ps against the specification's 1.5 ps and its stretch of 1.1 ps. The total stays inside the architecture's budget of 0.5 ps at every corner, but three of its lines are missed at some corner: the VCO (0.16 to 0.20 ps against 0.1 ps), the divider at fast (0.157 ps against 0.1 ps) and the pump, detector and filter together at slow (0.34 ps against 0.3 ps). The detector and the dividers set the noise inside the loop's bandwidth with the flicker of their edges, and the VCO and the divider set it from the bandwidth up to a few tens of MHz.
-
-The model bench with its shortened measurements (commit 26a1fc2 on the netlists of
-e9869dd, ``signoff sim signoff/rudil.toml model --corner C -j 1``, schematic) gives
-the figures below. Its lock-range staircases stop once they cover the detunings that
-the tuning tables reach, so the divider's lock range is a lower bound and its lock
-corner comes out lower, which raises the divider's share. The worst corner is then
-fast, at 0.534 ps against the specification's 1.5 ps and its stretch of 1.1 ps.
-
-.. list-table:: Estimated jitter of the 2.0 GHz clock with the shortened model bench (ps unless stated)
+.. list-table:: Estimated jitter of the 2.0 GHz clock, 10 kHz to 100 MHz, rms (ps unless stated)
    :header-rows: 1
 
    * - Source
@@ -282,27 +206,42 @@ fast, at 0.534 ps against the specification's 1.5 ps and its stretch of 1.1 ps.
      - 2
      - 10
 
+The worst corner is fast, at 0.534 ps against the specification's 1.5 ps and its
+stretch of 1.1 ps. The model bench's lock-range staircases stop once they cover
+the detunings that the tuning tables reach, so the divider's lock range is a
+lower bound, its lock corner comes out low and the divider's share is
+pessimistic. The total exceeds the architecture's budget of 0.5 ps at fast only,
+and the VCO (0.19 to 0.39 ps against 0.1 ps) and the divider (0.15 to 0.32 ps against
+0.1 ps) exceed their lines at every corner. The detector and the dividers set
+the noise inside the loop's bandwidth with the flicker of their edges, and the
+VCO and the divider set it from the bandwidth up to a few tens of MHz.
+
 .. figure:: plots/noise.png
 
    Estimated phase noise of the 2.0 GHz clock by source at typical (schematic), from the model bench run at typical on commit 101eb0f, drawn by ``doc/plots/plot_noise.py`` from its ``phase_noise.csv``.
 
-Assumptions and limits
-----------------------
+Limits
+------
 
 - Noise currents are found at fixed bias points, which takes every node as quasi-static at the oscillators' and edges' own rates. The divider and the VCO are simulated apart, the divider running free with its injection inputs at the supply.
 - The impulse sensitivity includes amplitude-to-phase conversion up to a decay of 0.9 a half cycle. Slower conversion enters only through the tail's pushing, and the slow noise of the pair and the tank is weighted by the sensitivity's mean.
 - The varactor bias noise is an upper bound, as if a single varactor group carried the whole tuning gain.
 - The buffer's noise is counted at the output only. Its share that the feedback path also carries would be partly corrected by the loop inside the bandwidth.
 - The detector and pump drivers are simulated with their reference and feedback edges in phase, and the duty corrector at its untrimmed code.
-- The reference is noiseless for the specification's row. The profile added for the datasheet is a flat -150 dBc/Hz at 200 MHz, with no close-in flicker.
-- The oscillators' noise is simulated at one band, the one nearest 0.6 V. Other accepted bands change only the loop's shaping.
-
-Cost
-----
-
-The estimate's ngspice CPU time was 155 s at typical, 174 s at slow and 133 s at fast (``jitter_cpu_s``, on the shared machine, where the same typical run took 123 s in the model bench), 7.7 core-minutes over the three corners against about 7.5 in the plan. The kick transients take about half of it (44 s for the VCO and 42 s for the divider at typical), the edge paths 31 s, the four pushing runs 20 s and the ``.noise`` decks the rest. ``cpu.csv`` in the estimate's folder lists every deck.
+- The oscillators' noise is simulated at the band nearest 0.6 V only. Other accepted bands change only the loop's shaping.
 
 Design notes
 ------------
 
-The free-running VCO reaches -103 dBc/Hz at 1 MHz from its 6 GHz carrier, while its tank, pair and coils alone give about -114 dBc/Hz. The difference is slow noise of the tail current, which pushes the frequency by about 4 MHz/mA at typical, and the thermal noise of the varactor bias resistors through the tuning gain. The tail copies the bias block's reference with no filter on the gate line, so the reference's noise reaches the tail multiplied by the mirror ratio. An RC low-pass on the gate lines of both tails (nbias_vco and nbias_ilfd), with its corner well below 1 MHz, would remove most of it. The VCO line of the budget is missed (0.18 to 0.20 ps against 0.1 ps) for this reason, while the total stays far inside the specification.
+VCO line of the budget
+   The VCO line is missed at every corner (Results). In the estimate's first run
+   (commit 7daeca1, schematic, typical, before the VCO tail moved to the vdd/R
+   reference) the free-running VCO reached -103 dBc/Hz at 1 MHz from its carrier,
+   while its tank, pair and coils alone gave about -114 dBc/Hz. The difference is
+   slow noise of the tail current, which pushes the frequency by about 4 MHz/mA
+   at typical, and the thermal noise of the varactor bias resistors through the
+   tuning gain. The tail copies the bias block's reference with no filter on the
+   gate line, so the reference's noise reaches the tail multiplied by the mirror
+   ratio. An RC low-pass on the gate lines of both tails (nbias_vco and
+   nbias_ilfd) with its corner well below 1 MHz would remove most of it. It is
+   not made, because the total stays well inside the specification.
