@@ -364,7 +364,11 @@ A window's protocol tolerates a clk_fb100 that stops and starts again. The clk_f
 Start-up timing
 ---------------
 
-The times below are the state changes in case ``lock_200`` of the logic bench, run 7 (see the cases), with a 200 MHz reference.
+The times below are the state changes in case ``lock_200`` of the logic bench
+with a 200 MHz reference, from ``python3 bench/logic.py`` on a clean clone of
+commit 566e8a3, whose RTL the present one equals, with the ``model/typical.json``
+committed then. The later run in Results gives 8.03 us to lock at 200 MHz with
+the present parameters.
 
 .. list-table::
    :header-rows: 1
@@ -388,21 +392,48 @@ The times below are the state changes in case ``lock_200`` of the logic bench, r
      - 145
      - 8.04 us
 
-The duty trim takes 96 cycles from CLOSE and ends before ACQUIRE does. Each closed-loop correction adds 120 cycles (1.2 us), so two corrections give about 10.4 us. The search takes 5.0 us against the plan's 4.2 us, because of the 64-cycle final window and about 11 cycles of settling, hand-over and echo around each window. The whole start-up stays inside the 10 us budget without corrections and well inside the specification's 15 us with two.
+The duty trim takes 96 cycles from CLOSE and ends before ACQUIRE does. Each
+closed-loop correction adds 120 cycles (1.2 us), so two corrections give about
+10.4 us. The search takes 5.0 us against the plan's 4.2 us, because of the
+64-cycle final window and about 11 cycles of settling, hand-over and echo around
+each window. Start-up stays inside the 10 us budget without corrections and
+inside the specification's 15 us with two.
 
 Testbench
 ---------
 
-``bench/logic_tb/`` closes the logic's loops around the edge-by-edge loop model (``model/loop_model.py``). ``logic_bench.sv`` wraps ``rudil_ctrl`` and counts unknown output bits. ``harness.py`` drives it from cocotb, ``tables.py`` holds the polarity constants and the tuning-table edits, ``cases.py`` holds the cases and ``lock_run.py`` the lock-time run.
+``bench/logic_tb/`` closes the logic's loops around the edge-by-edge loop model
+(``model/loop_model.py``). ``logic_bench.sv`` wraps ``rudil_ctrl`` and counts
+unknown output bits, ``harness.py`` drives it from cocotb, ``tables.py`` holds
+the polarity constants and the tuning-table edits, ``cases.py`` holds the cases
+and ``lock_run.py`` the lock-time run.
 
-Every 10 ns of simulated time the harness hands the logic's band, icp, preset and en to the model, advances the model, and toggles clk_ref100 and clk_fb100 at each reference and feedback edge that the model returns, which makes the two divide-by-2 clocks. vlow and vhigh follow the model's vtune against the taps in ``window_v``. hi comes from a duty comparator model that averages the corrector's duty with a 14 ns time constant, decides at each rising edge of clk_ref100 and answers 200 ps later. The comparator's offset changes sign with chop and its output keeps its sense, so each chop phase ends on a different code. The polarities are typed as constants in ``tables.py``, and a tuning table whose codes do not fall in frequency fails the case.
+Every 10 ns of simulated time the harness hands the logic's band, icp, preset and
+en to the model, advances it, and toggles clk_ref100 and clk_fb100 at each
+reference and feedback edge that the model returns. vlow and vhigh follow the
+model's vtune against the taps in ``window_v``. hi comes from a duty comparator
+model that averages the corrector's duty with a 14 ns time constant, decides at
+each rising edge of clk_ref100 and answers 200 ps later. Its offset changes sign
+with chop while its output keeps its sense, so each chop phase ends on a
+different code. The polarities are typed as constants in ``tables.py``, and a
+tuning table whose codes do not fall in frequency fails the case.
 
-``logic_bench.sv`` checks every output bit at every rising edge of either clock once reset has first been applied, and each case fails on any unknown (x or z) bit. The reset case releases reset with both clocks stopped, locks, applies reset again between clock edges in lock, checks the reset values of the outputs and locks again.
+``logic_bench.sv`` checks every output bit at every rising edge of either clock
+once reset has first been applied, and a case fails on any unknown (x or z) bit.
+
+``python3 bench/logic.py lock --params P.json --fref F --out DIR`` runs one lock
+case with those parameters and that reference, prints ``lock_us``, the time from
+reset release to locked, and exits with 1 when lock is not declared within 30 us.
+The model bench uses it for its lock_time row, at about 4 CPU-seconds a run.
 
 Cases
 -----
 
-Every case runs from reset release with ``model/typical.json`` or a copy with an edited tuning table, at 200 MHz unless stated, and fails on any unknown output bit. A lock check means lock within 15 us on a code that holds the target inside the window, vtune inside the window, no flag set, the trim within one code of the ideal, then 3 us in lock with every 128-cycle count within one of 128.
+Every case runs from reset release with ``model/typical.json`` or a copy with an
+edited tuning table, at 200 MHz unless stated, and fails on any unknown output
+bit. A lock check means lock within 15 us on a code that holds the target inside
+the window, vtune inside the window, no flag set, the trim within one code of
+the ideal, then 3 us in lock with every 128-cycle count within one of 128.
 
 .. list-table::
    :header-rows: 1
@@ -410,96 +441,104 @@ Every case runs from reset release with ``model/typical.json`` or a copy with an
    * - Case
      - Set-up
      - Passes when
-     - Run 7
    * - reset_unknowns
-     - reset released with both clocks stopped, reset again in lock
+     - reset released with both clocks stopped, reset again between clock edges in lock
      - no unknown bit, reset values on the outputs, lock both times
-     - passed, 0 unknown bits
    * - lock_200, lock_195, lock_205
      - reference at 200, 195 and 205 MHz
      - lock check
-     - passed, 8.04, 8.25 and 7.84 us on bands 6, 9 and 4
    * - target_code0
      - table scaled so that code 1 falls half a step short of the target at 0.85 V
      - lock check on code 0
-     - passed, vtune 0.671 V
    * - target_code15
      - table scaled so that code 14 lies half a step above the target at 0.35 V
      - lock check on code 15
-     - passed, vtune 0.502 V
    * - band_edges
      - code 8 reads 128 - 1.5 to 128 + 1.5 counts at 0.6 V, in half-count steps
      - lock check in all seven
-     - passed, bands 6 to 9, vtune 0.449 to 0.841 V
    * - band_correction
-     - band steps doubled and each band's reach cut to 0.55 or 0.3 of a step, target 0.6 of a step below code 8
+     - band steps doubled, and band 8's reach below the preset voltage cut to 0.55 or 0.3 of a step (every band alike), target 0.6 of a step below code 8 at the preset voltage
      - one correction to code 9 and lock, or two corrections and failure
-     - passed, lock on 9 at 9.23 us, failure at 14.75 us
    * - window_phase
      - code 8 on the target at 0.6 V, clk_fb100 delayed by 0, 1, 2500, 4999, 5000 and 7500 ps, reset release moved by up to 7 ns
      - lock check with 6 us in lock
-     - passed, code 8 each time, counts 128
    * - fb_stopped_in_search
      - oscillator never started, then an oscillator stopped 1.5 us into the search and a restart with it running
      - cal_failed and fb_absent set, STATUS shows FAIL, the port answers, lock after restart
-     - passed, failures 1.49 us after release and 1.61 us after the stop
    * - ref_stopped_in_lock
      - reference stopped in lock, then restored
      - locked falls, ref_absent and preset set, vtune parked within 20 mV of 0.6 V, relock, STATUS keeps the flag
-     - passed, locked fell after 0.76 us, vtune 0.600 V
    * - calibration_impossible
      - target 2% above code 0 at 0.85 V, or 2% below code 15 at 0.35 V
      - cal_failed on the rail code, STATUS shows FAIL, never locked
-     - passed, failure at 6.6 us on codes 0 and 15
    * - wrong_divider_ratio
      - model divider at 2 and at 4 instead of 3
      - cal_failed, never locked
-     - passed, failure at 6.6 us
    * - drift_in_lock
-     - the model's tank drifts slow in steps of 0.05% every 0.3 us until vtune passes the high tap, then returns
+     - the model's whole tuning table drifts slow in steps of 0.05% every 0.3 us until vtune passes the high tap, then returns
      - drift set, lock held, no loss of lock, band unchanged, drift cleared by a STATUS write
-     - passed, a drift of -1.00% moved vtune from 0.592 V to 0.888 V
    * - relock_after_loss
      - model divider at 4 in lock, with relock set and then cleared
      - loss of lock, relock within 15 us, then HOLD with the band kept, lock after restart
-     - passed, relock 6.67 us after the divider recovered
    * - manual_band_trim
      - BAND, TRIM 21 and ICP 2 written in START with both manual bits, at a reference whose best code is not the reset band 8
      - no search, lock on the written band, trim 21, icp 2 on the pins and in the model, registers read back
-     - passed, band 6 locked at 3.06 us
    * - duty_trim
      - comparator offset of +0.35% and -0.35% of duty, 0.1% of duty a code
      - each chop code is the highest the comparator reads as not above 50%, the trim is their rounded mean
-     - passed, codes 27 and 34 (trim 31), 24 and 17 (trim 21)
 
-The parameters in ``model/typical.json`` were renewed from the model bench's typical run of commit 101eb0f at the time of this run, and band_correction now cuts each band's reach by band 8's own span below the preset voltage, which is the span the case relies on. ``python3 bench/logic.py`` then printed failures = 0, cases = 17 and unknown_outputs = 0 in 34.7 CPU-seconds, with lock at 8.24, 8.03 and 7.83 us at 195, 200 and 205 MHz on bands 9, 6 and 4.
+Results
+-------
 
-The drift in drift_in_lock scales the model's whole tuning table, which stands for the tank's temperature drift, so the loop itself carries vtune past the high tap on the held code. The result is from ``python3 bench/logic.py`` at the commit that added this drift, which again printed failures = 0, cases = 17 and unknown_outputs = 0 in 44 CPU-seconds.
+The bench runs once, at no corner, around the model fitted at typical.
 
-Run 7 is ``python3 bench/logic.py`` on a clean clone at the commit that added the manual band case, with ``model/loop_model.py`` and ``model/typical.json`` as committed by the model bench at typical. It printed failures = 0, cases = 17 and unknown_outputs = 0.
+.. list-table::
+   :header-rows: 1
 
-The committed ``model/typical.json`` now comes from the model bench's typical run of commit d2c9fad (Loop model). ``signoff sim signoff/rudil.toml logic`` with that file printed failures = 0, cases = 17 and unknown_outputs = 0, with lock at 8.24, 8.03 and 7.83 us at 195, 200 and 205 MHz on bands 9, 6 and 4.
+   * - Run
+     - failures
+     - cases
+     - unknown_outputs
+     - Lock at 195, 200 and 205 MHz
+     - CPU
+   * - CI run of 4a5a995 (``signoff run``)
+     - 0
+     - 17
+     - 0
+     - not recorded
+     - 27 s
+   * - ``signoff sim signoff/rudil.toml logic`` at a8d8da0, ``model/typical.json`` from the model bench of d2c9fad
+     - 0
+     - 17
+     - 0
+     - 8.24, 8.03 and 7.83 us on bands 9, 6 and 4
+     - not recorded
 
-Lock-time runner
-----------------
+The planted fault ``band_search_inverted`` (tests/faults/band_search_inverted.patch)
+inverts the slow test of the band search, so that a count at or above the target
+reads as slow. On a patched clone of commit 566e8a3 the bench printed 15 failures
+of 17 cases. wrong_divider_ratio and manual_band_trim still pass, since the first
+fails either way and the second skips the search. The CI run of 4a5a995 caught
+all four planted faults.
 
-``python3 bench/logic.py lock --params P.json --fref F --out DIR`` runs one case (``lock_run.py``) with those parameters and that reference, prints ``lock_us``, the time from reset release to locked, and exits with 1 when lock is not declared within 30 us. On the clone of run 7 with ``model/typical.json`` it gave 8.25, 8.04 and 7.84 us at 195, 200 and 205 MHz, in about 4 CPU-seconds a run.
+Design notes
+------------
 
-Fault
------
+Two clock drivers
+   The first full run shared one simulation between the sub-runs of a case and
+   left each sub-run's clock driver running, so two drivers toggled the clocks
+   together. Each sub-run now cancels the previous driver before it applies
+   reset.
 
-``tests/faults/band_search_inverted.patch`` inverts the slow test of the band search (a count at or above the target reads as slow). On a patched clone of the commit of run 7 the bench printed failures = 15 of 17 cases. wrong_divider_ratio and manual_band_trim still pass, since the first fails either way and the second skips the search.
+Duty check on a code boundary
+   The first duty-trim check allowed one code of error around a decision
+   boundary that fell exactly on a code, and floating-point rounding failed it.
+   The duty models now place each boundary between codes and the check asks for
+   the exact code.
 
-Cost
-----
-
-Run 7 took 66 CPU-seconds on one core (cpu_s), of which band_edges and window_phase take 27 seconds, against the bench's 3 core-minutes. Every case is one test in one Icarus simulation, and the model's event loop takes most of the time.
-
-Notes
------
-
-The first full run shared one simulation between the sub-runs of a case and left each sub-run's clock driver running, so two drivers toggled the clocks together. Each bench now cancels the previous driver before it applies reset.
-
-The first duty-trim check allowed one code of error around a decision boundary that fell exactly on a code, and floating-point rounding failed it. The duty models now place each boundary between codes and the check asks for the exact code.
-
-The manual band case first wrote BAND right after reset release, before the clk_ref100 reset synchroniser had let go, and the write was lost. It passed anyway, because the hand-made tuning table used before model/typical.json existed put the best code at 8, the reset band. The case now waits for START and picks a reference whose best code is not 8.
+Manual band written too early
+   The manual band case first wrote BAND right after reset release, before the
+   clk_ref100 reset synchroniser had let go, and the write was lost. It passed
+   anyway, because the hand-made tuning table used then put the best code at 8,
+   the reset band. The case now waits for START and picks a reference whose best
+   code is not 8.
