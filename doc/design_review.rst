@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan. They worked concrete cases by reading and arithmetic and reported faults that they could show. A second reading of the plan added cases 14 to 18. The first loop on transistors was then read with its netlists, lock transient, tuning curves and open items, the plan was revised, and one reviewer who had only the specification, the revised plan and the locked limits worked the revision by reading and arithmetic. That review added cases 19 to 27. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so and the part stands in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan. They worked concrete cases by reading and arithmetic and reported faults that they could show. A second reading of the plan added cases 14 to 18. The first loop on transistors was then read with its netlists, lock transient, tuning curves and open items, the plan was revised, and one reviewer who had only the specification, the revised plan and the locked limits worked the revision by reading and arithmetic. That review added cases 19 to 27. The work on logic, model and corners was then read with its netlists, the full runs' lock transients, the divider bench's log of every code from a fresh-clone CI run, the model's fitted parameters, the open items, .ci/run and the signoff configuration, and direct runs of the VCO driving the divider at the points of least fitted margin were made beside it. That reading added cases 28 to 33. One reviewer who had only the specification, the plan and the record of these findings then worked the revised divider measurement by reading and arithmetic, which added cases 34 to 38. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The 200 ps step grew to 713 ps and stayed there for 150 ns after closing. The pump was enabled at the closing edge, and its servo slewed 1 pF from the rail on 2 uA, so the switch nodes shared charge with vctrl at every pulse.
      - breaks lock at slow, and the step response
      - The pump and its servo start with the bias. Preset holds vtune at the middle tap and the detector in reset (the hold input of pfd), and closing the loop is the release of preset alone.
-     - Loop bench settling run with peak_error_ps and the lock rows at three corners (Closed loop). ``make loop-full`` ran at three corners on the circuits of e9869dd (the 15-unit pump) and locked at typical and fast, with no plateau at typical (Closed loop, Full transistor runs). At slow it was not locked by the rule within 0.9 us, and the 14-unit pump came after, so the three corners must run again.
+     - Loop bench settling run with peak_error_ps and the lock rows at three corners (Closed loop). ``make loop-full`` on the circuits of 95a1003 (the 14-unit pump) locked at typical and fast (Closed loop, Full transistor runs). At slow it was not locked by the rule within 0.9 us (case 31).
    * - 20
      - Static phase error at slow was 46.6 ps against 40 ps, and the loop's settled error at typical had the opposite sign to the pump bench's, because the up and down drives had unequal chains and the bench did not drive and load the pump as the loop does.
      - breaks phase_error, and the bench does not represent the loop
@@ -121,17 +121,17 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The full transistor loop took 62 to 70 core-minutes a corner, and a fresh-clone CI took about 480 core-minutes and failed on its time-outs.
      - CI cannot land
      - The two-run method for the loop rows, the full run as ``make loop-full``, and a budget of 200 core-minutes that .ci/run prints.
-     - The core-minutes that .ci/run prints, and each bench's timed cost (CI cost). The CI run of 4a5a995 used 280.0 core-minutes, so the budget is not met yet.
+     - The core-minutes that .ci/run prints, and each bench's timed cost (CI cost). The CI runs of 4a5a995 and 35fa26a used 280.0 and 212.9 core-minutes, so the budget is not met yet (case 29).
    * - 23
      - A divider just past its lock edge slips once every 100 to 200 ns, so a window of 5 to 20 ns passes it.
      - divider_lock and the crossing rows can pass a slipping divider
-     - Lock is judged from the settled injection phase at two known detunings, fitted for the free-running error and both edges, with margin_pct over all 16 codes and one slip watch of 0.5 us at the least margin.
+     - Lock is judged from the settled injection phase at two known detunings, fitted for the free-running error and both edges, with margin_pct over all 16 codes and one slip watch of 0.5 us at the least margin. The fit is replaced by holding (case 28).
      - ilfd bench rows divider_lock and margin, and the crossing rows.
    * - 24
      - The CI table priced the dcc bench's 30 runs at under 50 s each against about 450 s, and the layout fault had no line.
      - CI past 120 minutes on 2 cores
      - Each search decision of the dcc bench comes from a short transient at the visited code with the averaging nodes started settled, and the table is checked against one timed run of each bench.
-     - dcc bench cost (Duty-cycle corrector and duty comparator, Measured figures) and CI cost.
+     - dcc bench cost (Duty-cycle corrector and duty comparator, Design notes) and CI cost.
    * - 25
      - Counting thirty VCO cycles inside each reference cycle gives 31 whenever a VCO edge sits within the added offset of a reference edge.
      - lock rows fail on a sound design
@@ -147,3 +147,58 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - duty trim runs to a rail code with CI green
      - The analog-to-logic polarities are one interface (Rudil architecture, Start-up and calibration), checked by the dcc, pump and vco benches with known-answer settings, and typed as the same constants in the logic bench.
      - dcc, pump and vco benches (each exits non-zero on a wrong sign) and the logic bench. The planted fault ``vwin_swapped`` swaps a window comparator's inputs.
+   * - 28
+     - The sine fit of settled injection phases is not physical. Its ranges jump between neighbouring codes, stepped edges lie 0.5 to 0.8% inside the fitted ones at slow and -40 C, and a 6% change of the detunings moves the margin at slow from 0.36 to 0.59%. At slow, code 0 and 0.85 V a directly detuned divider held at 0.30% and slipped at 0.45%.
+     - the rows rest on a fit whose answer moves with its windows
+     - Lock is decided by holding: a tracking survey of each tank alone, a hold test at 48 points and a margin test that detunes the divider toward each edge, with the hold rule set from 1 us watches.
+     - ilfd bench rebuilt as tracking survey, hold test at 48 points and margin test by a bench capacitor, rows divider_lock and margin and the crossing rows divider_lock_cold, margin_cold, divider_lock_hot and margin_hot. The hold rule is in ``bench/measure_ilfd.py``, tested in ``tests/test_measure_ilfd.py``. ``make ilfd-check``.
+   * - 29
+     - The divider bench took 136 to 179 of CI's 213 to 280 core-minutes, and the drawn divider adds three settings on a larger netlist.
+     - CI cannot land
+     - The rebuilt bench fits 13 core-minutes a setting, one transient stepping codes and voltages.
+     - The core-minutes that .ci/run prints, and the bench costs (CI cost).
+   * - 30
+     - The vco bench loads the VCO with a capacitor in place of the running divider. In the whole deck the VCO ran 0.24% faster at slow than the curves that placed the model's band, and the comparison with the full run gave 90.5% at slow and 57.4% at fast.
+     - model agreement against the transistors fails
+     - The model's tuning comes from the VCO driving its running divider, and the full run is also compared on a reference phase step after lock.
+     - Model and loop benches, with the tuning from the VCO driving its running divider. ``make loop-full`` with the model comparison on a reference step in lock.
+   * - 31
+     - The full runs at slow and fast settle with a tail of about 0.4 us and stand at +44 and +10 ps after 0.9 us, so slow is not locked by the rule.
+     - lock from preset at slow not shown
+     - Find the slow path with the pump's trim and rep saved, the replica servo first, and mend it.
+     - ``make loop-full``, with the pump's trim and rep nodes saved, locked by the rule at 0.9 us at every corner.
+   * - 32
+     - The injection bias is a 2 uA copy of the constant-gm core, which falls to two thirds at -40 C, through a 2 um long diode that tracks the 0.13 um injection devices poorly, so one fixed trim cannot centre both slow corners.
+     - margin short at slow
+     - A bias of the injection devices' own length from the vdd/R reference, then the trim centred again.
+     - ilfd bench rows margin, margin_cold and margin_hot.
+   * - 33
+     - The window-polarity fault is caught by a pytest test that writes its own copy of the kit's corner header and simulates outside signoff.
+     - the check bypasses the corner set-up that signoff gives every bench
+     - A short bench that signoff runs, with a row on wrong readings, and the fault aimed at it.
+     - Bench ``window``, row window_polarity, at which the fault ``vwin_swapped`` is aimed.
+   * - 34
+     - A point entered from lock at the one before first slips after about half a slip period (50 to 100 ns), so a window of about 7 ns passes a divider just past its edge, and watches only at points that hold cannot show it.
+     - divider_lock and the crossing rows can count a slipping band
+     - ``make ilfd-check`` also watches one point detuned just past its edge, which must slip, and the rule must call it so at CI's window.
+     - ``make ilfd-check`` (1 us watches at slow and at slow and -40 C), recorded in Divide-by-3 injection-locked divider, and the hold rule's tests.
+   * - 35
+     - Above about 1 V the varactors flatten, so an offset of the divider's own vtune moves it at most about 0.36% toward the high edge at 0.85 V while the bench records 0.5% as held.
+     - margin_cold and every 0.85 V point with the high edge nearer read high
+     - Detune by a bench capacitor on one tank, sized from the measured frequency and the coil's inductance.
+     - ilfd bench margin test by a bench capacitor, rows margin, margin_cold and margin_hot.
+   * - 36
+     - At slow the 48 ratio errors span only -0.08 to +0.06% while the fitted low edge moves from -0.33 to -0.67%, so a ranking by error misses a mid-range point such as code 7 at 0.85 V.
+     - margin at slow can pass a divider with 0.19% margin
+     - Rank by the hold test's settled phase and settling rate, probe every point near the extreme on each side, and both ends at codes 0 and 15.
+     - ilfd bench rows margin, margin_cold and margin_hot.
+   * - 37
+     - A probe that slips spoils the next point in the same transient, as at codes 3, 6 and 8 at slow in the old bench.
+     - sound points read as not held
+     - All 48 hold points before any probe, and after a slipped probe the nominal point must hold again before the next probe counts.
+     - ilfd bench rows divider_lock and margin, and the hold rule's tests.
+   * - 38
+     - The allocation sums to 197 of 200 before the extracted deck is timed. Extraction may write one device a gate finger and raise the locked deck from 1.3 to about 3 CPU-seconds a nanosecond, and the same benches printed 213 and 280 core-minutes on one machine.
+     - ci_cost, and CI on 2 cores within 120 minutes
+     - Time the extracted deck at once and set the ilfd lines from it, with fewer and wider fingers where matching allows. Where it cannot fit, ci_cost stays open and no divider row is thinned.
+     - The drawn divider's configuration (``signoff/ilfd.toml``, row divider_lock_drawn), the extracted deck's cost in Divide-by-3 injection-locked divider, and the core-minutes that .ci/run prints (CI cost).

@@ -102,11 +102,11 @@ where Z is the filter's impedance, N = 30 and the last factor is the divider's i
    * - Source
      - Transfer of its time-error density
    * - VCO
-     - |L/(1 + G)|^2, L being the lock's low-pass
+     - :math:`|L/(1 + G)|^2`, L being the lock's low-pass
    * - Divider
-     - |(1 - L)/(1 + G)|^2
+     - :math:`|(1 - L)/(1 + G)|^2`
    * - Pump, filter, detector, dividers, reference
-     - |G/(1 + G)|^2
+     - :math:`|G/(1 + G)|^2`
    * - Output
      - 1
 
