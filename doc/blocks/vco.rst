@@ -225,7 +225,7 @@ Limits
 
 The bench loads the VCO with a capacitor in place of the running divider. In
 the whole transistor deck the VCO ran about 0.24% faster at slow than the
-block tuning curves placed it (Closed loop, ``make loop-full`` on 95a1003),
+block tuning curves placed it (``make loop-full`` on 95a1003, Closed loop),
 so this bench's curves are not the VCO's tuning in the loop. The loop model
 takes its own tuning from the model bench and not from this bench.
 
