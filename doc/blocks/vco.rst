@@ -14,7 +14,7 @@ divider's bank ``ilfd_bank`` is an exact copy of ``vco_bank``.
 The pair draws its current through an enable switch from a tail that mirrors
 the bias block's 50 uA diode on nbias. That diode is fed from the vdd/R
 reference that also sets the pump current, so the tail moves with the supply
-and the rppd corner but not with temperature. The tail has a fixed part of
+and the rppd corner only. The tail has a fixed part of
 2.8 mA and four segments of 0.1, 0.2, 0.4 and 0.8 mA, each switched in by its
 band bit. A higher code adds capacitance and lowers the tank's Q, and the
 segments hold the swing within 1% over the codes at typical.
