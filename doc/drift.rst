@@ -101,8 +101,8 @@ Divider
 Bench ``ilfd`` ran on the codes that hold 6.0 GHz at each corner with
 ``ILFD_VOLTAGES='0.25 0.95' ILFD_WATCH=0`` (for example ``ILFD_CODES='7' signoff
 sim signoff/rudil.toml ilfd --corner typical --at temp=27 --at vdd=1.2 -j 1``,
-schematic, the present divider with its 71 fF trim, the fitted bench of commit
-190cbd4). Both vtunes sit at each end of the range in turn, as they do when the
+schematic, on the circuits and fitted bench of commit 626f1ea, whose divider
+with its 71 fF trim the present one equals). Both vtunes sit at each end of the range in turn, as they do when the
 loop holds the code.
 
 .. list-table:: Divider on the held code at 0.25 and 0.95 V (fitted margins)
