@@ -99,7 +99,8 @@ Bench ``dividers`` (bench/dividers.sp, a deck with its measures in a control
 section) drives c2c from a 0.8 V peak differential sine at 2.0 GHz through
 100 Ohm a side. out is loaded by two sg13g2_inv_2 and div2, outb by the same, fb
 by a second div2 and each detector output by a sg13g2_inv_8 for the pump's
-switch drivers, with hold tied low. The TSPC nodes float in DC, so the transient
+switch drivers, with hold tied low. The deck adds no estimated wire load, and
+junction areas come from the models. The TSPC nodes float in DC, so the transient
 starts from rest (uic) as a power-up, and every block is measured after 10 ns.
 Power is the average of each block's own supply from 20 to 40 ns.
 
