@@ -151,7 +151,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The sine fit of settled injection phases is not physical. Its ranges jump between neighbouring codes, stepped edges lie 0.5 to 0.8% inside the fitted ones at slow and -40 C, and a 6% change of the detunings moves the margin at slow from 0.36 to 0.59%. At slow, code 0 and 0.85 V a directly detuned divider held at 0.30% and slipped at 0.45%.
      - the rows rest on a fit whose answer moves with its windows
      - Lock is decided by holding: a tracking survey of each tank alone, a hold test at 48 points and a margin test that detunes the divider toward each edge, with the hold rule set from 1 us watches.
-     - ilfd bench rebuilt as tracking survey, hold test at 48 points and margin test by a bench capacitor, rows divider_lock and margin and the crossing rows divider_lock_cold, margin_cold, divider_lock_hot and margin_hot. The hold rule is in ``bench/measure_ilfd.py``, tested in ``tests/test_measure_ilfd.py``. ``make ilfd-check``.
+     - ilfd bench rebuilt as tracking survey, hold test at 48 points and margin test by a bench capacitor, rows divider_lock and margin and the crossing rows divider_lock_cold, margin_cold, divider_lock_hot and margin_hot. The hold rule is in ``bench/measure_ilfd.py``, tested in ``tests/test_measure_ilfd.py`` and set from the watches of ``make ilfd-check``.
    * - 29
      - The divider bench took 136 to 179 of CI's 213 to 280 core-minutes, and the drawn divider adds three settings on a larger netlist.
      - CI cannot land
