@@ -6,7 +6,7 @@ CORNER ?= typical
 CORNERS ?= typical,slow,fast
 JOBS ?= 1
 
-.PHONY: all requirements test gds signoff sim plots corners loop-full ilfd-check model-params clean
+.PHONY: all requirements test gds well-tie signoff sim plots corners loop-full ilfd-check model-params clean
 
 all: test
 
@@ -22,6 +22,10 @@ gds: $(LAYOUTS)
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
+
+# ring of the bank's isolated p-well on vdd, which LVS does not see
+well-tie: build/gds/ilfd_bank.gds
+	$(PYTHON) layout/checks/well_tie.py build/gds/ilfd_bank.gds vdd
 
 signoff: requirements gds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
