@@ -169,6 +169,12 @@ on a development configuration of kind analog that lists ilfd_bank alone
      - ring on vdd
      - under 1 s
 
+Sign-off runs no antenna rules. The kit's antenna deck (``run_drc.py
+--antenna_only``, 4 s) on the same GDS flags only the gates of the direct
+varactors, whose outp and outn TopMetal1 is 329 times their gate area
+against 200 without a protection diode. The core's drains protect them once
+the parent joins outp and outn to the core on TopMetal1 or below.
+
 The extracted bank adds 19.2 fF of wiring capacitance on outp and 19.1 fF
 on outn, of which 10.4 fF goes to vss and 0.54 fF from outp to outn. The
 rest couples to the feeds, plates and bias nets of the same half.
