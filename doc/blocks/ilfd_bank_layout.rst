@@ -81,8 +81,12 @@ follow that no sign-off check covers.
   and names its net. ``make well-tie`` requires vdd.
 * The well's two junction diodes (p-well to ring, ring to substrate, the
   kit's ngspice subcircuit ``isolbox``) are missing from the extracted
-  netlist. The first adds capacitance on varbias, which is already held by
-  its 96 fF bypass, and the second adds capacitance on vdd.
+  netlist. An AC run of that subcircuit alone (l=21.7u w=8u, typical, vdd
+  1.2 V) gives 102 to 116 fF on varbias for varbias from 0.35 to 0.85 V,
+  148 fF from the ring to the substrate and 2.1 pA of leakage. varbias is a
+  virtual ground for the tank's differential mode, so the first only adds
+  to the 96 fF common-mode bypass and lowers the bias resistor's pole to
+  about half. The second lands on vdd.
 
 Both stay open in ``signoff/pending`` (row ``ilfd_bank_well``).
 
