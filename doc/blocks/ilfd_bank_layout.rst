@@ -214,6 +214,38 @@ extracted netlist of commit ba680aa.
      - 1.7918 / 1.8027 / 1.8159
      - -0.75 / -0.81 / -0.87%
 
+A transient of the same tank running free (kicked at 0.1 ns, 50 ns, trap
+integration at 5 ps steps, frequency over the 50 cycles from the 40th rising
+zero crossing of outp - outn) gives the large-signal shift at vtune 0.6 V.
+
+.. list-table:: Divider tank running free at typical, vtune 0.6 V
+   :header-rows: 1
+
+   * - Code
+     - Schematic (GHz)
+     - Extracted (GHz)
+     - Shift
+     - Differential swing, schematic / extracted (V peak to peak)
+   * - 0
+     - 2.1278
+     - 2.0853
+     - -2.00%
+     - 1.85 / 1.83
+   * - 8
+     - 1.9768
+     - 1.9497
+     - -1.37%
+     - 1.74 / 1.73
+   * - 15
+     - 1.8633
+     - 1.8481
+     - -0.82%
+     - 1.66 / 1.65
+
+The three transients took 87 CPU-seconds with the schematic bank and 141
+CPU-seconds with the extracted one (0.58 and 0.94 CPU-seconds a simulated
+nanosecond for the divider with its bias block alone).
+
 The shift corresponds to about 35 fF a side at code 0 and 18 fF at code 15.
 With every switch on, the plates are held and only the tank nets' wiring
 counts. With the switches off, each plate's own 4.3 to 9.3 fF of extracted
@@ -225,6 +257,6 @@ trim can take it up, so the VCO's bank must be drawn the same way for the
 two tanks to keep tracking.
 
 Splitting each varactor into single fingers, as the extracted netlist does
-with rfmode=1, moved the schematic tank by 0.03% at most in the same
+with rfmode=1, moved the schematic tank by 0.03% at most in the AC
 runs. The AC deck took about 13 CPU-seconds with the schematic bank and 36
 CPU-seconds with the extracted one, for nine points.
