@@ -129,6 +129,14 @@ block stays under 20 um high. LVS merges the segments back.
      - one segment of 3.8 um
      - between the ladder's halves, varbias end next to the well
 
+The switches' finger counts in ``analog/ilfd_bank.spice`` follow the
+drawing. The model's own junction estimate for one and five fingers makes
+the schematic divider tank 0.16% slower at code 0, 0.09% slower at code 8
+and unchanged at code 15 than with the former counts of 2, 4, 8 and 16
+(typical, AC, vtune 0.35 to 0.85 V). ``vco_bank`` still holds the former
+counts, so it must take the same ones for the two schematic tanks to track
+as before.
+
 The kit's rppd PCell already draws the EXTBlock layer and plain contacts,
 so the Magic traps for rppd (EXTBlock, bar contacts) do not arise. No MIM
 is a cap_rfcmim.
