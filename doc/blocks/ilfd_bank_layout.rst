@@ -85,8 +85,8 @@ follow that no sign-off check covers.
   1.2 V) gives 102 to 116 fF on varbias for varbias from 0.35 to 0.85 V,
   148 fF from the ring to the substrate and 2.1 pA of leakage. varbias is a
   virtual ground for the tank's differential mode, so the first only adds
-  to the 96 fF common-mode bypass and lowers the bias resistor's pole to
-  about half. The second lands on vdd.
+  to the 96 fF common-mode bypass and lowers the bias resistor's pole from
+  near 270 MHz to near 200 MHz. The second lands on vdd.
 
 Both stay open in ``signoff/pending`` (row ``ilfd_bank_well``).
 
@@ -175,7 +175,7 @@ on a development configuration of kind analog that lists ilfd_bank alone
      - 209 fF of wiring in all
      - 1.5 s
    * - ``signoff extract``
-     - 85 devices (one a gate finger) and 466 capacitors
+     - 85 devices (a device for each gate finger) and 466 capacitors
      - 2.5 s
    * - ``make well-tie``
      - ring on vdd
@@ -259,10 +259,9 @@ With every switch on, the plates are held and only the tank nets' wiring
 counts. With the switches off, each plate's own 4.3 to 9.3 fF of extracted
 wiring stands in series with its capacitor and adds to the off state. The
 shift therefore moves by 1.2% over the codes, more than the 0.5% by which
-the fixed part of the residual tracking error moves (Divide-by-3 injection-locked
-divider, Tracking). No single
-trim can take it up, so the VCO's bank must be drawn the same way for the
-two tanks to keep tracking.
+the fixed part of the residual tracking error moves (Divide-by-3
+injection-locked divider, Tracking). No single trim can take it up, so the
+VCO's bank must be drawn the same way for the two tanks to keep tracking.
 
 Splitting each varactor into single fingers, as the extracted netlist does
 with rfmode=1, moved the schematic tank by 0.03% at most in the AC
