@@ -38,7 +38,7 @@ xfixedn outn vss cap_cmim w=19.24u l=19.24u ; 555 fF, puts code 0 near 6.42 ghz 
 * bit 0
 xcap0p outp plate0p cap_cmim w=3.77u l=3.77u ; 17.5 fF step a side
 xcap0n outn plate0n cap_cmim w=3.77u l=3.77u ; 17.5 fF step a side
-xswitch0 plate0p band0 plate0n vss sg13_lv_nmos w=3.6u l=0.13u ng=2 ; on-state q near 20 against its capacitor
+xswitch0 plate0p band0 plate0n vss sg13_lv_nmos w=3.6u l=0.13u ng=1 ; on-state q near 20 against its capacitor, the drawn divider bank's finger count
 xdown0p plate0p band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds the plates at vss when on
 xdown0n plate0n band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds the plates at vss when on
 xup0p plate0p band0 vdd vdd sg13_lv_pmos w=0.15u l=1u ; 70 kohm, far above the plate reactance at 2 ghz
@@ -47,7 +47,7 @@ xup0n plate0n band0 vdd vdd sg13_lv_pmos w=0.15u l=1u ; 70 kohm, far above the p
 * bit 1
 xcap1p outp plate1p cap_cmim w=5.09u l=5.09u ; twice bit 0 after the switch parasitics
 xcap1n outn plate1n cap_cmim w=5.09u l=5.09u ; twice bit 0 after the switch parasitics
-xswitch1 plate1p band1 plate1n vss sg13_lv_nmos w=6.4u l=0.13u ng=4 ; on-state q near 20 against its capacitor
+xswitch1 plate1p band1 plate1n vss sg13_lv_nmos w=6.4u l=0.13u ng=1 ; on-state q near 20 against its capacitor, the drawn divider bank's finger count
 xdown1p plate1p band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds the plates at vss when on
 xdown1n plate1n band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds the plates at vss when on
 xup1p plate1p band1 vdd vdd sg13_lv_pmos w=0.15u l=1u ; 70 kohm, far above the plate reactance at 2 ghz
@@ -56,7 +56,7 @@ xup1n plate1n band1 vdd vdd sg13_lv_pmos w=0.15u l=1u ; 70 kohm, far above the p
 * bit 2
 xcap2p outp plate2p cap_cmim w=7.1u l=7.1u ; four times bit 0
 xcap2n outn plate2n cap_cmim w=7.1u l=7.1u ; four times bit 0
-xswitch2 plate2p band2 plate2n vss sg13_lv_nmos w=12.8u l=0.13u ng=8 ; on-state q near 20 against its capacitor
+xswitch2 plate2p band2 plate2n vss sg13_lv_nmos w=12.8u l=0.13u ng=5 ; on-state q near 20 against its capacitor, the drawn divider bank's finger count
 xdown2p plate2p band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds the plates at vss when on
 xdown2n plate2n band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds the plates at vss when on
 xup2p plate2p band2 vdd vdd sg13_lv_pmos w=0.15u l=1u ; 70 kohm, far above the plate reactance at 2 ghz
@@ -65,7 +65,7 @@ xup2n plate2n band2 vdd vdd sg13_lv_pmos w=0.15u l=1u ; 70 kohm, far above the p
 * bit 3
 xcap3p outp plate3p cap_cmim w=9.95u l=9.95u ; eight times bit 0
 xcap3n outn plate3n cap_cmim w=9.95u l=9.95u ; eight times bit 0
-xswitch3 plate3p band3 plate3n vss sg13_lv_nmos w=25.6u l=0.13u ng=16 ; on-state q near 20 against its capacitor
+xswitch3 plate3p band3 plate3n vss sg13_lv_nmos w=25.6u l=0.13u ng=5 ; on-state q near 20 against its capacitor, the drawn divider bank's finger count
 xdown3p plate3p band3 vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds the plates at vss when on
 xdown3n plate3n band3 vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds the plates at vss when on
 xup3p plate3p band3 vdd vdd sg13_lv_pmos w=0.15u l=1u ; 70 kohm, far above the plate reactance at 2 ghz
