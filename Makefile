@@ -6,7 +6,7 @@ CORNER ?= typical
 CORNERS ?= typical,slow,fast
 JOBS ?= 1
 
-.PHONY: all requirements test gds signoff sim plots corners loop-full ilfd-check model-params clean
+.PHONY: all requirements test gds layout-plots signoff sim plots corners loop-full ilfd-check model-params clean
 
 all: test
 
@@ -22,6 +22,10 @@ gds: $(LAYOUTS)
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
+
+# pictures of the drawn cells for the block pages
+layout-plots: gds
+	@for gds in $(LAYOUTS); do $(PYTHON_EXE) doc/plots/plot_layout.py $$gds doc/plots/$$(basename $$gds .gds).png || exit 1; done
 
 signoff: requirements gds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -1,12 +1,12 @@
 .subckt ilfd_core vdd vss inp inn outp outn nbias vinj en
 
 * cross-coupled pair
-xcrossp outp outn tail vss sg13_lv_nmos w=32u l=0.13u ng=16 ; gm about 3 x the loaded tank loss at 1.2 mA a side
-xcrossn outn outp tail vss sg13_lv_nmos w=32u l=0.13u ng=16 ; gm about 3 x the loaded tank loss at 1.2 mA a side
+xcrossp outp outn tail vss sg13_lv_nmos w=32u l=0.13u ng=4 ; gm about 3 x the loaded tank loss at 1.2 mA a side, 8u fingers as drawn since the tail sets the current
+xcrossn outn outp tail vss sg13_lv_nmos w=32u l=0.13u ng=4 ; gm about 3 x the loaded tank loss at 1.2 mA a side, 8u fingers as drawn since the tail sets the current
 
 * enable switch
 * It sits in the tail's drain so that its drop does not upset the mirror.
-xenable tail en switch vss sg13_lv_nmos w=20u l=0.13u ng=10 ; under 50 mV at 2.4 mA
+xenable tail en switch vss sg13_lv_nmos w=20u l=0.13u ng=2 ; under 50 mV at 2.4 mA, 10u fingers as drawn
 
 * tail
 xtail switch nbias vss vss sg13_lv_nmos w=96u l=0.5u ng=48 ; 48 x the 50 uA diode, 2.4 mA, 2u fingers like the diode
