@@ -26,8 +26,8 @@ xbiasp gatep vinj vss rppd w=0.5u l=10u ; 5 kohm, corner near 80 mhz with the co
 xbiasn gaten vinj vss rppd w=0.5u l=10u ; 5 kohm, corner near 80 mhz with the coupler
 
 * injection pair
-xinjectp outp gatep vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; wide and short for drain mixing, 0.37 mA a side near threshold
-xinjectn outn gaten vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; wide and short for drain mixing, 0.37 mA a side near threshold
+xinjectp outp gatep vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; wide and short for drain mixing, 0.37 mA a side near threshold, 2u fingers since wider ones carry more there
+xinjectn outn gaten vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; wide and short for drain mixing, 0.37 mA a side near threshold, 2u fingers since wider ones carry more there
 
 * q-lowering shunt
 xshunt outp outn vss rppd w=2u l=11u ; 1.4 kohm, loaded q near 3 with the injection pair, for lock range

@@ -94,18 +94,25 @@ carries 21% more current than at 2 um for the same gate voltage, so it
 would no longer be 48 times the bias block's 2 um diode. The injection pair
 runs near threshold, where 10 um fingers carry 71% more current than 2 um
 fingers at the same gate bias, and the lock range follows that current.
-Both figures are operating points of the two finger widths in ngspice at
-typical (w=96u l=0.5u at 50 uA of diode current, w=80u l=0.13u at 0.45 V on
-the gate). The cross-coupled pair takes its current from the tail, so its
+Both figures are DC operating points of single devices in ngspice at
+typical, outside any bench (w=96u l=0.5u fed from the 50 uA diode with 0.4 V
+on its drain, w=80u l=0.13u with 0.45 V on its gate and 0.7 V on its
+drain). The cross-coupled pair takes its current from the tail, so its
 wider fingers change its gate voltage and hardly its gm, and the enable
-switch only needs a low drop.
+switch only needs a low drop. The wider fingers still move the divider.
+Run alone as in Extracted capacitance on the tank (schematic, typical), it
+runs at 1.964 GHz with the drawn finger counts of ceb0272 against 1.974 GHz
+with the former 16 fingers in each side of the pair and 10 in the switch,
+0.50% slower. Shorter runs of 16 cycles after about 4 ns, with one change
+at a time, put 0.44% of it on the pair and 0.05% on the switch.
 
 The capacitors and resistors are single PCells at the schematic's sizes:
 cap_cmim 20 x 20 um (tail), 16 x 16 um (couplers) and 6.89 x 6.89 um
 (trim), and rppd 0.5 x 10 um (bias) and 2 x 11 um (shunt), drawn with
 b=0. The script keeps the trim size in one constant, ``TRIM``, which is
 the value of xtrimp and xtrimn in the schematic. The rppd PCell draws its
-own EXTBlock layer.
+own EXTBlock layer. It has no bar parameter, and on the 2 um shunt it draws
+a contact bar with 0.05 um of Metal1 around it, which meets CntB.h1.
 
 Matching
 --------
@@ -199,10 +206,11 @@ For the differential mode, the coupling between the two tank nodes counts
 twice and the tail is quiet, so each tank node sees about 44 fF more than
 in the schematic, about 5% of the tank's 0.94 pF at 2 GHz. The schematic
 carries no wire estimate on the divider's tank, so the extracted divider
-runs slow. Run alone at code 8 with 0.6 V on its vtune (typical, ceb0272,
-ilfd_bank and the rest as schematics, 2.9 ps steps), it runs at 1.921 GHz extracted
-against 1.964 GHz on the schematic, 2.2% slower, which is more than its
-lock range. The trim in the drawn cell is still the schematic's 71 fF on
+runs slow. Run alone at code 8 with 0.6 V on its vtune, with ilfd_bank, the
+bias block and the buffer load as schematics, it runs at 1.921 GHz with the
+extracted ilfd_core of ceb0272 against 1.964 GHz with its schematic, 2.2%
+slower, which is more than its lock range. Each frequency is the mean of 32
+cycles after 18 ns at 2.9 ps steps, typical, through ``signoff sim``. The trim in the drawn cell is still the schematic's 71 fF on
 each side, so the trim must be re-centred from the extracted ratio error
 before the divider's lock is judged. That 2.2% includes only ilfd_core's
 wiring, and the drawn ilfd_bank will add its own.
