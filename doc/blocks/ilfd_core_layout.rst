@@ -15,18 +15,17 @@ and 99.0 um tall (6058.8 um2, the area that signoff reports).
 
    ilfd_core as drawn (``make layout-plots``), the p half on the left.
 
-The two halves are mirror images about the vertical axis, with the p half
-on the left. The transistors sit in a column on the axis, from the bottom:
-the tail, the enable switch, the cross-coupled pair, the shunt resistor and
-the injection pair. The tail capacitor lies below the column, and its top
-plate climbs the axis on TopMetal1 to the cross-coupled pair's shared source. Each side
-carries, from the column outwards, the tank bus (outp or outn), the
-injection gate bus (gatep or gaten) on Metal2, and a vss rail on Metal2
-over a substrate tap that runs the height of the column. Outside these lie
-the bias resistor and the injection coupler of that half, with the tracking
-trim at the cell's edge. Metal1 carries the device straps, Metal2 the
-vertical buses and drain strips, and Metal3 the horizontal straps to the
-buses.
+The two halves are mirror images about the vertical axis, with the p half on
+the left. The transistors sit in a column on the axis, from the bottom: the
+tail, the enable switch, the cross-coupled pair, the shunt resistor and the
+injection pair. The tail capacitor lies below the column, and its top plate
+climbs the axis on TopMetal1 to the cross-coupled pair's shared source. Each
+side carries, from the column outwards, the tank bus (outp or outn), the
+injection gate bus (gatep or gaten) on Metal2, and a vss rail on Metal2 over
+a substrate tap that runs the height of the column. Outside these lie the
+bias resistor and the injection coupler of that half, with the tracking trim
+at the cell's edge. Metal1 carries the device straps, Metal2 the vertical
+buses and drain strips, and Metal3 the horizontal straps to the buses.
 
 .. list-table:: Ports of the drawn ilfd_core
    :header-rows: 1
@@ -90,29 +89,29 @@ devices are drawn with fewer, wider fingers where the bias allows it.
      - 40
 
 The tail and the injection pair keep 2 um fingers. At 8 um fingers the tail
-carries 21% more current than at 2 um for the same gate voltage, so it
-would no longer be 48 times the bias block's 2 um diode. The injection pair
-runs near threshold, where 10 um fingers carry 71% more current than 2 um
-fingers at the same gate bias, and the lock range follows that current.
-Both figures are DC operating points of single devices in ngspice at
-typical, outside any bench (w=96u l=0.5u fed from the 50 uA diode with 0.4 V
-on its drain, w=80u l=0.13u with 0.45 V on its gate and 0.7 V on its
-drain). The cross-coupled pair takes its current from the tail, so its
-wider fingers change its gate voltage and hardly its gm, and the enable
-switch only needs a low drop. The wider fingers still move the divider.
-Run alone as in Extracted capacitance on the tank (schematic, typical), it
-runs at 1.964 GHz with the drawn finger counts of ceb0272 against 1.974 GHz
-with the former 16 fingers in each side of the pair and 10 in the switch,
-0.50% slower. Shorter runs of 16 cycles after about 4 ns, with one change
-at a time, put 0.44% of it on the pair and 0.05% on the switch.
+carries 21% more current than at 2 um for the same gate voltage, so it would
+no longer be 48 times the bias block's 2 um diode. The injection pair runs
+near threshold, where 10 um fingers carry 71% more current than 2 um fingers
+at the same gate bias, and the lock range follows that current. Both figures
+are DC operating points of single devices in ngspice at typical, outside any
+bench (w=96u l=0.5u fed from the 50 uA diode with 0.4 V on its drain, w=80u
+l=0.13u with 0.45 V on its gate and 0.7 V on its drain). The cross-coupled
+pair takes its current from the tail, so its wider fingers change its gate
+voltage and hardly its gm, and the enable switch only needs a low drop. The
+wider fingers still move the divider. Run alone as in Extracted capacitance
+on the tank (schematic, typical), it runs at 1.964 GHz with the drawn finger
+counts of ceb0272 against 1.974 GHz with the former 16 fingers in each side
+of the pair and 10 in the switch, 0.50% slower. Shorter runs of 16 cycles
+after about 4 ns, with one change at a time, put 0.44% of it on the pair and
+0.05% on the switch.
 
 The capacitors and resistors are single PCells at the schematic's sizes:
-cap_cmim 20 x 20 um (tail), 16 x 16 um (couplers) and 6.89 x 6.89 um
-(trim), and rppd 0.5 x 10 um (bias) and 2 x 11 um (shunt), drawn with
-b=0. The script keeps the trim size in one constant, ``TRIM``, which is
-the value of xtrimp and xtrimn in the schematic. The rppd PCell draws its
-own EXTBlock layer. It has no bar parameter, and on the 2 um shunt it draws
-a contact bar with 0.05 um of Metal1 around it, which meets CntB.h1.
+cap_cmim 20 x 20 um (tail), 16 x 16 um (couplers) and 6.89 x 6.89 um (trim),
+and rppd 0.5 x 10 um (bias) and 2 x 11 um (shunt), drawn with b=0. The
+script keeps the trim size in one constant, ``TRIM``, which is the value of
+xtrimp and xtrimn in the schematic. The rppd PCell draws its own EXTBlock
+layer. It has no bar parameter, and on the 2 um shunt it draws a contact bar
+with 0.05 um of Metal1 around it, which meets CntB.h1.
 
 Matching
 --------
@@ -136,10 +135,10 @@ straps on the gate bar, each pair ordered so that the two cross couplings
 Checks
 ------
 
-The checks are those of ``signoff run signoff/ilfd.toml --only
-drc,lvs,pex`` on commit ceb0272. The items of ilfd_bank fail there, since
-the bank is not drawn yet. Times are the wall times that signoff reports
-for each check, on a shared machine.
+The checks are those of ``signoff run signoff/ilfd.toml --only drc,lvs,pex``
+on commit ceb0272. The items of ilfd_bank fail there, since the bank is not
+drawn yet. Times are the wall times that signoff reports for each check, on
+a shared machine.
 
 .. list-table:: Checks of ilfd_core (commit ceb0272)
    :header-rows: 1
@@ -161,10 +160,10 @@ for each check, on a shared machine.
      - 2.9 s
 
 The layout fault (tests/faults/ilfd_injection_drain.patch, built by ``make
-gds``) straps the drain of one injection unit of the p side to the outn
-bus. ``signoff run signoff/ilfd.toml --only lvs,faults`` on ceb0272 catches
-it in lvs of ilfd_core, which finds the sg13_lv_nmos devices unmatched and
-a source or drain of them on outn.
+gds``) straps the drain of one injection unit of the p side to the outn bus.
+``signoff run signoff/ilfd.toml --only lvs,faults`` on ceb0272 catches it in
+lvs of ilfd_core, which counts seven transistors against the schematic's six
+after merging parallel ones and finds a source or drain of one on outn.
 
 Extracted capacitance on the tank
 ---------------------------------
@@ -203,15 +202,16 @@ the extracted netlist carry them in the device models.
      - 37.5
 
 For the differential mode, the coupling between the two tank nodes counts
-twice and the tail is quiet, so each tank node sees about 44 fF more than
-in the schematic, about 5% of the tank's 0.94 pF at 2 GHz. The schematic
-carries no wire estimate on the divider's tank, so the extracted divider
-runs slow. Run alone at code 8 with 0.6 V on its vtune, with ilfd_bank, the
-bias block and the buffer load as schematics, it runs at 1.921 GHz with the
-extracted ilfd_core of ceb0272 against 1.964 GHz with its schematic, 2.2%
-slower, which is more than its lock range. Each frequency is the mean of 32
-cycles after 18 ns at 2.9 ps steps, typical, through ``signoff sim``. The trim in the drawn cell is still the schematic's 71 fF on
-each side, so the trim must be re-centred from the extracted ratio error
+twice and the tail carries no differential signal, so each tank node sees
+about 44 fF more than in the schematic, about 5% of the tank's 0.94 pF at 2
+GHz. The schematic carries no wire estimate on the divider's tank, so the
+extracted divider runs slow. Run alone at code 8 with 0.6 V on its vtune,
+with ilfd_bank, the bias block and the buffer load as schematics, it runs at
+1.921 GHz with the extracted ilfd_core of ceb0272 against 1.964 GHz with its
+schematic, 2.2% slower, which is more than its lock range. Each frequency is
+the mean of 32 cycles after 18 ns at 2.9 ps steps, typical, through
+``signoff sim``. The trim in the drawn cell is still the schematic's 71 fF
+on each side, so the trim must be re-centred from the extracted ratio error
 before the divider's lock is judged. That 2.2% includes only ilfd_core's
 wiring, and the drawn ilfd_bank will add its own.
 
@@ -225,7 +225,9 @@ with 0.6 V on both vtunes, the bias block and the CML-to-CMOS buffer load,
 20 ns at 50 steps a VCO cycle (2.9 ps) at typical. One run used the
 extracted ilfd_core and one the schematic, with every other cell as a
 schematic in both, and both ran at the same time through ``signoff sim`` on
-commit ceb0272.
+commit ceb0272. The CPU seconds are those of the whole ``signoff sim`` run,
+which include a few seconds of netlisting and, for the extracted deck, of
+extraction.
 
 .. list-table:: CPU time of 20 ns of the VCO driving the divider (typical, ceb0272)
    :header-rows: 1
@@ -245,13 +247,13 @@ commit ceb0272.
 
 The machine was shared with other runs (load average near 7 on 8 threads),
 and the schematic deck took about three times the 1.3 CPU-seconds a
-nanosecond that the tool notes give for it, so the ratio is the figure to
-carry. At the tool notes' rate the extracted deck costs about 2.4
+nanosecond that Tool notes (IHP SG13G2) gives for it, so the ratio is the
+figure to carry. At that rate the extracted deck costs about 2.4
 CPU-seconds a nanosecond. Two earlier pairs of the same decks, on routing
 that differed only in strap heights, gave ratios of 1.71 and 2.0. The same
 deck with the fingers of an earlier extraction merged back into six
 devices, keeping all its wiring capacitance, took 94.2 CPU seconds when run
-alone, so the device
-count and not the wiring carries most of the extra cost. The tail and the
+alone, so the device count and not the wiring carries most of the extra
+cost. The tail and the
 injection pair give 128 of the 138 devices, and drawing them with wide
 fingers would need their bias re-set first (Devices as drawn).
