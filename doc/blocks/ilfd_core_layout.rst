@@ -203,8 +203,8 @@ the extracted netlist carry them in the device models.
 
 For the differential mode, the coupling between the two tank nodes counts
 twice and the tail carries no differential signal, so each tank node sees
-about 44 fF more than in the schematic, about 5% of the tank's 0.94 pF at 2
-GHz. The schematic carries no wire estimate on the divider's tank, so the
+about 44 fF more than in the schematic, about 5% of the tank's 0.94 pF at
+2 GHz. The schematic carries no wire estimate on the divider's tank, so the
 extracted divider runs slow. Run alone at code 8 with 0.6 V on its vtune,
 with ilfd_bank, the bias block and the buffer load as schematics, it runs at
 1.921 GHz with the extracted ilfd_core of ceb0272 against 1.964 GHz with its
@@ -212,8 +212,10 @@ schematic, 2.2% slower, which is more than its lock range. Each frequency is
 the mean of 32 cycles after 18 ns at 2.9 ps steps, typical, through
 ``signoff sim``. The trim in the drawn cell is still the schematic's 71 fF
 on each side, so the trim must be re-centred from the extracted ratio error
-before the divider's lock is judged. That 2.2% includes only ilfd_core's
-wiring, and the drawn ilfd_bank will add its own.
+before the divider's lock is judged. Taking back 2.2% needs about 41 fF less
+trim on each side (dC = 2 C df/f), which leaves about 30 fF of the present
+71 fF for the wiring of the drawn ilfd_bank, since that 2.2% holds only
+ilfd_core's.
 
 Cost of the extracted deck
 --------------------------
