@@ -6,7 +6,7 @@ CORNER ?= typical
 CORNERS ?= typical,slow,fast
 JOBS ?= 1
 
-.PHONY: all requirements test gds well-tie signoff sim plots corners loop-full ilfd-check model-params clean
+.PHONY: all requirements test gds well-tie layout-plots signoff sim plots corners loop-full ilfd-check model-params clean
 
 all: test
 
@@ -26,6 +26,10 @@ build/gds/%.gds: layout/%.py
 # ring of the bank's isolated p-well on vdd, which LVS does not see
 well-tie: build/gds/ilfd_bank.gds
 	$(PYTHON) layout/checks/well_tie.py build/gds/ilfd_bank.gds vdd
+
+# pictures of the drawn cells for the block pages
+layout-plots: gds
+	@for gds in $(LAYOUTS); do $(PYTHON_EXE) doc/plots/plot_layout.py $$gds doc/plots/$$(basename $$gds .gds).png || exit 1; done
 
 signoff: requirements gds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
