@@ -72,8 +72,8 @@ xup3p plate3p band3 vdd vdd sg13_lv_pmos w=0.15u l=1u ; 70 kohm, far above the p
 xup3n plate3n band3 vdd vdd sg13_lv_pmos w=0.15u l=1u ; 70 kohm, far above the plate reactance at 2 ghz
 
 * wire estimates
-* Each node's wiring as extracted from the drawn ilfd_bank, which the same script
-* will draw for this bank (bench/wire_estimate.py bank, couplings under 0.1 fF to vss).
+* Each node's wiring in the drawn ilfd_bank, since the same script will draw this
+* bank. Written by bench/wire_estimate.py bank from the extracted ilfd_bank.
 cwire_band0_plate0n band0 plate0n 0.52f
 cwire_band0_plate0p band0 plate0p 0.42f
 cwire_band0_plate1n band0 plate1n 0.14f

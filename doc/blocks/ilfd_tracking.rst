@@ -43,7 +43,7 @@ the outp half.
    * - plate0p, plate0n
      - 4.29 / 4.37
      - 2.50 / 2.48
-     - band0 0.42, outp 0.46, plate0n 0.40
+     - outp 0.46, band0 0.42, plate0n 0.40
    * - plate1p, plate1n
      - 5.16 / 5.27
      - 2.21 / 2.18
@@ -105,10 +105,12 @@ Fixed capacitors
 
 Both banks' fixed capacitors were cut from cap_cmim 19.24 um square (558 fF
 with the perimeter term) to 17.85 um square (481 fF), 77.6 fF a side. The
-size balances the margins of range_high at slow and range_low at fast from
-small-signal runs of the VCO at codes 0 and 15. ``layout/ilfd_bank.py`` draws
-the new size in the top of the former slot, so the vss plane, the bypass
-capacitors and the supply spines do not move. The cell now measures 76.9 um by 82.9 um (6375 um\ :sup:`2`).
+size was chosen from small-signal runs of the VCO at codes 0 and 15 to
+balance range_high at slow against range_low at fast. Bench ``vco`` then
+leaves fmax 2.0% above 6.15 GHz at slow and fmin 1.4% below 5.85 GHz at fast
+(VCO, Results). ``layout/ilfd_bank.py`` draws the new size in the top of the
+former slot, so the vss plane, the bypass capacitors and the supply spines
+do not move. The cell now measures 76.9 um by 82.9 um (6375 um\ :sup:`2`).
 
 .. list-table:: Checks of the redrawn ilfd_bank (``signoff run signoff/ilfd.toml --only drc,lvs,pex``, 78aeaed)
    :header-rows: 1
@@ -140,8 +142,9 @@ ran at vtune 0.35, 0.6 and 0.85 V through ``signoff sim`` on a development
 configuration of kind analog with the corners of ``signoff/ilfd.toml``: with
 ``--schematic`` on the cells of d3ad75e for (a), and with the layout keys of
 ilfd_core and ilfd_bank, so that both dividers are the extracted cells, on
-78aeaed for (b). Each case took 180 to 205 CPU-seconds a corner for (a) and
-528 to 549 for (b).
+78aeaed for (b). Slow at -40 C is the slow corner with ``--at temp=-40``.
+Each case took 180 to 205 CPU-seconds a corner for (a) and 528 to 549 for
+(b).
 
 .. list-table:: Ratio error (a), schematic divider against the VCO without wire estimates, vtune 0.35 / 0.6 / 0.85 V (AC, d3ad75e)
    :header-rows: 1
@@ -150,74 +153,92 @@ ilfd_core and ilfd_bank, so that both dividers are the extracted cells, on
      - typical (%)
      - slow (%)
      - fast (%)
+     - slow, -40 C (%)
    * - 0
      - -2.48 / -2.52 / -2.56
      - -2.46 / -2.51 / -2.55
      - -2.52 / -2.55 / -2.60
+     - -2.74 / -2.80 / -2.86
    * - 1
      - -2.43 / -2.47 / -2.51
      - -2.41 / -2.46 / -2.50
      - -2.47 / -2.50 / -2.54
+     - -2.68 / -2.74 / -2.79
    * - 2
      - -2.39 / -2.43 / -2.47
      - -2.37 / -2.42 / -2.45
      - -2.44 / -2.46 / -2.51
+     - -2.63 / -2.69 / -2.74
    * - 3
      - -2.34 / -2.38 / -2.42
      - -2.33 / -2.38 / -2.41
      - -2.39 / -2.42 / -2.46
+     - -2.58 / -2.63 / -2.68
    * - 4
      - -2.30 / -2.34 / -2.37
      - -2.29 / -2.34 / -2.37
      - -2.36 / -2.38 / -2.42
+     - -2.53 / -2.59 / -2.64
    * - 5
      - -2.26 / -2.29 / -2.33
      - -2.25 / -2.30 / -2.32
      - -2.31 / -2.34 / -2.37
+     - -2.48 / -2.53 / -2.58
    * - 6
      - -2.22 / -2.26 / -2.29
      - -2.22 / -2.26 / -2.29
      - -2.28 / -2.30 / -2.34
+     - -2.44 / -2.49 / -2.54
    * - 7
      - -2.18 / -2.22 / -2.25
      - -2.18 / -2.22 / -2.25
      - -2.24 / -2.26 / -2.30
+     - -2.40 / -2.44 / -2.49
    * - 8
      - -2.15 / -2.18 / -2.21
      - -2.15 / -2.18 / -2.21
      - -2.22 / -2.24 / -2.27
+     - -2.36 / -2.40 / -2.45
    * - 9
      - -2.11 / -2.14 / -2.17
      - -2.11 / -2.15 / -2.17
      - -2.18 / -2.20 / -2.23
+     - -2.31 / -2.36 / -2.40
    * - 10
      - -2.08 / -2.11 / -2.14
      - -2.08 / -2.12 / -2.14
      - -2.15 / -2.17 / -2.20
+     - -2.28 / -2.32 / -2.36
    * - 11
      - -2.05 / -2.08 / -2.10
      - -2.05 / -2.08 / -2.11
      - -2.11 / -2.13 / -2.16
+     - -2.24 / -2.28 / -2.32
    * - 12
      - -2.02 / -2.05 / -2.07
      - -2.02 / -2.05 / -2.08
      - -2.09 / -2.11 / -2.14
+     - -2.21 / -2.25 / -2.29
    * - 13
      - -1.99 / -2.01 / -2.04
      - -1.99 / -2.02 / -2.04
      - -2.06 / -2.07 / -2.10
+     - -2.17 / -2.21 / -2.24
    * - 14
      - -1.96 / -1.99 / -2.01
      - -1.96 / -2.00 / -2.02
      - -2.03 / -2.05 / -2.08
+     - -2.14 / -2.18 / -2.21
    * - 15
      - -1.93 / -1.96 / -1.98
      - -1.93 / -1.97 / -1.99
      - -2.00 / -2.02 / -2.05
+     - -2.10 / -2.14 / -2.17
    * - mean, spread
      - -2.21, 0.63
      - -2.21, 0.61
      - -2.27, 0.60
+     - -2.44, 0.76
 
 .. list-table:: Ratio error (b), extracted divider against the VCO with wire estimates, vtune 0.35 / 0.6 / 0.85 V (AC, 78aeaed)
    :header-rows: 1
@@ -226,74 +247,92 @@ ilfd_core and ilfd_bank, so that both dividers are the extracted cells, on
      - typical (%)
      - slow (%)
      - fast (%)
+     - slow, -40 C (%)
    * - 0
      - -0.86 / -0.89 / -0.94
      - -1.02 / -1.07 / -1.12
      - -0.74 / -0.75 / -0.79
+     - -1.05 / -1.10 / -1.18
    * - 1
      - -0.85 / -0.89 / -0.93
      - -1.02 / -1.07 / -1.12
      - -0.73 / -0.75 / -0.78
+     - -1.04 / -1.09 / -1.17
    * - 2
      - -0.85 / -0.89 / -0.93
      - -1.01 / -1.06 / -1.11
      - -0.74 / -0.75 / -0.79
+     - -1.03 / -1.08 / -1.16
    * - 3
      - -0.85 / -0.88 / -0.93
      - -1.01 / -1.06 / -1.11
      - -0.74 / -0.75 / -0.78
+     - -1.02 / -1.07 / -1.15
    * - 4
      - -0.77 / -0.81 / -0.85
      - -0.94 / -0.99 / -1.03
      - -0.67 / -0.68 / -0.71
+     - -0.95 / -1.00 / -1.07
    * - 5
      - -0.77 / -0.81 / -0.85
      - -0.94 / -0.99 / -1.03
      - -0.67 / -0.68 / -0.71
+     - -0.94 / -0.99 / -1.06
    * - 6
      - -0.77 / -0.80 / -0.84
      - -0.94 / -0.98 / -1.03
      - -0.67 / -0.68 / -0.72
+     - -0.94 / -0.98 / -1.05
    * - 7
      - -0.77 / -0.80 / -0.84
      - -0.94 / -0.98 / -1.03
      - -0.67 / -0.69 / -0.72
+     - -0.93 / -0.98 / -1.04
    * - 8
      - -0.70 / -0.73 / -0.76
      - -0.86 / -0.90 / -0.94
      - -0.60 / -0.62 / -0.65
+     - -0.85 / -0.90 / -0.96
    * - 9
      - -0.70 / -0.73 / -0.76
      - -0.86 / -0.90 / -0.94
      - -0.61 / -0.62 / -0.65
+     - -0.85 / -0.89 / -0.96
    * - 10
      - -0.70 / -0.73 / -0.76
      - -0.86 / -0.90 / -0.94
      - -0.61 / -0.62 / -0.65
+     - -0.85 / -0.89 / -0.95
    * - 11
      - -0.70 / -0.73 / -0.76
      - -0.86 / -0.90 / -0.94
      - -0.61 / -0.62 / -0.65
+     - -0.84 / -0.88 / -0.95
    * - 12
      - -0.64 / -0.66 / -0.70
      - -0.80 / -0.84 / -0.87
      - -0.55 / -0.57 / -0.59
+     - -0.78 / -0.82 / -0.88
    * - 13
      - -0.64 / -0.67 / -0.70
      - -0.80 / -0.84 / -0.87
      - -0.56 / -0.57 / -0.60
+     - -0.78 / -0.82 / -0.88
    * - 14
      - -0.64 / -0.67 / -0.70
      - -0.80 / -0.84 / -0.87
      - -0.56 / -0.57 / -0.60
+     - -0.78 / -0.82 / -0.87
    * - 15
      - -0.64 / -0.67 / -0.70
      - -0.80 / -0.84 / -0.87
      - -0.56 / -0.58 / -0.60
+     - -0.77 / -0.81 / -0.87
    * - mean, spread
      - -0.77, 0.30
      - -0.95, 0.32
      - -0.66, 0.23
+     - -0.95, 0.40
 
 Small-signal frequencies are not the large-signal ones. At typical and
 0.6 V, transients of the same two circuits (24 ns at 2.9 ps steps, a current
@@ -332,10 +371,11 @@ With the 71 fF trim the extracted divider runs 1.0 to 1.4% fast at typical
 in the transients.
 
 The extracted divider tracks the VCO with its estimates better than the two
-schematics did. The spread over codes and voltages falls from 0.60 to 0.63%
-to 0.23 to 0.32%, and in (b) the error steps only with bits 2 and 3, by
-about 0.07% each. The mean moves up by 1.27% at slow, 1.44% at typical and
-1.61% at fast, and by 0.3 to 0.4% more at code 0 than at code 15. The parts
+schematics did. The spread over codes and voltages falls from 0.60 to 0.76%
+to 0.23 to 0.40%, and in (b) the error steps only with bits 2 and 3, by
+about 0.07% each. The mean moves up by 1.27% at slow, 1.44% at typical,
+1.49% at slow and -40 C and 1.61% at fast, and by 0.3 to 0.4% more at code 0
+than at code 15. The parts
 of that shift were separated at typical by two more AC runs on 78aeaed, one with the schematic
 divider (199 CPU-seconds) and one with the extracted divider's wiring
 capacitors removed (522 CPU-seconds).
@@ -416,9 +456,20 @@ to (b).
      - 962
      - +30.9
      - 102
+   * - slow, -40 C
+     - +1.49%
+     - 1081
+     - +32.1
+     - 103
 
-Slow at -40 C was not run, and its shift is taken to be that of the slow
-corner. The extracted divider then needs about 98 fF on each side, 27 fF more
-than now. The trim in the drawn core (``TRIM`` in ``layout/ilfd_core.py``)
-follows the schematic. The code dependence of the shift, 0.3 to 0.4% between
-codes 0 and 15, remains after any single trim.
+Centred between the slow corner and slow at -40 C as before, the extracted
+divider needs about 101 fF on each side, 30 fF more than now. The trim in the drawn core (``TRIM`` in ``layout/ilfd_core.py``)
+follows the schematic.
+
+A check at slow added 27.4 fF of bench capacitance on each output of the
+extracted divider in the deck of (b) (AC, 78aeaed, 511 CPU-seconds). The
+mean error came to -2.22% against -2.21% for (a), so the conversion holds
+within about 0.3 fF. The spread grew back to 0.67% (-2.59 to -1.92%)
+against 0.61% for (a), because a fixed capacitance moves a tank's frequency
+more at code 0, where its capacitance is smallest. The trim thus restores
+the schematic pair's tracking but not the lower spread of (b).
