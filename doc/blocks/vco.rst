@@ -97,14 +97,14 @@ Devices
      - w=80u l=0.13u ng=40
      - the divider's injection pair, about 37 fF a side
    * - fixed capacitors
-     - cap_cmim 17.85 um square
-     - 481 fF, centres the bands on 5.85 to 6.15 GHz between slow and fast with the wire estimates
+     - cap_cmim 19.24 um square
+     - 555 fF, puts code 0 near 6.4 GHz with the dummy pair and the divider input
    * - bank capacitors, bits 0 to 3
      - cap_cmim 3.77, 5.09, 7.1 and 9.95 um square
      - 17.5 fF a step, binary after the switch parasitics
    * - bank switches
-     - w=3.6u and 6.4u with one finger, 12.8u and 25.6u with five, l=0.13u
-     - on-state q near 20 against the capacitor, the finger counts of the drawn divider bank
+     - w=3.6u, 6.4u, 12.8u and 25.6u, l=0.13u
+     - on-state q near 20 against the capacitor
    * - plate pull-ups
      - PMOS w=0.15u l=1u
      - about 70 kOhm, far above the plate's reactance at 2 GHz
@@ -123,20 +123,6 @@ Devices
    * - varactor feed
      - rppd 2 kOhm, cap_cmim 96 fF
      - pole near 270 MHz
-
-Wire estimates
---------------
-
-The VCO is not drawn yet. Its schematic carries the wiring of the drawn
-divider as plain capacitors (``cwire_*``), because ``vco_bank`` will be drawn
-by the divider bank's script and the two tanks must keep tracking.
-``vco_bank`` holds every coupling of the extracted ``ilfd_bank`` node by node
-(19.1 fF on each output, 4.3 to 9.3 fF on each plate). ``vco_core`` holds the
-tank wiring of the extracted ``ilfd_core``, 38.8 fF on outp and 37.5 fF on
-outn, with the injection pair's wiring standing for the dummy pair's. The
-values are written by ``bench/wire_estimate.py`` and listed in Divider
-tracking with the drawn divider, Wire estimates. They give way to the
-extracted netlist once the VCO is drawn.
 
 Bench
 -----
@@ -171,10 +157,10 @@ tuning tables for the drift run (Held-code drift).
 Results
 -------
 
-Schematic with the wire estimates, bench ``vco`` (``signoff sim
-signoff/rudil.toml vco --corner typical,slow,fast -j 1``, at the crossings
-with ``--corner slow --at temp=-40`` and ``--corner fast --at temp=105 --at
-vdd=1.14``), on commit 78aeaed.
+Schematic, bench ``vco`` (``signoff sim signoff/rudil.toml vco --corner CORNER
+-j 1``, at the crossings with ``--at``), on the VCO and bias circuits and the
+bench of commit 0863081, which the present ones equal. The CI run of 4a5a995
+printed the same range and overlap at the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -186,61 +172,51 @@ vdd=1.14``), on commit 78aeaed.
      - slow, -40 C
      - fast, 105 C, 1.14 V
    * - fmin_ghz (0.35 V, code 15)
-     - 5.578
-     - 5.379
-     - 5.768
-     - 5.399
-     - 5.783
+     - 5.549
+     - 5.335
+     - 5.759
+     - 5.353
+     - 5.773
    * - fmax_ghz (0.85 V, code 0)
-     - 6.458
-     - 6.272
-     - 6.631
-     - 6.298
-     - 6.649
+     - 6.491
+     - 6.276
+     - 6.698
+     - 6.301
+     - 6.716
    * - overlap_pct, least
-     - 63.8
-     - 60.2
-     - 65.3
-     - 60.8
-     - 79.3
+     - 50.2
+     - 44.8
+     - 51.8
+     - 45.7
+     - 66.3
    * - Kvco at the band nearest 6.0 GHz (MHz/V)
-     - 195 (code 7)
-     - 212 (code 4)
-     - 168 (code 11)
-     - 205 (code 4)
-     - 195 (code 11)
+     - 200 (code 7)
+     - 221 (code 3)
+     - 173 (code 11)
+     - 210 (code 4)
+     - 202 (code 11)
    * - least swing (V)
      - 1.01
-     - 0.61
-     - 1.27
-     - 0.80
-     - 1.00
+     - 0.58
+     - 1.28
+     - 0.78
+     - 0.99
    * - current at the band nearest 6.0 GHz (mA)
-     - 3.41
-     - 2.48
+     - 3.40
+     - 2.42
      - 4.61
-     - 2.64
+     - 2.63
      - 3.71
    * - cpu_s
-     - 299
-     - 250
-     - 311
-     - 298
-     - 305
+     - 242
+     - 241
+     - 304
+     - 268
+     - 270
 
-Every setting covers 5.85 to 6.15 GHz with at least 60.2% overlap against
-the specification's 25%. The nearest edges are fmax at slow, 2.0% above
-6.15 GHz, and fmin at fast, 105 C and 1.14 V, 1.2% below 5.85 GHz. Without the wire estimates
-(commit 0863081) the range was 5.549 to 6.491 GHz at typical, 5.335 to 6.276
-GHz at slow and 5.759 to 6.698 GHz at fast, with 44.8% least overlap. The
-estimates slow the VCO by about 5% at code 0 and 3% at code 15, and the
-smaller fixed capacitors take most of that back. The off plates' wiring
-adds to the bank's off state, so the band steps are smaller and the
-overlap larger.
-
-The tuning curves at the three corners are drawn by
-``doc/plots/plot_tuning.py``. The plot below is of the run without the wire
-estimates and has not been drawn again.
+Every setting covers 5.85 to 6.15 GHz with at least 44.8% overlap against
+the specification's 25%. The tuning curves at the three corners are drawn by
+``doc/plots/plot_tuning.py``.
 
 .. image:: ../plots/tuning.png
 
@@ -251,11 +227,7 @@ The bench loads the VCO with a capacitor in place of the running divider. In
 the whole transistor deck the VCO ran about 0.24% faster at slow than the
 block tuning curves placed it (``make loop-full`` on 95a1003, Closed loop),
 so this bench's curves are not the VCO's tuning in the loop. The loop model
-takes its own tuning from the model bench and not from this bench. The 66 fF on each output stands for the schematic divider's
-input. The drawn divider's input is about 27 fF a side more, so with the
-extracted divider the VCO runs 1.2 to 1.6% below this bench's curves (AC,
-typical, Divider tracking with the drawn divider, Ratio error), which would
-bring fmax at slow to within about 0.4% of 6.15 GHz.
+takes its own tuning from the model bench and not from this bench.
 
 On a held code the VCO drifts by about 0.3% over the temperature range, which
 a code locked at a window edge cannot follow inside 0.25 to 0.95 V at typical
@@ -273,4 +245,4 @@ Tail current at the cold corner
    A tail mirrored from the constant-gm core fell by a third from 105 C to
    -40 C, and the swing fell to 0.39 V at slow and -40 C, where nine divider
    bands lost lock (Crossed corners). The tail's diode is now fed from the
-   vdd/R reference, and the swing there is 0.80 V (Results).
+   vdd/R reference, and the swing there is 0.78 V (Results).
