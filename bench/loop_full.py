@@ -19,6 +19,10 @@ SEARCH_TIME = 12e-9
 START = 1e-9
 HOLD_CYCLES = 5
 CLOSED_TIME = 0.9e-6
+# the reference moves by the step a quarter period before one of its rises, while the
+# source sits low, so the altered pulse neither jumps nor loses an edge
+STEP_CYCLES = 40
+STEP_PHASE = 0.75
 STEPS_PER_CYCLE = 50
 PROBES = {
     "ref": "v(ref)",
@@ -30,6 +34,9 @@ PROBES = {
     "vtune": "v(vtune)",
     "preset": "v(preset)",
     "supply": "i(vsupply)",
+    "trim": "v(xdut.xcp.trim)",
+    "rep": "v(xdut.xcp.rep)",
+    "zero": "v(xdut.xlpf.zero)",
 }
 
 
@@ -80,7 +87,8 @@ def closed_deck(env, name, code, icp, kick):
     """The whole transistor deck on preset, closed by the release of preset alone.
 
     The run stops after the start-up, reads the feedback phase and moves the reference so that
-    its first compared edge leads a feedback edge by the step."""
+    its first compared edge leads a feedback edge by the step. CLOSED_TIME after closing it
+    stops again and moves the reference earlier by the step, in lock."""
     vdd = float(env["SIGNOFF_VDD"])
     half = vdd / 2
     high = PERIOD / 2 - EDGE
@@ -88,7 +96,8 @@ def closed_deck(env, name, code, icp, kick):
     hold = START + (HOLD_CYCLES + 0.75) * PERIOD
     release = hold + 0.2e-9
     span = 3.1 * PERIOD
-    stop = hold + 3 * PERIOD + CLOSED_TIME
+    stopped = hold + 3 * PERIOD + CLOSED_TIME
+    stop = stopped + (STEP_CYCLES + 1) * PERIOD
     lines = [
         f"rudil closed loop {name}, band {code}",
         *includes(env, PARENTS),
@@ -136,6 +145,14 @@ def closed_deck(env, name, code, icp, kick):
         f"let reference[5] = {high:.6e}",
         f"let reference[6] = {PERIOD:.6e}",
         "alter @vref[pulse] = reference",
+        "echo closing $&closing",
+        f"let step_at = closing + {PERIOD:.6e} * (ceil(({stopped:.6e} - closing) / {PERIOD:.6e}) - {1 - STEP_PHASE})",
+        "echo step_at $&step_at",
+        "delete all",
+        "stop when time > $&step_at",
+        "resume",
+        f"let reference[2] = closing - {PERIOD + STEP:.6e}",
+        "alter @vref[pulse] = reference",
         "delete all",
         "resume",
         f"write {name}.raw " + " ".join(PROBES.values()),
@@ -147,10 +164,10 @@ def closed_deck(env, name, code, icp, kick):
 
 def simulate(env, name, text, probes=PROBES):
     folder = Path(env["SIGNOFF_DIR"])
-    _, cpu = ngspice.run(folder, name, text)
+    log, cpu = ngspice.run(folder, name, text)
     vectors = measure.read_raw(folder / f"{name}.raw", [probe.lower() for probe in probes.values()])
     print(f"# {name}: {cpu:.0f} s cpu, {len(vectors['time'])} points", file=sys.stderr)
-    return {key: vectors[probe.lower()] for key, probe in probes.items()} | {"time": vectors["time"]}
+    return {key: vectors[probe.lower()] for key, probe in probes.items()} | {"time": vectors["time"], "log": log}
 
 
 def differential_edges(wave, positive, negative):
@@ -185,15 +202,46 @@ def search_band(env, preset_v):
     return code, at(code)
 
 
-def model_comparison(env, code, icp, errors, vtune_start):
-    """The model's response from the same start, fitted to block runs at this corner,
-    with the pump's replica servo as in the loop bench's comparison."""
+def model_comparison(env, code, icp, errors, vtune_start, step_errors, before):
+    """The model's response from the same start, and its response to the step in lock, fitted
+    to block runs at this corner with the pump's replica servo as in the loop bench's comparison.
+    Both responses in lock are taken from their own balance, the run's being the mean of the
+    comparisons before the step."""
     import loop as benches
     from loop_model import Loop
 
     parameters = benches.measure_parameters(env, [], servo=True)
-    return loop_runs.model_error(Loop(parameters, f_ref_hz=F_REF), code, icp, {"errors": errors,
-                                                                              "vtune_start": vtune_start})
+    preset = loop_runs.model_error(Loop(parameters, f_ref_hz=F_REF), code, icp, {"errors": errors,
+                                                                               "vtune_start": vtune_start})
+    return preset, step_error(parameters, code, icp, step_errors, before)
+
+
+def step_error(parameters, code, icp, errors, before):
+    """Largest difference of the model's answer to the step in lock from the run's, as a share
+    of the step, each less its balance before the step."""
+    from loop_model import Loop
+
+    before = np.asarray(before, dtype=float)
+    if len(before) < SETTLE_CYCLES or not np.all(np.isfinite(before)):
+        raise MeasureError(f"{len(before)} comparisons before the step, {SETTLE_CYCLES} needed")
+    responses = []
+    for step, cycles in ((STEP, len(errors)), (0.0, SETTLE_CYCLES)):
+        model = Loop(parameters, f_ref_hz=F_REF)
+        model.band = code
+        model.icp = icp
+        responses.append(model.step_response(step, cycles, start="lock")[1])
+    answer = np.asarray(errors, dtype=float) - before.mean()
+    return measure.largest_difference(answer, responses[0] - np.mean(responses[1]), least=SETTLE_CYCLES) / STEP
+
+
+def split_at_step(times, errors, step_at):
+    """Comparisons before the step in lock and from it on, the later starting with the step."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    inside = times < step_at
+    if not inside.any() or inside.all() or np.any(np.diff(inside.astype(int)) > 0):
+        raise MeasureError("no comparison on one side of the step in lock")
+    return (times[inside], errors[inside]), (times[~inside], errors[~inside])
 
 
 def main():
@@ -213,11 +261,15 @@ def main():
     else:
         raise BenchError(f"no operating point for the whole deck from {len(KICKS)} starts")
     grid = wave["time"]
+    step_at = loop_runs.logged(wave["log"], "step_at")
     ref = comparisons(grid, wave["ref"], wave["preset"], vdd, hold)
     fb = measure.crossings(grid, wave["fb"], vdd / 2)
-    times, errors = measure.phase_errors(ref, fb, PERIOD)
-    if len(errors) < SETTLE_CYCLES + 5 or times[0] != ref[0]:
-        raise BenchError(f"only {len(errors)} comparisons after the release, or the first is lost")
+    every_time, every_error = measure.phase_errors(ref, fb, PERIOD)
+    if len(every_error) < SETTLE_CYCLES + 5 or every_time[0] != ref[0]:
+        raise BenchError(f"only {len(every_error)} comparisons after the release, or the first is lost")
+    (times, errors), (step_times, step_errors) = split_at_step(every_time, every_error, step_at)
+    if len(errors) < 2 * SETTLE_CYCLES or len(step_errors) < STEP_CYCLES - 1:
+        raise BenchError(f"{len(errors)} comparisons before the step in lock and {len(step_errors)} after it")
 
     vco = differential_edges(wave, "vco_p", "vco_n")
     ilfd = differential_edges(wave, "ilfd_p", "ilfd_n")
@@ -229,11 +281,19 @@ def main():
     locked = int(step_applied and settled and ilfd_held and fb_held)
 
     last = times[-SETTLE_CYCLES]
-    power = measure.average_power(grid, wave["supply"], vdd, last - PERIOD / 2, grid[-1])
+    power = measure.average_power(grid, wave["supply"], vdd, last - PERIOD / 2, times[-1])
     vtune_start = float(np.interp(closing, grid, wave["vtune"]))
-    np.savetxt(Path(env["SIGNOFF_DIR"]) / "phase_error.csv", np.column_stack([times, errors]),
+    folder = Path(env["SIGNOFF_DIR"])
+    np.savetxt(folder / "phase_error.csv", np.column_stack([every_time, every_error]),
                delimiter=",", header="time_s,phase_error_s", comments="")
-    agreement = model_comparison(env, code, icp, errors, vtune_start)
+    # the pump's servo and the filter half a period before each comparison
+    sampled = every_time - PERIOD / 2
+    np.savetxt(folder / "servo.csv", np.column_stack([sampled] + [np.interp(sampled, grid, wave[key])
+                                                                  for key in ("vtune", "zero", "trim", "rep")]),
+               delimiter=",", header="time_s,vtune_v,zero_v,trim_v,rep_v", comments="")
+    before = errors[-SETTLE_CYCLES:]
+    agreement, step_agreement = model_comparison(env, code, icp, errors, vtune_start, step_errors, before)
+    rep_offset = np.interp(sampled, grid, wave["rep"] - wave["vtune"])
 
     ngspice.print_figures({
         "locked": locked,
@@ -243,12 +303,17 @@ def main():
         "vtune_start_v": vtune_start,
         "vtune_end_v": float(np.mean(np.interp(times[-SETTLE_CYCLES:] - PERIOD / 2, grid, wave["vtune"]))),
         "initial_error_ps": errors[0] * 1e12,
-        "static_error_ps": float(np.mean(errors[-SETTLE_CYCLES:])) * 1e12,
+        "static_error_ps": float(np.mean(before)) * 1e12,
         "peak_error_ps": measure.peak_after_first(errors) * 1e12,
         "settling_ns": measure.settling_time(times, errors, times[0], STEP, SETTLE_CYCLES, SETTLE_SHARE) * 1e9,
         "ilfd_ratio_held": int(ilfd_held),
         "fb_ratio_held": int(fb_held),
         "model_error_pct": agreement * 100,
+        "step_first_error_ps": (step_errors[0] - np.mean(before)) * 1e12,
+        "step_end_error_ps": float(np.mean(step_errors[-SETTLE_CYCLES:]) - np.mean(before)) * 1e12,
+        "step_model_error_pct": step_agreement * 100,
+        "rep_offset_max_mv": float(np.max(np.abs(rep_offset))) * 1e3,
+        "rep_offset_end_mv": float(np.mean(rep_offset[len(errors) - SETTLE_CYCLES:len(errors)])) * 1e3,
         "cpu_minutes": loop_runs.cpu_seconds() / 60,
     })
 

@@ -54,7 +54,8 @@ LARGEST_START_ERROR = 5e-3
 # both loop decks' operating points fail dynamic and true gmin stepping at every corner and
 # are found by source stepping, so gmin stepping is skipped
 SOURCE_STEPPING = ["* straight to source stepping when the first newton solve fails", ".option gminsteps=0"]
-SETTLING_PROBES = ["v(ref)", "v(fb)", "v(vtune)", "v(up)", "v(dn)", "v(preset)"]
+SETTLING_PROBES = ["v(ref)", "v(fb)", "v(vtune)", "v(up)", "v(dn)", "v(preset)", "v(xlpf.zero)", "v(xcp.trim)",
+                   "v(xcp.rep)"]
 CYCLES_PROBES = ["v(ref)", "v(xdut.fb)", "v(xdut.vco_p)", "v(xdut.vco_n)", "v(xdut.ilfd_p)", "v(xdut.ilfd_n)",
                  "v(vtune)", "v(xdut.xlpf.zero)", "v(xdut.up)", "v(xdut.dn)", "v(preset)", "i(vsupply)"]
 
