@@ -514,10 +514,10 @@ def pump_table(env, cpu, code=ICP_CODE, servo=False, levels=PUMP_VCTRL):
 
 # a train of one-sided comparisons at the detector's period shows the replica servo,
 # which needs tens of nanoseconds to answer the current that one side steers onto rep.
-# twelve early feedbacks carry the pump from its short-pulse charge towards its long-pulse
-# current, as a pull-in does at slow
+# twelve comparisons on each side carry the pump from its short-pulse charge towards its
+# long-pulse current, as a pull-in from either side does at slow
 SERVO_STEP = 250e-12
-SERVO_OFFSETS = (0.0,) + (-SERVO_STEP,) * 12 + (0.0,) * 3 + (SERVO_STEP,) * 6
+SERVO_OFFSETS = (0.0,) + (-SERVO_STEP,) * 12 + (0.0,) * 3 + (SERVO_STEP,) * 12
 # rep's own capacitor, which the fit cannot tell from the servo's gain with vctrl held
 SERVO_REP = 0.5e-12
 
