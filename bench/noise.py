@@ -268,7 +268,9 @@ def tank_noise(run, block, code, vtune, sensitivity):
 
     # the tail's signed share in the differential current at each harmonic
     lines = [f"{block} tail routing at the bias points of the cycle", *run.includes(parents=True), "", *core, "",
-             *[hold.replace(" ac 1", "") for hold in holds], f"itest 0 {common} dc 0 ac 1", ".control"]
+             *[hold.replace(" ac 1", "") for hold in holds], f"itest 0 {common} dc 0 ac 1",
+             "* the bias divider's operating point can be singular at a held bias point without it",
+             ".option rshunt=1e9", ".control"]
     for point in range(BIAS_POINTS):
         lines += [f"alter vholdp dc = {bias['outp'][point]:.6f}", f"alter vholdn dc = {bias['outn'][point]:.6f}",
                   f"ac {harmonic_sweep}", "let share = (i(vholdp) - i(vholdn)) / 2", "let part = real(share)",
