@@ -531,11 +531,9 @@ the detector run's gain towards the long-pulse current within about ten comparis
 (-42 to -83 fC at -200 ps at slow).
 
 **VCO under the divider's load.** The model's VCO was first a VCO loaded by 66 fF a
-side in place of its divider. In the full transistor runs the VCO ran about 0.25%
-above that table at slow (5.9718 GHz on band 3 at the preset level in the full run's
-band search against 5.9571 GHz in the table, commit 95a1003), and the model's
-comparison with those runs read 90.5% at slow and 57.4% at fast, mostly a difference
-of starting frequency. The survey now runs the VCO with its divider. At slow the table
+side in place of its divider. The model's comparison with the full transistor runs of
+95a1003 read 90.5% at slow and 57.4% at fast, mostly a difference of starting
+frequency. The survey now runs the VCO with its divider. At slow the table
 reads 5.9749 GHz on band 3 at the preset level (0.570 V) against 5.9568 GHz before,
 and the full run's band search reads 5.9718 GHz there at its coarser step of 3.33 ps
 (loop benches at slow on e762314 and on 9bb6605, full run at slow on da40c89,

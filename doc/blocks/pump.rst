@@ -351,7 +351,10 @@ above. The row window_polarity requires 0 at every corner.
 The fault vwin_swapped (``tests/faults/vwin_swapped.patch``) swaps the inputs of the
 low comparator. On a copy of ddfd8ee with the patch the bench reads 3 wrong readings
 at every corner (vlow 0 below the low tap and 1 inside and above), so the row fails
-(same command in the copy, schematic). The bench takes under a second of CPU a
+(same command in the copy, schematic). In ``signoff run signoff/rudil.toml --only
+faults`` on 119c857 the planted copy failed window_polarity with 3 wrong readings at
+typical. That check's clean run of every row was stopped for its cost, so the faults
+check as a whole was not completed there. The bench takes under a second of CPU a
 corner.
 
 Pump bench
