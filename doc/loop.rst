@@ -399,38 +399,52 @@ moves the reference by the step.
      - Typical, 95a1003
      - Slow, 95a1003
      - Fast, 95a1003
+     - Slow, da40c89
    * - locked
      - 1
      - 0
      - 1
+     - 0
    * - band_code, preset_error_mhz
      - 6, +3.2
      - 3, -28.2
      - 10, -15.5
+     - 3, -28.2
    * - static_error_ps (last 20 before 0.9 us)
      - +2.9
      - +44.1
      - +9.6
+     - +44.1
    * - peak_error_ps
      - 195.4
      - 314.6
      - 226.0
+     - 314.6
    * - vtune_start_v, vtune_end_v
      - 0.603, 0.594
      - 0.573, 0.711
      - 0.636, 0.723
+     - 0.573, 0.711
    * - power_mw
      - 15.23
      - 10.81
      - 22.27
+     - 10.81
    * - model_error_pct, from preset
      - 7.5
      - 90.5
      - 57.4
-   * - cpu_minutes
-     - 77.8
-     - 73.6
-     - 84.7
+     - 23.5
+   * - step_model_error_pct, on the step in lock
+     - not run
+     - not run
+     - not run
+     - 9.7
+   * - CPU minutes
+     - 77.8 (bench)
+     - 73.6 (bench)
+     - 84.7 (bench)
+     - 151 (whole deck)
 
 The runs of 95a1003 were made with ``make loop-full CORNERS=typical,slow,fast JOBS=3``
 before the bench stepped the reference in lock, and their model comparison was
@@ -441,11 +455,22 @@ after closing and settled near +3 ps. At slow and fast the band search leaves th
 28 and 15.5 MHz below 6.0 GHz, the error first grows while vtune pulls in and then
 falls on the slow tail without crossing zero.
 
-The bench's step in lock and its saved servo nodes have not yet been run to their end
-on the whole deck, so the comparison on the step in lock is not recorded. The
-settling run at slow, which now pulls in from the same band and frequency error as
-the full run, shows what the saved nodes were meant to show (Design notes, Slow tail
-at slow).
+The run at slow on da40c89 has the circuits of 95a1003 and repeats its figures before
+the step. Its model comparisons were made from its saved phase errors with the model
+of the loop bench at slow on e762314 (band 3 with the VCO table under the divider's
+load and the servo of the longer train), by the bench's own ``model_error`` and
+``step_error`` in a script in the run folder, because the bench's own comparison
+still ran the block runs of da40c89 when this record was made. From preset the model
+now differs from the run by 23.5% of the step, against 90.5% with the former table,
+and on the step in lock by 9.7%. The saved nodes show the servo settled: from 0.4 us
+on rep lies within 4 mV of vtune, and the trim gate moves by 9 mV from 0.3 to 0.9 us,
+while the C1 node lags vtune by 89 mV at 0.3 us and 25 mV at 0.9 us. Over the
+comparisons after 0.3 us the phase error is 11.9 ps plus 1.19 ps for each millivolt
+of that lag (2.3 ps rms), as in the settling run (Design notes, Slow tail at slow).
+In the step in lock the error, taken from the mean of the 20 comparisons before it,
+falls from +195 ps to a least of -70 ps 28 comparisons later and returns to -26 ps
+after 40. The largest difference from preset lies in the pull-in, where the run
+peaks at +315 ps.
 
 .. figure:: plots/lock.png
 
@@ -513,7 +538,8 @@ comparisons, and the settling run about 130 points a reference cycle, set by the
 edges of ref and fb and the relative tolerance of 3e-4.
 
 A full transistor run took 74 to 85 CPU-minutes a corner on 95a1003, for 0.9 us after
-closing.
+closing. With the step in lock (1.1 us after closing) the whole deck alone took 151
+CPU-minutes at slow on da40c89, beside four to six other simulations.
 
 Design notes
 ------------
