@@ -444,7 +444,7 @@ moves the reference by the step.
      - 77.8 (bench)
      - 73.6 (bench)
      - 84.7 (bench)
-     - 151 (whole deck)
+     - 158.6 (bench), 151 (whole deck)
 
 The runs of 95a1003 were made with ``make loop-full CORNERS=typical,slow,fast JOBS=3``
 before the bench stepped the reference in lock, and their model comparison was
@@ -459,10 +459,10 @@ The run at slow on da40c89 has the circuits of 95a1003 and repeats its figures b
 the step. Its model comparisons were made from its saved phase errors with the model
 of the loop bench at slow on e762314 (band 3 with the VCO table under the divider's
 load and the servo of the longer train), by the bench's own ``model_error`` and
-``step_error`` in a script in the run folder, because the bench's own comparison
-still ran the block runs of da40c89 when this record was made. From preset the model
-now differs from the run by 23.5% of the step, against 90.5% with the former table,
-and on the step in lock by 9.7%. The saved nodes show the servo settled: from 0.4 us
+``step_error`` in a script in the run folder. From preset the model now differs from
+the run by 23.5% of the step, against 90.5% with the former table, and on the step in
+lock by 9.7%. The bench itself, with the model of da40c89 (the same table, the former
+servo train and every band), printed 18.7% from preset and 14.3% on the step. The saved nodes show the servo settled: from 0.4 us
 on rep lies within 4 mV of vtune, and the trim gate moves by 9 mV from 0.3 to 0.9 us,
 while the C1 node lags vtune by 89 mV at 0.3 us and 25 mV at 0.9 us. Over the
 comparisons after 0.3 us the phase error is 11.9 ps plus 1.19 ps for each millivolt
