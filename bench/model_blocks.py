@@ -127,26 +127,13 @@ def run_deck(env, name, lines, columns, cpu):
     return result
 
 
-def oscillator_deck(env, title, which, schedule, vtune, stop, divider=False):
-    """VCO (which = "vco") or free-running divider (which = "ilfd") on a band schedule and a
-    vtune source. With divider, the VCO drives its running divider as in rudil."""
+def oscillator_deck(env, title, which, schedule, vtune, stop):
+    """VCO (which = "vco") or free-running divider (which = "ilfd") on a band schedule and a vtune source."""
     vdd = float(env["SIGNOFF_VDD"])
     lines = [title, *includes(env, ["coil.spice", "vco.spice", "ilfd.spice"]), ""]
     lines += supplies(vdd) + band_sources(vdd, schedule)
     lines.append(f"vtune vtune 0 {vtune}")
-    if which == "vco" and divider:
-        lines += [
-            "xdut vdd 0 outp outn vtune band0 band1 band2 band3 nbias_vco en vco",
-            "* the running divider on the same band and vtune, loaded as in rudil",
-            "xdivider vdd 0 outp outn dividerp dividern vtune band0 band1 band2 band3 nbias_ilfd vinj en ilfd",
-            "xbuffer vdd 0 dividerp dividern clk2g clk2gb en c2c",
-            "xdiv2 vdd 0 clk2g clk1g clk1gb div2",
-            "cwirep outp 0 15f",
-            "cwiren outn 0 15f",
-            "cwireclk clk2g 0 20f",
-            "ikickdivider dividerp dividern pwl(0 0 0.2n 0 0.25n 1m 0.3n 0)",
-        ]
-    elif which == "vco":
+    if which == "vco":
         lines += [
             "xdut vdd 0 outp outn vtune band0 band1 band2 band3 nbias_vco en vco",
             "* the divider's injection input, 66 fF of cap_cmim on each output, and the wire",
@@ -172,14 +159,13 @@ def oscillator_deck(env, title, which, schedule, vtune, stop, divider=False):
 
 
 def survey(env, which, cpu, codes=CODES, name=None):
-    """Frequency of each code at the preset control voltage, from one run stepping the codes.
-    The VCO drives its running divider, whose load sets its frequency."""
+    """Frequency of each code at the preset control voltage, from one run stepping the codes."""
     dwell = OSCILLATORS[which]["dwell"]
     codes = list(codes)
     schedule = [(0.0, codes[0])] + [(START + dwell * index, code) for index, code in enumerate(codes[1:])]
     stop = START + dwell * (len(codes) - 1)
     name = name or f"{which}_survey"
-    lines = oscillator_deck(env, f"{which} survey at {PRESET} V", which, schedule, PRESET, stop, divider=True)
+    lines = oscillator_deck(env, f"{which} survey at {PRESET} V", which, schedule, PRESET, stop)
     columns = run_deck(env, name, lines, ["time", "v(outp)", "v(outn)"], cpu)
     time = columns["time"]
     differential = columns["v(outp)"] - columns["v(outn)"]
@@ -243,9 +229,7 @@ def anchored(rows, points):
 
     A ramp reads up to 0.1% low from the tank's amplitude settling, while its
     slope agrees with static points within 2%, so the ramp gives the shape and
-    the survey the level. The VCO's ramp runs without the divider, whose load
-    raises the whole row by a nearly constant share but breaks up the local slope
-    of a fast ramp, and the survey with the divider gives the level."""
+    the survey the level."""
     return {code: row * points[code] / np.interp(PRESET, GRID, row) for code, row in rows.items()}
 
 
@@ -514,10 +498,10 @@ def pump_table(env, cpu, code=ICP_CODE, servo=False, levels=PUMP_VCTRL):
 
 # a train of one-sided comparisons at the detector's period shows the replica servo,
 # which needs tens of nanoseconds to answer the current that one side steers onto rep.
-# twelve comparisons on each side carry the pump from its short-pulse charge towards its
-# long-pulse current, as a pull-in from either side does at slow
+# twelve early feedbacks carry the pump from its short-pulse charge towards its long-pulse
+# current, as a pull-in does at slow
 SERVO_STEP = 250e-12
-SERVO_OFFSETS = (0.0,) + (-SERVO_STEP,) * 12 + (0.0,) * 3 + (SERVO_STEP,) * 12
+SERVO_OFFSETS = (0.0,) + (-SERVO_STEP,) * 12 + (0.0,) * 3 + (SERVO_STEP,) * 6
 # rep's own capacitor, which the fit cannot tell from the servo's gain with vctrl held
 SERVO_REP = 0.5e-12
 

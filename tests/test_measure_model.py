@@ -6,7 +6,6 @@ import pytest
 
 import measure_model as measure
 from measure_model import MeasureError
-import model_blocks as blocks
 from model_blocks import stage_delay
 
 CASES = Path(__file__).parent / "cases"
@@ -386,15 +385,3 @@ def test_detector_gains_known_answer_in_both_orders():
         measure.detector_gains(offsets[[1, 0, 2]], charges)
     with pytest.raises(MeasureError):
         measure.detector_gains(offsets[:2], charges[:2])
-
-
-def test_vco_survey_drives_the_running_divider_and_the_ramp_the_bare_load():
-    env = {"SIGNOFF_HEADER": "/h/header.spice", "SIGNOFF_NETLIST": "/h/cells.spice", "SIGNOFF_VDD": "1.2"}
-    schedule = [(0.0, 3)]
-    loaded = "\n".join(blocks.oscillator_deck(env, "survey", "vco", schedule, 0.6, 10e-9, divider=True))
-    bare = "\n".join(blocks.oscillator_deck(env, "ramp", "vco", schedule, 0.6, 10e-9))
-    divider = next(line for line in loaded.splitlines() if line.startswith("xdivider "))
-    assert divider.split()[3:6] == ["outp", "outn", "dividerp"] and divider.split()[-1] == "ilfd"
-    assert " vtune band0 band1 band2 band3 " in divider
-    assert "xbuffer vdd 0 dividerp dividern" in loaded and "\nxload" not in loaded
-    assert "xdivider" not in bare and bare.count("\nxload") == 2
