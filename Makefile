@@ -42,7 +42,7 @@ ilfd-check-slow:
 	ILFD_MODE=check ILFD_WATCHES='0:0.85:low:0.30 0:0.85:low:0.45' signoff sim signoff/rudil.toml ilfd --corner slow --at temp=105 --at vdd=1.14 --out build/signoff/ilfd_check_slow
 
 ilfd-check-cold:
-	ILFD_MODE=check signoff sim signoff/rudil.toml ilfd --corner slow --at temp=-40 --out build/signoff/ilfd_check_cold
+	ILFD_MODE=check signoff sim signoff/rudil.toml ilfd --corner slow --at temp=-40 --at vdd=1.14 --out build/signoff/ilfd_check_cold
 
 # loop model parameters at typical for the logic bench
 model-params:

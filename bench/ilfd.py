@@ -31,17 +31,17 @@ SURVEY_START = 4e-9
 SURVEY_SETTLE = 1.5e-9
 SURVEY_MEASURE = 1.5e-9
 DIVIDER_SETTLE = 1.5e-9
-DIVIDER_MEASURE = 1.5e-9
+DIVIDER_MEASURE = 2.5e-9
 
 # hold and margin tests
 HOLD_START = 25e-9
-HOLD_SETTLE = 3e-9
+HOLD_SETTLE = 5e-9
 PROBE_SETTLE = 20e-9
 PROBE_ENTRY = 10e-9
 SKIP = 1e-9
-PHASE_DISTANCE = 0.05
-DETUNINGS_DOWN = (0.005, 0.0035, 0.002, 0.001)
-DETUNINGS_UP = (0.005, 0.0075, 0.01)
+PHASE_DISTANCE = 0.002
+DETUNINGS_DOWN = (0.005, 0.004, 0.003, 0.002, 0.001)
+DETUNINGS_UP = (0.005, 0.0075)
 
 # watches of make ilfd-check
 WATCH = 1e-6
@@ -325,9 +325,9 @@ def probe_round(env, number, trials, tanks, step, f_slowest):
     segments, probes = [], []
     for index, (point, side, detuning) in enumerate(trials):
         vco, divider = tanks["vco"][point]["f"], tanks["divider"][point]["f"]
-        simulated = detuning + side * warp(vco, divider, step)
-        if simulated <= 0:
-            raise MeasureError(f"probe of {detuning:.4f} at {point} is inside the integration shift")
+        # toward the high edge a detuning within the integration shift is the
+        # simulated nominal point itself, so it gets a token capacitor
+        simulated = max(1e-5, detuning + side * warp(vco, divider, step))
         if side > 0:
             probes.append(("ilfd", lock.probe_capacitance(divider, tanks["divider_coil"], simulated)))
         else:
@@ -346,15 +346,18 @@ def probe_round(env, number, trials, tanks, step, f_slowest):
 
 def margin_test(env, held, tanks, step, f_slowest):
     """Stepped search of the detuning each probed point holds toward its
-    nearer edge. Returns the sides and trials of every probed point and the
-    CPU seconds."""
+    edge. Returns the trials of every probe, keyed by (code, vtune, side),
+    and the CPU seconds."""
     chosen = probe_points(held)
-    trials = {point: [] for point in chosen}
-    pending = {point: DETUNINGS_DOWN[0] for point in chosen}
+    trials = {key: [] for key in chosen}
+    pending = {key: DETUNINGS_DOWN[0] for key in chosen}
     repeated = set()
     total, number = 0.0, 0
     while pending:
-        round_trials = [(point, chosen[point], detuning) for point, detuning in pending.items()]
+        # in the snake's order, so that each entry is a small step
+        sequence = order()
+        keys = sorted(pending, key=lambda key: (sequence.index(key[:2]), key[2]))
+        round_trials = [(key[:2], key[2], pending[key]) for key in keys]
         found, cpu = probe_round(env, number, round_trials, tanks, step, f_slowest)
         total += cpu
         number += 1
@@ -365,50 +368,59 @@ def margin_test(env, held, tanks, step, f_slowest):
                   f"{nominal['phase']:.4f} to {probe['phase']:.4f}, movement {probe['movement']:.4f}"
                   f"{'' if nominal['held'] else ', nominal not held again'}", file=sys.stderr, flush=True)
             # a probe counts only when its nominal point held just before it
+            key = (*point, side)
             if not nominal["held"]:
-                if point in repeated:
+                if key in repeated:
                     raise MeasureError(f"code {point[0]} at {point[1]} V twice did not hold again before its probe")
-                repeated.add(point)
-                again[point] = detuning
+                repeated.add(key)
+                again[key] = detuning
                 continue
-            trials[point].append((detuning, probe["held"]))
+            trials[key].append((detuning, probe["held"]))
         pending = lock.next_detunings({p: t for p, t in trials.items() if t and p not in again},
                                       DETUNINGS_DOWN, DETUNINGS_UP)
         pending.update(again)
-    return chosen, trials, total
+    return trials, total
 
 
 def probe_points(held):
-    """Points within PHASE_DISTANCE of the most extreme settled phase on each
-    side, and both ends of the control range at the first and last code,
-    each with the side of its nearer edge (+1 low, -1 high)."""
+    """Probes as (code, vtune, side), side +1 toward the low edge and -1
+    toward the high: the points within PHASE_DISTANCE of the most extreme
+    settled phase on each side, and both ends of the control range at the
+    first and last code toward both edges.
+
+    The ends go both ways because the phase also drifts with the band code
+    (by about 0.04 cycle from code 0 to 15), which can hide their nearer
+    edge."""
     points = [p for p, r in held.items() if r["held"]]
     phases = np.array([held[p]["phase"] for p in points])
     sides, _ = lock.probe_sides(phases, PHASE_DISTANCE)
-    chosen = {p: int(s) for p, s in zip(points, sides) if s}
+    chosen = [(*p, int(s)) for p, s in zip(points, sides) if s]
     ends = [(code, v) for code in (codes()[0], codes()[-1]) for v in (VOLTAGES[0], VOLTAGES[-1])]
     for point in ends:
-        if point not in chosen and point in points:
-            chosen[point] = lock.nearer_side(held[point]["phase"], phases)
+        if point in points:
+            chosen += [(*point, side) for side in (1, -1) if (*point, side) not in chosen]
     return chosen
 
 
-def write_table(path, held, tanks, trials, sides):
+def write_table(path, held, tanks, trials):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["code", "vtune", "f_vco_ghz", "ratio_error_pct", "held", "phase_cycles", "movement_cycles",
-                         "tau_ns", "swing_vco_v", "swing_ilfd_v", "probe_edge", "held_pct", "slipped_pct"])
+                         "tau_ns", "swing_vco_v", "swing_ilfd_v", "low_held_pct", "low_slipped_pct",
+                         "high_held_pct", "high_slipped_pct"])
         for point, r in held.items():
             error = 3 * tanks["divider"][point]["f"] / tanks["vco"][point]["f"] - 1
-            edge = held_pct = slipped_pct = ""
-            if point in trials:
-                edge = "low" if sides[point] > 0 else "high"
-                _, largest, slipped = lock.least_held({point: trials[point]})
-                held_pct = f"{100 * largest:.2f}"
-                slipped_pct = "" if slipped is None else f"{100 * slipped:.2f}"
+            probed = []
+            for side in (1, -1):
+                key = (*point, side)
+                if key in trials and trials[key]:
+                    _, largest, slipped = lock.least_held({key: trials[key]})
+                    probed += [f"{100 * largest:.2f}", "" if slipped is None else f"{100 * slipped:.2f}"]
+                else:
+                    probed += ["", ""]
             writer.writerow([point[0], f"{point[1]:.2f}", f"{r['f_vco'] / 1e9:.5f}", f"{100 * error:.4f}",
                              int(r["held"]), f"{r['phase']:.5f}", f"{r['movement']:.5f}", f"{1e9 * r['tau']:.2f}",
-                             f"{r['swing_vco']:.4f}", f"{r['swing_divider']:.4f}", edge, held_pct, slipped_pct])
+                             f"{r['swing_vco']:.4f}", f"{r['swing_divider']:.4f}", *probed])
 
 
 def survey_all(env):
@@ -434,43 +446,43 @@ def measure_all(env):
               f"{r['swing_vco']:.3f} {r['swing_divider']:.3f} V", file=sys.stderr, flush=True)
     if not any(r["held"] for r in held.values()):
         raise MeasureError("no point holds")
-    sides, trials, cpu = margin_test(env, held, tanks, step, f_slowest)
+    trials, cpu = margin_test(env, held, tanks, step, f_slowest)
     total += cpu
-    return tanks, held, sides, trials, step, total
+    return tanks, held, trials, step, total
 
 
 def run(env):
     if os.environ.get("ILFD_MODE") == "watch":
         tanks, step, total = survey_all(env)
-        total += check(env, tanks, None, {}, {}, step)
+        total += check(env, tanks, {}, step)
         ngspice.print_figures({"cpu_s": total})
         return
-    tanks, held, sides, trials, step, total = measure_all(env)
-    write_table(Path(env["SIGNOFF_DIR"]) / "ilfd.csv", held, tanks, trials, sides)
-    figures = summary(tanks, held, sides, trials)
+    tanks, held, trials, step, total = measure_all(env)
+    write_table(Path(env["SIGNOFF_DIR"]) / "ilfd.csv", held, tanks, trials)
+    figures = summary(tanks, held, trials)
     if os.environ.get("ILFD_MODE") == "check":
-        total += check(env, tanks, held, sides, trials, step)
+        total += check(env, tanks, trials, step)
     figures["cpu_s"] = total
     ngspice.print_figures(figures)
 
 
-def summary(tanks, held, sides, trials):
+def summary(tanks, held, trials):
     locked = sum(all(held[(code, v)]["held"] for v in VOLTAGES) for code in codes())
     failed = [p for p, r in held.items() if not r["held"]]
     if failed:
         # a point that does not hold at its nominal setting has no margin
-        point, margin, slipped = failed[0], 0.0, None
+        key, margin, slipped = (*failed[0], 0), 0.0, None
     else:
-        point, margin, slipped = lock.least_held(trials)
+        key, margin, slipped = lock.least_held(trials)
     errors = [3 * tanks["divider"][p]["f"] / tanks["vco"][p]["f"] - 1 for p in held]
     reference = held.get((8, 0.6), next(iter(held.values())))
     return {
         "locked_bands": locked,
         "margin_pct": 100 * margin,
         "margin_slipped_pct": 100 * slipped if slipped is not None else math.nan,
-        "margin_code": point[0],
-        "margin_vtune_v": point[1],
-        "margin_edge": sides.get(point, 0),
+        "margin_code": key[0],
+        "margin_vtune_v": key[1],
+        "margin_edge": key[2],
         "probes": sum(len(t) for t in trials.values()),
         "probed_points": len(trials),
         "ratio_error_pct": 100 * max(abs(e) for e in errors),
@@ -492,7 +504,7 @@ def watch(env, name, point, side, detuning, tanks, step, f_slowest):
     probes = []
     if detuning:
         vco, divider = tanks["vco"][point]["f"], tanks["divider"][point]["f"]
-        simulated = detuning + side * warp(vco, divider, step)
+        simulated = max(1e-5, detuning + side * warp(vco, divider, step))
         if side > 0:
             probes.append(("ilfd", lock.probe_capacitance(divider, tanks["divider_coil"], simulated)))
         else:
@@ -514,17 +526,17 @@ def watch(env, name, point, side, detuning, tanks, step, f_slowest):
             "late_movement": late[2], "movement": rule["movement"]}, cpu
 
 
-def check(env, tanks, held, sides, trials, step):
+def check(env, tanks, trials, step):
     """Watches at the least-margin point at its largest held detuning and at
     the first one it slipped at, and at the points named in ILFD_WATCHES
     (code:vtune:edge:percent, edge low or high)."""
     f_slowest = min(p["f"] for p in tanks["vco"].values())
     wanted = []
     if trials:
-        point, margin, slipped = lock.least_held(trials)
-        wanted.append((point, sides[point], margin, "must hold"))
+        key, margin, slipped = lock.least_held(trials)
+        wanted.append((key[:2], key[2], margin, "must hold"))
         if slipped is not None:
-            wanted.append((point, sides[point], slipped, "must slip"))
+            wanted.append((key[:2], key[2], slipped, "must slip"))
     for word in os.environ.get("ILFD_WATCHES", "").split():
         code, vtune, edge, percent = word.split(":")
         wanted.append(((int(code), float(vtune)), 1 if edge == "low" else -1, float(percent) / 100, "named"))

@@ -6,7 +6,7 @@ from measure_vco import MeasureError
 
 # hold rule
 HOLD_CYCLES = 8
-HOLD_DRIFT = 0.005
+HOLD_DRIFT = 0.0025
 
 
 def rising_crossings(time, signal, hysteresis=0.0):

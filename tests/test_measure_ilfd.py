@@ -130,7 +130,7 @@ def test_a_settled_record_holds_at_its_phase():
 
 
 def test_a_phase_across_a_whole_cycle_still_holds():
-    assert held(lambda t: 0.9995 + 0.002 * math.sin(t / 0.3e-9))[0]
+    assert held(lambda t: 0.9998 + 0.0005 * math.sin(t / 0.3e-9))[0]
 
 
 def test_a_slip_late_in_the_window_does_not_hold():
