@@ -28,10 +28,8 @@ xdioc2c nbias_c2c nbias_c2c vss vss sg13_lv_nmos w=2u l=0.5u ; interface device
 xoffc2c nbias_c2c enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
 
 * injection gate bias
-* The diode has the injection pair's length and a current from the vdd/R branch,
-* so that the pair's current holds over temperature and corner.
-xsrcinj vinj amp vdd vdd sg13_lv_pmos w=0.8u l=2u ; about 2.5 uA, a tenth of xdrive by w/l
-xdioinj vinj vinj vss vss sg13_lv_nmos w=0.5u l=0.13u ; pair at 0.84 to 1.1 mA a side over the corners
+xsrcinj vinj pgate vdd vdd sg13_lv_pmos w=0.8u l=2u ; about 2 uA
+xdioinj vinj vinj vss vss sg13_lv_nmos w=0.55u l=2u ; 0.45 V at 2 uA, tracks threshold
 xoffinj vinj enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
 
 * pump reference, vdd/4 over rppd

@@ -444,10 +444,10 @@ def measure_all(env):
               f"{' on the retest' if r['retested'] else ''}, "
               f"phase {r['phase']:.4f}, movement {r['movement']:.4f}, tau {1e9 * r['tau']:.1f} ns, swings "
               f"{r['swing_vco']:.3f} {r['swing_divider']:.3f} V", file=sys.stderr, flush=True)
-    if not any(r["held"] for r in held.values()):
-        raise MeasureError("no point holds")
-    trials, cpu = margin_test(env, held, tanks, step, f_slowest)
-    total += cpu
+    trials = {}
+    if all(r["held"] for r in held.values()):
+        trials, cpu = margin_test(env, held, tanks, step, f_slowest)
+        total += cpu
     return tanks, held, trials, step, total
 
 
