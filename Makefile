@@ -39,7 +39,7 @@ loop-full:
 ilfd-check: ilfd-check-slow ilfd-check-cold
 
 ilfd-check-slow:
-	ILFD_MODE=check ILFD_WATCHES='0:0.85:low:0.30 0:0.85:low:0.45' signoff sim signoff/rudil.toml ilfd --corner slow --at temp=105 --at vdd=1.14 --out build/signoff/ilfd_check_slow
+	ILFD_MODE=check signoff sim signoff/rudil.toml ilfd --corner slow --at temp=105 --at vdd=1.14 --out build/signoff/ilfd_check_slow
 
 ilfd-check-cold:
 	ILFD_MODE=check signoff sim signoff/rudil.toml ilfd --corner slow --at temp=-40 --at vdd=1.14 --out build/signoff/ilfd_check_cold

@@ -16,8 +16,8 @@ xtailcap tail vss cap_cmim w=20u l=20u ; 600 fF lets the pair conduct in pulses,
 
 * tracking trim
 * The lock range reaches further below than above, because injection pulls the divider down.
-xtrimp outp vss cap_cmim w=6.68u l=6.68u ; 67 fF, lifts the error at slow clear of the low edge, which injection does not widen
-xtrimn outn vss cap_cmim w=6.68u l=6.68u ; 67 fF, lifts the error at slow clear of the low edge, which injection does not widen
+xtrimp outp vss cap_cmim w=6.89u l=6.89u ; 71 fF, centres the free-running error between the slow corner and slow at -40 C
+xtrimn outn vss cap_cmim w=6.89u l=6.89u ; 71 fF, centres the free-running error between the slow corner and slow at -40 C
 
 * injection couplers and gate bias
 xcouplep inp gatep cap_cmim w=16u l=16u ; 384 fF, about six times the injection gate
