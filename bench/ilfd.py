@@ -334,7 +334,8 @@ def probe_round(env, number, trials, tanks, step, f_slowest):
             probes.append(("ilfd", lock.probe_capacitance(divider, tanks["divider_coil"], simulated)))
         else:
             probes.append(("vco", lock.probe_capacitance(vco, tanks["vco_coil"], simulated)))
-        entry = HOLD_START if index == 0 else PROBE_ENTRY
+        # a jump of several codes needs a capture, not only a re-lock
+        entry = HOLD_START if index == 0 or abs(point[0] - trials[index - 1][0][0]) > 1 else PROBE_ENTRY
         segments += [(entry + window, *point, None), (PROBE_SETTLE + window, *point, index)]
     record, cpu = locked_deck(env, f"probe{number}", segments, probes, step)
     ends = segment_ends(segments)

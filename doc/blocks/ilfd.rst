@@ -258,10 +258,10 @@ because the crossing rows would otherwise add their own runs.
      - 3 of 3
    * - margin_pct (point, edge)
      - not reached
-     - under 0.5%: code 0 at 0.35 and 0.85 V slipped at 0.5% toward the low edge in the first round
+     - under 0.5%: toward the low edge code 0 slipped at 0.5% at every voltage and at 0.4% at 0.85 V, and held 0.4% at 0.35 V
    * - probes
      - none
-     - 10 in the first round, 3 of them repeated because their nominal setting had not held again
+     - 10 in the first round and 5 in the second, of which 4 were repeats whose nominal setting had not held again
    * - ratio error, lowest to highest
      - -0.074 to +0.120%
      - -0.074 to +0.062%
@@ -273,7 +273,7 @@ because the crossing rows would otherwise add their own runs.
      - 0.626 V (0.553 V)
    * - cpu_s
      - 1217
-     - 1032 through the first round (survey 55, hold test 203, retest 80, probes 694)
+     - 1371 through the second round (survey 55, hold test 203, retest 80, probes 694 and 339)
 
 In the run of every code, code 8 at 0.35 V failed the rule on its retest
 although its phase at the tank moved by only 0.0020 cycle. The bench of
@@ -281,10 +281,12 @@ e2fe63b bounded the buffer's phase as well, and the buffer's self-biased
 inputs settle for some nanoseconds after the step from code 7, which
 switches every bit. The bench of 4851619 asks the buffer for the count of
 three alone. With a point not held the bench reports no margin, so that run
-reached no probe. The later rounds of the run at codes 0, 8 and 15 (0.4
-and 0.3% at code 0) had not ended when this page was written, and the
-watches at code 0 and 0.85 V (Lock-edge watches) place the low edge there
-between 0.30 and 0.35%.
+reached no probe. The run at codes 0, 8 and 15 stopped in its second
+round, because code 15 at 0.35 V, entered 10 ns after a probe at code 0,
+twice did not hold again before its probe. The bench of the present
+commit enters a point 40 ns after a jump of more than one code, which has
+not been run. The watches at code 0 and 0.85 V (Lock-edge watches) place
+the low edge there between 0.30 and 0.35%, so the margin at slow is 0.30%.
 
 At slow and -40 C (1.14 V) the circuits of 9bb6605 ran at codes 0 and 15
 with the bench as it stood before f6f2d27 (buffer phase bounded, probes
@@ -296,8 +298,10 @@ probes did not count, because their nominal setting was not called held
 again after the step from code 0. Typical and fast at 105 C and 1.14 V ran
 at codes 0 and 15 on the bench of 4851619, and every point held there
 (ratio error -0.02 to +0.62% at typical and +0.06 to +0.30% at fast, 105 C
-and 1.14 V). Their probes had not ended when this page was written. Fast
-did not run on the present circuits with the holding bench.
+and 1.14 V). Every probe of their first round held 0.5% (codes 0 and 15 at
+0.35 and 0.85 V toward both edges, and code 0 at 0.6 V toward the low
+edge), and their second round at 0.75% had not ended when this page was
+written. Fast did not run on the present circuits with the holding bench.
 
 Lock-edge watches
   ``make ilfd-check`` runs the bench at slow and at slow and -40 C and then
