@@ -261,7 +261,7 @@ because the crossing rows would otherwise add their own runs.
      - under 0.5%: toward the low edge code 0 slipped at 0.5% at every voltage and at 0.4% at 0.85 V, and held 0.4% at 0.35 V
    * - probes
      - none
-     - 10 in the first round and 5 in the second, of which 4 were repeats whose nominal setting had not held again
+     - 10 in the first round and 5 in the second, 3 of them repeats whose nominal setting had not held again in the first
    * - ratio error, lowest to highest
      - -0.074 to +0.120%
      - -0.074 to +0.062%
