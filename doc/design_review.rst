@@ -151,27 +151,27 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The sine fit of settled injection phases is not physical. Its ranges jump between neighbouring codes, stepped edges lie 0.5 to 0.8% inside the fitted ones at slow and -40 C, and a 6% change of the detunings moves the margin at slow from 0.36 to 0.59%. At slow, code 0 and 0.85 V a directly detuned divider held at 0.30% and slipped at 0.45%.
      - the rows rest on a fit whose answer moves with its windows
      - Lock is decided by holding: a tracking survey of each tank alone, a hold test at 48 points and a margin test that detunes the divider toward each edge, with the hold rule set from 1 us watches.
-     - ilfd bench rebuilt as tracking survey, hold test at 48 points and margin test by a bench capacitor, rows divider_lock and margin and the crossing rows divider_lock_cold, margin_cold, divider_lock_hot and margin_hot. The hold rule is in ``bench/measure_ilfd.py``, tested in ``tests/test_measure_ilfd.py`` and set from the watches of ``make ilfd-check``.
+     - Not covered yet. The holding bench (tracking survey, hold test at 48 points, margin test by a bench capacitor, hold rule with its tests, 1 us watches) is built in commit ea784db and merged into the history but is not the CI bench, because no run of it has finished at the five settings (Divide-by-3 injection-locked divider, Holding bench). The CI bench is still the fit, and the open items margin and ilfd_check say so.
    * - 29
      - The divider bench took 136 to 179 of CI's 213 to 280 core-minutes, and the drawn divider adds three settings on a larger netlist.
      - CI cannot land
      - The rebuilt bench fits 13 core-minutes a setting, one transient stepping codes and voltages.
-     - The core-minutes that .ci/run prints, and the bench costs (CI cost).
+     - Not met. The holding bench needs about 35 CPU-minutes a setting against 13 (Divide-by-3 injection-locked divider, Holding bench), and the open item ci_cost carries the printed core-minutes (CI cost).
    * - 30
      - The vco bench loads the VCO with a capacitor in place of the running divider. In the whole deck the VCO ran 0.24% faster at slow than the curves that placed the model's band, and the comparison with the full run gave 90.5% at slow and 57.4% at fast.
      - model agreement against the transistors fails
      - The model's tuning comes from the VCO driving its running divider, and the full run is also compared on a reference phase step after lock.
-     - Model and loop benches, with the tuning from the VCO driving its running divider. ``make loop-full`` with the model comparison on a reference step in lock.
+     - ``make loop-full`` compares the model on a reference step in lock (9.7% at slow on da40c89 with the model of e762314). The tuning from the VCO driving its running divider was built (e762314) and withdrawn (fc13698), because the loop bench then missed lock at fast by its mean feedback period and cost 57.8 core-minutes (Closed loop). The open item loop_full stays.
    * - 31
      - The full runs at slow and fast settle with a tail of about 0.4 us and stand at +44 and +10 ps after 0.9 us, so slow is not locked by the rule.
      - lock from preset at slow not shown
      - Find the slow path with the pump's trim and rep saved, the replica servo first, and mend it.
-     - ``make loop-full``, with the pump's trim and rep nodes saved, locked by the rule at 0.9 us at every corner.
+     - ``make loop-full`` saves the pump's trim and rep. At slow on da40c89 rep stays within about 4 mV of vtune while C1 lags vtune by 74 to 89 mV, so the tail is the filter's own slow pole and not the servo. A C1 of 36 pF was studied in the model only. Not mended, open item loop_full (Closed loop).
    * - 32
      - The injection bias is a 2 uA copy of the constant-gm core, which falls to two thirds at -40 C, through a 2 um long diode that tracks the 0.13 um injection devices poorly, so one fixed trim cannot centre both slow corners.
      - margin short at slow
      - A bias of the injection devices' own length from the vdd/R reference, then the trim centred again.
-     - ilfd bench rows margin, margin_cold and margin_hot.
+     - Three attempts on the holding measurement, none meeting 0.5% at slow without losing lock elsewhere (Divide-by-3 injection-locked divider, Design notes). Open item margin.
    * - 33
      - The window-polarity fault is caught by a pytest test that writes its own copy of the kit's corner header and simulates outside signoff.
      - the check bypasses the corner set-up that signoff gives every bench
@@ -181,24 +181,24 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - A point entered from lock at the one before first slips after about half a slip period (50 to 100 ns), so a window of about 7 ns passes a divider just past its edge, and watches only at points that hold cannot show it.
      - divider_lock and the crossing rows can count a slipping band
      - ``make ilfd-check`` also watches one point detuned just past its edge, which must slip, and the rule must call it so at CI's window.
-     - ``make ilfd-check`` (1 us watches at slow and at slow and -40 C), and the hold rule's tests. The watches are recorded on the divider's page (Divide-by-3 injection-locked divider).
+     - The watches of the holding bench (ea784db, 1 us at slow and at slow and -40 C, one detuned just past its edge) agreed with its rule at its window, but ``make ilfd-check`` has not run as a whole (Divide-by-3 injection-locked divider, Holding bench). Open item ilfd_check.
    * - 35
      - Above about 1 V the varactors flatten, so an offset of the divider's own vtune moves it at most about 0.36% toward the high edge at 0.85 V while the bench records 0.5% as held.
      - margin_cold and every 0.85 V point with the high edge nearer read high
      - Detune by a bench capacitor on one tank, sized from the measured frequency and the coil's inductance.
-     - ilfd bench margin test by a bench capacitor, rows margin, margin_cold and margin_hot.
+     - The holding bench's margin test by a bench capacitor (ea784db), not yet the CI bench. Open items margin and ilfd_check.
    * - 36
      - At slow the 48 ratio errors span only -0.08 to +0.06% while the fitted low edge moves from -0.33 to -0.67%, so a ranking by error misses a mid-range point such as code 7 at 0.85 V.
      - margin at slow can pass a divider with 0.19% margin
      - Rank by the hold test's settled phase and settling rate, probe every point near the extreme on each side, and both ends at codes 0 and 15.
-     - ilfd bench rows margin, margin_cold and margin_hot.
+     - The holding bench's probe selection (ea784db), not yet the CI bench. Open item margin.
    * - 37
      - A probe that slips spoils the next point in the same transient, as at codes 3, 6 and 8 at slow in the old bench.
      - sound points read as not held
      - All 48 hold points before any probe, and after a slipped probe the nominal point must hold again before the next probe counts.
-     - ilfd bench rows divider_lock and margin, and the hold rule's tests.
+     - The holding bench's order of tests and its re-hold rule, with the hold rule's tests (ea784db), not yet the CI bench.
    * - 38
      - The allocation sums to 197 of 200 before the extracted deck is timed. Extraction may write one device a gate finger and raise the locked deck from 1.3 to about 3 CPU-seconds a nanosecond, and the same benches printed 213 and 280 core-minutes on one machine.
      - ci_cost, and CI on 2 cores within 120 minutes
      - Time the extracted deck at once and set the ilfd lines from it, with fewer and wider fingers where matching allows. Where it cannot fit, ci_cost stays open and no divider row is thinned.
-     - The drawn divider's configuration (``signoff/ilfd.toml``, row divider_lock_drawn), the extracted deck's timed cost on the divider's page (Divide-by-3 injection-locked divider), and the core-minutes that .ci/run prints (CI cost).
+     - The extracted deck was timed at 1.85 times the schematic's (Divide-by-3 injection-locked divider, Layout). The drawn divider's configuration (``signoff/ilfd.toml``) has no bench yet and its row divider_lock_drawn is open, and the open item ci_cost carries the core-minutes that .ci/run prints (CI cost).
