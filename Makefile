@@ -31,7 +31,7 @@ well-tie: build/gds/ilfd_bank.gds
 layout-plots: gds
 	@for gds in $(LAYOUTS); do $(PYTHON_EXE) doc/plots/plot_layout.py $$gds doc/plots/$$(basename $$gds .gds).png || exit 1; done
 
-signoff: requirements gds
+signoff: requirements gds well-tie
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
