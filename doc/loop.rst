@@ -30,8 +30,8 @@ Design
      - 10 kOhm, 45 pF, 1.2 pF
      - Bias, charge pump, loop filter and window comparators, Loop filter
    * - Kvco
-     - 150 to 240 MHz/V over the accepted operating points
-     - Loop model, Results
+     - 150 MHz/V in the filter's design, measured at each corner by the model bench
+     - Loop model, Block measurements
 
 With C2 neglected and Kvco in Hz/V, the open-loop gain and the phase error e for a
 reference phase theta are
@@ -48,11 +48,11 @@ so the closed loop has two real poles,
    p1, p2 = (wc / 2) (1 +- sqrt(1 - 4 wz / wc)),   p2 = wz (1 + wz / wc) to first order
 
 At typical wc is about 22e6 s^-1 and wz 2.3e6 s^-1 (pump gain 329 uA, 205 MHz/V,
-R 9.85 kOhm and C1 45.1 pF with every load on vtune, Loop model, Results), so p1 lies
-near the crossover and p2 just above the zero. A phase step leaves p2 / (p1 - p2) of
-itself on the slow pole, 15% at typical. A start with the VCO df below its target
-frequency leaves far more. Its phase error, in seconds and positive for a late
-feedback edge, is
+R 9.85 kOhm and C1 45.1 pF with every load on vtune, fitted by the model bench at
+typical on a12acfa, schematic), so p1 lies near the crossover and p2 just above the
+zero. A phase step leaves p2 / (p1 - p2) of itself on the slow pole, 15% at typical.
+A start with the VCO df below its target frequency leaves far more. Its phase error,
+in seconds and positive for a late feedback edge, is
 
 .. code-block:: text
 
@@ -60,11 +60,11 @@ feedback edge, is
 
 where b is the detector's balance. After the pull-in the error decays with the slow
 pole alone, with a time constant 1 / p2 of 0.39 us at typical and 0.50 us at slow
-(287 uA, 210 MHz/V, 11.0 kOhm and 49.6 pF). This tail is the loop's own, and its size
-follows the starting frequency error. At slow, 28 MHz of starting error leaves about
-47 ps above the balance 0.85 us after closing by this expression, and 36 ps by the
-edge-by-edge model, which holds C2, the sampled detector and the pump's own currents
-(Design notes, Slow tail at slow).
+(287 uA, 210 MHz/V, 11.0 kOhm and 49.6 pF, model bench at slow on e762314). This tail
+is the loop's own, and its size follows the starting frequency error. At slow, 28 MHz
+of starting error leaves about 47 ps above the balance 0.85 us after closing by this
+expression, and 36 ps by the edge-by-edge model, which holds C2, the sampled detector
+and the pump's own currents (Design notes, Slow tail at slow).
 
 .. list-table:: Loop ports of rudil
    :header-rows: 1
@@ -257,119 +257,8 @@ in ``tests/test_loop_runs.py``.
 Results
 -------
 
-The runs below are ``signoff sim signoff/rudil.toml loop --corner C`` on commit
-e762314, one corner at a time, on the schematic netlists. Each figure names its run
-(settling run, ten cycles on the whole deck, or the model).
-
-.. list-table:: Loop bench, commit e762314 (schematic)
-   :header-rows: 1
-
-   * - Figure
-     - Run
-     - Typical
-     - Slow
-     - Fast
-   * - locked
-     - both
-     - 1
-     - 1
-     - 0
-   * - model_error_pct
-     - settling and model
-     - 7.5
-     - 9.5
-     - 5.5
-   * - power_mw
-     - ten cycles
-     - 14.95
-     - 10.62
-     - 21.90
-   * - band_code
-     - both
-     - 6
-     - 3
-     - 10
-   * - initial_error_ps
-     - settling
-     - 199.1
-     - 198.6
-     - 199.7
-   * - static_error_ps
-     - settling
-     - -14.8
-     - 38.2
-     - 37.5
-   * - peak_error_ps
-     - settling
-     - 193.1
-     - 278.1
-     - 224.6
-   * - settling_ns, settling_cycles
-     - settling
-     - 160, 55
-     - 665, 185
-     - 295, 82
-   * - vtune_end_v
-     - settling
-     - 0.582
-     - 0.686
-     - 0.736
-   * - bank_load_ff
-     - settling
-     - 426
-     - 407
-     - 408
-   * - cycles_reference_error_ppm
-     - ten cycles
-     - -416
-     - -1039
-     - 207
-   * - cycles_first_error_ps
-     - ten cycles
-     - 47.9
-     - 95.8
-     - 98.6
-   * - cycles_period_error_ppm
-     - ten cycles
-     - -192
-     - -653
-     - -1024
-   * - cycles_phase_offset_ps, cycles_width_offset_ps
-     - ten cycles
-     - 59.6, 60.2
-     - 46.2, 44.0
-     - 42.7, 41.7
-   * - cycles_vtune_slope_mv_per_us
-     - ten cycles
-     - 41.5
-     - 45.7
-     - 122.1
-   * - cycles_correction_sign
-     - ten cycles
-     - 1
-     - 1
-     - 1
-
-The model agreement row is met at every corner and the lock row at typical and slow.
-Every ten-cycle run counted exactly 30 VCO cycles in each feedback cycle and 3 in each
-divider cycle and read a correction of the right sign in the phase, the pulse widths
-and the slope of C1. At fast the ten cycles fail the period bound by 24 ppm, with no
-slip. With the VCO table under the divider's load, band 10 at fast and band 3 at slow
-lie 15 and 25 MHz below 6.0 GHz at the preset level, so the settling run pulls in
-from below and stops on the loop's slow tail (Design) at +37.5 and +38.2 ps, well
-above the balance (13.1 ps at slow, Design notes, Slow tail at slow). The ten cycles add their 60 ps to that figure, start with
-vtune and C1 equal and so correct towards the balance itself, and at fast their
-error fell from 98.6 to 53.2 ps over nine periods, which shortens the mean feedback
-period by 0.10%. The correction's own share of the period must stay under the slip
-bound, so the ten cycles need an offset counted from the balance and not from the
-tail. That change is not made (lock at fast in the open items).
-
-The ten cycles' reference lay -416, -1039 and +207 ppm from 200 MHz, the whole deck's
-frequency error against the model's table at the settling run's vtune. At 40 steps a
-VCO cycle trapezoidal integration lowers an LC oscillator by about (2 pi / N)^2 / 12,
-0.10% more than at the survey's 3 ps step, and at slow that is the whole difference.
-With the former table, from a VCO loaded by a capacitor in place of its divider, the
-same figure was +2392 ppm at slow.
+The figures of the present commit are the loop bench's rows in the README's results
+table, from the CI run named there.
 
 Full transistor runs
 --------------------
@@ -392,85 +281,64 @@ writes them half a period before each comparison to ``servo.csv`` beside
 saved, that the look-back window holds the rises it needs and that the step in lock
 moves the reference by the step.
 
-.. list-table:: Full transistor runs (whole deck, schematic)
+.. list-table:: Full transistor runs of commit 95a1003 (whole deck, schematic, before the step in lock)
    :header-rows: 1
 
    * - Figure
-     - Typical, 95a1003
-     - Slow, 95a1003
-     - Fast, 95a1003
-     - Slow, da40c89
+     - Typical
+     - Slow
+     - Fast
    * - locked
      - 1
      - 0
      - 1
-     - 0
    * - band_code, preset_error_mhz
      - 6, +3.2
      - 3, -28.2
      - 10, -15.5
-     - 3, -28.2
    * - static_error_ps (last 20 before 0.9 us)
      - +2.9
      - +44.1
      - +9.6
-     - +44.1
    * - peak_error_ps
      - 195.4
      - 314.6
      - 226.0
-     - 314.6
    * - vtune_start_v, vtune_end_v
      - 0.603, 0.594
      - 0.573, 0.711
      - 0.636, 0.723
-     - 0.573, 0.711
    * - power_mw
      - 15.23
      - 10.81
      - 22.27
-     - 10.81
    * - model_error_pct, from preset
      - 7.5
      - 90.5
      - 57.4
-     - 23.5
-   * - step_model_error_pct, on the step in lock
-     - not run
-     - not run
-     - not run
-     - 9.7
-   * - CPU minutes
-     - 77.8 (bench)
-     - 73.6 (bench)
-     - 84.7 (bench)
-     - 158.6 (bench), 151 (whole deck)
 
-The runs of 95a1003 were made with ``make loop-full CORNERS=typical,slow,fast JOBS=3``
-before the bench stepped the reference in lock, and their model comparison was
-repeated afterwards from their saved phase errors with the servo in the model and
-the VCO table of that commit. Every feedback cycle held 30 VCO cycles and every
-divider cycle 3 in every run. At typical the error undershot to -45 ps about 0.12 us
-after closing and settled near +3 ps. At slow and fast the band search leaves the VCO
-28 and 15.5 MHz below 6.0 GHz, the error first grows while vtune pulls in and then
-falls on the slow tail without crossing zero.
+The runs were made with ``make loop-full CORNERS=typical,slow,fast JOBS=3``, and
+their model comparison was repeated afterwards from their saved phase errors with the
+servo in the model and the VCO table of that commit, loaded by 66 fF a side. Every
+feedback cycle held 30 VCO cycles and every divider cycle 3. At typical the error
+undershot to -45 ps about 0.12 us after closing and settled near +3 ps. At slow and
+fast the band search leaves the VCO 28 and 15.5 MHz below 6.0 GHz, and the error
+first grows while vtune pulls in and then falls on the slow tail (Design) without
+crossing zero.
 
-The run at slow on da40c89 has the circuits of 95a1003 and repeats its figures before
-the step. Its model comparisons were made from its saved phase errors with the model
-of the loop bench at slow on e762314 (band 3 with the VCO table under the divider's
-load and the servo of the longer train), by the bench's own ``model_error`` and
-``step_error`` in a script in the run folder. From preset the model now differs from
-the run by 23.5% of the step, against 90.5% with the former table, and on the step in
-lock by 9.7%. The bench itself, with the model of da40c89 (the same table, the former
-servo train and every band), printed 18.7% from preset and 14.3% on the step. The saved nodes show the servo settled: from 0.4 us
-on rep lies within 4 mV of vtune, and the trim gate moves by 9 mV from 0.3 to 0.9 us,
-while the C1 node lags vtune by 89 mV at 0.3 us and 25 mV at 0.9 us. Over the
-comparisons after 0.3 us the phase error is 11.9 ps plus 1.19 ps for each millivolt
-of that lag (2.3 ps rms), as in the settling run (Design notes, Slow tail at slow).
-In the step in lock the error, taken from the mean of the 20 comparisons before it,
-falls from +195 ps to a least of -70 ps 28 comparisons later and returns to -26 ps
-after 40. The largest difference from preset lies in the pull-in, where the run
-peaks at +315 ps.
+The run at slow on da40c89 has the circuits of 95a1003 and steps the reference in
+lock. Before the step it repeats the slow figures above but for the model comparison,
+so it is not locked by the rule, with +44.1 ps after 0.9 us and a spread of 8.0 ps
+over the last 20 comparisons. In the step the error, taken from the mean of the 20
+comparisons before it, falls from +195 ps to a least of -70 ps 28 comparisons later
+and returns to -26 ps after 40. Against the model of the loop bench at slow on
+e762314, applied to its saved phase errors by the bench's own ``model_error`` and
+``step_error``, it differs by 23.5% of the step from preset and by 9.7% on the step
+in lock. The bench itself, with the model of da40c89, printed 18.7% and 14.3%. Both
+models carry the survey under the running divider (Design notes, Survey under the
+running divider), and the largest difference from preset lies in the pull-in, where
+the run peaks at +315 ps. The saved nodes show the servo settled (Design notes, Slow
+tail at slow).
 
 .. figure:: plots/lock.png
 
@@ -481,65 +349,15 @@ peaks at +315 ps.
 Bench cost
 ----------
 
-.. list-table:: CPU seconds of the loop bench on e762314 (schematic, one corner at a time beside four to six other simulations)
-   :header-rows: 1
-
-   * - Part
-     - Typical
-     - Slow
-     - Fast
-   * - VCO survey with the divider, centre ramp
-     - 48, 15
-     - 50, 10
-     - 47, 18
-   * - divider survey, ramp and lock-range runs
-     - 78
-     - 64
-     - 91
-   * - pump and detector runs
-     - 52
-     - 46
-     - 50
-   * - servo run (28 comparisons)
-     - 173
-     - 156
-     - 172
-   * - filter, taps and dividers
-     - 10
-     - 9
-     - 13
-   * - block measurements (``blocks_cpu_s``)
-     - 376
-     - 335
-     - 391
-   * - settling run (``settling_cpu_s``)
-     - 186
-     - 604
-     - 311
-   * - whole deck (``cycles_cpu_s``)
-     - 441
-     - 377
-     - 432
-   * - whole bench (``cpu_s``)
-     - 1007
-     - 1320
-     - 1140
-
-The three corners took 57.8 core-minutes against the 30 allotted. The same bench of
-9bb6605 took 1089 s at slow on the same machine at the same time (settling run 400 s,
-whole deck 411 s), against 799 s recorded for it on a lighter load, so the load
-raises every figure by about a third. Against that run the slow corner gained the
-survey with the divider (+30 s), the servo train's twelve late feedbacks (+40 to
-70 s) and a settling run of 185 comparisons in place of 142 (+204 s), because band 3
-is now the nearest band at slow and the run stops on the slow tail. The settling
-run's time follows the starting frequency error. The whole deck holds 12 saved
-vectors and costs about 40 steps a VCO cycle over 7.5 ns of start-up and ten
-comparisons, and the settling run about 130 points a reference cycle, set by the
-edges of ref and fb and the relative tolerance of 3e-4.
-
-A full transistor run took 74 to 85 CPU-minutes a corner on 95a1003, for 0.9 us after
-closing. With the step in lock (1.1 us after closing) the whole deck alone took 151
-CPU-minutes at slow on da40c89, beside four to six other simulations.
+The loop bench's cost in the CI runs is in CI cost, Cost of each bench. The settling
+run's time follows the starting frequency error, because a start far from the band's
+centre ends on the slow tail. The whole deck holds 12 saved vectors and costs about
+40 steps a VCO cycle over 7.5 ns of start-up and ten comparisons, and the settling
+run about 130 points a reference cycle, set by the edges of ref and fb and the
+relative tolerance of 3e-4. A full transistor run took 74 to 85 CPU-minutes a corner
+on 95a1003 for 0.9 us after closing, and with the step in lock (1.1 us after closing)
+the whole deck alone took 151 CPU-minutes at slow on da40c89, beside four to six
+other simulations.
 
 Design notes
 ------------
@@ -575,33 +393,44 @@ too, on a train of twelve comparisons at -250 ps, three at zero and six at +250 
 the loop bench on ad1a949 gave 5.5, 10.0 and 7.4% at typical, slow and fast (Loop
 model, Design notes).
 
-**VCO under the divider's load.** The model's tuning table came from a VCO loaded by
-66 fF a side in place of its divider, and at slow the whole deck's VCO ran 0.28% above
-it at the same time step. The model then placed band 3 about 16 MHz nearer 6.0 GHz
-than the transistors, and its comparison with the full runs of 95a1003 read 90.5% at
-slow and 57.4% at fast. The survey now runs the VCO with its divider, and the table
-lies 0.03% above the whole deck (Loop model, Design notes).
+**Survey under the running divider.** The model's survey was run with the VCO driving
+its running divider (commit da40c89), which put the table 0.03% above the whole deck
+at slow in place of 0.28% below it, and the servo train had twelve late feedbacks
+(commit e762314, Loop model, Design notes). With both, bands 10 at fast and 3 at slow
+lay 15 and 25 MHz below 6.0 GHz at the preset level, so the settling run pulled in
+from below and stopped on the slow tail at +37.5 and +38.2 ps. The ten cycles added
+their 60 ps to that figure, and at fast their error fell from 98.6 to 53.2 ps over
+nine periods as they corrected towards the balance, which left the mean feedback
+period 1024 ppm short of the reference against the 0.1% bound, with every count held.
+The bench also cost 57.8 core-minutes over the three corners against the 30 allotted,
+from the survey with the divider (+30 s a corner), the longer servo train (+40 to 70
+s) and a settling run at slow of 185 comparisons in place of 142 (loop bench on
+e762314 at each corner, schematic). Neither change was adopted. An offset of the ten
+cycles counted from the balance, which would keep the correction's share of the
+period under the slip bound, was not made.
 
 **Slow tail at slow.** The full run at slow on 95a1003 stood at +44.1 ps after 0.9 us
 with a tail of about 0.4 us, ten times the loop's crossover time constant, so a slow
-path beside the loop, and first the replica servo, was suspected. With the VCO table
-under the divider's load the settling run at slow pulls in from the same band as the
-full run (band 3, 25 MHz below 6.0 GHz at the preset level) and shows the same tail
-with the servo's nodes saved (loop bench, slow, commit da40c89, schematic). From
+path beside the loop, first the replica servo, was suspected. The settling run at slow
+on da40c89, which the survey under the running divider placed on band 3 25 MHz below
+6.0 GHz as in the full run, shows the same tail with the servo's nodes saved. From
 0.3 us on, rep lies within 4 mV of vtune and the trim gate within 7 mV of its final
 level, while the C1 node lags vtune by 74 mV and closes on it with a time constant of
 about 0.48 us. Over those comparisons the phase error is 13.1 ps plus 1.16 ps for
 each millivolt of that lag (2.4 ps rms), which is the current through R into C1 at
-the pump's gain. The model without any servo, started 28.2 MHz below 6.0 GHz on band
-3 as the full run was, stands at +50 ps after 0.9 us, and with its servo at +45 ps
-(model, parameters of the loop bench at slow on 9bb6605). The tail is therefore the
-loop's own slow pole near the filter's zero (Design), and the servo is not a slow
-path. Its size follows the starting frequency error, which the band search leaves at
-up to half a band step, 34 MHz at slow.
+the pump's gain. The full run at slow on da40c89 agrees. From 0.4 us on, rep lies
+within 4 mV of vtune and the trim gate moves by 9 mV from 0.3 to 0.9 us, while the C1
+node lags vtune by 89 mV at 0.3 us and 25 mV at 0.9 us, and the error is 11.9 ps plus
+1.19 ps a millivolt (2.3 ps rms). The model without any servo, started 28.2 MHz low on
+band 3, stands at +50 ps after 0.9 us, and with its servo at +45 ps (parameters of the
+loop bench at slow on 9bb6605). The tail is therefore the loop's own slow pole near
+the filter's zero (Design), and the servo is not a slow path. Its size follows the
+starting frequency error, which the band search leaves at up to half a band step,
+34 MHz at slow (all schematic).
 
-The mend belongs to the filter, which is not changed here. In the model, C1 at 0.8
-of its value (36 pF) brings the mean of the last 20 comparisons after 0.9 us at slow
-from +45.4 to +32.1 ps for a start 28.2 MHz low and from +53.8 to +37.4 ps for half a
-band step, and raises the peaking on band 2 at slow from 0.68 to 0.85 dB. A change
-of the filter moves every row of the model bench and the Loop values of Rudil
-architecture, Loop.
+A C1 of 36 pF in place of 45 pF was studied in the model only, with the same
+parameters. It brings the mean of the last 20 comparisons after 0.9 us at slow from
++45.4 to +32.1 ps for a start 28.2 MHz low and from +53.8 to +37.4 ps for half a band
+step, and raises the peaking on band 2 at slow from 0.68 to 0.85 dB. It is not made,
+because a change of the filter moves every row of the model bench and the Loop values
+of Rudil architecture, Loop.

@@ -11,9 +11,9 @@ header that signoff gives it, and written to ``parameters.json`` in the bench's 
 folder. ``model/typical.json`` is that file at the typical corner, made by ``make
 model-params`` from the model bench's typical run with ``model/params.py``, and the
 logic bench reads it. The committed file comes from the model bench's typical run
-on commit a12acfa (Results). The logic bench with it (``signoff sim
-signoff/rudil.toml logic``) printed 0 failures in 17 cases with no unknown output,
-and lock at 8.24, 8.03 and 7.84 us at 195, 200 and 205 MHz on bands 9, 6 and 4.
+on commit d2c9fad. The logic bench with it (``signoff sim signoff/rudil.toml
+logic``) printed 0 failures in 17 cases with no unknown output, and lock at 8.24,
+8.03 and 7.83 us at 195, 200 and 205 MHz on bands 9, 6 and 4.
 
 Equations
 ---------
@@ -48,8 +48,8 @@ interval the VCO is linearised about the control voltage v0 at its start,
    f(t) = f(band, v0) + K(band, v0) (vctrl(t) - v0)
 
 so its phase in cycles is f(band, v0) t + K (integral of vctrl - v0 t). Beyond the
-grid the table continues along its end slopes. The table is that of the VCO driving
-its running divider (Block measurements).
+grid the table continues along its end slopes. The table is that of the VCO loaded by
+the divider's injection input (Block measurements).
 
 Divide-by-3
 ~~~~~~~~~~~
@@ -114,7 +114,7 @@ Parameters
      - Meaning
      - Measured by
    * - vco.f_hz
-     - VCO frequency for 16 codes on a vtune grid from 0.25 to 0.95 V in 25 mV steps, with the VCO driving its running divider
+     - VCO frequency for 16 codes on a vtune grid from 0.25 to 0.95 V in 25 mV steps, with the VCO loaded by the divider's input
      - VCO survey (level) and ramps (shape)
    * - vco.surveyed_codes, vco.ramped_codes
      - codes whose level at 0.6 V was measured, and codes whose shape was ramped
@@ -167,10 +167,10 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and nothing is read from another bench.
      - Circuit and stimulus
      - Result
    * - VCO survey
-     - bias and VCO driving its divider on the same band and vtune, the divider loaded by its buffer, a div2 and 20 fF, the VCO by 15 fF of wire a side, vtune at 0.6 V, codes 0, 1, 2, 4, 7, 8 and 15 in turn, 2.7 ns each
+     - bias and VCO loaded by 66 fF of cap_cmim a side for the divider's injection input and 15 fF of wire, vtune at 0.6 V, codes 0, 1, 2, 4, 7, 8 and 15 in turn, 2.7 ns each
      - frequency of those codes at 0.6 V, and of the others from a fit by bit
    * - VCO ramps
-     - bias and VCO loaded by 66 fF a side and wire, vtune swept from 0.1 to 1.1 V and back in 6.4 ns, one sweep a code
+     - the same VCO with vtune swept from 0.1 to 1.1 V and back in 6.4 ns, one sweep a code
      - frequency against the varactor node's voltage, fitted onto the grid and scaled through the survey point
    * - divider survey and ramp
      - bias and free-running divider with its inputs at the supply, loaded by its buffer
@@ -198,28 +198,22 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and nothing is read from another bench.
      - delay of each stage
 
 The survey gives each code's level at the preset voltage, which is what the band
-search counts. The VCO runs there with its divider, as in rudil, because the
-divider's load raises the VCO's frequency by 0.21 to 0.35% over the codes at slow
-against the 66 fF that stood for it (VCO surveys with and without the divider,
-commit da40c89, slow, schematic). Seven codes are measured and the others follow a
-least-squares fit of 1 / f^2 to a constant and one weight for each bit. The measured
-codes give every bit its own weight and include the change of all four bits from 7
-to 8, which kicks the tank hardest. A band change is followed by 2 ns of settling,
-and the survey fails when the two halves of a code's window differ by more than
-0.15%.
+search counts. The 66 fF stand for the divider, which raises the VCO's frequency by
+0.21 to 0.35% over the codes at slow when it runs (VCO surveys with and without the
+divider, commit da40c89, slow, schematic, and Design notes, Survey under the running
+divider). Seven codes are measured and the others follow a least-squares fit of
+1 / f^2 to a constant and one weight for each bit. The measured codes give every bit
+its own weight and include the change of all four bits from 7 to 8, which kicks the
+tank hardest. A band change is followed by 2 ns of settling, and the survey fails
+when the two halves of a code's window differ by more than 0.15%.
 
-The ramps give the shape of each row and run the VCO without its divider. A ramp
-with the divider at slow on code 3 lay 0.30 to 0.33% above the bare ramp over the
-whole grid, but its local gain scattered between 67 and 324 MHz/V from one grid point
-to the next, against a smooth 128 to 231 MHz/V without it, because the divider's own
-bank lags a 6.4 ns ramp and pulls the VCO by a varying amount. The bare ramp's shape,
-scaled through the loaded survey point at 0.6 V, therefore forms the row. Only the
-codes that reach 5.85, 6.0 or 6.15 GHz inside the window are ramped, the code nearest
-6.0 GHz first, then every code whose curve, shaped like its nearest ramped neighbour,
-comes within 5 MHz of an accepted frequency. The bank's isolation resistor lags the
-varactor node behind vtune, so every sample is read against the varactor node's
-voltage averaged over its cycle. A ramp reads up to 0.1% low against static points
-while its slope agrees within 2%.
+The ramps give the shape of each row, which is scaled through its survey point at
+0.6 V. Only the codes that reach 5.85, 6.0 or 6.15 GHz inside the window are ramped,
+the code nearest 6.0 GHz first, then every code whose curve, shaped like its nearest
+ramped neighbour, comes within 5 MHz of an accepted frequency. The bank's isolation
+resistor lags the varactor node behind vtune, so every sample is read against the
+varactor node's voltage averaged over its cycle. A ramp reads up to 0.1% low against
+static points while its slope agrees within 2%.
 
 The pump's currents against vctrl come from long pulses, which give their shape, and
 the gain that the loop sees from the detector run, where each comparison level is
@@ -258,17 +252,20 @@ every band whose curve reaches 5.85, 6.0 or 6.15 GHz inside the measured window.
 bench prints the lowest and highest bandwidth, the highest peaking, and as
 bandwidth_mhz whichever bandwidth lies nearer its bound of 3 or 6 MHz.
 
+lock_us is the worst, over references of 195, 200 and 205 MHz, of the time from
+reset release to lock declared by the RTL in Icarus around this model, band search
+and duty trim included (``bench/logic.py lock`` with the bench's own
+``parameters.json``).
+
+Held-code drift
+---------------
+
 With the band held, the loop must keep working over 0.25 to 0.95 V of vtune. The
 bench places the loop on each band accepted at 6.0 GHz at both ends of that range,
 at a reference of a thirtieth of that band's frequency there, applies a 100 ps step,
 and prints drift_locked = 1 when every step settles to within 5% over its last 20
 of 400 cycles with the divide-by-3 in lock, and the bandwidth and peaking there.
 These figures gate nothing.
-
-lock_us is the worst, over references of 195, 200 and 205 MHz, of the time from
-reset release to lock declared by the RTL in Icarus around this model, band search
-and duty trim included (``bench/logic.py lock`` with the bench's own
-``parameters.json``).
 
 Interface
 ---------
@@ -294,158 +291,8 @@ Interface
 Results
 -------
 
-The runs below are ``signoff sim signoff/rudil.toml model --corner C``, on commit
-e762314 at slow and fast and on a12acfa at typical, whose only change is in the
-jitter estimate's tail routing deck (Design notes), one corner a run on the schematic
-netlists, on a machine shared with four to six other simulations. Every figure is a
-model figure, and the jitter is the estimate of ``bench/noise.py``. Every row of the
-model bench is met.
-
-.. list-table:: Model bench, schematic blocks, pump code 1
-   :header-rows: 1
-
-   * - Figure
-     - Typical
-     - Slow
-     - Fast
-   * - bandwidth_mhz (nearer a bound)
-     - 5.17
-     - 5.19
-     - 3.63
-   * - bandwidth_min_mhz, bandwidth_max_mhz
-     - 4.39, 5.17
-     - 4.26, 5.19
-     - 3.63, 4.38
-   * - peaking_db
-     - 0.85
-     - 0.75
-     - 1.12
-   * - operating points
-     - 4
-     - 5
-     - 6
-   * - drift bandwidth, min to max, and peaking
-     - 2.86 to 3.23 MHz, 1.12 dB
-     - 2.92 to 3.24 MHz, 0.95 dB
-     - 2.72 to 3.40 MHz, 1.36 dB
-   * - jitter_ps (estimate)
-     - 0.444
-     - 0.468
-     - 0.558
-   * - lock_us
-     - 8.24
-     - 8.24
-     - 8.24
-   * - ngspice_cpu_s, of which jitter_cpu_s
-     - 251, 143
-     - 216, 146
-     - 264, 139
-   * - cpu_s
-     - 415
-     - 386
-     - 432
-
-.. list-table:: Operating points (band, control voltage, local gain, bandwidth, peaking)
-   :header-rows: 1
-
-   * - Corner
-     - 5.85 GHz
-     - 6.0 GHz
-     - 6.15 GHz
-   * - typical
-     - band 9, 0.647 V, 180 MHz/V, 4.39 MHz, 0.85 dB
-     - band 6, 0.585 V, 205 MHz/V, 5.03 MHz, 0.78 dB
-     - band 3, 0.469 V, 210 MHz/V, 5.17 MHz, 0.76 dB; band 4, 0.736 V, 189 MHz/V, 4.60 MHz, 0.82 dB
-   * - slow
-     - band 5, 0.548 V, 206 MHz/V, 4.96 MHz, 0.69 dB
-     - band 2, 0.365 V, 180 MHz/V, 4.26 MHz, 0.75 dB; band 3, 0.684 V, 213 MHz/V, 5.13 MHz, 0.67 dB
-     - band 0, 0.447 V, 217 MHz/V, 5.19 MHz, 0.67 dB; band 1, 0.783 V, 180 MHz/V, 4.32 MHz, 0.75 dB
-   * - fast
-     - band 12, 0.421 V, 156 MHz/V, 3.72 MHz, 1.10 dB; band 13, 0.746 V, 152 MHz/V, 3.63 MHz, 1.12 dB
-     - band 9, 0.454 V, 179 MHz/V, 4.31 MHz, 1.00 dB; band 10, 0.730 V, 167 MHz/V, 4.02 MHz, 1.04 dB
-     - band 6, 0.409 V, 182 MHz/V, 4.38 MHz, 0.99 dB; band 7, 0.728 V, 176 MHz/V, 4.24 MHz, 1.01 dB
-
-.. list-table:: Fitted parameters of the same runs
-   :header-rows: 1
-
-   * - Parameter
-     - Typical
-     - Slow
-     - Fast
-   * - window taps, preset level
-     - 0.351, 0.852, 0.602 V
-     - 0.334, 0.809, 0.572 V
-     - 0.371, 0.896, 0.635 V
-   * - pump gain up / down at 0.6 V, charge at zero phase
-     - 329 / 286 uA, -1.67 fC
-     - 287 / 250 uA, -2.91 fC
-     - 369 / 318 uA, -0.41 fC
-   * - detector on-time, divider chain delay
-     - 313 ps, 437 ps
-     - 440 ps, 591 ps
-     - 230 ps, 317 ps
-   * - R, C1, C2
-     - 9.85 kOhm, 45.1 pF, 1.69 pF
-     - 11.00 kOhm, 49.6 pF, 1.80 pF
-     - 8.79 kOhm, 40.6 pF, 1.58 pF
-   * - divide-by-3 lock range, below / above
-     - at least 1.36 / at least 0.50%
-     - at least 1.42 / at least 0.35%
-     - at least 0.85 / at least 1.71%
-   * - ramped codes
-     - 3, 4, 6, 8, 9
-     - 0, 1, 2, 3, 5, 6
-     - 6, 7, 9, 10, 12, 13
-
-The static phase error that the model settles to is the charge at zero phase over
-the up gain, with fb late, as in the pump bench. The lock ranges are lower bounds
-where marked, because each staircase stops once it has passed the detunings that the
-tables reach. The loop bench's block runs, which ramp the centre code only and add the
-servo run, are under Closed loop, Bench cost.
-
-.. list-table:: CPU seconds of the model bench's parts (runs above)
-   :header-rows: 1
-
-   * - Part
-     - Typical
-     - Slow
-     - Fast
-   * - VCO survey with the divider (seven codes)
-     - 49
-     - 45
-     - 37
-   * - VCO ramps
-     - 51
-     - 48
-     - 63
-   * - divider survey and ramp
-     - 28
-     - 22
-     - 30
-   * - lock-range runs
-     - 51
-     - 37
-     - 70
-   * - pump, detector, filter, taps and divider runs
-     - 72
-     - 65
-     - 65
-   * - jitter estimate
-     - 143
-     - 146
-     - 139
-   * - model, responses and three lock runs
-     - 21
-     - 24
-     - 29
-   * - whole bench (cpu_s)
-     - 415
-     - 386
-     - 432
-
-The VCO survey with its divider takes 37 to 45 s against 19 to 23 s without it. The
-bench's allocation is 15 core-minutes over the three corners, 300 s a corner, and
-these runs exceed it (ci_cost in the open items).
+The figures of the present commit are the model bench's rows in the README's results
+table, from the CI run named there.
 
 Design notes
 ------------
@@ -490,58 +337,31 @@ units. The attempts are in Bias, charge pump, loop filter and window comparators
 Design notes.
 
 **Model agreement with the settling run.** The model first differed from the settling
-run of the loop bench by 48% of the step at slow, where the loop pulls vtune in by
-0.11 V.
-
-.. list-table:: Attempts on model agreement (largest difference from the settling run, % of the 200 ps step, schematic)
-   :header-rows: 1
-
-   * - Change
-     - Run
-     - Typical
-     - Slow
-     - Fast
-   * - none
-     - loop bench, e9869dd
-     - 19.9
-     - 48.1
-     - 15.9
-   * - replica servo in the model, fitted to a servo run
-     - the same settling runs against the refitted model
-     - 13.9
-     - 37.5
-     - 12.4
-   * - detector run driven as rudil
-     - loop bench, 95a1003
-     - 8.7
-     - 40.5
-     - 6.0
-   * - the servo fit solves for the pump's one-sided currents too, on a longer train
-     - loop bench, ad1a949
-     - 5.5
-     - 10.0
-     - 7.4
-
-The cause at slow was the servo fit, which took the detector run's gains as the
+run of the loop bench by 19.9, 48.1 and 15.9% of the step at typical, slow and fast
+(loop bench, e9869dd, schematic), and most at slow, where the loop pulls vtune in by
+0.11 V. The cause was the servo fit, which took the detector run's gains as the
 pump's currents and fitted the servo on top of them. Those gains come from the first
 comparisons after the release, where each switch that joins vctrl brings back part
 of the charge that the pulse steered onto rep, so the fitted servo counted that
 sharing twice. On a long one-sided train the pump's charge a comparison grows from
 the detector run's gain towards the long-pulse current within about ten comparisons
-(-42 to -83 fC at -200 ps at slow).
+(-42 to -83 fC at -200 ps at slow). The replica servo in the model, the detector run
+driven as rudil and a servo fit that solves for the pump's one-sided currents as well
+brought the figures to 5.5, 10.0 and 7.4% (loop bench, ad1a949, schematic), with the
+servo train that the bench uses now.
 
-**VCO under the divider's load.** The model's VCO was first a VCO loaded by 66 fF a
-side in place of its divider. The model's comparison with the full transistor runs of
-95a1003 read 90.5% at slow and 57.4% at fast, mostly a difference of starting
-frequency. The survey now runs the VCO with its divider. At slow the table
-reads 5.9749 GHz on band 3 at the preset level (0.570 V) against 5.9568 GHz before,
-and the full run's band search reads 5.9718 GHz there at its coarser step of 3.33 ps
-(loop benches at slow on e762314 and on 9bb6605, full run at slow on da40c89,
-schematic). Carried to the survey's 3 ps step by f = atan(pi f h) / (pi h), the full
-run's figure is 5.9733 GHz, so the table now lies 0.03% above the whole deck where it
-lay 0.28% below it. The ten cycles of the loop bench agree: the whole deck at the
-settling run's final vtune ran 0.10% below the table at 40 steps a cycle, which is the
-trapezoidal rule's share alone, where it ran 0.24% above the old table.
+**Survey under the running divider.** With the 66 fF in its place, the model's table
+at slow lay 0.28% below the whole deck's VCO, the model placed band 3 about 16 MHz
+nearer 6.0 GHz than the transistors, and its comparison with the full runs of 95a1003
+read 90.5% at slow and 57.4% at fast (loop bench at slow on 9bb6605 against the full
+runs, Closed loop, Full transistor runs). A survey with the VCO driving its running
+divider (commit da40c89) put the table 0.03% above the whole deck at slow, and the
+twelve late feedbacks added to the servo train (commit e762314) fitted the pump's up
+side through a long train. With both, the loop bench missed lock at fast and cost
+57.8 core-minutes against the 30 allotted (Closed loop, Design notes, Survey under
+the running divider), and the model bench's survey took 37 to 45 s a corner against
+19 to 23 s (model benches on e762314 at slow and fast and on a12acfa at typical,
+schematic). Neither change was adopted.
 
 **Planted fault.** The halved pump sink leg of ``tests/faults/cp_half_sink.patch``,
 run by the model bench at typical on a copy of d55ee75, read 205 fC at zero phase and

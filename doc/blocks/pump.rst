@@ -105,15 +105,14 @@ at 0.85 V.
 
 A replica amplifier compares rep with vctrl and moves the trim gate until the idle
 currents, which both flow into rep, are equal at the present control voltage. psrc
-and nsrc then do not step when they are steered, and the source follows the sink
-over the whole window. The amplifier runs on 2 uA with 1 pF on the trim gate and
-0.5 pF on rep. It has to be quick, because a rep that lags lets psrc and nsrc
-(about 0.4 pF) share charge with vctrl whenever they join it, which acts as about
-12 kOhm from vctrl to rep. After a 50 mV step of vctrl, rep is back within 5 mV of
-vctrl in 49 to 61 ns with 43 to 53% overshoot at the three corners (scratch run of
-the pump alone at code 1, 0.6 V, schematic). In the loop the servo follows vtune
-within a few millivolts once the pull-in is over (Closed loop, Full transistor
-runs).
+and nsrc then do not step when they are steered, and the source follows the sink over
+the whole window. The amplifier runs on 2 uA with 1 pF on the trim gate and 0.5 pF on
+rep. It has to be quick, because a rep that lags lets psrc and nsrc (about 0.4 pF)
+share charge with vctrl when they join it, which acts as about 12 kOhm from vctrl to
+rep. After a 50 mV step of vctrl, rep is back within 5 mV of vctrl in 49 to 61 ns
+with 43 to 53% overshoot at the three corners (scratch run of the pump alone at
+code 1, 0.6 V, schematic). In the loop at slow rep stays within 4 mV of vtune after
+the pull-in (da40c89, Closed loop, Design notes, Slow tail at slow).
 
 Four equal chains of three inverters (2u/1u, 4u/2u, 8u/4u) drive the switch gates
 with 25 ps edges that cross near mid-supply, so each pair breaks briefly before it
