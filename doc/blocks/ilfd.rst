@@ -4,42 +4,49 @@ Divide-by-3 injection-locked divider
 Design
 ------
 
-The divider is an NMOS cross-coupled LC oscillator at 2 GHz whose tank is
-a replica of the VCO tank, with a differential injection pair whose drains
-sit on that tank and whose gates take the 6 GHz VCO signal. The pair is
-biased near threshold and works as the harmonic mixer of the divide-by-3
-described in "A 60-GHz Divide-by-3 Injection-Locked Divider" (Chan and
-Long, section III). The tank's second harmonic at its drains mixes with the
-6 GHz drive to give a current at 2 GHz, and the tank rejects the 10 GHz
-product.
+The divider is an NMOS cross-coupled LC oscillator at 2 GHz whose tank is a
+replica of the VCO tank, with an injection pair whose drains sit on that tank
+and whose gates take the 6 GHz VCO signal. The pair is biased near threshold
+and works as the harmonic mixer of "A 60-GHz Divide-by-3
+Injection-Locked Divider" (Chan and Long, section III).
 
-The core draws about 3.2 mA at typical (3.8 mW), the tail's 2.4 mA and
-0.37 mA in each side of the injection pair. Its tail mirrors the same vdd/R
-reference as the VCO's, so the two swings move together over temperature.
+The parent cell ``ilfd`` holds the core ``ilfd_core``, the bank ``ilfd_bank``
+and a coil of 6.75 nH from the supply to each output, nine times the VCO coil.
+The bank is a copy of ``vco_bank`` (VCO, Devices) on the same band code and
+control voltage. Its switches have 1, 1, 5 and 5 fingers as drawn, and
+``vco_bank`` takes the same counts, so the banks stay replicas.
 
-The parent cell ``ilfd`` holds a coil from the supply to each output, of
-nine times the VCO coil's inductance at its own frequency of 2 GHz and with
-the VCO's topology, the core ``ilfd_core`` and the bank ``ilfd_bank``. The
-bank is an exact copy of ``vco_bank`` and takes the same band code and
-control voltage.
+The tail carries 2.4 mA from the vdd/R reference that also feeds the VCO's
+tail, so the two swings move together over temperature. The injection gates
+sit at vinj, a 2 uA copy of the constant-gm current through a long diode
+(w=0.55u l=2u). The pair then carries 0.37 mA a side at typical, 0.05 mA at
+slow and -40 C and 1.42 mA at fast, 105 C and 1.14 V (schematic operating
+point, inputs at the supply, circuits of 9bb6605).
 
-.. list-table:: Ports of ilfd_core
+.. list-table:: Ports
    :header-rows: 1
 
    * - Port
+     - Cell
      - Function
    * - vdd, vss
-     - supply
+     - all
+     - supply and ground
    * - inp, inn
-     - VCO tank, through the on-cell couplers
+     - ilfd, ilfd_core
+     - VCO tank, through the couplers
    * - outp, outn
+     - all
      - divider tank, loaded by the CML-to-CMOS buffer
-   * - nbias
-     - gate of the bias block's 50 uA diode (w=2u l=0.5u)
-   * - vinj
-     - injection gate bias near threshold, from the bias block
+   * - vtune, band0 to band3
+     - ilfd, ilfd_bank
+     - the VCO's control voltage and band code
+   * - nbias, vinj
+     - ilfd, ilfd_core
+     - gate of the bias block's 50 uA diode, injection gate bias
    * - en
-     - active-high enable
+     - ilfd, ilfd_core
+     - enable, active high
 
 .. list-table:: Devices of ilfd_core
    :header-rows: 1
@@ -48,868 +55,482 @@ control voltage.
      - Size
      - Reason
    * - cross-coupled pair
-     - sg13_lv_nmos w=32u l=0.13u
-     - gm about three times the loaded tank loss at 1.2 mA a side
-   * - tail
-     - w=96u l=0.5u, 48 fingers
-     - 2.4 mA, 48 times the bias diode, fingers of the diode's width
+     - sg13_lv_nmos w=32u l=0.13u ng=4
+     - gm about three times the loaded tank loss
    * - enable switch
-     - w=20u l=0.13u, in the tail's drain
-     - its drop does not reach the mirror's gate-source voltage
+     - w=20u l=0.13u ng=2, in the tail's drain
+     - under 50 mV at 2.4 mA
+   * - tail
+     - w=96u l=0.5u ng=48
+     - 48 times the 50 uA diode, in its 2 um fingers
    * - tail capacitor
-     - cap_cmim 600 fF
-     - the pair conducts in pulses and the swing rises by a fifth
+     - cap_cmim 20 um square, 600 fF
+     - a fifth more swing
    * - injection pair
-     - w=80u l=0.13u
-     - 0.37 mA a side at vinj, short channel for drain mixing
+     - w=80u l=0.13u ng=40
+     - short channel for drain mixing
    * - couplers
-     - cap_cmim 384 fF
+     - cap_cmim 16 um square, 384 fF
      - about six times the injection gate
    * - gate bias
      - rppd 5 kohm to vinj
      - corner near 80 MHz
-   * - Q-lowering shunt
+   * - shunt
      - rppd 1.4 kohm across the tank
-     - loaded Q near 3 with the injection pair, for lock range
+     - loaded Q near 3, for lock range
    * - tracking trim
-     - cap_cmim 71 fF a side
-     - centres the free-running error between the slow corner and slow at -40 C
+     - cap_cmim 6.64 um square, 66 fF a side
+     - see Design notes
 
 Tracking
 --------
 
-The divider's free-running frequency follows a third of the VCO's at every
-band code and control voltage, because both tanks hold the same bank and
-varactors and the divider's coil has nine times the inductance. Its lock
-range then only has to cover the residual error between the tanks, the
-free-running ratio error (three times the free-running divider frequency
-against the VCO frequency, positive for a fast divider). That residual has
-three parts.
+Both tanks hold the same bank and varactors and the divider's coil has nine
+times the inductance, so three times the divider's free-running frequency
+follows the VCO. The lock range only has to cover the ratio error
+3 f(divider) / f(VCO) - 1, positive for a fast divider. The trim balances the
+fixed capacitance that one tank alone carries, and the divider's tail follows
+I(ILFD) = I(VCO) x Q(VCO) / (3 x Q(ILFD)) so that both swings load the
+varactors alike.
 
-* Fixed capacitance that only one tank carries. The VCO tank carries the
-  divider's input (66 fF a side at 6 GHz) and a dummy injection pair, and
-  the divider tank carries its injection drains, its larger cross-coupled
-  pair and the buffer input. The fixed trim in ``ilfd_core`` sets the
-  balance, so it sits in the core next to the devices it balances. A fixed
-  difference is a larger share of a smaller tank, so the error still moves
-  with the band code, by about 0.5% from code 0 to code 15.
-* Swing. A MOS varactor's large-signal capacitance depends on the swing, so
-  the divider's tail follows I(ILFD) = I(VCO) x Q(VCO) / (3 x Q(ILFD)), and
-  both tails copy the same reference. The VCO's band-weighted tail keeps its
-  swing flat over the codes.
-* Frequency-dependent bank branches. An off bit's plate was first held at
-  the supply by a PMOS of about 4 kOhm, comparable with the plate's
-  parasitic reactance, so an off bit added more capacitance at 2 GHz than at
-  6 GHz and each bank step was smaller in the divider. A differential AC run
-  of the bank with the weak pull-up (about 70 kOhm) now shows the same
-  capacitance at 2 and 6 GHz within 0.4% of the bank.
-
-The lock range is not centred on the free-running frequency. Under strong
-injection the injection pair conducts harder and the divider's tank
-frequency drops, so lock reaches further toward a fast divider. At typical
-the range is about -2% to +6% of ratio error, and the nearer edge is the low
-one. At slow and -40 C the drive is weakest and the range shrinks to about
--1.1% to +1%, nearly centred. The free-running error also moves with
-temperature, and the divider runs up to 0.67% fast at slow and -40 C and up
-to 0.26% slow at the slow corner (105 C), where the VCO swing falls to
-0.51 V and the low edge comes within 0.33 to 0.67%. The trim of 71 fF places
-the error between those two cases.
+Injection lowers the divider's tank frequency, so the lock range reaches
+further toward a fast divider. At the slow corner the VCO swing is least
+(0.51 V) and the low edge is the nearer one, 0.30 to 0.35% below the
+free-running error at code 0 and 0.85 V. At slow and -40 C the error is
+largest at the high codes (+0.87% at code 15) and the high edge, 0.5 to
+0.75% away at code 15 and 0.85 V, is the nearer. These figures are the
+holding bench's on the circuits of 9bb6605 with 71 fF (Holding bench).
 
 Bench
 -----
 
-Bench ``ilfd`` (``bench/ilfd.py``) drives the divider from the VCO with the
-bias block feeding both cores and the CML-to-CMOS buffer loading the divider.
-It measures the divider's settled injection phase and fits its lock
-characteristic at every band code and at vtune of 0.35, 0.6 and 0.85 V.
-
-The bench runs the whole bias block. A variant that kept only the block's
-output branches and held the gates of its PMOS sources with voltage sources at
-the block's own operating point was tried (Cost of a shorter bench) and
-dropped, because an ideal source would then stand inside the bias block.
-
-For each code, one locked run holds the VCO's vtune at each control voltage
-in turn, and the divider's own vtune at that voltage and at two known
-detunings above and below it, nine settling windows in all. The injection
-phase is the VCO's phase (its edge count, interpolated between its rising
-zero crossings) at each rising zero crossing of the divider, less three
-cycles a divider cycle. It settles to a constant in lock and moves by whole
-VCO cycles in a slip. In each window the phase is fitted by an exponential
-settling from 1 ns after the step, and the fitted final value is the settled
-phase. Its uncertainty is the larger of the fit's rms residual and the
-change in the final value when the earlier half of the window is left out.
-Each window is twice the median settling time of the previous code after
-the 1 ns skip, between 5 and 12 ns.
-
-A second run at each code, of the divider alone with its inputs at the VCO
-tank's DC level and its vtune stepping through the same levels, gives the
-free-running frequency at every level. It runs at three times the locked
-run's step, and its frequencies are carried over to that step by the
-trapezoidal rule's slowing of a resonator, f_sim = atan(pi f step)/(pi step).
-
-The fit at each code is a weighted least-squares fit of
+Bench ``ilfd`` (``bench/ilfd.py``) is the CI bench. Its decks hold the bias
+block, the VCO driving the divider and the buffer load. At each code a locked
+run holds both vtunes at 0.35, 0.6 and 0.85 V and the divider's also at a
+detuning above and below, and a run of the divider alone gives the
+free-running error. The bench fits
 
   error = centre(vtune) + half x sin(2 pi (phase - centre phase))
 
-over the nine windows, with the half width and the centre phase shared by
-the three control voltages and a centre for each. The lock edges at a
-control voltage are centre - half and centre + half, and the margin is the
-distance from the nominal free-running error to the nearer edge. The
-detunings are chosen to move the phase by about a twelfth of a VCO cycle,
-from the previous code's fitted slope (between 0.03 and 0.3 V of the
-divider's vtune). The first code runs twice, the second time with
-detunings from its own first fit. A window whose phase does not settle to
-within 0.03 cycle, or whose buffer output holds other than three VCO cycles
-in some divider cycle, is left out of the fit.
+to the settled injection phases of a code, and ``margin_pct`` is the least
+distance from the free-running error to the nearer fitted edge.
+``ILFD_MODE=check`` (``make ilfd-check``) steps the drive instead (Lock-edge
+check). A setting took 1861 to 2387 CPU-seconds in the CI run of 4a5a995 (CI
+cost), against a time-out of 180 minutes.
 
-The fit runs on simulated ratio errors. The bench steps at 50 points a cycle
-of the fastest VCO cycle of the code, and the trapezoidal rule then slows
-the VCO by (pi f step)^2 / 3, about 0.1%, and the divider by a ninth of
-that. The nominal error of the circuit, from which the margin is taken, is
-the simulated error plus that difference (``warp`` in the bench, about
--0.09%).
+The fit cannot sign the divider (Design review, case 28). Its answer moves
+with its windows, a 6% change of the detunings moving the margin at slow from
+0.36 to 0.59% (Fewer detuned windows, not adopted), and the edges found by
+stepping the drive lie 0.5 to 0.8% inside the fitted ones at slow and -40 C.
 
-``margin_pct`` is the least margin over every code and control voltage.
-``margin_sigma_pct`` is its standard deviation propagated from the
-measurement uncertainties of the phases and frequencies, and
-``margin_scatter_pct`` the same after scaling the fit's covariance by its
-reduced chi-square, which carries the misfit of the sine characteristic.
-A code counts in ``locked_bands`` when at all three control voltages the
-buffer's output holds exactly three VCO cycles in every divider cycle of the
-nominal window and the margin is positive. A point that does not settle in
-lock reports minus its beat, as a share of the VCO frequency, as its margin.
+Holding bench
+-------------
 
-One slip watch of 0.5 us then runs at the point with the least margin, with
-both vtunes at the nominal voltage, and counts the whole VCO cycles by which
-the injection phase at the buffer's output moves after 20 ns, together with
-the divider cycles that hold other than three VCO cycles (``slips``).
-``watch_wander_cycles`` is the phase's peak-to-peak over the watch.
+The holding bench decides lock by holding, with no fit. It was built on a
+branch ending at commit ea784db (``bench/ilfd.py`` and
+``bench/measure_ilfd.py`` there) and merged into the history by e8bd8e4
+without being adopted. It is not the CI bench, because no run of it has
+finished at the five settings and a setting costs about 35 CPU-minutes against
+the 13 allotted. It runs in three parts.
 
-The bench also prints the worst magnitude and the range of the circuit's
-free-running ratio error, and both swings (differential peak, in the last
-1.5 ns of the nominal window) at code 8 and 0.6 V and at their least. It
-writes ``ilfd.csv`` (the fit at every point) and ``points.json`` (every
-window) in its run folder. The measurement functions are in
-``bench/measure_ilfd.py`` and tested in ``tests/test_measure_ilfd.py``.
-``ILFD_CODES`` (a list of codes), ``ILFD_VOLTAGES`` and ``ILFD_WATCH=0``
-narrow a run while designing.
+Tracking survey
+  Each tank runs alone through the 48 points (16 codes at three voltages) in
+  one transient and gives the ratio error at every point.
 
-``python3 bench/ilfd.py refit POINTS [VTUNE:SIGN ...]`` fits the windows of a
-run's ``points.json`` again without simulating, and prints the margin at every
-code and control voltage and the least one. With window arguments (for
-example ``0.6:- 0.6:+``) it keeps every nominal window and only the named
-detuned windows, and it exits non-zero when a code is left without a fit. With
-none it repeats the bench's own fit.
+Hold test
+  The VCO drives the divider on one vtune through the same points in one
+  transient, and a point that fails runs again, entered from its neighbour.
 
-With ``ILFD_MODE=check`` the bench finds the lock edges directly at the codes
-in ``ILFD_CODES`` (0, 8 and 15 unless set) and 0.6 V, for comparison with
-the fit. Each drive trial runs the VCO and the divider from start-up for
-60 ns, each at its own vtune. It holds lock when the buffer's edges cover its
-last 30 ns, every buffer cycle there holds three VCO cycles, and the
-injection phase moves by less than 0.01 cycle over the last 15 ns. A record
-whose VCO edges are too few, out of order or not finite, or stop before the
-end, fails the run. For the high edge the divider's vtune is held at 0.6 V
-and the VCO's vtune is set so that the free-running error lies 0.4% inside
-and 0.4% outside the fitted edge, and the bracket is halved three times. The
-VCO's vtune alone can't reach the low edge (Lock-edge check), so the low side
-follows a path from the nominal setting along which the error falls. The
-divider's vtune goes from 0.6 V down to 0 and then the VCO's from 0.6 V up
-to the supply, each trial takes the divider's free-running frequency at its
-own vtune from a short free run, and the path is halved four times.
-``ILFD_SIDES`` (``low``, ``high`` or both) picks the edges. The check is run
-outside CI.
+Margin test
+  Points whose settled phase lies within 0.002 VCO cycle of the latest or
+  earliest held phase are probed, and both ends at codes 0 and 15. A probe
+  switches dC = 2 C m onto the divider's tank toward the low edge or the
+  VCO's toward the high edge, with C = 1 / (w^2 L) from the surveyed
+  frequency. Rounds run at 0.5%, then at 0.4 down to 0.1% for the slipped
+  probes, or at 0.75%, and ``margin_pct`` is the least detuning held.
 
-The bench takes 43 CPU-minutes at slow and 48 at slow and -40 C on this
-machine (2608 and 2882 cpu_s, Results), about 2 minutes a code and 12
-minutes for the slip watch, and prints ``cpu_s``. Its entry in the
-configuration sets a time-out of 180 minutes.
+A point holds when each of the last eight divider cycles carries exactly three
+VCO cycles, at the tank and at the buffer, and the injection phase at the tank
+moves by less than 0.0025 VCO cycle peak to peak over them. The buffer's phase
+is not bounded, because its self-biased inputs settle for some nanoseconds
+after a code step.
+
+.. list-table:: Constants of the hold rule
+   :header-rows: 1
+
+   * - Constant
+     - Value
+     - Set by
+   * - ``HOLD_CYCLES``, ``HOLD_DRIFT``
+     - 8 cycles, 0.0025 cycle
+     - the watches at slow
+   * - ``PROBE_SETTLE``
+     - 20 ns
+     - at 10 ns the held probe still moved 0.0040
+   * - ``PROBE_ENTRY``
+     - 10 ns
+     - re-lock after a slipped probe at the neighbour
+   * - ``HOLD_SETTLE``, ``HOLD_START``
+     - 5 ns, 40 ns from start-up or a jump of more than one code
+     - nominal points move 0.0001 to 0.0014 after 5 ns
+
+A watch holds its point nominal for 40 ns and then closes the probe's switch
+for 1 us. It has slipped when the phase moves by half a cycle or more. The
+rule of 4851619 agrees with all five watches below (``ILFD_MODE=watch``,
+schematic, circuits of 9bb6605, 1467 to 1992 CPU-seconds each).
+
+.. list-table:: Watches of 1 us
+   :header-rows: 1
+
+   * - Setting, code, vtune, probe
+     - Watch
+     - Movement at the window
+   * - slow, 0, 0.85 V, 0.30% low
+     - held
+     - 0.0008
+   * - slow, 0, 0.85 V, 0.35% low
+     - 12 slips, first at 70 ns
+     - 0.0051
+   * - slow, 0, 0.85 V, 0.45% low
+     - 35 slips, first at 24 ns
+     - 0.46
+   * - slow, -40 C, 15, 0.85 V, 0.50% high
+     - held
+     - 0.0006
+   * - slow, -40 C, 15, 0.85 V, 0.75% high
+     - 22 slips, first at 34 ns
+     - 0.026
+
+Its runs are schematic, on the circuits of 9bb6605 (pair at 16 fingers, bank
+switches at 2, 4, 8 and 16, 71 fF). At slow, codes 0, 8 and 15 (bench of
+4851619) all held, and toward the low edge code 0 slipped at 0.5% and held
+0.4% at 0.35 V only, before the run stopped in its second round. By the
+watches the margin at slow is 0.30%, against 0.5%. At codes 0 and 15 every
+point held at slow and -40 C, typical and fast at 105 C and 1.14 V, and every
+first-round probe of the last two held 0.5%. Fast was not run on these
+circuits.
+
+Cost
+~~~~
+
+At slow the run of every code took 1217 CPU-seconds before its probes (survey
+248, hold test 847, retest 123). A first round of 8 to 12 probes adds 600 to
+900 and each further round about 70 a probe, so a setting needs about 35
+CPU-minutes. The extracted deck costs 1.85 times as much (Layout).
 
 Results
 -------
 
-Schematic, bench ``ilfd``, 71 fF trim, at the sign-off corners and at the
-two crossings of temperature and supply, with the circuits of commit
-626f1ea, which the present ones equal, and the bench as it stood then
-(whole bias block, windows of two settling times, first code run twice).
-The corner runs pin their own temperature and supply (for example ``signoff
-sim signoff/rudil.toml ilfd --corner slow --at temp=105 --at vdd=1.14 -j
-1``), because the crossing rows of the bench would otherwise add their own
-runs. Margins are in % of ratio error, with the standard deviation from the
-measurement and, in brackets, the one that carries the misfit of the sine
-characteristic. The runs shared the machine with other simulations, so
-cpu_s can read up to a third high.
+The divider's figures are given in the results table of Rudil, Results, from
+the CI run named there.
 
-.. list-table::
+Layout
+------
+
+Both cells are drawn by klayout.db scripts (``layout/ilfd_core.py``,
+``layout/ilfd_bank.py``) from the kit's PCells and judged in
+``signoff/ilfd.toml`` (kind analog).
+
+.. list-table:: Ports as drawn
    :header-rows: 1
 
-   * - Figure
-     - typical
-     - slow
-     - fast
-     - slow, -40 C
-     - fast, 105 C, 1.14 V
-   * - locked_bands
-     - 16
-     - 16
-     - 16
-     - 16
-     - 16
-   * - margin_pct
-     - 1.42 +- 0.11 (0.57)
-     - 0.36 +- 0.07 (0.07)
-     - 0.69 +- 0.10 (0.18)
-     - 0.59 +- 0.03 (0.12)
-     - 1.03 +- 0.04 (0.65)
-   * - least margin at
-     - code 14, 0.35 V
-     - code 0, 0.85 V
-     - code 8, 0.35 V
-     - code 6, 0.35 V
-     - code 0, 0.35 V
-   * - nearer edge there
-     - low
-     - low
-     - low
-     - high
-     - low
-   * - slips in the 0.5 us watch
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - ratio error, lowest to highest
-     - -0.15 to +0.48%
-     - -0.08 to +0.05%
-     - -0.99 to +0.09%
-     - -0.05 to +0.79%
-     - -0.11 to +0.13%
-   * - VCO swing at code 8, 0.6 V (least)
-     - 0.92 V (0.89 V)
-     - 0.59 V (0.51 V)
-     - 1.19 V (1.11 V)
-     - 0.75 V (0.72 V)
-     - 0.88 V (0.86 V)
-   * - divider swing at code 8, 0.6 V (least)
-     - 0.73 V (0.69 V)
-     - 0.62 V (0.55 V)
-     - 0.85 V (0.82 V)
-     - 0.59 V (0.53 V)
-     - 0.70 V (0.66 V)
-   * - cpu_s
-     - 2710
-     - 3427
-     - 2974
-     - 3670
-     - 2818
+   * - Cell
+     - Port
+     - Layer and place
+   * - ilfd_core
+     - outp, outn
+     - TopMetal1, side edges, joined to the trim
+   * - ilfd_core
+     - inp, inn
+     - TopMetal1, coupler top plates
+   * - ilfd_core
+     - vinj, nbias, en, vss
+     - Metal3 over the column, Metal2 by the tail, Metal1, Metal2 rail
+   * - ilfd_core
+     - vdd
+     - TopMetal1, top edge, used by no device
+   * - ilfd_bank
+     - outp, outn
+     - TopMetal1, top edge
+   * - ilfd_bank
+     - vtune, band0 to band3
+     - Metal4, bottom edge
+   * - ilfd_bank
+     - vss, vdd
+     - Metal3, bottom edge
 
-Runs of the present bench repeat every figure of this table (Fewer detuned
-windows, not adopted).
+Core layout
+~~~~~~~~~~~
 
-The variant with the bias cut to its output branches (circuits of commit
-129ed29, bench of commit 1d31f2b) was run at slow and at slow and -40 C, as
-the check of that shortcut over every code. The CI run of commit 9109468 used
-that variant too. It was dropped afterwards, and the bench runs the whole bias
-block again, as in the runs before.
+.. figure:: ../plots/ilfd_core.png
+   :width: 50%
 
-.. list-table:: Bench as it stands against the bench before (schematic, 71 fF trim)
+   ilfd_core as drawn by commit ceb0272, p half on the left, with the former
+   6.89 um trim. The present script draws 6.64 um in the same place.
+
+The cell is 61.2 um by 99.0 um (6058.8 um\ :sup:`2`) and mirrors about its
+vertical axis. The transistors stand in a column on the axis, from the bottom
+the tail, enable switch, cross-coupled pair, shunt and injection pair, with
+the tail capacitor below and the couplers and trims on either side. Magic
+extracts one device a gate finger.
+
+.. list-table:: Transistors as drawn
    :header-rows: 1
 
-   * - Figure
-     - slow, before
-     - slow, now
-     - slow, -40 C, before
-     - slow, -40 C, now
-   * - margin_pct
-     - 0.36 +- 0.07 (0.07)
-     - 0.36 +- 0.07 (0.07)
-     - 0.59 +- 0.03 (0.12)
-     - 0.60 +- 0.03 (0.14)
-   * - least margin at
-     - code 0, 0.85 V
-     - code 0, 0.85 V
-     - code 6, 0.35 V
-     - code 6, 0.35 V
-   * - points under 0.5%
-     - 8
-     - 7
-     - 0
-     - 0
-   * - locked_bands
-     - 16
-     - 16
-     - 16
-     - 16
-   * - slips in the 0.5 us watch
-     - 0
-     - 0
-     - 0
-     - 0
-   * - ratio error, lowest to highest
-     - -0.08 to +0.05%
-     - -0.08 to +0.06%
-     - -0.05 to +0.79%
-     - -0.05 to +0.79%
-   * - cpu_s
-     - 3427
-     - 2608
-     - 3670
-     - 2882
+   * - Device
+     - Drawn
+     - Extracted devices
+   * - cross-coupled pair, a side
+     - 2 units of 2 fingers of 8 um
+     - 4
+   * - enable switch
+     - 2 fingers of 10 um
+     - 2
+   * - tail
+     - 4 rows of 12 fingers of 2 um
+     - 48
+   * - injection pair, a side
+     - 4 units of 10 fingers of 2 um
+     - 40
 
-The least margin moved by 0.0001% at slow and by 0.006% at slow and -40 C,
-against measurement deviations of 0.07 and 0.03%. Single points moved by
-more where the detunings differ, because each code's detunings follow the
-previous code's fit. At slow two points moved by 0.06 to 0.09%, and at slow
-and -40 C fourteen points on codes 9 to 15 moved by up to 0.41%, within the
-misfit deviations of those points (up to 0.51%).
+The tail and injection pair keep 2 um fingers, because at 8 um the tail
+carries 21% more current and 10 um injection fingers 71% more near threshold
+(single devices, typical, model). The cross-coupled pair is a cross-quad and
+the injection pair two quads, so each side's centroid lies on the axis, and
+the cross couplings outp to gaten and outn to gatep are equal within 0.1 fF.
+
+Bank layout
+~~~~~~~~~~~
+
+.. figure:: ../plots/ilfd_bank.png
+
+   ilfd_bank as drawn by commit ba680aa, which the present script repeats,
+   rendered with the kit's layer properties, texts hidden.
+
+The cell is 79.7 um by 82.9 um (6605 um\ :sup:`2`) and mirrors about its
+vertical axis. Each half has a column of MIM capacitors on a TopMetal1 trunk,
+and between the columns lie the bypass capacitors, the resistors, the isolated
+p-well with the six varactors and the four switches. The switches of bits 0
+and 1 have one finger and those of bits 2 and 3 five, so each plate meets the
+same diffusion. These counts make the schematic divider tank 0.16% slower at
+code 0 and 0.09% at code 8 than the former 2, 4, 8 and 16 (AC, typical,
+schematic).
+
+Isolated well
+^^^^^^^^^^^^^
+
+The varactors' bulk is varbias, so they stand in the kit's isolbox (l=21.7u
+w=8u), whose n-type ring is tied to vdd to keep both junctions reverse
+biased. Magic extracts no isolbox device, so LVS cannot see the ring's tie,
+which ``make well-tie`` traces instead, and the well's diodes are missing
+from the extracted netlist. The kit's isolbox model gives 102 to 116 fF on
+varbias and 148 fF from the ring to the substrate (AC, typical, model). Both
+stand open as the row ``ilfd_bank_well``.
+
+Checks
+~~~~~~
+
+.. list-table:: Checks (wall times, shared machine)
+   :header-rows: 1
+
+   * - Check
+     - ilfd_core, ceb0272
+     - ilfd_bank, ba680aa
+   * - drc, the kit's KLayout deck
+     - no violation, 14 s
+     - no violation, 15.3 s
+   * - lvs, Magic and netgen
+     - 14 devices, 9 ports, 2 s
+     - 51 devices, 9 ports, 1.6 s
+   * - pex, capacitance only
+     - 173.7 fF, 2 s
+     - 209 fF, 1.5 s
+   * - ``signoff extract``
+     - 138 transistors, 2.9 s
+     - 85 devices, 2.5 s
+   * - ``make well-tie``
+     - none
+     - ring on vdd, under 1 s
+
+Density and antenna rules are not part of sign-off. The kit's antenna deck,
+run apart on the bank, flags only the direct varactors' gates (TopMetal1 of
+329 times their gate area against 200), which the core's drains protect once
+the parent joins the cells. The 6.64 um trim (commit f454486) was drawn after
+these runs, and no check figure of it is recorded. LVS of ilfd_core catches
+the layout fault ``tests/faults/ilfd_injection_drain.patch`` on ceb0272.
+
+The core's wiring adds 38.8 fF on outp and 37.5 fF on outn (extracted,
+ceb0272), 22 fF of it to vss and 5.3 fF between the outputs, about 44 fF a
+node in the differential mode. The bank's adds 19.2 and 19.1 fF (extracted,
+ba680aa), 10.4 fF to vss and 0.54 fF between the outputs.
+
+The locked deck (code 8, 0.6 V, 20 ns, typical, ceb0272) took 137.0
+CPU-seconds with the extracted core of 138 transistors and 74.2 with the
+schematic of six, 1.85 times. With the fingers merged back into six devices it
+took 94.2, so the device count carries most of the cost.
+
+Tracking with the drawn divider
+-------------------------------
+
+The extracted wiring slows the divider tank. The core alone runs 2.2% slower
+at code 8 and 0.6 V (1.921 against 1.964 GHz, transient, typical, ceb0272),
+and the bank slows the tank by about 2.0% at code 0, 1.35% at code 8 and
+0.8% at code 15 (AC, typical, ba680aa). No single trim takes up that
+spread, so the VCO must carry the same wiring.
+
+A study at commit 78aeaed wrote the extracted wiring of both cells into
+``vco_bank`` and ``vco_core`` as capacitors (``bench/wire_estimate.py``) and
+cut both banks' fixed capacitors from 19.24 to 17.85 um square (558 to 481
+fF). AC runs of each tank alone gave the ratio error, whose shift between the
+cases agrees with transients within 0.07%.
+
+.. list-table:: AC ratio error, mean and spread over 48 points (%)
+   :header-rows: 1
+
+   * - Corner
+     - schematic, no estimates (d3ad75e)
+     - extracted, estimates (78aeaed)
+     - trim for the extracted divider, fF
+   * - typical
+     - -2.21, 0.63
+     - -0.77, 0.30
+     - 100
+   * - slow
+     - -2.21, 0.61
+     - -0.95, 0.32
+     - 98
+   * - fast
+     - -2.27, 0.60
+     - -0.66, 0.23
+     - 102
+   * - slow, -40 C
+     - -2.44, 0.76
+     - -0.95, 0.40
+     - 103
+
+The extracted divider tracks better but runs 1.3 to 1.6% higher, mostly
+because its input loads the VCO about 27 fF a side more than the schematic.
+The trim column restores the schematic's mean by dC = 2 C de, and centred
+between slow and slow at -40 C it asks about 101 fF a side against the study's
+71 fF.
+
+The schematic divider runs about 4% fast against the estimates (+1.09 to
++2.58%, AC, typical, 78aeaed), so the estimates and the 481 fF capacitors
+were withdrawn (commit d074f2a) until the extracted cells replace the
+schematic divider in the loop's configuration. That step needs the trim set
+again against the present 66 fF centring, then the hold test on the extracted
+deck (row ``divider_lock_drawn``).
 
 Design notes
 ------------
 
 Divider lost at the crossed corners
-  With the constant-gm tail the VCO current fell to 2.0 mA at slow and
-  -40 C and its swing to 0.39 V, and nine bands lost lock there. At fast,
-  105 C and 1.14 V the divider ran up to 1.34% slow and four bands lost
-  lock (Crossed corners). The oscillator tails now copy the vdd/R
-  reference, the bank's off plates are held by weak pull-ups, the VCO's tail
-  follows the band code and the trim moved from 72 to 74 fF. The attempts are
-  recorded below.
-
-Short windows pass a slipping divider
-  The first bench judged lock from 5 ns windows. At slow and -40 C with the
-  first mended design, a sweep of the divider's vtune held for 6 ns a step
-  called a point locked whose phase was still running, and the same point
-  held for 12 ns slipped. The bench now fits settled phases and runs a slip
-  watch of 0.5 us at the least margin.
-
-Three-point fits near the centre of the range
-  Near the centre of the lock range the characteristic is nearly straight,
-  and a fit of three points on each control voltage alone gave edges that
-  moved by 0.5% between runs at slow and -40 C, against edges found by a
-  wide sweep of the divider's vtune at code 0 and 0.6 V (lock from -1.0% to
-  +0.63%, beating at -1.29% and +0.83%, with the 72 fF trim). The fit now
-  shares the half width and the centre phase over the three control voltages
-  of a code, and the detunings are chosen from the previous code's slope to
-  move the phase by a twelfth of a cycle. Its edges at that point, -1.02%
-  and +1.26% with the 74 fF trim (ratio error 0.16% lower), still place the
-  high edge outside the sweep's bracket, so the sine characteristic misfits
-  on the fast side. The misfit is carried in ``margin_scatter_pct``.
+  With the VCO's tail on the constant-gm core nine bands lost lock at slow and
+  -40 C and four at fast, 105 C and 1.14 V (bench ``ilfd``, schematic,
+  recorded at 644817b). Both tails now copy the vdd/R reference, and the
+  VCO's follows the band code.
 
 6 GHz on the divider output
-  At fast, 105 C and 1.14 V, code 0 and 0.6 V, with the first mended design
-  (VCO swing 0.94 V), the injection pair's 6 GHz current put a third harmonic
-  of a third of the divider's swing on its tank. Each output then crossed its
-  mean up to three times a cycle, and the buffer would have counted them. The
-  band-weighted tail lowered the VCO's swing at code 0 to 0.87 V there, and
-  the buffer output now holds three VCO cycles in every divider cycle, which
-  the bench checks in every window.
+  At fast, 105 C and 1.14 V the buffer could count a third harmonic on the
+  divider's tank (recorded at 644817b). The band-weighted tail lowered the
+  VCO's swing there.
+
+Short windows pass a slipping divider
+  A sweep held 6 ns a step at slow and -40 C called locked a point that
+  slipped with 12 ns steps (recorded at 644817b), so the fitted bench settles
+  its windows and watches for 0.5 us.
+
+Phase-rate fit, not adopted
+  Kicking the phase and fitting the following cycles gave 0.33 to 0.51% at
+  code 3 depending on the kick's direction, against 0.73 to 0.82% settled
+  (schematic, slow and -40 C, recorded at 644817b). The error depended on the
+  path, so the settled fit stayed.
 
 Cost of a shorter bench
-  A run within 8 CPU-minutes a corner was sought and not reached. A 10 ns
-  run of the locked deck at slow and -40 C (code 5, ngspice ``rusage``)
-  needs 3.8 Newton iterations a time point at 1.15 ms each, nearly all of it
-  spent loading the 131 PSP transistors of the bias block, both oscillators
-  and the buffer. It costs 1.3 CPU-seconds a simulated nanosecond at a
-  3.3 ps step and 0.9 at 6.6 ps. Limits of 10 and 13.3 ps gave steps near
-  7.3 ps, set by the truncation error, and no further saving. The 0.5 us
-  slip watch alone then takes 7.5 to 11 CPU-minutes, and each of the 144
-  settling windows needs about 5 ns at least.
-
-  A second round aimed at 9 CPU-minutes a run. Each shortcut was checked on
-  code 0 at the slow corner and at slow and -40 C (schematic, 71 fF trim,
-  ``ILFD_CODES=0 ILFD_WATCH=0``, the same detunings and windows in each
-  pair of runs), against the same run with the whole bias block and buffer.
-
-  .. list-table:: Checks of the shortcuts at code 0
-     :header-rows: 1
-
-     * - Shortcut
-       - Ratio error moved by
-       - Margin moved by
-       - cpu_s at slow
-       - Kept
-     * - bias outputs held at their .op levels
-       - +0.035% at slow (free-running run)
-       - not run
-       - not run
-       - no
-     * - bias cut to its output branches, their gates held
-       - under 0.001% at slow
-       - under 0.001% at slow
-       - 152 against 170
-       - no, the held gates are ideal sources inside the bias block
-     * - as above, and the buffer cut to its two input stages
-       - +0.022 to +0.025% at slow, +0.01% at slow and -40 C
-       - +0.05 to +0.14% at slow (sigma 0.03 to 0.06%), -0.01 to -0.02% at
-         slow and -40 C
-       - 130
-       - no
-
-  Ngspice needs three Newton iterations a time point whatever the
-  tolerance (reltol of 1e-3, 3e-3 and 1e-2 gave 3.07, 3.06 and 3.03 on a
-  6 ns run), so the cost follows the number of transistors and the
-  simulated time. Shorter windows were tried and dropped. At 1.5 settling
-  times after the skip and at least 3.5 ns, a window kept fewer than six
-  divider edges after the skip and stopped the runs at code 1. At 1.5
-  settling times and at least 5 ns, with the first code run once from a
-  0.2 V detuning, code 0 at slow gave 0.27 to 0.37% against 0.36 to 0.46%
-  from the bench before (the detunings differ, and the sine's misfit moves
-  the edge with them), and code 1 at 0.85 V did not settle, which stopped
-  the run. The windows and the first code are therefore as before.
-
-  The target of 9 CPU-minutes is out of reach with this measurement. The
-  0.5 us slip watch alone needs about 500 ns of the locked deck at 1.3 to
-  1.9 CPU-seconds a nanosecond on this machine (631 to 972 cpu_s in the
-  runs here), more than 9 minutes, before any of the 144 windows.
+  Holding the bias outputs at their operating point moved the error by
+  0.035%, and cutting the bias block to its output branches put ideal sources
+  inside it (schematic, code 0, slow, recorded at ca02f8b), so neither was
+  kept.
 
 Fewer detuned windows, not adopted
-  A setting of the bench took 2007 to 2523 CPU-seconds in the CI run of
-  commit 9109468 (CI cost). Each code takes 75 to 110 CPU-seconds in the runs
-  below, about 15 of them for its free-running run, the first code runs
-  twice, and the slip watch takes the rest. A 6 ns locked run (code 3 at
-  slow, ngspice ``rusage``) needs 3.06 Newton iterations a time point at
-  1.0 ms an iteration, and loading the devices takes 85% of it, so the cost
-  follows the simulated time. Halving it was sought by dropping detuned
-  windows, since the half width and the centre phase are already shared by
-  the three control voltages of a code.
+  Refitting nine-window runs with five or seven windows a code (schematic,
+  bench ``ilfd`` at 95a1003, five settings) moved some point by 12 to 21
+  deviations in every scheme and left codes at slow without a fit. A shorter
+  first pass moved code 0 at slow from 0.36 to 0.59%.
 
-  Five schemes were judged by refitting the windows of nine-window runs, so
-  that every scheme sees the same settled phases. The runs are schematic,
-  bench ``ilfd`` at commit 95a1003, codes 0, 3, 6, 8, 11, 14 and 15 with
-  ``ILFD_WATCH=0``, one for each setting, refitted with ``python3
-  bench/ilfd.py refit``. Five windows keep the nominal windows and both
-  detunings at 0.6 V only. Seven windows add one detuning at each outer
-  control voltage, on the side named. Each cell gives the least margin over
-  the points that have a fit, and in brackets the largest move of any point
-  from the nine-window fit, both in %.
+Lock-edge check
+  ``ILFD_MODE=check`` steps the drive in 60 ns trials (schematic, bench
+  ``ilfd``). At slow and -40 C (commit 1538531) the stepped low edges of codes
+  0, 8 and 15 lie at -0.64 to -0.91, -0.46 to -0.62 and -0.44 to -0.53%
+  against fitted -1.43, -1.15 and -1.15%. At the slow corner (commit ae74226)
+  code 0's lies at -0.24 to -0.51% against -0.48%.
 
-  .. list-table:: Least margin from fewer windows (schematic, commit 95a1003)
-     :header-rows: 1
+Margin at the slow corner
+  The low edge is the nearer at slow and the high edge at slow and -40 C, so
+  the trim must split them. Attempts 1 to 3 used the fitted bench and 4 to 6
+  the holding bench, all on the schematic.
 
-     * - Windows a code
-       - typical
-       - slow
-       - fast
-       - slow, -40 C
-       - fast, 105 C, 1.14 V
-     * - nine, as the bench
-       - 1.92 +- 0.15 (0.61)
-       - 0.36 +- 0.07 (0.07)
-       - 1.97 +- 0.41 (0.88)
-       - 0.61 +- 0.02 (0.12)
-       - 1.03 +- 0.04 (0.65)
-     * - five
-       - 0.90 (1.63)
-       - 0.60 (0.22), no fit at code 0 and at 0.85 V of codes 3, 6 and 8
-       - 1.97 (7.3)
-       - 0.47 (0.42)
-       - 0.84 (1.23)
-     * - seven, both outer detunings low
-       - 1.58 (1.40)
-       - 0.41 (0.18), no fit at 0.85 V of codes 3, 6 and 8
-       - 1.70 (8.5)
-       - 0.48 (0.27)
-       - 0.91 (1.53)
-     * - seven, both high
-       - 1.69 (0.56)
-       - 0.60 (0.49)
-       - 1.10 (5.4)
-       - 0.75 (0.31)
-       - 1.37 (1.06)
-     * - seven, low at 0.35 V and high at 0.85 V
-       - 1.25 (1.18)
-       - 0.38 (0.04)
-       - 1.05 (8.5)
-       - 0.49 (0.30)
-       - 0.92 (1.27)
-     * - seven, high at 0.35 V and low at 0.85 V
-       - 2.17 (0.59)
-       - 0.51 (0.24), no fit at 0.85 V of codes 3, 6 and 8
-       - 1.98 (8.4)
-       - 0.65 (0.21)
-       - 1.53 (1.07)
+  #. 74 fF (recorded at 626f1ea). Slow gave 0.19% at code 7
+     and 0.85 V, and slow and -40 C 0.73%.
+  #. 71 fF. Slow gave 0.36% at code 0 and 0.85 V and slow and -40 C 0.60%
+     (CI run of 4a5a995). The trim moves the error by about 0.054% a
+     femtofarad and the two margins add to 0.95%, so no trim alone gives both.
+  #. A short injection diode on the vdd/R branch with 64 fF (commit 719fd49).
+     Slow reached 1.06%, but codes 0 to 3 lost lock at typical and 0.85 V and
+     codes 0 and 1 at fast. The higher vinj loads the VCO through the
+     couplers, which the dummy pair does not copy, so the error rose by up to
+     2.3% depending on the corner.
+  #. A diode of the pair's length (w=0.5u l=0.13u) on the
+     vdd/R branch, 71 fF (bench of f6f2d27). Code 0 at slow still slipped at
+     0.5%, because a stronger injection widens the range toward a fast
+     divider.
+  #. As 4 with 67 fF (commit f6f2d27). Every probe at slow held 0.5%, but no
+     point at codes 0 and 15 held at fast (ratio error +1.10 to +1.57%), for
+     the cause of 3.
+  #. The long diode with 67 fF (commit 58e4d2d). Fast held, but at slow and
+     -40 C code 0 at 0.35 V and code 15 at 0.85 V did not hold, so the trim
+     that helps slow takes the high edge there. The design went back to
+     71 fF (commit e2fe63b).
 
-  No scheme keeps the figures. Every one moves some point by 12 to 21 times
-  its measurement deviation in the nine-window fit, and the five-window
-  scheme and two of the seven-window schemes take the least margin at slow
-  and -40 C below 0.5%. The sine characteristic with a shared half width and
-  centre phase does not describe the three control voltages of a code to
-  within the measurement (reduced chi-square up to 47 at typical), so the fit
-  follows whichever windows it is given. At slow the detuned window below
-  0.85 V lies beyond the low edge and does not settle at any code, and at
-  codes 3, 6 and 8 the nominal window after it does not settle either, so
-  fewer windows leave no fit there, and the bench would stop.
+  A next attempt would widen the range at slow and -40 C alone without
+  raising vinj at fast, for example the diode of 4 at w=0.8u (0.51 to
+  0.73 mA a side) with a trim between 67 and 71 fF.
 
-  The first code's first pass was also cut to its three nominal windows and
-  the two detunings at 0.6 V, keeping the second pass as it is (schematic,
-  bench ``ilfd`` at commit 95a1003 with that change, ``ILFD_CODES=0
-  ILFD_WATCH=0``). At slow the
-  second pass's detunings moved from 0.256, 0.180 and 0.254 V to 0.271,
-  0.191 and 0.266 V, and the margins of code 0 from 0.46, 0.40 and 0.36% to
-  0.77, 0.59 and 0.60%, with the misfit deviation up from 0.07 to 0.61%. At
-  slow and -40 C the nominal window at 0.35 V, now the run's first, did not
-  settle, and the run stopped. The first code therefore still runs twice.
+Hold rule too loose at 16 cycles
+  A rule of 0.01 cycle over 16 divider cycles called held the probe of 0.35%
+  at slow, code 0 and 0.85 V, whose 1 us watch slipped twelve times (commit
+  6b707f0). The rule of 0.0025 over 8 cycles calls it slipped.
 
-  The fit at code 0 at slow rests on the windows nearest the low edge, whose
-  phases settle least (0.015 to 0.02 cycle). A change of about 6% in the
-  detunings moved its least margin from 0.36 to 0.59%, so the present fit
-  does not resolve the margin row at slow (0.5%) to better than about 0.2%.
-  At typical and fast the detunings reach their limit of 0.3 V and move the
-  phase by only 0.01 to 0.04 cycle, so the fit barely sees the curvature of
-  the characteristic. At fast, code 8 and 0.35 V, the run of all 16 codes
-  (``ILFD_WATCH=0``, commit 95a1003, 1125 cpu_s) repeats the Results exactly,
-  0.69 +- 0.10 (0.18)% with a fitted range of -1.04 to +128.8%. The run of
-  seven codes above, whose windows at that code agree with it within 0.007%
-  in error and 0.001 cycle in phase but carry other phase deviations, gives
-  a range of -6.05 to +20.8% and a margin of 5.70 +- 0.74 (1.29)%. The fast
-  margin is therefore not resolved either. The typical run of all 16 codes
-  also repeats the Results (1.42 +- 0.11 (0.57)% at code 14 and 0.35 V,
-  1039 cpu_s).
+Phase taken at the buffer
+  At the buffer the phase spread over 0.26 cycle from code 0 to 15 at slow
+  with the buffer's delay (commit 6b707f0), against 0.04 at the tank.
 
-  The bench at commit 3ed3e68, which differs from 95a1003 only by the refit
-  mode, was run in full at slow, at slow and -40 C and at fast, 105 C and
-  1.14 V, on a machine with fewer runs beside it than in Results. It repeats
-  every figure of the first table in Results at those settings, with no slip
-  in the watch, and the runs of all 16 codes above repeat those at typical
-  and fast.
+Trim after the pair's drawn fingers
+  Four fingers of 8 um in the cross-coupled pair (commit ceb0272) slowed the
+  schematic divider by 0.31% at slow, code 0 and 0.85 V, where the margin is
+  least. The 66 fF trim of f454486 restores that point within 0.01%. Slow at
+  -40 C was not run.
 
-  .. list-table:: CPU of the present bench (schematic)
+  .. list-table:: Free-running divider alone (GHz, schematic, development configuration, f454486)
      :header-rows: 1
 
      * - Setting
-       - Run
-       - cpu_s
-       - Slip watch
-     * - typical
-       - commit 95a1003, ``ILFD_WATCH=0``
-       - 1039
-       - not run
-     * - slow
-       - commit 3ed3e68
-       - 1588
-       - 576
-     * - fast
-       - commit 95a1003, ``ILFD_WATCH=0``
-       - 1125
-       - not run
-     * - slow, -40 C
-       - commit 3ed3e68
-       - 1752
-       - 515
-     * - fast, 105 C, 1.14 V
-       - commit 3ed3e68
-       - 1222
-       - 540
-
-  The slip watch is 29 to 44% of a setting, so no choice of windows halves
-  the cost. The bench keeps nine windows a code and both passes of the first
-  code.
-
-Lock-edge check
-  The check mode of ``make ilfd-check`` was run at slow and -40 C on the
-  present circuits, one code a run (for example ``ILFD_MODE=check
-  ILFD_CODES=8 signoff sim signoff/rudil.toml ilfd --corner slow --at
-  temp=-40 --at vdd=1.14 -j 1``). Code 0 ran with the bench's short-window
-  variant, which the check uses only for its first fit.
-
-  .. list-table:: Lock edges at slow and -40 C, 0.6 V (schematic)
-     :header-rows: 1
-
-     * - Code
-       - Edge
-       - Fitted
-       - Stepped drive
-       - cpu_s of the run
-     * - 0
-       - low
-       - -0.81 +- 0.06%
-       - not bracketed
-       - 1017
-     * - 0
-       - high
-       - +1.55 +- 0.06%
-       - between +0.678 and +0.838%
-       - 1017
-     * - 8
-       - low
-       - -1.15 +- 0.02%
-       - not bracketed
-       - 921
-     * - 8
-       - high
-       - +1.22 +- 0.02%
-       - between +1.172 and +1.315%
-       - 921
-     * - 15
-       - low
-       - -1.16 +- 0.02%
-       - not bracketed
-       - 806
-     * - 15
-       - high
-       - +1.43 +- 0.02%
-       - between +1.268 and +1.389%
-       - 806
-
-  At codes 8 and 15 the stepped high edge lies within 0.16% of the fit. At
-  code 0 it lies 0.8% inside the fitted one, which is the misfit of the sine
-  characteristic on the fast side (Three-point fits near the centre of the
-  range), so a fitted margin at slow and -40 C, where the high edge is the
-  nearer, can be too large by that much.
-
-  No low edge was bracketed in those runs. The low side of code 8 was run
-  again at commit c08e22e, and there the trial at the nominal setting never
-  ran. With the divider's vtune held at 0.6 V the check set the VCO's vtune
-  from its gain between 0.35 and 0.85 V, which put both trials above 1 V
-  (1.043 V inside and 1.2 V outside, clipped), and both held, so the edge was
-  reported as not bracketed. The VCO tunes far less above 0.6 V than that
-  gain says. Single trials at code 8, built by the bench's own deck at commit
-  c08e22e, show both this and where the edge lies. Each ratio error is
-  simulated, from the divider's free-running frequency at its vtune (free
-  runs at 0, 0.3 and 0.6 V, linear between them).
-
-  .. list-table:: Drive trials at code 8, slow and -40 C, 1.14 V (schematic, commit c08e22e)
-     :header-rows: 1
-
-     * - VCO vtune
-       - Divider vtune
-       - Ratio error
-       - Trial
-     * - 0.6 V
-       - 0.6 V
-       - +0.67%
-       - held
-     * - 0.994 V
-       - 0.6 V
-       - -0.21%
-       - held
-     * - 1.2 V
-       - 0.6 V
-       - -0.30%
-       - held
-     * - 0.6 V
-       - 0.2 V
-       - -0.47%
-       - held
-     * - 0.675 V
-       - 0.3 V
-       - -0.51%
-       - held
-     * - 0.6 V
-       - 0.1 V
-       - -0.69%
-       - slips
-     * - 0.75 V
-       - 0.3 V
-       - -0.73%
-       - slips
-     * - 0.9 V
-       - 0.3 V
-       - -1.05%
-       - slips
-     * - 1.14 V
-       - 0.1 V
-       - -1.67%
-       - slips
-
-  From 0.6 to 1.2 V the VCO's vtune moves the error by 0.97% only, while the
-  fitted low edge lies 1.8% below the nominal error, so no VCO setting with
-  the divider at 0.6 V reaches it. Every held trial settled to within 0.004
-  cycle over its last 30 ns, and every slipping one moved by 0.9 cycle or
-  more there, so the lock rule itself separates the two cleanly. Two runs
-  that first held the nominal setting for 20 ns and then stepped to 0.6 and
-  0.1 V (-0.69%) or to 0.75 and 0.3 V (-0.74%) slipped as well, so the edge
-  does not depend on whether lock is captured or held. It lies near -0.6%
-  whichever vtune is stepped, about 0.5% inside the fitted -1.15%.
-
-  The check now reaches the low edge along a path from the nominal setting
-  (Bench), and the trial's decision is tested on synthetic records (a settled
-  lock, a phase across a whole cycle, a slip, a beat, slow drifts both ways, a
-  stopped divider, and missing or garbled edges).
-
-  .. list-table:: Low lock edges at slow and -40 C, 1.14 V, 0.6 V (schematic, commit 1538531)
-     :header-rows: 1
-
-     * - Code
-       - Fitted
-       - Stepped drive
-       - cpu_s of the run
-     * - 0
-       - -1.43 +- 0.02%
-       - between -0.643 and -0.909%
-       - 661
-     * - 8
-       - -1.15 +- 0.02%
-       - between -0.458 and -0.623%
-       - 674
-     * - 15
-       - -1.15 +- 0.02%
-       - between -0.437 and -0.532%
-       - 662
-
-  The runs were ``ILFD_MODE=check ILFD_SIDES=low`` with one code each
-  (``signoff sim signoff/rudil.toml ilfd --corner slow --at temp=-40 --at
-  vdd=1.14 -j 1``). At every code the trial at the nominal setting held and
-  the one at the far end of the path (VCO 1.14 V, divider 0) slipped. The
-  stepped low edge lies 0.5 to 0.8% inside the fitted one at all three codes,
-  so the sine characteristic misfits on the slow side as well, at every
-  code and not only at code 0. At codes 8 and 15 the high edge stays the nearer
-  even against the stepped low edge, so their least margins are unchanged.
-  Where the low edge is the nearer, as at the slow corner at 105 C
-  (Tracking), a fitted margin can be too large by as much.
-
-  The same check was then run at the slow corner (ss, 105 C, 1.14 V) on the
-  codes with the least margins there, one code a run (``ILFD_MODE=check
-  ILFD_SIDES=low ILFD_CODES=0 signoff sim signoff/rudil.toml ilfd --corner
-  slow --at temp=105 --at vdd=1.14 -j 1``, schematic, commit ae74226, 590 to
-  608 cpu_s a run).
-
-  .. list-table:: Low edges at the slow corner, 0.6 V (schematic)
-     :header-rows: 1
-
-     * - Code
-       - Fitted
-       - Stepped drive
-     * - 0
-       - -0.48 +- 0.07%
-       - between -0.239 and -0.508%
-     * - 1
-       - -0.44 +- 0.04%
-       - between -0.212 and -0.475%
-     * - 6
-       - -0.67 +- 0.03%
-       - between -0.360 and -0.580%
-
-  Four halvings leave the stepped edge uncertain by 0.11 to 0.13%. At this
-  corner the fitted low edges lie inside the stepped brackets or at their
-  outer end, so the fit's error is smaller here than at slow and -40 C, but
-  the stepped edges allow the low edge to sit up to 0.27% nearer than
-  fitted. With the nominal error of code 0 near -0.06%, the margin at code 0
-  and 0.6 V lies between about 0.18 and 0.45% by the stepped edge, under the
-  0.5% of the margin row either way.
-
-Phase-rate fit, not adopted
-  In place of settled windows, a trial bench threw the injection phase off
-  its lock point with a 0.5 V pulse of 2.5 ns on the divider's vtune at each
-  code and control voltage, and took the ratio error of every following
-  divider cycle from the phase it advanced (dphi / (3 + dphi), dphi in VCO
-  cycles). In the first-order injection model that error is the lock
-  characteristic at the cycle's phase less the free-running error, so the
-  fit needs neither a settled phase nor the free-running run. At slow and
-  -40 C (schematic, trial bench at a 4 ps step) it took about 1 CPU-minute a
-  code. Its margins at code 3 were 0.48, 0.50 and 0.51% at 0.35, 0.6 and
-  0.85 V in one run and 0.33, 0.39 and 0.34% when the pulses went the other
-  way, against 0.73, 0.74 and 0.82% from the settled fit. The cycle's error
-  therefore depends on the path as well as on the phase. At code 0 and
-  0.6 V with the 72 fF trim it gave -1.16% to +0.46%, where a sweep of the
-  divider's vtune had held lock from -1.0% to +0.63%. With shorter pulses
-  and a shorter first settling its margin at code 3 and 0.35 V also grew
-  with the step, 0.47, 0.51 and 0.64% at 3, 4 and 6 ps. The bench keeps the
-  settled fit.
-
-Margin at the slow corner
-  With the 74 fF trim the slow corner (ss, 105 C, 1.14 V) gave a margin of
-  0.19 +- 0.25% at code 7 and 0.85 V, and seven points fell short of 0.5%,
-  all on the low edge. The VCO swing there is only 0.51 to 0.63 V, so the
-  injection is weak and the low edge sits at -0.33 to -0.67%, while the
-  divider runs 0.09 to 0.26% slow. At slow and -40 C the divider runs fast
-  instead and the high edge is the nearer one, so the trim must split the
-  difference between the two. Attempts, all schematic, bench ``ilfd``:
-
-  #. 74 fF (full runs). Slow 0.19% at code 7 and 0.85 V,
-     slow and -40 C 0.73% at code 3 and 0.35 V.
-  #. 71 fF, codes 6 and 7 at the slow corner (``ILFD_CODES='6 7'
-     ILFD_WATCH=0``, 3 code runs). Ratio error +0.005 to +0.030%, margins
-     0.57 to 0.68%, least 0.567 +- 0.036% at code 7 and 0.85 V. Codes 3 and
-     4 at slow and -40 C (``ILFD_CODES='3 4'``). Ratio error +0.16 to
-     +0.43%, margins 0.61 to 0.73%, least 0.610 +- 0.017% at code 3 and
-     0.6 V. The trim moves the ratio error by about 0.054% a femtofarad.
-     This is the present design. The full runs at every corner have not
-     been repeated with it. At typical, fast and fast, 105 C and 1.14 V the
-     nearer edge is the low one, so the higher error widens their margins.
-     The drift run on codes 3 and 4 at the slow corner, at 0.25 and 0.95 V,
-     gives 0.41 to 0.47% to a low edge fitted at -0.40 to -0.47% (Held-code
-     drift), so the slow corner is not yet shown to reach 0.5% on every code
-     with this trim. The fitted low edge of those codes moved by up to 0.8%
-     between runs, which is the misfit of the sine characteristic.
-
-  Full runs with the 71 fF trim (Results) keep eight points under 0.5% at
-  slow, on codes 0 to 2 at the low edge and code 6 at 0.85 V (0.4998%), so
-  attempt 2 moved the least margin from code 7 to code 0 without meeting the
-  row.
-
-  The trim moves the error toward the high edge by 0.054% a femtofarad, so
-  the margin gained at slow is lost at slow and -40 C, where the high edge is
-  the nearer one. Their least margins add to 0.95%, so no trim gives both
-  0.5%. The mend needs a wider lock range at slow, where the VCO swing of
-  0.51 to 0.63 V gives the weakest injection.
-
-  3. Stronger injection, the third attempt, on the lock range itself. With
-     the long vinj diode (w=0.55u l=2u) on the constant-gm current, the
-     injection pair carries 0.36 mA a side at typical, 0.66 mA at slow,
-     0.04 mA at slow and -40 C, 0.20 mA at fast and 1.40 mA at fast, 105 C
-     and 1.14 V (operating point with the inputs at the supply). All runs
-     below are schematic, bench ``ilfd`` with the bias cut to its output
-     branches and the short windows tried then (commits e1ca248 and
-     2e90050, and in a the buffer cut to its input stages as well), with
-     ``ILFD_WATCH=0`` on the single-code runs.
-
-     a. Twice the diode current (xsrcinj w=1.6u) and a 62 fF trim. Code 0
-        at slow gave 0.81 to 0.93% and code 6 at slow and -40 C 1.75 to
-        1.80%. The pair then carried 2.0 mA a side at slow and 3.7 mA at
-        fast, 105 C and 1.14 V, where code 0 lost lock at every control
-        voltage (divider swing 0.55 V).
-     b. A short diode like the pair (w=0.3u l=0.13u) fed from the vdd/R
-        branch (xsrcinj w=0.8u l=2u on amp), 71 fF trim. The pair carries
-        1.47, 1.36, 1.33, 1.54 and 1.42 mA a side at typical, slow, slow
-        and -40 C, fast and fast, 105 C and 1.14 V. Code 0 at slow gave
-        0.23 to 0.37% (error 0.1% lower, low edge about where it was), code
-        6 at slow and -40 C 2.5% and code 0 at fast, 105 C and 1.14 V 0.60
-        to 0.72%.
-     c. As b with a 64 fF trim (commit 719fd49), full runs. The slow corner
-        gave 1.06 +- 0.10% (code 1, 0.85 V, low edge, 1912 cpu_s), slow and
-        -40 C 2.50 +- 0.12% (code 6, 0.85 V, high edge, 1964 cpu_s) and
-        fast, 105 C and 1.14 V 0.89 +- 0.04% (code 12, 0.35 V, low edge,
-        1942 cpu_s), each with 16 locked bands and no slip in the watch.
-        At typical codes 0 to 3 were out of lock at 0.85 V (ratio error
-        +1.14 to +1.19%), and at fast codes 0 and 1 at every control
-        voltage (ratio error +1.27 to +1.52%, VCO swing 1.04 to 1.07 V).
-        Both runs were stopped there.
-
-  The design is back at the long diode and the 71 fF trim, which locks
-  every band at every setting and misses 0.5% at the slow corner only.
-
-  The stronger injection widens the range where it was narrowest, but it
-  also moves the free-running error by an amount that depends on the
-  corner. Against the 71 fF design the error in c rose by about 0.25% at
-  slow, 0.7% at slow and -40 C, 1.2% at typical and 2.3% at fast (at the
-  codes run), of which about 0.38% is the trim. The spread of the error over
-  the settings stayed near 1.4%, and fast moved past its high edge. Part of the rise is the VCO itself. The higher vinj
-  adds gate capacitance at the injection pair, which loads the VCO tank
-  through the couplers, and the VCO in the divider bench runs up to 0.54%
-  lower at slow and -40 C (0.15 to 0.22% at slow). The VCO's dummy pair
-  carries the divider's drain capacitance but not this gate load. A fourth
-  attempt would give the dummy pair gates on vinj behind matching couplers,
-  so that the bias moves both tanks alike, and then raise the injection.
-  The three attempts do not show the row out of reach.
-
-Attempts at the crossed corners
-  All runs are schematic, bench ``ilfd`` or a sweep of the same circuit, at
-  slow and -40 C unless said.
-
-  #. Oscillator tails from the vdd/R reference, weak pull-ups, 2 kOhm
-     varactor feed, 72 fF trim. Codes 8 and 15 out of lock, VCO swing
-     0.54 V at code 15 against 0.86 V at code 0, ratio error +0.15% at
-     code 0 and +0.89% at code 15.
-  #. As 1 with a flat VCO tail of 4.5 mA. Swing 0.82 V at code 15 and locked,
-     but at typical code 0 the divider lost lock under a 1.35 V drive.
-  #. As 1 with a 500 Ohm shunt across the VCO tank and 6 mA. The swing still
-     fell by a quarter from code 0 to code 15, and at code 15 it was 0.49 V.
-  #. As 1 with the band-weighted VCO tail. Swing 0.78 V at code 0 and
-     0.74 V at code 15, ratio error +0.09% and +0.80%, lock from -1.0% to
-     +0.63% at code 0 and from -0.29% or lower to +1.29% at code 15, both at
-     0.6 V (divider vtune sweeps held 12 ns a step).
-  #. As 4 with a 77 fF trim. Margin 0.30% at code 0 and 0.35 V, the lower
-     edge now the nearer one.
-  #. As 4 with a 74 fF trim. The full runs gave 0.19% at slow and 0.73% at
-     slow and -40 C (Margin at the slow corner, attempt 1).
+       - 16 fingers, 71 fF
+       - 4 fingers, 71 fF
+       - 4 fingers, 66 fF
+     * - slow, code 0, 0.85 V
+       - 2.07648
+       - 2.07010
+       - 2.07667
+     * - slow, code 8, 0.6 V
+       - 1.90103
+       - 1.89809
+       - 1.90325
+     * - typical, code 0, 0.85 V
+       - 2.14194
+       - 2.12793
+       - 2.13422
+     * - typical, code 8, 0.6 V
+       - 1.97215
+       - 1.96229
+       - 1.96729
