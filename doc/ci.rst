@@ -110,7 +110,8 @@ VCO and divider deck costs about 1.3 CPU-seconds a simulated nanosecond at
 50 steps a VCO cycle on the schematic, nearly all of it device loading, and
 looser tolerances leave the Newton iterations near three a point. Fewer detuned
 windows and a leaner deck were tried and not adopted (Divide-by-3
-injection-locked divider), so the allocation needs a different measurement of the
+injection-locked divider, Cost of a shorter bench; Fewer detuned windows, not
+adopted), so the allocation needs a different measurement of the
 lock range. The allocation of 13 core-minutes a setting is for the rebuilt
 bench, one transient a setting that steps the codes and voltages, and holds about
 600 ns of the locked deck.

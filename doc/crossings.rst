@@ -113,7 +113,7 @@ follows the temperature, which limits how far one fixed trim can centre it.
 
 The margins come from the fitted lock characteristic. Edges found by stepping
 the drive at slow and -40 C lie 0.5 to 0.8% inside the fitted ones (Divide-by-3
-injection-locked divider), so these margins can read high by that much.
+injection-locked divider, Lock-edge check), so these margins can read high by that much.
 
 .. list-table:: Bias block at the crossings (schematic, bench ``bias``)
    :header-rows: 1

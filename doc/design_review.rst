@@ -181,7 +181,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - A point entered from lock at the one before first slips after about half a slip period (50 to 100 ns), so a window of about 7 ns passes a divider just past its edge, and watches only at points that hold cannot show it.
      - divider_lock and the crossing rows can count a slipping band
      - ``make ilfd-check`` also watches one point detuned just past its edge, which must slip, and the rule must call it so at CI's window.
-     - ``make ilfd-check`` (1 us watches at slow and at slow and -40 C), and the hold rule's tests. The watches are recorded on the divider's page (Divide-by-3 injection-locked divider).
+     - ``make ilfd-check`` (1 us watches at slow and at slow and -40 C), and the hold rule's tests. The watches are recorded on the divider's page (Divide-by-3 injection-locked divider, Holding bench).
    * - 35
      - Above about 1 V the varactors flatten, so an offset of the divider's own vtune moves it at most about 0.36% toward the high edge at 0.85 V while the bench records 0.5% as held.
      - margin_cold and every 0.85 V point with the high edge nearer read high
@@ -201,4 +201,4 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The allocation sums to 197 of 200 before the extracted deck is timed. Extraction may write one device a gate finger and raise the locked deck from 1.3 to about 3 CPU-seconds a nanosecond, and the same benches printed 213 and 280 core-minutes on one machine.
      - ci_cost, and CI on 2 cores within 120 minutes
      - Time the extracted deck at once and set the ilfd lines from it, with fewer and wider fingers where matching allows. Where it cannot fit, ci_cost stays open and no divider row is thinned.
-     - The drawn divider's configuration (``signoff/ilfd.toml``, row divider_lock_drawn), the extracted deck's timed cost on the divider's page (Divide-by-3 injection-locked divider), and the core-minutes that .ci/run prints (CI cost).
+     - The drawn divider's configuration (``signoff/ilfd.toml``, row divider_lock_drawn), the extracted deck's timed cost on the divider's page (Divide-by-3 injection-locked divider, Layout), and the core-minutes that .ci/run prints (CI cost).
