@@ -6,7 +6,7 @@ CORNER ?= typical
 CORNERS ?= typical,slow,fast
 JOBS ?= 1
 
-.PHONY: all requirements test gds well-tie layout-plots signoff sim plots corners loop-full ilfd-check model-params clean
+.PHONY: all requirements test gds well-tie layout-plots wire-estimates signoff sim plots corners loop-full ilfd-check model-params clean
 
 all: test
 
@@ -26,6 +26,12 @@ build/gds/%.gds: layout/%.py
 # ring of the bank's isolated p-well on vdd, which LVS does not see
 well-tie: build/gds/ilfd_bank.gds
 	$(PYTHON) layout/checks/well_tie.py build/gds/ilfd_bank.gds vdd
+
+# the VCO's wire estimates from the drawn divider, printed as capacitor lines
+wire-estimates: gds
+	signoff extract signoff/ilfd.toml ilfd_core ilfd_bank
+	$(PYTHON) bench/wire_estimate.py bank build/extracted/ilfd_bank.spice
+	$(PYTHON) bench/wire_estimate.py core build/extracted/ilfd_core.spice
 
 # pictures of the drawn cells for the block pages
 layout-plots: gds
