@@ -13,27 +13,30 @@ Rudil is a 6.0 GHz integer-N clock generator on IHP SG13G2 at 1.2 V for the cloc
 
 ## Results
 
-Every figure below comes from ngspice 45 in the CI run of commit 4a5a995 (`signoff run signoff/rudil.toml` from `.ci/run` on a fresh clone), on the bench named, at the corner named (typical: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 105 C, wcs passives; fast: ff, 1.26 V, -40 C, bcs passives), on the schematic netlists. Rows marked (model) come from the edge-by-edge loop model that the model bench fits to block runs at the same corner. Nothing comes from a layout yet. `signoff/pending` lists every row that is not met and every part that is not built.
+Every figure below comes from ngspice 45 in the CI run of commit 7d94037 (`signoff run signoff/rudil.toml` from `.ci/run` on a fresh clone), on the bench named, at the corner named (typical: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 105 C, wcs passives; fast: ff, 1.26 V, -40 C, bcs passives), on the schematic netlists. Rows marked (model) come from the edge-by-edge loop model that the model bench fits to block runs at the same corner. The drawn divider (`ilfd_core`, `ilfd_bank`) passes DRC, LVS and extraction in `signoff/ilfd.toml` in the same run, but no bench simulates the extracted divider yet, so no figure below comes from a layout. `signoff/pending` lists every row that is not met and every part that is not built.
 
 | Specification row | Limit | Figure | Run |
 |---|---|---|---|
-| Lowest VCO frequency | at most 5.85 GHz | 5.549 / 5.335 / 5.759 GHz | `vco`, typical / slow / fast |
-| Highest VCO frequency | at least 6.15 GHz | 6.491 / 6.276 / 6.698 GHz | `vco`, typical / slow / fast |
-| Band overlap | at least 25% of a step | 50.2 / 44.8 / 51.8% | `vco`, typical / slow / fast |
+| Lowest VCO frequency | at most 5.85 GHz | 5.549 / 5.335 / 5.758 GHz | `vco`, typical / slow / fast |
+| Highest VCO frequency | at least 6.15 GHz | 6.481 / 6.265 / 6.687 GHz | `vco`, typical / slow / fast |
+| Band overlap | at least 25% of a step | 53.5 / 48.0 / 54.6% | `vco`, typical / slow / fast |
 | Divide-by-3 locked, bands | 16 | 16 at every corner and both crossings | `ilfd`, typical / slow / fast, slow at -40 C, fast at 105 C and 1.14 V |
-| Divider lock margin (project row) | at least 0.5% | 1.42 / 0.36 / 0.69% (slow unmet), 0.60% at slow and -40 C, 1.03% at fast, 105 C and 1.14 V | `ilfd`, the same five runs |
+| Divider lock margin (project row, fitted) | at least 0.5% | 1.81 / 0.60 / 0.84%, 0.49% at slow and -40 C (unmet), 0.80% at fast, 105 C and 1.14 V | `ilfd`, the same five runs |
 | Static phase error, pump code 1 | at most 40 ps | 6.6 / 10.9 / 4.6 ps | `pump`, typical / slow / fast |
 | Static phase error, 10 mismatch samples | at most 40 ps | -2.2 to +23.5 ps | `pump`, typical |
-| Reference spur | at most -42 dBc | -73.2 / -73.0 / -70.6 dBc | `pump`, typical / slow / fast |
+| Reference spur | at most -42 dBc | -73.3 / -73.0 / -70.7 dBc | `pump`, typical / slow / fast |
 | Duty after trim, 10 samples a corner | 48.5 to 51.5% | 49.50 to 50.13% | `dcc`, typical, slow and fast |
-| Loop bandwidth (model) | 3 to 6 MHz | 3.66 to 5.49 / 4.14 to 5.80 / 3.74 to 4.46 MHz | `model`, typical / slow / fast |
-| Peaking (model) | at most 1.5 dB | 0.95 / 0.76 / 1.10 dB | `model`, typical / slow / fast |
-| Integrated jitter, 10 kHz to 100 MHz (model estimate) | at most 1.5 ps | 0.45 / 0.47 / 0.54 ps | `model`, typical / slow / fast |
-| Lock time from reset release (model and RTL) | at most 15 us | 8.24 / 8.24 / 8.24 us | `model`, typical / slow / fast |
+| Loop bandwidth (model) | 3 to 6 MHz | 3.89 to 5.60 / 3.93 to 5.88 / 3.71 to 4.43 MHz | `model`, typical / slow / fast |
+| Peaking (model) | at most 1.5 dB | 0.91 / 0.79 / 1.10 dB | `model`, typical / slow / fast |
+| Integrated jitter, 10 kHz to 100 MHz (model estimate) | at most 1.5 ps | 0.50 / 0.46 / 0.58 ps | `model`, typical / slow / fast |
+| Lock time from reset release (model and RTL) | at most 15 us | 8.25 / 8.25 / 8.24 us | `model`, typical / slow / fast |
 | Closed loop locks on transistors (two-run method) | locked | 1 / 1 / 1 | `loop`, typical / slow / fast (settling run with a behavioural oscillator, then ten cycles of the whole transistor deck) |
-| Model against the settling run | at most 20% | 5.5 / 10.0 / 7.4% | `loop`, typical / slow / fast |
-| Power in lock | at most 36 mW | 15.0 mW | `loop`, typical (ten transistor cycles) |
+| Model against the settling run | at most 20% | 2.8 / 13.3 / 7.4% | `loop`, typical / slow / fast |
+| Power in lock | at most 36 mW | 15.1 mW | `loop`, typical (ten transistor cycles) |
+| Window comparator polarity (project row) | 0 wrong readings | 0 / 0 / 0 | `window`, typical / slow / fast |
 | Logic bench | no failure | 0 failures in 17 cases, 0 unknown output bits | `logic` |
+
+The divider's margin comes from a fit of its lock characteristic, which the design review shows can read high (Design review, case 28), and a divider held in 1 us watches only to 0.30% at slow on the circuits before the present trim (Divide-by-3 injection-locked divider, Holding bench).
 
 The pages in `doc/` are VCO; Divide-by-3 injection-locked divider; Bias, charge pump, loop filter and window comparators; Dividers and detector; Duty-cycle corrector and duty comparator; Closed loop; Loop model; Random jitter estimate; Control logic; Crossed corners; Held-code drift; CI cost; Design review; and Design notes.
 
