@@ -17,7 +17,8 @@ Each figure is the bench's own ``cpu_s`` summed over its runs, in core-minutes,
 from ``.ci/run`` on a fresh clone with an empty HOME, on the schematic netlists,
 on a machine of 8 cores shared by the benches. Commit 35fa26a differs from
 4a5a995 only in the README, documents and open items, so the two runs show how
-far the machine's load moves the same work.
+far the machine's load moves the same work. The run of 7d94037 is the first
+with the drawn divider's configuration and the window bench.
 
 .. list-table::
    :header-rows: 1
@@ -26,59 +27,71 @@ far the machine's load moves the same work.
      - Work in CI, at 3 corners unless said
      - 4a5a995
      - 35fa26a
+     - 7d94037
      - Allocation
    * - vco
      - 16 codes at 5 control voltages
      - 10.8
      - 8.5
+     - 10.2
      - 9
    * - ilfd
      - at 3 corners and the 2 crossings; in these runs the fitted bench (16 codes at 3 control voltages, two detunings each, a 0.5 us slip watch); allocated to the rebuilt bench (tracking survey, hold test at 48 points, margin test)
      - 178.9
      - 135.9
+     - 208.0
      - 65 (13 a setting)
    * - pump
      - detector, pump and filter at equilibrium, 10 mismatch samples at typical
      - 8.5
      - 7.3
+     - 11.5
      - 8
    * - dcc
      - c2c, corrector and comparator with both chopped searches, 10 samples a corner
      - 17.5
      - 12.9
+     - 22.3
      - 15
    * - model
      - block measurements, noise estimate, model, RTL lock runs in Icarus
      - 14.6
      - 11.5
+     - 17.1
      - 15
    * - loop
      - block runs with the servo train, settling run, ten reference cycles on transistors
      - 39.1
      - 27.9
+     - 38.7
      - 30
    * - logic
      - cocotb bench with 17 cases and the reset test, once
      - 0.4
      - 0.4
+     - 0.5
      - 1
    * - faults
      - cp_half_sink (model at typical), cp_slow_up_edge (pump at 3 corners), band_search_inverted (logic bench), vwin_swapped
      - about 10 (261 s of wall time)
+     - not given
      - not given
      - 12
    * - ilfd drawn
      - analog configuration, DRC, LVS and extraction of both cells, then the hold test on the extracted divider
      - not built
      - not built
+     - under 1 (DRC, LVS and extraction only, no bench yet)
      - 30 (8 a corner and the checks)
    * - layout fault
      - LVS of the miswired copy
      - not built
      - not built
+     - under 1
      - 2
    * - flow
      - stock OpenROAD flow on the logic, once
+     - not built
      - not built
      - not built
      - 10
@@ -86,11 +99,13 @@ far the machine's load moves the same work.
      - ``make test``
      - 0.2
      - not given
+     - not given
      -
    * - whole run, printed by ``.ci/run``
      -
      - 280.0 (54 minutes)
      - 212.9 (43 minutes)
+     - 321.8 (69 minutes)
      - 197 of 200
 
 Both runs ended in SIGNOFF OPEN, with the spec check at 24 of 28 (the three flow
@@ -100,6 +115,15 @@ meets the budget of 200 core-minutes, and the divider bench alone takes 136 to
 run (the divider at slow, about 40 minutes) sets their length. On two cores the
 lower figure would need at least 107 minutes. The allocation sums to 197, while
 the same work cost about a quarter less in one run than in the other.
+
+The run of 7d94037 printed 321.8 core-minutes in 69 minutes. It ended in
+SIGNOFF FAIL on the spec check alone, because the cold crossing's fitted margin
+fell to 0.49% after the trim was set again for the drawn pair and the slow
+corner's rose to 0.60%, so the open items named the wrong row. The open items
+were corrected after that run, and nothing else changed. Its faults check passed
+4 of 4 in 337 seconds, and the drawn divider's configuration passed DRC, LVS,
+extraction and its layout fault in under a minute. The divider bench took 208
+of its core-minutes, 2142 to 3063 CPU-seconds a setting.
 
 Divider bench
 -------------
@@ -117,6 +141,8 @@ bench, one transient a setting that steps the codes and voltages, and holds abou
 600 ns of the locked deck.
 
 The extracted divider can cost more a nanosecond, since extraction may write one
-device a gate finger. Its deck is not timed yet, so the two drawn-divider lines
-are an allocation only. Where the drawn divider cannot fit, ci_cost stays an open
+device a gate finger. A short deck of the VCO driving the divider cost 1.85 times
+as much with the extracted ilfd_core as with its schematic (Divide-by-3
+injection-locked divider, Layout), so the drawn-divider lines do not fit as they
+stand. Where the drawn divider cannot fit, ci_cost stays an open
 item with its figures, and no divider row is thinned to fit.
