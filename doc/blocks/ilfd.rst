@@ -356,8 +356,9 @@ Density and antenna rules are not part of sign-off. The kit's antenna deck,
 run apart on the bank, flags only the direct varactors' gates (TopMetal1 of
 329 times their gate area against 200), which the core's drains protect once
 the parent joins the cells. The 6.64 um trim (commit f454486) was drawn after
-these runs, and no check figure of it is recorded. LVS of ilfd_core catches
-the layout fault ``tests/faults/ilfd_injection_drain.patch`` on ceb0272.
+these runs. In the CI run of 7d94037 both cells with that trim passed DRC, LVS
+and extraction, and LVS of ilfd_core caught the layout fault
+``tests/faults/ilfd_injection_drain.patch``, as it did on ceb0272.
 
 The core's wiring adds 38.8 fF on outp and 37.5 fF on outn (extracted,
 ceb0272), 22 fF of it to vss and 5.3 fF between the outputs, about 44 fF a
