@@ -1,5 +1,3 @@
-"""ilfd_core drawn with the kit's PCells: $PYTHON_EXE layout/ilfd_core.py OUT.gds"""
-
 import math
 import os
 import sys

@@ -1,5 +1,3 @@
-"""PNG of a built layout: PYTHON doc/plots/plot_layout.py CELL.gds OUT.png"""
-
 import os
 import sys
 

@@ -1,12 +1,3 @@
-"""Net of the n-type ring around each isolated p-well of a drawn cell.
-
-Magic extracts no isolbox device on IHP SG13G2, so LVS never sees what the ring
-is tied to. This traces the ring's n+ tap through contacts, metals and vias to
-the labels on the metals and names the net.
-
-    python3 layout/checks/well_tie.py build/gds/ilfd_bank.gds vdd
-"""
-
 import sys
 
 import klayout.db as db
@@ -20,6 +11,7 @@ METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
 CUTS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
 
 
+# magic extracts no isolbox device, so lvs never sees the net of the ring
 def well_ties(path):
     """Return one sorted list of label names for each isolated p-well's ring."""
     layout = db.Layout()

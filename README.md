@@ -46,8 +46,8 @@ Two commands do all the set-up and work. Both need the tools listed below on the
 
 | Command | What it does |
 |---|---|
-| `make signoff` | installs the Python requirements, runs `signoff run` on every configuration in `signoff/` and prints the open items |
-| `make test` | installs the Python requirements and runs the project's own tests (measurement code, model, window polarity) |
+| `make signoff` | installs the Python requirements, builds the layouts and checks the well tie, runs `signoff run` on every configuration in `signoff/` and prints the open items |
+| `make test` | installs the Python requirements and runs the project's own tests (measurement code, model, well tie check, wire estimates) |
 
 `make sim BENCH=loop CORNER=typical` runs one bench at one corner while designing. `make gds` builds `build/gds/ilfd_core.gds` and `build/gds/ilfd_bank.gds` from their scripts in `layout/` (GDS is never committed), `make well-tie` checks that the bank's isolated p-well ring is on vdd, which LVS cannot see, and `make layout-plots` renders the layout pictures in `doc/plots/`. `make loop-full` runs the whole transistor loop from preset at the three corners (about two CPU-hours a corner, outside CI). `make model-params` renews `model/typical.json` from the model bench at typical. `make plots` remakes the tuning-curve, phase-noise and lock-transient plots in `doc/plots/` from fresh runs. `make corners` runs the analog benches at all three corners.
 
