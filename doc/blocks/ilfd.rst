@@ -510,7 +510,9 @@ Trim after the pair's drawn fingers
   Four fingers of 8 um in the cross-coupled pair (commit ceb0272) slowed the
   schematic divider by 0.31% at slow, code 0 and 0.85 V, where the margin is
   least. The 66 fF trim of f454486 restores that point within 0.01%. Slow at
-  -40 C was not run.
+  -40 C was not run before the CI run of 7d94037, in which the fitted margin
+  rose to 0.60% at slow and fell to 0.49% at slow and -40 C (code 0, 0.35 V),
+  under the row's 0.5%.
 
   .. list-table:: Free-running divider alone (GHz, schematic, development configuration, f454486)
      :header-rows: 1
