@@ -6,7 +6,7 @@ CORNER ?= typical
 CORNERS ?= typical,slow,fast
 JOBS ?= 1
 
-.PHONY: all requirements test gds well-tie layout-plots wire-estimates signoff sim plots corners loop-full ilfd-check model-params clean
+.PHONY: all requirements test gds well-tie layout-plots wire-estimates signoff sim plots corners loop-full ilfd-check ilfd-check-slow ilfd-check-cold model-params clean
 
 all: test
 
@@ -49,9 +49,14 @@ sim:
 loop-full:
 	signoff sim bench/loop_full.toml loop_full --corner $(CORNERS) -j $(JOBS) --out build/signoff/loop_full
 
-# divider lock edges found by stepping the drive at codes 0, 8 and 15, outside CI
-ilfd-check:
-	ILFD_MODE=check ILFD_CODES='0 8 15' signoff sim signoff/rudil.toml ilfd --corner slow --at temp=-40 --at vdd=1.14 -j $(JOBS) --out build/signoff/ilfd_check
+# divider hold rule against 1 us watches at slow and at slow and -40 C, outside CI
+ilfd-check: ilfd-check-slow ilfd-check-cold
+
+ilfd-check-slow:
+	ILFD_MODE=check signoff sim signoff/rudil.toml ilfd --corner slow --at temp=105 --at vdd=1.14 --out build/signoff/ilfd_check_slow
+
+ilfd-check-cold:
+	ILFD_MODE=check signoff sim signoff/rudil.toml ilfd --corner slow --at temp=-40 --at vdd=1.14 --out build/signoff/ilfd_check_cold
 
 # loop model parameters at typical for the logic bench
 model-params:

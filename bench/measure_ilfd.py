@@ -4,6 +4,10 @@ import numpy as np
 
 from measure_vco import MeasureError
 
+# hold rule
+HOLD_CYCLES = 8
+HOLD_DRIFT = 0.0025
+
 
 def rising_crossings(time, signal, hysteresis=0.0):
     """Times where signal rises through zero, linearly interpolated.
@@ -127,95 +131,116 @@ def settled_value(times, values, least_points=6):
     return final, tau, max(rms, abs(later - final))
 
 
-def lock_fit(errors, phases, groups=None, sigmas=None):
-    """Lock ranges from settled points, fitted as a lopsided Adler characteristic.
+def hold(fast_edges, slow_edges, stop, cycles, drift, ratio=3):
+    """Whether the slow clock holds lock over its last cycles before stop.
 
-    Each point is a free-running ratio error, its settled injection phase in
-    fast cycles and its group (one control voltage of one code). Every group
-    has its own centre, and all share the half width and the centre phase:
-    error = centre[group] + half sin(2 pi (phase - centre phase)). The fit is
-    weighted least squares, linear in the centres and in the half width's sine
-    and cosine parts. The covariance is scaled up by the reduced chi-square
-    when the points scatter more than their uncertainties allow."""
-    errors = np.asarray(errors, dtype=float)
+    It holds when each of its last cycles carries exactly ratio fast cycles
+    and the injection phase at their cycles + 1 edges moves by less than
+    drift (in fast cycles, peak to peak). Returns the decision, the mean
+    phase and its movement. A record whose fast edges do not span the
+    window, or that is not finite and increasing, raises."""
+    fast_edges = np.asarray(fast_edges, dtype=float)
+    slow_edges = np.asarray(slow_edges, dtype=float)
+    if fast_edges.ndim != 1 or slow_edges.ndim != 1:
+        raise MeasureError("edge records must be 1-d")
+    if not (np.all(np.isfinite(fast_edges)) and np.all(np.isfinite(slow_edges))):
+        raise MeasureError("edge record holds non-finite times")
+    if fast_edges.size < 2 * ratio * cycles or np.any(np.diff(fast_edges) <= 0) or np.any(np.diff(slow_edges) <= 0):
+        raise MeasureError("edge record too short or out of order")
+    late = fast_edges[fast_edges <= stop][-(ratio * cycles + 1):]
+    period = (late[-1] - late[0]) / (late.size - 1)
+    start = stop - ratio * (cycles + 2) * period
+    if fast_edges[0] > start or fast_edges[-1] < stop - 2 * period:
+        raise MeasureError(f"fast edges do not span the window before {stop:.4g} s")
+    inside = slow_edges[(slow_edges >= start) & (slow_edges <= min(stop, fast_edges[-1]))][-(cycles + 1):]
+    if inside.size < cycles + 1:
+        return False, math.nan, math.inf
+    if inside[-1] - inside[0] > ratio * (cycles + 0.5) * period:
+        return False, math.nan, math.inf
+    if not np.all(cycles_per_period(fast_edges, inside) == ratio):
+        return False, math.nan, math.inf
+    phase = injection_phase(fast_edges, inside, ratio)
+    movement = float(np.ptp(phase))
+    return movement < drift, float(np.mean(phase)), movement
+
+
+def unwrap_phases(phases):
+    """Phases in cycles, each moved by whole cycles to within half a cycle of
+    their circular mean, so that the most extreme ones can be compared."""
     phases = np.asarray(phases, dtype=float)
-    groups = np.zeros(errors.size, dtype=int) if groups is None else np.asarray(groups, dtype=int)
-    sigmas = np.ones(errors.size) if sigmas is None else np.asarray(sigmas, dtype=float)
-    if not errors.shape == phases.shape == groups.shape == sigmas.shape:
-        raise MeasureError("lock fit inputs differ in length")
-    count = int(groups.max()) + 1 if groups.size else 0
-    if errors.size < count + 2 or count == 0 or set(groups.tolist()) != set(range(count)):
-        raise MeasureError("a lock fit needs every group and two points more than groups")
-    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(phases)) and np.all(sigmas > 0)):
-        raise MeasureError("lock fit points hold non-finite values or uncertainties")
+    if phases.size == 0 or not np.all(np.isfinite(phases)):
+        raise MeasureError("no finite phases to unwrap")
     angle = 2 * math.pi * phases
-    matrix = np.zeros((errors.size, count + 2))
-    matrix[np.arange(errors.size), groups] = 1.0
-    matrix[:, count] = np.sin(angle)
-    matrix[:, count + 1] = np.cos(angle)
-    weighted = matrix / sigmas[:, None]
-    if np.linalg.matrix_rank(weighted, tol=1e-9 * np.abs(weighted).max()) < count + 2:
-        raise MeasureError("lock fit points do not fix the characteristic")
-    solution, *_ = np.linalg.lstsq(weighted, errors / sigmas, rcond=None)
-    residual = matrix @ solution - errors
-    freedom = errors.size - count - 2
-    chi_square = float(np.sum((residual / sigmas) ** 2))
-    measured = np.linalg.inv(weighted.T @ weighted)
-    covariance = measured * (max(1.0, chi_square / freedom) if freedom > 0 else 1.0)
-    a, b = solution[count], solution[count + 1]
-    half = math.hypot(a, b)
-    if half == 0:
-        raise MeasureError("lock fit gives no lock range")
-    return {"centres": solution[:count], "half": half, "phase": (math.atan2(-b, a) / (2 * math.pi)) % 1.0,
-            "centre": solution[0], "residual": float(np.max(np.abs(residual))), "covariance": covariance,
-            "measured_covariance": measured,
-            "sine": a, "cosine": b, "freedom": freedom, "chi_square": chi_square}
+    centre = math.atan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) / (2 * math.pi)
+    return centre + (phases - centre + 0.5) % 1.0 - 0.5
 
 
-def group_margin(fit, group, error, error_sigma=0.0, scatter=True):
-    """Margin of a group's free-running error under a lock fit, and its
-    standard deviation from the fit's covariance and the error's own.
-
-    With scatter, the covariance is the one scaled by the fit's reduced
-    chi-square, which carries the misfit of the characteristic; without, it
-    holds the points' measurement uncertainties alone."""
-    centre, half = fit["centres"][group], fit["half"]
-    value = margin(error, centre, half)
-    count = len(fit["centres"])
-    gradient = np.zeros(count + 2)
-    gradient[group] = 1.0 if (centre + half) - error < error - (centre - half) else -1.0
-    gradient[count] = fit["sine"] / half
-    gradient[count + 1] = fit["cosine"] / half
-    covariance = fit["covariance"] if scatter else fit["measured_covariance"]
-    variance = float(gradient @ covariance @ gradient) + error_sigma ** 2
-    return value, math.sqrt(variance)
+def probe_sides(phases, distance):
+    """Side of each point to probe from its settled phase: +1 for points within
+    distance of the latest phase, whose nearer edge is the low one since a slow
+    divider settles later, -1 for points within distance of the earliest, and
+    0 for the rest."""
+    unwrapped = unwrap_phases(phases)
+    late, early = unwrapped.max(), unwrapped.min()
+    sides = np.zeros(unwrapped.size, dtype=int)
+    sides[unwrapped >= late - distance] = 1
+    sides[(unwrapped <= early + distance) & (late - unwrapped > unwrapped - early)] = -1
+    return sides, unwrapped
 
 
-def margin(error, centre, half):
-    """Distance from a free-running error to the nearer lock edge, negative outside."""
-    return min(error - (centre - half), (centre + half) - error)
+def nearer_side(phase, phases):
+    """+1 (low edge) when phase lies nearer the latest of phases, else -1."""
+    unwrapped = unwrap_phases(np.append(np.asarray(phases, dtype=float), phase))
+    late, early = unwrapped[:-1].max(), unwrapped[:-1].min()
+    return 1 if late - unwrapped[-1] <= unwrapped[-1] - early else -1
 
 
-def fitted_margin(errors, phases, nominal=0):
-    """Margin of the point at index nominal under the lock fit of all points."""
-    fit = lock_fit(errors, phases)
-    return margin(errors[nominal], fit["centre"], fit["half"])
+def probe_capacitance(frequency, inductance, detuning):
+    """Capacitor on each side that lowers a tank at frequency on a coil of
+    inductance by the fractional detuning: dC = 2 C m with C = 1 / (w^2 L)."""
+    if frequency <= 0 or inductance <= 0 or not 0 < detuning < 0.2:
+        raise MeasureError("probe needs a positive frequency and inductance and a small detuning")
+    return 2 * detuning / ((2 * math.pi * frequency) ** 2 * inductance)
 
 
-def margin_sigma(errors, phases, error_sigmas, phase_sigmas, nominal=0):
-    """Standard deviation of fitted_margin from independent input uncertainties,
-    by first-order propagation."""
-    errors = np.asarray(errors, dtype=float)
-    phases = np.asarray(phases, dtype=float)
-    error_sigmas = np.broadcast_to(np.asarray(error_sigmas, dtype=float), errors.shape)
-    phase_sigmas = np.broadcast_to(np.asarray(phase_sigmas, dtype=float), phases.shape)
-    base = fitted_margin(errors, phases, nominal)
-    total = 0.0
-    for index in range(errors.size):
-        moved = errors.copy()
-        moved[index] += error_sigmas[index]
-        total += (fitted_margin(moved, phases, nominal) - base) ** 2
-        moved = phases.copy()
-        moved[index] += phase_sigmas[index]
-        total += (fitted_margin(errors, moved, nominal) - base) ** 2
-    return math.sqrt(total)
+def least_held(probes):
+    """Least over probed points of the largest detuning each held.
+
+    probes maps a point to a list of (detuning, held) trials. A point that
+    held none counts as 0. Returns the point, its largest held detuning and
+    the least detuning it slipped at above that, or None."""
+    if not probes:
+        raise MeasureError("no probes")
+    best = None
+    for point, trials in probes.items():
+        if not trials:
+            raise MeasureError(f"point {point} has no trials")
+        held = [d for d, ok in trials if ok]
+        largest = max(held) if held else 0.0
+        above = [d for d, ok in trials if not ok and d > largest]
+        slipped = min(above) if above else None
+        if best is None or largest < best[1]:
+            best = (point, largest, slipped)
+    return best
+
+
+def next_detunings(trials, down, up):
+    """Next detuning of each point in a stepped search for the least held one.
+
+    Points that have held nothing yet go down the ladder down; when every
+    point held every trial, all go up the ladder up; otherwise the least is
+    found and nothing follows."""
+    unheld = [p for p, t in trials.items() if not any(ok for _, ok in t)]
+    if unheld:
+        following = {}
+        for point in unheld:
+            lower = [d for d in down if d < min(d for d, _ in trials[point])]
+            if lower:
+                following[point] = lower[0]
+        return following
+    if all(all(ok for _, ok in t) for t in trials.values()):
+        largest = max(d for t in trials.values() for d, _ in t)
+        higher = [d for d in up if d > largest]
+        if higher:
+            return {p: higher[0] for p in trials}
+    return {}
