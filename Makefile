@@ -6,7 +6,7 @@ CORNER ?= typical
 CORNERS ?= typical,slow,fast
 JOBS ?= 1
 
-.PHONY: all requirements test gds well-tie layout-plots wire-estimates signoff sim plots corners loop-full ilfd-check ilfd-check-slow ilfd-check-cold model-params clean
+.PHONY: all requirements test gds well-tie layout-plots wire-estimates signoff sim plots corners loop-full ilfd-check ilfd-check-slow ilfd-check-cold ilfd-drawn model-params clean
 
 all: test
 
@@ -57,6 +57,10 @@ ilfd-check-slow:
 
 ilfd-check-cold:
 	ILFD_MODE=check signoff sim signoff/rudil.toml ilfd --corner slow --at temp=-40 --at vdd=1.14 --out build/signoff/ilfd_check_cold
+
+# tracking survey and hold test on the extracted divider, outside CI
+ilfd-drawn: gds
+	signoff sim bench/ilfd_drawn.toml ilfd --corner $(CORNERS) -j $(JOBS) --out build/signoff/ilfd_drawn
 
 # loop model parameters at typical for the logic bench
 model-params:

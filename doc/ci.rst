@@ -128,21 +128,20 @@ of its core-minutes, 2142 to 3063 CPU-seconds a setting.
 Divider bench
 -------------
 
-In these runs a setting of the divider bench took 1861 to 2387 CPU-seconds
-(4a5a995), of which the 0.5 us slip watch took about 9 CPU-minutes. The locked
-VCO and divider deck costs about 1.3 CPU-seconds a simulated nanosecond at
-50 steps a VCO cycle on the schematic, nearly all of it device loading, and
-looser tolerances leave the Newton iterations near three a point. Fewer detuned
-windows and a leaner deck were tried and not adopted (Divide-by-3
-injection-locked divider, Cost of a shorter bench; Fewer detuned windows, not
-adopted), so the allocation needs a different measurement of the
-lock range. The allocation of 13 core-minutes a setting is for the rebuilt
-bench, one transient a setting that steps the codes and voltages, and holds about
-600 ns of the locked deck.
+The three runs above used the fitted bench. The bench that decides lock by
+holding (Divide-by-3 injection-locked divider, Bench) replaced it in de71f88,
+and its development runs took 1832 to 2030 CPU-seconds a setting, 157
+core-minutes over the five settings against 65. The fitted bench took 208 in
+the run of 7d94037. About 560 ns of the locked deck go to the hold test at 1.7
+CPU-seconds a nanosecond, and its settle and window for each of the 48 points
+are set by the watches, so the allocation of 13 core-minutes a setting cannot
+be met by shorter windows. Looser tolerances leave the Newton iterations near
+three a point, and a leaner deck was tried and not adopted (Divide-by-3
+injection-locked divider, Cost of a shorter bench).
 
-The extracted divider can cost more a nanosecond, since extraction may write one
-device a gate finger. A short deck of the VCO driving the divider cost 1.85 times
-as much with the extracted ilfd_core as with its schematic (Divide-by-3
-injection-locked divider, Layout), so the drawn-divider lines do not fit as they
-stand. Where the drawn divider cannot fit, ci_cost stays an open
-item with its figures, and no divider row is thinned to fit.
+The extracted divider costs 3.8 CPU-seconds a nanosecond, since extraction
+writes one device a gate finger. On it the survey and hold test would need
+about 47 CPU-minutes a setting, so the drawn divider's hold test runs as
+``make ilfd-drawn`` outside CI and ``signoff/ilfd.toml`` judges DRC, LVS,
+extraction and the layout fault only. ci_cost stays an open item with its
+figures, and no divider row is thinned to fit.

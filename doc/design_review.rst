@@ -151,12 +151,12 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The sine fit of settled injection phases is not physical. Its ranges jump between neighbouring codes, stepped edges lie 0.5 to 0.8% inside the fitted ones at slow and -40 C, and a 6% change of the detunings moves the margin at slow from 0.36 to 0.59%. At slow, code 0 and 0.85 V a directly detuned divider held at 0.30% and slipped at 0.45%.
      - the rows rest on a fit whose answer moves with its windows
      - Lock is decided by holding: a tracking survey of each tank alone, a hold test at 48 points and a margin test that detunes the divider toward each edge, with the hold rule set from 1 us watches.
-     - Not covered yet. The holding bench (tracking survey, hold test at 48 points, margin test by a bench capacitor, hold rule with its tests, 1 us watches) is built in commit ea784db and merged into the history but is not the CI bench, because no run of it has finished at the five settings (Divide-by-3 injection-locked divider, Holding bench). The CI bench is still the fit, and the open items margin and ilfd_check say so.
+     - Bench ``ilfd`` decides lock by holding (tracking survey, hold test at 48 points, margin test by a bench capacitor, hold rule with its tests), with rows divider_lock, margin and the crossing rows, and ``make ilfd-check`` runs the 1 us watches (Divide-by-3 injection-locked divider, Bench). No fit enters a row.
    * - 29
      - The divider bench took 136 to 179 of CI's 213 to 280 core-minutes, and the drawn divider adds three settings on a larger netlist.
      - CI cannot land
      - The rebuilt bench fits 13 core-minutes a setting, one transient stepping codes and voltages.
-     - Not met. The holding bench needs about 35 CPU-minutes a setting against 13 (Divide-by-3 injection-locked divider, Holding bench), and the open item ci_cost carries the printed core-minutes (CI cost).
+     - Not met. The holding bench takes 30.5 to 33.8 CPU-minutes a setting against 13, because the settle and window of each of the 48 hold points follow from the watches (Divide-by-3 injection-locked divider, Cost). The open item ci_cost carries the printed core-minutes (CI cost).
    * - 30
      - The vco bench loads the VCO with a capacitor in place of the running divider. In the whole deck the VCO ran 0.24% faster at slow than the curves that placed the model's band, and the comparison with the full run gave 90.5% at slow and 57.4% at fast.
      - model agreement against the transistors fails
@@ -171,7 +171,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The injection bias is a 2 uA copy of the constant-gm core, which falls to two thirds at -40 C, through a 2 um long diode that tracks the 0.13 um injection devices poorly, so one fixed trim cannot centre both slow corners.
      - margin short at slow
      - A bias of the injection devices' own length from the vdd/R reference, then the trim centred again.
-     - Three attempts on the holding measurement, none meeting 0.5% at slow without losing lock elsewhere (Divide-by-3 injection-locked divider, Design notes). Open item margin.
+     - Three attempts on the holding measurement, none meeting 0.5% at slow without losing lock elsewhere (Divide-by-3 injection-locked divider, Design notes). With the pair's drawn fingers and 66 fF the bench holds 0.5% at slow and 0.40% at slow and -40 C, so margin is met and margin_cold stays open.
    * - 33
      - The window-polarity fault is caught by a pytest test that writes its own copy of the kit's corner header and simulates outside signoff.
      - the check bypasses the corner set-up that signoff gives every bench
@@ -181,24 +181,24 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - A point entered from lock at the one before first slips after about half a slip period (50 to 100 ns), so a window of about 7 ns passes a divider just past its edge, and watches only at points that hold cannot show it.
      - divider_lock and the crossing rows can count a slipping band
      - ``make ilfd-check`` also watches one point detuned just past its edge, which must slip, and the rule must call it so at CI's window.
-     - The watches of the holding bench (ea784db, 1 us at slow and at slow and -40 C, one detuned just past its edge) agreed with its rule at its window, but ``make ilfd-check`` has not run as a whole (Divide-by-3 injection-locked divider, Holding bench). Open item ilfd_check.
+     - Watches of 1 us at slow and at slow and -40 C, at the least-margin points and detuned past their edges, agreed with the rule at CI's window (Divide-by-3 injection-locked divider, Watches). ILFD_CHECKNOTE
    * - 35
      - Above about 1 V the varactors flatten, so an offset of the divider's own vtune moves it at most about 0.36% toward the high edge at 0.85 V while the bench records 0.5% as held.
      - margin_cold and every 0.85 V point with the high edge nearer read high
      - Detune by a bench capacitor on one tank, sized from the measured frequency and the coil's inductance.
-     - The holding bench's margin test by a bench capacitor (ea784db), not yet the CI bench. Open items margin and ilfd_check.
+     - The margin test of bench ``ilfd`` detunes by a bench capacitor, rows margin, margin_cold and margin_hot.
    * - 36
      - At slow the 48 ratio errors span only -0.08 to +0.06% while the fitted low edge moves from -0.33 to -0.67%, so a ranking by error misses a mid-range point such as code 7 at 0.85 V.
      - margin at slow can pass a divider with 0.19% margin
      - Rank by the hold test's settled phase and settling rate, probe every point near the extreme on each side, and both ends at codes 0 and 15.
-     - The holding bench's probe selection (ea784db), not yet the CI bench. Open item margin.
+     - The probe selection of bench ``ilfd`` by settled phase, with both ends of codes 0 and 15, rows margin, margin_cold and margin_hot.
    * - 37
      - A probe that slips spoils the next point in the same transient, as at codes 3, 6 and 8 at slow in the old bench.
      - sound points read as not held
      - All 48 hold points before any probe, and after a slipped probe the nominal point must hold again before the next probe counts.
-     - The holding bench's order of tests and its re-hold rule, with the hold rule's tests (ea784db), not yet the CI bench.
+     - The order of tests of bench ``ilfd`` and its re-hold rule, with the hold rule's tests. At slow and -40 C a nominal point that did not hold again after a slipped probe sent that probe to the next round (bench of de71f88).
    * - 38
      - The allocation sums to 197 of 200 before the extracted deck is timed. Extraction may write one device a gate finger and raise the locked deck from 1.3 to about 3 CPU-seconds a nanosecond, and the same benches printed 213 and 280 core-minutes on one machine.
      - ci_cost, and CI on 2 cores within 120 minutes
      - Time the extracted deck at once and set the ilfd lines from it, with fewer and wider fingers where matching allows. Where it cannot fit, ci_cost stays open and no divider row is thinned.
-     - The extracted deck was timed at 1.85 times the schematic's (Divide-by-3 injection-locked divider, Layout). The drawn divider's configuration (``signoff/ilfd.toml``) has no bench yet and its row divider_lock_drawn is open, and the open item ci_cost carries the core-minutes that .ci/run prints (CI cost).
+     - The extracted locked deck costs 3.8 CPU-seconds a nanosecond against 1.7 on the schematic (Divide-by-3 injection-locked divider, Tracking with the drawn divider). The hold test on it runs as ``make ilfd-drawn`` outside CI, and ``signoff/ilfd.toml`` has no bench, so divider_lock_drawn and ci_cost stay open with their figures. Fewer, wider fingers are not drawn yet.

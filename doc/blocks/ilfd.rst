@@ -95,65 +95,63 @@ varactors alike.
 
 Injection lowers the divider's tank frequency, so the lock range reaches
 further toward a fast divider. At the slow corner the VCO swing is least
-(0.51 V) and the low edge is the nearer one, 0.30 to 0.35% below the
-free-running error at code 0 and 0.85 V. At slow and -40 C the error is
-largest at the high codes (+0.87% at code 15) and the high edge, 0.5 to
-0.75% away at code 15 and 0.85 V, is the nearer. These figures are the
-holding bench's on the circuits of 9bb6605 with 71 fF (Holding bench).
+(0.52 V) and the low edge is the nearer one. Code 0 at 0.6 V held 0.5%
+toward it and slipped at 0.6%. At slow and -40 C the error is largest at the
+high codes (+0.82% at code 15 and 0.35 V) and the high edge is the nearer
+one, held at 0.40% and slipped at 0.50% there. These figures are the bench's
+and the watches' (Bench, Watches), schematic, on the circuits of de71f88.
 
 Bench
 -----
 
-Bench ``ilfd`` (``bench/ilfd.py``) is the CI bench. Its decks hold the bias
-block, the VCO driving the divider and the buffer load. At each code a locked
-run holds both vtunes at 0.35, 0.6 and 0.85 V and the divider's also at a
-detuning above and below, and a run of the divider alone gives the
-free-running error. The bench fits
-
-  error = centre(vtune) + half x sin(2 pi (phase - centre phase))
-
-to the settled injection phases of a code, and ``margin_pct`` is the least
-distance from the free-running error to the nearer fitted edge.
-``ILFD_MODE=check`` (``make ilfd-check``) steps the drive instead (Lock-edge
-check). A setting took 1861 to 2387 CPU-seconds in the CI run of 4a5a995 (CI
-cost), against a time-out of 180 minutes.
-
-The fit cannot sign the divider (Design review, case 28). Its answer moves
-with its windows, a 6% change of the detunings moving the margin at slow from
-0.36 to 0.59% (Fewer detuned windows, not adopted), and the edges found by
-stepping the drive lie 0.5 to 0.8% inside the fitted ones at slow and -40 C.
-
-Holding bench
--------------
-
-The holding bench decides lock by holding, with no fit. It was built on a
-branch ending at commit ea784db (``bench/ilfd.py`` and
-``bench/measure_ilfd.py`` there) and merged into the history by e8bd8e4
-without being adopted. It is not the CI bench, because no run of it has
-finished at the five settings and a setting costs about 35 CPU-minutes against
-the 13 allotted. It runs in three parts.
+Bench ``ilfd`` (``bench/ilfd.py``) decides lock by holding, with no fit of
+a lock characteristic. Its decks hold the bias block, the VCO, the divider and
+the buffer load, and the band code and vtune are stepped by PWL sources, so
+each part below is one transient.
 
 Tracking survey
-  Each tank runs alone through the 48 points (16 codes at three voltages) in
-  one transient and gives the ratio error at every point.
+  Each tank runs alone through the 48 points (16 codes at 0.35, 0.6 and
+  0.85 V in a snake, so that a code step keeps vtune). The VCO is loaded by
+  the divider's core with its tail off, and the divider runs with its
+  injection gates at their bias and the buffer on its outputs. The survey
+  gives the free-running ratio error at every point.
 
 Hold test
-  The VCO drives the divider on one vtune through the same points in one
-  transient, and a point that fails runs again, entered from its neighbour.
+  The VCO drives the divider on one vtune through the same 48 points, 40 ns
+  for the first and 5 ns and the rule's window for each of the rest. A point
+  that does not hold runs again in a second transient, entered from its
+  neighbour after 10 ns. ``locked_bands`` counts the codes that hold at all
+  three voltages.
 
 Margin test
-  Points whose settled phase lies within 0.002 VCO cycle of the latest or
-  earliest held phase are probed, and both ends at codes 0 and 15. A probe
-  switches dC = 2 C m onto the divider's tank toward the low edge or the
-  VCO's toward the high edge, with C = 1 / (w^2 L) from the surveyed
-  frequency. Rounds run at 0.5%, then at 0.4 down to 0.1% for the slipped
-  probes, or at 0.75%, and ``margin_pct`` is the least detuning held.
+  Points whose settled injection phase lies within 0.002 VCO cycle of the
+  latest or the earliest held phase are probed, the late ones toward the low
+  edge and the early ones toward the high edge, and so are both ends of the
+  control range at codes 0 and 15, each toward the edge its phase lies
+  nearer. A probe switches dC = 2 C m onto one tank, C = 1 / (w^2 L) from the
+  surveyed frequency: on the divider's tank toward the low edge, on the VCO's
+  toward the high edge. Each trial holds its point nominal for 10 ns (40 ns
+  after a jump of more than one code) and the window, then closes the probe
+  for 20 ns and the window. A probe counts only when its nominal point held
+  just before it. The first round probes 0.5%, and a slipped probe runs again
+  at 0.4, 0.3, 0.2 and 0.1% in later rounds until it holds.
 
-A point holds when each of the last eight divider cycles carries exactly three
-VCO cycles, at the tank and at the buffer, and the injection phase at the tank
-moves by less than 0.0025 VCO cycle peak to peak over them. The buffer's phase
-is not bounded, because its self-biased inputs settle for some nanoseconds
-after a code step.
+``margin_pct`` is the largest detuning held, least over the probed points, so
+0.5 means that every probe held the row's 0.5% and no larger detuning was
+tried. ``ILFD_CODES`` limits the codes, and ``python3 bench/ilfd.py hold``
+runs the survey and the hold test alone (``make ilfd-drawn``).
+
+Hold rule
+~~~~~~~~~
+
+A point holds when each of the last eight divider cycles before the end of
+its segment carries exactly three VCO cycles, at the tank and at the buffer's
+output, and the injection phase at the divider's tank moves by less than
+0.0025 VCO cycle peak to peak over them. The buffer's phase is not bounded,
+because its self-biased inputs settle for some nanoseconds after a code step.
+The phase is taken at the tank, since the buffer's delay is a share of the VCO
+cycle that changes with the band. The rule is ``hold`` in
+``bench/measure_ilfd.py``, with its tests in ``tests/test_measure_ilfd.py``.
 
 .. list-table:: Constants of the hold rule
    :header-rows: 1
@@ -163,60 +161,103 @@ after a code step.
      - Set by
    * - ``HOLD_CYCLES``, ``HOLD_DRIFT``
      - 8 cycles, 0.0025 cycle
-     - the watches at slow
+     - the watches at slow and at slow and -40 C
    * - ``PROBE_SETTLE``
      - 20 ns
-     - at 10 ns the held probe still moved 0.0040
+     - at 10 ns a held probe still moved 0.0040
    * - ``PROBE_ENTRY``
      - 10 ns
-     - re-lock after a slipped probe at the neighbour
+     - re-lock after a slipped probe
    * - ``HOLD_SETTLE``, ``HOLD_START``
      - 5 ns, 40 ns from start-up or a jump of more than one code
-     - nominal points move 0.0001 to 0.0014 after 5 ns
+     - nominal points moved at most 0.0024 (slow and -40 C)
 
-A watch holds its point nominal for 40 ns and then closes the probe's switch
-for 1 us. It has slipped when the phase moves by half a cycle or more. The
-rule of 4851619 agrees with all five watches below (``ILFD_MODE=watch``,
-schematic, circuits of 9bb6605, 1467 to 1992 CPU-seconds each).
+Watches
+~~~~~~~
+
+A watch (``ILFD_MODE=watch``, or ``make ilfd-check``, which runs the bench and
+then watches its least-margin point at the largest detuning held and the
+least slipped) holds its point nominal for 40 ns and then closes the probe's
+switch for 1 us. It has slipped when the phase moves by half a cycle or more
+or a divider cycle does not carry three VCO cycles. The rule at the bench's
+window agreed with every watch below (schematic, circuits and bench of
+de71f88, 1583 to 1827 CPU-seconds each).
 
 .. list-table:: Watches of 1 us
    :header-rows: 1
 
    * - Setting, code, vtune, probe
      - Watch
-     - Movement at the window
+     - Rule (movement)
    * - slow, 0, 0.85 V, 0.30% low
      - held
-     - 0.0008
+     - held (0.0001)
    * - slow, 0, 0.85 V, 0.35% low
-     - 12 slips, first at 70 ns
-     - 0.0051
+     - held
+     - held (0.0001)
    * - slow, 0, 0.85 V, 0.45% low
-     - 35 slips, first at 24 ns
-     - 0.46
+     - held
+     - held (0.0002)
+   * - slow, 0, 0.6 V, 0.60% low
+     - slipped, 14 cycles
+     - slipped (0.0047)
+   * - slow, 0, 0.6 V, 0.75% low
+     - slipped, 43 cycles
+     - slipped (0.136)
+   * - slow, 0, 0.6 V, 1.00% low
+     - slipped, 70 cycles
+     - slipped (0.57)
    * - slow, -40 C, 15, 0.85 V, 0.50% high
      - held
-     - 0.0006
+     - held (0.0019)
    * - slow, -40 C, 15, 0.85 V, 0.75% high
-     - 22 slips, first at 34 ns
-     - 0.026
-
-Its runs are schematic, on the circuits of 9bb6605 (pair at 16 fingers, bank
-switches at 2, 4, 8 and 16, 71 fF). At slow, codes 0, 8 and 15 (bench of
-4851619) all held, and toward the low edge code 0 slipped at 0.5% and held
-0.4% at 0.35 V only, before the run stopped in its second round. By the
-watches the margin at slow is 0.30%, against 0.5%. At codes 0 and 15 every
-point held at slow and -40 C, typical and fast at 105 C and 1.14 V, and every
-first-round probe of the last two held 0.5%. Fast was not run on these
-circuits.
-
+     - slipped, 36 cycles
+     - slipped (0.31)
+COLDWATCHES
 Cost
 ~~~~
 
-At slow the run of every code took 1217 CPU-seconds before its probes (survey
-248, hold test 847, retest 123). A first round of 8 to 12 probes adds 600 to
-900 and each further round about 70 a probe, so a setting needs about 35
-CPU-minutes. The extracted deck costs 1.85 times as much (Layout).
+.. list-table:: CPU-seconds a setting (schematic, development runs of de71f88)
+   :header-rows: 1
+
+   * - Setting
+     - Survey
+     - Hold test and retest
+     - Margin test
+     - Total
+   * - typical
+     - 269
+     - 994
+     - 582
+     - 1846
+   * - slow
+     - 263
+     - 1022
+     - 555
+     - 1841
+   * - fast
+     - 264
+     - 911
+     - 657
+     - 1832
+   * - slow, -40 C
+     - 274
+     - 1092
+     - 664 (3 rounds)
+     - 2030
+   * - fast, 105 C, 1.14 V
+     - 236
+     - 893
+     - 749
+     - 1880
+
+A setting takes 30.5 to 33.8 CPU-minutes against the 13 allotted, 157
+core-minutes over the five against 65. The locked deck costs 1.7 CPU-seconds
+a simulated nanosecond in the hold test. The hold test alone is about 560 ns
+of it, because the settle and the window of each of 48 points follow from
+the watches, so no choice of windows brings a setting near 13 core-minutes.
+The extracted deck costs 3.8 CPU-seconds a nanosecond (Tracking with the
+drawn divider).
 
 Results
 -------
@@ -418,9 +459,44 @@ between slow and slow at -40 C it asks about 101 fF a side against the study's
 The schematic divider runs about 4% fast against the estimates (+1.09 to
 +2.58%, AC, typical, 78aeaed), so the estimates and the 481 fF capacitors
 were withdrawn (commit d074f2a) until the extracted cells replace the
-schematic divider in the loop's configuration. That step needs the trim set
-again against the present 66 fF centring, then the hold test on the extracted
-deck (row ``divider_lock_drawn``).
+schematic divider in the loop's configuration.
+
+The hold test on the extracted divider (``make ilfd-drawn``, codes 0, 8 and
+15) shows both states. The drawn cells of de71f88 with the schematic VCO hold
+code 15 alone at typical and no point at slow, with ratio errors of -3.2 to
+-1.2% and -3.1 to -1.5%. With the estimates and 481 fF capacitors of 78aeaed
+restored and a 96 fF trim (study commit e1e0e58), every point holds at
+typical (-0.36 to +0.30%) and eight of nine at slow (-0.46 to -0.13%). Code
+15 at 0.35 V did not hold at slow on the retest, and code 0 at slow sits
+nearer the low edge than the schematic's 0.5% margin allows, so the trim of
+that study is not yet centred.
+
+.. list-table:: Hold test on the extracted divider, codes 0, 8 and 15 (development runs)
+   :header-rows: 1
+
+   * - Circuits
+     - typical
+     - slow
+     - CPU-seconds
+   * - de71f88, 66 fF, no estimates
+     - 3 of 9 held, -3.22 to -1.21%
+     - 0 of 9, -3.11 to -1.47%
+     - 1032, 1188
+   * - e1e0e58, 96 fF, estimates, 481 fF
+     - 9 of 9, -0.36 to +0.30%
+     - 8 of 9, -0.46 to -0.13%
+     - 606, 730
+
+The extracted locked deck costs about 3.8 CPU-seconds a simulated nanosecond
+against 1.7 on the schematic. On it the survey and hold test at 48 points
+would need about 47 CPU-minutes a setting and the whole bench about 70, so the
+drawn divider's row at three corners and rudil.toml's divider rows at five
+settings on the extracted cells would take about 490 core-minutes on their
+own. The extracted core holds
+138 transistors against the schematic's 6, most of them the 2 um fingers of the
+tail and the injection pair (Core layout), so the deck must first get cheaper
+through fewer, wider fingers, with the bias diodes drawn to the same finger
+width so that the mirrors keep their ratio.
 
 Design notes
 ------------
@@ -493,9 +569,15 @@ Margin at the slow corner
      that helps slow takes the high edge there. The design went back to
      71 fF (commit e2fe63b).
 
-  A next attempt would widen the range at slow and -40 C alone without
-  raising vinj at fast, for example the diode of 4 at w=0.8u (0.51 to
-  0.73 mA a side) with a trim between 67 and 71 fF.
+  With the pair's four drawn fingers and 66 fF (bench of de71f88) slow holds
+  0.5%, and code 0 at 0.6 V slipped at 0.6% in its watch, while slow and
+  -40 C holds 0.40% and slips at 0.50% at code 15 and 0.35 V. The cold
+  crossing is 0.1% short. The trim moves the error by about 0.05% a
+  femtofarad, so 2 fF more would take about 0.1% from slow's low side, which
+  the six attempts above show is the trade that no trim alone escapes. A
+  next attempt would widen the range at slow and -40 C alone without raising
+  vinj at fast, for example the diode of 4 at w=0.8u (0.51 to 0.73 mA a side)
+  with the trim centred again.
 
 Hold rule too loose at 16 cycles
   A rule of 0.01 cycle over 16 divider cycles called held the probe of 0.35%
