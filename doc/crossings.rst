@@ -115,6 +115,15 @@ The margins come from the fitted lock characteristic. Edges found by stepping
 the drive at slow and -40 C lie 0.5 to 0.8% inside the fitted ones (Divide-by-3
 injection-locked divider, Lock-edge check), so these margins can read high by that much.
 
+The holding bench replaced the fit in commit de71f88 (Divide-by-3
+injection-locked divider, Bench). On the present circuits (66 fF trim, the
+pair's four drawn fingers) its development runs give 16 bands at both
+temperature crossings. At slow and -40 C the ratio error spans -0.23 to
++0.82%, and code 15 at 0.35 V held 0.40% toward the high edge and slipped at
+0.50%, under the row's 0.5%. At fast, 105 C and 1.14 V it spans -0.16 to
++0.15% and every probe held 0.5%. slow_bcs and fast_wcs were not run with the
+holding bench.
+
 .. list-table:: Bias block at the crossings (schematic, bench ``bias``)
    :header-rows: 1
 

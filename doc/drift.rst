@@ -141,7 +141,9 @@ The divider keeps lock on the held code over 0.25 to 0.95 V at the three
 corners, and its ratio error moves by less than 0.08% over the range, because
 both tanks tune with the same bank and varactors. The margins are those of the
 fitted lock characteristic and carry its uncertainty (Divide-by-3
-injection-locked divider, Bench). At slow the fitted low edge on codes 3 and 4 lies at
+injection-locked divider, Design notes, Lock-edge check). The holding bench
+that replaced the fit steps vtune through 0.35, 0.6 and 0.85 V only and takes
+no ``ILFD_VOLTAGES``, so these runs were not repeated with it. At slow the fitted low edge on codes 3 and 4 lies at
 -0.40 to -0.47%, short of the 0.5% that the margin row asks.
 
 Design notes

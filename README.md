@@ -13,15 +13,15 @@ Rudil is a 6.0 GHz integer-N clock generator on IHP SG13G2 at 1.2 V for the cloc
 
 ## Results
 
-Every figure below comes from ngspice 45 in the CI run of commit 7d94037 (`signoff run signoff/rudil.toml` from `.ci/run` on a fresh clone), on the bench named, at the corner named (typical: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 105 C, wcs passives; fast: ff, 1.26 V, -40 C, bcs passives), on the schematic netlists. Rows marked (model) come from the edge-by-edge loop model that the model bench fits to block runs at the same corner. The drawn divider (`ilfd_core`, `ilfd_bank`) passes DRC, LVS and extraction in `signoff/ilfd.toml` in the same run, but no bench simulates the extracted divider yet, so no figure below comes from a layout. `signoff/pending` lists every row that is not met and every part that is not built.
+Every figure below comes from ngspice 45 on the schematic netlists, at the corner named (typical: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 105 C, wcs passives; fast: ff, 1.26 V, -40 C, bcs passives), on the bench named. The divider's rows come from development runs of its holding bench at commit de71f88 (`signoff sim signoff/rudil.toml ilfd` at each setting), and every other row from the CI run of commit 7d94037 (`signoff run signoff/rudil.toml` from `.ci/run` on a fresh clone), whose circuits are the same. Rows marked (model) come from the edge-by-edge loop model that the model bench fits to block runs at the same corner. The drawn divider (`ilfd_core`, `ilfd_bank`) passes DRC, LVS and extraction in `signoff/ilfd.toml`, but no CI bench simulates the extracted divider yet, so no figure below comes from a layout. `signoff/pending` lists every row that is not met and every part that is not built.
 
 | Specification row | Limit | Figure | Run |
 |---|---|---|---|
 | Lowest VCO frequency | at most 5.85 GHz | 5.549 / 5.335 / 5.758 GHz | `vco`, typical / slow / fast |
 | Highest VCO frequency | at least 6.15 GHz | 6.481 / 6.265 / 6.687 GHz | `vco`, typical / slow / fast |
 | Band overlap | at least 25% of a step | 53.5 / 48.0 / 54.6% | `vco`, typical / slow / fast |
-| Divide-by-3 locked, bands | 16 | 16 at every corner and both crossings | `ilfd`, typical / slow / fast, slow at -40 C, fast at 105 C and 1.14 V |
-| Divider lock margin (project row, fitted) | at least 0.5% | 1.81 / 0.60 / 0.84%, 0.49% at slow and -40 C (unmet), 0.80% at fast, 105 C and 1.14 V | `ilfd`, the same five runs |
+| Divide-by-3 locked, bands (held at 0.35, 0.6 and 0.85 V) | 16 | 16 at every corner and both crossings | `ilfd`, typical / slow / fast, slow at -40 C, fast at 105 C and 1.14 V |
+| Divider lock margin, detuning held toward the nearer edge (project row) | at least 0.5% | 0.5 / 0.5 / 0.5%, 0.40% at slow and -40 C (unmet, 0.50% slipped), 0.5% at fast, 105 C and 1.14 V | `ilfd`, the same five runs; 0.5 means every probe held the row's 0.5% and no larger detuning was tried |
 | Static phase error, pump code 1 | at most 40 ps | 6.6 / 10.9 / 4.6 ps | `pump`, typical / slow / fast |
 | Static phase error, 10 mismatch samples | at most 40 ps | -2.2 to +23.5 ps | `pump`, typical |
 | Reference spur | at most -42 dBc | -73.3 / -73.0 / -70.7 dBc | `pump`, typical / slow / fast |
@@ -36,7 +36,7 @@ Every figure below comes from ngspice 45 in the CI run of commit 7d94037 (`signo
 | Window comparator polarity (project row) | 0 wrong readings | 0 / 0 / 0 | `window`, typical / slow / fast |
 | Logic bench | no failure | 0 failures in 17 cases, 0 unknown output bits | `logic` |
 
-The divider's margin comes from a fit of its lock characteristic, which the design review shows can read high (Design review, case 28), and a divider held in 1 us watches only to 0.30% at slow on the circuits before the present trim (Divide-by-3 injection-locked divider, Holding bench).
+The divider's lock is decided by holding: the VCO drives the divider through all 48 points, and the points nearest each edge are detuned by a bench capacitor on one tank (Divide-by-3 injection-locked divider, Bench). The hold rule agreed with 1 us watches at slow and at slow and -40 C. At slow, code 0 at 0.6 V held 0.5% and slipped at 0.6% in its watch.
 
 The pages in `doc/` are VCO; Divide-by-3 injection-locked divider; Bias, charge pump, loop filter and window comparators; Dividers and detector; Duty-cycle corrector and duty comparator; Closed loop; Loop model; Random jitter estimate; Control logic; Crossed corners; Held-code drift; CI cost; Design review; and Design notes.
 
@@ -49,7 +49,7 @@ Two commands do all the set-up and work. Both need the tools listed below on the
 | `make signoff` | installs the Python requirements, builds the layouts and checks the well tie, runs `signoff run` on every configuration in `signoff/` and prints the open items |
 | `make test` | installs the Python requirements and runs the project's own tests (measurement code, model, well tie check, wire estimates) |
 
-`make sim BENCH=loop CORNER=typical` runs one bench at one corner while designing. `make gds` builds `build/gds/ilfd_core.gds` and `build/gds/ilfd_bank.gds` from their scripts in `layout/` (GDS is never committed), `make well-tie` checks that the bank's isolated p-well ring is on vdd, which LVS cannot see, and `make layout-plots` renders the layout pictures in `doc/plots/`. `make loop-full` runs the whole transistor loop from preset at the three corners (about two CPU-hours a corner, outside CI). `make model-params` renews `model/typical.json` from the model bench at typical. `make plots` remakes the tuning-curve, phase-noise and lock-transient plots in `doc/plots/` from fresh runs. `make corners` runs the analog benches at all three corners.
+`make sim BENCH=loop CORNER=typical` runs one bench at one corner while designing. `make gds` builds `build/gds/ilfd_core.gds` and `build/gds/ilfd_bank.gds` from their scripts in `layout/` (GDS is never committed), `make well-tie` checks that the bank's isolated p-well ring is on vdd, which LVS cannot see, and `make layout-plots` renders the layout pictures in `doc/plots/`. `make ilfd-check` runs the divider bench and then 1 us watches at its least-margin point at slow and at slow and -40 C, and `make ilfd-drawn` runs the tracking survey and hold test on the extracted divider (both outside CI). `make loop-full` runs the whole transistor loop from preset at the three corners (about two CPU-hours a corner, outside CI). `make model-params` renews `model/typical.json` from the model bench at typical. `make plots` remakes the tuning-curve, phase-noise and lock-transient plots in `doc/plots/` from fresh runs. `make corners` runs the analog benches at all three corners.
 
 Rudil is signed off by `signoff`, the project's sign-off command, which must be installed and on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 
