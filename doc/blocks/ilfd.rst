@@ -536,7 +536,7 @@ Fewer detuned windows, not adopted
   first pass moved code 0 at slow from 0.36 to 0.59%.
 
 Lock-edge check
-  ``ILFD_MODE=check`` steps the drive in 60 ns trials (schematic, bench
+  The fitted bench's check mode stepped the drive in 60 ns trials (schematic, bench
   ``ilfd``). At slow and -40 C (commit 1538531) the stepped low edges of codes
   0, 8 and 15 lie at -0.64 to -0.91, -0.46 to -0.62 and -0.44 to -0.53%
   against fitted -1.43, -1.15 and -1.15%. At the slow corner (commit ae74226)
