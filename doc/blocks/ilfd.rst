@@ -181,7 +181,7 @@ least slipped) holds its point nominal for 40 ns and then closes the probe's
 switch for 1 us. It has slipped when the phase moves by half a cycle or more
 or a divider cycle does not carry three VCO cycles. The rule at the bench's
 window agreed with every watch below (schematic, circuits and bench of
-de71f88, 1583 to 1827 CPU-seconds each).
+de71f88, 1459 to 1827 CPU-seconds each).
 
 .. list-table:: Watches of 1 us
    :header-rows: 1
@@ -198,6 +198,9 @@ de71f88, 1583 to 1827 CPU-seconds each).
    * - slow, 0, 0.85 V, 0.45% low
      - held
      - held (0.0002)
+   * - slow, 0, 0.6 V, 0.50% low
+     - held
+     - held (0.0004)
    * - slow, 0, 0.6 V, 0.60% low
      - slipped, 14 cycles
      - slipped (0.0047)
@@ -213,7 +216,13 @@ de71f88, 1583 to 1827 CPU-seconds each).
    * - slow, -40 C, 15, 0.85 V, 0.75% high
      - slipped, 36 cycles
      - slipped (0.31)
-COLDWATCHES
+   * - slow, -40 C, 15, 0.35 V, 0.40% high
+     - held
+     - held (0.0010)
+   * - slow, -40 C, 15, 0.35 V, 0.50% high
+     - slipped, 2 cycles
+     - slipped (0.0049)
+
 Cost
 ~~~~
 
