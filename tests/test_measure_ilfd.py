@@ -242,3 +242,30 @@ def test_nearer_side_of_an_end_either_way():
     # across the wrap of a whole cycle
     assert ilfd.nearer_side(0.97, [0.90, 0.95, 0.05]) == -1
     assert ilfd.nearer_side(0.04, [0.90, 0.95, 0.05]) == 1
+
+
+def test_a_retest_after_a_jump_of_codes_gets_a_start(monkeypatch, tmp_path):
+    import ilfd as bench
+
+    monkeypatch.setenv("ILFD_CODES", "0 8 15")
+    runs = []
+
+    def deck(env, name, segments, probes, step):
+        runs.append((name, segments))
+        return {}, 1.0
+
+    def judge(record, begin, end):
+        name, segments = runs[-1]
+        point = [s[1:3] for s, e in zip(segments, bench.segment_ends(segments)) if e == end][0]
+        return {"held": name == "retest" or point[0] == 0}
+
+    monkeypatch.setattr(bench, "locked_deck", deck)
+    monkeypatch.setattr(bench, "judge", judge)
+    monkeypatch.setattr(bench, "write_trace", lambda path, record: None)
+    results, cpu = bench.hold_test({"SIGNOFF_DIR": str(tmp_path)}, 1e-13, 5.3e9)
+    assert cpu == 2.0 and all(r["held"] for r in results.values())
+    window = bench.rule_window(5.3e9)
+    retest = runs[1][1]
+    assert [s[1] for s in retest] == [8, 8, 8, 15, 15, 15]
+    lengths = [round((s[0] - window) * 1e9, 3) for s in retest]
+    assert lengths == [40.0, 10.0, 10.0, 40.0, 10.0, 10.0]
