@@ -181,7 +181,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - A point entered from lock at the one before first slips after about half a slip period (50 to 100 ns), so a window of about 7 ns passes a divider just past its edge, and watches only at points that hold cannot show it.
      - divider_lock and the crossing rows can count a slipping band
      - ``make ilfd-check`` also watches one point detuned just past its edge, which must slip, and the rule must call it so at CI's window.
-     - Watches of 1 us at slow and at slow and -40 C, at the least-margin points and detuned past their edges, agreed with the rule at CI's window (Divide-by-3 injection-locked divider, Watches). ILFD_CHECKNOTE
+     - Watches of 1 us at slow and at slow and -40 C, at the least-margin points and detuned past their edges, agreed with the rule at CI's window (Divide-by-3 injection-locked divider, Watches). ``make ilfd-check`` ran as a whole on 6b583ad and its three watches agreed with the rule.
    * - 35
      - Above about 1 V the varactors flatten, so an offset of the divider's own vtune moves it at most about 0.36% toward the high edge at 0.85 V while the bench records 0.5% as held.
      - margin_cold and every 0.85 V point with the high edge nearer read high

@@ -223,6 +223,13 @@ de71f88, 1459 to 1827 CPU-seconds each).
      - slipped, 2 cycles
      - slipped (0.0049)
 
+``make ilfd-check`` ran as a whole on commit 6b583ad (3384 CPU-seconds at slow,
+5315 at slow and -40 C). At slow every probe held 0.5%, and the watch of the
+least-margin point, code 0 at 0.6 V and 0.5% toward the low edge, held. At
+slow and -40 C the least-margin point, code 15 at 0.35 V toward the high edge,
+held 0.40% and slipped 0.50% in its watches (4 slips). The rule called all
+three as the watches did.
+
 Cost
 ~~~~
 
@@ -474,27 +481,42 @@ The hold test on the extracted divider (``make ilfd-drawn``, codes 0, 8 and
 15) shows both states. The drawn cells of de71f88 with the schematic VCO hold
 code 15 alone at typical and no point at slow, with ratio errors of -3.2 to
 -1.2% and -3.1 to -1.5%. With the estimates and 481 fF capacitors of 78aeaed
-restored and a 96 fF trim (study commit e1e0e58), every point holds at
-typical (-0.36 to +0.30%) and eight of nine at slow (-0.46 to -0.13%). Code
-15 at 0.35 V did not hold at slow on the retest, and code 0 at slow sits
-nearer the low edge than the schematic's 0.5% margin allows, so the trim of
-that study is not yet centred.
+restored and a trim of 96 fF (study e1e0e58) or 90 fF (study 8d75754), every
+point holds at the four settings run. The 96 fF trim leaves code 0 at slow at
+-0.46%, near the low edge, and the 90 fF trim leaves code 15 at slow and -40 C
+at +0.89%, near the high edge, so the centring lies between them and the
+margin test has not been run on the extracted divider.
 
-.. list-table:: Hold test on the extracted divider, codes 0, 8 and 15 (development runs)
+.. list-table:: Hold test on the extracted divider, codes 0, 8 and 15, points held and ratio error (development runs)
    :header-rows: 1
 
    * - Circuits
      - typical
      - slow
-     - CPU-seconds
+     - slow, -40 C
+     - fast
    * - de71f88, 66 fF, no estimates
-     - 3 of 9 held, -3.22 to -1.21%
+     - 3 of 9, -3.22 to -1.21%
      - 0 of 9, -3.11 to -1.47%
-     - 1032, 1188
+     - not run
+     - not run
    * - e1e0e58, 96 fF, estimates, 481 fF
      - 9 of 9, -0.36 to +0.30%
-     - 8 of 9, -0.46 to -0.13%
-     - 606, 730
+     - 9 of 9, -0.46 to -0.13%
+     - 9 of 9, -0.49 to +0.62%
+     - 9 of 9, -1.00 to -0.01%
+   * - 8d75754, 90 fF, estimates, 481 fF
+     - 9 of 9, -0.03 to +0.56%
+     - 9 of 9, -0.10 to +0.15%
+     - 9 of 9, -0.15 to +0.89%
+     - 9 of 9, -0.70 to +0.25%
+
+Four of the study runs (96 fF at slow and at slow and -40 C, 90 fF at slow and
+-40 C and at fast) use the bench of a18f19b, whose retest gives a point entered
+by a jump of more than one code 40 ns. On the bench before it a retested point
+after a jump of seven codes had 10 ns and did not hold in three of those runs.
+The other study runs used the bench of de71f88, and every point they retested
+held. A study run takes 606 to 1149 CPU-seconds.
 
 The extracted locked deck costs about 3.8 CPU-seconds a simulated nanosecond
 against 1.7 on the schematic. On it the survey and hold test at 48 points
