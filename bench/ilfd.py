@@ -291,7 +291,9 @@ def hold_test(env, step, f_slowest):
     """Every point in one transient, both tanks on the one vtune. A point that
     does not hold runs again in a second transient, entered from its
     neighbour by the longer PROBE_ENTRY, because a code step that switches
-    every bit disturbs both tanks for longer than HOLD_SETTLE."""
+    every bit disturbs both tanks for longer than HOLD_SETTLE. A retested
+    point entered by a jump of more than one code gets HOLD_START, as a probe
+    does."""
     window = rule_window(f_slowest)
     results, total = {}, 0.0
     points = order()
@@ -299,7 +301,9 @@ def hold_test(env, step, f_slowest):
         if not points:
             break
         segments = [(HOLD_START + window, *points[0], None)]
-        segments += [(settle + window, *p, None) for p in points[1:]]
+        for before, point in zip(points, points[1:]):
+            entry = HOLD_START if name == "retest" and abs(point[0] - before[0]) > 1 else settle
+            segments.append((entry + window, *point, None))
         record, cpu = locked_deck(env, name, segments, [], step)
         total += cpu
         write_trace(Path(env["SIGNOFF_DIR"]) / f"{name}_trace.csv", record)
