@@ -9,7 +9,7 @@ xcrossn outn outp tail vss sg13_lv_nmos w=32u l=0.13u ng=4 ; gm about 3 x the lo
 xenable tail en switch vss sg13_lv_nmos w=20u l=0.13u ng=2 ; under 50 mV at 2.4 mA, 10u fingers as drawn
 
 * tail
-xtail switch nbias vss vss sg13_lv_nmos w=96u l=0.5u ng=48 ; 48 x the 50 uA diode, 2.4 mA, 2u fingers like the diode
+xtail switch nbias vss vss sg13_lv_nmos w=96u l=0.5u ng=24 ; 24 x the 100 uA diode, 2.4 mA, 4u fingers like the diode
 
 * tail capacitor
 xtailcap tail vss cap_cmim w=20u l=20u ; 600 fF lets the pair conduct in pulses, a fifth more swing at the same current
@@ -26,8 +26,8 @@ xbiasp gatep vinj vss rppd w=0.5u l=10u ; 5 kohm, corner near 80 mhz with the co
 xbiasn gaten vinj vss rppd w=0.5u l=10u ; 5 kohm, corner near 80 mhz with the coupler
 
 * injection pair
-xinjectp outp gatep vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; wide and short for drain mixing, 0.37 mA a side near threshold, 2u fingers since wider ones carry more there
-xinjectn outn gaten vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; wide and short for drain mixing, 0.37 mA a side near threshold, 2u fingers since wider ones carry more there
+xinjectp outp gatep vss vss sg13_lv_nmos w=64.8u l=0.13u ng=16 ; wide and short for drain mixing, 0.37 mA a side near threshold, 4.05u fingers match the 80u of 2u fingers at typical
+xinjectn outn gaten vss vss sg13_lv_nmos w=64.8u l=0.13u ng=16 ; wide and short for drain mixing, 0.37 mA a side near threshold, 4.05u fingers match the 80u of 2u fingers at typical
 
 * q-lowering shunt
 xshunt outp outn vss rppd w=2u l=11u ; 1.4 kohm, loaded q near 3 with the injection pair, for lock range

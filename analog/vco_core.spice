@@ -26,7 +26,7 @@ xseg3 seg3 nbias vss vss sg13_lv_nmos w=32u l=0.5u ng=8 ; 800 uA
 xsw3 tail band3 seg3 vss sg13_lv_nmos w=12u l=0.13u ; under 20 mV at 800 uA
 
 * dummy injection pair
-xdummyp outp vss vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; the divider's injection pair, so both tanks carry its drain capacitance
-xdummyn outn vss vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; the divider's injection pair, so both tanks carry its drain capacitance
+xdummyp outp vss vss vss sg13_lv_nmos w=64.8u l=0.13u ng=16 ; the divider's injection pair, so both tanks carry its drain capacitance
+xdummyn outn vss vss vss sg13_lv_nmos w=64.8u l=0.13u ng=16 ; the divider's injection pair, so both tanks carry its drain capacitance
 
 .ends vco_core

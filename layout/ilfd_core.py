@@ -154,12 +154,12 @@ RESISTOR = 11.5
 COUPLER = (14.0, 30.0)
 EDGE = 30.6
 TOP = 99.0
-TAIL_TAPS = (26.5, 33.52)  # tail rows' shared sources; the inner gate bars touch
+TAIL_TAP = 30.0  # the tail rows' shared sources
 SWITCH = (37.5, 37.85)
 ENABLE = 38.25
 TAIL_BUS = 60.5  # cross-coupled pair's shared source
 SHUNT = 72.0
-INJECTION_TAPS = (79.5, 89.1)
+INJECTION_TAP = 84.3
 TRIM_Y = 55.0
 COUPLER_Y = 77.5
 RESISTOR_Y = 80.5
@@ -191,20 +191,17 @@ for sign in (-1, 1):
     rect("Metal2", rail[0], 21.3, rail[1], 94.0)
     cuts("Via1", tap[0] + 0.2, 23.0, tap[1] - 0.2, 93.5)
 
-# tail, 48 fingers of 2 um in four rows of 12, drains joined by Metal2 over all rows
-for centre in TAIL_TAPS:
-    tap_row(centre, 5.43)
-    for flip in (True, False):
-        row = Mos(-5.43, centre - 0.9 if flip else centre + 0.9, 24, 12, 0.5, flip=flip, bar=0.56)
-        band = row.gate_reach(-6.3)
-        if not (flip and centre == TAIL_TAPS[1]):
-            cuts("Via1", -6.3, band[0], -5.8, band[1])
-rect("Metal1", -6.3, TAIL_TAPS[0] + 3.2, 5.43, TAIL_TAPS[1] - 3.2)
+# tail, 24 fingers of 4 um in two rows of 12 on one tap, drains joined by Metal2 over both rows
+tap_row(TAIL_TAP, 5.43)
+for flip in (True, False):
+    row = Mos(-5.43, TAIL_TAP - 0.9 if flip else TAIL_TAP + 0.9, 48, 12, 0.5, flip=flip, bar=0.56)
+    band = row.gate_reach(-6.3)
+    cuts("Via1", -6.3, band[0], -5.8, band[1])
 for strip in range(1, 13, 2):
     left = -5.43 + strip * 0.88 + 0.005
-    rect("Metal2", left, TAIL_TAPS[0] - 2.9, left + 0.29, SWITCH[1])
+    rect("Metal2", left, TAIL_TAP - 4.9, left + 0.29, SWITCH[1])
 rect("Metal2", -4.545, SWITCH[0], 4.545, SWITCH[1])
-label("Metal2", "nbias", -6.3, TAIL_TAPS[0] - 3.5, -5.8, TAIL_TAPS[1] + 3.5)
+label("Metal2", "nbias", -6.3, TAIL_TAP - 5.5, -5.8, TAIL_TAP + 5.5)
 
 # enable switch, 2 fingers of 10 um; its drain strip climbs the axis to the tail bus
 enable = Mos(-0.66, ENABLE, 20, 2, 0.13, source_reach=0.75, drain_top=TAIL_BUS + 0.3 - ENABLE, bar=0.56)
@@ -238,29 +235,28 @@ for sign in (-1, 1):
     stub = side((5.63, OUT_BUS[0]), sign)
     rect("Metal2", stub[0], SHUNT + 0.02, stub[1], SHUNT + 1.98)
 
-# injection pair, two cross-quads of 20 um units (10 fingers of 2 um), each on a shared tap
-for centre in INJECTION_TAPS:
-    tap_row(centre, GAP + 5.4)
-    for sign in (-1, 1):
-        outer, inner = side(OUT_BUS, sign), side(OUT_BUS, -sign)
-        gate_outer, gate_inner = side(GATE_BUS, sign), side(GATE_BUS, -sign)
-        x = GAP if sign > 0 else -GAP - 5.4
-        upper = Mos(x, centre + 0.9, 20, 10, 0.13)
-        lower = Mos(x, centre - 0.9, 20, 10, 0.13, flip=True)
-        # upper unit on its own side
-        strap(upper, OUT_BUS[1] * sign, upper.drains(0.1, 0.45), outer)
-        band = upper.gate_reach(GATE_BUS[1] * sign)
-        cuts("Via1", gate_outer[0], band[0], gate_outer[1], band[1])
-        # lower unit belongs to the other half
-        strap(lower, -OUT_BUS[1] * sign, lower.drains(0.1, 0.45) if sign < 0 else lower.drains(1.05, 1.4), inner)
-        strap(lower, -GATE_BUS[1] * sign, lower.gate(1.1, 1.6) if sign < 0 else lower.gate(0.3, 0.8), gate_inner)
+# injection pair, one cross-quad of 32.4 um units (8 fingers of 4.05 um) on a shared tap
+tap_row(INJECTION_TAP, GAP + 4.38)
+for sign in (-1, 1):
+    outer, inner = side(OUT_BUS, sign), side(OUT_BUS, -sign)
+    gate_outer, gate_inner = side(GATE_BUS, sign), side(GATE_BUS, -sign)
+    x = GAP if sign > 0 else -GAP - 4.38
+    upper = Mos(x, INJECTION_TAP + 0.9, 32.4, 8, 0.13)
+    lower = Mos(x, INJECTION_TAP - 0.9, 32.4, 8, 0.13, flip=True)
+    # upper unit on its own side
+    strap(upper, OUT_BUS[1] * sign, upper.drains(0.1, 0.45), outer)
+    band = upper.gate_reach(GATE_BUS[1] * sign)
+    cuts("Via1", gate_outer[0], band[0], gate_outer[1], band[1])
+    # lower unit belongs to the other half
+    strap(lower, -OUT_BUS[1] * sign, lower.drains(0.1, 0.45) if sign < 0 else lower.drains(1.05, 1.4), inner)
+    strap(lower, -GATE_BUS[1] * sign, lower.gate(1.1, 1.6) if sign < 0 else lower.gate(0.3, 0.8), gate_inner)
 
 # tank, gate and vinj wiring of each half
 for sign, tank, coupler_port in ((-1, "outp", "inp"), (1, "outn", "inn")):
     bus = side(OUT_BUS, sign)
-    rect("Metal2", bus[0], TAIL_BUS - 10.5, bus[1], INJECTION_TAPS[1] + 2.0)
+    rect("Metal2", bus[0], TAIL_BUS - 10.5, bus[1], INJECTION_TAP + 6.8)
     gate_bus = side(GATE_BUS, sign)
-    rect("Metal2", gate_bus[0], INJECTION_TAPS[0] - 4.5, gate_bus[1], INJECTION_TAPS[1] + 4.5)
+    rect("Metal2", gate_bus[0], INJECTION_TAP - 9.3, gate_bus[1], INJECTION_TAP + 9.3)
     rail = side(VSS_RAIL, sign)
 
     # trim capacitor at the edge; its top plate is the coil point
