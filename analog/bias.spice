@@ -57,7 +57,7 @@ xoffamp amp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; switch
 xsrcvco nbias_vco amp vdd vdd sg13_lv_pmos w=8u l=1u ; twice xdrive
 xdiovco nbias_vco nbias_vco vss vss sg13_lv_nmos w=2u l=0.5u ; interface device
 xoffvco nbias_vco enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
-xsrcilfd nbias_ilfd amp vdd vdd sg13_lv_pmos w=16u l=1u ; four times xdrive, 100 uA
+xsrcilfd nbias_ilfd amp vdd vdd sg13_lv_pmos w=8u l=1u m=2 ; 100 uA, two copies of the 50 uA source since one 16u device gave 3% less
 xdioilfd nbias_ilfd nbias_ilfd vss vss sg13_lv_nmos w=4u l=0.5u ; one finger of the divider's tail
 xoffilfd nbias_ilfd enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
 .ends bias
