@@ -619,3 +619,162 @@ Trim after the pair's drawn fingers
        - 1.97215
        - 1.96229
        - 1.96729
+
+Fewer fingers in the tail and injection pair (study)
+  This is a study on the branch ``fingers`` (circuits and layout of c12f868),
+  not the present design. The tail is drawn in 24 fingers of 4 um on a bias
+  diode of one 4 um finger (``xdioilfd`` w=4u l=0.5u), which two copies of the
+  50 uA source feed with 100 uA. The injection pair and the VCO's dummy pair
+  take 16 fingers of 4.05 um (w=64.8u). The core keeps its floorplan, with the
+  tail in two rows of 12 fingers on one tap and the injection pair in one
+  cross-quad of 8-finger units. It passes DRC, LVS and extraction
+  (``signoff run signoff/ilfd.toml``, 14, 2 and 2 s, open only on the drawn
+  lock row), and Magic extracts 66 transistors against 138.
+
+  With the diode and the tail at one finger width the mirror keeps its ratio,
+  and 4 um fingers carry 0.3 to 0.4% more than 2 um at every setting. The
+  injection pair's narrow-width effect changes with the corner, so a width
+  matched at typical spreads, by -8 to +21% with 4.05 um fingers and by -12 to
+  +47% with 7 um fingers. The 4 um candidates were taken because they keep that
+  spread near a fifth and fit the present tail's and pair's places. The tail's
+  drain and vinj are the divider's operating point (schematic, outputs at the
+  supply, 6b583ad), and the tail's diode takes 25 uA a micrometre from an
+  ideal source.
+
+  .. list-table:: Drain current of single devices (mA, model)
+     :header-rows: 1
+
+     * - Setting
+       - vinj, tail drain (V)
+       - tail, 2 um
+       - tail, 4 um
+       - tail, 8 um
+       - tail, 8 um on a 2 um diode
+       - pair, 80 um of 2 um
+       - pair, 64.8 um of 4.05 um
+       - pair, 56 um of 7 um
+     * - typical
+       - 0.451, 0.325
+       - 2.207
+       - 2.215
+       - 2.226
+       - 2.680
+       - 0.368
+       - 0.366
+       - 0.374
+     * - slow
+       - 0.504, 0.271
+       - 2.084
+       - 2.092
+       - 2.103
+       - 2.454
+       - 0.663
+       - 0.645
+       - 0.643
+     * - fast
+       - 0.408, 0.376
+       - 2.283
+       - 2.290
+       - 2.302
+       - 2.820
+       - 0.204
+       - 0.208
+       - 0.219
+     * - slow, -40 C
+       - 0.473, 0.247
+       - 2.083
+       - 2.090
+       - 2.102
+       - 2.693
+       - 0.045
+       - 0.054
+       - 0.066
+     * - fast, 105 C, 1.14 V
+       - 0.452, 0.321
+       - 2.224
+       - 2.231
+       - 2.242
+       - 2.547
+       - 1.416
+       - 1.297
+       - 1.246
+
+  The pair's drain capacitance at 2 GHz falls from 42.2 to 34.6 fF a side
+  (typical, model), and the dummy pair takes the same step in the VCO. The
+  extracted wiring on the tank nodes falls from 38.9 and 37.6 fF to 31.9 and
+  31.6 fF and on the injection gates from 28 to 18 fF, which the VCO does not
+  copy. In the whole divider at its operating point the tail carries 0.3 to
+  0.45% more than now at the five settings (schematic). A single 16 um source
+  for the 100 uA, the first form of the study (0cc492d), gave 3% less than
+  twice the 8 um one and a tail 2.4% short.
+
+  The extracted deck (bench ``ilfd_drawn``, codes 0, 8 and 15, typical) took
+  393 CPU-seconds in the hold test against 498 for 6b583ad run beside it (485
+  in an earlier run), or 3.0 against 3.9 CPU-seconds a simulated nanosecond,
+  with 1.7 on the schematic. The surveys took 49 and 32 CPU-seconds against 98
+  and 46. The same deck on 0cc492d gave 56, 45 and 392, so the surveys' times
+  are not steady from run to run.
+
+  The divider runs slower against the VCO. The extracted ratio error falls by
+  0.52 to 0.81% and the drawn divider holds 1 of 9 points (code 15 at 0.85 V)
+  against 3. The schematic's falls by 0.56 to 0.84%, and a schematic run with only the
+  injection pair and the dummy pair changed falls by 0.55 to 0.82%, so the pair
+  accounts for the shift. The VCO's swing rose by about 0.025 V at code 0 in
+  that run, which points at the lighter load of the smaller gates through the
+  couplers, but the cause was not isolated further. At about 0.05% a
+  femtofarad the trim would fall by roughly 11 to 17 fF a side to restore the
+  centring, which was not run.
+
+  .. list-table:: Ratio error, bench ilfd_drawn, codes 0, 8 and 15, typical (%)
+     :header-rows: 1
+
+     * - Point
+       - schematic, 6b583ad
+       - schematic, c12f868
+       - extracted, 6b583ad
+       - extracted, c12f868
+     * - code 0, 0.35 V
+       - -0.317
+       - -1.117
+       - -3.036
+       - -3.812
+     * - code 0, 0.6 V
+       - -0.359
+       - -1.179
+       - -3.162
+       - -3.956
+     * - code 0, 0.85 V
+       - -0.330
+       - -1.171
+       - -3.217
+       - -4.030
+     * - code 8, 0.35 V
+       - +0.124
+       - -0.545
+       - -1.990
+       - -2.618
+     * - code 8, 0.6 V
+       - +0.103
+       - -0.574
+       - -2.080
+       - -2.716
+     * - code 8, 0.85 V
+       - +0.193
+       - -0.495
+       - -2.057
+       - -2.697
+     * - code 15, 0.35 V
+       - +0.345
+       - -0.218
+       - -1.211
+       - -1.733
+     * - code 15, 0.6 V
+       - +0.315
+       - -0.256
+       - -1.293
+       - -1.826
+     * - code 15, 0.85 V
+       - +0.378
+       - -0.215
+       - -1.290
+       - -1.838
