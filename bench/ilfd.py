@@ -332,23 +332,28 @@ def warp(f_vco, f_divider, step):
     return 3 * (simulated - f_divider / f_vco)
 
 
-def probe_round(env, number, trials, tanks, step, f_slowest):
-    """One transient over trials of (point, side, detuning): each point's
-    nominal setting, which must hold again, then its probe.
+def probe(tanks, point, side, detuning, step):
+    """(tank, capacitance) that detunes a point toward the low edge (side +1,
+    on the divider) or the high edge (side -1, on the VCO).
 
     The capacitor is sized for the detuning in the circuit, so it carries the
-    integration rule's shift of the ratio error as well."""
+    integration rule's shift of the ratio error as well. Toward the high edge
+    a detuning within that shift is the simulated nominal point itself, so it
+    gets a token capacitor."""
+    vco, divider = tanks["vco"][point]["f"], tanks["divider"][point]["f"]
+    simulated = max(1e-5, detuning + side * warp(vco, divider, step))
+    if side > 0:
+        return "ilfd", lock.probe_capacitance(divider, tanks["divider_coil"], simulated)
+    return "vco", lock.probe_capacitance(vco, tanks["vco_coil"], simulated)
+
+
+def probe_round(env, number, trials, tanks, step, f_slowest):
+    """One transient over trials of (point, side, detuning): each point's
+    nominal setting, which must hold again, then its probe."""
     window = rule_window(f_slowest)
     segments, probes = [], []
     for index, (point, side, detuning) in enumerate(trials):
-        vco, divider = tanks["vco"][point]["f"], tanks["divider"][point]["f"]
-        # toward the high edge a detuning within the integration shift is the
-        # simulated nominal point itself, so it gets a token capacitor
-        simulated = max(1e-5, detuning + side * warp(vco, divider, step))
-        if side > 0:
-            probes.append(("ilfd", lock.probe_capacitance(divider, tanks["divider_coil"], simulated)))
-        else:
-            probes.append(("vco", lock.probe_capacitance(vco, tanks["vco_coil"], simulated)))
+        probes.append(probe(tanks, point, side, detuning, step))
         # a jump of several codes needs a capture, not only a re-lock
         entry = HOLD_START if index == 0 or abs(point[0] - trials[index - 1][0][0]) > 1 else PROBE_ENTRY
         segments += [(entry + window, *point, None), (PROBE_SETTLE + window, *point, index)]
@@ -446,13 +451,17 @@ def survey_all(env):
     return tanks, step, total + cpu
 
 
-def measure_all(env):
-    """Survey, hold test and margin test at one setting."""
+def survey_and_hold(env):
     tanks, step, total = survey_all(env)
     f_slowest = min(p["f"] for p in tanks["vco"].values())
     held, cpu = hold_test(env, step, f_slowest)
-    total += cpu
     report_points(tanks, held)
+    return tanks, held, step, f_slowest, total + cpu
+
+
+def measure_all(env):
+    """Survey, hold test and margin test at one setting."""
+    tanks, held, step, f_slowest, total = survey_and_hold(env)
     trials = {}
     if all(r["held"] for r in held.values()):
         trials, cpu = margin_test(env, held, tanks, step, f_slowest)
@@ -471,11 +480,7 @@ def report_points(tanks, held):
 
 def run_hold(env):
     """Tracking survey and hold test only, for the drawn divider's row."""
-    tanks, step, total = survey_all(env)
-    f_slowest = min(p["f"] for p in tanks["vco"].values())
-    held, cpu = hold_test(env, step, f_slowest)
-    total += cpu
-    report_points(tanks, held)
+    tanks, held, _, _, total = survey_and_hold(env)
     write_table(Path(env["SIGNOFF_DIR"]) / "ilfd.csv", held, tanks, {})
     errors = [3 * tanks["divider"][p]["f"] / tanks["vco"][p]["f"] - 1 for p in held]
     ngspice.print_figures({
@@ -542,14 +547,7 @@ def watch(env, name, point, side, detuning, tanks, step, f_slowest):
     slipped within the watch."""
     window = rule_window(f_slowest)
     segments = [(HOLD_START + window, *point, None), (WATCH, *point, 0 if detuning else None)]
-    probes = []
-    if detuning:
-        vco, divider = tanks["vco"][point]["f"], tanks["divider"][point]["f"]
-        simulated = max(1e-5, detuning + side * warp(vco, divider, step))
-        if side > 0:
-            probes.append(("ilfd", lock.probe_capacitance(divider, tanks["divider_coil"], simulated)))
-        else:
-            probes.append(("vco", lock.probe_capacitance(vco, tanks["vco_coil"], simulated)))
+    probes = [probe(tanks, point, side, detuning, step)] if detuning else []
     record, cpu = locked_deck(env, name, segments, probes, step)
     vco = record["vco"]
     switched = segments[0][0]

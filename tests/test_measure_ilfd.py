@@ -269,3 +269,19 @@ def test_a_retest_after_a_jump_of_codes_gets_a_start(monkeypatch, tmp_path):
     assert [s[1] for s in retest] == [8, 8, 8, 15, 15, 15]
     lengths = [round((s[0] - window) * 1e9, 3) for s in retest]
     assert lengths == [40.0, 10.0, 10.0, 40.0, 10.0, 10.0]
+
+
+def test_a_probe_goes_on_the_divider_toward_the_low_edge_and_on_the_vco_toward_the_high():
+    import ilfd as bench
+
+    tanks = {"vco": {(0, 0.6): {"f": 6e9}}, "divider": {(0, 0.6): {"f": 2e9}},
+             "vco_coil": 0.75e-9, "divider_coil": 6.75e-9}
+    tank = 1 / ((2 * math.pi * 6e9) ** 2 * 0.75e-9)
+    step = 1 / (50 * 6.5e9)
+    shift = bench.warp(6e9, 2e9, step)
+    low = bench.probe(tanks, (0, 0.6), 1, 0.005, step)
+    high = bench.probe(tanks, (0, 0.6), -1, 0.005, step)
+    assert low[0] == "ilfd" and high[0] == "vco"
+    assert low[1] == pytest.approx(2 * tank * (0.005 + shift), rel=1e-9)
+    assert high[1] == pytest.approx(2 * tank * (0.005 - shift), rel=1e-9)
+    assert 0.5e-3 < shift < 2e-3
