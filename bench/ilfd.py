@@ -332,7 +332,7 @@ def warp(f_vco, f_divider, step):
     return 3 * (simulated - f_divider / f_vco)
 
 
-def probe(tanks, point, side, detuning, step):
+def detuning_capacitor(tanks, point, side, detuning, step):
     """(tank, capacitance) that detunes a point toward the low edge (side +1,
     on the divider) or the high edge (side -1, on the VCO).
 
@@ -353,7 +353,7 @@ def probe_round(env, number, trials, tanks, step, f_slowest):
     window = rule_window(f_slowest)
     segments, probes = [], []
     for index, (point, side, detuning) in enumerate(trials):
-        probes.append(probe(tanks, point, side, detuning, step))
+        probes.append(detuning_capacitor(tanks, point, side, detuning, step))
         # a jump of several codes needs a capture, not only a re-lock
         entry = HOLD_START if index == 0 or abs(point[0] - trials[index - 1][0][0]) > 1 else PROBE_ENTRY
         segments += [(entry + window, *point, None), (PROBE_SETTLE + window, *point, index)]
@@ -547,7 +547,7 @@ def watch(env, name, point, side, detuning, tanks, step, f_slowest):
     slipped within the watch."""
     window = rule_window(f_slowest)
     segments = [(HOLD_START + window, *point, None), (WATCH, *point, 0 if detuning else None)]
-    probes = [probe(tanks, point, side, detuning, step)] if detuning else []
+    probes = [detuning_capacitor(tanks, point, side, detuning, step)] if detuning else []
     record, cpu = locked_deck(env, name, segments, probes, step)
     vco = record["vco"]
     switched = segments[0][0]

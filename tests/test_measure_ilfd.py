@@ -279,9 +279,36 @@ def test_a_probe_goes_on_the_divider_toward_the_low_edge_and_on_the_vco_toward_t
     tank = 1 / ((2 * math.pi * 6e9) ** 2 * 0.75e-9)
     step = 1 / (50 * 6.5e9)
     shift = bench.warp(6e9, 2e9, step)
-    low = bench.probe(tanks, (0, 0.6), 1, 0.005, step)
-    high = bench.probe(tanks, (0, 0.6), -1, 0.005, step)
+    low = bench.detuning_capacitor(tanks, (0, 0.6), 1, 0.005, step)
+    high = bench.detuning_capacitor(tanks, (0, 0.6), -1, 0.005, step)
     assert low[0] == "ilfd" and high[0] == "vco"
     assert low[1] == pytest.approx(2 * tank * (0.005 + shift), rel=1e-9)
     assert high[1] == pytest.approx(2 * tank * (0.005 - shift), rel=1e-9)
     assert 0.5e-3 < shift < 2e-3
+
+
+def test_a_probe_round_sizes_its_capacitors_and_pairs_each_nominal_with_its_probe(monkeypatch):
+    import ilfd as bench
+
+    tanks = {"vco": {(0, 0.6): {"f": 6e9}, (15, 0.85): {"f": 5.5e9}},
+             "divider": {(0, 0.6): {"f": 2e9}, (15, 0.85): {"f": 1.84e9}},
+             "vco_coil": 0.75e-9, "divider_coil": 6.75e-9}
+    seen = {}
+
+    def deck(env, name, segments, probes, step):
+        seen.update(name=name, segments=segments, probes=probes)
+        return {}, 3.0
+
+    def judge(record, begin, end):
+        return {"held": True, "at": round(end * 1e9, 3)}
+
+    monkeypatch.setattr(bench, "locked_deck", deck)
+    monkeypatch.setattr(bench, "judge", judge)
+    trials = [((0, 0.6), 1, 0.005), ((15, 0.85), -1, 0.004)]
+    found, cpu = bench.probe_round({}, 2, trials, tanks, 1 / (50 * 6.5e9), 5.5e9)
+    assert seen["name"] == "probe2" and cpu == 3.0
+    assert [p[0] for p in seen["probes"]] == ["ilfd", "vco"]
+    assert [s[3] for s in seen["segments"]] == [None, 0, None, 1]
+    ends = bench.segment_ends(seen["segments"])
+    assert [(n["at"], p["at"]) for n, p in found] == [(round(ends[0] * 1e9, 3), round(ends[1] * 1e9, 3)),
+                                                      (round(ends[2] * 1e9, 3), round(ends[3] * 1e9, 3))]
