@@ -139,6 +139,13 @@ be met by shorter windows. Looser tolerances leave the Newton iterations near
 three a point, and a leaner deck was tried and not adopted (Divide-by-3
 injection-locked divider, Cost of a shorter bench).
 
+The run of 301dcf5, the first with the holding bench, printed 252.7
+core-minutes in 47 minutes and ended in SIGNOFF OPEN on both configurations
+(spec 25 of 29 in rudil.toml, the three flow rows and margin_cold open;
+faults 4 of 4). By the benches' own ``cpu_s`` the divider took 140.1
+(1552 to 1808 CPU-seconds a setting), loop 41.5, model 17.7, dcc 17.2, vco
+13.3, pump 9.5 and logic 0.7.
+
 The extracted divider costs 3.8 CPU-seconds a nanosecond, since extraction
 writes one device a gate finger. On it the survey and hold test would need
 about 47 CPU-minutes a setting, so the drawn divider's hold test runs as

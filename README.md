@@ -13,7 +13,7 @@ Rudil is a 6.0 GHz integer-N clock generator on IHP SG13G2 at 1.2 V for the cloc
 
 ## Results
 
-Every figure below comes from ngspice 45 on the schematic netlists, at the corner named (typical: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 105 C, wcs passives; fast: ff, 1.26 V, -40 C, bcs passives), on the bench named. The divider's rows come from development runs of its holding bench at commit de71f88 (`signoff sim signoff/rudil.toml ilfd` at each setting), and every other row from the CI run of commit 7d94037 (`signoff run signoff/rudil.toml` from `.ci/run` on a fresh clone), whose circuits are the same. Rows marked (model) come from the edge-by-edge loop model that the model bench fits to block runs at the same corner. The drawn divider (`ilfd_core`, `ilfd_bank`) passes DRC, LVS and extraction in `signoff/ilfd.toml`, but no CI bench simulates the extracted divider yet, so no figure below comes from a layout. `signoff/pending` lists every row that is not met and every part that is not built.
+Every figure below comes from ngspice 45 on the schematic netlists, at the corner named (typical: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 105 C, wcs passives; fast: ff, 1.26 V, -40 C, bcs passives), on the bench named. The divider's rows come from the CI run of commit 301dcf5, which repeated the development runs of its holding bench at de71f88 figure for figure, and every other row from the CI run of commit 7d94037 (`signoff run signoff/rudil.toml` from `.ci/run` on a fresh clone), whose circuits are the same. Rows marked (model) come from the edge-by-edge loop model that the model bench fits to block runs at the same corner. The drawn divider (`ilfd_core`, `ilfd_bank`) passes DRC, LVS and extraction in `signoff/ilfd.toml`, but no CI bench simulates the extracted divider yet, so no figure below comes from a layout. `signoff/pending` lists every row that is not met and every part that is not built.
 
 | Specification row | Limit | Figure | Run |
 |---|---|---|---|
