@@ -605,9 +605,10 @@ Margin at the slow corner
   0.5%, and code 0 at 0.6 V slipped at 0.6% in its watch, while slow and
   -40 C holds 0.40% and slips at 0.50% at code 15 and 0.35 V. The cold
   crossing is 0.1% short. The trim moves the error by about 0.05% a
-  femtofarad, so 2 fF more would take about 0.1% from slow's low side, which
-  the six attempts above show is the trade that no trim alone escapes. A
-  next attempt would widen the range at slow and -40 C alone without raising
+  femtofarad, so 1 to 2 fF more would take 0.05 to 0.1% from slow's low
+  side. Slow's edge lies between 0.5 and 0.6% and the cold crossing's between
+  0.40 and 0.50%, so such a trim might meet both, and it has not been run.
+  Another attempt would widen the range at slow and -40 C alone without raising
   vinj at fast, for example the diode of 4 at w=0.8u (0.51 to 0.73 mA a side)
   with the trim centred again.
 

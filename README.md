@@ -36,7 +36,7 @@ Every figure below comes from ngspice 45 on the schematic netlists, at the corne
 | Window comparator polarity (project row) | 0 wrong readings | 0 / 0 / 0 | `window`, typical / slow / fast |
 | Logic bench | no failure | 0 failures in 17 cases, 0 unknown output bits | `logic` |
 
-The divider's lock is decided by holding: the VCO drives the divider through all 48 points, and the points nearest each edge are detuned by a bench capacitor on one tank (Divide-by-3 injection-locked divider, Bench). The hold rule agreed with 1 us watches at slow and at slow and -40 C. At slow, code 0 at 0.6 V held 0.5% and slipped at 0.6% in its watch.
+The divider's lock is decided by holding: the VCO drives the divider through all 48 points, and the points nearest each edge are detuned by a bench capacitor on one tank (Divide-by-3 injection-locked divider, Bench). The hold rule agreed with 1 us watches at slow and at slow and -40 C. At slow, code 0 at 0.6 V held 0.5% and slipped at 0.6% in its watch (schematic, watches on de71f88).
 
 The pages in `doc/` are VCO; Divide-by-3 injection-locked divider; Bias, charge pump, loop filter and window comparators; Dividers and detector; Duty-cycle corrector and duty comparator; Closed loop; Loop model; Random jitter estimate; Control logic; Crossed corners; Held-code drift; CI cost; Design review; and Design notes.
 
