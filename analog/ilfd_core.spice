@@ -16,8 +16,8 @@ xtailcap tail vss cap_cmim w=20u l=20u ; 600 fF lets the pair conduct in pulses,
 
 * tracking trim
 * The lock range reaches further below than above, because injection pulls the divider down.
-xtrimp outp vss cap_cmim w=6.64u l=6.64u ; 66 fF, centres the free-running error between the slow corner and slow at -40 C, set again for the pair's drawn fingers at code 0 and 0.85 V, slow
-xtrimn outn vss cap_cmim w=6.64u l=6.64u ; 66 fF, centres the free-running error between the slow corner and slow at -40 C, set again for the pair's drawn fingers at code 0 and 0.85 V, slow
+xtrimp outp vss cap_cmim w=8u l=8u ; 96 fF, study of the trim for the extracted divider
+xtrimn outn vss cap_cmim w=8u l=8u ; 96 fF, study of the trim for the extracted divider
 
 * injection couplers and gate bias
 xcouplep inp gatep cap_cmim w=16u l=16u ; 384 fF, about six times the injection gate

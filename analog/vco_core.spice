@@ -29,4 +29,14 @@ xsw3 tail band3 seg3 vss sg13_lv_nmos w=12u l=0.13u ; under 20 mV at 800 uA
 xdummyp outp vss vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; the divider's injection pair, so both tanks carry its drain capacitance
 xdummyn outn vss vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; the divider's injection pair, so both tanks carry its drain capacitance
 
+* wire estimates
+* The tank wiring of the drawn ilfd_core, written by bench/wire_estimate.py core. Its
+* cross-coupled pair and injection pair stand for this pair and the dummy pair, whose
+* gates sit on vss, and its trim, coupler and shunt straps for the buses to the coils.
+cwire_common_outn common outn 5.61f
+cwire_common_outp common outp 5.56f
+cwire_outn_outp outn outp 5.26f
+cwire_outn_vss outn vss 26.66f
+cwire_outp_vss outp vss 28.01f
+
 .ends vco_core

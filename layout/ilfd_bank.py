@@ -151,9 +151,14 @@ gap = 2.6                # between capacitors of a column
 y = 2.0
 rows = {}
 for name, size in [('cap0', 3.77), ('cap1', 5.09), ('cap2', 7.1), ('cap3', 9.95), ('coupleb', 9.1),
-                   ('couplea', 9.1), ('fixed', 19.24)]:
+                   ('couplea', 9.1)]:
     rows[name] = (y, y + size, size)
     y += size + gap
+
+# The fixed capacitor keeps the top of its 19.24 um slot, so that the vss plane,
+# the bypass capacitors and the supply spines stay where they are at any size.
+FIXED = 17.85
+rows['fixed'] = (y + 19.24 - FIXED, y + 19.24, FIXED)
 top_edge = rows['fixed'][1] + 1.65
 
 # capacitor columns, top plates on the tank
