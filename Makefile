@@ -6,7 +6,7 @@ CORNER ?= typical
 CORNERS ?= typical,slow,fast
 JOBS ?= 1
 
-.PHONY: all requirements test gds well-tie layout-plots wire-estimates signoff sim plots corners loop-full ilfd-check ilfd-check-slow ilfd-check-cold ilfd-drawn model-params clean
+.PHONY: all requirements test gds well-tie extracted layout-plots wire-estimates signoff sim plots corners loop-full ilfd-check ilfd-check-slow ilfd-check-cold model-params clean
 
 all: test
 
@@ -23,13 +23,23 @@ build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
 
+# Magic's netlists of the drawn cells, with each set of parallel fingers as one
+# device, which the configurations simulate (extracted = ...)
+EXTRACTED := build/extracted/ilfd_core.merged.spice build/extracted/ilfd_bank.merged.spice
+
+extracted: $(EXTRACTED)
+
+build/extracted/%.merged.spice: build/gds/%.gds layout/netlist/merge_fingers.py
+	signoff extract layout/netlist/magic.toml $*
+	$(PYTHON) layout/netlist/merge_fingers.py build/extracted/$*.spice $@
+
 # ring of the bank's isolated p-well on vdd, which LVS does not see
 well-tie: build/gds/ilfd_bank.gds
 	$(PYTHON) layout/checks/well_tie.py build/gds/ilfd_bank.gds vdd
 
 # the VCO's wire estimates from the drawn divider, printed as capacitor lines
 wire-estimates: gds
-	signoff extract signoff/ilfd.toml ilfd_core ilfd_bank
+	signoff extract layout/netlist/magic.toml ilfd_core ilfd_bank
 	$(PYTHON) bench/wire_estimate.py bank build/extracted/ilfd_bank.spice
 	$(PYTHON) bench/wire_estimate.py core build/extracted/ilfd_core.spice
 
@@ -37,7 +47,7 @@ wire-estimates: gds
 layout-plots: gds
 	@for gds in $(LAYOUTS); do $(PYTHON_EXE) doc/plots/plot_layout.py $$gds doc/plots/$$(basename $$gds .gds).png || exit 1; done
 
-signoff: requirements gds well-tie
+signoff: requirements gds extracted well-tie
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
@@ -57,10 +67,6 @@ ilfd-check-slow:
 
 ilfd-check-cold:
 	ILFD_MODE=check signoff sim signoff/rudil.toml ilfd --corner slow --at temp=-40 --at vdd=1.14 --out build/signoff/ilfd_check_cold
-
-# tracking survey and hold test on the extracted divider, outside CI
-ilfd-drawn: gds
-	signoff sim bench/ilfd_drawn.toml ilfd --corner $(CORNERS) -j $(JOBS) --out build/signoff/ilfd_drawn
 
 # loop model parameters at typical for the logic bench
 model-params:

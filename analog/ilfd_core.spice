@@ -16,8 +16,8 @@ xtailcap tail vss cap_cmim w=20u l=20u ; 600 fF lets the pair conduct in pulses,
 
 * tracking trim
 * The lock range reaches further below than above, because injection pulls the divider down.
-xtrimp outp vss cap_cmim w=8u l=8u ; 96 fF, study of the trim for the extracted divider
-xtrimn outn vss cap_cmim w=8u l=8u ; 96 fF, study of the trim for the extracted divider
+xtrimp outp vss cap_cmim w=7.875u l=7.875u ; 93 fF, centred between the slow corners on the extracted divider
+xtrimn outn vss cap_cmim w=7.875u l=7.875u ; 93 fF, centred between the slow corners on the extracted divider
 
 * injection couplers and gate bias
 xcouplep inp gatep cap_cmim w=16u l=16u ; 384 fF, about six times the injection gate

@@ -9,7 +9,7 @@ import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 # tracking trim, as in analog/ilfd_core.spice (xtrimp, xtrimn)
-TRIM = 8.0
+TRIM = 7.875
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
