@@ -129,9 +129,44 @@ def transient(step, stop, vectors, name):
     ]
 
 
+# A run that stops on a time step too small within its first picosecond runs
+# once more with a first step of a seventh of the largest.
+START_FAILURE = re.compile(r"timestep too small; time = ([0-9.eE+-]+)", re.I)
+FIRST_STEP_AGAIN = 7
+
+
+def failed_at_start(log):
+    """True when ngspice stopped on a time step too small before 1 ps."""
+    found = START_FAILURE.search(log)
+    return bool(found) and float(found.group(1)) < 1e-12
+
+
+def first_step_again(text):
+    """The deck with the first step of its .tran a FIRST_STEP_AGAIN-th of the largest."""
+    lines = text.splitlines()
+    found = [i for i, line in enumerate(lines) if line.startswith(".tran ")]
+    if len(found) != 1:
+        raise MeasureError("the deck has no single .tran line")
+    words = lines[found[0]].split()
+    if len(words) != 5:
+        raise MeasureError(f"unexpected .tran line: {lines[found[0]]}")
+    words[1] = f"{float(words[4]) / FIRST_STEP_AGAIN:.4e}"
+    lines[found[0]] = " ".join(words)
+    return "\n".join(lines) + "\n"
+
+
 def simulate(env, name, text, names):
     folder = Path(env["SIGNOFF_DIR"])
-    _, cpu = ngspice.run(folder, name, text)
+    try:
+        _, cpu = ngspice.run(folder, name, text)
+    except ngspice.BenchError:
+        log = (folder / f"{name}.log").read_text()
+        if not failed_at_start(log):
+            raise
+        print(f"# {name}: time step too small at the start, run again with a first step of a "
+              f"{FIRST_STEP_AGAIN}th", file=sys.stderr, flush=True)
+        (folder / f"{name}.log").rename(folder / f"{name}.first.log")
+        _, cpu = ngspice.run(folder, name, first_step_again(text))
     print(f"# {name}: {cpu:.0f} cpu_s", file=sys.stderr, flush=True)
     raw = folder / f"{name}.raw"
     vectors = measure.read_raw(raw, ["time"] + names)

@@ -136,9 +136,8 @@ def oscillator_deck(env, title, which, schedule, vtune, stop):
     if which == "vco":
         lines += [
             "xdut vdd 0 outp outn vtune band0 band1 band2 band3 nbias_vco en vco",
-            "* the divider's injection input, 66 fF of cap_cmim on each output, and the wire",
-            "xloadp outp 0 cap_cmim w=6.63u l=6.63u",
-            "xloadn outn 0 cap_cmim w=6.63u l=6.63u",
+            "* the divider's core, disabled with its tank at the supply, as the VCO's load: its injection input as drawn, and the wire",
+            "xinput vdd 0 outp outn vdd vdd nbias_ilfd vinj 0 ilfd_core",
             "cwirep outp 0 15f",
             "cwiren outn 0 15f",
         ]

@@ -32,8 +32,6 @@ PUSH_CURRENT = 20e-6
 PUSH_STOP = 5e-9
 PUSH_FROM = 2.5e-9
 
-# the divider's injection input, 66 fF of cap_cmim on each output, as in the vco bench
-VCO_LOAD = "w=6.63u l=6.63u"
 
 # edges
 EDGE_STEP = 10e-12
@@ -158,7 +156,8 @@ def oscillator_core(run, block, code, vtune):
              "xpumpdiode iref_cp iref_cp 0 0 sg13_lv_nmos w=8u l=2u"]
     if block == "vco":
         lines += ["xdut vdd 0 outp outn vtune band0 band1 band2 band3 nbias_vco en vco",
-                  f"xloadp outp 0 cap_cmim {VCO_LOAD}", f"xloadn outn 0 cap_cmim {VCO_LOAD}",
+                  "* the divider's core, disabled with its tank at the supply, as the VCO's load: its injection input as drawn",
+                  "xinput vdd 0 outp outn vdd vdd nbias_ilfd vinj 0 ilfd_core",
                   "cwirep outp 0 15f", "cwiren outn 0 15f"]
     else:
         # the injection inputs sit at the VCO's tank level, so the divider runs free

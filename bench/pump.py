@@ -47,8 +47,6 @@ VCO_POINTS = (0.55, 0.65)
 VCO_STOP = 4e-9
 VCO_SETTLE = 2e-9
 VCO_STEP = 1 / (6.5e9 * 50)
-# the divider's injection input, 66 fF of cap_cmim on each output
-VCO_LOAD = "w=6.63u l=6.63u"
 
 
 def includes(env):
@@ -224,8 +222,8 @@ def vco_deck(env, name, code, vtune):
         "xbias vdd 0 en nbias nbias_ilfd vinj nbias_c2c iref_cp bias",
         "xpumpdiode iref_cp iref_cp 0 0 sg13_lv_nmos w=8u l=2u",
         "xdut vdd 0 outp outn vtune band0 band1 band2 band3 nbias en vco",
-        f"xloadp outp 0 cap_cmim {VCO_LOAD}",
-        f"xloadn outn 0 cap_cmim {VCO_LOAD}",
+        "* the divider's core, disabled with its tank at the supply, as the VCO's load: its injection input as drawn",
+        "xinput vdd 0 outp outn vdd vdd nbias_ilfd vinj 0 ilfd_core",
         "",
         "* start-up kick",
         "ikick outp outn pwl(0 0 0.1n 0 0.15n 0.5m 0.2n 0)",

@@ -28,9 +28,6 @@ START = 2.5e-9
 SETTLE = 1.5e-9
 MEASURE = 1.4e-9
 
-# the divider's injection input, 66 fF of cap_cmim on each output
-LOAD = "w=6.63u l=6.63u"
-
 
 def level_times():
     """(begin, end) of the measurement window at each control voltage."""
@@ -71,8 +68,8 @@ def deck(env, name, code, step):
         "xbias vddb 0 en nbias nbias_ilfd vinj nbias_c2c iref_cp bias",
         "xpumpdiode iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=0.5u",
         "xdut vdd 0 outp outn vtune band0 band1 band2 band3 nbias en vco",
-        f"xloadp outp 0 cap_cmim {LOAD}",
-        f"xloadn outn 0 cap_cmim {LOAD}",
+        "* the divider's core, disabled with its tank at the supply, as the VCO's load: its injection input as drawn",
+        "xinput vddb 0 outp outn vddb vddb nbias_ilfd vinj 0 ilfd_core",
         "",
         "ikick outp outn pwl(0 0 0.1n 0 0.15n 4m 0.2n 0)",
         "",

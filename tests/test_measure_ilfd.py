@@ -312,3 +312,45 @@ def test_a_probe_round_sizes_its_capacitors_and_pairs_each_nominal_with_its_prob
     ends = bench.segment_ends(seen["segments"])
     assert [(n["at"], p["at"]) for n, p in found] == [(round(ends[0] * 1e9, 3), round(ends[1] * 1e9, 3)),
                                                       (round(ends[2] * 1e9, 3), round(ends[3] * 1e9, 3))]
+
+
+def test_only_a_stop_within_the_first_picosecond_runs_again():
+    import ilfd as bench
+    start = "doAnalyses: TRAN:  Timestep too small; time = 1.8592e-14, timestep = 1.16197e-23: trouble"
+    late = "doAnalyses: TRAN:  Timestep too small; time = 4.2e-09, timestep = 1.1e-21: trouble"
+    assert bench.failed_at_start(start)
+    assert not bench.failed_at_start(late)
+    assert not bench.failed_at_start("Error: incomplete or empty netlist")
+
+
+def test_the_second_start_changes_the_first_step_alone():
+    import ilfd as bench
+    deck = "title\nr1 a 0 1\n.tran 5.0000e-13 1.0000e-08 0 2.5000e-12\n.end\n"
+    again = bench.first_step_again(deck)
+    assert again.splitlines()[2] == f".tran {2.5e-12 / 7:.4e} 1.0000e-08 0 2.5000e-12"
+    assert again.splitlines()[:2] == deck.splitlines()[:2]
+    with pytest.raises(MeasureError):
+        bench.first_step_again("title\n.end\n")
+    with pytest.raises(MeasureError):
+        bench.first_step_again("title\n.tran 1e-12 1e-9\n.end\n")
+
+
+def test_a_deck_that_stops_at_its_start_runs_again_once(monkeypatch, tmp_path):
+    import ilfd as bench
+    import ngspice
+    decks = []
+
+    def fake_run(folder, name, text):
+        decks.append(text)
+        log = "Timestep too small; time = 2e-14, timestep = 1e-23" if len(decks) < 3 else "ok"
+        (folder / f"{name}.log").write_text(log)
+        if len(decks) in (1, 2):
+            raise ngspice.BenchError("ngspice failed")
+        return log, 1.0
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    deck = "t\n.tran 5.0000e-13 1.0000e-08 0 2.5000e-12\n.end\n"
+    # the second start also stops, and that is a failure, not a third start
+    with pytest.raises(ngspice.BenchError):
+        bench.simulate({"SIGNOFF_DIR": str(tmp_path)}, "survey", deck, [])
+    assert len(decks) == 2 and decks[1] != decks[0]
