@@ -267,11 +267,22 @@ def nearest_code(levels, target=TARGETS[1]):
     return min(levels, key=lambda code: abs(levels[code] - target))
 
 
+def bracketing_codes(levels, target=TARGETS[1]):
+    """The code nearest the target at the survey's level and its neighbour on the
+    target's other side, since the loop's preset level may lie a little off the
+    survey's and make the neighbour the nearer there."""
+    centre = nearest_code(levels, target)
+    # a higher code lowers the frequency
+    neighbour = centre + 1 if levels[centre] > target else centre - 1
+    return [centre] + ([neighbour] if neighbour in levels else [])
+
+
 def tuning_table(env, window, cpu, whole=True):
-    """The VCO's tuning table. The code nearest 6.0 GHz is ramped first. For the whole
+    """The VCO's tuning table. The code nearest 6.0 GHz and its neighbour on the other
+    side of 6.0 GHz are ramped first. For the whole
     table every code whose curve, shaped like its nearest ramped neighbour, comes within
     PREDICT_MARGIN of an accepted frequency inside the window (low, high) is ramped too.
-    Otherwise only that first code is ramped, which is all that the loop bench uses."""
+    Otherwise only those two codes are ramped, which is all that the loop bench uses."""
     points = survey(env, "vco", cpu, SURVEY_CODES)
     log("vco at 0.6 V: " + ", ".join(f"{code}: {f / 1e9:.4f}" for code, f in sorted(points.items())))
     try:
@@ -279,7 +290,7 @@ def tuning_table(env, window, cpu, whole=True):
     except MeasureError as problem:
         raise BenchError(f"vco survey: {problem}") from None
     centre = nearest_code(levels)
-    rows = anchored(ramps(env, "vco", [centre], cpu, "vco_ramp_centre"), levels)
+    rows = anchored(ramps(env, "vco", bracketing_codes(levels), cpu, "vco_ramp_centre"), levels)
     for attempt in range(2 if whole else 0):
         needed = [code for code in CODES if code not in rows
                   and any(reaches(shaped(rows, levels, code), target, window, PREDICT_MARGIN) for target in TARGETS)]

@@ -385,3 +385,14 @@ def test_detector_gains_known_answer_in_both_orders():
         measure.detector_gains(offsets[[1, 0, 2]], charges)
     with pytest.raises(MeasureError):
         measure.detector_gains(offsets[:2], charges[:2])
+
+
+def test_bracketing_codes_take_the_neighbour_across_the_target_either_way():
+    from model_blocks import bracketing_codes
+
+    # the fast corner of one run: code 7 nearest at the survey's level, code 8 across
+    assert bracketing_codes({6: 6.072e9, 7: 6.0219e9, 8: 5.9713e9}) == [7, 8]
+    assert bracketing_codes({6: 6.072e9, 7: 6.0281e9, 8: 5.9913e9}) == [8, 7]
+    # at the end of the bank there is no neighbour
+    assert bracketing_codes({14: 6.06e9, 15: 6.01e9}) == [15]
+    assert bracketing_codes({0: 5.99e9, 1: 5.94e9}) == [0]
