@@ -26,7 +26,8 @@ for the divider's input, while the divider's injection pair had grown to 80 um
 and its input to 66 fF a side. In the loop this put 6.0 GHz on band 4 instead of
 band 7, and the top frequency at slow would have fallen below 6.15 GHz. The
 dummy pair now has the injection pair's size (about 37 fF of drain capacitance
-at 1.2 V, from an AC run), the ``vco`` bench loads the tank with 66 fF, the
+at 1.2 V, from an AC run), the ``vco`` bench loads the tank with 66 fF (since
+replaced by the divider's core itself), the
 fixed MIM of both banks is 76 fF smaller, and the divider's tracking trim grew
 to keep the two tanks equal (VCO; Divide-by-3 injection-locked divider).
 

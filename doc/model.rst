@@ -167,7 +167,7 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and nothing is read from another bench.
      - Circuit and stimulus
      - Result
    * - VCO survey
-     - bias and VCO loaded by 66 fF of cap_cmim a side for the divider's injection input and 15 fF of wire, vtune at 0.6 V, codes 0, 1, 2, 4, 7, 8 and 15 in turn, 2.7 ns each
+     - bias and VCO loaded by the divider's core, disabled, for its injection input, and 15 fF of wire, vtune at 0.6 V, codes 0, 1, 2, 4, 7, 8 and 15 in turn, 2.7 ns each
      - frequency of those codes at 0.6 V, and of the others from a fit by bit
    * - VCO ramps
      - the same VCO with vtune swept from 0.1 to 1.1 V and back in 6.4 ns, one sweep a code
@@ -198,10 +198,13 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and nothing is read from another bench.
      - delay of each stage
 
 The survey gives each code's level at the preset voltage, which is what the band
-search counts. The 66 fF stand for the divider, which raises the VCO's frequency by
-0.21 to 0.35% over the codes at slow when it runs (VCO surveys with and without the
-divider, commit da40c89, slow, schematic, and Design notes, Survey under the running
-divider). Seven codes are measured and the others follow a least-squares fit of
+search counts. The divider's core, disabled, stands for the running divider, which
+raises the VCO's frequency by 0.21 to 0.35% over the codes at slow when it runs (VCO
+surveys with and without the divider, commit da40c89, slow, schematic, and Design
+notes, Survey under the running divider). Before commit 045d64c a 66 fF capacitor a
+side stood for the core; the extracted core's input loads the VCO more, so the loop
+bench's staircase of the divider's lock range, predicted from a table 0.8% high, fell
+short of the ratio errors it had to cover at typical and fast. Seven codes are measured and the others follow a least-squares fit of
 1 / f^2 to a constant and one weight for each bit. The measured codes give every bit
 its own weight and include the change of all four bits from 7 to 8, which kicks the
 tank hardest. A band change is followed by 2 ns of settling, and the survey fails

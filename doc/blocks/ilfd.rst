@@ -79,8 +79,8 @@ point, inputs at the supply, circuits of 9bb6605).
      - rppd 1.4 kohm across the tank
      - loaded Q near 3, for lock range
    * - tracking trim
-     - cap_cmim 6.64 um square, 66 fF a side
-     - see Design notes
+     - cap_cmim 7.875 um square, 93 fF a side
+     - the extracted divider's ratio error between the two slow settings (Tracking with the drawn divider)
 
 Tracking
 --------
@@ -426,6 +426,36 @@ The locked deck (code 8, 0.6 V, 20 ns, typical, ceb0272) took 137.0
 CPU-seconds with the extracted core of 138 transistors and 74.2 with the
 schematic of six, 1.85 times. With the fingers merged back into six devices it
 took 94.2, so the device count carries most of the cost.
+
+Extracted netlist
+~~~~~~~~~~~~~~~~~
+
+Both configurations simulate Magic's netlist of each drawn cell with its
+parallel fingers merged, named by ``extracted`` in ``signoff/ilfd.toml`` and
+``signoff/rudil.toml``. ``make extracted`` has ``signoff extract`` write
+Magic's netlist through ``layout/netlist/magic.toml``, which lists the two
+cells alone, because with ``extracted`` set ``signoff extract`` writes the
+project's netlist instead. ``layout/netlist/merge_fingers.py`` then writes
+the fingers that share model, gate, bulk, the pair of source and drain nets,
+width, length and every other parameter as one device with ``m`` equal to
+their count, with drain and source areas and perimeters averaged. The kit's
+junction charges and currents are linear in these and ``m`` multiplies them,
+so every sum is kept. A finger drawn the other way round has its drain and
+source swapped with their areas first, and fingers whose areas are zero keep
+them, since the kit's model then computes its own. Capacitors and resistors
+stay as Magic wrote them. signoff matches the merged netlist against the
+schematic (lvs) and checks its wiring capacitance against Magic's (pex).
+ilfd_core goes from 138 transistors to 6 and ilfd_bank from 40 to 32. Its
+tests are ``tests/test_merge_fingers.py``: a known merge with one finger
+reversed, the reversed finger in both orders, fingers on other nets, widths or
+models kept apart, zero areas, and garbled or empty netlists, which fail.
+
+On the hold test at codes 0, 8 and 15 at typical (circuits of 50421d2), the
+merged netlist and Magic's gave the same ratio errors, injection phases and
+swings to the printed digits, and their phase traces agreed within 2e-6 cycle
+and 0.1 ps over 134 ns. The run took 287 CPU-seconds against 467, and the
+hold test 1.7 CPU-seconds a simulated nanosecond against 2.6, the schematic's
+figure.
 
 Tracking with the drawn divider
 -------------------------------

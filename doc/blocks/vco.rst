@@ -128,8 +128,9 @@ Bench
 -----
 
 Bench ``vco`` (bench/vco.py) runs one transient for each band code, with the
-bias block feeding nbias and 66 fF of cap_cmim on each output standing for the
-divider's injection input. vtune steps through 0.35, 0.475, 0.6, 0.725 and
+bias block feeding nbias and the divider's core on its outputs, disabled with its
+own tank at the bench supply, so that the VCO carries the divider's injection
+input as the configuration gives it (the extracted cell in CI). vtune steps through 0.35, 0.475, 0.6, 0.725 and
 0.85 V. Every level is entered by the same 0.125 V step and measured over
 1.4 ns after 1.5 ns of settling, so that the gains between levels are not
 biased by the varactor node's settling. A 0.2 pC current kick across the tank
