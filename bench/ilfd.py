@@ -382,15 +382,18 @@ def detuning_capacitor(tanks, point, side, detuning, step):
     return "vco", lock.probe_capacitance(vco, tanks["vco_coil"], simulated)
 
 
-def probe_round(env, number, trials, tanks, step, f_slowest):
+def probe_round(env, number, trials, tanks, step, f_slowest, captures=()):
     """One transient over trials of (point, side, detuning): each point's
-    nominal setting, which must hold again, then its probe."""
+    nominal setting, which must hold again, then its probe. A trial whose
+    (code, vtune, side) is in captures is entered with HOLD_START, because its
+    nominal point did not hold again after the probe before it slipped."""
     window = rule_window(f_slowest)
     segments, probes = [], []
     for index, (point, side, detuning) in enumerate(trials):
         probes.append(detuning_capacitor(tanks, point, side, detuning, step))
         # a jump of several codes needs a capture, not only a re-lock
-        entry = HOLD_START if index == 0 or abs(point[0] - trials[index - 1][0][0]) > 1 else PROBE_ENTRY
+        capture = index == 0 or abs(point[0] - trials[index - 1][0][0]) > 1 or (*point, side) in captures
+        entry = HOLD_START if capture else PROBE_ENTRY
         segments += [(entry + window, *point, None), (PROBE_SETTLE + window, *point, index)]
     record, cpu = locked_deck(env, f"probe{number}", segments, probes, step)
     ends = segment_ends(segments)
@@ -416,7 +419,7 @@ def margin_test(env, held, tanks, step, f_slowest):
         sequence = order()
         keys = sorted(pending, key=lambda key: (sequence.index(key[:2]), key[2]))
         round_trials = [(key[:2], key[2], pending[key]) for key in keys]
-        found, cpu = probe_round(env, number, round_trials, tanks, step, f_slowest)
+        found, cpu = probe_round(env, number, round_trials, tanks, step, f_slowest, repeated)
         total += cpu
         number += 1
         again = {}

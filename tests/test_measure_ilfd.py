@@ -354,3 +354,27 @@ def test_a_deck_that_stops_at_its_start_runs_again_once(monkeypatch, tmp_path):
     with pytest.raises(ngspice.BenchError):
         bench.simulate({"SIGNOFF_DIR": str(tmp_path)}, "survey", deck, [])
     assert len(decks) == 2 and decks[1] != decks[0]
+
+
+def test_a_nominal_point_not_held_again_is_captured_in_the_next_round(monkeypatch):
+    import ilfd as bench
+
+    points = [(0, 0.35), (0, 0.85), (1, 0.85)]
+    tanks = {"vco": {p: {"f": 6e9} for p in points}, "divider": {p: {"f": 2e9} for p in points},
+             "vco_coil": 0.75e-9, "divider_coil": 6.75e-9}
+    seen = []
+
+    def deck(env, name, segments, probes, step):
+        seen.append(segments)
+        return {}, 1.0
+
+    monkeypatch.setattr(bench, "locked_deck", deck)
+    monkeypatch.setattr(bench, "judge", lambda record, begin, end: {"held": True})
+    trials = [((0, 0.35), 1, 0.005), ((0, 0.85), 1, 0.005), ((1, 0.85), 1, 0.005)]
+    window = bench.rule_window(5.5e9)
+    step = 1 / (50 * 6.5e9)
+    bench.probe_round({}, 0, trials, tanks, step, 5.5e9)
+    bench.probe_round({}, 1, trials, tanks, step, 5.5e9, {(1, 0.85, 1)})
+    entries = [[round((s[0] - window) * 1e9, 3) for s in segments[::2]] for segments in seen]
+    assert entries[0] == [40.0, 10.0, 10.0]
+    assert entries[1] == [40.0, 10.0, 40.0]
