@@ -511,9 +511,24 @@ def reference_frequency(ref_edges):
     return frequency
 
 
-def cycles_run(env, code, icp, settled):
+def lock_balance(model, code, icp, cycles=20):
+    """Phase error that the model fitted at this corner holds in lock on band code: the
+    balance that the ten cycles' offset is counted from. The settling run may stop on
+    the loop's slow tail up to SETTLED_STATIC away from it, on either side."""
+    model.band = code
+    model.icp = icp
+    _, errors = model.step_response(0.0, cycles, start="lock")
+    errors = np.asarray(errors, dtype=float)
+    if errors.size != cycles or not np.all(np.isfinite(errors)):
+        raise MeasureError("the model gave no balance in lock")
+    return float(np.mean(errors))
+
+
+def cycles_run(env, code, icp, settled, balance):
+    """Ten reference cycles on the whole deck from the settled vtune, with the reference
+    placed OFFSET from the balance."""
     vdd = float(env["SIGNOFF_VDD"])
-    target = settled["static"] + OFFSET
+    target = balance + OFFSET
     control = cycles_control(vdd, target, settled["buffer_delay"], "cycles", CYCLES_PROBES)
     stop = STARTUP + (CYCLES + 0.5) * PERIOD * (1 + LARGEST_START_ERROR) + 0.4e-9 + 2 * CYCLES_TAIL
     _, wave, _, cpu = whole_deck(env, code, icp, settled["vtune_end"], "cycles", control, stop, CYCLES_PROBES, KICKS)
@@ -544,7 +559,7 @@ def cycles_run(env, code, icp, settled):
     before = float(np.interp(times[0] - VTUNE_SAMPLE, grid, integral))
     after = float(np.interp(times[-1] - VTUNE_SAMPLE, grid, integral))
     vtune_slope = (after - before) / (times[-1] - times[0])
-    phase_offset = float(np.mean(errors)) - settled["static"]
+    phase_offset = float(np.mean(errors)) - balance
     width_offset = float(np.mean(widths)) - settled["width_equilibrium"]
     sign = measure.correction_sign(phase_offset, width_offset, vtune_slope, LEAST_OFFSET)
 
@@ -601,7 +616,8 @@ def runs(env, parameters):
                delimiter=",", header="time_s,phase_error_s", comments="")
     print(f"# settling run: first {settled['first'] * 1e12:.1f} ps, static {settled['static'] * 1e12:.1f} ps, "
           f"peak {settled['peak'] * 1e12:.1f} ps, {len(settled['errors'])} comparisons", file=sys.stderr)
-    cycles = cycles_run(env, code, icp, settled)
+    balance = lock_balance(Loop(parameters, f_ref_hz=F_REF), code, icp)
+    cycles = cycles_run(env, code, icp, settled, balance)
     print(f"# ten cycles: errors {np.round(cycles['errors'] * 1e12, 1).tolist()} ps, "
           f"counts {sorted(set(cycles['fb_counts'].tolist()))} and {sorted(set(cycles['ilfd_counts'].tolist()))}",
           file=sys.stderr)
@@ -624,6 +640,7 @@ def runs(env, parameters):
         "bank_load_ff": 1e15 * settled["bank_load"],
         "bank_load_spread_ff": 1e15 * settled["bank_load_spread"],
         "cycles_reference_error_ppm": 1e6 * (cycles["reference"] / F_REF - 1),
+        "cycles_balance_ps": 1e12 * balance,
         "cycles_first_error_ps": 1e12 * cycles["errors"][0],
         "cycles_period_error_ppm": 1e6 * cycles["period_error"],
         "cycles_phase_offset_ps": 1e12 * cycles["phase_offset"],

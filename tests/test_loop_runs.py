@@ -407,3 +407,19 @@ def test_only_an_early_failure_is_a_failed_start(tmp_path):
     assert not loop_runs.failed_start(log, BenchError("ngspice failed"))
     assert not loop_runs.failed_start(tmp_path / "none.log", BenchError("ngspice failed"))
     assert loop_runs.failed_start(tmp_path / "none.log", loop_runs.OperatingPointError("no operating point"))
+
+
+def test_lock_balance_is_the_mean_error_of_the_model_in_lock():
+    responder = Responder(np.full(20, 4.98e-12) + np.linspace(-1e-13, 1e-13, 20))
+    assert loop_runs.lock_balance(responder, 4, 1) == pytest.approx(4.98e-12)
+    assert responder.calls == [(0.0, 20, "lock", None)]
+    assert (responder.band, responder.icp) == (4, 1)
+
+
+def test_lock_balance_needs_every_cycle_and_finite_errors():
+    with pytest.raises(MeasureError):
+        loop_runs.lock_balance(Responder(np.full(12, 1e-12)), 4, 1)
+    broken = np.full(20, 1e-12)
+    broken[5] = np.nan
+    with pytest.raises(MeasureError):
+        loop_runs.lock_balance(Responder(broken), 4, 1)
