@@ -148,8 +148,11 @@ final vtune, preset falls 20 ps into the run, and the VCO starts from a 20 mV of
 on one tank node. The reference stays high meanwhile, so the detector stays held.
 After 7.5 ns the run stops and reads the VCO period from ten cycles of its zero
 crossings. The reference then runs at a thirtieth of that frequency and is placed so
-that the first comparison sees the settling run's static error plus 60 ps (feedback
-late). Ten comparisons follow at 40 steps a VCO cycle. The reference must lie within
+that the first comparison sees the loop's balance plus 60 ps (feedback late). The
+balance is the mean phase error that the model fitted at this corner holds in lock on
+the same band over 20 cycles (``cycles_balance_ps``), because the settling run may
+stop on the slow tail up to 39 ps from it on either side (Design notes, Ten cycles
+after a tail). Ten comparisons follow at 40 steps a VCO cycle. The reference must lie within
 0.5% of 200 MHz or the bench fails. When ngspice cannot take the first time step, the
 run is repeated with a kick of -20, 5 and -5 mV.
 
@@ -180,8 +183,8 @@ Cycles are counted by phase: the VCO's cycle count at each feedback or divider e
 interpolated between the VCO edges around it, and the difference between two edges
 must round to 30 (or 3) and lie within a quarter cycle of it. A slip of one VCO cycle
 in ten feedback cycles moves the mean period by 0.33%, which the 0.1% bound catches.
-The correction is read against the settling run's balance point. The phase offset is
-the mean phase error of the ten comparisons less the settling run's static error, the
+The correction is read against the balance. The phase offset is the mean phase error
+of the ten comparisons less the model's balance, the
 width offset the mean of up width less down width less its value over the settling
 run's last 20 cycles, and the charge the slope of the C1 node. vtune itself is not
 used there, because the oscillator's start kicks vtune by about 5 mV through the
@@ -408,6 +411,16 @@ s) and a settling run at slow of 185 comparisons in place of 142 (loop bench on
 e762314 at each corner, schematic). Neither change was adopted. An offset of the ten
 cycles counted from the balance, which would keep the correction's share of the
 period under the slip bound, was not made.
+
+**Ten cycles after a tail.** With the extracted divider and the VCO loaded by the
+divider's core, the loop bench at fast (commit 045d64c) chose band 8, whose curve
+meets 6.0 GHz 0.145 V above the preset level, and the settling run stopped by the rule
+on the slow tail at +37.2 ps. The ten cycles, placed 60 ps past that figure, started at
++98.4 ps and corrected toward the balance at 1086 ppm of the period, over the 0.1%
+bound, with every count held. At typical and slow the tail stood at -37.6 and -37.2
+ps, so the same rule gave those runs offsets of about 23 ps. The offset is now counted
+from the balance that the fitted model holds in lock (1.0 ps at fast and 5.0 ps at
+typical on those runs' parameters), so every corner gets 60 ps.
 
 **Slow tail at slow.** The full run at slow on 95a1003 stood at +44.1 ps after 0.9 us
 with a tail of about 0.4 us, ten times the loop's crossover time constant, so a slow
