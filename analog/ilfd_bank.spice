@@ -32,8 +32,8 @@ xvaroffbp varbias gatebp varbias varbias sg13_lv_nmos w=3.1u l=0.5u ng=2 rfmode=
 xvaroffbn varbias gatebn varbias varbias sg13_lv_nmos w=3.1u l=0.5u ng=2 rfmode=1 ; gate 0.55 v lower, steepest below the window, lifts its low end
 
 * fixed capacitance
-xfixedp outp vss cap_cmim w=17.85u l=17.85u ; 481 fF, centres the bands on 5.85 to 6.15 ghz between slow and fast with the wire loads
-xfixedn outn vss cap_cmim w=17.85u l=17.85u ; 481 fF, centres the bands on 5.85 to 6.15 ghz between slow and fast with the wire loads
+xfixedp outp vss cap_cmim w=17.46u l=17.46u ; 460 fF, centres the bands on 5.85 to 6.15 ghz between slow and fast with the wire loads and the extracted divider core as the VCO's load
+xfixedn outn vss cap_cmim w=17.46u l=17.46u ; 460 fF, centres the bands on 5.85 to 6.15 ghz between slow and fast with the wire loads and the extracted divider core as the VCO's load
 
 * bit 0
 xcap0p outp plate0p cap_cmim w=3.77u l=3.77u ; 17.5 fF step a side

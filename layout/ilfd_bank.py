@@ -157,7 +157,7 @@ for name, size in [('cap0', 3.77), ('cap1', 5.09), ('cap2', 7.1), ('cap3', 9.95)
 
 # The fixed capacitor keeps the top of its 19.24 um slot, so that the vss plane,
 # the bypass capacitors and the supply spines stay where they are at any size.
-FIXED = 17.85
+FIXED = 17.46
 rows['fixed'] = (y + 19.24 - FIXED, y + 19.24, FIXED)
 top_edge = rows['fixed'][1] + 1.65
 
