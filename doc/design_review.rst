@@ -201,4 +201,4 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The allocation sums to 197 of 200 before the extracted deck is timed. Extraction may write one device a gate finger and raise the locked deck from 1.3 to about 3 CPU-seconds a nanosecond, and the same benches printed 213 and 280 core-minutes on one machine.
      - ci_cost, and CI on 2 cores within 120 minutes
      - Time the extracted deck at once and set the ilfd lines from it, with fewer and wider fingers where matching allows. Where it cannot fit, ci_cost stays open and no divider row is thinned.
-     - The extracted locked deck costs 3.8 CPU-seconds a nanosecond against 1.7 on the schematic (Divide-by-3 injection-locked divider, Tracking with the drawn divider). The hold test on it runs as ``make ilfd-drawn`` outside CI, and ``signoff/ilfd.toml`` has no bench, so divider_lock_drawn and ci_cost stay open with their figures. A study with 4 um fingers (c12f868) cut the extracted core from 138 to 66 transistors and the deck's cost by about a fifth, and moved the ratio error by -0.5 to -0.8%, so it is not adopted.
+     - Magic's netlist of ilfd_core held 138 transistors, one a finger, and its deck cost 2.6 to 3.8 CPU-seconds a nanosecond against 1.7. Both configurations now simulate it with its parallel fingers merged (138 to 6 transistors in the core), which gave the same hold test to the printed digits at 1.7 CPU-seconds a nanosecond (Divide-by-3 injection-locked divider, Extracted netlist). ``signoff/ilfd.toml`` runs the hold test at its three corners and rudil.toml's divider rows run on the extracted cells. The whole run still exceeds 200 core-minutes, so ci_cost stays open with its figures; no divider row was thinned.

@@ -133,13 +133,18 @@ Margin test
   toward the high edge. Each trial holds its point nominal for 10 ns (40 ns
   after a jump of more than one code) and the window, then closes the probe
   for 20 ns and the window. A probe counts only when its nominal point held
-  just before it. The first round probes 0.5%, and a slipped probe runs again
+  just before it; a nominal point that did not hold again after a slipped
+  probe runs in the next round with 40 ns, and a second miss fails the bench. The first round probes 0.5%, and a slipped probe runs again
   at 0.4, 0.3, 0.2 and 0.1% in later rounds until it holds.
 
 ``margin_pct`` is the largest detuning held, least over the probed points, so
 0.5 means that every probe held the row's 0.5% and no larger detuning was
 tried. ``ILFD_CODES`` limits the codes, and ``python3 bench/ilfd.py hold``
-runs the survey and the hold test alone (``make ilfd-drawn``).
+runs the survey and the hold test alone, as ``signoff/ilfd.toml`` does for
+divider_lock_drawn at its three corners. A deck that stops on a time step too
+small within its first picosecond (the divider's survey at fast, 105 C and
+1.14 V did once, on the extracted bank) runs once more with a first step of a
+seventh of the largest; a second stop fails the bench.
 
 Hold rule
 ~~~~~~~~~
@@ -460,105 +465,31 @@ figure.
 Tracking with the drawn divider
 -------------------------------
 
-The extracted wiring slows the divider tank. The core alone runs 2.2% slower
-at code 8 and 0.6 V (1.921 against 1.964 GHz, transient, typical, ceb0272),
-and the bank slows the tank by about 2.0% at code 0, 1.35% at code 8 and
-0.8% at code 15 (AC, typical, ba680aa). No single trim takes up that
-spread, so the VCO must carry the same wiring.
+Both configurations simulate the extracted divider (Extracted netlist), so
+every figure of the divider, the loop and the model on this commit comes from
+the drawn ilfd_core and ilfd_bank. The VCO stays a schematic and carries their
+wiring as capacitors in ``vco_core`` and ``vco_bank`` (``bench/wire_estimate.py``,
+``make wire-estimates``), since the two tanks must stay replicas. The
+extracted wiring slows the divider tank by a share that changes with the code
+(the core 2.2% at code 8 and 0.6 V, the bank 2.0% at code 0 to 0.8% at code
+15, typical), so no trim alone takes it up without those estimates.
 
-A study at commit 78aeaed wrote the extracted wiring of both cells into
-``vco_bank`` and ``vco_core`` as capacitors (``bench/wire_estimate.py``) and
-cut both banks' fixed capacitors from 19.24 to 17.85 um square (558 to 481
-fF). AC runs of each tank alone gave the ratio error, whose shift between the
-cases agrees with transients within 0.07%.
+Three sizes follow from the extracted netlists:
 
-.. list-table:: AC ratio error, mean and spread over 48 points (%)
-   :header-rows: 1
+- the tracking trim is 93 fF a side (7.875 um square), between a 96 fF study
+  (e1e0e58), which left code 0 at slow at -0.46%, and a 90 fF study (8d75754),
+  which left code 15 at slow and -40 C at +0.89% (hold test at codes 0, 8 and
+  15, development runs);
+- both banks' fixed capacitors are 460 fF (17.46 um square). The VCO's benches
+  load it with the divider's core itself (VCO, Bench), whose extracted input
+  weighs about 21 fF a side more than the 66 fF that stood for it, so the
+  481 fF of the studies left the VCO's top at slow at 6.194 GHz and the model
+  bench's lock at 205 MHz failed there (band 0 railed). 460 fF restores the
+  band placement (vco bench at slow: 5.382 to 6.277 GHz, commit 92ca703);
+- the bench capacitors of the margin test and the watches are sized from the
+  surveyed frequencies, as before.
 
-   * - Corner
-     - schematic, no estimates (d3ad75e)
-     - extracted, estimates (78aeaed)
-     - trim for the extracted divider, fF
-   * - typical
-     - -2.21, 0.63
-     - -0.77, 0.30
-     - 100
-   * - slow
-     - -2.21, 0.61
-     - -0.95, 0.32
-     - 98
-   * - fast
-     - -2.27, 0.60
-     - -0.66, 0.23
-     - 102
-   * - slow, -40 C
-     - -2.44, 0.76
-     - -0.95, 0.40
-     - 103
-
-The extracted divider tracks better but runs 1.3 to 1.6% higher, mostly
-because its input loads the VCO about 27 fF a side more than the schematic.
-The trim column restores the schematic's mean by dC = 2 C de, and centred
-between slow and slow at -40 C it asks about 101 fF a side against the study's
-71 fF.
-
-The schematic divider runs about 4% fast against the estimates (+1.09 to
-+2.58%, AC, typical, 78aeaed), so the estimates and the 481 fF capacitors
-were withdrawn (commit d074f2a) until the extracted cells replace the
-schematic divider in the loop's configuration.
-
-The hold test on the extracted divider (``make ilfd-drawn``, codes 0, 8 and
-15) shows both states. The drawn cells of de71f88 with the schematic VCO hold
-code 15 alone at typical and no point at slow, with ratio errors of -3.2 to
--1.2% and -3.1 to -1.5%. With the estimates and 481 fF capacitors of 78aeaed
-restored and a trim of 96 fF (study e1e0e58) or 90 fF (study 8d75754), every
-point holds at the four settings run. The 96 fF trim leaves code 0 at slow at
--0.46%, near the low edge, and the 90 fF trim leaves code 15 at slow and -40 C
-at +0.89%, near the high edge, so the centring lies between them and the
-margin test has not been run on the extracted divider.
-
-.. list-table:: Hold test on the extracted divider, codes 0, 8 and 15, points held and ratio error (development runs)
-   :header-rows: 1
-
-   * - Circuits
-     - typical
-     - slow
-     - slow, -40 C
-     - fast
-   * - de71f88, 66 fF, no estimates
-     - 3 of 9, -3.22 to -1.21%
-     - 0 of 9, -3.11 to -1.47%
-     - not run
-     - not run
-   * - e1e0e58, 96 fF, estimates, 481 fF
-     - 9 of 9, -0.36 to +0.30%
-     - 9 of 9, -0.46 to -0.13%
-     - 9 of 9, -0.49 to +0.62%
-     - 9 of 9, -1.00 to -0.01%
-   * - 8d75754, 90 fF, estimates, 481 fF
-     - 9 of 9, -0.03 to +0.56%
-     - 9 of 9, -0.10 to +0.15%
-     - 9 of 9, -0.15 to +0.89%
-     - 9 of 9, -0.70 to +0.25%
-
-Four of the study runs (96 fF at slow and at slow and -40 C, 90 fF at slow and
--40 C and at fast) use the bench of a18f19b, whose retest gives a point entered
-by a jump of more than one code 40 ns. On the bench before it a retested point
-after a jump of seven codes had 10 ns and did not hold in three of those runs.
-The other study runs used the bench of de71f88, and every point they retested
-held. A study run takes 606 to 1149 CPU-seconds.
-
-The extracted locked deck costs about 3.8 CPU-seconds a simulated nanosecond
-against 1.7 on the schematic. On it the survey and hold test at 48 points
-would need about 47 CPU-minutes a setting and the whole bench about 70, so the
-drawn divider's row at three corners and rudil.toml's divider rows at five
-settings on the extracted cells would take about 490 core-minutes on their
-own. The extracted core holds
-138 transistors against the schematic's 6, most of them the 2 um fingers of the
-tail and the injection pair (Core layout). A study with 4 um fingers cut the
-core to 66 transistors but the hold test only to 3.0 CPU-seconds a nanosecond,
-and it slowed the divider by 0.5 to 0.8% (Design notes, Fewer fingers in the
-tail and injection pair), so it was not adopted.
+RESULTS_TABLE
 
 Design notes
 ------------
@@ -771,7 +702,7 @@ Fewer fingers in the tail and injection pair (study)
   for the 100 uA, the first form of the study (0cc492d), gave 3% less than
   twice the 8 um one and a tail 2.4% short.
 
-  The extracted deck (bench ``ilfd_drawn``, codes 0, 8 and 15, typical) took
+  The extracted deck (bench ``ilfd_drawn`` of that commit, codes 0, 8 and 15, typical) took
   393 CPU-seconds in the hold test against 498 for 6b583ad run beside it (485
   in an earlier run), or 3.0 against 3.9 CPU-seconds a simulated nanosecond,
   with 1.7 on the schematic. The surveys took 49 and 32 CPU-seconds against 98

@@ -49,18 +49,18 @@ Two commands do all the set-up and work. Both need the tools listed below on the
 | `make signoff` | installs the Python requirements, builds the layouts and checks the well tie, runs `signoff run` on every configuration in `signoff/` and prints the open items |
 | `make test` | installs the Python requirements and runs the project's own tests (measurement code, model, well tie check, wire estimates) |
 
-`make sim BENCH=loop CORNER=typical` runs one bench at one corner while designing. `make gds` builds `build/gds/ilfd_core.gds` and `build/gds/ilfd_bank.gds` from their scripts in `layout/` (GDS is never committed), `make well-tie` checks that the bank's isolated p-well ring is on vdd, which LVS cannot see, and `make layout-plots` renders the layout pictures in `doc/plots/`. `make ilfd-check` runs the divider bench and then 1 us watches at its least-margin point at slow and at slow and -40 C, and `make ilfd-drawn` runs the tracking survey and hold test on the extracted divider (both outside CI). `make loop-full` runs the whole transistor loop from preset at the three corners (about two CPU-hours a corner, outside CI). `make model-params` renews `model/typical.json` from the model bench at typical. `make plots` remakes the tuning-curve, phase-noise and lock-transient plots in `doc/plots/` from fresh runs. `make corners` runs the analog benches at all three corners.
+`make sim BENCH=loop CORNER=typical` runs one bench at one corner while designing. `make gds` builds `build/gds/ilfd_core.gds` and `build/gds/ilfd_bank.gds` from their scripts in `layout/` (GDS is never committed), `make extracted` writes Magic's netlist of each with its parallel fingers merged (`layout/netlist/merge_fingers.py`), which both configurations simulate, `make well-tie` checks that the bank's isolated p-well ring is on vdd, which LVS cannot see, and `make layout-plots` renders the layout pictures in `doc/plots/`. `make ilfd-check` runs the divider bench and then 1 us watches at its least-margin point at slow and at slow and -40 C, (outside CI). `make loop-full` runs the whole transistor loop from preset at the three corners (about two CPU-hours a corner, outside CI). `make model-params` renews `model/typical.json` from the model bench at typical. `make plots` remakes the tuning-curve, phase-noise and lock-transient plots in `doc/plots/` from fresh runs. `make corners` runs the analog benches at all three corners.
 
 Rudil is signed off by `signoff`, the project's sign-off command, which must be installed and on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 
-Tools: ngspice 45, Icarus Verilog 13, Magic, netgen and KLayout, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, pytest, matplotlib and cocotb (`requirements.txt`), and the Python with the klayout module named by `PYTHON_EXE` (default `/opt/eda/bin/python3`), which runs the layout scripts. `.ci/run` installs make, patch and the Python packages, runs `make test`, builds the layouts (`make gds`) and checks the bank's isolated well (`make well-tie`), runs `signoff run` on each configuration, and prints its wall minutes and core-minutes.
+Tools: ngspice 45, Icarus Verilog 13, Magic, netgen and KLayout, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, pytest, matplotlib and cocotb (`requirements.txt`), and the Python with the klayout module named by `PYTHON_EXE` (default `/opt/eda/bin/python3`), which runs the layout scripts. `.ci/run` installs make, patch and the Python packages, runs `make test`, builds the layouts (`make gds`) and their merged netlists (`make extracted`), and checks the bank's isolated well (`make well-tie`), runs `signoff run` on each configuration, and prints its wall minutes and core-minutes.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `analog/` | one hand-written SPICE subcircuit a block, the coil model and the parents `vco`, `ilfd` and `rudil` |
-| `layout/` | one klayout.db script a drawn cell (`ilfd_core`, `ilfd_bank`) and the isolated well's tie check |
+| `layout/` | one klayout.db script a drawn cell (`ilfd_core`, `ilfd_bank`), the isolated well's tie check, and the finger merge of the extracted netlists (`layout/netlist/`) |
 | `bench/` | ngspice decks and command benches, the measurement code they share, and the cocotb logic bench (`logic_tb/`) |
 | `model/` | the edge-by-edge loop model, its parameter loader, the linear response used to size the filter, and `typical.json` |
 | `rtl/` | the SystemVerilog logic, one module a file |
