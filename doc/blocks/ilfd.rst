@@ -489,7 +489,53 @@ Three sizes follow from the extracted netlists:
 - the bench capacitors of the margin test and the watches are sized from the
   surveyed frequencies, as before.
 
-RESULTS_TABLE
+.. list-table:: Divider bench on the extracted divider (development runs of 92ca703, one setting each)
+   :header-rows: 1
+
+   * - Setting
+     - locked_bands
+     - Ratio error, %
+     - margin_pct (slipped)
+     - Probes
+     - CPU-seconds
+   * - typical
+     - 16
+     - -0.23 to +0.41
+     - 0.5
+     - 7
+     - 2258
+   * - slow
+     - 16
+     - -0.31 to +0.06
+     - 0.1 (0.2, code 0 at 0.85 V, low edge)
+     - 3 low, 5 high
+     - 3828
+   * - fast
+     - 16
+     - -0.88 to +0.12
+     - 0.5
+     - 9
+     - 2516
+   * - slow, -40 C
+     - 16
+     - -0.40 to +0.70
+     - 0.5
+     - 5
+     - 2258 to 2900 (see CI cost)
+   * - fast, 105 C, 1.14 V
+     - 16
+     - -0.05 to +0.23
+     - 0.5
+     - 12
+     - 2588
+
+At slow the low edge lies near -0.5% of ratio error, so code 0, at -0.31%,
+holds only 0.1 to 0.2%. At slow and -40 C the high-edge probes held 0.5% with
+drifts of 0.0021 to 0.0023 cycle against the rule's 0.0025, so that setting
+has little to spare either. The trim moves both by about 0.05% a femtofarad in
+opposite senses, so the two slow settings cannot both reach 0.5% on these
+cells by the trim (Design notes, Margin at the slow corner); the margin row
+stays open with its figure.
 
 Design notes
 ------------
