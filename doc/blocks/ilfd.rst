@@ -238,7 +238,7 @@ three as the watches did.
 Cost
 ~~~~
 
-.. list-table:: CPU-seconds a setting (schematic, development runs of de71f88)
+.. list-table:: CPU-seconds a setting on the extracted divider (development runs of 92ca703, eight runs side by side on 8 cores)
    :header-rows: 1
 
    * - Setting
@@ -247,38 +247,38 @@ Cost
      - Margin test
      - Total
    * - typical
-     - 269
-     - 994
-     - 582
-     - 1846
+     - 278
+     - 1231
+     - 748
+     - 2258
    * - slow
-     - 263
-     - 1022
-     - 555
-     - 1841
+     - 271
+     - 1175
+     - 2054 (5 rounds)
+     - 3828
    * - fast
-     - 264
-     - 911
-     - 657
-     - 1832
+     - 307
+     - 1295
+     - 913
+     - 2516
    * - slow, -40 C
-     - 274
-     - 1092
-     - 664 (3 rounds)
-     - 2030
+     - 294
+     - 1210
+     - 754 (2 rounds)
+     - 2257
    * - fast, 105 C, 1.14 V
-     - 236
-     - 893
-     - 749
-     - 1880
+     - 275
+     - 1210
+     - 1102
+     - 2588
 
-A setting takes 30.5 to 33.8 CPU-minutes against the 13 allotted, 157
-core-minutes over the five against 65. The locked deck costs 1.7 CPU-seconds
-a simulated nanosecond in the hold test. The hold test alone is about 560 ns
-of it, because the settle and the window of each of 48 points follow from
-the watches, so no choice of windows brings a setting near 13 core-minutes.
-The extracted deck costs 3.8 CPU-seconds a nanosecond (Tracking with the
-drawn divider).
+A setting takes 38 to 64 CPU-minutes against the 13 allotted. The locked deck
+costs 1.7 CPU-seconds a simulated nanosecond on the merged extracted netlist,
+as on the schematic, and the hold test alone is about 560 ns of it, because
+the settle and the window of each of 48 points follow from the watches. The
+margin test grows with every probe that slips, since each slipped probe runs
+again one rung lower. ``signoff/ilfd.toml`` runs the survey and the hold test
+again at its three corners. The whole cost stands in CI cost.
 
 Results
 -------
@@ -521,7 +521,7 @@ Three sizes follow from the extracted netlists:
      - -0.40 to +0.70
      - 0.5
      - 5
-     - 2258 to 2900 (see CI cost)
+     - 2257
    * - fast, 105 C, 1.14 V
      - 16
      - -0.05 to +0.23
