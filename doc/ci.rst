@@ -146,9 +146,45 @@ faults 4 of 4). By the benches' own ``cpu_s`` the divider took 140.1
 (1552 to 1808 CPU-seconds a setting), loop 41.5, model 17.7, dcc 17.2, vco
 13.3, pump 9.5 and logic 0.7.
 
-The extracted divider costs 3.8 CPU-seconds a nanosecond, since extraction
-writes one device a gate finger. On it the survey and hold test would need
-about 47 CPU-minutes a setting, so the drawn divider's hold test runs as
-``make ilfd-drawn`` outside CI and ``signoff/ilfd.toml`` judges DRC, LVS,
-extraction and the layout fault only. ci_cost stays an open item with its
-figures, and no divider row is thinned to fit.
+On the extracted divider
+------------------------
+
+Since 92ca703 every bench of ``signoff/rudil.toml`` simulates the extracted
+divider, and ``signoff/ilfd.toml`` runs the survey and hold test
+(``python3 bench/ilfd.py hold``) on it at its three corners for
+divider_lock_drawn. Magic's netlist writes one device a gate finger, which cost
+3.8 CPU-seconds a simulated nanosecond; ``layout/netlist/merge_fingers.py``
+merges the parallel fingers (138 transistors of the core become 6) and brings
+the locked deck back to the schematic's 1.7 (Divide-by-3 injection-locked
+divider, Extracted netlist). In the development runs of 92ca703 the divider
+bench took 2258 CPU-seconds at typical, 3828 at slow (five probe rounds, as its
+probes slip), 2516 at fast, 2257 at slow and -40 C and 2588 at fast, 105 C and
+1.14 V, and the hold bench about 1400 a corner.
+
+``.ci/run`` on a fresh clone of 6ee925b printed 475.1 core-minutes in 108
+minutes on the CI machine. It ended in SIGNOFF FAIL on ``signoff/ilfd.toml``,
+whose spec check judged divider_lock_drawn met at its three corners but not
+signed, because the cells that drive and load the divider (bias, vco_core,
+vco_bank, c2c) are schematics; that row is now an open item with this reason.
+``signoff/rudil.toml`` ended in SIGNOFF OPEN, with the spec check at 24 of 29
+(margin and model_agreement at slow and the three flow rows, all open items).
+The per-bench split of that run was not kept. ci_cost stays an open item with
+these figures, and no divider row is thinned to fit.
+
+Configurations side by side
+---------------------------
+
+The two configurations ran one after the other until 6ee925b, so the drawn
+divider's three hold benches (about 26 minutes of wall time) stood before the
+whole of ``signoff/rudil.toml``, whose length is set by the divider bench at
+slow. ``.ci/run`` now starts them together: the first configuration runs in the
+project, and each other in its own copy outside it (made before any run
+starts, without ``build/signoff``), because a fault run copies the project and
+its build while another run may be writing there. When a copy's run ends, its
+reports come back to ``build/signoff/`` and its output is printed. The
+core-minutes are the same work; on a machine with more cores than the benches
+of one configuration keep busy, the wall time falls by up to the drawn
+divider's part. The layout checks and the fault of ``signoff/ilfd.toml``
+(``--only drc,lvs,pex,faults``) passed in a copy while a run of
+``signoff/rudil.toml`` worked in the project; the first whole run side by side
+is the closing CI run of this change.

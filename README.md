@@ -13,7 +13,7 @@ Rudil is a 6.0 GHz integer-N clock generator on IHP SG13G2 at 1.2 V for the cloc
 
 ## Results
 
-Every figure below comes from ngspice 45 on the schematic netlists, at the corner named (typical: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 105 C, wcs passives; fast: ff, 1.26 V, -40 C, bcs passives), on the bench named. The divider's rows come from the CI run of commit 301dcf5, which repeated the development runs of its holding bench at de71f88 figure for figure, and every other row from the CI run of commit 7d94037 (`signoff run signoff/rudil.toml` from `.ci/run` on a fresh clone), whose circuits are the same. Rows marked (model) come from the edge-by-edge loop model that the model bench fits to block runs at the same corner. The drawn divider (`ilfd_core`, `ilfd_bank`) passes DRC, LVS and extraction in `signoff/ilfd.toml`, but no CI bench simulates the extracted divider yet, so no figure below comes from a layout. `signoff/pending` lists every row that is not met and every part that is not built.
+Every figure below comes from ngspice 45 on the schematic netlists, at the corner named (typical: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 105 C, wcs passives; fast: ff, 1.26 V, -40 C, bcs passives), on the bench named. The divider's rows come from the CI run of commit 301dcf5, which repeated the development runs of its holding bench at de71f88 figure for figure, and every other row from the CI run of commit 7d94037 (`signoff run signoff/rudil.toml` from `.ci/run` on a fresh clone), whose circuits are the same. Rows marked (model) come from the edge-by-edge loop model that the model bench fits to block runs at the same corner. The drawn divider (`ilfd_core`, `ilfd_bank`) passes DRC, LVS and extraction in `signoff/ilfd.toml`, and since commit 92ca703 every bench simulates its extracted netlist; the figures in this table were made before that, on the schematic divider, and the extracted divider's own runs are given in Divide-by-3 injection-locked divider (Tracking with the drawn divider) and CI cost (On the extracted divider). `signoff/pending` lists every row that is not met and every part that is not built.
 
 | Specification row | Limit | Figure | Run |
 |---|---|---|---|
@@ -53,7 +53,7 @@ Two commands do all the set-up and work. Both need the tools listed below on the
 
 Rudil is signed off by `signoff`, the project's sign-off command, which must be installed and on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 
-Tools: ngspice 45, Icarus Verilog 13, Magic, netgen and KLayout, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, pytest, matplotlib and cocotb (`requirements.txt`), and the Python with the klayout module named by `PYTHON_EXE` (default `/opt/eda/bin/python3`), which runs the layout scripts. `.ci/run` installs make, patch and the Python packages, runs `make test`, builds the layouts (`make gds`) and their merged netlists (`make extracted`), and checks the bank's isolated well (`make well-tie`), runs `signoff run` on each configuration, and prints its wall minutes and core-minutes.
+Tools: ngspice 45, Icarus Verilog 13, Magic, netgen and KLayout, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, pytest, matplotlib and cocotb (`requirements.txt`), and the Python with the klayout module named by `PYTHON_EXE` (default `/opt/eda/bin/python3`), which runs the layout scripts. `.ci/run` installs make, patch and the Python packages, runs `make test`, builds the layouts (`make gds`) and their merged netlists (`make extracted`), and checks the bank's isolated well (`make well-tie`), runs `signoff run` on each configuration, the two side by side with the second in its own copy of the project, and prints its wall minutes and core-minutes.
 
 ## Layout of the project
 
