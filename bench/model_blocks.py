@@ -509,9 +509,12 @@ def pump_table(env, cpu, code=ICP_CODE, servo=False, levels=PUMP_VCTRL):
 # a train of one-sided comparisons at the detector's period shows the replica servo,
 # which needs tens of nanoseconds to answer the current that one side steers onto rep.
 # twelve early feedbacks carry the pump from its short-pulse charge towards its long-pulse
-# current, as a pull-in does at slow
+# current, and twelve late ones do the same on the up side, which a pull-in from below
+# needs; six early ones after a rest show the servo leaving a long up train
 SERVO_STEP = 250e-12
-SERVO_OFFSETS = (0.0,) + (-SERVO_STEP,) * 12 + (0.0,) * 3 + (SERVO_STEP,) * 6
+SERVO_RUN = 12
+SERVO_OFFSETS = ((0.0,) + (-SERVO_STEP,) * SERVO_RUN + (0.0,) * 3 + (SERVO_STEP,) * SERVO_RUN + (0.0,) * 3
+                 + (-SERVO_STEP,) * 6)
 # rep's own capacitor, which the fit cannot tell from the servo's gain with vctrl held
 SERVO_REP = 0.5e-12
 

@@ -396,3 +396,27 @@ def test_bracketing_codes_take_the_neighbour_across_the_target_either_way():
     # at the end of the bank there is no neighbour
     assert bracketing_codes({14: 6.06e9, 15: 6.01e9}) == [15]
     assert bracketing_codes({0: 5.99e9, 1: 5.94e9}) == [0]
+
+
+def longest_run(offsets, sign):
+    longest = count = 0
+    for offset in offsets:
+        count = count + 1 if offset * sign > 0 else 0
+        longest = max(longest, count)
+    return longest
+
+
+def test_servo_train_holds_long_one_sided_runs_on_both_sides():
+    from model_blocks import SERVO_OFFSETS, SERVO_RUN
+    # a pull-in from below is a long run of late feedbacks (up pulses), one from above a
+    # long run of early ones; the fit must see the pump reach its long-pulse charge on each
+    assert SERVO_RUN >= 10
+    assert longest_run(SERVO_OFFSETS, +1) >= SERVO_RUN
+    assert longest_run(SERVO_OFFSETS, -1) >= SERVO_RUN
+    assert SERVO_OFFSETS[0] == 0.0
+
+
+def test_longest_run_counts_each_side_alone():
+    assert longest_run([0, -1, -1, 1, 1, 1, 0, -1], +1) == 3
+    assert longest_run([0, -1, -1, 1, 1, 1, 0, -1], -1) == 2
+    assert longest_run([], +1) == 0
