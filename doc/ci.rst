@@ -167,7 +167,7 @@ whose spec check judged divider_lock_drawn met at its three corners but not
 signed, because the cells that drive and load the divider (bias, vco_core,
 vco_bank, c2c) are schematics; that row is now an open item with this reason.
 ``signoff/rudil.toml`` ended in SIGNOFF OPEN, with the spec check at 24 of 29
-(margin and model_agreement at slow and the three flow rows, all open items).
+(margin and model_agreement at slow and the three flow rows, all open items; model_agreement has since been met, Loop model, Design notes, Servo train on both sides).
 The per-bench split of that run was not kept. ci_cost stays an open item with
 these figures, and no divider row is thinned to fit.
 

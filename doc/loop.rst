@@ -394,7 +394,10 @@ replica servo answers, and the servo fit had taken the detector run's gains, whi
 already hold the servo's sharing, as the pump's currents. With the currents fitted
 too, on a train of twelve comparisons at -250 ps, three at zero and six at +250 ps,
 the loop bench on ad1a949 gave 5.5, 10.0 and 7.4% at typical, slow and fast (Loop
-model, Design notes).
+model, Design notes). On the extracted divider with 460 fF fixed capacitors the
+slow corner pulls in from below on band 3, which the up side of that train did not
+show, and read 21.1%; a train with twelve late feedbacks as well gave 7.4, 17.3 and
+5.2% (loop bench on fa46038; Loop model, Design notes, Servo train on both sides).
 
 **Survey under the running divider.** The model's survey was run with the VCO driving
 its running divider (commit da40c89), which put the table 0.03% above the whole deck

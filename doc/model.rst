@@ -185,7 +185,7 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and nothing is read from another bench.
      - bias, detector and pump, both inputs through sg13g2_buf_2 with 10 fF of wire as in rudil, comparisons at 0, +100, -100 and -100 ps
      - on-time, the charge at zero phase and the gain on either side against the phase at the detector's inputs
    * - servo run (loop bench)
-     - the detector run with a train of comparisons at 0, twelve at -250 ps, three at 0 and six at +250 ps
+     - the detector run with a train of comparisons at 0, twelve at -250 ps, three at 0, twelve at +250 ps, three at 0 and six at -250 ps
      - sharing capacitance and gain of the servo, and the pump's one-sided currents under it
    * - filter run
      - filter, window comparators, both banks and 30 fF on vtune, AC from 10 kHz to 10 MHz
@@ -351,7 +351,27 @@ the detector run's gain towards the long-pulse current within about ten comparis
 (-42 to -83 fC at -200 ps at slow). The replica servo in the model, the detector run
 driven as rudil and a servo fit that solves for the pump's one-sided currents as well
 brought the figures to 5.5, 10.0 and 7.4% (loop bench, ad1a949, schematic), with the
-servo train that the bench uses now.
+servo train of that commit (twelve at -250 ps, three at zero, six at +250 ps).
+
+**Servo train on both sides.** With the extracted divider and fixed capacitors of
+460 fF the slow corner chose band 3 and pulled in from below, from 0.572 to 0.664 V,
+and the model stood 21.1% of the step from the settling run (44 ps at the 18th
+comparison; loop bench on 92ca703). The model's pull-in was slower: over the first
+twelve comparisons the transistors delivered 35 to 85 fC a comparison and the model
+21 to 72 fC (the transistors' read from the filter's two nodes in a rerun of the
+bench's settling deck at slow). The train had
+twelve early feedbacks and only six late ones after them, so the up side never
+reached its long-pulse charge in the fit (6 to 33 fC at +250 ps), while a pull-in
+from below is a run of long up pulses. With twelve late feedbacks after the early
+ones, three at zero and six early ones after them (``model_blocks.SERVO_OFFSETS``)
+the fit gave 109 fF of sharing, 2560 A/V/s and 251 and 305 uA at slow (misfit
+5.2 fC against 2.2 fC on the short train), and the loop bench on fa46038 gave 7.4,
+17.3 and 5.2% at typical, slow and fast (extracted divider), against 5.4, 21.1 and
+8.0% on 92ca703. The longer train adds about 40 to 60 CPU-seconds a corner. A fit
+with one sharing capacitance for each side was tried on the same trains and not
+adopted: it put the up side's at its bound of zero, fitted the charges no better
+(4.7 to 6.0 fC) and gave 10.3, 21.8 and 8.2% (the model with each side's sharing,
+on the settling runs of 92ca703, not a bench run).
 
 **Survey under the running divider.** With the 66 fF in its place, the model's table
 at slow lay 0.28% below the whole deck's VCO, the model placed band 3 about 16 MHz
