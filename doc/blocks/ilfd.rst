@@ -280,6 +280,12 @@ margin test grows with every probe that slips, since each slipped probe runs
 again one rung lower. ``signoff/ilfd.toml`` runs the survey and the hold test
 again at its three corners. The whole cost stands in CI cost.
 
+In the CI run of 6ee925b the hold test on the extracted divider held every
+point at the three corners of ``signoff/ilfd.toml``. signoff judges
+divider_lock_drawn met on the schematic only, because the cells that drive and
+load the divider (bias, vco_core, vco_bank and c2c) are not laid out, so the
+row stays an open item until the VCO's tank is drawn.
+
 Results
 -------
 
