@@ -6,7 +6,7 @@ CORNER ?= typical
 CORNERS ?= typical,slow,fast
 JOBS ?= 1
 
-.PHONY: all requirements test gds well-tie extracted layout-plots wire-estimates signoff sim plots corners loop-full ilfd-check ilfd-check-slow ilfd-check-cold model-params clean
+.PHONY: all requirements test gds well-tie extracted layout-plots wire-estimates signoff sim plots corners loop-full ilfd-check ilfd-check-slow ilfd-check-cold model-params flow clean
 
 all: test
 
@@ -72,6 +72,10 @@ ilfd-check-cold:
 model-params:
 	signoff sim signoff/rudil.toml model --corner typical -j 1 --out build/signoff/model_params
 	$(PYTHON) model/params.py build/signoff/model_params/spec/model/typical/parameters.json model/typical.json
+
+# the kit's stock OpenROAD flow on the logic, working files in /tmp/flow-work
+flow:
+	$(PYTHON) flow/run.py --work /tmp/flow-work
 
 plots:
 	signoff sim signoff/rudil.toml vco --corner $(CORNERS) -j $(JOBS) --out build/signoff/plots_vco
