@@ -542,3 +542,112 @@ Manual band written too early
    anyway, because the hand-made tuning table used then put the best code at 8,
    the reset band. The case now waits for START and picks a reference whose best
    code is not 8.
+
+Physical flow
+-------------
+
+``flow/run.py`` takes the RTL through the kit's stock OpenROAD-flow-scripts in
+``$FLOW_HOME`` for the platform ihp-sg13g2, with ``rudil_ctrl`` as the top. It
+copies ``flow/`` and ``rtl/*.sv`` into a working folder outside the repository,
+which is ``$SIGNOFF_DIR/flow`` under signoff and ``/tmp/flow-work`` for ``make
+flow``, and runs ``make finish`` there with two threads. It then reads the
+flow's own reports and prints its figures as ``name = number`` lines. The bench
+``flow`` in ``signoff/rudil.toml`` runs it once, at no corner, since the flow
+times the logic at the slow and fast Liberty corners itself. Neither the
+database nor the GDS is kept in the repository.
+
+.. list-table:: Flow settings (``flow/config.mk``, ``flow/constraint.sdc``)
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Synthesis front end
+     - slang (``SYNTH_HDL_FRONTEND``)
+   * - Corners
+     - slow (``sg13g2_stdcell_slow_1p08V_125C``) and fast (``sg13g2_stdcell_fast_1p32V_m40C``)
+   * - Clock periods
+     - clk_ref100 9.5 ns, clk_fb100 8.5 ns
+   * - Derate
+     - 0.95 early and 1.05 late, on cells and nets
+   * - Port delays
+     - inputs 2.0 ns maximum and 0.1 ns minimum, outputs 2.0 ns and 0 ns, against clk_ref100
+   * - Port drive and load
+     - sg13g2_buf_4, 10 fF
+   * - Crossings
+     - at most one period of the capturing clock without clock latency, no hold check
+   * - Floorplan
+     - 35% core utilisation, placement density 0.6
+   * - Routing tracks
+     - 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3
+   * - Clock tree
+     - clusters of 8 sinks at most, buffers 100 um apart, sg13g2_buf_8 and sg13g2_buf_16
+   * - Timing repair
+     - after the tree, on the SDC read again with propagated clocks, hold margin 0.2 ns
+   * - Fill
+     - sg13g2_fill_1, 2, 4 and 8, without decap cells
+
+The Liberty fanout limit of 8 holds on the clock tree too, which sets the
+cluster size. The platform's own tracks miss the cells' grid, so
+``flow/make_tracks.tcl`` replaces them. The flow's repair after the tree is
+skipped, and ``flow/post_cts.tcl`` runs it instead once the SDC has been read
+again with ``::clock_tree_built`` set, because ``create_clock`` would otherwise
+leave the clocks ideal for the repair. The SDC path reaches that step as
+``RUDIL_SDC``, since the flow has unset ``SDC_FILE`` by then.
+
+The tree's buffer list is named in the configuration. With the flow's own
+list, the tree builder took the port buffer of clk_ctl, a sg13g2_buf_1 on
+clk_ref100, for an existing tree (CTS-0105) and left clk_ref100 without a tree, driving
+its registers straight from the port.
+
+.. list-table:: Figures of the flow bench
+   :header-rows: 1
+
+   * - Figure
+     - Source
+   * - setup_slack_ns, hold_slack_ns
+     - the lesser of the slow and fast worst slacks that ``flow/final_report.tcl`` writes after extraction in the final stage, checked against the flow's metrics
+   * - violations
+     - the sum of route_violations and antenna_violations
+   * - route_violations
+     - the detailed router's last violation count in ``5_2_route.log``
+   * - antenna_violations
+     - nets that ``check_antennas`` finds in the final database
+   * - cells, area_um2, utilisation_pct
+     - the flow's final instance count, area and utilisation, fill cells left out
+   * - flow_s, flow_cpu_s
+     - wall and CPU time of ``make finish``
+
+A failed flow step, a missing report or log, or a line that does not read as
+expected where a figure belongs makes the script exit with 1 and print no
+figure. ``tests/test_flow.py`` holds the parser to hand-written excerpts in
+``tests/cases/flow/``.
+
+The flow's own ``make lvs`` does not check the layout on ihp-sg13g2 as
+installed. The platform names no LVS deck, and the target only writes "LVS not
+supported on this platform" into ``6_lvs.lvsdb``. LVS of the logic is therefore
+not claimed.
+
+.. list-table:: Results of the stock flow on the RTL
+   :header-rows: 1
+
+   * - Run
+     - Setup slack
+     - Hold slack
+     - Violations
+     - Cells
+     - Area
+     - Utilisation
+     - Wall
+     - CPU
+   * - ``signoff sim signoff/rudil.toml flow`` at ee2afb7
+     - 4.536 ns (slow)
+     - 0.189 ns (fast)
+     - 0
+     - 1318
+     - 22025 um²
+     - 41.1%
+     - 234 s
+     - 356 s
+
+The run built 54 clock buffers and left no slew, capacitance or fanout
+violation.
