@@ -124,6 +124,7 @@ def collect(reports, logs, time_file):
             raise FlowError(f"worst {kind} slack {worst[kind]} of the corners "
                             f"against {metrics[kind]} in the metrics")
 
+    # the router's own report, empty when clean
     read(reports / ROUTE_DRC)
     route = parse_route_log(read(logs / ROUTE_LOG))
     antenna = parse_antenna_log(read(logs / FINAL_LOG))
