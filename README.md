@@ -35,6 +35,8 @@ Every figure below comes from ngspice 45 on the schematic netlists, at the corne
 | Power in lock | at most 36 mW | 15.1 mW | `loop`, typical (ten transistor cycles) |
 | Window comparator polarity (project row) | 0 wrong readings | 0 / 0 / 0 | `window`, typical / slow / fast |
 | Logic bench | no failure | 0 failures in 17 cases, 0 unknown output bits | `logic` |
+| Logic setup and hold slack, worst of slow and fast, 5% derate | at least 0 ns | +4.536 / +0.189 ns | `flow`, stock OpenROAD flow on the RTL, commit ee2afb7 |
+| Logic routing and antenna violations | 0 | 0 | `flow`, commit ee2afb7 |
 
 The divider's lock is decided by holding: the VCO drives the divider through all 48 points, and the points nearest each edge are detuned by a bench capacitor on one tank (Divide-by-3 injection-locked divider, Bench). The hold rule agreed with 1 us watches at slow and at slow and -40 C. At slow, code 0 at 0.6 V held 0.5% and slipped at 0.6% in its watch (schematic, watches on de71f88).
 
@@ -49,11 +51,11 @@ Two commands do all the set-up and work. Both need the tools listed below on the
 | `make signoff` | installs the Python requirements, builds the layouts and checks the well tie, runs `signoff run` on every configuration in `signoff/` and prints the open items |
 | `make test` | installs the Python requirements and runs the project's own tests (measurement code, model, well tie check, wire estimates) |
 
-`make sim BENCH=loop CORNER=typical` runs one bench at one corner while designing. `make gds` builds `build/gds/ilfd_core.gds` and `build/gds/ilfd_bank.gds` from their scripts in `layout/` (GDS is never committed), `make extracted` writes Magic's netlist of each with its parallel fingers merged (`layout/netlist/merge_fingers.py`), which both configurations simulate, `make well-tie` checks that the bank's isolated p-well ring is on vdd, which LVS cannot see, and `make layout-plots` renders the layout pictures in `doc/plots/`. `make ilfd-check` runs the divider bench and then 1 us watches at its least-margin point at slow and at slow and -40 C, (outside CI). `make loop-full` runs the whole transistor loop from preset at the three corners (about two CPU-hours a corner, outside CI). `make model-params` renews `model/typical.json` from the model bench at typical. `make plots` remakes the tuning-curve, phase-noise and lock-transient plots in `doc/plots/` from fresh runs. `make corners` runs the analog benches at all three corners.
+`make sim BENCH=loop CORNER=typical` runs one bench at one corner while designing. `make gds` builds `build/gds/ilfd_core.gds` and `build/gds/ilfd_bank.gds` from their scripts in `layout/` (GDS is never committed), `make extracted` writes Magic's netlist of each with its parallel fingers merged (`layout/netlist/merge_fingers.py`), which both configurations simulate, `make well-tie` checks that the bank's isolated p-well ring is on vdd, which LVS cannot see, and `make layout-plots` renders the layout pictures in `doc/plots/`. `make ilfd-check` runs the divider bench and then 1 us watches at its least-margin point at slow and at slow and -40 C, (outside CI). `make loop-full` runs the whole transistor loop from preset at the three corners (about two CPU-hours a corner, outside CI). `make flow` runs the kit's stock OpenROAD flow on the logic in a folder outside the project (about 4 minutes, as the `flow` bench does in CI). `make model-params` renews `model/typical.json` from the model bench at typical. `make plots` remakes the tuning-curve, phase-noise and lock-transient plots in `doc/plots/` from fresh runs. `make corners` runs the analog benches at all three corners.
 
 Rudil is signed off by `signoff`, the project's sign-off command, which must be installed and on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 
-Tools: ngspice 45, Icarus Verilog 13, Magic, netgen and KLayout, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, pytest, matplotlib and cocotb (`requirements.txt`), and the Python with the klayout module named by `PYTHON_EXE` (default `/opt/eda/bin/python3`), which runs the layout scripts. `.ci/run` installs make, patch and the Python packages, runs `make test`, builds the layouts (`make gds`) and their merged netlists (`make extracted`), and checks the bank's isolated well (`make well-tie`), runs `signoff run` on each configuration, the two side by side with the second in its own copy of the project, and prints its wall minutes and core-minutes.
+Tools: ngspice 45, Icarus Verilog 13, Magic, netgen and KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts in `FLOW_HOME` (default `/opt/orfs/flow`), the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, pytest, matplotlib and cocotb (`requirements.txt`), and the Python with the klayout module named by `PYTHON_EXE` (default `/opt/eda/bin/python3`), which runs the layout scripts. `.ci/run` installs make, patch and the Python packages, runs `make test`, builds the layouts (`make gds`) and their merged netlists (`make extracted`), and checks the bank's isolated well (`make well-tie`), runs `signoff run` on each configuration, the two side by side with the second in its own copy of the project, and prints its wall minutes and core-minutes.
 
 ## Layout of the project
 
@@ -64,6 +66,7 @@ Tools: ngspice 45, Icarus Verilog 13, Magic, netgen and KLayout, the IHP SG13G2 
 | `bench/` | ngspice decks and command benches, the measurement code they share, and the cocotb logic bench (`logic_tb/`) |
 | `model/` | the edge-by-edge loop model, its parameter loader, the linear response used to size the filter, and `typical.json` |
 | `rtl/` | the SystemVerilog logic, one module a file |
+| `flow/` | the script that runs the kit's stock OpenROAD flow on the logic (`flow/run.py`), its settings, constraints and report reader |
 | `signoff/` | the sign-off configurations (`rudil.toml` of kind models, `ilfd.toml` of kind analog for the drawn divider), the locked limits and the pending list |
 | `tests/` | tests of the measurement code and model with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | block pages, the loop page, the design review, design notes and plots with their generators |
