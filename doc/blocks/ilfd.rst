@@ -235,6 +235,14 @@ slow and -40 C the least-margin point, code 15 at 0.35 V toward the high edge,
 held 0.40% and slipped 0.50% in its watches (4 slips). The rule called all
 three as the watches did.
 
+On the extracted divider (merged netlists, circuits of 92ca703, watches run on
+f3c7402 with ``ILFD_MODE=watch`` at slow) the least-margin point of the
+slow corner, code 0 at 0.85 V toward the low edge, held its 1 us watch at 0.1%
+(wander 0.038 cycle, rule movement 0.0006) and slipped at 0.2% (24 cycles,
+rule movement 0.0155), as the bench's probes had found, and the rule called
+both as the watches did (1262 and 1038 CPU-seconds). The slow and -40 C
+setting was not watched on the extracted divider.
+
 Cost
 ~~~~
 
