@@ -171,6 +171,59 @@ vco_bank, c2c) are schematics; that row is now an open item with this reason.
 The per-bench split of that run was not kept. ci_cost stays an open item with
 these figures, and no divider row is thinned to fit.
 
+The run of 03ab956
+------------------
+
+``.ci/run`` on a fresh clone of 03ab956, the first run with the configurations
+side by side and with the flow bench, printed 203.9 core-minutes in 41 minutes
+on a machine of 8 cores, where two full transistor loop runs (``make
+loop-full``) took two more cores throughout. It ended in SIGNOFF OPEN on both
+configurations: the spec check of ``signoff/rudil.toml`` at 28 of 29 (margin at
+slow open) with the faults check at 4 of 4 in 167 s, and that of
+``signoff/ilfd.toml`` at 2 of 3 (divider_lock_drawn open) with DRC, LVS,
+extraction and the layout fault passed. The benches' own ``cpu_s`` were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Core-minutes
+     - Allocation
+   * - ilfd, five settings
+     - 99.9 (988 to 1789 CPU-seconds a setting, 1789 at slow)
+     - 65
+   * - ilfd drawn, hold test at three corners
+     - 35.9 (686 to 745 CPU-seconds a corner)
+     - 30 with the checks
+   * - loop
+     - 24.1
+     - 30
+   * - model
+     - 10.5
+     - 15
+   * - dcc
+     - 9.5
+     - 15
+   * - vco
+     - 7.6
+     - 9
+   * - pump
+     - 5.3
+     - 8
+   * - flow
+     - 4.3 (257 CPU-seconds)
+     - 10
+   * - logic
+     - 0.4
+     - 1
+
+The divider bench cost less than half of what its development runs of 92ca703
+took (2258 to 3828 CPU-seconds a setting), although it printed the same
+figures, so the same work moves with the machine's load by more than the
+quarter seen between 4a5a995 and 35fa26a. The whole run stands 3.9
+core-minutes over the budget, and on two cores it would need at least 102
+minutes, so ci_cost stays an open item.
+
 Configurations side by side
 ---------------------------
 
@@ -186,5 +239,5 @@ core-minutes are the same work; on a machine with more cores than the benches
 of one configuration keep busy, the wall time falls by up to the drawn
 divider's part. The layout checks and the fault of ``signoff/ilfd.toml``
 (``--only drc,lvs,pex,faults``) passed in a copy while a run of
-``signoff/rudil.toml`` worked in the project; the first whole run side by side
-is the closing CI run of this change.
+``signoff/rudil.toml`` worked in the project, and the run of 03ab956 ran both
+whole side by side, the drawn divider's configuration in 21 minutes and the whole run in 41.

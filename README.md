@@ -13,32 +13,33 @@ Rudil is a 6.0 GHz integer-N clock generator on IHP SG13G2 at 1.2 V for the cloc
 
 ## Results
 
-Every figure below comes from ngspice 45 on the schematic netlists, at the corner named (typical: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 105 C, wcs passives; fast: ff, 1.26 V, -40 C, bcs passives), on the bench named. The divider's rows come from the CI run of commit 301dcf5, which repeated the development runs of its holding bench at de71f88 figure for figure, and every other row from the CI run of commit 7d94037 (`signoff run signoff/rudil.toml` from `.ci/run` on a fresh clone), whose circuits are the same. Rows marked (model) come from the edge-by-edge loop model that the model bench fits to block runs at the same corner. The drawn divider (`ilfd_core`, `ilfd_bank`) passes DRC, LVS and extraction in `signoff/ilfd.toml`, and since commit 92ca703 every bench simulates its extracted netlist; the figures in this table were made before that, on the schematic divider, and the extracted divider's own runs are given in Divide-by-3 injection-locked divider (Tracking with the drawn divider) and CI cost (On the extracted divider). `signoff/pending` lists every row that is not met and every part that is not built.
+Every figure below comes from the CI run of commit 03ab956 (`.ci/run` on a fresh clone with an empty HOME, both configurations), in ngspice 45 at the corner named (typical: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 105 C, wcs passives; fast: ff, 1.26 V, -40 C, bcs passives), on the bench named. Every bench simulates the divider (`ilfd_core`, `ilfd_bank`) as its extracted layout, with Magic's netlist and the parallel fingers merged, and every other block as its schematic; rows marked (extracted divider) are the divider's own. Rows marked (model) come from the edge-by-edge loop model that the model bench fits to block runs at the same corner, and the logic's timing comes from the stock OpenROAD flow on the RTL. `signoff/pending` lists every row that is not met and every part that is not built.
 
 | Specification row | Limit | Figure | Run |
 |---|---|---|---|
-| Lowest VCO frequency | at most 5.85 GHz | 5.549 / 5.335 / 5.758 GHz | `vco`, typical / slow / fast |
-| Highest VCO frequency | at least 6.15 GHz | 6.481 / 6.265 / 6.687 GHz | `vco`, typical / slow / fast |
-| Band overlap | at least 25% of a step | 53.5 / 48.0 / 54.6% | `vco`, typical / slow / fast |
-| Divide-by-3 locked, bands (held at 0.35, 0.6 and 0.85 V) | 16 | 16 at every corner and both crossings | `ilfd`, typical / slow / fast, slow at -40 C, fast at 105 C and 1.14 V |
-| Divider lock margin, detuning held toward the nearer edge (project row) | at least 0.5% | 0.5 / 0.5 / 0.5%, 0.40% at slow and -40 C (unmet, 0.50% slipped), 0.5% at fast, 105 C and 1.14 V | `ilfd`, the same five runs; 0.5 means every probe held the row's 0.5% and no larger detuning was tried |
-| Static phase error, pump code 1 | at most 40 ps | 6.6 / 10.9 / 4.6 ps | `pump`, typical / slow / fast |
-| Static phase error, 10 mismatch samples | at most 40 ps | -2.2 to +23.5 ps | `pump`, typical |
-| Reference spur | at most -42 dBc | -73.3 / -73.0 / -70.7 dBc | `pump`, typical / slow / fast |
+| Lowest VCO frequency | at most 5.85 GHz | 5.563 / 5.382 / 5.731 GHz | `vco`, typical / slow / fast |
+| Highest VCO frequency | at least 6.15 GHz | 6.439 / 6.277 / 6.581 GHz | `vco`, typical / slow / fast |
+| Band overlap | at least 25% of a step | 66.3 / 61.8 / 69.5% | `vco`, typical / slow / fast |
+| Divide-by-3 locked, bands (held at 0.35, 0.6 and 0.85 V, extracted divider) | 16 | 16 at every corner and both crossings | `ilfd`, typical / slow / fast, slow at -40 C, fast at 105 C and 1.14 V |
+| Divider lock margin, detuning held toward the nearer edge (project row, extracted divider) | at least 0.5% | 0.5 / 0.1 (unmet, 0.2% slipped at code 0, 0.85 V) / 0.5%, 0.5% at slow and -40 C, 0.5% at fast, 105 C and 1.14 V | `ilfd`, the same five runs; 0.5 means every probe held the row's 0.5% and no larger detuning was tried |
+| Drawn divider locked, bands (extracted divider) | 16 | 16 at typical, slow and fast, open because the VCO, bias and buffer are not drawn | `ilfd` hold test in `signoff/ilfd.toml` |
+| Static phase error, pump code 1 | at most 40 ps | 6.5 / 10.8 / 4.5 ps | `pump`, typical / slow / fast |
+| Static phase error, 10 mismatch samples | at most 40 ps | 0.07 to 23.5 ps in magnitude | `pump`, typical |
+| Reference spur | at most -42 dBc | -73.5 / -73.1 / -71.0 dBc | `pump`, typical / slow / fast |
 | Duty after trim, 10 samples a corner | 48.5 to 51.5% | 49.50 to 50.13% | `dcc`, typical, slow and fast |
-| Loop bandwidth (model) | 3 to 6 MHz | 3.89 to 5.60 / 3.93 to 5.88 / 3.71 to 4.43 MHz | `model`, typical / slow / fast |
-| Peaking (model) | at most 1.5 dB | 0.91 / 0.79 / 1.10 dB | `model`, typical / slow / fast |
-| Integrated jitter, 10 kHz to 100 MHz (model estimate) | at most 1.5 ps | 0.50 / 0.46 / 0.58 ps | `model`, typical / slow / fast |
-| Lock time from reset release (model and RTL) | at most 15 us | 8.25 / 8.25 / 8.24 us | `model`, typical / slow / fast |
+| Loop bandwidth (model) | 3 to 6 MHz | 5.46 / 5.71 / 3.90 MHz | `model`, typical / slow / fast |
+| Peaking (model) | at most 1.5 dB | 0.89 / 0.78 / 1.07 dB | `model`, typical / slow / fast |
+| Integrated jitter, 10 kHz to 100 MHz (model estimate) | at most 1.5 ps | 0.50 / 0.49 / 0.59 ps | `model`, typical / slow / fast |
+| Lock time from reset release (model and RTL) | at most 15 us | 8.24 / 8.24 / 8.23 us | `model`, typical / slow / fast |
 | Closed loop locks on transistors (two-run method) | locked | 1 / 1 / 1 | `loop`, typical / slow / fast (settling run with a behavioural oscillator, then ten cycles of the whole transistor deck) |
-| Model against the settling run | at most 20% | 2.8 / 13.3 / 7.4% | `loop`, typical / slow / fast |
-| Power in lock | at most 36 mW | 15.1 mW | `loop`, typical (ten transistor cycles) |
+| Model against the settling run | at most 20% | 7.4 / 17.3 / 5.2% | `loop`, typical / slow / fast |
+| Power in lock | at most 36 mW | 14.5 mW | `loop`, typical (ten transistor cycles) |
 | Window comparator polarity (project row) | 0 wrong readings | 0 / 0 / 0 | `window`, typical / slow / fast |
 | Logic bench | no failure | 0 failures in 17 cases, 0 unknown output bits | `logic` |
-| Logic setup and hold slack, worst of slow and fast, 5% derate | at least 0 ns | +4.536 / +0.189 ns | `flow`, stock OpenROAD flow on the RTL, commit ee2afb7 |
-| Logic routing and antenna violations | 0 | 0 | `flow`, commit ee2afb7 |
+| Logic setup and hold slack, worst of slow and fast, 5% derate | at least 0 ns | +4.536 / +0.189 ns | `flow`, stock OpenROAD flow on the RTL |
+| Logic routing and antenna violations | 0 | 0 | `flow` |
 
-The divider's lock is decided by holding: the VCO drives the divider through all 48 points, and the points nearest each edge are detuned by a bench capacitor on one tank (Divide-by-3 injection-locked divider, Bench). The hold rule agreed with 1 us watches at slow and at slow and -40 C. At slow, code 0 at 0.6 V held 0.5% and slipped at 0.6% in its watch (schematic, watches on de71f88).
+The divider's lock is decided by holding: the VCO drives the divider through all 48 points, and the points nearest each edge are detuned by a bench capacitor on one tank (Divide-by-3 injection-locked divider, Bench). The hold rule agreed with 1 us watches at slow and at slow and -40 C on the schematic (de71f88), and with both watches of the slow corner's least-margin point on the extracted divider (held at 0.1%, slipped at 0.2%, f3c7402).
 
 The pages in `doc/` are VCO; Divide-by-3 injection-locked divider; Bias, charge pump, loop filter and window comparators; Dividers and detector; Duty-cycle corrector and duty comparator; Closed loop; Loop model; Random jitter estimate; Control logic; Crossed corners; Held-code drift; CI cost; Design review; and Design notes.
 
@@ -51,7 +52,7 @@ Two commands do all the set-up and work. Both need the tools listed below on the
 | `make signoff` | installs the Python requirements, builds the layouts and checks the well tie, runs `signoff run` on every configuration in `signoff/` and prints the open items |
 | `make test` | installs the Python requirements and runs the project's own tests (measurement code, model, well tie check, wire estimates) |
 
-`make sim BENCH=loop CORNER=typical` runs one bench at one corner while designing. `make gds` builds `build/gds/ilfd_core.gds` and `build/gds/ilfd_bank.gds` from their scripts in `layout/` (GDS is never committed), `make extracted` writes Magic's netlist of each with its parallel fingers merged (`layout/netlist/merge_fingers.py`), which both configurations simulate, `make well-tie` checks that the bank's isolated p-well ring is on vdd, which LVS cannot see, and `make layout-plots` renders the layout pictures in `doc/plots/`. `make ilfd-check` runs the divider bench and then 1 us watches at its least-margin point at slow and at slow and -40 C, (outside CI). `make loop-full` runs the whole transistor loop from preset at the three corners (about two CPU-hours a corner, outside CI). `make flow` runs the kit's stock OpenROAD flow on the logic in a folder outside the project (about 4 minutes, as the `flow` bench does in CI). `make model-params` renews `model/typical.json` from the model bench at typical. `make plots` remakes the tuning-curve, phase-noise and lock-transient plots in `doc/plots/` from fresh runs. `make corners` runs the analog benches at all three corners.
+`make sim BENCH=loop CORNER=typical` runs one bench at one corner while designing. `make gds` builds `build/gds/ilfd_core.gds` and `build/gds/ilfd_bank.gds` from their scripts in `layout/` (GDS is never committed), `make extracted` writes Magic's netlist of each with its parallel fingers merged (`layout/netlist/merge_fingers.py`), which both configurations simulate, `make well-tie` checks that the bank's isolated p-well ring is on vdd, which LVS cannot see, and `make layout-plots` renders the layout pictures in `doc/plots/`. `make ilfd-check` runs the divider bench and then 1 us watches at its least-margin point at slow and at slow and -40 C, (outside CI). `make loop-full` runs the whole transistor loop from preset at the three corners (about 1.5 CPU-hours a corner, outside CI). `make flow` runs the kit's stock OpenROAD flow on the logic in a folder outside the project (about 4 minutes, as the `flow` bench does in CI). `make model-params` renews `model/typical.json` from the model bench at typical. `make plots` remakes the tuning-curve, phase-noise and lock-transient plots in `doc/plots/` from fresh runs. `make corners` runs the analog benches at all three corners.
 
 Rudil is signed off by `signoff`, the project's sign-off command, which must be installed and on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 
