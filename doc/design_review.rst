@@ -161,12 +161,12 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The vco bench loads the VCO with a capacitor in place of the running divider. In the whole deck the VCO ran 0.24% faster at slow than the curves that placed the model's band, and the comparison with the full run gave 90.5% at slow and 57.4% at fast.
      - model agreement against the transistors fails
      - The model's tuning comes from the VCO driving its running divider, and the full run is also compared on a reference phase step after lock.
-     - ``make loop-full`` compares the model on a reference step in lock (9.7% at slow on da40c89 with the model of e762314). The tuning from the VCO driving its running divider was built (e762314) and withdrawn (fc13698), because the loop bench then missed lock at fast by its mean feedback period and cost 57.8 core-minutes (Closed loop). The open item loop_full stays.
+     - ``make loop-full`` compares the model on a reference step in lock (9.7% at slow on da40c89 with the model of e762314). The tuning from the VCO driving its running divider was built (e762314) and withdrawn (fc13698), because the loop bench then missed lock at fast by its mean feedback period and cost 57.8 core-minutes (Closed loop). On the extracted divider the VCO is loaded by the disabled divider core, and ``make loop-full`` on ee19c97 gave 4.9, 11.2 and 4.9% on the step in lock at typical, slow and fast, while from preset the model's band lies 4.5 to 9.9 MHz from the whole deck's (Closed loop, Full transistor runs).
    * - 31
      - The full runs at slow and fast settle with a tail of about 0.4 us and stand at +44 and +10 ps after 0.9 us, so slow is not locked by the rule.
      - lock from preset at slow not shown
      - Find the slow path with the pump's trim and rep saved, the replica servo first, and mend it.
-     - ``make loop-full`` saves the pump's trim and rep. At slow on da40c89 rep stays within about 4 mV of vtune while C1 lags vtune by 74 to 89 mV, so the tail is the filter's own slow pole and not the servo. A C1 of 36 pF was studied in the model only. Not mended, open item loop_full (Closed loop).
+     - ``make loop-full`` saves the pump's trim and rep. At slow on da40c89 rep stays within about 4 mV of vtune while C1 lags vtune by 74 to 89 mV, so the tail is the filter's own slow pole and not the servo. A C1 of 36 pF was studied in the model only. Not mended. On the extracted divider (ee19c97) band 3 at slow starts 24.7 MHz low and the run stands at +39.9 ps after 0.9 us, locked by the rule, with typical +14.6 and fast +1.9 ps (Closed loop, Full transistor runs). The tail still follows the starting error, so slow's lock by 0.1 ps rests on where the band search leaves the VCO.
    * - 32
      - The injection bias is a 2 uA copy of the constant-gm core, which falls to two thirds at -40 C, through a 2 um long diode that tracks the 0.13 um injection devices poorly, so one fixed trim cannot centre both slow corners.
      - margin short at slow

@@ -284,7 +284,7 @@ writes them half a period before each comparison to ``servo.csv`` beside
 saved, that the look-back window holds the rises it needs and that the step in lock
 moves the reference by the step.
 
-.. list-table:: Full transistor runs of commit 95a1003 (whole deck, schematic, before the step in lock)
+.. list-table:: Full transistor runs of commit ee19c97 (whole deck, extracted divider)
    :header-rows: 1
 
    * - Figure
@@ -293,60 +293,72 @@ moves the reference by the step.
      - Fast
    * - locked
      - 1
-     - 0
+     - 1
      - 1
    * - band_code, preset_error_mhz
-     - 6, +3.2
-     - 3, -28.2
-     - 10, -15.5
+     - 6, -11.3
+     - 3, -24.7
+     - 9, -0.3
    * - static_error_ps (last 20 before 0.9 us)
-     - +2.9
-     - +44.1
-     - +9.6
+     - +14.6
+     - +39.9
+     - +1.9
    * - peak_error_ps
-     - 195.4
-     - 314.6
-     - 226.0
+     - 214.9
+     - 292.4
+     - 197.2
    * - vtune_start_v, vtune_end_v
-     - 0.603, 0.594
-     - 0.573, 0.711
-     - 0.636, 0.723
+     - 0.603, 0.659
+     - 0.573, 0.693
+     - 0.635, 0.637
    * - power_mw
-     - 15.23
-     - 10.81
-     - 22.27
+     - 14.68
+     - 10.58
+     - 20.63
    * - model_error_pct, from preset
-     - 7.5
-     - 90.5
-     - 57.4
+     - 21.3
+     - 18.6
+     - 40.3
+   * - step_model_error_pct, step in lock
+     - 4.9
+     - 11.2
+     - 4.9
+   * - step_end_error_ps (40 comparisons after the step)
+     - -28.1
+     - -51.7
+     - -21.2
+   * - CPU-minutes
+     - 69.2
+     - 86.7
+     - 95.3
 
-The runs were made with ``make loop-full CORNERS=typical,slow,fast JOBS=3``, and
-their model comparison was repeated afterwards from their saved phase errors with the
-servo in the model and the VCO table of that commit, loaded by 66 fF a side. Every
-feedback cycle held 30 VCO cycles and every divider cycle 3. At typical the error
-undershot to -45 ps about 0.12 us after closing and settled near +3 ps. At slow and
-fast the band search leaves the VCO 28 and 15.5 MHz below 6.0 GHz, and the error
-first grows while vtune pulls in and then falls on the slow tail (Design) without
-crossing zero.
+The runs were made with ``make loop-full`` (slow and fast; its typical run was
+stopped to keep the machine's cores for CI) and ``signoff sim`` of the same
+bench at typical alone, on the circuits of 92ca703 with the servo train of fa46038.
+Every feedback cycle held 30 VCO cycles and every divider cycle 3. At slow the
+band search leaves the VCO 24.7 MHz below 6.0 GHz, the error grows to +292 ps
+while vtune pulls in from 0.573 V and then falls on the slow tail, and it stands
+at +39.9 ps after 0.9 us, within the lock rule by 0.1 ps. At fast band 9 lies
+0.3 MHz below 6.0 GHz and the error crosses zero 0.09 us after closing and
+settles near +2 ps. At typical band 6 lies 11.3 MHz below and the error stands
+at +14.6 ps after 0.9 us. Every corner is locked by the rule at 0.9 us. On the
+step in lock the model stays within 4.9, 11.2 and 4.9% of the runs at typical,
+slow and fast. From preset it differs by 21.3, 18.6 and 40.3%, because its
+tuning table, surveyed with the divider's core disabled as the VCO's load, puts
+the band at the preset level 4.5 MHz below, 5.0 MHz above and 9.9 MHz below the
+whole deck (band 9 at fast at 5.9898 against 5.9997 GHz), so the model pulls in
+from another frequency error (Design notes, Survey under the running divider).
 
-The run at slow on da40c89 has the circuits of 95a1003 and steps the reference in
-lock. Before the step it repeats the slow figures above but for the model comparison,
-so it is not locked by the rule, with +44.1 ps after 0.9 us and a spread of 8.0 ps
-over the last 20 comparisons. In the step the error, taken from the mean of the 20
-comparisons before it, falls from +195 ps to a least of -70 ps 28 comparisons later
-and returns to -26 ps after 40. Against the model of the loop bench at slow on
-e762314, applied to its saved phase errors by the bench's own ``model_error`` and
-``step_error``, it differs by 23.5% of the step from preset and by 9.7% on the step
-in lock. The bench itself, with the model of da40c89, printed 18.7% and 14.3%. Both
-models carry the survey under the running divider (Design notes, Survey under the
-running divider), and the largest difference from preset lies in the pull-in, where
-the run peaks at +315 ps. The saved nodes show the servo settled (Design notes, Slow
-tail at slow).
+The earlier runs of 95a1003 (schematic divider, VCO loaded by 66 fF) were locked
+at typical and fast with +2.9 and +9.6 ps and not at slow with +44.1 ps, and the
+run at slow on da40c89 repeated +44.1 ps with the step in lock. Those figures
+belong to circuits that are no longer the design.
 
 .. figure:: plots/lock.png
 
-   Phase error of the full transistor runs after the release of preset (loop_full
-   bench, typical, slow and fast, schematic, commit 95a1003), drawn by
+   Phase error of the full transistor runs after the release of preset and the
+   step in lock (loop_full bench, typical, slow and fast, extracted divider,
+   commit ee19c97), drawn by
    ``doc/plots/plot_lock.py`` from their ``phase_error.csv``.
 
 Bench cost
@@ -442,7 +454,9 @@ band 3, stands at +50 ps after 0.9 us, and with its servo at +45 ps (parameters 
 loop bench at slow on 9bb6605). The tail is therefore the loop's own slow pole near
 the filter's zero (Design), and the servo is not a slow path. Its size follows the
 starting frequency error, which the band search leaves at up to half a band step,
-34 MHz at slow (all schematic).
+34 MHz at slow (all schematic). On the extracted divider the slow corner's band 3
+starts 24.7 MHz low and the full run on ee19c97 stands at +39.9 ps after 0.9 us,
+within the lock rule by 0.1 ps (Full transistor runs).
 
 A C1 of 36 pF in place of 45 pF was studied in the model only, with the same
 parameters. It brings the mean of the last 20 comparisons after 0.9 us at slow from

@@ -22,7 +22,7 @@ def main(sources, target):
         axes.plot(time_us, error_ps, marker=".", markersize=2, linewidth=0.8, label=Path(source).parent.name)
     axes.set_xlabel("time from the first comparison (us)")
     axes.set_ylabel("phase error (ps)")
-    axes.set_title("full transistor loop, 200 ps step from preset (schematic)", fontsize=9)
+    axes.set_title("full transistor loop, 200 ps steps from preset and in lock (extracted divider)", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
