@@ -27,10 +27,6 @@ xsrcc2c nbias_c2c pgate vdd vdd sg13_lv_pmos w=2u l=1u m=5 ; 5 x 10 uA
 xdioc2c nbias_c2c nbias_c2c vss vss sg13_lv_nmos w=2u l=0.5u ; interface device
 xoffc2c nbias_c2c enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
 
-* injection gate bias
-xsrcinj vinj pgate vdd vdd sg13_lv_pmos w=0.8u l=2u ; about 2 uA
-xdioinj vinj vinj vss vss sg13_lv_nmos w=0.55u l=2u ; 0.45 V at 2 uA, tracks threshold
-xoffinj vinj enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
 
 * pump reference, vdd/4 over rppd
 * The pump current follows vdd/R(rppd) rather than the core so that
@@ -60,4 +56,21 @@ xoffvco nbias_vco enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
 xsrcilfd nbias_ilfd amp vdd vdd sg13_lv_pmos w=8u l=1u ; twice xdrive
 xdioilfd nbias_ilfd nbias_ilfd vss vss sg13_lv_nmos w=2u l=0.5u ; interface device
 xoffilfd nbias_ilfd enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
+
+* injection gate bias, a replica of one injection finger
+* The follower lifts the replica's drain toward the pair's drains at vdd, so that
+* drain-induced barrier lowering does not part the two. The drop across xshiftinj
+* takes 0.2 V off the follower's gate-source voltage, which alone would leave the
+* wide mirror no headroom at slow and -40 C.
+xsinkinj pinj nbias_ilfd vss vss sg13_lv_nmos w=1u l=0.5u ; 25 uA, half the divider's 50 uA diode
+xpdioinj pinj pinj vdd vdd sg13_lv_pmos w=80u l=1u ng=8 ; wide, so its copies need under 0.1 V
+xsrcinj lift pinj vdd vdd sg13_lv_pmos w=80u l=1u ng=8 ; 25 uA, the pair's 1.0 mA a side over 40 fingers
+xreplica lift vinj vss vss sg13_lv_nmos w=2u l=0.13u ; one injection finger as drawn
+xfollow vdd lift shift vss sg13_lv_nmos w=8u l=0.13u ng=4 ; 5 uA, weak inversion
+xpullinj vinj pinj vdd vdd sg13_lv_pmos w=32u l=1u ng=4 ; 10 uA through xshiftinj
+xshiftinj vinj shift vss rppd w=0.5u l=38.5u ; 20 kohm, 0.2 V at 10 uA, following vdd with the reference
+xdropinj shift nbias_ilfd vss vss sg13_lv_nmos w=0.6u l=0.5u ; 15 uA, the pull-up's and the follower's
+xcaplift lift vss cap_cmim w=14u l=14u ; 294 fF, the loop's dominant pole
+xoffinj vinj enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
+xofflift lift enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch, so the follower is off too
 .ends bias

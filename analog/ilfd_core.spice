@@ -25,6 +25,16 @@ xcouplen inn gaten cap_cmim w=16u l=16u ; 384 fF, about six times the injection 
 xbiasp gatep vinj vss rppd w=0.5u l=10u ; 5 kohm, corner near 80 mhz with the coupler
 xbiasn gaten vinj vss rppd w=0.5u l=10u ; 5 kohm, corner near 80 mhz with the coupler
 
+* dummy couplers into a copy of the injection gates
+* The VCO tank sees the injection gates at vinj through the couplers, so this tank
+* carries the same load. The copy's drain and source sit on vss, so it draws no current.
+xdcouplep outp dgatep cap_cmim w=16u l=16u ; the coupler's size
+xdcouplen outn dgaten cap_cmim w=16u l=16u ; the coupler's size
+xdbiasp dgatep vinj vss rppd w=0.5u l=10u ; as the gate bias
+xdbiasn dgaten vinj vss rppd w=0.5u l=10u ; as the gate bias
+xdgatep vss dgatep vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; the injection pair's size
+xdgaten vss dgaten vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; the injection pair's size
+
 * injection pair
 xinjectp outp gatep vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; wide and short for drain mixing, 0.37 mA a side near threshold, 2u fingers since wider ones carry more there
 xinjectn outn gaten vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; wide and short for drain mixing, 0.37 mA a side near threshold, 2u fingers since wider ones carry more there

@@ -29,6 +29,12 @@ xsw3 tail band3 seg3 vss sg13_lv_nmos w=12u l=0.13u ; under 20 mV at 800 uA
 xdummyp outp vss vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; the divider's injection pair, so both tanks carry its drain capacitance
 xdummyn outn vss vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; the divider's injection pair, so both tanks carry its drain capacitance
 
+* buffer input copy
+* The divider tank carries the CML-to-CMOS buffer's input, 5.6 to 11.7 fF a side over the
+* settings (AC at 2 GHz, schematic), so this tank carries its typical value.
+xbufferp outp vss cap_cmim w=2.3u l=2.3u ; 7.9 fF, the buffer's input at typical
+xbuffern outn vss cap_cmim w=2.3u l=2.3u ; 7.9 fF, the buffer's input at typical
+
 * wire estimates
 * The tank wiring of the drawn ilfd_core, written by bench/wire_estimate.py core. Its
 * cross-coupled pair and injection pair stand for this pair and the dummy pair, whose
