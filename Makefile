@@ -6,7 +6,7 @@ CORNER ?= typical
 CORNERS ?= typical,slow,fast
 JOBS ?= 1
 
-.PHONY: all requirements test gds well-tie extracted layout-plots wire-estimates signoff sim plots corners loop-full ilfd-check ilfd-check-slow ilfd-check-cold model-params flow clean
+.PHONY: all requirements test gds well-tie extracted layout-plots wire-estimates signoff sim plots corners loop-full ilfd-check ilfd-check-slow ilfd-check-cold ilfd-budget ilfd-step model-params flow clean
 
 all: test
 
@@ -67,6 +67,25 @@ ilfd-check-slow:
 
 ilfd-check-cold:
 	ILFD_MODE=check signoff sim signoff/rudil.toml ilfd --corner slow --at temp=-40 --at vdd=1.14 --out build/signoff/ilfd_check_cold
+
+# detuning held toward each edge at codes 0, 8 and 15 and the three voltages,
+# at the three corners and the two crossings, outside CI
+BUDGET_SETTINGS := typical slow fast slow:-40:1.14 fast:105:1.14
+
+ilfd-budget:
+	@for setting in $(BUDGET_SETTINGS); do \
+		set -- $$(echo $$setting | tr ':' ' '); \
+		at=$${2:+--at temp=$$2 --at vdd=$$3}; \
+		ILFD_MODE=budget ILFD_CODES="0 8 15" signoff sim signoff/rudil.toml ilfd --corner $$1 $$at \
+			--out build/signoff/ilfd_budget/$$(echo $$setting | tr ':.' '__') > build/ilfd_budget_$$(echo $$setting | tr ':.' '__').log 2>&1 & \
+	done; wait; tail -n 3 build/ilfd_budget_*.log
+
+# a 50 mV supply step down and up at the slow corner's least-margin point, outside CI
+STEP_POINT ?= 0:0.85
+
+ilfd-step:
+	ILFD_MODE=step ILFD_STEP=$(STEP_POINT):-50 signoff sim signoff/rudil.toml ilfd --corner slow --out build/signoff/ilfd_step_down
+	ILFD_MODE=step ILFD_STEP=$(STEP_POINT):50 signoff sim signoff/rudil.toml ilfd --corner slow --out build/signoff/ilfd_step_up
 
 # loop model parameters at typical for the logic bench
 model-params:

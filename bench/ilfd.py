@@ -46,7 +46,16 @@ DETUNINGS_UP = ()
 # watches of make ilfd-check
 WATCH = 1e-6
 
-LOCKED_VECTORS = ["v(vco_p)", "v(vco_n)", "v(ilfd_p)", "v(ilfd_n)", "v(load_out)"]
+# budget probes of make ilfd-budget, toward both edges from the operating point
+BUDGET_FIRST = 0.01
+BUDGET_DOWN = (0.0075, 0.005, 0.0025)
+BUDGET_UP = (0.015,)
+
+# supply step of make ilfd-step
+STEP_EDGE = 1e-9
+STEP_HOLD = 200e-9
+
+LOCKED_VECTORS = ["v(vco_p)", "v(vco_n)", "v(ilfd_p)", "v(ilfd_n)", "v(load_out)", "i(vdivider)"]
 
 
 def coil(part):
@@ -84,13 +93,13 @@ def pwl(segments, value):
     return " ".join(f"{t:.6g} {v:.5g}" for t, v in points), time + segments[-1][0]
 
 
-def supply_lines(env, segments):
+def supply_lines(env, segments, supply=None):
     """Supply, enable, bias and the band and vtune sources stepped by segments
-    of (length, code, vtune, ...)."""
+    of (length, code, vtune, ...). supply, if given, is the supply's PWL text."""
     vdd = float(env["SIGNOFF_VDD"])
     lines = [f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"']
     lines += [f'.include "{ROOT / part}"' for part in PARENTS]
-    lines += ["", f"vsupply vdd 0 {vdd}", f"venable en 0 {vdd}"]
+    lines += ["", f"vsupply vdd 0 {vdd}" if supply is None else f"vsupply vdd 0 pwl({supply})", f"venable en 0 {vdd}"]
     for bit in range(4):
         source, _ = pwl(segments, lambda s, bit=bit: vdd if s[1] >> bit & 1 else 0.0)
         lines.append(f"vband{bit} band{bit} 0 pwl({source})")
@@ -242,14 +251,15 @@ def survey(env, tank, step):
     return found, cpu
 
 
-def locked_deck(env, name, segments, probes, step):
+def locked_deck(env, name, segments, probes, step, supply=None):
     """VCO driving the divider on one vtune through segments of (length, code,
     vtune, probe). Each probe is (tank, capacitance) and is switched onto its
     tank during the segments that name it."""
-    lines, stop = supply_lines(env, segments)
+    lines, stop = supply_lines(env, segments, supply)
     lines += [
         "xvco vdd 0 vco_p vco_n vtune band0 band1 band2 band3 nbias_vco en vco",
-        "xdivider vdd 0 vco_p vco_n ilfd_p ilfd_n vtune band0 band1 band2 band3 nbias_ilfd vinj en ilfd",
+        "vdivider vdd vdd_divider 0",
+        "xdivider vdd_divider 0 vco_p vco_n ilfd_p ilfd_n vtune band0 band1 band2 band3 nbias_ilfd vinj en ilfd",
         "* wire estimate between the tanks",
         "cwire_vco_p vco_p 0 15f",
         "cwire_vco_n vco_n 0 15f",
@@ -308,6 +318,7 @@ def judge(record, begin, end):
         "f_vco": lock.frequency(late),
         "swing_vco": lock.peak_swing(vectors["v(vco_p)"][tail] - vectors["v(vco_n)"][tail]),
         "swing_divider": lock.peak_swing(vectors["v(ilfd_p)"][tail] - vectors["v(ilfd_n)"][tail]),
+        "divider_ma": 1e3 * float(np.trapz(vectors["i(vdivider)"][tail], time[tail]) / np.ptp(time[tail])),
         "tau": math.nan,
     }
     inside = divider[(divider >= begin + SKIP) & (divider <= end) & (divider > vco[0]) & (divider < vco[-1])]
@@ -407,11 +418,25 @@ def probe_round(env, number, trials, tanks, step, f_slowest, captures=()):
 
 def margin_test(env, held, tanks, step, f_slowest):
     """Stepped search of the detuning each probed point holds toward its
-    edge. Returns the trials of every probe, keyed by (code, vtune, side),
-    and the CPU seconds."""
-    chosen = probe_points(held)
+    nearer edge. Returns the trials of every probe, keyed by (code, vtune,
+    side), and the CPU seconds."""
+    return stepped_probes(env, probe_points(held), DETUNINGS_DOWN[0], tanks, step, f_slowest,
+                          lambda trials: lock.next_detunings(trials, DETUNINGS_DOWN, DETUNINGS_UP))
+
+
+def budget_test(env, held, tanks, step, f_slowest):
+    """Detuning held toward each edge at every point, each point stepped on
+    its own from BUDGET_FIRST."""
+    chosen = [(*point, side) for point in held for side in (1, -1)]
+    return stepped_probes(env, chosen, BUDGET_FIRST, tanks, step, f_slowest,
+                          lambda trials: lock.ladder_steps(trials, BUDGET_DOWN, BUDGET_UP))
+
+
+def stepped_probes(env, chosen, first, tanks, step, f_slowest, following):
+    """Rounds of probes at the keys chosen, (code, vtune, side), from the
+    detuning first, each round's detunings given by following(trials)."""
     trials = {key: [] for key in chosen}
-    pending = {key: DETUNINGS_DOWN[0] for key in chosen}
+    pending = {key: first for key in chosen}
     repeated = set()
     total, number = 0.0, 0
     while pending:
@@ -437,8 +462,7 @@ def margin_test(env, held, tanks, step, f_slowest):
                 again[key] = detuning
                 continue
             trials[key].append((detuning, probe["held"]))
-        pending = lock.next_detunings({p: t for p, t in trials.items() if t and p not in again},
-                                      DETUNINGS_DOWN, DETUNINGS_UP)
+        pending = following({p: t for p, t in trials.items() if t and p not in again})
         pending.update(again)
     return trials, total
 
@@ -536,6 +560,12 @@ def run(env):
         return
     if sys.argv[1:]:
         raise MeasureError(f"unknown mode {' '.join(sys.argv[1:])}: the only mode is hold")
+    if os.environ.get("ILFD_MODE") == "budget":
+        run_budget(env)
+        return
+    if os.environ.get("ILFD_MODE") == "step":
+        run_step(env)
+        return
     if os.environ.get("ILFD_MODE") == "watch":
         tanks, step, total = survey_all(env)
         total += check(env, tanks, {}, step)
@@ -547,6 +577,63 @@ def run(env):
     if os.environ.get("ILFD_MODE") == "check":
         total += check(env, tanks, trials, step)
     figures["cpu_s"] = total
+    ngspice.print_figures(figures)
+
+
+def run_budget(env):
+    """Survey, hold test and the detuning held toward each edge at every point."""
+    tanks, held, step, f_slowest, total = survey_and_hold(env)
+    if not all(r["held"] for r in held.values()):
+        raise MeasureError("a point does not hold, so it has no budget to probe")
+    trials, cpu = budget_test(env, held, tanks, step, f_slowest)
+    write_table(Path(env["SIGNOFF_DIR"]) / "ilfd.csv", held, tanks, trials)
+    figures = {}
+    for side, edge in ((1, "low"), (-1, "high")):
+        key, largest, slipped = lock.least_held({k: v for k, v in trials.items() if k[2] == side})
+        figures.update({f"budget_{edge}_pct": 100 * largest, f"budget_{edge}_code": key[0],
+                        f"budget_{edge}_vtune_v": key[1],
+                        f"budget_{edge}_slipped_pct": 100 * slipped if slipped is not None else math.nan})
+    reference = held.get((8, 0.6), next(iter(held.values())))
+    figures["divider_power_mw"] = reference["divider_ma"] * float(env["SIGNOFF_VDD"])
+    figures["cpu_s"] = total + cpu
+    ngspice.print_figures(figures)
+
+
+def step_supply(vdd, change, start):
+    """PWL text of a supply stepped by change over STEP_EDGE at start, held for
+    STEP_HOLD and stepped back."""
+    back = start + STEP_EDGE + STEP_HOLD
+    points = [(0, vdd), (start, vdd), (start + STEP_EDGE, vdd + change), (back, vdd + change),
+              (back + STEP_EDGE, vdd)]
+    return " ".join(f"{t:.6g} {v:.5g}" for t, v in points)
+
+
+def run_step(env):
+    """The point ILFD_STEP (code:vtune:millivolts) held nominal, through a step
+    of the supply and after its return: the hold rule before, at the end of the
+    step and after the return, and how far the injection phase came back."""
+    words = os.environ.get("ILFD_STEP", "").split(":")
+    if len(words) != 3:
+        raise MeasureError("ILFD_STEP must be code:vtune:millivolts")
+    point, change = (int(words[0]), float(words[1])), float(words[2]) / 1e3
+    tanks, step, total = survey_all(env)
+    window = rule_window(min(p["f"] for p in tanks["vco"].values()))
+    segments = [(HOLD_START + window, *point, None), (STEP_EDGE + STEP_HOLD, *point, None),
+                (STEP_EDGE + PROBE_SETTLE + window, *point, None)]
+    ends = segment_ends(segments)
+    supply = step_supply(float(env["SIGNOFF_VDD"]), change, ends[0])
+    record, cpu = locked_deck(env, "step", segments, [], step, supply)
+    write_trace(Path(env["SIGNOFF_DIR"]) / "step_trace.csv", record)
+    before, during, after = (judge(record, end - segment[0], end) for segment, end in zip(segments, ends))
+    held = before["held"] and during["held"] and after["held"]
+    figures = {
+        "step_held": int(held),
+        "step_held_during": int(during["held"]),
+        "step_held_after": int(after["held"]),
+        "step_phase_shift_cycles": lock.phase_return(before["phase"], during["phase"]) if held else math.nan,
+        "step_phase_return_cycles": lock.phase_return(before["phase"], after["phase"]) if held else math.nan,
+        "cpu_s": total + cpu,
+    }
     ngspice.print_figures(figures)
 
 

@@ -244,3 +244,37 @@ def next_detunings(trials, down, up):
         if higher:
             return {p: higher[0] for p in trials}
     return {}
+
+
+def ladder_steps(trials, down, up):
+    """Next detuning of each point in a search for the largest it holds,
+    each point on its own.
+
+    A point that has held nothing goes down the ladder down below its least
+    trial, one that has slipped nothing goes up the ladder up above its
+    largest, and a point with both a held and a slipped trial is done, as is
+    one at a ladder's end."""
+    following = {}
+    for point, tried in trials.items():
+        if not tried:
+            raise MeasureError(f"point {point} has no trials")
+        held = [d for d, ok in tried if ok]
+        slipped = [d for d, ok in tried if not ok]
+        if held and slipped:
+            continue
+        if held:
+            higher = [d for d in up if d > max(held)]
+            if higher:
+                following[point] = higher[0]
+        else:
+            lower = [d for d in down if d < min(slipped)]
+            if lower:
+                following[point] = lower[0]
+    return following
+
+
+def phase_return(before, after):
+    """Distance in cycles between two injection phases, across a whole cycle."""
+    if not (math.isfinite(before) and math.isfinite(after)):
+        raise MeasureError("a phase to compare is not finite")
+    return abs((after - before + 0.5) % 1.0 - 0.5)

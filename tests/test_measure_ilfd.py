@@ -378,3 +378,40 @@ def test_a_nominal_point_not_held_again_is_captured_in_the_next_round(monkeypatc
     entries = [[round((s[0] - window) * 1e9, 3) for s in segments[::2]] for segments in seen]
     assert entries[0] == [40.0, 10.0, 10.0]
     assert entries[1] == [40.0, 10.0, 40.0]
+
+
+def test_each_point_climbs_until_it_slips_and_descends_until_it_holds():
+    down, up = (0.0075, 0.005, 0.0025), (0.015, 0.02)
+    trials = {
+        "held": [(0.01, True)],
+        "slipped": [(0.01, False)],
+        "done": [(0.01, True), (0.015, False)],
+        "lower": [(0.01, False), (0.0075, False)],
+        "top": [(0.01, True), (0.015, True), (0.02, True)],
+        "bottom": [(0.01, False), (0.0075, False), (0.005, False), (0.0025, False)],
+    }
+    assert ilfd.ladder_steps(trials, down, up) == {"held": 0.015, "slipped": 0.0075, "lower": 0.005}
+    with pytest.raises(MeasureError):
+        ilfd.ladder_steps({"empty": []}, down, up)
+
+
+def test_phase_return_across_a_cycle_and_either_way():
+    assert ilfd.phase_return(0.10, 0.13) == pytest.approx(0.03)
+    assert ilfd.phase_return(0.13, 0.10) == pytest.approx(0.03)
+    assert ilfd.phase_return(0.99, 0.01) == pytest.approx(0.02)
+    assert ilfd.phase_return(0.2, 0.7) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        ilfd.phase_return(math.nan, 0.1)
+
+
+def test_a_supply_step_goes_down_and_comes_back():
+    import ilfd as bench
+
+    words = [float(w) for w in bench.step_supply(1.14, -0.05, 100e-9).split()]
+    times, levels = words[0::2], words[1::2]
+    assert levels == pytest.approx([1.14, 1.14, 1.09, 1.09, 1.14])
+    assert times[2] - times[1] == pytest.approx(bench.STEP_EDGE)
+    assert times[3] - times[2] == pytest.approx(bench.STEP_HOLD)
+    assert times[1] == pytest.approx(100e-9)
+    upward = [float(w) for w in bench.step_supply(1.14, 0.05, 100e-9).split()][1::2]
+    assert upward[2] == pytest.approx(1.19)
