@@ -102,6 +102,12 @@ class Mos:
             self.rect("Metal2", left, 0, left + 0.29, drain_top if drain_top is not None else top_edge)
             self.cuts("Via1", left, 0.05, left + 0.29, top_edge - 0.05)
 
+    def ground_drains(self, reach=0.9):
+        """Drain strips carried on Metal1 to the tap row, as the sources are."""
+        for strip in range(1, self.fingers + 1, 2):
+            left = strip * self.pitch + 0.005
+            self.rect("Metal1", left, -reach, left + 0.29, 0)
+
     def point(self, x, y):
         return self.x + x, self.y - y if self.flip else self.y + y
 
@@ -153,7 +159,7 @@ TAP = (9.7, 10.5)
 RESISTOR = 11.5
 COUPLER = (14.0, 30.0)
 EDGE = 30.6
-TOP = 99.0
+TOP = 119.5
 TAIL_TAPS = (26.5, 33.52)  # tail rows' shared sources; the inner gate bars touch
 SWITCH = (37.5, 37.85)
 ENABLE = 38.25
@@ -164,6 +170,9 @@ TRIM_Y = 55.0
 COUPLER_Y = 77.5
 RESISTOR_Y = 80.5
 VINJ = (95.5, 96.0)
+# the dummy couplers, bias resistors and gate copy mirror the injection side about the vinj feed
+MIRROR = sum(VINJ) / 2
+DUMMY_FEED = (98.6, 100.3)
 
 
 def side(span, sign):
@@ -185,11 +194,11 @@ stack(-0.3, TAIL_BUS - 0.3, 0.3, TAIL_BUS + 0.3, "Metal1", "Metal5")
 for sign in (-1, 1):
     tap = side(TAP, sign)
     rail = side(VSS_RAIL, sign)
-    pcell("ptap1", db.DTrans(tap[0], 22.0), w="0.8u", l="72u")
+    pcell("ptap1", db.DTrans(tap[0], 22.0), w="0.8u", l="94u")
     rect("Metal5", rail[0], 20.0, rail[1], 22.6)
     stack(rail[0], 21.3, rail[1], 22.5, "Metal1", "Metal5")
-    rect("Metal2", rail[0], 21.3, rail[1], 94.0)
-    cuts("Via1", tap[0] + 0.2, 23.0, tap[1] - 0.2, 93.5)
+    rect("Metal2", rail[0], 21.3, rail[1], 116.0)
+    cuts("Via1", tap[0] + 0.2, 23.0, tap[1] - 0.2, 115.5)
 
 # tail, 48 fingers of 2 um in four rows of 12, drains joined by Metal2 over all rows
 for centre in TAIL_TAPS:
@@ -238,30 +247,75 @@ for sign in (-1, 1):
     stub = side((5.63, OUT_BUS[0]), sign)
     rect("Metal2", stub[0], SHUNT + 0.02, stub[1], SHUNT + 1.98)
 
-# injection pair, two cross-quads of 20 um units (10 fingers of 2 um), each on a shared tap
-for centre in INJECTION_TAPS:
-    tap_row(centre, GAP + 5.4)
-    for sign in (-1, 1):
-        outer, inner = side(OUT_BUS, sign), side(OUT_BUS, -sign)
-        gate_outer, gate_inner = side(GATE_BUS, sign), side(GATE_BUS, -sign)
-        x = GAP if sign > 0 else -GAP - 5.4
-        upper = Mos(x, centre + 0.9, 20, 10, 0.13)
-        lower = Mos(x, centre - 0.9, 20, 10, 0.13, flip=True)
-        # upper unit on its own side
-        strap(upper, OUT_BUS[1] * sign, upper.drains(0.1, 0.45), outer)
-        band = upper.gate_reach(GATE_BUS[1] * sign)
-        cuts("Via1", gate_outer[0], band[0], gate_outer[1], band[1])
-        # lower unit belongs to the other half
-        strap(lower, -OUT_BUS[1] * sign, lower.drains(0.1, 0.45) if sign < 0 else lower.drains(1.05, 1.4), inner)
-        strap(lower, -GATE_BUS[1] * sign, lower.gate(1.1, 1.6) if sign < 0 else lower.gate(0.3, 0.8), gate_inner)
+def mirrored(dummy):
+    """The y map of the injection side, or of its dummy copy above the vinj feed."""
+    return (lambda y: 2 * MIRROR - y) if dummy else (lambda y: y)
+
+
+def placed(dummy, x, y):
+    return db.DTrans(db.DTrans.M0 if dummy else db.DTrans.R0, db.DVector(x, mirrored(dummy)(y)))
+
+
+def injection_quads(dummy):
+    """Two cross-quads of 20 um units (10 fingers of 2 um), each on a shared tap.
+    The dummy copy has its drains on the taps and no drain straps."""
+    at = mirrored(dummy)
+    for centre in INJECTION_TAPS:
+        tap_row(at(centre), GAP + 5.4)
+        for sign in (-1, 1):
+            outer, inner = side(OUT_BUS, sign), side(OUT_BUS, -sign)
+            gate_outer, gate_inner = side(GATE_BUS, sign), side(GATE_BUS, -sign)
+            x = GAP if sign > 0 else -GAP - 5.4
+            # the unit above the tap is on its own side, the one below belongs to the other half
+            own = Mos(x, at(centre + 0.9), 20, 10, 0.13, flip=dummy)
+            across = Mos(x, at(centre - 0.9), 20, 10, 0.13, flip=not dummy)
+            if dummy:
+                own.ground_drains()
+                across.ground_drains()
+            else:
+                strap(own, OUT_BUS[1] * sign, own.drains(0.1, 0.45), outer)
+                strap(across, -OUT_BUS[1] * sign, across.drains(0.1, 0.45) if sign < 0 else across.drains(1.05, 1.4), inner)
+            band = own.gate_reach(GATE_BUS[1] * sign)
+            cuts("Via1", gate_outer[0], band[0], gate_outer[1], band[1])
+            strap(across, -GATE_BUS[1] * sign, across.gate(1.1, 1.6) if sign < 0 else across.gate(0.3, 0.8), gate_inner)
+
+
+def coupler_side(sign, dummy):
+    """Gate bus, coupler and bias resistor of one half. The coupler's bottom plate
+    and the resistor meet the gate bus on Metal3."""
+    at = mirrored(dummy)
+    gate_bus = side(GATE_BUS, sign)
+    rect("Metal2", gate_bus[0], at(INJECTION_TAPS[0] - 4.5), gate_bus[1], at(INJECTION_TAPS[1] + 4.5))
+
+    left = -COUPLER[1] if sign < 0 else COUPLER[0]
+    pcell("cmim", placed(dummy, left, COUPLER_Y), w="16u", l="16u")
+    feed = (at(RESISTOR_Y - 0.48), at(RESISTOR_Y - 0.08))
+    pad = (at(RESISTOR_Y - 0.7), at(RESISTOR_Y + 0.1))
+    tab = side((COUPLER[0] + 0.4, COUPLER[0] - 1.6), sign)
+    rect("Metal5", tab[0], pad[0], tab[1], pad[1])
+    landing = side((COUPLER[0] - 1.1, COUPLER[0] - 1.6), sign)
+    stack(landing[0], pad[0], landing[1], pad[1], "Metal3", "Metal5")
+    wire = side((COUPLER[0] - 0.4, GATE_BUS[0]), sign)
+    rect("Metal3", wire[0], feed[0], wire[1], feed[1])
+    cuts("Via2", gate_bus[0], feed[0], gate_bus[1], feed[1])
+
+    body = side((RESISTOR, RESISTOR + 0.5), sign)
+    pcell("rppd", placed(dummy, body[0], RESISTOR_Y), w="0.5u", l="10u", b="0")
+    stack(body[0] - 0.1, feed[0], body[1] + 0.1, feed[1], "Metal2", "Metal3")
+    cuts("Via1", body[0] + 0.02, at(RESISTOR_Y - 0.43), body[1] - 0.02, at(RESISTOR_Y - 0.13))
+    rect("Metal2", body[0] + 0.1, at(RESISTOR_Y + 10.13), body[1] - 0.1, at(VINJ[1]))
+    cuts("Via1", body[0] + 0.1, at(RESISTOR_Y + 10.13), body[1] - 0.1, at(RESISTOR_Y + 10.43))
+    return left
+
+
+injection_quads(False)
+injection_quads(True)
 
 # tank, gate and vinj wiring of each half
 for sign, tank, coupler_port in ((-1, "outp", "inp"), (1, "outn", "inn")):
     bus = side(OUT_BUS, sign)
-    rect("Metal2", bus[0], TAIL_BUS - 10.5, bus[1], INJECTION_TAPS[1] + 2.0)
-    gate_bus = side(GATE_BUS, sign)
-    rect("Metal2", gate_bus[0], INJECTION_TAPS[0] - 4.5, gate_bus[1], INJECTION_TAPS[1] + 4.5)
     rail = side(VSS_RAIL, sign)
+    rect("Metal2", bus[0], TAIL_BUS - 10.5, bus[1], DUMMY_FEED[1])
 
     # trim capacitor at the edge; its top plate is the coil point
     left = -EDGE + 0.6 if sign < 0 else EDGE - 0.6 - TRIM
@@ -277,25 +331,26 @@ for sign, tank, coupler_port in ((-1, "outp", "inp"), (1, "outn", "inn")):
     rect("Metal5", plate[0], TRIM_Y - 0.6, plate[1], TRIM_Y + 0.4)
     stack(rail[0], TRIM_Y - 0.6, rail[1], TRIM_Y + 0.4, "Metal2", "Metal5")
 
-    # injection coupler; its bottom plate and bias resistor meet the gate bus on Metal3
-    left = -COUPLER[1] if sign < 0 else COUPLER[0]
-    pcell("cmim", db.DTrans(left, COUPLER_Y), w="16u", l="16u")
+    # injection coupler, its top plate the input port
+    left = coupler_side(sign, False)
     label("TopMetal1", coupler_port, left + 6.0, COUPLER_Y + 6.0, left + 10.0, COUPLER_Y + 10.0)
-    feed = (RESISTOR_Y - 0.48, RESISTOR_Y - 0.08)
-    tab = side((COUPLER[0] + 0.4, COUPLER[0] - 1.6), sign)
-    rect("Metal5", tab[0], feed[0] - 0.22, tab[1], feed[1] + 0.18)
-    landing = side((COUPLER[0] - 1.1, COUPLER[0] - 1.6), sign)
-    stack(landing[0], feed[0] - 0.22, landing[1], feed[1] + 0.18, "Metal3", "Metal5")
-    wire = side((COUPLER[0] - 0.4, GATE_BUS[0]), sign)
-    rect("Metal3", wire[0], feed[0], wire[1], feed[1])
-    cuts("Via2", gate_bus[0], feed[0], gate_bus[1], feed[1])
 
+    # dummy coupler, its top plate on the end of the tank bus
+    left = coupler_side(sign, True)
+    inside = left + 16.0 - 0.6 if sign < 0 else left + 0.6
+    rect("TopMetal1", inside, DUMMY_FEED[0], sign * (OUT_BUS[0] - 0.32), DUMMY_FEED[1])
+    stack(bus[0], DUMMY_FEED[0], bus[1], DUMMY_FEED[1], "Metal2", "Metal5")
+    cuts("TopVia1", bus[0] - 0.32, DUMMY_FEED[0], bus[1] + 0.32, DUMMY_FEED[1])
+
+    # Metal2 on vss in place of the tank bus beside the dummy gate bus, so that
+    # the dummy gates see the neighbours of the injection gates
+    at = mirrored(True)
+    rect("Metal2", bus[0], DUMMY_FEED[1] + 0.3, bus[1], at(INJECTION_TAPS[0] - 4.5))
+    for centre in INJECTION_TAPS:
+        cuts("Via1", bus[0], at(centre - 0.31), bus[1], at(centre + 0.31))
+
+    # both resistors' vinj ends
     body = side((RESISTOR, RESISTOR + 0.5), sign)
-    pcell("rppd", db.DTrans(body[0], RESISTOR_Y), w="0.5u", l="10u", b="0")
-    stack(body[0] - 0.1, feed[0], body[1] + 0.1, feed[1], "Metal2", "Metal3")
-    cuts("Via1", body[0] + 0.02, RESISTOR_Y - 0.43, body[1] - 0.02, RESISTOR_Y - 0.13)
-    rect("Metal2", body[0] + 0.1, RESISTOR_Y + 10.13, body[1] - 0.1, VINJ[1])
-    cuts("Via1", body[0] + 0.1, RESISTOR_Y + 10.13, body[1] - 0.1, RESISTOR_Y + 10.43)
     cuts("Via2", body[0] + 0.1, VINJ[0], body[1] - 0.1, VINJ[1])
 
 # gate bias feed and the ports on the axis
