@@ -141,14 +141,14 @@ cwire_plate3n_vdd plate3n vdd 0.66f
 cwire_plate3p_vdd plate3p vdd 0.63f
 cwire_varbias_vdd varbias vdd 1.77f
 cwire_varbias_vtune varbias vtune 0.46f
-cwire_gatean_vss gatean vss 3.23f
-cwire_gateap_vss gateap vss 3.20f
+cwire_gatean_vss gatean vss 3.21f
+cwire_gateap_vss gateap vss 3.19f
 cwire_gatebiasa_vss gatebiasa vss 7.13f
 cwire_gatebiasb_vss gatebiasb vss 7.58f
 cwire_gatebn_vss gatebn vss 2.63f
 cwire_gatebp_vss gatebp vss 2.63f
-cwire_outn_vss outn vss 10.85f
-cwire_outp_vss outp vss 10.76f
+cwire_outn_vss outn vss 10.55f
+cwire_outp_vss outp vss 10.47f
 cwire_plate0n_vss plate0n vss 2.48f
 cwire_plate0p_vss plate0p vss 2.50f
 cwire_plate1n_vss plate1n vss 2.18f

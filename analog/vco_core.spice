@@ -42,7 +42,9 @@ xbuffern outn vss cap_cmim w=2.3u l=2.3u ; 7.9 fF, the buffer's input at typical
 cwire_common_outn common outn 5.61f
 cwire_common_outp common outp 5.56f
 cwire_outn_outp outn outp 5.26f
-cwire_outn_vss outn vss 26.66f
-cwire_outp_vss outp vss 28.01f
+cwire_outn_vdd outn vdd 0.57f
+cwire_outp_vdd outp vdd 0.57f
+cwire_outn_vss outn vss 30.87f
+cwire_outp_vss outp vss 32.22f
 
 .ends vco_core

@@ -18,6 +18,14 @@ CORE_NETS = {"outp", "outn"}
 CORE_RENAME = {"tail": "common", "gatep": "vss", "gaten": "vss", "vinj": "vss", "en": "vss",
                "inp": "vss", "inn": "vss", "switch": "vss", "nbias": "vss"}
 
+# The divider tank's dummy couplers drive a copy of the injection gates. The VCO
+# tank already sees the real couplers and gates through the divider's own core,
+# so every coupling of the copy's nets is left out rather than moved to vss.
+CORE_DROPPED = {"dgatep", "dgaten"}
+
+# nets of vco_core that an estimate may name
+CORE_PORTS = {"outp", "outn", "common", "vss", "vdd"}
+
 
 class EstimateError(Exception):
     pass
@@ -60,6 +68,10 @@ def read_capacitors(path):
     if not pairs:
         raise EstimateError(f"{path}: no capacitors")
     return dict(pairs)
+
+
+def drop(pairs, nets):
+    return {pair: farads for pair, farads in pairs.items() if not set(pair) & nets}
 
 
 def rename(pairs, names):
@@ -122,7 +134,11 @@ def main(arguments=None):
             missing = CORE_NETS - {net for pair in pairs for net in pair}
             if missing:
                 raise EstimateError(f"{options.netlist}: no wiring on {', '.join(sorted(missing))}")
-            capacitors = estimate(rename(pairs, CORE_RENAME), CORE_NETS)
+            capacitors = estimate(rename(drop(pairs, CORE_DROPPED), CORE_RENAME), CORE_NETS)
+            unknown = {net for pair in capacitors for net in pair} - CORE_PORTS
+            if unknown:
+                raise EstimateError(f"{options.netlist}: tank wiring to {', '.join(sorted(unknown))}, "
+                                    "which vco_core lacks")
         else:
             capacitors = estimate(pairs)
     except EstimateError as problem:

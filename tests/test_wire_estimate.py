@@ -33,9 +33,39 @@ def test_core_renames_nets_in_either_order(tmp_path):
                for line in lines]
     path.write_text("\n".join(swapped) + "\n")
     for pairs in (forward, wire.read_capacitors(path)):
-        capacitors = femto(wire.estimate(wire.rename(pairs, wire.CORE_RENAME), wire.CORE_NETS))
+        kept = wire.drop(pairs, wire.CORE_DROPPED)
+        capacitors = femto(wire.estimate(wire.rename(kept, wire.CORE_RENAME), wire.CORE_NETS))
         assert capacitors == {("outp", "vss"): 25.0, ("common", "outp"): 6.0, ("outn", "outp"): 5.0,
                               ("outn", "vss"): 26.0}
+
+
+def test_core_drops_the_dummy_gates_wiring():
+    pairs = wire.read_capacitors(CASES + "wire_core.spice")
+    # kept, the dummy gates' couplings would move to vss: 3.2 fF on outp, 0.05 fF on outn
+    moved = femto(wire.estimate(wire.rename(pairs, {**wire.CORE_RENAME, "dgatep": "vss", "dgaten": "vss"}),
+                                wire.CORE_NETS))
+    assert moved[("outp", "vss")] == pytest.approx(28.2)
+    assert moved[("outn", "vss")] == pytest.approx(26.05)
+    kept = wire.drop(pairs, wire.CORE_DROPPED)
+    assert not any(set(pair) & {"dgatep", "dgaten"} for pair in kept)
+    totals = wire.node_totals(wire.estimate(wire.rename(kept, wire.CORE_RENAME), wire.CORE_NETS))
+    assert totals["outp"] * 1e15 == pytest.approx(36.0)
+    assert totals["outn"] * 1e15 == pytest.approx(31.0)
+
+
+def test_core_prints_without_the_dummy_gates(capsys):
+    assert wire.main(["core", CASES + "wire_core.spice"]) == 0
+    printed = capsys.readouterr().out
+    assert "dgate" not in printed
+    assert "cwire_outp_vss outp vss 25.00f" in printed
+    assert "* outp 36.00f in all" in printed
+
+
+def test_core_wiring_to_an_unknown_net_fails(tmp_path, capsys):
+    path = tmp_path / "core.spice"
+    path.write_text(".subckt core outp outn vss\nCw0 outp vss 1f\nCw1 outn vss 1f\nCw2 outp spare 2f\n.ends\n")
+    assert wire.main(["core", str(path)]) == 1
+    assert "spare" in capsys.readouterr().err
 
 
 def test_spice_lines_put_the_node_first():
