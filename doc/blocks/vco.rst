@@ -4,55 +4,41 @@ VCO
 Design
 ------
 
-The VCO is an NMOS cross-coupled LC oscillator at 6.0 GHz. Its tank is two
-coils of 0.75 nH, one from vdd to each output, with about 940 fF on each side.
-The outputs sit at vdd and swing about 0.5 V peak on each side. The parent
-cell ``vco`` holds the core ``vco_core``, the bank ``vco_bank`` and the two
-coils (pi models from analog/coil.spice, q of 10 at 6 GHz, cpar 20 fF). The
-divider's bank ``ilfd_bank`` is an exact copy of ``vco_bank``.
+The VCO is an NMOS cross-coupled LC oscillator at 6.0 GHz. Its tank is two coils
+of 0.75 nH from vdd to the outputs (pi models, q of 10 at 6 GHz, cpar 20 fF) with
+about 940 fF on each side. The parent ``vco`` holds the coils, the core
+``vco_core`` and the bank ``vco_bank``, of which the divider's ``ilfd_bank`` is a
+copy.
 
-The pair draws its current through an enable switch from a tail that mirrors
-the bias block's 50 uA diode on nbias. That diode is fed from the vdd/R
-reference that also sets the pump current, so the tail moves with the supply
-and the rppd corner only. The tail has a fixed part of
-2.8 mA and four segments of 0.1, 0.2, 0.4 and 0.8 mA, each switched in by its
-band bit. A higher code adds capacitance and lowers the tank's Q, and the
-segments hold the swing within 1% over the codes at typical.
+The pair draws its current through an enable switch from a tail that mirrors the
+bias block's 50 uA diode on nbias, fed from the pump's vdd/R reference, so the
+tail moves with the supply and the rppd corner only. The tail has a
+fixed 2.8 mA and segments of 0.1, 0.2, 0.4 and 0.8 mA switched in by the band
+bits, which hold the swing within 1% over the codes at typical as the bank
+lowers the tank's Q. A dummy of the divider's injection pair (gates and sources
+at vss) and the drawn divider's tank wiring as estimated wire loads keep the two
+tanks replicas.
 
-The bank is a 4-bit binary set of cap_cmim pairs. Each bit places a capacitor
-from each output onto a plate, and an NMOS switch joins the two plates when
-the bit is high, while small NMOS devices hold the plates at vss. When the bit
-is low, a weak PMOS of about 70 kOhm holds each plate at vdd, so the open
-switch sees 1.2 V of reverse bias and the plate floats at the tank
-frequencies. A higher band code gives a lower frequency. A fixed cap_cmim on
-each output makes up the rest of the tank. A dummy injection pair of the
-divider's injection pair size (drains on the outputs, gates and sources at
-vss) gives both tanks the same drain capacitance.
+The bank is a 4-bit binary set of cap_cmim pairs, each from an output onto a
+plate. An NMOS switch joins the two plates when the bit is high, and a weak PMOS
+holds each plate at vdd when it is low, so the open switch sees 1.2 V of reverse
+bias. A fixed cap_cmim on each output makes up the rest of the tank.
 
-Fine tuning uses sg13_lv_nmos devices with rfmode=1 as inversion-mode
-varactors, with source, drain and bulk on one node fed from vtune through
-2 kOhm of rppd and bypassed by 96 fF. The varactors are split into three
-groups so that the tuning gain is spread over the window. The first has its
-gate on the tank. The other two are coupled to the tank through 125 fF and
-their gates are held 0.28 V and 0.55 V below vdd by an rppd ladder through
-20 kOhm feeds. The ladder follows vdd as the tank level does, and vtune feeds
-only capacitance, so it draws no DC current from the loop filter.
+Fine tuning uses sg13_lv_nmos devices with rfmode=1 as inversion-mode varactors
+whose source, drain and bulk are fed from vtune. Three groups spread the tuning
+gain over the window: one with its gate on the tank, and two coupled through
+125 fF with their gates held 0.28 V and 0.55 V below vdd by an rppd ladder that
+follows vdd as the tank level does. vtune feeds only capacitance.
 
-Ports
------
-
-.. list-table::
+.. list-table:: Ports
    :header-rows: 1
 
    * - Port
      - Cell
      - Function
-   * - vdd
+   * - vdd, vss
      - all
-     - 1.2 V supply, also the coil centre
-   * - vss
-     - all
-     - ground
+     - 1.2 V supply, also the coil centre, and ground
    * - outp, outn
      - all
      - tank, to the divider's injection couplers
@@ -67,7 +53,7 @@ Ports
      - control voltage, 0.35 to 0.85 V in lock
    * - band0 to band3
      - all
-     - band code, LSB first, CMOS levels, a higher code lowers the frequency
+     - band code, LSB first, a higher code lowers the frequency
 
 Devices
 -------
@@ -83,7 +69,7 @@ Devices
      - gm well above the tank loss at 1.5 mA a side
    * - enable switch
      - w=40u l=0.13u ng=10
-     - in the tail's drain, under 70 mV at 4.3 mA, so it does not upset the mirror
+     - in the tail's drain, under 70 mV at 4.3 mA
    * - tail
      - w=112u l=0.5u ng=28
      - 56 times the 50 uA diode, 2.8 mA at code 0
@@ -97,71 +83,56 @@ Devices
      - w=80u l=0.13u ng=40
      - the divider's injection pair, about 37 fF a side
    * - fixed capacitors
-     - cap_cmim 19.24 um square
-     - 555 fF, puts code 0 near 6.4 GHz with the dummy pair and the divider input
+     - cap_cmim 17.46 um square
+     - 460 fF, centres the bands with the wire loads and the extracted divider core as the load
    * - bank capacitors, bits 0 to 3
      - cap_cmim 3.77, 5.09, 7.1 and 9.95 um square
      - 17.5 fF a step, binary after the switch parasitics
    * - bank switches
      - w=3.6u, 6.4u, 12.8u and 25.6u, l=0.13u
      - on-state q near 20 against the capacitor
-   * - plate pull-ups
-     - PMOS w=0.15u l=1u
-     - about 70 kOhm, far above the plate's reactance at 2 GHz
-   * - plate pull-downs
-     - w=0.5u l=0.13u
-     - hold an on plate at vss
+   * - plate pull-ups, pull-downs
+     - PMOS w=0.15u l=1u, NMOS w=0.5u l=0.13u
+     - about 70 kOhm, far above the plate's reactance, and an on plate at vss
    * - direct varactors
      - w=4.9u l=0.5u ng=2
      - gate on the tank, steepest near vtune = 0.8 V
    * - offset varactors
      - two pairs of w=3.1u l=0.5u ng=2
      - gates 0.28 V and 0.55 V below vdd, behind 125 fF couplers
-   * - gate-bias ladder
-     - rppd of 28, 27 and 65 kOhm, 150 fF bypass at each tap
-     - about 10 uA
-   * - varactor feed
-     - rppd 2 kOhm, cap_cmim 96 fF
-     - pole near 270 MHz
+   * - gate-bias ladder, varactor feed
+     - rppd 28, 27 and 65 kOhm with 150 fF at each tap, rppd 2 kOhm with 96 fF
+     - about 10 uA, pole near 270 MHz
 
 Bench
 -----
 
-Bench ``vco`` (bench/vco.py) runs one transient for each band code, with the
-bias block feeding nbias and the divider's core on its outputs, disabled with its
-own tank at the bench supply, so that the VCO carries the divider's injection
-input as the configuration gives it (the extracted cell in CI). vtune steps through 0.35, 0.475, 0.6, 0.725 and
-0.85 V. Every level is entered by the same 0.125 V step and measured over
-1.4 ns after 1.5 ns of settling, so that the gains between levels are not
-biased by the varactor node's settling. A 0.2 pC current kick across the tank
-starts the oscillator.
+Bench ``vco`` (``bench/vco.py``) runs one transient a band code, with the bias
+block feeding nbias and the divider's core on the outputs, disabled with its tank
+at the supply, so that the VCO carries the divider's injection input as the
+configuration gives it (the extracted cell in CI). vtune steps through 0.35,
+0.475, 0.6, 0.725 and 0.85 V (``VCO_LEVELS``), each level entered by the same
+0.125 V step and measured over 1.4 ns after 1.5 ns of settling. At 50 steps a
+cycle trapezoidal integration slows a resonator by about 0.13%, so each frequency
+is corrected to tan(pi f step)/(pi step) (``trap_correction_pct``).
 
-The first code runs at 2.9 ps a step (50 steps a cycle at 6.9 GHz), and each
-later code at 50 steps a cycle of the highest frequency of the code before it.
-Trapezoidal integration slows a resonator by about 0.13% at this step, so each
-frequency is corrected to tan(pi f step)/(pi step). ``trap_correction_pct``
-prints the correction at the band nearest 6.0 GHz, and the correction is
-tested against an ideal tank simulated in ngspice.
-
-The frequency is taken from the rising zero crossings of outp - outn in the
-window, at least seven of them, and the swing is half the peak-to-peak of
-outp - outn. The overlap of two adjacent bands is the shared part of their
-spans inside 0.35 to 0.85 V, as a share of their distance at 0.6 V. Kvco is
-given at the band nearest 6.0 GHz between 0.475 and 0.725 V, with the least
-and greatest local gain of that band and of every band. The bench exits with
-an error when a higher band code does not lower the frequency at every control
-voltage, when a higher vtune does not raise it in every band, or when a swing
-stays below 50 mV. It writes ``tuning.csv``. ``VCO_LEVELS`` replaces the
-control voltages, and ``python3 bench/vco.py drift FIRST SECOND`` reads two
-tuning tables for the drift run (Held-code drift).
+The frequency comes from at least seven rising zero crossings of outp - outn, and
+the swing is half its peak-to-peak. The overlap of adjacent bands is the shared
+part of their spans inside 0.35 to 0.85 V as a share of their distance at 0.6 V,
+and Kvco is taken at the band nearest 6.0 GHz between 0.475 and 0.725 V. The
+bench fails when a higher code does not lower the frequency or a higher vtune
+does not raise it anywhere, or when a swing stays below 50 mV. It writes
+``tuning.csv``, and ``python3 bench/vco.py drift FIRST SECOND`` reads two tables
+for the drift run (Held-code drift).
 
 Results
 -------
 
 Schematic, bench ``vco`` (``signoff sim signoff/rudil.toml vco --corner CORNER
--j 1``, at the crossings with ``--at``), on the VCO and bias circuits and the
-bench of commit 0863081, which the present ones equal. The CI run of 4a5a995
-printed the same range and overlap at the three corners.
+-j 1``, at the crossings with ``--at``), on the VCO and bias circuits and bench of
+commit 0863081, with 555 fF fixed capacitors and 66 fF for the divider's input.
+The present circuits give the range and overlap of the README's results table;
+their other figures have not been recorded.
 
 .. list-table::
    :header-rows: 1
@@ -215,35 +186,29 @@ printed the same range and overlap at the three corners.
      - 268
      - 270
 
-Every setting covers 5.85 to 6.15 GHz with at least 44.8% overlap against
-the specification's 25%. The tuning curves at the three corners are drawn by
+The tuning curves of the runs at typical, slow and fast are drawn by
 ``doc/plots/plot_tuning.py``.
 
 .. image:: ../plots/tuning.png
 
-Limits
-------
-
-The bench loads the VCO with a capacitor in place of the running divider. In
-the whole transistor deck the VCO ran about 0.24% faster at slow than the
-block tuning curves placed it (``make loop-full`` on 95a1003, Closed loop),
-so this bench's curves are not the VCO's tuning in the loop. The loop model
-takes its own tuning from the model bench and not from this bench.
-
-On a held code the VCO drifts by about 0.3% over the temperature range, which
-a code locked at a window edge cannot follow inside 0.25 to 0.95 V at typical
-and slow (Held-code drift).
+The bench's load, the divider's core disabled, reads 0.21 to 0.35% below the VCO
+driving its running divider at slow (Loop model, Design notes, Survey under the
+running divider), so these curves are not the VCO's tuning in the loop. On a held
+code the VCO drifts by about 0.3% over the temperature range, which a code locked
+at a window edge cannot follow inside 0.25 to 0.95 V at typical and slow
+(Held-code drift).
 
 Design notes
 ------------
 
 Swing over the band codes
-   With a fixed tail the swing fell by a third from code 0 to code 15, and
-   with it the drive into the divider. The band-weighted tail segments hold
-   it within 1% at typical.
+   With a fixed tail the swing fell by a third from code 0 to code 15, and with
+   it the drive into the divider. The band-weighted tail segments hold it within
+   1% at typical.
 
 Tail current at the cold corner
    A tail mirrored from the constant-gm core fell by a third from 105 C to
-   -40 C, and the swing fell to 0.39 V at slow and -40 C, where nine divider
-   bands lost lock (Crossed corners). The tail's diode is now fed from the
-   vdd/R reference, and the swing there is 0.78 V (Results).
+   -40 C, and the swing fell to 0.39 V at slow and -40 C, where the divider lost
+   bands (Divide-by-3 injection-locked divider, Design notes). The tail's diode
+   is now fed from the vdd/R reference, and the swing there is 0.78 V
+   (Results).
