@@ -9,13 +9,13 @@ run starts and without ``build/signoff``, because a fault run copies the project
 and its build while another run may be writing there. A copy's reports come back
 to ``build/signoff/`` when its run ends. Each ngspice run uses one thread, and
 signoff runs the benches of a configuration side by side. At the end the script
-prints its wall minutes and the core-minutes of all its children (the second line
-of the shell's ``times``).
+prints its wall minutes and the core-minutes of all its children (the second
+line of the shell's ``times``).
 
 CI must finish within 120 minutes on a machine with two cores, so the whole run
 is budgeted at 200 core-minutes. The allocation below is that of Rudil
-architecture, Verification runs and CI. Each line is held to one timed run of its
-bench, and no bench may use more than half of its time-out.
+architecture, Verification runs and CI. Each line is held to one timed run of
+its bench, and no bench may use more than half of its time-out.
 
 Cost of each bench
 ------------------
@@ -84,17 +84,17 @@ The run of 03ab956
 ------------------
 
 ``.ci/run`` on a fresh clone of 03ab956, the first run with the configurations
-side by side and with the flow bench, printed 203.9 core-minutes in 41 minutes on
-a machine of 8 cores, where two full transistor loop runs (``make loop-full``)
-took two more cores throughout. The drawn divider's configuration took 21
-minutes. Both configurations ended in SIGNOFF OPEN. The spec check of
+side by side and with the flow bench, printed 203.9 core-minutes in 41 minutes
+on a machine of 8 cores, where two full transistor loop runs (``make
+loop-full``) took two more cores throughout. The drawn divider's configuration
+took 21 minutes. Both configurations ended in SIGNOFF OPEN. The spec check of
 ``signoff/rudil.toml`` stood at 28 of 29 (margin at slow open) and its faults
-check at 4 of 4, and that of ``signoff/ilfd.toml`` at 2 of 3
-(divider_lock_drawn open) with DRC, LVS, extraction and the layout fault passed.
-The divider bench took 988 to 1789 CPU-seconds a setting (1789 at slow) and the
-drawn divider's hold test 686 to 745 a corner. The whole run stands 3.9
-core-minutes over the budget, and on two cores it would need at least
-102 minutes, so ci_cost stays an open item.
+check at 4 of 4, and that of ``signoff/ilfd.toml`` at 2 of 3 (divider_lock_drawn
+open) with DRC, LVS, extraction and the layout fault passed. The divider bench
+took 988 to 1789 CPU-seconds a setting (1789 at slow) and the drawn divider's
+hold test 686 to 745 a corner. The whole run stands 3.9 core-minutes over the
+budget, and on two cores it would need at least 102 minutes, so ci_cost stays an
+open item.
 
 Design notes
 ------------
@@ -102,17 +102,17 @@ Design notes
 **Divider bench over its allocation.** The former fitted bench took 136 to 208
 core-minutes in the runs of 4a5a995, 35fa26a and 7d94037, and was replaced by
 the bench that decides lock by holding (de71f88). Its hold test is about 560 ns
-of the locked deck at 1.7 CPU-seconds a nanosecond, with the settle and window of
-each point set by the watches, so the allocation of 13 core-minutes a setting
+of the locked deck at 1.7 CPU-seconds a nanosecond, with the settle and window
+of each point set by the watches, so the allocation of 13 core-minutes a setting
 cannot be met by shorter windows (Divide-by-3 injection-locked divider, Design
 notes). No divider row is thinned to fit.
 
 **Machine load.** The same work moves with the machine's load. The runs of
-4a5a995 and 35fa26a, which differ only in documents, printed 280.0 and
-212.9 core-minutes, and the divider bench took 2258 to 3828 CPU-seconds a setting
-in the development runs of 92ca703 against 988 to 1789 in the run of 03ab956,
-which printed the same figures. ``.ci/run`` on a fresh clone of 6ee925b printed
-475.1 core-minutes in 108 minutes on the CI machine for nearly the same work.
+4a5a995 and 35fa26a, which differ only in documents, printed 280.0 and 212.9
+core-minutes, and the divider bench took 2258 to 3828 CPU-seconds a setting in
+the development runs of 92ca703 against 988 to 1789 in the run of 03ab956, which
+printed the same figures. ``.ci/run`` on a fresh clone of 6ee925b printed 475.1
+core-minutes in 108 minutes on the CI machine for nearly the same work.
 
 **Drawn divider judged with schematic neighbours.** The run of 6ee925b ended in
 SIGNOFF FAIL on ``signoff/ilfd.toml``, whose spec check judged

@@ -125,9 +125,9 @@ not been run on the present divider.
      - 0.920 us
 
 The diode current follows vdd over the rppd reference, so it is lowest with wcs
-resistors at the low supply, while the buffer's constant-gm current falls by half
-from 105 C to -40 C. The sign-off corners are in Bias, charge pump, loop filter
-and window comparators, Bias.
+resistors at the low supply, while the buffer's constant-gm current falls by
+half from 105 C to -40 C. The sign-off corners are in Bias, charge pump, loop
+filter and window comparators, Bias.
 
 .. list-table:: Other blocks at the crossings (schematic)
    :header-rows: 1

@@ -23,9 +23,9 @@ The VCO was first centred with a 4 um dummy injection pair and a 30 fF stand-in
 for the divider's input, while the divider's injection pair had grown to 80 um.
 In the loop this put 6.0 GHz on band 4 instead of band 7, and the top frequency
 at slow would have fallen below 6.15 GHz. The dummy pair now has the injection
-pair's size, the ``vco`` bench loads the tank with the divider's core itself, and
-the fixed capacitors of both banks and the divider's tracking trim are set from
-those loads (VCO, Devices).
+pair's size, the ``vco`` bench loads the tank with the divider's core itself,
+and the fixed capacitors of both banks and the divider's tracking trim are set
+from those loads (VCO, Devices).
 
 VCO gain above the loop's design value
 --------------------------------------

@@ -2,12 +2,12 @@ Closed loop
 ===========
 
 Rudil's loop is a type-II charge-pump loop with a division ratio of 30. The
-tristate detector drives the current-steering pump into the second-order rppd and
-cap_cmim filter, whose output vtune tunes both the VCO and the divider's replica
-tank. The logic sets the band and pump codes. Preset ties vtune and the filter's
-C1 node to the middle tap and holds the detector in reset, while the pump and its
-replica servo run from en. Closing the loop is the release of preset alone, and
-the detector starts on the next falling reference edge.
+tristate detector drives the current-steering pump into the second-order rppd
+and cap_cmim filter, whose output vtune tunes both the VCO and the divider's
+replica tank. The logic sets the band and pump codes. Preset ties vtune and the
+filter's C1 node to the middle tap and holds the detector in reset, while the
+pump and its replica servo run from en. Closing the loop is the release of
+preset alone, and the detector starts on the next falling reference edge.
 
 Design
 ------
@@ -45,11 +45,11 @@ so the closed loop has two real poles,
 
    p1, p2 = (wc / 2) (1 +- sqrt(1 - 4 wz / wc)),   p2 = wz (1 + wz / wc) to first order
 
-At typical wc is about 22e6 s^-1 and wz 2.3e6 s^-1 (pump gain 329 uA,
-205 MHz/V, R 9.85 kOhm and C1 45.1 pF with every load on vtune, fitted by the
-model bench at typical on a12acfa, schematic). A phase step leaves p2 / (p1 - p2)
-of itself on the slow pole, 15% at typical. A start df below the target leaves
-far more, with an error (seconds, feedback late positive) of
+At typical wc is about 22e6 s^-1 and wz 2.3e6 s^-1 (pump gain 329 uA, 205 MHz/V,
+R 9.85 kOhm and C1 45.1 pF with every load on vtune, fitted by the model bench
+at typical on a12acfa, schematic). A phase step leaves p2 / (p1 - p2) of itself
+on the slow pole, 15% at typical. A start df below the target leaves far more,
+with an error (seconds, feedback late positive) of
 
 .. code-block:: text
 
@@ -59,7 +59,7 @@ where b is the detector's balance. The tail's time constant 1 / p2 is 0.39 us at
 typical and 0.50 us at slow (287 uA, 210 MHz/V, 11.0 kOhm and 49.6 pF, model
 bench at slow on e762314). At slow, 28 MHz of starting error leaves about 47 ps
 above the balance 0.85 us after closing by this expression, and 36 ps by the
-edge-by-edge model (Design notes, Slow tail at slow).
+edge-by-edge model (Closed loop, Design notes, Slow tail at slow).
 
 .. list-table:: Loop ports of rudil
    :header-rows: 1
@@ -106,19 +106,19 @@ control loop places 2 ns ahead, because an edge computed from the phase node
 alone falls between time steps and reaches the detector up to 150 ps late. The
 relative tolerance is 3e-4, because the default leaves about 5 fC a cycle of
 error in the pump's charge, worth about 15 ps of static phase error. The run
-stops two cycles after the errors meet the lock rule with 1 ps to spare, or after
-400 reference cycles.
+stops two cycles after the errors meet the lock rule with 1 ps to spare, or
+after 400 reference cycles.
 
 The ten cycles run the whole transistor deck (``analog/rudil.spice``), started
 in lock at the settling run's final vtune with a 20 mV kick on one tank node.
 After 7.5 ns the run reads the VCO period, and the reference then runs at a
-thirtieth of that frequency, placed so that the first comparison sees the balance
-plus 60 ps (feedback late). The balance is the mean error that the fitted model
-holds in lock on the same band (``cycles_balance_ps``), since the settling run
-may stop on the slow tail up to 39 ps from it (Design notes, Ten cycles after a
-tail). Ten comparisons follow at 40 steps a VCO cycle. The bench fails when the
-reference lies more than 0.5% from 200 MHz, and a start that fails at its first
-time step is repeated with a kick of -20, 5 and -5 mV.
+thirtieth of that frequency, placed so that the first comparison sees the
+balance plus 60 ps (feedback late). The balance is the mean error that the
+fitted model holds in lock on the same band (``cycles_balance_ps``), since the
+settling run may stop on the slow tail up to 39 ps from it (Closed loop, Design
+notes, Ten cycles after a tail). Ten comparisons follow at 40 steps a VCO cycle.
+The bench fails when the reference lies more than 0.5% from 200 MHz, and a start
+that fails at its first time step is repeated with a kick of -20, 5 and -5 mV.
 
 The settling run passes when:
 
@@ -139,14 +139,14 @@ The ten cycles pass when:
   because the oscillator's start kicks it by about 5 mV.
 
 ``model_error_pct`` is the largest difference between the settling run's phase
-error and the model's, as a share of the 200 ps step, with the model started from
-the same band, pump code and filter state through ``Loop.step_response`` with
-``start="preset"`` and the servo fitted by the loop bench. ``power_mw`` is the
-mean power of the IP over the ten comparisons. The bench also prints each run's
-errors and CPU seconds, the banks' load and the three readings of the
+error and the model's, as a share of the 200 ps step, with the model started
+from the same band, pump code and filter state through ``Loop.step_response``
+with ``start="preset"`` and the servo fitted by the loop bench. ``power_mw`` is
+the mean power of the IP over the ten comparisons. The bench also prints each
+run's errors and CPU seconds, the banks' load and the three readings of the
 correction. The measurements are in ``bench/measure.py`` and
-``bench/loop_runs.py``, with their tests in ``tests/``. The bench's cost is in CI
-cost.
+``bench/loop_runs.py``, with their tests in ``tests/``. The bench's cost is in
+CI cost.
 
 Results
 -------
@@ -157,10 +157,10 @@ results table, from the CI run named there.
 Full transistor runs
 --------------------
 
-``make loop-full`` runs the ``loop_full`` bench (``bench/loop_full.py``) at
-each corner, outside CI. It searches the band on the oscillator, divider and
-buffer alone at the preset level, runs the whole transistor deck from preset at
-50 steps a VCO cycle with the 200 ps step in the first comparison, and judges the
+``make loop-full`` runs the ``loop_full`` bench (``bench/loop_full.py``) at each
+corner, outside CI. It searches the band on the oscillator, divider and buffer
+alone at the preset level, runs the whole transistor deck from preset at 50
+steps a VCO cycle with the 200 ps step in the first comparison, and judges the
 lock rule, with the ten cycles' ratio counts, on the first 0.9 us. The reference
 then moves 200 ps earlier and 40 comparisons follow. The model is compared with
 the run from preset (``model_error_pct``) and on the step in lock
@@ -219,13 +219,13 @@ The runs were made with ``make loop-full`` at slow and fast and ``signoff sim``
 of the same bench at typical, on the circuits of 92ca703 with the servo train of
 fa46038. Every feedback cycle held 30 VCO cycles and every divider cycle 3. At
 slow the band search leaves the VCO 24.7 MHz low, the error peaks while vtune
-pulls in, and the slow tail leaves +39.9 ps after 0.9 us, within the rule by
-0.1 ps. From preset the model differs by 21.3, 18.6 and 40.3%, because its tuning
+pulls in, and the slow tail leaves +39.9 ps after 0.9 us, within the rule by 0.1
+ps. From preset the model differs by 21.3, 18.6 and 40.3%, because its tuning
 table puts the band at the preset level 4.5 MHz below, 5.0 MHz above and 9.9 MHz
 below the whole deck (band 9 at fast at 5.9898 against 5.9997 GHz), so it pulls
 in from another frequency error (Loop model, Design notes, Survey under the
 running divider). Before the extracted divider, the full run at slow on 95a1003
-was not locked (Design notes, Slow tail at slow).
+was not locked (Closed loop, Design notes, Slow tail at slow).
 
 .. figure:: plots/lock.png
 
@@ -250,20 +250,20 @@ now driven and loaded as in rudil, and ``tests/test_loop_runs.py`` compares them
 
 **Ten cycles after a tail.** At fast on 045d64c the settling run stopped on the
 slow tail at +37.2 ps, and the ten cycles, placed 60 ps past that, started at
-+98.4 ps and corrected at 1086 ppm of the period, over the 0.1% bound, with every
-count held. The offset is now counted from the model's balance in lock (1.0 ps at
-fast and 5.0 ps at typical on those runs' parameters).
++98.4 ps and corrected at 1086 ppm of the period, over the 0.1% bound, with
+every count held. The offset is now counted from the model's balance in lock
+(1.0 ps at fast and 5.0 ps at typical on those runs' parameters).
 
 **Slow tail at slow.** The full run at slow on 95a1003 (schematic divider) stood
 at +44.1 ps after 0.9 us, outside the rule, with a tail of about 0.4 us, and the
-replica servo was suspected. In the full run at slow on da40c89 rep lay within
-4 mV of vtune from 0.4 us on, while the C1 node lagged vtune by 89 mV at 0.3 us
+replica servo was suspected. In the full run at slow on da40c89 rep lay within 4
+mV of vtune from 0.4 us on, while the C1 node lagged vtune by 89 mV at 0.3 us
 and 25 mV at 0.9 us, and the error was 11.9 ps plus 1.19 ps a millivolt of that
-lag (2.3 ps rms). The model started 28.2 MHz low on band 3 stands at +50 ps after
-0.9 us without its servo and +45 ps with it (loop bench parameters at slow on
-9bb6605). The tail is the loop's own slow pole (Design), and its size follows the
-starting error, up to half a band step (34 MHz at slow, all schematic). A C1 of
-36 pF, studied in the model only, brings +45.4 ps to +32.1 ps and raises the
+lag (2.3 ps rms). The model started 28.2 MHz low on band 3 stands at +50 ps
+after 0.9 us without its servo and +45 ps with it (loop bench parameters at slow
+on 9bb6605). The tail is the loop's own slow pole (Design), and its size follows
+the starting error, up to half a band step (34 MHz at slow, all schematic). A C1
+of 36 pF, studied in the model only, brings +45.4 ps to +32.1 ps and raises the
 peaking on band 2 at slow from 0.68 to 0.85 dB. It is not made, because the
 filter sets every row of the model bench and the loop values of Rudil
 architecture, Loop.

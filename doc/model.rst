@@ -20,7 +20,8 @@ Equations
 ---------
 
 **Filter.** C2 lies from vctrl to ground and R with C1 beside it. The state is
-the mean voltage vm = Q / (C1 + C2) and the voltage x across R. A constant current I for a time t gives
+the mean voltage vm = Q / (C1 + C2) and the voltage x across R. A constant
+current I for a time t gives
 
 .. code-block:: text
 
@@ -29,12 +30,12 @@ the mean voltage vm = Q / (C1 + C2) and the voltage x across R. A constant curre
    x_end = I R C1 / (C1 + C2),   tau = R C1 C2 / (C1 + C2)
    vctrl = vm + x C1 / (C1 + C2),   vzero = vm - x C2 / (C1 + C2)
 
-and the integral of vctrl follows in closed form. While preset is high, vctrl and
-vzero relax to preset_v with preset_tau_s.
+and the integral of vctrl follows in closed form. While preset is high, vctrl
+and vzero relax to preset_v with preset_tau_s.
 
 **VCO.** The frequency is the measured table f(band, vtune), interpolated by a
-monotone cubic so that its slope K is continuous, and linearised over an interval
-about its starting voltage v0, f(t) = f(band, v0) + K (vctrl(t) - v0).
+monotone cubic so that its slope K is continuous, and linearised over an
+interval about its starting voltage v0, f(t) = f(band, v0) + K (vctrl(t) - v0).
 
 **Divide-by-3.** The measured ratio error e = 3 f_free / f_vco - 1 gives the
 detuning d = 1 / (1 + e) - 1. Inside the lock range, -lock_below_pct <= 100 d <=
@@ -53,11 +54,11 @@ ten divider cycles. Up and down clear on_time_s after both are set. preset holds
 the detector at once and is released on the next falling reference edge.
 
 **Pump.** The pump sources up_a(vctrl) while up alone is set and sinks
-down_a(vctrl) while down alone is set, scaled by code_scale. The overlap delivers
-nothing, and the reset adds offset_c, the charge measured at zero phase, so the
-static phase error is -offset_c over the answering side's current. (An overlap
-that delivered the difference of the two currents made a false conductance on
-vctrl that moved the bandwidths at slow by 10 to 15%.)
+down_a(vctrl) while down alone is set, scaled by code_scale. The overlap
+delivers nothing, and the reset adds offset_c, the charge measured at zero
+phase, so the static phase error is -offset_c over the answering side's current.
+(An overlap that delivered the difference of the two currents made a false
+conductance on vctrl that moved the bandwidths at slow by 10 to 15%.)
 
 **Replica servo.** The model follows the replica node rep (rep_f) and the
 servo's trim u of the source. rep collects the current steered away from
@@ -154,21 +155,22 @@ bound covering every state the model can reach.
 
 The pump's gain comes from the detector run, where each level is repeated and
 read the second time, because currents read from short pulses through the
-detector depended on the order of the comparisons (120 to 250 uA). The servo run's charges are fitted by the model's servo
-equations (``measure_model.servo_charges``). The fit needs comparisons on both
-sides and fails when a current comes out more than a factor of two from its gain.
+detector depended on the order of the comparisons (120 to 250 uA). The servo
+run's charges are fitted by the model's servo equations
+(``measure_model.servo_charges``). The fit needs comparisons on both sides and
+fails when a current comes out more than a factor of two from its gain.
 
 Closed-loop response
 --------------------
 
 Bandwidth and peaking come from the model in lock, with the reference edges
 phase modulated by 0.05 ps tones with Schroeder phases on every bin of a
-2048-cycle record up to 20 MHz. After 1024 cycles of settling, the spectra of the
-edge times give the closed-loop gain about every 98 kHz, within 3% in bandwidth
-and 0.15 dB in peaking of ``model/linear.py`` (``tests/test_model.py``). Every
-band whose curve reaches 5.85, 6.0 or 6.15 GHz inside the measured window is an
-operating point, and ``bandwidth_mhz`` is the extreme nearer its bound of 3 or
-6 MHz.
+2048-cycle record up to 20 MHz. After 1024 cycles of settling, the spectra of
+the edge times give the closed-loop gain about every 98 kHz, within 3% in
+bandwidth and 0.15 dB in peaking of ``model/linear.py``
+(``tests/test_model.py``). Every band whose curve reaches 5.85, 6.0 or 6.15 GHz
+inside the measured window is an operating point, and ``bandwidth_mhz`` is the
+extreme nearer its bound of 3 or 6 MHz.
 
 ``lock_us`` is the worst time, over references of 195, 200 and 205 MHz, from
 reset release to lock declared by the RTL in Icarus around this model, band
@@ -216,8 +218,8 @@ servo fit took the detector run's gains, which already hold the charge that each
 joining switch brings back from rep, as the pump's currents. A fit that solves
 for the one-sided currents too gave 5.5, 10.0 and 7.4% (ad1a949). With the
 extracted divider the slow corner pulls in from below, and the model stood 21.1%
-away (92ca703), since a train of twelve early and six late feedbacks never showed
-the fit the up side's long-pulse charge. With twelve late feedbacks added
+away (92ca703), since a train of twelve early and six late feedbacks never
+showed the fit the up side's long-pulse charge. With twelve late feedbacks added
 (``model_blocks.SERVO_OFFSETS``) the loop bench on fa46038 gave 7.4, 17.3 and
 5.2% at typical, slow and fast (extracted divider).
 
@@ -227,7 +229,7 @@ comparison with the full runs of 95a1003 read 90.5% at slow and 57.4% at fast
 (loop bench at slow on 9bb6605). A survey with the VCO driving its running
 divider (da40c89) fixed the table, but the ten cycles at fast then corrected at
 1024 ppm of the period against the 0.1% bound and the loop bench cost 57.8
-core-minutes against 30 (e762314), so it was not adopted. The disabled core reads
-0.21 to 0.35% below the running divider at slow (da40c89, schematic), which
-leaves the model's band 4.5 to 9.9 MHz from the whole deck's (Closed loop, Full
-transistor runs).
+core-minutes against 30 (e762314), so it was not adopted. The disabled core
+reads 0.21 to 0.35% below the running divider at slow (da40c89, schematic),
+which leaves the model's band 4.5 to 9.9 MHz from the whole deck's (Closed loop,
+Full transistor runs).

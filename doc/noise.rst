@@ -1,12 +1,12 @@
 Random jitter estimate
 ======================
 
-The random jitter of the 2.0 GHz clock is an estimate, not a simulation of random
-jitter. ngspice has no periodic noise analysis and its devices are silent in
-transient, so each block's noise is found with ``.noise`` at bias points taken
-from its own cycle or edge, weighted by a sensitivity that a short transient
-gives, and shaped by the fitted loop. The model bench runs the estimate at its
-corner (``noise.jitter`` in ``bench/noise.py``, measurements in
+The random jitter of the 2.0 GHz clock is an estimate, not a simulation of
+random jitter. ngspice has no periodic noise analysis and its devices are silent
+in transient, so each block's noise is found with ``.noise`` at bias points
+taken from its own cycle or edge, weighted by a sensitivity that a short
+transient gives, and shaped by the fitted loop. The model bench runs the
+estimate at its corner (``noise.jitter`` in ``bench/noise.py``, measurements in
 ``bench/measure_noise.py``) after it has fitted the loop. Every block is a
 schematic with the kit's noise models. The phase noise is integrated from 10 kHz
 to 100 MHz with the reference taken as noiseless.
@@ -72,10 +72,10 @@ cosine of the locked phase.
 Pump and filter
 ---------------
 
-In lock only the difference of the pump currents moves the control node. The pump
-idles with both currents in its replica node, which only capacitance loads and
-the servo holds at vctrl, so the mismatch current is that capacitance times the
-node's slew. Its density comes from ``.noise`` of the replica node, and the
+In lock only the difference of the pump currents moves the control node. The
+pump idles with both currents in its replica node, which only capacitance loads
+and the servo holds at vctrl, so the mismatch current is that capacitance times
+the node's slew. Its density comes from ``.noise`` of the replica node, and the
 capacitance from an AC test on a pump whose replica node is held. Slow mismatch
 is scaled by the square of the on-time duty and the white part, which every
 reference harmonic folds down, by the duty. The filter's noise is its

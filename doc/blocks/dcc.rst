@@ -7,8 +7,8 @@ Design
 The corrector ``dcc`` takes the 2.0 GHz CMOS clock from the CML-to-CMOS buffer
 and drives clk_out, the root of the PHY's clock tree. The chain is an input
 inverter, an edge buffer, the trim stage, a restoring inverter, a NAND with en
-and the output driver, so ``out`` is the inverse of ``in``. ``outb`` comes from a
-small NAND on the restoring inverter and leads ``out`` by one gate.
+and the output driver, so ``out`` is the inverse of ``in``. ``outb`` comes from
+a small NAND on the restoring inverter and leads ``out`` by one gate.
 
 The trim stage is an inverter of a fixed pair and 63 units of binary-weighted
 legs, each a switch in series with an input device, and each trim bit moves its
@@ -58,8 +58,8 @@ Unequal rise and fall shapes put the duty at mid-rail 0.07% (fast) to 0.38%
      - high when the duty of clk is above 50%, in both chop phases
 
 Near the threshold ``hi`` can pulse for up to a nanosecond after the edge, while
-both StrongARM outputs fall together. The decision is complete within 3 ns (bench
-dcc, slow), so the logic samples ``hi`` on the next rising edge of ck.
+both StrongARM outputs fall together. The decision is complete within 3 ns
+(bench dcc, slow), so the logic samples ``hi`` on the next rising edge of ck.
 
 .. list-table:: Devices of dcc
    :header-rows: 1
@@ -150,12 +150,13 @@ mismatch across the restarts.
 Known answers check both polarities in every run: ``hi`` must give the right
 side of 50% for every decision more than 2% from it, on both sides (codes 0 and
 63 are run for a missing side), and a higher code a higher duty for decisions 16
-codes or more apart. A wrong sign ends the bench with a non-zero exit. ``duty_pct`` is the duty of
-clk_out at the final code from mid-supply crossings over two cycles,
-``duty_tree_pct`` the duty at the sg13g2_buf_16 output, ``duty_untrimmed_pct``
-the duty at code 32 in chop 0, and ``duty_step_pct`` the step of the mean of
-clk_out a code between the last two trials, in % of vdd. ``python3 bench/dcc.py
-reference`` runs both searches in one continuous transient outside CI.
+codes or more apart. A wrong sign ends the bench with a non-zero exit.
+``duty_pct`` is the duty of clk_out at the final code from mid-supply crossings
+over two cycles, ``duty_tree_pct`` the duty at the sg13g2_buf_16 output,
+``duty_untrimmed_pct`` the duty at code 32 in chop 0, and ``duty_step_pct`` the
+step of the mean of clk_out a code between the last two trials, in % of vdd.
+``python3 bench/dcc.py reference`` runs both searches in one continuous
+transient outside CI.
 
 Results
 -------
@@ -227,11 +228,11 @@ present ones equal. Every sample meets the specification's 50 ± 1.5% after trim
 The continuous run on the first three samples of each corner agreed on the final
 code in six of nine samples and differed by one code in the other three, all at
 fast, and on the duty after trim within 0.14%. The duty at the tree buffer's
-output (duty_tree_pct) is not corrected. The bench leaves out the kickback of the
-edges before each decision, which in a scratch run at code 30 (typical, one
+output (duty_tree_pct) is not corrected. The bench leaves out the kickback of
+the edges before each decision, which in a scratch run at code 30 (typical, one
 sample, first-cut c2c) raised the two averaging nodes by 2.9 and 3.6 mV, about a
-third of a code apart. The crossed corners are in Crossed corners and the cost in
-CI cost.
+third of a code apart. The crossed corners are in Crossed corners and the cost
+in CI cost.
 
 Design notes
 ------------

@@ -4,8 +4,8 @@ Dividers and detector
 The feedback path turns the divider's differential 2.0 GHz tank voltage into
 CMOS clocks, divides it by 10 and compares it with the 200 MHz reference. It has
 four cells: the CML-to-CMOS buffer (c2c), a TSPC divide-by-2 (div2), a TSPC
-divide-by-5 (div5) and a tristate phase-frequency detector (pfd). div2 also makes
-the two 100 MHz logic clocks from the reference and the feedback.
+divide-by-5 (div5) and a tristate phase-frequency detector (pfd). div2 also
+makes the two 100 MHz logic clocks from the reference and the feedback.
 
 CML-to-CMOS buffer
 ------------------
@@ -32,12 +32,13 @@ leakage is largest.
 Divide-by-5
 -----------
 
-div5 is a three-stage shift register of TSPC flip-flops whose first stage samples
-nor(b, c), merged into its input stage as three series PMOS of 2 um. The ring runs
-through five states (a, b, c = 000, 100, 110, 011, 001), and each unused state
-enters the ring within two clocks, so the counter cannot lock up (each of the
-eight start states forced with .ic in a scratch run divided by five from the
-first clocks). q is the static inverse of a, high for three input clocks in five.
+div5 is a three-stage shift register of TSPC flip-flops whose first stage
+samples nor(b, c), merged into its input stage as three series PMOS of 2 um. The
+ring runs through five states (a, b, c = 000, 100, 110, 011, 001), and each
+unused state enters the ring within two clocks, so the counter cannot lock up
+(each of the eight start states forced with .ic in a scratch run divided by five
+from the first clocks). q is the static inverse of a, high for three input
+clocks in five.
 
 Phase-frequency detector
 ------------------------
@@ -94,18 +95,18 @@ Ports
 Bench
 -----
 
-Bench ``dividers`` (``bench/dividers.sp``) drives c2c from a 0.8 V peak differential 2.0 GHz sine through 100 Ohm
-a side. out is loaded by two sg13g2_inv_2 and div2, outb by the same, fb by a
-second div2 and each detector output by a sg13g2_inv_8, with hold low. The deck
-adds no estimated wire load. The TSPC nodes float in DC, so the transient starts
-from rest (uic), every block is measured after 10 ns, and power is each block's
-supply from 20 to 40 ns.
+Bench ``dividers`` (``bench/dividers.sp``) drives c2c from a 0.8 V peak
+differential 2.0 GHz sine through 100 Ohm a side. out is loaded by two
+sg13g2_inv_2 and div2, outb by the same, fb by a second div2 and each detector
+output by a sg13g2_inv_8, with hold low. The deck adds no estimated wire load.
+The TSPC nodes float in DC, so the transient starts from rest (uic), every block
+is measured after 10 ns, and power is each block's supply from 20 to 40 ns.
 
 Results
 -------
 
-Schematic, ``signoff sim signoff/rudil.toml dividers``, on the circuits and bench
-of commit 043f4f6, which the present ones equal.
+Schematic, ``signoff sim signoff/rudil.toml dividers``, on the circuits and
+bench of commit 043f4f6, which the present ones equal.
 
 .. list-table::
    :header-rows: 1

@@ -39,12 +39,13 @@ The pump steers its sink and source currents between vctrl and a replica node
 rep. iref feeds an NMOS reference (w=8u l=2u), and cascoded sink legs of 10, 4
 and 8 such units give 250, 350, 450 and 550 uA for icp1:icp0 = 0 to 3, held down
 to 0.3 V on nsrc (within 1.1% from 0.33 to 0.9 V on the former 15-unit pump,
-scratch decks, schematic). The source mirrors 0.85 of the code's current, and a PMOS trim
-device (w=96u l=0.5u) supplies the rest, so the servo can correct both ways at
-every corner. The feeder has no cascode, because ncas comes from the mirror that
-it starts and a cascoded feeder would let the pump rest with no current. Each
-current passes a pair of 32 um switches, to vctrl and to rep, and the PMOS
-switches sit in their own well, tied to psrc, to avoid body effect at 0.85 V.
+scratch decks, schematic). The source mirrors 0.85 of the code's current, and a
+PMOS trim device (w=96u l=0.5u) supplies the rest, so the servo can correct both
+ways at every corner. The feeder has no cascode, because ncas comes from the
+mirror that it starts and a cascoded feeder would let the pump rest with no
+current. Each current passes a pair of 32 um switches, to vctrl and to rep, and
+the PMOS switches sit in their own well, tied to psrc, to avoid body effect at
+0.85 V.
 
 A replica amplifier (2 uA, 1 pF on the trim gate, 0.5 pF on rep) moves the trim
 gate until the idle currents, which both flow into rep, are equal with rep at
@@ -60,21 +61,22 @@ takes crossed inputs (dnb for the vctrl switch), which gives its chains the same
 three stages. At slow the down window closes 19 ps after the up window, because
 the detector's complement outputs lag at the end of a pulse.
 
-preset drives the filter's preset gates and the detector's hold together, so
-the servo settles with no pulse to disturb it. After en rises, rep comes within 5 mV of vtune in 388, 522 and 283 ns and within
-2 mV in 444, 597 and 326 ns at typical, slow and fast (scratch run with bias,
-pump, filter, window comparators, both banks and the held detector, schematic),
-well inside the 4 us band search. hold clears the detector at once and is
-released on the next falling edge of ref, so the first pulse has the right sign
-for a phase error from about -2 ns to +2.5 ns.
+preset drives the filter's preset gates and the detector's hold together, so the
+servo settles with no pulse to disturb it. After en rises, rep comes within 5 mV
+of vtune in 388, 522 and 283 ns and within 2 mV in 444, 597 and 326 ns at
+typical, slow and fast (scratch run with bias, pump, filter, window comparators,
+both banks and the held detector, schematic), well inside the 4 us band search.
+hold clears the detector at once and is released on the next falling edge of
+ref, so the first pulse has the right sign for a phase error from about -2 ns to
++2.5 ns.
 
 Loop filter
 -----------
 
 C2 lies from vctrl to vss with R and C1 beside it. The values follow the linear
 design for 400 uA and 150 MHz/V, and code 1 (350 uA) places the bandwidth inside
-the specification's range with the measured VCO gain. The zero at 1/(2 pi R C1), 354 kHz, sets the slow part of the
-step response (Closed loop, Design).
+the specification's range with the measured VCO gain. The zero at 1/(2 pi R C1),
+354 kHz, sets the slow part of the step response (Closed loop, Design).
 
 .. list-table:: Filter values
    :header-rows: 1
@@ -94,8 +96,8 @@ step response (Closed loop, Design).
 
 An rppd divider of 7, 5, 5 and 7 parts draws 6.5 uA and gives taps at 0.350,
 0.600 and 0.850 V at 1.2 V, in proportion to vdd. While preset is high a 1 kOhm
-pair stiffens the middle tap and two transmission gates tie vctrl and the C1 node
-to it. From 0 V the 46 pF settle to 0.602 V at typical, 0.572 V at slow and
+pair stiffens the middle tap and two transmission gates tie vctrl and the C1
+node to it. From 0 V the 46 pF settle to 0.602 V at typical, 0.572 V at slow and
 0.636 V at fast within 0.3 us, and the release moves vctrl by less than 0.2 mV.
 
 Window comparators
@@ -103,9 +105,9 @@ Window comparators
 
 Each comparator is a five-transistor amplifier, a common-source stage and an
 output inverter, biased at 1 to 2.5 uA by long devices with their gates at a
-rail. The low one has a PMOS pair for inputs near 0.35 V and the high one an NMOS
-pair. A long weak device gives about 10 mV of hysteresis, and vctrl meets only
-two 2u x 0.5u gates.
+rail. The low one has a PMOS pair for inputs near 0.35 V and the high one an
+NMOS pair. A long weak device gives about 10 mV of hysteresis, and vctrl meets
+only two 2u x 0.5u gates.
 
 .. list-table:: Trip points (scratch deck, 30 mV/us ramp, schematic)
    :header-rows: 1
@@ -171,22 +173,22 @@ Pump bench
 banks' varactors at pump code 1, with ref and fb driven and loaded as in rudil,
 because the detector's delay grows by about a third of its input edge time. A DC
 sweep checks the window polarity, and a start run releases hold 0.5 ns after a
-reference edge, 1.0 ns before the feedback edge, and fails on any pulse. At each control voltage four cycles follow with the reference
-leading by 20, -10, -10 and 20 ps (each pair one even and one odd cycle, since
-the div2 loads move the charge by about 1 fC). The charge's slope is the pump
-gain, which must lie within 175 to 700 uA, and the balance is the mean offset
-less the mean charge over it. Two VCO runs at code 8 give Kvco, and the
-spur is 20 log10(Kvco V1 / (2 fref)) with V1 the 200 MHz component of vctrl.
-The equilibrium runs use reltol=1e-4, because 4e-4 moved the balance by up to
-3.4 ps at slow.
+reference edge, 1.0 ns before the feedback edge, and fails on any pulse. At each
+control voltage four cycles follow with the reference leading by 20, -10, -10
+and 20 ps (each pair one even and one odd cycle, since the div2 loads move the
+charge by about 1 fC). The charge's slope is the pump gain, which must lie
+within 175 to 700 uA, and the balance is the mean offset less the mean charge
+over it. Two VCO runs at code 8 give Kvco, and the spur is 20 log10(Kvco V1 / (2
+fref)) with V1 the 200 MHz component of vctrl. The equilibrium runs use
+reltol=1e-4, because 4e-4 moved the balance by up to 3.4 ps at slow.
 
 Results
 -------
 
 Schematic, ``signoff sim signoff/rudil.toml pump --samples 0`` at each corner,
-with the committed detector and the cascoded pump at code 1 (14 units), on a copy
-of commit 9c64cd3 with that pump. A positive balance means that fb lags ref in
-lock.
+with the committed detector and the cascoded pump at code 1 (14 units), on a
+copy of commit 9c64cd3 with that pump. A positive balance means that fb lags ref
+in lock.
 
 .. list-table:: Pump bench at code 1 (schematic)
    :header-rows: 1
@@ -252,5 +254,5 @@ slow, 3.66 to 5.49 MHz at typical and 3.74 to 4.46 MHz at fast with at most
 
 **Halved sink leg.** The fault ``cp_half_sink`` leaves 9 sink units at code 1
 against a source that mirrors 85% of 14, which the servo cannot trim down. Its
-earlier form on a copy of d55ee75 read 205 fC at zero phase in the model bench at
-typical and failed the bandwidth row at 1.97 MHz.
+earlier form on a copy of d55ee75 read 205 fC at zero phase in the model bench
+at typical and failed the bandwidth row at 1.97 MHz.

@@ -5,10 +5,10 @@ Design
 ------
 
 The VCO is an NMOS cross-coupled LC oscillator at 6.0 GHz. Its tank is two coils
-of 0.75 nH from vdd to the outputs (pi models, q of 10 at 6 GHz, cpar 20 fF) with
-about 940 fF on each side. The parent ``vco`` holds the coils, the core
-``vco_core`` and the bank ``vco_bank``, of which the divider's ``ilfd_bank`` is a
-copy.
+of 0.75 nH from vdd to the outputs (pi models, q of 10 at 6 GHz, cpar 20 fF)
+with about 940 fF on each side. The parent ``vco`` holds the coils, the core
+``vco_core`` and the bank ``vco_bank``, of which the divider's ``ilfd_bank`` is
+a copy.
 
 The pair draws its current through an enable switch from a tail that mirrors the
 bias block's 50 uA diode on nbias, fed from the pump's vdd/R reference, so the
@@ -108,20 +108,20 @@ Bench
 -----
 
 Bench ``vco`` (``bench/vco.py``) runs one transient a band code, with the bias
-block feeding nbias and the divider's core on the outputs, disabled with its tank
-at the supply, so that the VCO carries the divider's injection input as the
+block feeding nbias and the divider's core on the outputs, disabled with its
+tank at the supply, so that the VCO carries the divider's injection input as the
 configuration gives it (the extracted cell in CI). vtune steps through 0.35,
 0.475, 0.6, 0.725 and 0.85 V (``VCO_LEVELS``), each level entered by the same
 0.125 V step and measured over 1.4 ns after 1.5 ns of settling. At 50 steps a
-cycle trapezoidal integration slows a resonator by about 0.13%, so each frequency
-is corrected to tan(pi f step)/(pi step) (``trap_correction_pct``).
+cycle trapezoidal integration slows a resonator by about 0.13%, so each
+frequency is corrected to tan(pi f step)/(pi step) (``trap_correction_pct``).
 
-The frequency comes from at least seven rising zero crossings of outp - outn, and
-the swing is half its peak-to-peak. The overlap of adjacent bands is the shared
-part of their spans inside 0.35 to 0.85 V as a share of their distance at 0.6 V,
-and Kvco is taken at the band nearest 6.0 GHz between 0.475 and 0.725 V. The
-bench fails when a higher code does not lower the frequency or a higher vtune
-does not raise it anywhere, or when a swing stays below 50 mV. It writes
+The frequency comes from at least seven rising zero crossings of outp - outn,
+and the swing is half its peak-to-peak. The overlap of adjacent bands is the
+shared part of their spans inside 0.35 to 0.85 V as a share of their distance at
+0.6 V, and Kvco is taken at the band nearest 6.0 GHz between 0.475 and 0.725 V.
+The bench fails when a higher code does not lower the frequency or a higher
+vtune does not raise it anywhere, or when a swing stays below 50 mV. It writes
 ``tuning.csv``, and ``python3 bench/vco.py drift FIRST SECOND`` reads two tables
 for the drift run (Held-code drift).
 
@@ -129,10 +129,10 @@ Results
 -------
 
 Schematic, bench ``vco`` (``signoff sim signoff/rudil.toml vco --corner CORNER
--j 1``, at the crossings with ``--at``), on the VCO and bias circuits and bench of
-commit 0863081, with 555 fF fixed capacitors and 66 fF for the divider's input.
-The present circuits give the range and overlap of the README's results table;
-their other figures have not been recorded.
+-j 1``, at the crossings with ``--at``), on the VCO and bias circuits and bench
+of commit 0863081, with 555 fF fixed capacitors and 66 fF for the divider's
+input. The present circuits give the range and overlap of the README's results
+table; their other figures have not been recorded.
 
 .. list-table::
    :header-rows: 1
@@ -193,9 +193,9 @@ The tuning curves of the runs at typical, slow and fast are drawn by
 
 The bench's load, the divider's core disabled, reads 0.21 to 0.35% below the VCO
 driving its running divider at slow (Loop model, Design notes, Survey under the
-running divider), so these curves are not the VCO's tuning in the loop. On a held
-code the VCO drifts by about 0.3% over the temperature range, which a code locked
-at a window edge cannot follow inside 0.25 to 0.95 V at typical and slow
+running divider), so these curves are not the VCO's tuning in the loop. On a
+held code the VCO drifts by about 0.3% over the temperature range, which a code
+locked at a window edge cannot follow inside 0.25 to 0.95 V at typical and slow
 (Held-code drift).
 
 Design notes
