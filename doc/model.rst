@@ -107,7 +107,7 @@ Block measurements
 
 ``bench/model_blocks.py`` holds the decks and ``bench/measure_model.py`` the
 measurements, tested in ``tests/test_measure_model.py``. Every deck includes
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST, and nothing is read from another bench.
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 
 .. list-table::
    :header-rows: 1
@@ -145,13 +145,14 @@ scaled through the survey point, for the codes that come within 5 MHz of 5.85,
 6.0 or 6.15 GHz inside the window. It reads up to 0.1% low against static
 points, with its slope within 2%.
 
-The lock-range staircases start inside the range and step outwards, the VCO one
-code faster with vtune rising from 0.2 V in 0.15 V steps, and two codes slower
-with vtune falling from 1.1 V in 0.2 V steps. A level holds when every divider
+The lock-range staircases start inside the range and step outwards. For the
+upper edge the VCO runs one code faster than the divider with vtune rising from
+0.2 V in 0.15 V steps, and for the lower edge two codes slower with vtune
+falling from 1.1 V in 0.2 V steps. A level holds when every divider
 cycle over its last 2 ns spans three VCO cycles and the injection phase moves by
 less than 0.01 cycle a ns. A staircase stops 0.3% past the largest detuning that
 the ratio errors reach on its side, so an edge that it does not find is a lower
-bound covering every state the model can reach.
+bound that covers the model's states.
 
 The pump's gain comes from the detector run, where each level is repeated and
 read the second time, because currents read from short pulses through the
@@ -227,8 +228,8 @@ showed the fit the up side's long-pulse charge. With twelve late feedbacks added
 input, the model's table at slow lay 0.28% below the whole deck's VCO, and its
 comparison with the full runs of 95a1003 read 90.5% at slow and 57.4% at fast
 (loop bench at slow on 9bb6605). A survey with the VCO driving its running
-divider (da40c89) fixed the table, but the ten cycles at fast then corrected at
-1024 ppm of the period against the 0.1% bound and the loop bench cost 57.8
+divider (da40c89) put it 0.03% above, but the ten cycles at fast then corrected
+at 1024 ppm of the period against the 0.1% bound and the loop bench cost 57.8
 core-minutes against 30 (e762314), so it was not adopted. The disabled core
 reads 0.21 to 0.35% below the running divider at slow (da40c89, schematic),
 which leaves the model's band 4.5 to 9.9 MHz from the whole deck's (Closed loop,
