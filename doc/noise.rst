@@ -7,9 +7,10 @@ in transient, so each block's noise is found with ``.noise`` at bias points
 taken from its own cycle or edge, weighted by a sensitivity that a short
 transient gives, and shaped by the fitted loop. The model bench runs the
 estimate at its corner (``noise.jitter`` in ``bench/noise.py``, measurements in
-``bench/measure_noise.py``) after it has fitted the loop. Every block is a
-schematic with the kit's noise models. The phase noise is integrated from 10 kHz
-to 100 MHz with the reference taken as noiseless.
+``bench/measure_noise.py``) after it has fitted the loop, on signoff's netlist
+(the divider extracted, the rest schematic) with the kit's noise models. The
+phase noise is integrated from 10 kHz to 100 MHz with the reference taken as
+noiseless.
 
 .. list-table:: Sources
    :header-rows: 1
