@@ -12,12 +12,11 @@ a copy.
 
 The pair draws its current through an enable switch from a tail that mirrors the
 bias block's 50 uA diode on nbias, fed from the pump's vdd/R reference, so the
-tail moves with the supply and the rppd corner only. The tail has a
-fixed 2.8 mA and segments of 0.1, 0.2, 0.4 and 0.8 mA switched in by the band
-bits, which hold the swing within 1% over the codes at typical as the bank
-lowers the tank's Q. A dummy of the divider's injection pair (gates and sources
-at vss) and the drawn divider's tank wiring as estimated wire loads keep the two
-tanks replicas.
+tail moves with the supply and the rppd corner only. The tail has a fixed 2.8 mA
+and segments of 0.1, 0.2, 0.4 and 0.8 mA switched in by the band bits, which
+hold the swing within 1% over the codes at typical as the bank lowers the tank's
+Q. A dummy of the divider's injection pair (gates and sources at vss) and the
+drawn divider's tank wiring as estimated wire loads keep the two tanks replicas.
 
 The bank is a 4-bit binary set of cap_cmim pairs, each from an output onto a
 plate. An NMOS switch joins the two plates when the bit is high, and a weak PMOS
@@ -130,9 +129,10 @@ Results
 
 Schematic, bench ``vco`` (``signoff sim signoff/rudil.toml vco --corner CORNER
 -j 1``, at the crossings with ``--at``), on the VCO and bias circuits and bench
-of commit 0863081, with 555 fF fixed capacitors and 66 fF for the divider's
-input. The present circuits give the range and overlap of the README's results
-table; their other figures have not been recorded.
+of commit 0863081, which had 555 fF fixed capacitors, no wire estimates and
+66 fF for the divider's input. On the present circuits the range and overlap are
+those of the README's results table, and the other figures have not been
+recorded.
 
 .. list-table::
    :header-rows: 1
