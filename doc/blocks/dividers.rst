@@ -1,11 +1,10 @@
 Dividers and detector
 =====================
 
-The feedback path turns the divider's differential 2.0 GHz tank voltage into
-CMOS clocks, divides it by 10 and compares it with the 200 MHz reference. It has
-four cells: the CML-to-CMOS buffer (c2c), a TSPC divide-by-2 (div2), a TSPC
-divide-by-5 (div5) and a tristate phase-frequency detector (pfd). div2 also
-makes the two 100 MHz logic clocks from the reference and the feedback.
+The feedback path turns the divider's 2.0 GHz tank voltage into CMOS clocks
+(c2c), divides them by 2 and 5 in TSPC dividers (div2, div5) and compares the
+result with the 200 MHz reference in a tristate phase-frequency detector (pfd).
+div2 also makes the two 100 MHz logic clocks.
 
 CML-to-CMOS buffer
 ------------------
@@ -36,9 +35,8 @@ div5 is a three-stage shift register of TSPC flip-flops whose first stage
 samples nor(b, c), merged into its input stage as three series PMOS of 2 um. The
 ring runs through five states (a, b, c = 000, 100, 110, 011, 001), and each
 unused state enters the ring within two clocks, so the counter cannot lock up
-(each of the eight start states forced with .ic in a scratch run divided by five
-from the first clocks). q is the static inverse of a, high for three input
-clocks in five.
+(a scratch run from each of the eight states divided by five from the first
+clocks). q is the inverse of a, high for three input clocks in five.
 
 Phase-frequency detector
 ------------------------
@@ -191,9 +189,9 @@ widths keep the pump out of its dead zone.
      - 7.8 fF
      - 9.1 fF
 
-The input capacitance is taken from the first harmonic of the input current from
-a 50 Ohm source. The buffer toggles from 0.2 V to at least 1.0 V of peak
-differential input at all three corners.
+The input capacitance comes from the first harmonic of the input current from a
+50 Ohm source. The buffer toggles from 0.2 V to at least 1.0 V of peak
+differential input at each corner.
 
 Design notes
 ------------
@@ -204,10 +202,10 @@ Detector on-time
    short a pulse. The sg13g2_dlygate4sd1_1 sets 311 ps at typical.
 
 Detector width difference
-   up and dn taken from the flip-flops overlapped 370 ps at typical and 510 ps
-   at slow. Gating with NAND gates on Q read a 100 ps offset as 118 ps, because
-   the NAND's Miller charge moved the Q edge with the phase. A lightly loaded
-   NOR2 on Q_N, fed from a later tap of the chain, reads it as 101 to 102 ps.
+   Gating the outputs with NAND gates on Q read a 100 ps offset as 118 ps,
+   because the NAND's Miller charge moved the Q edge with the phase. A lightly
+   loaded NOR2 on Q_N, fed from a later tap of the chain, reads it as 101 to
+   102 ps.
 
 Buffer latch and trip point
    A NAND second stage with a full-size latch held its state against 0.2 V
@@ -221,6 +219,7 @@ Buffer current when disabled
    stages have footers and the first has pull-ups.
 
 Divide-by-5 with two output pulses
-   The first div5 ran through five states but had two rising edges a cycle, so
-   it divided by 2.5. The shift register with one NOR was the smallest form with
-   one contiguous output pulse among all single-gate next-state functions.
+   The first div5's output rose twice in each five-state cycle, so it divided by
+   2.5.
+   The shift register with one NOR was the smallest form with one contiguous
+   output pulse among all single-gate next-state functions.
