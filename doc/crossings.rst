@@ -85,7 +85,7 @@ not been run on the present divider.
      - 272 s, 2371 s
      - 267 s, 2440 s
 
-.. list-table:: Bias block at the crossings (schematic, bench ``bias``, circuits of 0863081)
+.. list-table:: Bias block at the crossings (schematic, bench ``bias``, circuits of 0863081, before the replica vinj)
    :header-rows: 1
 
    * - Figure

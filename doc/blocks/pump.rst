@@ -5,9 +5,8 @@ Bias
 ----
 
 The bias block is a constant-gm core (NMOS 1:4, 37 um rppd, 10 uA a branch)
-with a weak start-up device. A five-fold copy feeds the buffer's diode on
-nbias_c2c, and vinj is the gate-drain of a long NMOS (w=0.55u l=2u) at about
-2 uA.
+with a weak start-up device, and a five-fold copy feeds the buffer's diode on
+nbias_c2c.
 
 A PMOS-input amplifier forces a quarter of vdd, from a 208 kOhm rppd divider,
 across a 12 kOhm rppd resistor. One copy of that current leaves through iref_cp,
@@ -16,7 +15,13 @@ currents follow vdd/R(rppd), so Icp times the filter's R holds over temperature
 and the resistor corner, and the oscillators hold their swing at -40 C (VCO,
 Design notes). With en low every output goes to vss.
 
-.. list-table:: Bias block (bench ``bias``, schematic, circuits of 0863081)
+vinj is the gate of a replica of one injection finger (w=2u l=0.13u) fed 25 uA,
+the pair's 1.0 mA a side over its 40 fingers. A source follower from the
+replica's drain with a 0.2 V rppd level shift drives that gate, which lifts the
+drain toward the pair's drains at vdd, so that drain-induced barrier lowering
+does not part the two.
+
+.. list-table:: Bias block (bench ``bias``, schematic, 0863081, before the replica vinj)
    :header-rows: 1
 
    * - Figure
@@ -47,8 +52,8 @@ current. Each current passes a pair of 32 um switches, to vctrl and to rep, and
 the PMOS switches sit in their own well, tied to psrc, to avoid body effect at
 0.85 V.
 
-A replica amplifier (2 uA, 1 pF on the trim gate, 0.5 pF on rep) moves the trim
-gate until the idle currents, which both flow into rep, are equal with rep at
+A replica amplifier (2 uA, 1 pF on the trim gate, 0.5 pF on rep) trims the
+source until the idle currents, which both flow into rep, balance with rep at
 vctrl. A rep that lags lets psrc and nsrc (about 0.4 pF) share charge with vctrl
 when they join it, which acts as about 12 kOhm from vctrl to rep. After a 50 mV
 step of vctrl, rep is back within 5 mV in 49 to 61 ns with 43 to 53% overshoot
@@ -61,14 +66,12 @@ takes crossed inputs (dnb for the vctrl switch), which gives its chains the same
 three stages. At slow the down window closes 19 ps after the up window, because
 the detector's complement outputs lag at the end of a pulse.
 
-preset drives the filter's preset gates and the detector's hold together, so the
-servo settles with no pulse to disturb it. After en rises, rep comes within 5 mV
-of vtune in 388, 522 and 283 ns and within 2 mV in 444, 597 and 326 ns at
-typical, slow and fast (scratch run with bias, pump, filter, window comparators,
-both banks and the held detector, schematic), well inside the 4 us band search.
-hold clears the detector at once and is released on the next falling edge of
-ref, so the first pulse has the right sign for a phase error from about -2 ns to
-+2.5 ns.
+preset drives the filter's preset gates and the detector's hold together. After
+en rises, rep comes within 5 mV of vtune in 388, 522 and 283 ns and within 2 mV
+in 444, 597 and 326 ns at typical, slow and fast (scratch run of the held loop's
+analog blocks, schematic), long before the band search ends. hold is released
+on the next falling edge of ref, so the first pulse has the right sign for a
+phase error from about -2 ns to +2.5 ns.
 
 Loop filter
 -----------
@@ -126,9 +129,9 @@ only two 2u x 0.5u gates.
      - 0.901, 0.893 V
 
 The ``window`` bench (``bench/window.sp``) reads three comparator pairs with
-vctrl at a quarter, a half and three quarters of vdd, at least 45 mV from a tap,
-and counts the outputs against the polarity in ``wrong_readings``, which the row
-window_polarity holds at 0. On ddfd8ee (``signoff sim signoff/rudil.toml
+vctrl at a quarter, a half and three quarters of vdd and counts the outputs
+against the polarity in ``wrong_readings``, which the row window_polarity holds
+at 0. On ddfd8ee (``signoff sim signoff/rudil.toml
 window``, schematic) it read 0 at every corner, and the fault ``vwin_swapped``,
 which swaps the low comparator's inputs, read 3 on a patched copy.
 
@@ -227,9 +230,9 @@ in lock.
      - 0.74 mW
 
 With 10 mismatch samples at 0.6 V the balance lies between -1.6 and +24.2 ps at
-typical, which is the specification's row, +0.7 to +33.5 ps at slow and -4.6 to
-+17.5 ps at fast. The present figures of the rows are in the README's results
-table, the crossed corners in Crossed corners and the cost in CI cost.
+typical (the specification's row), +0.7 to +33.5 ps at slow and -4.6 to
++17.5 ps at fast. The rows' present figures are in the README's results table,
+the crossed corners in Crossed corners.
 
 Design notes
 ------------
@@ -238,12 +241,11 @@ Design notes
 through three stages and the down pair through two, so its down window lagged by
 about 37 ps, and the first bench read the balance over steps of up to 60 ps,
 where psrc and nsrc share charge with vctrl. Four equal chains bring the
-balance's movement over the window at typical from 20 to 2.0 ps (pump bench,
-schematic).
+balance's drift over the window at typical from 20 to 2.0 ps (pump bench).
 
 **Loop against the bench.** The first transistor loop settled at -28.8 ps at
 typical against +12.6 ps in the bench, because fb came from div5 with a 110 ps
-edge against 59 ps for ref. rudil and the bench now drive both inputs alike.
+edge against 59 ps for ref. Both now drive the two inputs alike.
 
 **Bandwidth below 3 MHz at slow.** The model bench gave 2.40 MHz on band 4 at
 0.339 V, because the uncascoded sink lost 5 to 7.5% of its current from 0.6 to

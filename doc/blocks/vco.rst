@@ -15,8 +15,9 @@ bias block's 50 uA diode on nbias, fed from the pump's vdd/R reference, so the
 tail moves with the supply and the rppd corner only. The tail has a fixed 2.8 mA
 and segments of 0.1, 0.2, 0.4 and 0.8 mA switched in by the band bits, which
 hold the swing within 1% over the codes at typical as the bank lowers the tank's
-Q. A dummy of the divider's injection pair (gates and sources at vss) and the
-drawn divider's tank wiring as estimated wire loads keep the two tanks replicas.
+Q. A dummy of the divider's injection pair (gates and sources at vss), a MIM for
+the buffer's input on the divider's tank, and the drawn divider's tank wiring as
+estimated wire loads keep the two tanks replicas.
 
 The bank is a 4-bit binary set of cap_cmim pairs, each from an output onto a
 plate. An NMOS switch joins the two plates when the bit is high, and a weak PMOS
@@ -81,6 +82,9 @@ Devices
    * - dummy injection pair
      - w=80u l=0.13u ng=40
      - the divider's injection pair, about 37 fF a side
+   * - buffer input copy
+     - cap_cmim 2.3 um square
+     - 7.9 fF, the buffer's input at typical (5.6 to 11.7 fF over the settings)
    * - fixed capacitors
      - cap_cmim 17.46 um square
      - 460 fF, centres the bands with the wire loads and the extracted divider core as the load
