@@ -24,6 +24,8 @@ module rudil_ctrl (
     output logic [15:0] reg_rdata
 );
 
+  localparam int PART = 192;
+
   logic [1:0] ref_reset_chain, fb_reset_chain;
   logic       rst_ref_n, rst_fb_n;
   logic [2:0] analog_meta, analog_sync;
@@ -33,10 +35,12 @@ module rudil_ctrl (
   logic [3:0] band_manual;
   logic [5:0] trim_manual;
 
-  logic       window_request, window_long, window_accept, window_done, window_timed_out;
-  logic [8:0] window_count;
+  logic       window_request, window_accept, window_part_edge, window_done, window_timed_out;
+  logic [1:0] window_length;
+  logic [8:0] window_count, window_part_one, window_part_two;
 
-  logic       search_request, search_long, search_done, search_absent;
+  logic       search_request, search_done, search_absent;
+  logic [1:0] search_length;
   logic [3:0] search_band;
 
   logic       lock_request, lock_long, lock_ok, lost, drifted, reference_lost, ref_missing;
@@ -80,33 +84,43 @@ module rudil_ctrl (
 
   // one window at a time, the sequencer keeps the two requesters apart
   assign window_request = search_request || lock_request;
-  assign window_long    = search_request ? search_long : lock_long;
+  assign window_length  = search_request ? search_length : {1'b0, lock_long};
 
-  freq_count counter (
-      .clk_ref    (clk_ref100),
-      .rst_ref_n  (rst_ref_n),
-      .clk_fb     (clk_fb100),
-      .rst_fb_n   (rst_fb_n),
-      .request    (window_request),
-      .long_window(window_long),
-      .accept     (window_accept),
-      .done       (window_done),
-      .timed_out  (window_timed_out),
-      .count      (window_count)
+  freq_count #(
+      .PART(PART)
+  ) counter (
+      .clk_ref        (clk_ref100),
+      .rst_ref_n      (rst_ref_n),
+      .clk_fb         (clk_fb100),
+      .rst_fb_n       (rst_fb_n),
+      .request        (window_request),
+      .length         (window_length),
+      .accept         (window_accept),
+      .part_edge      (window_part_edge),
+      .done           (window_done),
+      .timed_out      (window_timed_out),
+      .count          (window_count),
+      .part_one       (window_part_one),
+      .part_two       (window_part_two)
   );
 
-  band_search search (
+  band_search #(
+      .PART(PART)
+  ) search (
       .clk             (clk_ref100),
       .rst_n           (rst_ref_n),
       .start           (search_start),
       .step_up         (step_up),
       .step_down       (step_down),
       .accept          (window_accept),
+      .part_edge       (window_part_edge),
       .window_done     (window_done),
       .window_timed_out(window_timed_out),
       .count           (window_count),
+      .part_one        (window_part_one),
+      .part_two        (window_part_two),
       .request         (search_request),
-      .long_window     (search_long),
+      .length          (search_length),
       .band            (search_band),
       .done            (search_done),
       .absent          (search_absent)

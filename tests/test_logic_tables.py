@@ -5,8 +5,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench" / "logic_tb"))
 
-from tables import (DutyModel, TableError, accepted_codes, best_code, check_band_polarity, frequency,  # noqa: E402
-                    interpolate, reshaped, scaled, target_hz, window_flags)
+from tables import (DutyModel, TableError, accepted_codes, best_code, between, check_band_polarity,  # noqa: E402
+                    frequency, interpolate, reshaped, scaled, target_hz, window_flags)
 
 GRID = [round(0.2 + 0.1 * k, 1) for k in range(9)]
 
@@ -58,6 +58,24 @@ def test_reshaped_steps_and_reach():
     assert frequency(shaped, 8, 0.6) == pytest.approx(6.0e9)
     assert frequency(shaped, 8, 0.6) - frequency(shaped, 9, 0.6) == pytest.approx(100e6)
     assert frequency(shaped, 3, 0.85) - frequency(shaped, 3, 0.35) == pytest.approx(50e6)
+
+
+def test_reshaped_reach_above_the_preset_on_its_own():
+    shaped = reshaped(table(), 1.0, 0.5, reach_above=2.0)
+    assert frequency(shaped, 8, 0.6) == pytest.approx(6.0e9)
+    assert frequency(shaped, 8, 0.6) - frequency(shaped, 8, 0.4) == pytest.approx(20e6)
+    assert frequency(shaped, 8, 0.8) - frequency(shaped, 8, 0.6) == pytest.approx(80e6)
+    assert frequency(shaped, 8, 0.6) - frequency(shaped, 9, 0.6) == pytest.approx(50e6)
+
+
+def test_between_places_the_target_on_the_nearer_side():
+    nearer_second = between(table(), 8, 0.8, 200e6)
+    upper, lower = frequency(nearer_second, 8, 0.6), frequency(nearer_second, 9, 0.6)
+    assert (upper - 6.0e9) / (upper - lower) == pytest.approx(0.8)
+    nearer_first = between(table(), 8, 0.2, 200e6)
+    upper, lower = frequency(nearer_first, 8, 0.6), frequency(nearer_first, 9, 0.6)
+    assert (upper - 6.0e9) / (upper - lower) == pytest.approx(0.2)
+    assert frequency(nearer_first, 8, 0.6) < frequency(nearer_second, 8, 0.6)
 
 
 def test_band_polarity_accepts_the_table():

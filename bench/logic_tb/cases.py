@@ -2,14 +2,14 @@ import math
 
 from harness import (CAL_FAILED, DRIFT, ENABLE, FB_ABSENT, LOCKED, LOSS_OF_LOCK, MANUAL_BAND, MANUAL_TRIM,
                      REF_ABSENT, RELOCK, RESTART, STATE, Bench, logic_case, project_parameters)
-from tables import DutyModel, accepted_codes, best_code, frequency, reshaped, scaled, target_hz
+from tables import DutyModel, accepted_codes, best_code, between, frequency, reshaped, scaled, target_hz
 
 F_REF = 200e6
 HOLD_US = 3.0
 FAIL_LIMIT_US = 30.0
 
 CASES = ("reset_unknowns", "lock_200", "lock_195", "lock_205", "target_code0", "target_code15", "band_edges",
-         "band_correction", "window_phase", "fb_stopped_in_search", "ref_stopped_in_lock", "calibration_impossible",
+         "band_correction", "nearer_second", "nearer_first", "window_phase", "fb_stopped_in_search", "ref_stopped_in_lock", "calibration_impossible",
          "wrong_divider_ratio", "drift_in_lock", "relock_after_loss", "manual_band_trim", "duty_trim")
 
 
@@ -129,18 +129,19 @@ async def band_edges(dut, record):
 
 @logic_case
 async def band_correction(dut, record):
-    # band steps doubled so that every search reading is decided, and each band's reach cut to a fraction of a step
+    # band steps doubled, the target a quarter of a step below code 8, which code 8 cannot reach below the preset
+    # voltage; code 9 reaches it above the preset voltage with the first reach and not with the second
     base = project_parameters()
     middle = base["preset_v"]
     low, high = base["window_v"]
     target = target_hz(base, F_REF)
-    for label, reach, corrections in (("one correction", 0.55, 1), ("corrections exhausted", 0.3, 2)):
-        wide = reshaped(base, 2.0, 1.0)
-        step = frequency(wide, 8, middle) - frequency(wide, 9, middle)
-        # band 8's own reach below the preset decides whether the target lies beyond it
-        span = frequency(wide, 8, middle) - frequency(wide, 8, low)
-        shaped = reshaped(base, 2.0, reach * step / span)
-        parameters = scaled(shaped, target / (frequency(shaped, 8, middle) - 0.6 * step))
+    wide = reshaped(base, 2.0, 1.0)
+    step = frequency(wide, 8, middle) - frequency(wide, 9, middle)
+    below = frequency(wide, 8, middle) - frequency(wide, 8, low)
+    above = frequency(wide, 9, high) - frequency(wide, 9, middle)
+    for label, reach, corrections in (("one correction", 0.9, 1), ("corrections exhausted", 0.6, 2)):
+        shaped = reshaped(base, 2.0, 0.15 * step / below, reach_above=reach * step / above)
+        parameters = scaled(shaped, target / (frequency(shaped, 8, middle) - 0.25 * step))
         bench = Bench(dut, record, parameters)
         await bench.begin()
         ended = await bench.wait_for(lambda: bench.value("cal_failed") == 1 or bench.value("locked") == 1, FAIL_LIMIT_US)
@@ -155,6 +156,29 @@ async def band_correction(dut, record):
                          f"{label}: state {bench.state()} after the corrections ran out")
         steps = ", ".join(f"{name} {moment:.2f}" for moment, name in bench.timeline())
         record.note(f"{label}: band {bench.value('band')} at {bench.since_release_us():.2f} us, states (us after release): {steps}")
+
+
+async def nearer_code(dut, record, share, expected):
+    # the target lies share of a step from code 6 toward code 7 at the preset voltage, so the two distances
+    # differ by 0.7 of a step (0.71% of the target), beyond the comparison's 0.52%; the window phase moves
+    # the search's own reading of code 7 across its target, so both centres of the comparison are run
+    parameters = between(project_parameters(), 6, share, F_REF)
+    for fb_shift_ps in (0, 2500, 5000, 7500):
+        bench, lock_us = await locked_run(dut, record, parameters, f"clk_fb100 {fb_shift_ps} ps late",
+                                          codes=[expected], fb_shift_ps=fb_shift_ps)
+        if lock_us is not None:
+            centre = int(dut.ctrl.search.code.value)
+            record.note(f"clk_fb100 {fb_shift_ps} ps late: comparison about code {centre}, kept {bench.value('band')}")
+
+
+@logic_case
+async def nearer_second(dut, record):
+    await nearer_code(dut, record, 0.85, 7)
+
+
+@logic_case
+async def nearer_first(dut, record):
+    await nearer_code(dut, record, 0.15, 6)
 
 
 @logic_case

@@ -16,6 +16,7 @@ STEP_PS = 10000
 COMPARATOR_DELAY_PS = 200
 AVERAGE_TAU_S = 14e-9
 CASE_LIMIT_US = 400
+WINDOW_CYCLES = (64, 128, 576, None)
 
 REGISTER = {"CTRL": 0, "STATUS": 1, "BAND": 2, "TRIM": 3, "ICP": 4, "COUNT": 5}
 ENABLE, RESTART, MANUAL_BAND, MANUAL_TRIM, RELOCK = 1, 2, 4, 8, 16
@@ -172,12 +173,12 @@ class Bench:
     def reference_rising(self, now):
         """Work of a rising clk_ref100 edge, on the values held just before it."""
         window = int(self.dut.window_view.value)
-        state = (window >> 10) & 0xF
+        state = (window >> 11) & 0xF
         if not self.states or self.states[-1][1] != state:
             self.states.append((now, state))
-        if window >> 14:
-            long = (window >> 9) & 1
-            self.windows.append((now, 128 if long else 64, window & 0x1FF, state))
+        if window >> 15:
+            length = WINDOW_CYCLES[(window >> 9) & 0x3]
+            self.windows.append((now, length, window & 0x1FF, state))
 
         # comparator decides on the averaged duty, its output follows after a delay
         view = int(self.dut.comparator_view.value)

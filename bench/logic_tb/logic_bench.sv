@@ -45,12 +45,12 @@ module logic_bench (
 
   // bench views
   logic [6:0]  comparator_view;
-  logic [14:0] window_view;
+  logic [15:0] window_view;
   logic [7:0]  drive_view;
 
   assign comparator_view = {chop, trim};
   assign window_view = {ctrl.window_done, ctrl.state,
-                        (ctrl.state == 4'd2) ? ctrl.search.long_window : ctrl.lock.pending_long, ctrl.window_count};
+                        (ctrl.state == 4'd2) ? ctrl.search.length : {1'b0, ctrl.lock.pending_long}, ctrl.window_count};
   assign drive_view = {en, preset, icp, band};
 
 endmodule

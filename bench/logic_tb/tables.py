@@ -38,17 +38,27 @@ def scaled(parameters, factor):
     return copy
 
 
-def reshaped(parameters, step_factor, reach_factor, centre=8):
-    """A copy with the band steps and each band's tuning about the preset voltage stretched by the factors."""
+def reshaped(parameters, step_factor, reach_factor, centre=8, reach_above=None):
+    """A copy with the band steps and each band's tuning about the preset voltage stretched by the factors;
+    reach_above, when given, stretches the tuning above the preset voltage instead of reach_factor."""
     copy = json.loads(json.dumps(parameters))
     middle = parameters["preset_v"]
+    above = reach_factor if reach_above is None else reach_above
     anchor = frequency(parameters, centre, middle)
     rows = []
     for code, row in enumerate(parameters["vco"]["f_hz"]):
         level = frequency(parameters, code, middle)
-        rows.append([anchor + (level - anchor) * step_factor + (value - level) * reach_factor for value in row])
+        rows.append([anchor + (level - anchor) * step_factor + (value - level) * (above if vtune > middle else reach_factor)
+                     for vtune, value in zip(parameters["vco"]["vtune_v"], row)])
     copy["vco"]["f_hz"] = rows
     return copy
+
+
+def between(parameters, code, share, f_ref_hz):
+    """A copy scaled so that the target lies share of the way from code to code + 1 at the preset voltage."""
+    middle = parameters["preset_v"]
+    upper, lower = frequency(parameters, code, middle), frequency(parameters, code + 1, middle)
+    return scaled(parameters, target_hz(parameters, f_ref_hz) / (upper - share * (upper - lower)))
 
 
 def accepted_codes(parameters, f_ref_hz):
