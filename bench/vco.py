@@ -173,43 +173,79 @@ def run(env):
 
 def read_tuning(path):
     table = {}
-    with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            table[(int(row["code"]), float(row["vtune"]))] = float(row["f_ghz"]) * 1e9
+    try:
+        with open(path, newline="") as handle:
+            for row in csv.DictReader(handle):
+                table[(int(row["code"]), float(row["vtune"]))] = float(row["f_ghz"]) * 1e9
+    except (OSError, KeyError, TypeError, ValueError) as problem:
+        raise MeasureError(f"{path}: not a tuning table ({problem})") from None
     if not table:
         raise MeasureError(f"{path}: no tuning rows")
     return table
 
 
-def drift(first_path, second_path):
-    """vtune that holds TARGET on the same code after the temperature moves
-    from the first table's to the second's, for every code that reaches TARGET
-    inside the window in the first."""
-    first, second = read_tuning(first_path), read_tuning(second_path)
+# the band search compares adjacent codes by sums counted over 384 cycles of clk_ref100 with a phase
+# error below one count, so offsets from the target whose sum lies within 1/192 may go either way
+KEEP_RESOLUTION = 1 / 192
+
+
+def frequency_at(table, code, vtune):
+    points = sorted((v, f) for (c, v), f in table.items() if c == code)
+    if len(points) < 2 or not points[0][0] <= vtune <= points[-1][0]:
+        raise MeasureError(f"code {code} is not measured on both sides of {vtune} V")
+    volts, frequencies = zip(*points)
+    return float(np.interp(vtune, volts, frequencies))
+
+
+def kept_codes(table, preset, target=TARGET, resolution=KEEP_RESOLUTION):
+    """Codes that the band search can keep for target with vtune preset: the code nearest the target,
+    and a neighbour whose offset sums with the nearest one's to less than resolution."""
+    codes = sorted({code for code, _ in table})
+    offsets = {code: frequency_at(table, code, preset) / target - 1 for code in codes}
+    nearest = min(codes, key=lambda code: abs(offsets[code]))
+    kept = [nearest]
+    for other in (nearest - 1, nearest + 1):
+        if other in offsets and abs(offsets[nearest] + offsets[other]) < resolution:
+            kept.append(other)
+    return sorted(kept)
+
+
+def held_vtunes(first, second, preset=None):
+    """(code, vtune at the first temperature, vtune at the second) that holds TARGET, for every
+    code that reaches TARGET inside the window at the first temperature, or with preset for the
+    codes that the band search keeps at the first temperature with vtune held at preset."""
     low, high = WINDOW
+    codes = sorted({code for code, _ in first}) if preset is None else kept_codes(first, preset)
     moved = []
-    for code in CODES:
+    for code in codes:
         start = measure_vco.vtune_for(first, code, TARGET)
-        if start is None or not low <= start <= high:
+        if start is None and preset is not None:
+            raise MeasureError(f"kept code {code} does not reach the target at the first temperature")
+        if start is None or (preset is None and not low <= start <= high):
             continue
-        end = measure_vco.vtune_for(second, code, TARGET)
-        moved.append((code, start, end))
-        where = "outside the measured range" if end is None else f"{end:.3f} V"
-        print(f"# code {code:2d}: {start:.3f} V, then {where}", file=sys.stderr)
+        moved.append((code, start, measure_vco.vtune_for(second, code, TARGET)))
     if not moved:
         raise MeasureError("no code reaches the target inside the window")
+    return moved
+
+
+def drift(first_path, second_path, preset=None):
+    moved = held_vtunes(read_tuning(first_path), read_tuning(second_path), preset)
+    for code, start, end in moved:
+        where = "outside the measured range" if end is None else f"{end:.3f} V"
+        print(f"# code {code:2d}: {start:.3f} V, then {where}", file=sys.stderr)
     if any(end is None for _, _, end in moved):
         raise MeasureError("a held code leaves the measured vtune range")
-    ends = [end for _, _, end in moved]
-    ngspice.print_figures({"drift_vtune_min_v": min(ends), "drift_vtune_max_v": max(ends),
+    levels = [vtune for _, start, end in moved for vtune in (start, end)]
+    ngspice.print_figures({"drift_vtune_min_v": min(levels), "drift_vtune_max_v": max(levels),
                            "drift_codes": len(moved)})
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["drift"] and len(sys.argv) == 4:
+    if sys.argv[1:2] == ["drift"] and len(sys.argv) in (4, 5):
         try:
-            drift(sys.argv[2], sys.argv[3])
-        except MeasureError as problem:
+            drift(sys.argv[2], sys.argv[3], float(sys.argv[4]) if len(sys.argv) == 5 else None)
+        except (MeasureError, ValueError) as problem:
             print(f"vco drift: {problem}", file=sys.stderr)
             sys.exit(1)
         sys.exit(0)
