@@ -187,6 +187,8 @@ def read_tuning(path):
 # the band search compares adjacent codes by sums counted over 384 cycles of clk_ref100 with a phase
 # error below one count, so offsets from the target whose sum lies within 1/192 may go either way
 KEEP_RESOLUTION = 1 / 192
+HELD_RANGE = (0.25, 0.95)
+REFERENCE_TARGETS = tuple(5.85e9 + 5e6 * step for step in range(61))
 
 
 def frequency_at(table, code, vtune):
@@ -210,6 +212,19 @@ def kept_codes(table, preset, target=TARGET, resolution=KEEP_RESOLUTION):
     return sorted(kept)
 
 
+def targets_out(first, second, preset, targets=REFERENCE_TARGETS):
+    """Targets for which a code that the band search can keep at the first temperature
+    needs vtune outside HELD_RANGE, or outside the measured range, at either end."""
+    out = 0
+    for target in targets:
+        for code in kept_codes(first, preset, target):
+            ends = [measure_vco.vtune_for(table, code, target) for table in (first, second)]
+            if any(end is None or not HELD_RANGE[0] <= end <= HELD_RANGE[1] for end in ends):
+                out += 1
+                break
+    return out
+
+
 def held_vtunes(first, second, preset=None):
     """(code, vtune at the first temperature, vtune at the second) that holds TARGET, for every
     code that reaches TARGET inside the window at the first temperature, or with preset for the
@@ -230,15 +245,19 @@ def held_vtunes(first, second, preset=None):
 
 
 def drift(first_path, second_path, preset=None):
-    moved = held_vtunes(read_tuning(first_path), read_tuning(second_path), preset)
+    first, second = read_tuning(first_path), read_tuning(second_path)
+    moved = held_vtunes(first, second, preset)
     for code, start, end in moved:
         where = "outside the measured range" if end is None else f"{end:.3f} V"
         print(f"# code {code:2d}: {start:.3f} V, then {where}", file=sys.stderr)
     if any(end is None for _, _, end in moved):
         raise MeasureError("a held code leaves the measured vtune range")
     levels = [vtune for _, start, end in moved for vtune in (start, end)]
-    ngspice.print_figures({"drift_vtune_min_v": min(levels), "drift_vtune_max_v": max(levels),
-                           "drift_codes": len(moved)})
+    figures = {"drift_vtune_min_v": min(levels), "drift_vtune_max_v": max(levels), "drift_codes": len(moved)}
+    if preset is not None:
+        figures["drift_targets"] = len(REFERENCE_TARGETS)
+        figures["drift_targets_out"] = targets_out(first, second, preset)
+    ngspice.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -74,3 +74,24 @@ def test_garbled_missing_and_unmeasured_inputs_fail(tmp_path):
         vco.drift(tmp_path / "missing.csv", good, 0.6)
     with pytest.raises(MeasureError):
         vco.kept_codes(table(6.13e9), 0.2)
+
+
+def test_targets_out_known_answer_in_both_orders():
+    cold, hot = table(6.13e9), table(6.13e9, shift_hz=-20e6)
+    assert vco.targets_out(cold, hot, 0.6, targets=[6.0e9]) == 0
+    # code 3 holds 5.88 GHz at 0.25 V cold and 0.35 V hot, and 5.87 GHz below the measured range cold
+    assert vco.targets_out(cold, hot, 0.6, targets=[5.88e9, 5.87e9]) == 1
+    assert vco.targets_out(hot, cold, 0.6, targets=[5.88e9, 5.87e9]) == 1
+    assert vco.targets_out(hot, cold, 0.6, targets=[5.88e9]) == 0
+    assert vco.targets_out(cold, hot, 0.6, targets=[5.90e9, 5.87e9, 6.0e9]) == 1
+
+
+def test_drift_prints_the_reference_range_with_a_preset(tmp_path, capsys):
+    first = write(tmp_path / "cold.csv", table(6.13e9))
+    second = write(tmp_path / "hot.csv", table(6.13e9, shift_hz=-20e6))
+    vco.drift(first, second, 0.6)
+    printed = capsys.readouterr().out
+    assert "drift_targets = 61" in printed
+    assert "drift_targets_out = " in printed
+    vco.drift(first, second)
+    assert "drift_targets" not in capsys.readouterr().out
