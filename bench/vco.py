@@ -212,12 +212,12 @@ def kept_codes(table, preset, target=TARGET, resolution=KEEP_RESOLUTION):
     return sorted(kept)
 
 
-def targets_out(first, second, preset, targets=REFERENCE_TARGETS):
+def targets_out(first, second, preset, targets=REFERENCE_TARGETS, resolution=KEEP_RESOLUTION):
     """Targets for which a code that the band search can keep at the first temperature
     needs vtune outside HELD_RANGE, or outside the measured range, at either end."""
     out = 0
     for target in targets:
-        for code in kept_codes(first, preset, target):
+        for code in kept_codes(first, preset, target, resolution):
             ends = [measure_vco.vtune_for(table, code, target) for table in (first, second)]
             if any(end is None or not HELD_RANGE[0] <= end <= HELD_RANGE[1] for end in ends):
                 out += 1
@@ -225,12 +225,12 @@ def targets_out(first, second, preset, targets=REFERENCE_TARGETS):
     return out
 
 
-def held_vtunes(first, second, preset=None):
+def held_vtunes(first, second, preset=None, resolution=KEEP_RESOLUTION):
     """(code, vtune at the first temperature, vtune at the second) that holds TARGET, for every
     code that reaches TARGET inside the window at the first temperature, or with preset for the
     codes that the band search keeps at the first temperature with vtune held at preset."""
     low, high = WINDOW
-    codes = sorted({code for code, _ in first}) if preset is None else kept_codes(first, preset)
+    codes = sorted({code for code, _ in first}) if preset is None else kept_codes(first, preset, resolution=resolution)
     moved = []
     for code in codes:
         start = measure_vco.vtune_for(first, code, TARGET)
@@ -244,9 +244,9 @@ def held_vtunes(first, second, preset=None):
     return moved
 
 
-def drift(first_path, second_path, preset=None):
+def drift(first_path, second_path, preset=None, resolution=KEEP_RESOLUTION):
     first, second = read_tuning(first_path), read_tuning(second_path)
-    moved = held_vtunes(first, second, preset)
+    moved = held_vtunes(first, second, preset, resolution)
     for code, start, end in moved:
         where = "outside the measured range" if end is None else f"{end:.3f} V"
         print(f"# code {code:2d}: {start:.3f} V, then {where}", file=sys.stderr)
@@ -256,14 +256,19 @@ def drift(first_path, second_path, preset=None):
     figures = {"drift_vtune_min_v": min(levels), "drift_vtune_max_v": max(levels), "drift_codes": len(moved)}
     if preset is not None:
         figures["drift_targets"] = len(REFERENCE_TARGETS)
-        figures["drift_targets_out"] = targets_out(first, second, preset)
+        figures["drift_targets_out"] = targets_out(first, second, preset, resolution=resolution)
     ngspice.print_figures(figures)
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["drift"] and len(sys.argv) in (4, 5):
+    if sys.argv[1:2] == ["drift"] and len(sys.argv) in (4, 5, 6):
+        # drift FIRST SECOND [PRESET [RESOLUTION_PCT]]
         try:
-            drift(sys.argv[2], sys.argv[3], float(sys.argv[4]) if len(sys.argv) == 5 else None)
+            preset = float(sys.argv[4]) if len(sys.argv) > 4 else None
+            resolution = float(sys.argv[5]) / 100 if len(sys.argv) > 5 else KEEP_RESOLUTION
+            if not 0 <= resolution < 0.1:
+                raise MeasureError(f"resolution {sys.argv[5]}% is not a share of a band step")
+            drift(sys.argv[2], sys.argv[3], preset, resolution)
         except (MeasureError, ValueError) as problem:
             print(f"vco drift: {problem}", file=sys.stderr)
             sys.exit(1)

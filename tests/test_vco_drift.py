@@ -95,3 +95,11 @@ def test_drift_prints_the_reference_range_with_a_preset(tmp_path, capsys):
     assert "drift_targets_out = " in printed
     vco.drift(first, second)
     assert "drift_targets" not in capsys.readouterr().out
+
+
+def test_resolution_widens_the_kept_codes_and_the_targets_out():
+    cold, hot = table(6.13e9), table(6.13e9, shift_hz=-40e6)
+    assert vco.kept_codes(cold, 0.6, resolution=0.007) == [2, 3]
+    assert vco.held_vtunes(cold, hot, 0.6, resolution=0.007)[1] == (3, pytest.approx(0.85), None)
+    assert vco.targets_out(cold, hot, 0.6, targets=[6.0e9]) == 0
+    assert vco.targets_out(cold, hot, 0.6, targets=[6.0e9], resolution=0.007) == 1
