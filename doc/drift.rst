@@ -1,234 +1,64 @@
 Held-code drift
 ===============
 
-The band search picks a code at one temperature and the loop then holds it while
-the die warms or cools. On that code the VCO must still reach 6.0 GHz with vtune
-inside 0.25 to 0.95 V, and the divide-by-3 must keep lock over that range. The
-loop's side of the run, with the model placed at both ends of the range, is in
-Loop model.
+The band search picks a code at one temperature and the loop then holds it while the die warms or cools. On that code the VCO must still reach 6.0 GHz with vtune inside 0.25 to 0.95 V, so that drift after lock never needs a new search. The search keeps the code nearest the target at the preset voltage (Control logic, Rules), which starts the held code near the middle of the window. The loop's side, with the model placed at both ends of the range, is in Loop model.
 
-VCO
+Run
 ---
 
-Bench ``vco`` ran at each sign-off process corner at -40 C and at 105 C with
-``VCO_LEVELS='0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95'`` (for example ``signoff
-sim signoff/rudil.toml vco --corner typical --at temp=-40 -j 1``, schematic, the
-present VCO of commit 0863081). At these levels the bench stops after writing its
-tuning table, because its own figures need a level at 0.6 V, so only the tables
-are used. ``python3 bench/vco.py drift FIRST SECOND`` takes every code that
-reaches 6.0 GHz inside the window (0.35 to 0.85 V) at the first temperature and
-finds, by linear interpolation, the vtune that gives 6.0 GHz on the same code at
-the second.
+Bench ``vco`` writes its tuning table at each corner at -40 C and at 105 C with ``VCO_LEVELS='0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95'`` (for example ``signoff sim signoff/rudil.toml vco --corner slow --at temp=-40 -j 1``). At these levels the bench stops after the table, since its own figures need a level at 0.6 V. Then ``python3 bench/vco.py drift FIRST SECOND PRESET [RESOLUTION_PCT]`` takes the codes that the band search keeps for 6.0 GHz in the first table with vtune at PRESET, the corner's middle tap (vdd / 2), and finds by linear interpolation the vtune that holds 6.0 GHz on each of them in both tables. A kept code is the nearest one, and also its neighbour when their offsets from the target, added with their signs, lie within the comparison's 0.52% (or RESOLUTION_PCT), since the window phase can then go either way. The mode also counts the targets of the reference range (5.85 to 6.15 GHz in 5 MHz steps) for which a kept code leaves 0.25 to 0.95 V, or the measured range, at either end. Without PRESET it takes every code that reaches 6.0 GHz inside the window.
 
-.. list-table:: Held code at 6.0 GHz (schematic, bench ``vco`` drift runs)
-   :header-rows: 1
-
-   * - Corner
-     - Code
-     - vtune at -40 C
-     - vtune at 105 C
-   * - typical
-     - 6
-     - 0.292 V
-     - 0.379 V
-   * - typical
-     - 7
-     - 0.607 V
-     - 0.702 V
-   * - slow
-     - 3
-     - 0.420 V
-     - 0.539 V
-   * - slow
-     - 4
-     - 0.663 V
-     - 0.804 V
-   * - fast
-     - 10
-     - 0.331 V
-     - 0.364 V
-   * - fast
-     - 11
-     - 0.655 V
-     - 0.698 V
-
-Every code that holds 6.0 GHz inside the window at one end of the range keeps
-its vtune inside 0.25 to 0.95 V at the other (code 6 at typical reaches 6.0 GHz
-inside the window at 105 C only). At fixed vtune the VCO slows by 15 to 20 MHz
-from -40 C to 105 C at typical and by 18 to 23 MHz at slow, so the loop moves
-vtune up by 0.09 to 0.10 V at typical, 0.12 to 0.14 V at slow and 0.03 to
-0.04 V at fast as the die warms.
-
-A code locked at a window edge is the harder case, because the gain falls toward
-both ends of the tuning curve. The same tables, read at the frequency that each
-code gives at the edge, give the following.
-
-.. list-table:: Held code locked at a window edge (same runs)
-   :header-rows: 1
-
-   * - Corner
-     - Locked at
-     - vtune at the other end
-   * - typical
-     - 0.85 V at -40 C
-     - above 0.95 V (codes 6 to 10)
-   * - typical
-     - 0.35 V at 105 C
-     - 0.262 to 0.264 V
-   * - slow
-     - 0.85 V at -40 C
-     - above 0.95 V (codes 3 to 6)
-   * - slow
-     - 0.35 V at 105 C
-     - below 0.25 V (codes 1 to 4)
-   * - fast
-     - 0.85 V at -40 C
-     - 0.879 to 0.894 V
-   * - fast
-     - 0.35 V at 105 C
-     - 0.313 to 0.321 V
-
-The requirement is not met for a code locked at a window edge. At fast every edge
-case stays inside 0.25 to 0.95 V. At typical and slow a code locked at the high
-edge at -40 C cannot hold 6.0 GHz at 105 C, and at slow the low edge fails the
-same way in the other direction. The VCO drifts by about 0.3% over the
-temperature range, against a gain of only 120 to 150 MHz/V between 0.85 and
-0.95 V. The fix studied for it is in Design notes.
-
-Divider
+Results
 -------
 
-Bench ``ilfd`` ran on the codes that hold 6.0 GHz at each corner with
-``ILFD_VOLTAGES='0.25 0.95' ILFD_WATCH=0`` (for example ``ILFD_CODES='7' signoff
-sim signoff/rudil.toml ilfd --corner typical --at temp=27 --at vdd=1.2 -j 1``,
-schematic, on the circuits and fitted bench of commit 626f1ea, whose divider
-with its 71 fF trim the present one equals). Both vtunes sit at each end of the range in turn, as they do when the
-loop holds the code.
+Schematic VCO loaded by the extracted divider core, circuits of commit 8625850, drift mode of commit 70fdc8c, 1129 CPU-seconds for the six tables:
 
-.. list-table:: Divider on the held code at 0.25 and 0.95 V (fitted margins)
+.. list-table:: Codes kept for 6.0 GHz and the vtune that holds it
    :header-rows: 1
 
-   * - Corner
-     - Code
-     - Locked
-     - Ratio error
-     - Margin at 0.25 V
-     - Margin at 0.95 V
-     - cpu_s
+   * - Corner (preset)
+     - Locked at
+     - Kept code: vtune at -40 C, at 105 C
+     - Range
+     - Targets out of 61
+   * - typical (0.60 V)
+     - -40 C
+     - 7: 0.642, 0.763 V
+     - 0.642 to 0.763 V
+     - 4
    * - typical
-     - 7
-     - yes
-     - +0.21 to +0.24%
-     - 3.91 +- 0.60%
-     - 4.07 +- 0.60%
-     - 208
+     - 105 C
+     - 6: 0.378, 0.494 V; 7: 0.642, 0.763 V
+     - 0.378 to 0.763 V
+     - 1
+   * - slow (0.57 V)
+     - -40 C
+     - 4: 0.563, 0.719 V
+     - 0.563 to 0.719 V
+     - 10
    * - slow
-     - 3, 4
-     - yes
-     - -0.02 to +0.02%
-     - 0.47, 0.43 +- 0.07%
-     - 0.45, 0.41 +- 0.08%
-     - 326
+     - 105 C
+     - 3: 0.289, 0.432 V; 4: 0.563, 0.719 V
+     - 0.289 to 0.719 V
+     - 8
+   * - fast (0.63 V)
+     - -40 C
+     - 10: 0.654, 0.724 V
+     - 0.654 to 0.724 V
+     - 0
    * - fast
-     - 11
-     - yes
-     - -0.18 to -0.10%
-     - 2.02 +- 0.19%
-     - 2.32 +- 0.19%
-     - 183
+     - 105 C
+     - 9: 0.393, 0.464 V; 10: 0.654, 0.724 V
+     - 0.393 to 0.724 V
+     - 0
 
-The divider keeps lock on the held code over 0.25 to 0.95 V at the three
-corners, and its ratio error moves by less than 0.08% over the range, because
-both tanks tune with the same bank and varactors. The margins are those of the
-fitted lock characteristic and carry its uncertainty (Divide-by-3
-injection-locked divider, Design notes, Lock-edge check). The holding bench
-that replaced the fit steps vtune through 0.35, 0.6 and 0.85 V only and takes
-no ``ILFD_VOLTAGES``, so these runs were not repeated with it. At slow the fitted low edge on codes 3 and 4 lies at
--0.40 to -0.47%, short of the 0.5% that the margin row asks.
+At 6.0 GHz every kept code holds the target between 0.289 and 0.763 V over the temperature range at the three corners, which meets the drift run. At fixed vtune the VCO slows from -40 C to 105 C, so the loop moves vtune up by 0.12 V at typical, 0.14 to 0.16 V at slow and 0.07 V at fast as the die warms. The divider's hold on these codes at 0.25 and 0.95 V is not part of these runs, since the divider bench steps vtune through 0.35, 0.6 and 0.85 V.
 
 Design notes
 ------------
 
 Window-edge case
-   A code locked at a window edge at one end of the temperature range needs
-   vtune outside 0.25 to 0.95 V at the other end at typical and slow (VCO). The
-   cause is the slow tank's drift of about two thirds of a band step over the
-   temperature range at a gain near 120 MHz/V at the window's ends. The window
-   taps are shares of vdd (14/48 and 34/48), so at slow (1.14 V) the window is
-   0.333 to 0.807 V.
+   A code locked at a window edge at one end of the temperature range needs vtune outside 0.25 to 0.95 V at the other at typical and slow: locked at 0.85 V at -40 C the VCO needs more than 0.95 V at 105 C. The cause is the tank's drift of up to two thirds of a band step over the range, against a gain near 120 MHz/V at the window's ends. The window taps cannot move inward, since taps at 0.45 and 0.75 V would leave gaps between bands at typical and slow. The fix made is the nearest-code comparison, which keeps 6.0 GHz inside the held range at every corner (table above).
 
-   ``python3 model/window_study.py LOW HIGH VDD COLD HOT OWN`` (commit 7f15315)
-   reads the drift tables for a pair of taps. For each corner it takes every
-   code and vtune inside the window that gives 5.85 to 6.15 GHz at one end of the
-   temperature range, finds the vtune that holds that frequency at the other,
-   and takes the overlap of adjacent bands inside the window at the corner's own
-   temperature. A smaller tank drift is modelled by moving each code's curve only
-   that share of the way from one end's table to the other's, and the cut needed
-   is the least share, to 0.5%, that keeps both edge cases inside 0.25 to
-   0.95 V.
-
-   .. list-table:: Held code at a window edge against the taps (vco drift tables, schematic)
-      :header-rows: 1
-
-      * - Taps (share of vdd)
-        - Corner
-        - Window
-        - vtune at the other end
-        - Least overlap
-        - Drift cut needed
-      * - 14/48, 34/48 (present)
-        - typical
-        - 0.350 to 0.850 V
-        - 0.262 to 0.959 V
-        - 50%
-        - 9.0%
-      * - 14/48, 34/48 (present)
-        - slow
-        - 0.333 to 0.807 V
-        - 0.216 to 0.978 V
-        - 41%
-        - 34.4%
-      * - 14/48, 34/48 (present)
-        - fast
-        - 0.368 to 0.893 V
-        - 0.329 to 0.934 V
-        - 59%
-        - none
-      * - 15/48, 33/48
-        - typical
-        - 0.375 to 0.825 V
-        - 0.285 to 0.934 V
-        - 36%
-        - none
-      * - 15/48, 33/48
-        - slow
-        - 0.356 to 0.784 V
-        - 0.237 to 0.951 V
-        - 29%
-        - 13.3%
-      * - 15/48, 33/48
-        - fast
-        - 0.394 to 0.866 V
-        - 0.353 to 0.909 V
-        - 45%
-        - none
-      * - 16/48, 33/48
-        - slow
-        - 0.380 to 0.784 V
-        - 0.260 to 0.949 V
-        - 23%
-        - 0.4%
-
-   No pair of taps meets both requirements at slow, because taps that keep the
-   cold end of the low edge above 0.25 V leave less than the specification's 25%
-   of overlap. The proposed fix has two parts: taps at 15/48 and 33/48 of vdd,
-   which meet the drift range at typical and fast with at least 29% of overlap
-   at every corner, and a tank whose temperature drift at slow is at least 13.3%
-   smaller. With the model bench's parameters of commit e9869dd scaled to those
-   taps, the logic's lock run in Icarus locked at 195, 200 and 205 MHz at the
-   three corners on the same bands and vtune as with the present taps, with 3.46
-   to 5.63 MHz of bandwidth and at most 1.15 dB of peaking inside the narrower
-   window (model). Neither part is made. The taps would change analog/lpf.spice
-   (a divider of 15, 9, 9 and 15 parts of 48), the windows in bench/vco.py and
-   bench/pump.py and, through ``make model-params``, model/typical.json. The
-   tank's drift is not designed.
+Reference range
+   Over the reference range the comparison's 0.52% still leaves some targets out: 4 and 1 of 61 at typical and 10 and 8 at slow (table above), every one a near-tie whose farther code starts 0.19 V or more from the preset voltage, as for 6.04 GHz at slow, which code 4 holds at 0.773 V at -40 C and not below 0.95 V at 105 C. The same tables with the drift mode's resolution set to 0.24% (``python3 bench/vco.py drift FIRST SECOND PRESET 0.24``) leave none at any corner, and 0.26% leaves one at slow. A count of clk_fb100 cannot reach 0.24% within the 15 us lock time, because it resolves one count in a stretch of counting. A comparison whose count starts on a slip between clk_fb100 and clk_ref100, so that its phase error at the start is known, would resolve far less than a count, and is the next step. It is not built.
