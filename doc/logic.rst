@@ -41,7 +41,7 @@ reg_addr, reg_write, reg_wdata in     register port, sampled on the rising edge 
 reg_rdata                      out 16 read data, registered on the edge after the address
 ============================== === == ====================================================
 
-The flags are pins too because the register port stops with the reference. Register fields not listed read as 0.
+The flags are pins too because the register port stops with the reference.
 
 ==== ====== ===== ===== =============================================================
 Addr Name   Bits  Reset Function
@@ -157,7 +157,7 @@ Run                                           failures cases unknown Lock at 195
 70fdc8c                                                              on bands 9, 6 and 4
 ============================================= ======== ===== ======= ========================= =====
 
-In lock_200 the search ends 10.71 us after reset release (1017 cycles of clk_ref100 for five windows and about 57 cycles of settling, hand-over and echo), CLOSE takes 1.00 us and ACQUIRE 1.44 us, and the duty trim ends within them. A closed-loop correction adds 1.23 us, so at 195 MHz one stays inside the specification's 15 us and two would not. The model bench's lock_time row, from the same RTL around the model fitted at each corner, is in Loop model. The planted fault ``band_search_inverted`` (``tests/faults/band_search_inverted.patch``) inverts the slow test of the search, and on a patched copy of 70fdc8c the bench failed 17 of 19 cases (wrong_divider_ratio fails either way and manual_band_trim skips the search).
+In lock_200 the search ends 10.71 us after reset release (five windows in 1017 cycles with their settling and echo), CLOSE takes 1.00 us and ACQUIRE 1.44 us. A closed-loop correction adds 1.23 us, so at 195 MHz one stays inside the specification's 15 us and two would not. Around the model fitted at each corner (``signoff sim signoff/rudil.toml model --corner typical,slow,fast``, 2449862) lock took 13.49, 13.49 and 13.48 us at 195 MHz at typical, slow and fast. The planted fault ``band_search_inverted`` (``tests/faults/band_search_inverted.patch``) inverts the slow test of the search, and on a patched copy of 70fdc8c the bench failed 17 of 19 cases (wrong_divider_ratio fails either way and manual_band_trim skips the search).
 
 Design notes
 ------------
