@@ -318,7 +318,7 @@ def judge(record, begin, end):
         "f_vco": lock.frequency(late),
         "swing_vco": lock.peak_swing(vectors["v(vco_p)"][tail] - vectors["v(vco_n)"][tail]),
         "swing_divider": lock.peak_swing(vectors["v(ilfd_p)"][tail] - vectors["v(ilfd_n)"][tail]),
-        "divider_ma": 1e3 * float(np.trapz(vectors["i(vdivider)"][tail], time[tail]) / np.ptp(time[tail])),
+        "divider_ma": 1e3 * lock.time_mean(time[tail], vectors["i(vdivider)"][tail]),
         "tau": math.nan,
     }
     inside = divider[(divider >= begin + SKIP) & (divider <= end) & (divider > vco[0]) & (divider < vco[-1])]
@@ -515,6 +515,9 @@ def survey_all(env):
 
 def survey_and_hold(env):
     tanks, step, total = survey_all(env)
+    for point in tanks["vco"]:
+        error = 3 * tanks["divider"][point]["f"] / tanks["vco"][point]["f"] - 1
+        print(f"# survey code {point[0]:2d} {point[1]:.2f} V: error {100 * error:+.3f} %", file=sys.stderr, flush=True)
     f_slowest = min(p["f"] for p in tanks["vco"].values())
     held, cpu = hold_test(env, step, f_slowest)
     report_points(tanks, held)

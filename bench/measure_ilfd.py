@@ -278,3 +278,14 @@ def phase_return(before, after):
     if not (math.isfinite(before) and math.isfinite(after)):
         raise MeasureError("a phase to compare is not finite")
     return abs((after - before + 0.5) % 1.0 - 0.5)
+
+
+def time_mean(time, values):
+    """Mean of a waveform over its time span, trapezoidal between samples."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2 or not np.all(np.diff(time) > 0):
+        raise MeasureError("a mean needs at least two samples in increasing time")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("waveform holds non-finite values")
+    return float(np.sum(np.diff(time) * (values[1:] + values[:-1]) / 2) / (time[-1] - time[0]))

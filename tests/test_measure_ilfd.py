@@ -415,3 +415,13 @@ def test_a_supply_step_goes_down_and_comes_back():
     assert times[1] == pytest.approx(100e-9)
     upward = [float(w) for w in bench.step_supply(1.14, 0.05, 100e-9).split()][1::2]
     assert upward[2] == pytest.approx(1.19)
+
+
+def test_time_mean_weights_uneven_steps():
+    time = np.array([0.0, 1.0, 3.0])
+    assert ilfd.time_mean(time, np.array([0.0, 2.0, 2.0])) == pytest.approx(5.0 / 3.0)
+    assert ilfd.time_mean(time, np.array([2.0, 2.0, 0.0])) == pytest.approx(4.0 / 3.0)
+    with pytest.raises(MeasureError):
+        ilfd.time_mean(time[::-1], np.zeros(3))
+    with pytest.raises(MeasureError):
+        ilfd.time_mean(time, np.array([0.0, math.nan, 1.0]))
