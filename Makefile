@@ -103,6 +103,12 @@ plots:
 	$(PYTHON) doc/plots/plot_noise.py build/signoff/plots_model/spec/model/typical/noise/phase_noise.csv "typical, schematic (estimate)" doc/plots/noise.png
 	$(PYTHON) doc/plots/plot_lock.py build/signoff/loop_full/spec/loop_full/typical/phase_error.csv doc/plots/lock.png
 
+# tables of doc/datasheet.rst from the reports that signoff run left in build/signoff,
+# for example make datasheet RUN="CI run of 1a2b3c4"
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) doc/datasheet.py table --run "$(RUN)" signoff/rudil.toml $(filter-out signoff/rudil.toml,$(CONFIGS))
+
 corners:
 	signoff sim signoff/rudil.toml vco ilfd pump model loop --corner $(CORNERS) -j $(JOBS)
 
