@@ -53,24 +53,27 @@ xoffamp amp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; switch
 xsrcvco nbias_vco amp vdd vdd sg13_lv_pmos w=8u l=1u ; twice xdrive
 xdiovco nbias_vco nbias_vco vss vss sg13_lv_nmos w=2u l=0.5u ; interface device
 xoffvco nbias_vco enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
-xsrcilfd nbias_ilfd amp vdd vdd sg13_lv_pmos w=8u l=1u ; twice xdrive
+xsrcilfd nbias_ilfd amp vdd vdd sg13_lv_pmos w=9.33u l=1u ; 7/3 of xdrive, 58 uA, so the divider's tail holds its oscillation at fast against the injection's load
 xdioilfd nbias_ilfd nbias_ilfd vss vss sg13_lv_nmos w=2u l=0.5u ; interface device
 xoffilfd nbias_ilfd enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
 
 * injection gate bias, a replica of one injection finger
 * The follower lifts the replica's drain toward the pair's drains at vdd, so that
 * drain-induced barrier lowering does not part the two. The drop across xshiftinj
-* takes 0.2 V off the follower's gate-source voltage, which alone would leave the
+* takes 0.1 V off the follower's gate-source voltage, which alone would leave the
 * wide mirror no headroom at slow and -40 C.
-xsinkinj pinj nbias_ilfd vss vss sg13_lv_nmos w=1u l=0.5u ; 25 uA, half the divider's 50 uA diode
-xpdioinj pinj pinj vdd vdd sg13_lv_pmos w=80u l=1u ng=8 ; wide, so its copies need under 0.1 V
-xsrcinj lift pinj vdd vdd sg13_lv_pmos w=80u l=1u ng=8 ; 25 uA, the pair's 1.0 mA a side over 40 fingers
+xrefinj pref amp vdd vdd sg13_lv_pmos w=4u l=1u ; copy of xdrive, 25 uA
+xdioref pref pref vss vss sg13_lv_nmos w=2u l=0.5u m=25 ; 1 uA a unit, so whole units set each current
+xsinkinj pinj pref vss vss sg13_lv_nmos w=2u l=0.5u m=5 ; 5 uA
+xpdioinj pinj pinj vdd vdd sg13_lv_pmos w=80u l=1u ng=8 ; wide and long, so its copies need under 0.1 V and match
+xsrcinj lift pinj vdd vdd sg13_lv_pmos w=80u l=1u ng=8 ; 5 uA, with its drain lower than the pair's it sets 0.45 mA a side at typical
 xreplica lift vinj vss vss sg13_lv_nmos w=2u l=0.13u ; one injection finger as drawn
 xfollow vdd lift shift vss sg13_lv_nmos w=8u l=0.13u ng=4 ; 5 uA, weak inversion
-xpullinj vinj pinj vdd vdd sg13_lv_pmos w=32u l=1u ng=4 ; 10 uA through xshiftinj
-xshiftinj vinj shift vss rppd w=0.5u l=38.5u ; 20 kohm, 0.2 V at 10 uA, following vdd with the reference
-xdropinj shift nbias_ilfd vss vss sg13_lv_nmos w=0.6u l=0.5u ; 15 uA, the pull-up's and the follower's
+xpullinj vinj pinj vdd vdd sg13_lv_pmos w=64u l=1u ng=8 ; 4 uA through xshiftinj
+xshiftinj vinj shift vss rppd w=0.5u l=48u ; 25 kohm, 0.1 V at 4 uA, following vdd with the reference
+xdropinj shift pref vss vss sg13_lv_nmos w=2u l=0.5u m=9 ; 9 uA, the pull-up's and the follower's
 xcaplift lift vss cap_cmim w=14u l=14u ; 294 fF, the loop's dominant pole
+xoffref pref enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
 xoffinj vinj enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch
 xofflift lift enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; switch, so the follower is off too
 .ends bias

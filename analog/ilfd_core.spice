@@ -1,23 +1,23 @@
 .subckt ilfd_core vdd vss inp inn outp outn nbias vinj en
 
 * cross-coupled pair
-xcrossp outp outn tail vss sg13_lv_nmos w=32u l=0.13u ng=4 ; gm about 3 x the loaded tank loss at 1.2 mA a side, 8u fingers as drawn since the tail sets the current
-xcrossn outn outp tail vss sg13_lv_nmos w=32u l=0.13u ng=4 ; gm about 3 x the loaded tank loss at 1.2 mA a side, 8u fingers as drawn since the tail sets the current
+xcrossp outp outn tail vss sg13_lv_nmos w=32u l=0.13u ng=4 ; gm about 3 x the loaded tank loss at 1.4 mA a side, 8u fingers as drawn since the tail sets the current
+xcrossn outn outp tail vss sg13_lv_nmos w=32u l=0.13u ng=4 ; gm about 3 x the loaded tank loss at 1.4 mA a side, 8u fingers as drawn since the tail sets the current
 
 * enable switch
 * It sits in the tail's drain so that its drop does not upset the mirror.
-xenable tail en switch vss sg13_lv_nmos w=20u l=0.13u ng=2 ; under 50 mV at 2.4 mA, 10u fingers as drawn
+xenable tail en switch vss sg13_lv_nmos w=20u l=0.13u ng=2 ; under 60 mV at 2.8 mA, 10u fingers as drawn
 
 * tail
-xtail switch nbias vss vss sg13_lv_nmos w=96u l=0.5u ng=48 ; 48 x the 50 uA diode, 2.4 mA, 2u fingers like the diode
+xtail switch nbias vss vss sg13_lv_nmos w=96u l=0.5u ng=48 ; 48 x the 58 uA diode, 2.8 mA, 2u fingers like the diode
 
 * tail capacitor
 xtailcap tail vss cap_cmim w=20u l=20u ; 600 fF lets the pair conduct in pulses, a fifth more swing at the same current
 
 * tracking trim
 * The lock range reaches further below than above, because injection pulls the divider down.
-xtrimp outp vss cap_cmim w=7.875u l=7.875u ; 93 fF, centred between the slow corners on the extracted divider
-xtrimn outn vss cap_cmim w=7.875u l=7.875u ; 93 fF, centred between the slow corners on the extracted divider
+xtrimp outp vss cap_cmim w=2.83u l=2.83u ; 12 fF, the injection phases of slow and fast either side of the middle
+xtrimn outn vss cap_cmim w=2.83u l=2.83u ; 12 fF, the injection phases of slow and fast either side of the middle
 
 * injection couplers and gate bias
 xcouplep inp gatep cap_cmim w=16u l=16u ; 384 fF, about six times the injection gate
@@ -36,8 +36,8 @@ xdgatep vss dgatep vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; the injection pair
 xdgaten vss dgaten vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; the injection pair's size
 
 * injection pair
-xinjectp outp gatep vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; wide and short for drain mixing, 0.37 mA a side near threshold, 2u fingers since wider ones carry more there
-xinjectn outn gaten vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; wide and short for drain mixing, 0.37 mA a side near threshold, 2u fingers since wider ones carry more there
+xinjectp outp gatep vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; wide and short for drain mixing, 0.45 mA a side at typical from the replica bias, 2u fingers since wider ones carry more there
+xinjectn outn gaten vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; wide and short for drain mixing, 0.45 mA a side at typical from the replica bias, 2u fingers since wider ones carry more there
 
 * q-lowering shunt
 xshunt outp outn vss rppd w=2u l=11u ; 1.4 kohm, loaded q near 3 with the injection pair, for lock range

@@ -553,6 +553,7 @@ def run_hold(env):
         "held_points": sum(r["held"] for r in held.values()),
         "ratio_error_min_pct": 100 * min(errors),
         "ratio_error_max_pct": 100 * max(errors),
+        "divider_power_mw": held.get((8, 0.6), next(iter(held.values())))["divider_ma"] * float(env["SIGNOFF_VDD"]),
         "cpu_s": total,
     })
 
@@ -563,6 +564,9 @@ def run(env):
         return
     if sys.argv[1:]:
         raise MeasureError(f"unknown mode {' '.join(sys.argv[1:])}: the only mode is hold")
+    if os.environ.get("ILFD_MODE") == "survey":
+        run_survey(env)
+        return
     if os.environ.get("ILFD_MODE") == "budget":
         run_budget(env)
         return
@@ -581,6 +585,19 @@ def run(env):
         total += check(env, tanks, trials, step)
     figures["cpu_s"] = total
     ngspice.print_figures(figures)
+
+
+def run_survey(env):
+    """Tracking survey alone: the ratio error and both swings at every point."""
+    tanks, _, total = survey_all(env)
+    errors = []
+    for point in tanks["vco"]:
+        vco, divider = tanks["vco"][point], tanks["divider"][point]
+        errors.append(3 * divider["f"] / vco["f"] - 1)
+        print(f"# survey code {point[0]:2d} {point[1]:.2f} V: error {100 * errors[-1]:+.3f} %, swings "
+              f"{vco['swing']:.3f} {divider['swing']:.3f} V", file=sys.stderr, flush=True)
+    ngspice.print_figures({"ratio_error_min_pct": 100 * min(errors), "ratio_error_max_pct": 100 * max(errors),
+                           "cpu_s": total})
 
 
 def run_budget(env):

@@ -8,8 +8,10 @@ sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
-# tracking trim, as in analog/ilfd_core.spice (xtrimp, xtrimn)
-TRIM = 7.875
+# tracking trim, as in analog/ilfd_core.spice (xtrimp, xtrimn), on a coil pad of
+# fixed size so that any trim up to the pad's keeps the same wiring
+TRIM = 2.83
+PAD = 7.875
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
@@ -317,12 +319,14 @@ for sign, tank, coupler_port in ((-1, "outp", "inp"), (1, "outn", "inn")):
     rail = side(VSS_RAIL, sign)
     rect("Metal2", bus[0], TAIL_BUS - 10.5, bus[1], DUMMY_FEED[1])
 
-    # trim capacitor at the edge; its top plate is the coil point
+    # trim capacitor at the edge, under the coil pad
     left = -EDGE + 0.6 if sign < 0 else EDGE - 0.6 - TRIM
     pcell("cmim", db.DTrans(left, TRIM_Y), w=f"{TRIM:g}u", l=f"{TRIM:g}u")
+    pad = -EDGE + 0.6 if sign < 0 else EDGE - 0.6 - PAD
+    rect("TopMetal1", pad, TRIM_Y, pad + PAD, TRIM_Y + PAD)
     edge = side((EDGE, EDGE - 2.0), sign)
-    label("TopMetal1", tank, edge[0], TRIM_Y + 0.3, edge[1], TRIM_Y + TRIM - 0.3)
-    inside = left + TRIM - 0.6 if sign < 0 else left + 0.6
+    label("TopMetal1", tank, edge[0], TRIM_Y + 0.3, edge[1], TRIM_Y + PAD - 0.3)
+    inside = pad + PAD - 0.6 if sign < 0 else pad + 0.6
     feed = (TRIM_Y + 2.6, TRIM_Y + 4.3)
     rect("TopMetal1", inside, feed[0], sign * (OUT_BUS[0] - 0.32), feed[1])
     stack(bus[0], feed[0], bus[1], feed[1], "Metal2", "Metal5")
