@@ -6,7 +6,7 @@ CORNER ?= typical
 CORNERS ?= typical,slow,fast
 JOBS ?= 1
 
-.PHONY: all requirements test gds well-tie extracted layout-plots wire-estimates signoff sim plots corners loop-full ilfd-check ilfd-check-slow ilfd-check-cold ilfd-budget ilfd-step model-params flow clean
+.PHONY: all requirements test gds well-tie extracted layout-plots wire-estimates signoff sim plots corners loop-full ilfd-check ilfd-check-slow ilfd-check-cold ilfd-budget ilfd-step tank-loads model-params flow clean
 
 all: test
 
@@ -86,6 +86,14 @@ STEP_POINT ?= 0:0.85
 ilfd-step:
 	ILFD_MODE=step ILFD_STEP=$(STEP_POINT):-50 signoff sim signoff/rudil.toml ilfd --corner slow --out build/signoff/ilfd_step_down
 	ILFD_MODE=step ILFD_STEP=$(STEP_POINT):50 signoff sim signoff/rudil.toml ilfd --corner slow --out build/signoff/ilfd_step_up
+
+# bias-dependent loads of both tanks and the injection pair's current at the five settings, outside CI
+tank-loads:
+	@for setting in $(BUDGET_SETTINGS); do \
+		set -- $$(echo $$setting | tr ':' ' '); \
+		at=$${2:+--at temp=$$2 --at vdd=$$3}; \
+		signoff sim bench/studies.toml tank_loads injection_bias --corner $$1 $$at --out build/signoff/tank_loads || exit 1; \
+	done
 
 # loop model parameters at typical for the logic bench
 model-params:
