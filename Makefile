@@ -70,7 +70,7 @@ ilfd-check-cold:
 
 # detuning held toward each edge at codes 0, 8 and 15 and the three voltages,
 # at the three corners and the two crossings, outside CI
-BUDGET_SETTINGS := typical slow fast slow:-40:1.14 fast:105:1.14
+BUDGET_SETTINGS := typical:27:1.2 slow:105:1.14 fast:-40:1.26 slow:-40:1.14 fast:105:1.14
 
 ilfd-budget:
 	@for setting in $(BUDGET_SETTINGS); do \
@@ -84,8 +84,10 @@ ilfd-budget:
 STEP_POINT ?= 0:0.85
 
 ilfd-step:
-	ILFD_MODE=step ILFD_STEP=$(STEP_POINT):-50 signoff sim signoff/rudil.toml ilfd --corner slow --out build/signoff/ilfd_step_down
-	ILFD_MODE=step ILFD_STEP=$(STEP_POINT):50 signoff sim signoff/rudil.toml ilfd --corner slow --out build/signoff/ilfd_step_up
+	ILFD_MODE=step ILFD_STEP=$(STEP_POINT):-50 ILFD_CODES=$(firstword $(subst :, ,$(STEP_POINT))) \
+		signoff sim signoff/rudil.toml ilfd --corner slow --at temp=105 --at vdd=1.14 --out build/signoff/ilfd_step_down
+	ILFD_MODE=step ILFD_STEP=$(STEP_POINT):50 ILFD_CODES=$(firstword $(subst :, ,$(STEP_POINT))) \
+		signoff sim signoff/rudil.toml ilfd --corner slow --at temp=105 --at vdd=1.14 --out build/signoff/ilfd_step_up
 
 # bias-dependent loads of both tanks and the injection pair's current at the five settings, outside CI
 tank-loads:

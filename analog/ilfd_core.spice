@@ -16,8 +16,8 @@ xtailcap tail vss cap_cmim w=20u l=20u ; 600 fF lets the pair conduct in pulses,
 
 * tracking trim
 * The lock range reaches further below than above, because injection pulls the divider down.
-xtrimp outp vss cap_cmim w=2.83u l=2.83u ; 12 fF, the injection phases of slow and fast either side of the middle
-xtrimn outn vss cap_cmim w=2.83u l=2.83u ; 12 fF, the injection phases of slow and fast either side of the middle
+xtrimp outp vss cap_cmim w=2.31u l=2.31u ; 8 fF, places the five settings inside the lock range, slow toward its low edge and slow at -40 C toward its high
+xtrimn outn vss cap_cmim w=2.31u l=2.31u ; 8 fF, places the five settings inside the lock range, slow toward its low edge and slow at -40 C toward its high
 
 * injection couplers and gate bias
 xcouplep inp gatep cap_cmim w=16u l=16u ; 384 fF, about six times the injection gate

@@ -10,7 +10,7 @@ import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 # tracking trim, as in analog/ilfd_core.spice (xtrimp, xtrimn), on a coil pad of
 # fixed size so that any trim up to the pad's keeps the same wiring
-TRIM = 2.83
+TRIM = 2.31
 PAD = 7.875
 
 LAYERS = {
