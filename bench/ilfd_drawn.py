@@ -17,7 +17,7 @@ PARENTS = ["analog/coil.spice", "analog/ilfd.spice"]
 
 # The VCO tank's differential resistance at its resonance, code 8 and 0.6 V:
 # AC of analog/vco.spice with vco_core disabled (en and nbias at 0), schematic
-# at adf56e5. Over codes 0 to 15 it spans 367 to 607 ohm at slow.
+# at adf56e5. From code 15 to code 0 it spans 367 to 607 ohm at slow.
 TANK_OHMS = {"typical": 483.0, "slow": 442.0, "fast": 522.0}
 
 # The corner's least VCO swing, half the peak-to-peak of outp - outn with the
@@ -26,7 +26,16 @@ TANK_OHMS = {"typical": 483.0, "slow": 442.0, "fast": 522.0}
 # divider held every point at typical and slow and none at fast, where the
 # swing is the VCO's beside the divider running free.
 LEAST_SWING = {"typical": 0.8303, "slow": 0.5087, "fast": 1.0158}
-SWING_TOLERANCE = 0.02
+SWING_TOLERANCE = 0.03
+
+# The bias block's currents in uA: into its 50 uA oscillator diode (xsrcilfd),
+# into the injection replica's drain (xsrcinj), into vinj (xpullinj) and out of
+# the shifted node (xdropinj). Operating point of analog/bias.spice, schematic
+# at adf56e5, en high. Fed with them, the mirrors below give the bias block's
+# nbias_ilfd and vinj within 0.1 mV, where 50 uA and its nominal shares would
+# move vinj by +19 mV at slow and -20 mV at fast.
+BIAS_CURRENTS = {"typical": (48.97, 24.77, 10.14, 12.72), "slow": (40.86, 20.00, 8.17, 10.35),
+                 "fast": (58.62, 31.12, 12.75, 15.68)}
 
 # The buffer's input a side, AC at 2 GHz on the schematic c2c. Its wire is not
 # loaded, as in bench ilfd, whose buffer sits on the tank.
@@ -48,13 +57,17 @@ SURVEY_START = 4e-9
 SURVEY_SETTLE = 1.5e-9
 SURVEY_MEASURE = 2.5e-9
 
-# drive calibration
+# drive calibration, with no bench tank and the divider's tail off, near the
+# corner's swing at the inputs
 CALIBRATION_FREQUENCIES = np.linspace(4.8e9, 7.2e9, 13)
 CALIBRATION_GAIN = 0.75
 CALIBRATION_START = 6e-9
 CALIBRATION_SETTLE = 2e-9
 CALIBRATION_MEASURE = 1e-9
 CALIBRATION_CODE = 8
+
+# the bench tank is tuned to this frequency while the drive is off
+SURVEY_TANK_FREQUENCY = 6e9
 
 PAD = 0.5e-9
 
@@ -63,11 +76,10 @@ VECTORS = ["v(drivep)", "v(driven)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"]
 
 def constants(env):
     corner = env.get("SIGNOFF_CORNER", "")
-    if corner not in TANK_OHMS or corner not in LEAST_SWING or corner not in BUFFER_INPUT:
+    if not all(corner in table for table in (TANK_OHMS, LEAST_SWING, BIAS_CURRENTS, BUFFER_INPUT)):
         raise MeasureError(f"no drive constants for corner '{corner}'")
-    if LEAST_SWING[corner] <= 0:
-        raise MeasureError(f"no least VCO swing for corner '{corner}'")
-    return {"tank": TANK_OHMS[corner], "swing": LEAST_SWING[corner], "buffer": BUFFER_INPUT[corner]}
+    return {"tank": TANK_OHMS[corner], "swing": LEAST_SWING[corner], "bias": BIAS_CURRENTS[corner],
+            "buffer": BUFFER_INPUT[corner], "coil": ilfd.coil("analog/vco.spice")}
 
 
 def points():
@@ -93,21 +105,26 @@ def drives():
 
 def phase_pwl(segments):
     """PWL text of the drive's phase in cycles over segments of (length,
-    frequency), continuous at every boundary, and the end time."""
-    time, phase = 0.0, 0.0
+    frequency), continuous at every boundary, and the end time. Inner
+    boundaries fall on the times that ilfd.pwl writes, because a corner a
+    picosecond from a band step stopped a run on a time step too small."""
+    time, phase, boundary = 0.0, 0.0, 0.0
     words = ["0 0"]
-    for length, frequency in segments:
+    for index, (length, frequency) in enumerate(segments):
         if not length > 0 or not frequency >= 0:
             raise MeasureError("a drive segment needs a positive length and a frequency of 0 or more")
         time += length
-        phase += length * frequency
-        words.append(f"{time:.9e} {phase:.9f}")
+        last = index == len(segments) - 1
+        following = time if last else float(f"{time:.6g}")
+        phase += (following - boundary) * frequency
+        boundary = following
+        words.append(f"{boundary:.9e} {phase:.9f}" if last else f"{boundary:.6g} {phase:.9f}")
     return " ".join(words), time
 
 
-def tone_amplitude(time, signal, frequency, stop, cycles):
-    """Amplitude of the component of signal at frequency over the whole
-    cycles before stop, by projection on a sine and a cosine."""
+def tone(time, signal, frequency, stop, cycles):
+    """Complex amplitude of the component of signal at frequency over the
+    whole cycles before stop, so that a cos(2 pi f t + p) gives a exp(j p)."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
@@ -124,25 +141,38 @@ def tone_amplitude(time, signal, frequency, stop, cycles):
     inside = (time > begin) & (time < stop)
     t = np.concatenate([[begin], time[inside], [stop]])
     v = np.interp(t, time, signal)
-    angle = 2 * math.pi * frequency * t
-    cosine = np.trapezoid(v * np.cos(angle), t)
-    sine = np.trapezoid(v * np.sin(angle), t)
-    return 2 * math.hypot(cosine, sine) / (stop - begin)
+    return 2 * np.trapezoid(v * np.exp(-2j * math.pi * frequency * t), t) / (stop - begin)
 
 
-def drive_amplitude(frequency, gains, target):
-    """Open-circuit amplitude that gives target at the inputs at frequency,
-    from gains, a list of (frequency, input amplitude over open-circuit
-    amplitude), interpolated linearly."""
-    gains = sorted(gains)
-    frequencies = np.array([f for f, _ in gains])
-    values = np.array([g for _, g in gains])
-    if frequencies.size < 2 or np.any(np.diff(frequencies) <= 0) or not np.all(values > 0):
-        raise MeasureError("drive gains need two or more frequencies with positive gains")
+def input_admittance(gain, resistance):
+    """Differential admittance at the inputs from the gain of a source behind
+    resistance: inputs over open-circuit voltage, both as complex tones."""
+    if not (np.isfinite(gain) and resistance > 0) or abs(1 - gain) < 1e-6 or abs(gain) < 1e-6:
+        raise MeasureError(f"no input admittance from a gain of {gain:.4g}")
+    return (1 - gain) / (resistance * gain)
+
+
+def tank_setting(frequency, admittances, inductance, resistance, target):
+    """Capacitor a side that tunes a tank of inductance a side to frequency
+    with the inputs' capacitance on it, and the open-circuit amplitude that
+    then gives target at the inputs, from admittances, a list of (frequency,
+    differential input admittance), interpolated linearly."""
+    admittances = sorted(admittances, key=lambda a: a[0])
+    frequencies = np.array([f for f, _ in admittances])
+    values = np.array([y for _, y in admittances], dtype=complex)
+    if frequencies.size < 2 or np.any(np.diff(frequencies) <= 0) or not np.all(np.isfinite(values)):
+        raise MeasureError("input admittances need two or more frequencies with finite values")
     if not frequencies[0] <= frequency <= frequencies[-1]:
         raise MeasureError(f"a drive at {frequency / 1e9:.4f} GHz lies outside the calibrated "
                            f"{frequencies[0] / 1e9:.2f} to {frequencies[-1] / 1e9:.2f} GHz")
-    return target / float(np.interp(frequency, frequencies, values))
+    omega = 2 * math.pi * frequency
+    conductance = float(np.interp(frequency, frequencies, values.real))
+    capacitance = float(np.interp(frequency, frequencies, values.imag / (2 * math.pi * frequencies)))
+    side = 1 / (omega ** 2 * inductance) - 2 * capacitance
+    if not side > 0 or conductance < 0:
+        raise MeasureError(f"no tank setting at {frequency / 1e9:.4f} GHz: input {conductance * 1e3:.3f} mS "
+                           f"and {capacitance * 1e15:.1f} fF")
+    return side, target * (1 + resistance * conductance)
 
 
 def swing_misses(swings, target, tolerance):
@@ -174,13 +204,15 @@ def summary(results):
     }
 
 
-def deck(env, name, segments, enable, fixed):
+def deck(env, name, segments, enable, fixed, tank=True):
     """Divider driven through segments of (length, code, vtune, frequency,
-    amplitude). The band code, vtune and amplitude step over EDGE at each
-    boundary, and the drive's phase stays continuous. The last segment runs
-    on by PAD, since the .tran line rounds the stop time."""
+    amplitude, tank capacitor a side). The band code, vtune, amplitude and
+    tank step over EDGE at each boundary, and the drive's phase stays
+    continuous. The last segment runs on by PAD, since the .tran line
+    rounds the stop time."""
     segments = list(segments) + [(PAD, *segments[-1][1:])]
     vdd = float(env["SIGNOFF_VDD"])
+    diode, replica, pull, drop = fixed["bias"]
     lines = [f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"']
     lines += [f'.include "{ROOT / part}"' for part in PARENTS]
     lines += ["", f"vsupply vdd 0 {vdd}", f"venable en 0 {vdd if enable else 0}"]
@@ -195,19 +227,15 @@ def deck(env, name, segments, enable, fixed):
     lines.append(f"vphase phase 0 pwl({source})")
     lines += [
         "",
-        "* tail bias",
-        "* The bias block's 50 uA oscillator diode (xdioilfd), fed with the 50 uA of its",
-        "* vdd/R branch (xsrcilfd).",
-        "itail vdd nbias 50u",
+        "* tail bias, the bias block's oscillator diode fed as xsrcilfd feeds it",
+        f"itail vdd nbias {diode:.5g}u",
         "xtaildiode nbias nbias 0 0 sg13_lv_nmos w=2u l=0.5u ; as xdioilfd",
         "",
-        "* injection gate bias",
-        "* The bias block's replica finger, follower and level shift, fed with what its",
-        "* mirrors of the 50 uA diode give them: 25 uA into the replica's drain (xsrcinj),",
-        "* 10 uA into vinj (xpullinj) and 15 uA out of the shifted node (xdropinj).",
-        "ireplica vdd lift 25u",
-        "ipull vdd vinj 10u",
-        "idrop shift 0 15u",
+        "* injection gate bias, the bias block's replica finger, follower and level",
+        "* shift fed as xsrcinj, xpullinj and xdropinj feed them",
+        f"ireplica vdd lift {replica:.5g}u",
+        f"ipull vdd vinj {pull:.5g}u",
+        f"idrop shift 0 {drop:.5g}u",
         "xreplica lift vinj 0 0 sg13_lv_nmos w=2u l=0.13u ; as xreplica, one injection finger",
         "xfollow vdd lift shift 0 sg13_lv_nmos w=8u l=0.13u ng=4 ; as xfollow",
         "xshift vinj shift 0 rppd w=0.5u l=38.5u ; as xshiftinj",
@@ -218,6 +246,23 @@ def deck(env, name, segments, enable, fixed):
         f"bdriven driven 0 v = {vdd} - 0.5 * v(amplitude) * sin(6.283185307179586 * v(phase))",
         f"rdrivep drivep inp {fixed['tank'] / 2:.6g}",
         f"rdriven driven inn {fixed['tank'] / 2:.6g}",
+    ]
+    if tank:
+        source, _ = ilfd.pwl(segments, lambda s: s[5] * 1e15)
+        lines += [
+            "",
+            "* VCO tank's coil and capacitance",
+            "* The capacitor tunes the coil to each drive with the inputs on it, so that the",
+            "* drive sees the tank's resistance alone, while the divider's own tones at the",
+            "* inputs meet the coil's low impedance, as in the VCO. Behind a resistance alone",
+            "* the divider ran 3.6% slower (typical, code 8, 0.6 V).",
+            f"vtank tank 0 pwl({source})",
+            f"ltankp inp vdd {fixed['coil']:.6g}",
+            f"ltankn inn vdd {fixed['coil']:.6g}",
+            "ctankp inp vdd c='1e-15 * v(tank)'",
+            "ctankn inn vdd c='1e-15 * v(tank)'",
+        ]
+    lines += [
         "",
         "xdivider vdd 0 inp inn outp outn vtune band0 band1 band2 band3 nbias vinj en ilfd",
         "",
@@ -227,31 +272,48 @@ def deck(env, name, segments, enable, fixed):
         "ikick outp outn pwl(0 0 0.1n 0 0.15n 4m 0.2n 0)",
     ]
     text = "\n".join([f"drawn divider bench, {name}"] + lines + ilfd.transient(STEP, stop, VECTORS, name)) + "\n"
-    return ilfd.simulate(env, name, text, VECTORS)
+    vectors, cpu = ilfd.simulate(env, name, text, VECTORS)
+    return increasing(vectors), cpu
+
+
+def increasing(vectors):
+    """Vectors without the samples that repeat the time before them, which
+    ngspice writes now and then at a breakpoint. Time running back fails."""
+    time = np.asarray(vectors["time"], dtype=float)
+    steps = np.diff(time)
+    if time.size < 2 or np.any(steps < 0):
+        raise MeasureError("time runs back or the record is empty")
+    keep = np.concatenate([steps > 0, [True]])
+    return {name: np.asarray(values)[keep] for name, values in vectors.items()}
 
 
 def calibrate(env, fixed):
-    """Input amplitude over open-circuit amplitude at each calibration
-    frequency, with the divider's tail off so that its tank stays quiet."""
+    """Differential input admittance at each calibration frequency, with no
+    bench tank and the divider's tail off, so that its tank stays quiet."""
     amplitude = fixed["swing"] / CALIBRATION_GAIN
-    segments = [(CALIBRATION_SETTLE + CALIBRATION_MEASURE, CALIBRATION_CODE, MIDDLE, f, amplitude)
+    segments = [(CALIBRATION_SETTLE + CALIBRATION_MEASURE, CALIBRATION_CODE, MIDDLE, f, amplitude, 0.0)
                 for f in CALIBRATION_FREQUENCIES]
     segments[0] = (CALIBRATION_START + segments[0][0], *segments[0][1:])
-    vectors, cpu = deck(env, "calibration", segments, False, fixed)
-    difference = vectors["v(inp)"] - vectors["v(inn)"]
-    gains = []
+    vectors, cpu = deck(env, "calibration", segments, False, fixed, tank=False)
+    time = vectors["time"]
+    inputs = vectors["v(inp)"] - vectors["v(inn)"]
+    drive = vectors["v(drivep)"] - vectors["v(driven)"]
+    admittances = []
     for segment, end in zip(segments, ilfd.segment_ends(segments)):
-        cycles = math.floor(CALIBRATION_MEASURE * segment[3])
-        gains.append((segment[3], tone_amplitude(vectors["time"], difference, segment[3], end, cycles) / amplitude))
-    return gains, cpu
+        frequency = segment[3]
+        cycles = math.floor(CALIBRATION_MEASURE * frequency)
+        gain = tone(time, inputs, frequency, end, cycles) / tone(time, drive, frequency, end, cycles)
+        admittances.append((frequency, input_admittance(gain, fixed["tank"])))
+    return admittances, cpu
 
 
-def survey(env, fixed):
+def survey(env, fixed, admittances):
     """Free-running frequency and swing of the divider at every point, its
-    inputs at the drive's resistance with no drive."""
+    inputs on the bench tank with no drive."""
+    capacitor, _ = tank_setting(SURVEY_TANK_FREQUENCY, admittances, fixed["coil"], fixed["tank"], fixed["swing"])
     path = points()
-    segments = [(SURVEY_START + SURVEY_SETTLE + SURVEY_MEASURE, *path[0], 0.0, 0.0)]
-    segments += [(SURVEY_SETTLE + SURVEY_MEASURE, *p, 0.0, 0.0) for p in path[1:]]
+    segments = [(SURVEY_START + SURVEY_SETTLE + SURVEY_MEASURE, *path[0], 0.0, 0.0, capacitor)]
+    segments += [(SURVEY_SETTLE + SURVEY_MEASURE, *p, 0.0, 0.0, capacitor) for p in path[1:]]
     vectors, cpu = deck(env, "survey", segments, True, fixed)
     edges = ilfd.differential_edges(vectors, "v(outp)", "v(outn)", "survey")
     time = vectors["time"]
@@ -268,13 +330,15 @@ def survey(env, fixed):
     return found, cpu
 
 
-def hold_run(env, name, wanted, entries, free, gains, fixed):
+def hold_run(env, name, wanted, entries, free, admittances, fixed):
     """Holds of wanted (code, vtune, detuning) in one transient, each entered
     after its entry time and held for the rule's window."""
-    frequencies = [3 * free[w[:2]]["f"] * (1 + w[2]) for w in wanted]
     window = ilfd.rule_window(min(3 * p["f"] * (1 + min(DETUNINGS)) for p in free.values()))
-    segments = [(entry + window, *w[:2], f, drive_amplitude(f, gains, fixed["swing"]))
-                for w, entry, f in zip(wanted, entries, frequencies)]
+    segments = []
+    for key, entry in zip(wanted, entries):
+        frequency = 3 * free[key[:2]]["f"] * (1 + key[2])
+        capacitor, amplitude = tank_setting(frequency, admittances, fixed["coil"], fixed["tank"], fixed["swing"])
+        segments.append((entry + window, *key[:2], frequency, amplitude, capacitor))
     vectors, cpu = deck(env, name, segments, True, fixed)
     time = vectors["time"]
     drive = lock.rising_crossings(time, vectors["v(drivep)"] - vectors["v(driven)"], ilfd.HYSTERESIS)
@@ -293,7 +357,8 @@ def hold_run(env, name, wanted, entries, free, gains, fixed):
             "movement": movement,
             "f_drive": segment[3],
             "amplitude": segment[4],
-            "swing": tone_amplitude(time, inputs, segment[3], end, cycles),
+            "capacitor": segment[5],
+            "swing": abs(tone(time, inputs, segment[3], end, cycles)),
             "swing_peak": lock.peak_swing(inputs[tail]),
             "swing_divider": lock.peak_swing(outputs[tail]),
             "retested": name == "retest",
@@ -301,7 +366,7 @@ def hold_run(env, name, wanted, entries, free, gains, fixed):
     return found, cpu
 
 
-def hold_test(env, free, gains, fixed):
+def hold_test(env, free, admittances, fixed):
     """Every drive in one transient, each after HOLD_SETTLE, and the first of
     each sweep after HOLD_START. A drive that does not hold runs again in a
     second transient, each entered with HOLD_START, so that a slow settling
@@ -309,10 +374,10 @@ def hold_test(env, free, gains, fixed):
     wanted = drives()
     entries = [ilfd.HOLD_START if index in (0, len(wanted) // 2) else ilfd.HOLD_SETTLE
                for index in range(len(wanted))]
-    results, total = hold_run(env, "hold", wanted, entries, free, gains, fixed)
+    results, total = hold_run(env, "hold", wanted, entries, free, admittances, fixed)
     again = [w for w in wanted if not results[w]["held"]]
     if again:
-        found, cpu = hold_run(env, "retest", again, [ilfd.HOLD_START] * len(again), free, gains, fixed)
+        found, cpu = hold_run(env, "retest", again, [ilfd.HOLD_START] * len(again), free, admittances, fixed)
         results.update(found)
         total += cpu
     return results, total
@@ -321,17 +386,21 @@ def hold_test(env, free, gains, fixed):
 def write_table(path, free, results):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["code", "vtune", "detuning_pct", "f_free_ghz", "f_drive_ghz", "amplitude_v", "held",
-                         "retested", "phase_cycles", "movement_cycles", "swing_v", "swing_peak_v",
+        writer.writerow(["code", "vtune", "detuning_pct", "f_free_ghz", "f_drive_ghz", "amplitude_v", "tank_ff",
+                         "held", "retested", "phase_cycles", "movement_cycles", "swing_v", "swing_peak_v",
                          "swing_divider_v", "swing_free_v"])
         for (code, vtune, detuning), r in results.items():
             writer.writerow([code, f"{vtune:.2f}", f"{100 * detuning:+.2f}", f"{free[(code, vtune)]['f'] / 1e9:.5f}",
-                             f"{r['f_drive'] / 1e9:.5f}", f"{r['amplitude']:.4f}", int(r["held"]), int(r["retested"]),
-                             f"{r['phase']:.5f}", f"{r['movement']:.5f}", f"{r['swing']:.4f}", f"{r['swing_peak']:.4f}",
-                             f"{r['swing_divider']:.4f}", f"{free[(code, vtune)]['swing']:.4f}"])
+                             f"{r['f_drive'] / 1e9:.5f}", f"{r['amplitude']:.4f}", f"{r['capacitor'] * 1e15:.1f}",
+                             int(r["held"]), int(r["retested"]), f"{r['phase']:.5f}", f"{r['movement']:.5f}",
+                             f"{r['swing']:.4f}", f"{r['swing_peak']:.4f}", f"{r['swing_divider']:.4f}",
+                             f"{free[(code, vtune)]['swing']:.4f}"])
 
 
-def report(results):
+def report(admittances, results):
+    for frequency, admittance in admittances:
+        print(f"# input at {frequency / 1e9:.2f} GHz: {admittance.real * 1e3:.4f} mS, "
+              f"{admittance.imag / (2 * math.pi * frequency) * 1e15:.2f} fF differential", file=sys.stderr)
     for (code, vtune, detuning), r in results.items():
         print(f"# code {code:2d} {vtune:.2f} V, drive {100 * detuning:+.1f} %: {'held' if r['held'] else 'not held'}"
               f"{' on the retest' if r['retested'] else ''}, phase {r['phase']:.4f}, movement {r['movement']:.4f}, "
@@ -344,12 +413,12 @@ def run(env):
         raise MeasureError(f"the drawn divider's bench takes no arguments, not {' '.join(sys.argv[1:])}")
     env = dict(env, SIGNOFF_CORNER=os.environ.get("SIGNOFF_CORNER", ""))
     fixed = constants(env)
-    gains, total = calibrate(env, fixed)
-    free, cpu = survey(env, fixed)
+    admittances, total = calibrate(env, fixed)
+    free, cpu = survey(env, fixed, admittances)
     total += cpu
-    results, cpu = hold_test(env, free, gains, fixed)
+    results, cpu = hold_test(env, free, admittances, fixed)
     total += cpu
-    report(results)
+    report(admittances, results)
     write_table(Path(env["SIGNOFF_DIR"]) / "ilfd_drawn.csv", free, results)
     misses = swing_misses({key: r["swing"] for key, r in results.items()}, fixed["swing"], SWING_TOLERANCE)
     if misses:

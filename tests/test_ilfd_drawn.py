@@ -38,6 +38,14 @@ def test_the_drive_phase_is_continuous_and_counts_cycles():
     assert phases == pytest.approx([0, 6, 16, 16])
 
 
+def test_the_drive_phase_turns_on_the_times_that_the_band_steps_are_written_at():
+    segments = [(1.2345678e-7, 6e9), (1e-7, 5e9)]
+    text, _ = drawn.phase_pwl(segments)
+    band, _ = ilfd.pwl([(1.2345678e-7, 0), (1e-7, 1)], lambda s: s[1])
+    assert text.split()[2] == band.split()[2] == "1.23457e-07"
+    assert float(text.split()[5]) - float(text.split()[3]) == pytest.approx(5e9 * (2.2345678e-7 - 1.23457e-7))
+
+
 def test_a_drive_segment_without_length_or_with_a_negative_frequency_fails():
     with pytest.raises(MeasureError):
         drawn.phase_pwl([(0.0, 6e9)])
@@ -47,52 +55,90 @@ def test_a_drive_segment_without_length_or_with_a_negative_frequency_fails():
         drawn.phase_pwl([(math.nan, 6e9)])
 
 
+def tone_amplitude(*arguments):
+    return abs(drawn.tone(*arguments))
+
+
+def test_a_tone_carries_its_phase_with_its_sign():
+    time = np.linspace(0, 4e-9, 8001)
+    early = drawn.tone(time, 0.3 * np.cos(2 * math.pi * 6e9 * time + 0.5), 6e9, 4e-9, 18)
+    late = drawn.tone(time, 0.3 * np.cos(2 * math.pi * 6e9 * time - 0.5), 6e9, 4e-9, 18)
+    assert abs(early) == pytest.approx(0.3, rel=1e-3)
+    assert np.angle(early) == pytest.approx(0.5, abs=2e-3)
+    assert np.angle(late) == pytest.approx(-0.5, abs=2e-3)
+
+
 def test_tone_amplitude_of_a_sine_beside_a_divider_tone_and_an_offset():
     rng = np.random.default_rng(3)
     time = np.sort(rng.uniform(0, 10e-9, 6000))
     signal = 1.2 + 0.4 * np.sin(2 * math.pi * 6e9 * time + 0.3) + 0.1 * np.sin(2 * math.pi * 2e9 * time)
-    assert drawn.tone_amplitude(time, signal, 6e9, 9e-9, 24) == pytest.approx(0.4, rel=2e-3)
-    assert drawn.tone_amplitude(time, signal, 2e9, 9e-9, 8) == pytest.approx(0.1, rel=1e-2)
+    assert tone_amplitude(time, signal, 6e9, 9e-9, 24) == pytest.approx(0.4, rel=2e-3)
+    assert tone_amplitude(time, signal, 2e9, 9e-9, 8) == pytest.approx(0.1, rel=1e-2)
     doubled = 1.2 + 0.8 * np.sin(2 * math.pi * 6e9 * time)
-    assert drawn.tone_amplitude(time, doubled, 6e9, 9e-9, 24) == pytest.approx(0.8, rel=2e-3)
-    assert drawn.tone_amplitude(time, 0.1 * np.sin(2 * math.pi * 2e9 * time), 6e9, 9e-9, 24) < 2e-3
+    assert tone_amplitude(time, doubled, 6e9, 9e-9, 24) == pytest.approx(0.8, rel=2e-3)
+    assert tone_amplitude(time, 0.1 * np.sin(2 * math.pi * 2e9 * time), 6e9, 9e-9, 24) < 2e-3
 
 
 def test_tone_amplitude_refuses_a_garbled_or_short_record():
     time = np.linspace(0, 4e-9, 2001)
     signal = np.sin(2 * math.pi * 6e9 * time)
     with pytest.raises(MeasureError):
-        drawn.tone_amplitude(time, signal, 6e9, 5e-9, 6)
+        tone_amplitude(time, signal, 6e9, 5e-9, 6)
     with pytest.raises(MeasureError):
-        drawn.tone_amplitude(time, signal, 6e9, 4e-9, 30)
+        tone_amplitude(time, signal, 6e9, 4e-9, 30)
     with pytest.raises(MeasureError):
-        drawn.tone_amplitude(time, np.where(time > 2e-9, np.nan, signal), 6e9, 4e-9, 6)
+        tone_amplitude(time, np.where(time > 2e-9, np.nan, signal), 6e9, 4e-9, 6)
     with pytest.raises(MeasureError):
-        drawn.tone_amplitude(time[::-1], signal, 6e9, 4e-9, 6)
+        tone_amplitude(time[::-1], signal, 6e9, 4e-9, 6)
     with pytest.raises(MeasureError):
-        drawn.tone_amplitude(time, signal[:-1], 6e9, 4e-9, 6)
+        tone_amplitude(time, signal[:-1], 6e9, 4e-9, 6)
     with pytest.raises(MeasureError):
-        drawn.tone_amplitude(time, signal, 0.0, 4e-9, 6)
+        tone_amplitude(time, signal, 0.0, 4e-9, 6)
 
 
-def test_drive_amplitude_from_the_gain_at_its_frequency():
-    gains = [(5e9, 0.8), (7e9, 0.6)]
-    assert drawn.drive_amplitude(6e9, gains, 0.5) == pytest.approx(0.5 / 0.7)
-    assert drawn.drive_amplitude(6e9, gains[::-1], 0.5) == pytest.approx(0.5 / 0.7)
-    assert drawn.drive_amplitude(5e9, gains, 0.5) == pytest.approx(0.5 / 0.8)
+def gain_of(conductance, capacitance, frequency, resistance):
+    impedance = 1 / (conductance + 2j * math.pi * frequency * capacitance)
+    return impedance / (resistance + impedance)
 
 
-def test_drive_amplitude_outside_its_calibration_or_from_garbled_gains_fails():
+def test_input_admittance_from_the_gain_behind_a_resistance():
+    gain = gain_of(0.26e-3, 48e-15, 6e9, 483.0)
+    admittance = drawn.input_admittance(gain, 483.0)
+    assert admittance.real == pytest.approx(0.26e-3, rel=1e-9)
+    assert admittance.imag / (2 * math.pi * 6e9) == pytest.approx(48e-15, rel=1e-9)
+    # a gain of the wrong sign of phase reads as an inductance
+    assert drawn.input_admittance(np.conj(gain), 483.0).imag < 0
     with pytest.raises(MeasureError):
-        drawn.drive_amplitude(7.1e9, [(5e9, 0.8), (7e9, 0.6)], 0.5)
+        drawn.input_admittance(1.0, 483.0)
     with pytest.raises(MeasureError):
-        drawn.drive_amplitude(6e9, [(5e9, 0.8)], 0.5)
+        drawn.input_admittance(complex(math.nan, 0), 483.0)
     with pytest.raises(MeasureError):
-        drawn.drive_amplitude(6e9, [(5e9, 0.8), (7e9, 0.0)], 0.5)
+        drawn.input_admittance(0.7, 0.0)
+
+
+def test_the_tank_resonates_with_the_inputs_on_it_and_the_drive_gives_the_target():
+    admittances = [(5e9, complex(0.25e-3, 2 * math.pi * 5e9 * 47e-15)),
+                   (7e9, complex(0.27e-3, 2 * math.pi * 7e9 * 49e-15))]
+    capacitor, amplitude = drawn.tank_setting(6e9, admittances, 0.75e-9, 483.0, 0.5)
+    assert capacitor == pytest.approx(1 / ((2 * math.pi * 6e9) ** 2 * 0.75e-9) - 2 * 48e-15, rel=1e-9)
+    assert amplitude == pytest.approx(0.5 * (1 + 483.0 * 0.26e-3), rel=1e-9)
+    assert drawn.tank_setting(6e9, admittances[::-1], 0.75e-9, 483.0, 0.5) == (capacitor, amplitude)
+    # the tuned tank and the inputs leave the conductances alone, which set the swing
+    omega = 2 * math.pi * 6e9
+    side = complex(2 * 0.26e-3, omega * 2 * 48e-15) + 1 / (1j * omega * 0.75e-9) + 1j * omega * capacitor
+    assert abs(1 / side) / (483.0 / 2 + abs(1 / side)) * amplitude == pytest.approx(0.5, rel=1e-6)
+
+
+def test_a_tank_setting_outside_its_calibration_or_from_garbled_admittances_fails():
+    admittances = [(5e9, complex(0.25e-3, 1.5e-3)), (7e9, complex(0.27e-3, 2.2e-3))]
     with pytest.raises(MeasureError):
-        drawn.drive_amplitude(6e9, [(5e9, 0.8), (5e9, 0.7)], 0.5)
+        drawn.tank_setting(7.1e9, admittances, 0.75e-9, 483.0, 0.5)
     with pytest.raises(MeasureError):
-        drawn.drive_amplitude(6e9, [(5e9, 0.8), (7e9, math.nan)], 0.5)
+        drawn.tank_setting(6e9, admittances[:1], 0.75e-9, 483.0, 0.5)
+    with pytest.raises(MeasureError):
+        drawn.tank_setting(6e9, [admittances[0], (7e9, complex(math.nan, 0))], 0.75e-9, 483.0, 0.5)
+    with pytest.raises(MeasureError):
+        drawn.tank_setting(6e9, [(5e9, 0.1j), (7e9, 0.1j)], 0.75e-9, 483.0, 0.5)
 
 
 def test_a_swing_off_its_set_value_either_way_misses():
@@ -141,39 +187,45 @@ def test_every_code_at_the_middle_and_the_end_codes_at_three_voltages_in_small_s
 
 
 def test_constants_of_an_unknown_corner_fail():
-    assert drawn.constants({"SIGNOFF_CORNER": "slow"})["tank"] == drawn.TANK_OHMS["slow"]
+    slow = drawn.constants({"SIGNOFF_CORNER": "slow"})
+    assert slow["tank"] == drawn.TANK_OHMS["slow"] and slow["coil"] == pytest.approx(0.75e-9)
     with pytest.raises(MeasureError):
         drawn.constants({"SIGNOFF_CORNER": "slow_cold"})
     with pytest.raises(MeasureError):
         drawn.constants({})
 
 
-def test_calibration_gains_are_input_over_open_circuit_amplitude(monkeypatch):
-    def gain(f):
-        return 0.8 - 0.05 * (f - 6e9) / 1e9
+def test_calibration_reads_the_input_admittance_at_each_frequency(monkeypatch):
+    def conductance(f):
+        return 0.25e-3 + 0.01e-3 * (f - 6e9) / 1e9
 
-    def deck(env, name, segments, enable, fixed):
-        assert name == "calibration" and not enable
-        frequencies = np.array([s[3] for s in segments])
-        return synthetic(segments, lambda phase, time, index: gain(frequencies[index]) * segments[0][4]
-                         * np.sin(2 * math.pi * phase + 0.4), lambda time: np.sin(2 * math.pi * 2e9 * time)), 2.0
+    def deck(env, name, segments, enable, fixed, tank=True):
+        assert name == "calibration" and not enable and not tank
+        gains = np.array([gain_of(conductance(s[3]), 48e-15, s[3], 483.0) for s in segments])
+        return synthetic(segments, lambda phase, time, index: segments[0][4] * np.imag(
+            gains[index] * np.exp(2j * math.pi * phase)), lambda time: np.sin(2 * math.pi * 2e9 * time)), 2.0
 
     monkeypatch.setattr(drawn, "deck", deck)
-    gains, cpu = drawn.calibrate({}, {"swing": 0.5})
+    admittances, cpu = drawn.calibrate({}, {"swing": 0.5, "tank": 483.0})
     assert cpu == 2.0
-    assert [f for f, _ in gains] == pytest.approx(list(drawn.CALIBRATION_FREQUENCIES))
-    assert [g for _, g in gains] == pytest.approx([gain(f) for f in drawn.CALIBRATION_FREQUENCIES], rel=2e-3)
+    assert [f for f, _ in admittances] == pytest.approx(list(drawn.CALIBRATION_FREQUENCIES))
+    for frequency, admittance in admittances:
+        assert admittance.real == pytest.approx(conductance(frequency), rel=2e-2)
+        assert admittance.imag / (2 * math.pi * frequency) == pytest.approx(48e-15, rel=5e-3)
 
 
 def test_a_locked_divider_holds_and_its_swing_is_the_drive_tone_alone(monkeypatch, tmp_path):
-    free = {p: {"f": 1.9e9, "swing": 0.7} for p in [(0, 0.6)]}
-    gains = [(5e9, 0.8), (7e9, 0.8)]
+    free = {(0, 0.6): {"f": 1.9e9, "swing": 0.7}}
+    admittances = [(5e9, complex(0.25e-3, 2 * math.pi * 5e9 * 48e-15)),
+                   (7e9, complex(0.25e-3, 2 * math.pi * 7e9 * 48e-15))]
+    fixed = {"swing": 0.5, "tank": 483.0, "coil": 0.75e-9}
     detuning = {}
 
-    def deck(env, name, segments, enable, fixed):
+    def deck(env, name, segments, enable, fixed, tank=True):
         # the inputs carry the divider's tone as well, which the swing leaves out
         frequency = segments[0][3]
-        vectors = synthetic(segments, lambda phase, time, index: 0.8 * np.array([s[4] for s in segments])[index]
+        amplitudes = np.array([s[4] for s in segments])
+        vectors = synthetic(segments, lambda phase, time, index: amplitudes[index] / (1 + 483.0 * 0.25e-3)
                             * np.sin(2 * math.pi * phase) + 0.05 * np.sin(2 * math.pi * frequency / 3 * time),
                             lambda time: np.sin(2 * math.pi * frequency / 3 * (1 + detuning["beat"]) * time + 1.0))
         return vectors, 1.0
@@ -182,22 +234,24 @@ def test_a_locked_divider_holds_and_its_swing_is_the_drive_tone_alone(monkeypatc
     env = {"SIGNOFF_DIR": str(tmp_path)}
     wanted = [(0, 0.6, 0.005)]
     detuning["beat"] = 0.0
-    found, _ = drawn.hold_run(env, "hold", wanted, [20e-9], free, gains, {"swing": 0.5})
+    found, _ = drawn.hold_run(env, "hold", wanted, [20e-9], free, admittances, fixed)
     result = found[(0, 0.6, 0.005)]
+    frequency = 3 * 1.9e9 * 1.005
     assert result["held"] and result["movement"] < 1e-3
-    assert result["f_drive"] == pytest.approx(3 * 1.9e9 * 1.005)
-    assert result["amplitude"] == pytest.approx(0.5 / 0.8)
+    assert result["f_drive"] == pytest.approx(frequency)
+    assert result["amplitude"] == pytest.approx(0.5 * (1 + 483.0 * 0.25e-3))
+    assert result["capacitor"] == pytest.approx(1 / ((2 * math.pi * frequency) ** 2 * 0.75e-9) - 96e-15)
     assert result["swing"] == pytest.approx(0.5, rel=2e-3)
     assert result["swing_peak"] > 0.52
     detuning["beat"] = 0.002
-    found, _ = drawn.hold_run(env, "hold", wanted, [20e-9], free, gains, {"swing": 0.5})
+    found, _ = drawn.hold_run(env, "hold", wanted, [20e-9], free, admittances, fixed)
     assert not found[(0, 0.6, 0.005)]["held"]
 
 
 def test_drives_that_do_not_hold_run_again_each_from_a_start(monkeypatch):
     runs = []
 
-    def hold_run(env, name, wanted, entries, free, gains, fixed):
+    def hold_run(env, name, wanted, entries, free, admittances, fixed):
         runs.append((name, wanted, entries))
         return {w: {"held": name == "retest" or w[0] != 8, "swing": 0.5} for w in wanted}, 1.0
 
@@ -219,3 +273,14 @@ def test_the_bench_refuses_arguments_and_an_unknown_corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "nominal")
     with pytest.raises(MeasureError):
         drawn.run({})
+
+
+def test_a_repeated_time_keeps_its_later_sample_and_time_running_back_fails():
+    vectors = {"time": np.array([0.0, 1e-12, 1e-12, 2e-12]), "v(outp)": np.array([0.0, 1.0, 2.0, 3.0])}
+    kept = drawn.increasing(vectors)
+    assert list(kept["time"]) == [0.0, 1e-12, 2e-12]
+    assert list(kept["v(outp)"]) == [0.0, 2.0, 3.0]
+    with pytest.raises(MeasureError):
+        drawn.increasing({"time": np.array([0.0, 2e-12, 1e-12]), "v(outp)": np.zeros(3)})
+    with pytest.raises(MeasureError):
+        drawn.increasing({"time": np.array([]), "v(outp)": np.array([])})
