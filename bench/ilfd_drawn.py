@@ -57,16 +57,16 @@ SURVEY_START = 4e-9
 SURVEY_SETTLE = 1.5e-9
 SURVEY_MEASURE = 2.5e-9
 
-# drive calibration, with no bench tank and the divider's tail off, near the
-# corner's swing at the inputs
-CALIBRATION_FREQUENCIES = np.linspace(4.8e9, 7.2e9, 13)
+# drive calibration at every point, with no bench tank and the divider's tail
+# off, near the corner's swing at the inputs
 CALIBRATION_GAIN = 0.75
-CALIBRATION_START = 6e-9
+CALIBRATION_START = 10e-9
 CALIBRATION_SETTLE = 2e-9
 CALIBRATION_MEASURE = 1e-9
-CALIBRATION_CODE = 8
+CALIBRATION_REACH = 0.02
 
-# the bench tank is tuned to this frequency while the drive is off
+# While the drive is off the bench coil is tuned alone to this frequency. The
+# divider's tones meet nearly the same impedance at any tuning near 6 GHz.
 SURVEY_TANK_FREQUENCY = 6e9
 
 PAD = 0.5e-9
@@ -152,23 +152,20 @@ def input_admittance(gain, resistance):
     return (1 - gain) / (resistance * gain)
 
 
-def tank_setting(frequency, admittances, inductance, resistance, target):
+def tank_setting(frequency, calibrated, inductance, resistance, target):
     """Capacitor a side that tunes a tank of inductance a side to frequency
     with the inputs' capacitance on it, and the open-circuit amplitude that
-    then gives target at the inputs, from admittances, a list of (frequency,
-    differential input admittance), interpolated linearly."""
-    admittances = sorted(admittances, key=lambda a: a[0])
-    frequencies = np.array([f for f, _ in admittances])
-    values = np.array([y for _, y in admittances], dtype=complex)
-    if frequencies.size < 2 or np.any(np.diff(frequencies) <= 0) or not np.all(np.isfinite(values)):
-        raise MeasureError("input admittances need two or more frequencies with finite values")
-    if not frequencies[0] <= frequency <= frequencies[-1]:
-        raise MeasureError(f"a drive at {frequency / 1e9:.4f} GHz lies outside the calibrated "
-                           f"{frequencies[0] / 1e9:.2f} to {frequencies[-1] / 1e9:.2f} GHz")
-    omega = 2 * math.pi * frequency
-    conductance = float(np.interp(frequency, frequencies, values.real))
-    capacitance = float(np.interp(frequency, frequencies, values.imag / (2 * math.pi * frequencies)))
-    side = 1 / (omega ** 2 * inductance) - 2 * capacitance
+    then gives target at the inputs. calibrated is (frequency, differential
+    input admittance) of the point, measured within CALIBRATION_REACH."""
+    measured, admittance = calibrated
+    if not (measured > 0 and np.isfinite(admittance)):
+        raise MeasureError("the input admittance needs a positive frequency and a finite value")
+    if abs(frequency / measured - 1) > CALIBRATION_REACH:
+        raise MeasureError(f"a drive at {frequency / 1e9:.4f} GHz lies too far from its calibration at "
+                           f"{measured / 1e9:.4f} GHz")
+    conductance = admittance.real
+    capacitance = admittance.imag / (2 * math.pi * measured)
+    side = 1 / ((2 * math.pi * frequency) ** 2 * inductance) - 2 * capacitance
     if not side > 0 or conductance < 0:
         raise MeasureError(f"no tank setting at {frequency / 1e9:.4f} GHz: input {conductance * 1e3:.3f} mS "
                            f"and {capacitance * 1e15:.1f} fF")
@@ -287,30 +284,10 @@ def increasing(vectors):
     return {name: np.asarray(values)[keep] for name, values in vectors.items()}
 
 
-def calibrate(env, fixed):
-    """Differential input admittance at each calibration frequency, with no
-    bench tank and the divider's tail off, so that its tank stays quiet."""
-    amplitude = fixed["swing"] / CALIBRATION_GAIN
-    segments = [(CALIBRATION_SETTLE + CALIBRATION_MEASURE, CALIBRATION_CODE, MIDDLE, f, amplitude, 0.0)
-                for f in CALIBRATION_FREQUENCIES]
-    segments[0] = (CALIBRATION_START + segments[0][0], *segments[0][1:])
-    vectors, cpu = deck(env, "calibration", segments, False, fixed, tank=False)
-    time = vectors["time"]
-    inputs = vectors["v(inp)"] - vectors["v(inn)"]
-    drive = vectors["v(drivep)"] - vectors["v(driven)"]
-    admittances = []
-    for segment, end in zip(segments, ilfd.segment_ends(segments)):
-        frequency = segment[3]
-        cycles = math.floor(CALIBRATION_MEASURE * frequency)
-        gain = tone(time, inputs, frequency, end, cycles) / tone(time, drive, frequency, end, cycles)
-        admittances.append((frequency, input_admittance(gain, fixed["tank"])))
-    return admittances, cpu
-
-
-def survey(env, fixed, admittances):
+def survey(env, fixed):
     """Free-running frequency and swing of the divider at every point, its
     inputs on the bench tank with no drive."""
-    capacitor, _ = tank_setting(SURVEY_TANK_FREQUENCY, admittances, fixed["coil"], fixed["tank"], fixed["swing"])
+    capacitor = 1 / ((2 * math.pi * SURVEY_TANK_FREQUENCY) ** 2 * fixed["coil"])
     path = points()
     segments = [(SURVEY_START + SURVEY_SETTLE + SURVEY_MEASURE, *path[0], 0.0, 0.0, capacitor)]
     segments += [(SURVEY_SETTLE + SURVEY_MEASURE, *p, 0.0, 0.0, capacitor) for p in path[1:]]
@@ -330,14 +307,38 @@ def survey(env, fixed, admittances):
     return found, cpu
 
 
-def hold_run(env, name, wanted, entries, free, admittances, fixed):
+def calibrate(env, fixed, free):
+    """Differential input admittance at every point at three times its
+    free-running frequency, with no bench tank and the divider's tail off, so
+    that its tank stays quiet. The band code stays, because the divider's
+    tank reaches the inputs through the injection pair: at typical the input
+    conductance was 0.316 mS at code 0 and 0.250 mS at code 15."""
+    amplitude = fixed["swing"] / CALIBRATION_GAIN
+    path = points()
+    segments = [(CALIBRATION_SETTLE + CALIBRATION_MEASURE, *p, 3 * free[p]["f"], amplitude, 0.0) for p in path]
+    segments[0] = (CALIBRATION_START + segments[0][0], *segments[0][1:])
+    vectors, cpu = deck(env, "calibration", segments, False, fixed, tank=False)
+    time = vectors["time"]
+    inputs = vectors["v(inp)"] - vectors["v(inn)"]
+    drive = vectors["v(drivep)"] - vectors["v(driven)"]
+    found = {}
+    for point, segment, end in zip(path, segments, ilfd.segment_ends(segments)):
+        frequency = segment[3]
+        cycles = math.floor(CALIBRATION_MEASURE * frequency)
+        gain = tone(time, inputs, frequency, end, cycles) / tone(time, drive, frequency, end, cycles)
+        found[point] = (frequency, input_admittance(gain, fixed["tank"]))
+    return found, cpu
+
+
+def hold_run(env, name, wanted, entries, free, calibrated, fixed):
     """Holds of wanted (code, vtune, detuning) in one transient, each entered
     after its entry time and held for the rule's window."""
     window = ilfd.rule_window(min(3 * p["f"] * (1 + min(DETUNINGS)) for p in free.values()))
     segments = []
     for key, entry in zip(wanted, entries):
         frequency = 3 * free[key[:2]]["f"] * (1 + key[2])
-        capacitor, amplitude = tank_setting(frequency, admittances, fixed["coil"], fixed["tank"], fixed["swing"])
+        capacitor, amplitude = tank_setting(frequency, calibrated[key[:2]], fixed["coil"], fixed["tank"],
+                                            fixed["swing"])
         segments.append((entry + window, *key[:2], frequency, amplitude, capacitor))
     vectors, cpu = deck(env, name, segments, True, fixed)
     time = vectors["time"]
@@ -366,7 +367,7 @@ def hold_run(env, name, wanted, entries, free, admittances, fixed):
     return found, cpu
 
 
-def hold_test(env, free, admittances, fixed):
+def hold_test(env, free, calibrated, fixed):
     """Every drive in one transient, each after HOLD_SETTLE, and the first of
     each sweep after HOLD_START. A drive that does not hold runs again in a
     second transient, each entered with HOLD_START, so that a slow settling
@@ -374,10 +375,10 @@ def hold_test(env, free, admittances, fixed):
     wanted = drives()
     entries = [ilfd.HOLD_START if index in (0, len(wanted) // 2) else ilfd.HOLD_SETTLE
                for index in range(len(wanted))]
-    results, total = hold_run(env, "hold", wanted, entries, free, admittances, fixed)
+    results, total = hold_run(env, "hold", wanted, entries, free, calibrated, fixed)
     again = [w for w in wanted if not results[w]["held"]]
     if again:
-        found, cpu = hold_run(env, "retest", again, [ilfd.HOLD_START] * len(again), free, admittances, fixed)
+        found, cpu = hold_run(env, "retest", again, [ilfd.HOLD_START] * len(again), free, calibrated, fixed)
         results.update(found)
         total += cpu
     return results, total
@@ -397,9 +398,9 @@ def write_table(path, free, results):
                              f"{free[(code, vtune)]['swing']:.4f}"])
 
 
-def report(admittances, results):
-    for frequency, admittance in admittances:
-        print(f"# input at {frequency / 1e9:.2f} GHz: {admittance.real * 1e3:.4f} mS, "
+def report(calibrated, results):
+    for (code, vtune), (frequency, admittance) in calibrated.items():
+        print(f"# input at code {code:2d} {vtune:.2f} V, {frequency / 1e9:.4f} GHz: {admittance.real * 1e3:.4f} mS, "
               f"{admittance.imag / (2 * math.pi * frequency) * 1e15:.2f} fF differential", file=sys.stderr)
     for (code, vtune, detuning), r in results.items():
         print(f"# code {code:2d} {vtune:.2f} V, drive {100 * detuning:+.1f} %: {'held' if r['held'] else 'not held'}"
@@ -413,12 +414,12 @@ def run(env):
         raise MeasureError(f"the drawn divider's bench takes no arguments, not {' '.join(sys.argv[1:])}")
     env = dict(env, SIGNOFF_CORNER=os.environ.get("SIGNOFF_CORNER", ""))
     fixed = constants(env)
-    admittances, total = calibrate(env, fixed)
-    free, cpu = survey(env, fixed, admittances)
+    free, total = survey(env, fixed)
+    calibrated, cpu = calibrate(env, fixed, free)
     total += cpu
-    results, cpu = hold_test(env, free, admittances, fixed)
+    results, cpu = hold_test(env, free, calibrated, fixed)
     total += cpu
-    report(admittances, results)
+    report(calibrated, results)
     write_table(Path(env["SIGNOFF_DIR"]) / "ilfd_drawn.csv", free, results)
     misses = swing_misses({key: r["swing"] for key, r in results.items()}, fixed["swing"], SWING_TOLERANCE)
     if misses:

@@ -117,28 +117,31 @@ def test_input_admittance_from_the_gain_behind_a_resistance():
 
 
 def test_the_tank_resonates_with_the_inputs_on_it_and_the_drive_gives_the_target():
-    admittances = [(5e9, complex(0.25e-3, 2 * math.pi * 5e9 * 47e-15)),
-                   (7e9, complex(0.27e-3, 2 * math.pi * 7e9 * 49e-15))]
-    capacitor, amplitude = drawn.tank_setting(6e9, admittances, 0.75e-9, 483.0, 0.5)
-    assert capacitor == pytest.approx(1 / ((2 * math.pi * 6e9) ** 2 * 0.75e-9) - 2 * 48e-15, rel=1e-9)
+    calibrated = (6e9, complex(0.26e-3, 2 * math.pi * 6e9 * 48e-15))
+    frequency = 6e9 * 1.005
+    capacitor, amplitude = drawn.tank_setting(frequency, calibrated, 0.75e-9, 483.0, 0.5)
+    omega = 2 * math.pi * frequency
+    assert capacitor == pytest.approx(1 / (omega ** 2 * 0.75e-9) - 2 * 48e-15, rel=1e-9)
     assert amplitude == pytest.approx(0.5 * (1 + 483.0 * 0.26e-3), rel=1e-9)
-    assert drawn.tank_setting(6e9, admittances[::-1], 0.75e-9, 483.0, 0.5) == (capacitor, amplitude)
     # the tuned tank and the inputs leave the conductances alone, which set the swing
-    omega = 2 * math.pi * 6e9
     side = complex(2 * 0.26e-3, omega * 2 * 48e-15) + 1 / (1j * omega * 0.75e-9) + 1j * omega * capacitor
     assert abs(1 / side) / (483.0 / 2 + abs(1 / side)) * amplitude == pytest.approx(0.5, rel=1e-6)
+    # an inductive input would need more capacitor, not less
+    inductive, _ = drawn.tank_setting(frequency, (6e9, complex(0.26e-3, -2 * math.pi * 6e9 * 48e-15)),
+                                      0.75e-9, 483.0, 0.5)
+    assert inductive - capacitor == pytest.approx(4 * 48e-15, rel=1e-9)
 
 
-def test_a_tank_setting_outside_its_calibration_or_from_garbled_admittances_fails():
-    admittances = [(5e9, complex(0.25e-3, 1.5e-3)), (7e9, complex(0.27e-3, 2.2e-3))]
+def test_a_tank_setting_far_from_its_calibration_or_from_a_garbled_admittance_fails():
+    calibrated = (6e9, complex(0.26e-3, 1.8e-3))
     with pytest.raises(MeasureError):
-        drawn.tank_setting(7.1e9, admittances, 0.75e-9, 483.0, 0.5)
+        drawn.tank_setting(6e9 * 1.03, calibrated, 0.75e-9, 483.0, 0.5)
     with pytest.raises(MeasureError):
-        drawn.tank_setting(6e9, admittances[:1], 0.75e-9, 483.0, 0.5)
+        drawn.tank_setting(6e9, (6e9, complex(math.nan, 0)), 0.75e-9, 483.0, 0.5)
     with pytest.raises(MeasureError):
-        drawn.tank_setting(6e9, [admittances[0], (7e9, complex(math.nan, 0))], 0.75e-9, 483.0, 0.5)
+        drawn.tank_setting(6e9, (0.0, complex(0.26e-3, 1.8e-3)), 0.75e-9, 483.0, 0.5)
     with pytest.raises(MeasureError):
-        drawn.tank_setting(6e9, [(5e9, 0.1j), (7e9, 0.1j)], 0.75e-9, 483.0, 0.5)
+        drawn.tank_setting(6e9, (6e9, 0.1j), 0.75e-9, 483.0, 0.5)
 
 
 def test_a_swing_off_its_set_value_either_way_misses():
@@ -195,29 +198,32 @@ def test_constants_of_an_unknown_corner_fail():
         drawn.constants({})
 
 
-def test_calibration_reads_the_input_admittance_at_each_frequency(monkeypatch):
-    def conductance(f):
-        return 0.25e-3 + 0.01e-3 * (f - 6e9) / 1e9
+def test_calibration_reads_the_input_admittance_of_every_point_at_its_own_code(monkeypatch):
+    def conductance(code):
+        return 0.31e-3 - 0.004e-3 * code
+
+    free = {p: {"f": 2.1e9 - 0.015e9 * p[0] + 0.05e9 * (p[1] - 0.6), "swing": 0.7} for p in drawn.points()}
 
     def deck(env, name, segments, enable, fixed, tank=True):
         assert name == "calibration" and not enable and not tank
-        gains = np.array([gain_of(conductance(s[3]), 48e-15, s[3], 483.0) for s in segments])
+        assert [(s[1], s[2]) for s in segments] == drawn.points()
+        gains = np.array([gain_of(conductance(s[1]), 48e-15, s[3], 483.0) for s in segments])
         return synthetic(segments, lambda phase, time, index: segments[0][4] * np.imag(
             gains[index] * np.exp(2j * math.pi * phase)), lambda time: np.sin(2 * math.pi * 2e9 * time)), 2.0
 
     monkeypatch.setattr(drawn, "deck", deck)
-    admittances, cpu = drawn.calibrate({}, {"swing": 0.5, "tank": 483.0})
-    assert cpu == 2.0
-    assert [f for f, _ in admittances] == pytest.approx(list(drawn.CALIBRATION_FREQUENCIES))
-    for frequency, admittance in admittances:
-        assert admittance.real == pytest.approx(conductance(frequency), rel=2e-2)
+    calibrated, cpu = drawn.calibrate({}, {"swing": 0.5, "tank": 483.0}, free)
+    assert cpu == 2.0 and list(calibrated) == drawn.points()
+    for (code, vtune), (frequency, admittance) in calibrated.items():
+        assert frequency == pytest.approx(3 * free[(code, vtune)]["f"])
+        assert admittance.real == pytest.approx(conductance(code), rel=1e-2)
         assert admittance.imag / (2 * math.pi * frequency) == pytest.approx(48e-15, rel=5e-3)
+    assert calibrated[(0, 0.6)][1].real > calibrated[(15, 0.6)][1].real
 
 
 def test_a_locked_divider_holds_and_its_swing_is_the_drive_tone_alone(monkeypatch, tmp_path):
     free = {(0, 0.6): {"f": 1.9e9, "swing": 0.7}}
-    admittances = [(5e9, complex(0.25e-3, 2 * math.pi * 5e9 * 48e-15)),
-                   (7e9, complex(0.25e-3, 2 * math.pi * 7e9 * 48e-15))]
+    calibrated = {(0, 0.6): (5.7e9, complex(0.25e-3, 2 * math.pi * 5.7e9 * 48e-15))}
     fixed = {"swing": 0.5, "tank": 483.0, "coil": 0.75e-9}
     detuning = {}
 
@@ -234,7 +240,7 @@ def test_a_locked_divider_holds_and_its_swing_is_the_drive_tone_alone(monkeypatc
     env = {"SIGNOFF_DIR": str(tmp_path)}
     wanted = [(0, 0.6, 0.005)]
     detuning["beat"] = 0.0
-    found, _ = drawn.hold_run(env, "hold", wanted, [20e-9], free, admittances, fixed)
+    found, _ = drawn.hold_run(env, "hold", wanted, [20e-9], free, calibrated, fixed)
     result = found[(0, 0.6, 0.005)]
     frequency = 3 * 1.9e9 * 1.005
     assert result["held"] and result["movement"] < 1e-3
@@ -244,14 +250,14 @@ def test_a_locked_divider_holds_and_its_swing_is_the_drive_tone_alone(monkeypatc
     assert result["swing"] == pytest.approx(0.5, rel=2e-3)
     assert result["swing_peak"] > 0.52
     detuning["beat"] = 0.002
-    found, _ = drawn.hold_run(env, "hold", wanted, [20e-9], free, admittances, fixed)
+    found, _ = drawn.hold_run(env, "hold", wanted, [20e-9], free, calibrated, fixed)
     assert not found[(0, 0.6, 0.005)]["held"]
 
 
 def test_drives_that_do_not_hold_run_again_each_from_a_start(monkeypatch):
     runs = []
 
-    def hold_run(env, name, wanted, entries, free, admittances, fixed):
+    def hold_run(env, name, wanted, entries, free, calibrated, fixed):
         runs.append((name, wanted, entries))
         return {w: {"held": name == "retest" or w[0] != 8, "swing": 0.5} for w in wanted}, 1.0
 
