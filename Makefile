@@ -76,7 +76,7 @@ ilfd-budget:
 	@for setting in $(BUDGET_SETTINGS); do \
 		set -- $$(echo $$setting | tr ':' ' '); \
 		at=$${2:+--at temp=$$2 --at vdd=$$3}; \
-		ILFD_MODE=budget ILFD_CODES="0 8 15" signoff sim signoff/rudil.toml ilfd --corner $$1 $$at \
+		ILFD_MODE=budget ILFD_CODES="0 8 15" signoff sim bench/studies.toml ilfd_probe --corner $$1 $$at \
 			--out build/signoff/ilfd_budget/$$(echo $$setting | tr ':.' '__') > build/ilfd_budget_$$(echo $$setting | tr ':.' '__').log 2>&1 & \
 	done; wait; tail -n 3 build/ilfd_budget_*.log
 
@@ -85,9 +85,9 @@ STEP_POINT ?= 0:0.85
 
 ilfd-step:
 	ILFD_MODE=step ILFD_STEP=$(STEP_POINT):-50 ILFD_CODES=$(firstword $(subst :, ,$(STEP_POINT))) \
-		signoff sim signoff/rudil.toml ilfd --corner slow --at temp=105 --at vdd=1.14 --out build/signoff/ilfd_step_down
+		signoff sim bench/studies.toml ilfd_probe --corner slow --at temp=105 --at vdd=1.14 --out build/signoff/ilfd_step_down
 	ILFD_MODE=step ILFD_STEP=$(STEP_POINT):50 ILFD_CODES=$(firstword $(subst :, ,$(STEP_POINT))) \
-		signoff sim signoff/rudil.toml ilfd --corner slow --at temp=105 --at vdd=1.14 --out build/signoff/ilfd_step_up
+		signoff sim bench/studies.toml ilfd_probe --corner slow --at temp=105 --at vdd=1.14 --out build/signoff/ilfd_step_up
 
 # bias-dependent loads of both tanks and the injection pair's current at the five settings, outside CI
 tank-loads:

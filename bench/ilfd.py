@@ -54,6 +54,7 @@ BUDGET_UP = (0.015,)
 # supply step of make ilfd-step
 STEP_EDGE = 1e-9
 STEP_HOLD = 200e-9
+STEP_RETURN = 100e-9
 
 LOCKED_VECTORS = ["v(vco_p)", "v(vco_n)", "v(ilfd_p)", "v(ilfd_n)", "v(load_out)", "i(vdivider)"]
 
@@ -639,7 +640,7 @@ def run_step(env):
     tanks, step, total = survey_all(env)
     window = rule_window(min(p["f"] for p in tanks["vco"].values()))
     segments = [(HOLD_START + window, *point, None), (STEP_EDGE + STEP_HOLD, *point, None),
-                (STEP_EDGE + PROBE_SETTLE + window, *point, None)]
+                (STEP_EDGE + STEP_RETURN + window, *point, None)]
     ends = segment_ends(segments)
     supply = step_supply(float(env["SIGNOFF_VDD"]), change, ends[0])
     record, cpu = locked_deck(env, "step", segments, [], step, supply)

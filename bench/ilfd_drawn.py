@@ -21,21 +21,18 @@ PARENTS = ["analog/coil.spice", "analog/ilfd.spice"]
 TANK_OHMS = {"typical": 483.0, "slow": 442.0, "fast": 522.0}
 
 # The corner's least VCO swing, half the peak-to-peak of outp - outn with the
-# VCO driving the divider: bench ilfd hold at adf56e5 on the extracted divider
-# as drawn then, least over codes 0, 8 and 15 at 0.35, 0.6 and 0.85 V. That
-# divider held every point at typical and slow and none at fast, where the
-# swing is the VCO's beside the divider running free.
-LEAST_SWING = {"typical": 0.8303, "slow": 0.5087, "fast": 1.0158}
+# VCO driving the divider: swing_vco_min_v of bench ilfd on the extracted
+# divider, development runs of 8bd6481, over all 48 points.
+LEAST_SWING = {"typical": 0.8663, "slow": 0.5326, "fast": 1.0535}
 SWING_TOLERANCE = 0.03
 
-# The bias block's currents in uA: into its 50 uA oscillator diode (xsrcilfd),
+# The bias block's currents in uA: into the divider's 58 uA diode (xsrcilfd),
 # into the injection replica's drain (xsrcinj), into vinj (xpullinj) and out of
-# the shifted node (xdropinj). Operating point of analog/bias.spice, schematic
-# at adf56e5, en high. Fed with them, the mirrors below give the bias block's
-# nbias_ilfd and vinj within 0.1 mV, where 50 uA and its nominal shares would
-# move vinj by +19 mV at slow and -20 mV at fast.
-BIAS_CURRENTS = {"typical": (48.97, 24.77, 10.14, 12.72), "slow": (40.86, 20.00, 8.17, 10.35),
-                 "fast": (58.62, 31.12, 12.75, 15.68)}
+# the shifted node (xdropinj). The first is bench bias's nbias_ilfd_ua and the
+# others are the whole-unit shares (1/5, 4/25 and 9/25) of its iref_cp_ua, a
+# copy of the reference that feeds them (commit 8bd6481, schematic).
+BIAS_CURRENTS = {"typical": (55.23, 5.076, 4.061, 9.137), "slow": (45.68, 4.238, 3.390, 7.628),
+                 "fast": (66.71, 6.088, 4.870, 10.96)}
 
 # The buffer's input a side, AC at 2 GHz on the schematic c2c. Its wire is not
 # loaded, as in bench ilfd, whose buffer sits on the tank.
@@ -224,7 +221,7 @@ def deck(env, name, segments, enable, fixed, tank=True):
     lines.append(f"vphase phase 0 pwl({source})")
     lines += [
         "",
-        "* tail bias, the bias block's oscillator diode fed as xsrcilfd feeds it",
+        "* tail bias, the bias block's 58 uA diode fed as xsrcilfd feeds it",
         f"itail vdd nbias {diode:.5g}u",
         "xtaildiode nbias nbias 0 0 sg13_lv_nmos w=2u l=0.5u ; as xdioilfd",
         "",
@@ -235,7 +232,7 @@ def deck(env, name, segments, enable, fixed, tank=True):
         f"idrop shift 0 {drop:.5g}u",
         "xreplica lift vinj 0 0 sg13_lv_nmos w=2u l=0.13u ; as xreplica, one injection finger",
         "xfollow vdd lift shift 0 sg13_lv_nmos w=8u l=0.13u ng=4 ; as xfollow",
-        "xshift vinj shift 0 rppd w=0.5u l=38.5u ; as xshiftinj",
+        "xshift vinj shift 0 rppd w=0.5u l=48u ; as xshiftinj",
         "xcaplift lift 0 cap_cmim w=14u l=14u ; as xcaplift",
         "",
         "* VCO at its tank's resonance, a sine behind the tank's resistance",
