@@ -359,7 +359,7 @@ def hold_run(env, name, wanted, entries, free, calibrated, fixed):
             "swing": abs(tone(time, inputs, segment[3], end, cycles)),
             "swing_peak": lock.peak_swing(inputs[tail]),
             "swing_divider": lock.peak_swing(outputs[tail]),
-            "retested": name == "retest",
+            "retested": name.startswith("retest"),
         }
     return found, cpu
 
@@ -375,7 +375,17 @@ def hold_test(env, free, calibrated, fixed):
     results, total = hold_run(env, "hold", wanted, entries, free, calibrated, fixed)
     again = [w for w in wanted if not results[w]["held"]]
     if again:
-        found, cpu = hold_run(env, "retest", again, [ilfd.HOLD_START] * len(again), free, calibrated, fixed)
+        try:
+            found, cpu = hold_run(env, "retest", again, [ilfd.HOLD_START] * len(again), free, calibrated, fixed)
+        except ngspice.BenchError:
+            # A long retest stopped once on a time step too small at a jump of
+            # codes, so each drive then runs again in a transient of its own.
+            print("# retest stopped, each drive runs again alone", file=sys.stderr, flush=True)
+            found, cpu = {}, 0.0
+            for index, drive in enumerate(again):
+                alone, seconds = hold_run(env, f"retest{index}", [drive], [ilfd.HOLD_START], free, calibrated, fixed)
+                found.update(alone)
+                cpu += seconds
         results.update(found)
         total += cpu
     return results, total

@@ -6,22 +6,30 @@ Design
 
 The divider is an NMOS cross-coupled LC oscillator at 2 GHz whose tank is a
 replica of the VCO tank, with an injection pair whose drains sit on that tank
-and whose gates take the 6 GHz VCO signal. The pair is biased near threshold
-and works as the harmonic mixer of "A 60-GHz Divide-by-3
-Injection-Locked Divider" (Chan and Long, section III).
+and whose gates take the 6 GHz VCO signal through coupling capacitors. The
+pair is biased near threshold and works as the harmonic mixer of "A 60-GHz
+Divide-by-3 Injection-Locked Divider" (Chan and Long, section III).
 
 The parent cell ``ilfd`` holds the core ``ilfd_core``, the bank ``ilfd_bank``
 and a coil of 6.75 nH from the supply to each output, nine times the VCO coil.
 The bank is a copy of ``vco_bank`` (VCO, Devices) on the same band code and
-control voltage. Its switches have 1, 1, 5 and 5 fingers as drawn, and
-``vco_bank`` takes the same counts, so the banks stay replicas.
+control voltage, with the same switch finger counts, so three times the
+divider's free-running frequency follows the VCO at every code and control
+voltage. The lock range only has to cover the ratio error
+3 f(divider) / f(VCO) - 1, positive for a fast divider.
 
-The tail carries 2.4 mA from the vdd/R reference that also feeds the VCO's
-tail, so the two swings move together over temperature. The injection gates
-sit at vinj, a 2 uA copy of the constant-gm current through a long diode
-(w=0.55u l=2u). The pair then carries 0.37 mA a side at typical, 0.05 mA at
-slow and -40 C and 1.42 mA at fast, 105 C and 1.14 V (schematic operating
-point, inputs at the supply, circuits of 9bb6605).
+Both tanks carry the same bias-dependent loads. The VCO tank sees the
+injection gates at vinj through the 384 fF couplers, so the divider tank
+drives dummy couplers of the same size into a copy of the injection gates at
+vinj, a MOS capacitor of the pair's size whose drain and source sit on vss.
+The VCO carries a dummy pair of the injection pair's size, with its gates on
+vss, for the injection drains, and a MIM of 7.9 fF a side for the buffer's
+input. The 12 fF trim takes up the fixed difference that remains.
+
+The tail carries 2.8 mA from the divider's 58 uA diode in the bias block,
+which follows the vdd/R reference, as the VCO's tail does. The injection
+gates sit at vinj, set by a replica of one injection finger in the bias block
+(Injection bias).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -43,7 +51,7 @@ point, inputs at the supply, circuits of 9bb6605).
      - the VCO's control voltage and band code
    * - nbias, vinj
      - ilfd, ilfd_core
-     - gate of the bias block's 50 uA diode, injection gate bias
+     - gate of the bias block's 58 uA diode, injection gate bias
    * - en
      - ilfd, ilfd_core
      - enable, active high
@@ -59,10 +67,10 @@ point, inputs at the supply, circuits of 9bb6605).
      - gm about three times the loaded tank loss
    * - enable switch
      - w=20u l=0.13u ng=2, in the tail's drain
-     - under 50 mV at 2.4 mA
+     - under 60 mV at 2.8 mA
    * - tail
      - w=96u l=0.5u ng=48
-     - 48 times the 50 uA diode, in its 2 um fingers
+     - 48 times the 58 uA diode, in its 2 um fingers
    * - tail capacitor
      - cap_cmim 20 um square, 600 fF
      - a fifth more swing
@@ -75,76 +83,154 @@ point, inputs at the supply, circuits of 9bb6605).
    * - gate bias
      - rppd 5 kohm to vinj
      - corner near 80 MHz
+   * - dummy couplers, gate bias and gate copy
+     - as the couplers, the gate bias and the injection pair, gate copy's drain and source on vss
+     - the VCO tank's load through the couplers, on this tank
    * - shunt
      - rppd 1.4 kohm across the tank
      - loaded Q near 3, for lock range
    * - tracking trim
-     - cap_cmim 7.875 um square, 93 fF a side
-     - the extracted divider's ratio error between the two slow settings (Tracking with the drawn divider)
+     - cap_cmim 2.83 um square, 12 fF a side
+     - places the settings' operating points in the lock range (Results)
+
+Injection bias
+~~~~~~~~~~~~~~
+
+vinj comes from a diode-connected replica of one injection finger
+(w=2u l=0.13u) in the bias block. A whole-unit NMOS mirror takes 5 uA from a
+copy of the vdd/R reference's 25 uA and a wide, long PMOS mirror feeds it into
+the replica. A source follower holds the replica's drain above vinj, lifted
+toward the pair's drains at vdd, and a 0.1 V drop on a 25 kOhm resistor keeps
+that lift within the mirror's headroom at slow and -40 C. Near threshold the
+finger's current still rises steeply with its drain voltage, so the pair,
+whose drains sit at vdd, carries about twice the replica's density at
+typical and more where the lift is least.
+
+.. list-table:: Injection pair current a side and tank loads (``make tank-loads``, commit bc4caba, schematic bias and buffer, extracted core, outputs at the supply, AC at the operating point)
+   :header-rows: 1
+
+   * - Setting
+     - Pair current
+     - vinj
+     - Couplers into the gates, VCO / divider
+     - Injection drains / VCO dummy drains
+     - Buffer input / its MIM copy
+     - Divider tank less VCO tank
+   * - typical
+     - 0.493 mA
+     - 0.470 V
+     - 68.2 / 80.5 fF
+     - 35.4 / 39.7 fF
+     - 7.9 / 7.9 fF
+     - +8.0 fF
+   * - slow
+     - 0.393 mA (-20%)
+     - 0.466 V
+     - 65.4 / 76.1 fF
+     - 38.3 / 40.7 fF
+     - 6.0 / 7.9 fF
+     - +6.4 fF
+   * - fast
+     - 0.624 mA (+26%)
+     - 0.471 V
+     - 72.0 / 86.1 fF
+     - 31.8 / 38.7 fF
+     - 11.7 / 7.9 fF
+     - +11.0 fF
+   * - slow, -40 C
+     - 0.273 mA (-45%)
+     - 0.540 V
+     - 68.8 / 81.1 fF
+     - 38.8 / 40.5 fF
+     - 5.6 / 7.9 fF
+     - +8.2 fF
+   * - fast, 105 C, 1.14 V
+     - 0.684 mA (+39%)
+     - 0.385 V
+     - 68.2 / 80.2 fF
+     - 32.9 / 39.8 fF
+     - 10.3 / 7.9 fF
+     - +7.4 fF
+
+The loads that move with bias now differ between the tanks by 6.4 to 11.0 fF
+a side, a spread of 4.6 fF or about 0.25% of frequency, against the 40 fF
+through the couplers that only the VCO tank used to carry. The fixed part is
+in the trim. The pair's current misses the +-25% of typical at fast
+(+26%), at slow and -40 C (-45%) and at fast, 105 C and 1.14 V (+39%),
+because the lift moves with the follower's threshold (Design notes, Injection
+bias).
 
 Tracking
 --------
 
-Both tanks hold the same bank and varactors and the divider's coil has nine
-times the inductance, so three times the divider's free-running frequency
-follows the VCO. The lock range only has to cover the ratio error
-3 f(divider) / f(VCO) - 1, positive for a fast divider. The trim balances the
-fixed capacitance that one tank alone carries, and the divider's tail follows
-I(ILFD) = I(VCO) x Q(VCO) / (3 x Q(ILFD)) so that both swings load the
-varactors alike.
-
-Injection lowers the divider's tank frequency, so the lock range reaches
-further toward a fast divider. At the slow corner the VCO swing is least
-(0.52 V) and the low edge is the nearer one. Code 0 at 0.6 V held 0.5%
-toward it and slipped at 0.6%. At slow and -40 C the error is largest at the
-high codes (+0.82% at code 15 and 0.35 V) and the high edge is the nearer
-one, held at 0.40% and slipped at 0.50% there. These figures are the bench's
-and the watches' (Bench, Watches), schematic, on the circuits of de71f88.
+Injection lowers the divider's tank frequency, so the lock range is lopsided:
+it reaches further toward a fast divider, and the VCO driving the divider runs
+away from its own free-running curve. The trim therefore places each setting's
+operating point, read as its settled injection phase, between the two edges.
+On the present design the settled phase lies between 0.78 and 0.89 VCO cycle
+at every setting. Slow, where the VCO swings least (0.53 V), settles latest and
+reaches its low edge first, and slow at -40 C, whose divider runs fastest
+(ratio error +0.40 to +1.10%), reaches its high edge first. The survey's ratio
+error follows temperature by about -0.9% from -40 C to 105 C at every process
+corner (Design notes, Temperature drift of the ratio error), and the trim of
+8 fF splits that drift between the two slow settings.
 
 Bench
 -----
 
-Bench ``ilfd`` (``bench/ilfd.py``) decides lock by holding, with no fit of
-a lock characteristic. Its decks hold the bias block, the VCO, the divider and
-the buffer load, and the band code and vtune are stepped by PWL sources, so
-each part below is one transient.
+Bench ``ilfd`` (``bench/ilfd.py``) decides lock by holding, with no fit of a
+lock characteristic. Its decks hold the bias block, the VCO, the divider and
+the buffer, and the band code and vtune are stepped by PWL sources, so each
+part below is one transient.
 
 Tracking survey
   Each tank runs alone through the 48 points (16 codes at 0.35, 0.6 and
   0.85 V in a snake, so that a code step keeps vtune). The VCO is loaded by
   the divider's core with its tail off, and the divider runs with its
-  injection gates at their bias and the buffer on its outputs. The survey
-  gives the free-running ratio error at every point.
+  injection gates at their bias and the buffer on its outputs.
 
 Hold test
   The VCO drives the divider on one vtune through the same 48 points, 40 ns
   for the first and 5 ns and the rule's window for each of the rest. A point
   that does not hold runs again in a second transient, entered from its
   neighbour after 10 ns. ``locked_bands`` counts the codes that hold at all
-  three voltages.
+  three voltages. The divider's own supply current is metered.
 
 Margin test
   Points whose settled injection phase lies within 0.002 VCO cycle of the
   latest or the earliest held phase are probed, the late ones toward the low
   edge and the early ones toward the high edge, and so are both ends of the
-  control range at codes 0 and 15, each toward the edge its phase lies
-  nearer. A probe switches dC = 2 C m onto one tank, C = 1 / (w^2 L) from the
-  surveyed frequency: on the divider's tank toward the low edge, on the VCO's
-  toward the high edge. Each trial holds its point nominal for 10 ns (40 ns
-  after a jump of more than one code) and the window, then closes the probe
-  for 20 ns and the window. A probe counts only when its nominal point held
-  just before it; a nominal point that did not hold again after a slipped
-  probe runs in the next round with 40 ns, and a second miss fails the bench. The first round probes 0.5%, and a slipped probe runs again
-  at 0.4, 0.3, 0.2 and 0.1% in later rounds until it holds.
+  control range at codes 0 and 15. A probe switches dC = 2 C m onto one tank,
+  C = 1 / (w^2 L) from the surveyed frequency: on the divider's tank toward
+  the low edge, on the VCO's toward the high edge. Each trial holds its point
+  nominal for 10 ns (40 ns after a jump of more than one code) and the window,
+  then closes the probe for 20 ns and the window. A probe counts only when its
+  nominal point held just before it. The first round probes 0.5%, and a
+  slipped probe runs again at 0.4, 0.3, 0.2 and 0.1% until it holds.
+  ``margin_pct`` is the largest detuning held, least over the probed points.
 
-``margin_pct`` is the largest detuning held, least over the probed points, so
-0.5 means that every probe held the row's 0.5% and no larger detuning was
-tried. ``ILFD_CODES`` limits the codes, and ``python3 bench/ilfd.py hold``
-runs the survey and the hold test alone, as ``signoff/ilfd.toml`` does for
-divider_lock_drawn at its three corners. A deck that stops on a time step too
-small within its first picosecond (the divider's survey at fast, 105 C and
-1.14 V did once, on the extracted bank) runs once more with a first step of a
-seventh of the largest; a second stop fails the bench.
+``ILFD_MODE`` selects the other runs, outside CI.
+
+.. list-table:: Modes of bench ilfd
+   :header-rows: 1
+
+   * - Mode
+     - Run
+     - Make target
+   * - survey
+     - the tracking survey alone, with both swings
+     -
+   * - budget
+     - survey, hold test, then every point probed toward both edges from 1.0%, up to 1.5% or down by 0.25% until it holds
+     - ``make ilfd-budget`` (codes 0, 8 and 15, five settings)
+   * - step
+     - the point ILFD_STEP held, then vdd stepped by the given millivolts over 1 ns for 200 ns and back
+     - ``make ilfd-step`` (slow, down and up)
+   * - check, watch
+     - 1 us watches of a point held or detuned
+     - ``make ilfd-check``
+
+``python3 bench/ilfd.py hold`` runs the survey and the hold test alone.
 
 Hold rule
 ~~~~~~~~~
@@ -152,10 +238,10 @@ Hold rule
 A point holds when each of the last eight divider cycles before the end of
 its segment carries exactly three VCO cycles, at the tank and at the buffer's
 output, and the injection phase at the divider's tank moves by less than
-0.0025 VCO cycle peak to peak over them. The buffer's phase is not bounded,
-because its self-biased inputs settle for some nanoseconds after a code step.
-The phase is taken at the tank, since the buffer's delay is a share of the VCO
-cycle that changes with the band. The rule is ``hold`` in
+0.0025 VCO cycle peak to peak over them. The phase is taken at the tank,
+since the buffer's delay is a share of the VCO cycle that changes with the
+band, and the buffer's phase is not bounded, because its self-biased inputs
+settle for some nanoseconds after a code step. The rule is ``hold`` in
 ``bench/measure_ilfd.py``, with its tests in ``tests/test_measure_ilfd.py``.
 
 .. list-table:: Constants of the hold rule
@@ -166,7 +252,7 @@ cycle that changes with the band. The rule is ``hold`` in
      - Set by
    * - ``HOLD_CYCLES``, ``HOLD_DRIFT``
      - 8 cycles, 0.0025 cycle
-     - the watches at slow and at slow and -40 C
+     - 1 us watches at slow and at slow and -40 C
    * - ``PROBE_SETTLE``
      - 20 ns
      - at 10 ns a held probe still moved 0.0040
@@ -177,128 +263,174 @@ cycle that changes with the band. The rule is ``hold`` in
      - 5 ns, 40 ns from start-up or a jump of more than one code
      - nominal points moved at most 0.0024 (slow and -40 C)
 
-Watches
-~~~~~~~
-
-A watch (``ILFD_MODE=watch``, or ``make ilfd-check``, which runs the bench and
-then watches its least-margin point at the largest detuning held and the
-least slipped) holds its point nominal for 40 ns and then closes the probe's
-switch for 1 us. It has slipped when the phase moves by half a cycle or more
-or a divider cycle does not carry three VCO cycles. The rule at the bench's
-window agreed with every watch below (schematic, circuits and bench of
-de71f88, 1459 to 1827 CPU-seconds each).
-
-.. list-table:: Watches of 1 us
-   :header-rows: 1
-
-   * - Setting, code, vtune, probe
-     - Watch
-     - Rule (movement)
-   * - slow, 0, 0.85 V, 0.30% low
-     - held
-     - held (0.0001)
-   * - slow, 0, 0.85 V, 0.35% low
-     - held
-     - held (0.0001)
-   * - slow, 0, 0.85 V, 0.45% low
-     - held
-     - held (0.0002)
-   * - slow, 0, 0.6 V, 0.50% low
-     - held
-     - held (0.0004)
-   * - slow, 0, 0.6 V, 0.60% low
-     - slipped, 14 cycles
-     - slipped (0.0047)
-   * - slow, 0, 0.6 V, 0.75% low
-     - slipped, 43 cycles
-     - slipped (0.136)
-   * - slow, 0, 0.6 V, 1.00% low
-     - slipped, 70 cycles
-     - slipped (0.57)
-   * - slow, -40 C, 15, 0.85 V, 0.50% high
-     - held
-     - held (0.0019)
-   * - slow, -40 C, 15, 0.85 V, 0.75% high
-     - slipped, 36 cycles
-     - slipped (0.31)
-   * - slow, -40 C, 15, 0.35 V, 0.40% high
-     - held
-     - held (0.0010)
-   * - slow, -40 C, 15, 0.35 V, 0.50% high
-     - slipped, 2 cycles
-     - slipped (0.0049)
-
-``make ilfd-check`` ran as a whole on commit 6b583ad (3384 CPU-seconds at slow,
-5315 at slow and -40 C). At slow every probe held 0.5%, and the watch of the
-least-margin point, code 0 at 0.6 V and 0.5% toward the low edge, held. At
-slow and -40 C the least-margin point, code 15 at 0.35 V toward the high edge,
-held 0.40% and slipped 0.50% in its watches (4 slips). The rule called all
-three as the watches did.
-
-On the extracted divider (merged netlists, circuits of 92ca703, watches run on
-f3c7402 with ``ILFD_MODE=watch`` at slow) the least-margin point of the
-slow corner, code 0 at 0.85 V toward the low edge, held its 1 us watch at 0.1%
-(wander 0.038 cycle, rule movement 0.0006) and slipped at 0.2% (24 cycles,
-rule movement 0.0155), as the bench's probes had found, and the rule called
-both as the watches did (1262 and 1038 CPU-seconds). The slow and -40 C
-setting was not watched on the extracted divider.
-
-Cost
-~~~~
-
-.. list-table:: CPU-seconds a setting on the extracted divider (development runs of 92ca703, eight runs side by side on 8 cores)
-   :header-rows: 1
-
-   * - Setting
-     - Survey
-     - Hold test and retest
-     - Margin test
-     - Total
-   * - typical
-     - 278
-     - 1231
-     - 748
-     - 2258
-   * - slow
-     - 271
-     - 1175
-     - 2054 (5 rounds)
-     - 3828
-   * - fast
-     - 307
-     - 1295
-     - 913
-     - 2516
-   * - slow, -40 C
-     - 294
-     - 1210
-     - 754 (2 rounds)
-     - 2257
-   * - fast, 105 C, 1.14 V
-     - 275
-     - 1210
-     - 1102
-     - 2588
-
-A setting takes 38 to 64 CPU-minutes against the 13 allotted. The locked deck
-costs 1.7 CPU-seconds a simulated nanosecond on the merged extracted netlist,
-as on the schematic, and the hold test alone is about 560 ns of it, because
-the settle and the window of each of 48 points follow from the watches. The
-margin test grows with every probe that slips, since each slipped probe runs
-again one rung lower. ``signoff/ilfd.toml`` runs the survey and the hold test
-again at its three corners. The whole cost stands in CI cost.
-
-In the CI run of 6ee925b the hold test on the extracted divider held every
-point at the three corners of ``signoff/ilfd.toml``. signoff judges
-divider_lock_drawn met on the schematic only, because the cells that drive and
-load the divider (bias, vco_core, vco_bank and c2c) are not laid out, so the
-row stays an open item until the VCO's tank is drawn.
+The rule agreed with eleven 1 us watches on the schematic divider (de71f88),
+among them a point at slow held at 0.45% that slipped within 0.6 us at
+0.6%, and with both watches of the slow corner's least-margin point on the
+extracted divider (held at 0.1%, slipped at 0.2%, f3c7402).
 
 Results
 -------
 
-The divider's figures are given in the results table of Rudil, Results, from
-the CI run named there.
+.. list-table:: Bench ilfd on the extracted divider (development runs of 8bd6481, one setting each)
+   :header-rows: 1
+
+   * - Setting
+     - locked_bands
+     - Ratio error
+     - margin_pct (point)
+     - Least swing, VCO / divider
+     - CPU-seconds
+   * - typical
+     - 16
+     - -0.64 to +0.07%
+     - 0.5 (7 probes held)
+     - 0.866 / 0.715 V
+     - 1150
+   * - slow
+     - 16
+     - -0.27 to +0.42%
+     - 0.5 (7 probes held)
+     - 0.533 / 0.579 V
+     - 1337
+   * - fast
+     - 16
+     - -1.24 to -0.30%
+     - 0.5 (10 probes held)
+     - 1.054 / 0.833 V
+     - 1315
+   * - slow, -40 C
+     - 16
+     - +0.40 to +1.10%
+     - 0.5 (5 probes held)
+     - 0.724 / 0.574 V
+     - 1021
+   * - fast, 105 C, 1.14 V
+     - 16
+     - -1.51 to -0.83%
+     - 0.5 (12 probes held)
+     - 0.872 / 0.706 V
+     - 1302
+
+margin_pct of 0.5 means that every probe held the row's 0.5% and no larger
+detuning was tried. At slow the high-edge probe of code 15 at 0.35 V held
+with a movement of 0.0024 cycle against the rule's 0.0025. The CI run named
+in Rudil, Results gives the figures that signoff judged.
+
+Budgets
+~~~~~~~
+
+The architecture budgets the divider at its operating point. ``make
+ilfd-budget`` probes codes 0, 8 and 15 at 0.35, 0.6 and 0.85 V toward both
+edges from 1.0%, up to 1.5% where it holds and down by 0.25% where it slips.
+The pair's current is that of ``make tank-loads`` and the divider's power is
+that of its own supply (core, injection pair, dummies and coils) at code 8 and
+0.6 V under drive. The injection replica's own branch in the bias block draws
+about 0.03 mW more.
+
+.. list-table:: Budgets at each setting (development runs of ``make ilfd-budget`` on 8bd6481, extracted divider; pair current from ``make tank-loads`` on bc4caba, same circuits)
+   :header-rows: 1
+
+   * - Setting
+     - Least held toward the low edge
+     - Least held toward the high edge
+     - Pair current a side
+     - Divider power
+   * - budget
+     - at least 1.0%
+     - at least 1.0%
+     - 0.37 to 0.62 mA (+-25%)
+     - at most 9 mW at typical
+   * - typical
+     - 1.5% (none slipped)
+     - 1.5% (none slipped)
+     - 0.493 mA
+     - 9.29 mW
+   * - slow
+     - 0.50% (slipped 0.75%, codes 0 and 15)
+     - 0.50% (slipped 0.75%, code 15)
+     - 0.393 mA
+     - 5.03 mW
+   * - fast
+     - 1.5% (none slipped)
+     - 1.0% (slipped 1.5%)
+     - 0.624 mA
+     - 15.3 mW
+   * - slow, -40 C
+     - 1.5% (none slipped)
+     - 1.0% (slipped 1.5%)
+     - 0.273 mA
+     - 6.30 mW
+   * - fast, 105 C, 1.14 V
+     - 1.0% (slipped 1.5%)
+     - 1.5% (none slipped)
+     - 0.684 mA
+     - 8.76 mW
+
+The budgets are met at typical, fast and both crossings toward the edges, and
+missed at slow, where the lock range is narrowest (0.5% held and 0.75%
+slipped toward both edges), by the pair's current at fast and at both
+crossings, and by the divider's power at typical (9.29 mW). The margin row's
+0.5% holds at every probed point of the five settings (Results).
+
+Supply step
+~~~~~~~~~~~
+
+``make ilfd-step`` holds slow's least-margin point (code 0, 0.85 V) nominal,
+steps vdd by 50 mV over 1 ns, holds it for 200 ns and steps back, and judges
+the hold rule before the step, at the end of the step and 100 ns after the
+return.
+
+.. list-table:: Supply step at slow, code 0, 0.85 V (development runs of ``make ilfd-step`` on 7d67fbe, extracted divider)
+   :header-rows: 1
+
+   * - Step
+     - Held before, during, after
+     - Phase moved during the step
+     - Phase 100 ns after the return, from before
+     - CPU-seconds
+   * - 50 mV down
+     - yes, yes, yes
+     - 0.0137 cycle
+     - 0.0031 cycle
+     - 336
+   * - 50 mV up
+     - yes, yes, yes
+     - 0.0095 cycle
+     - 0.0001 cycle
+     - 330
+
+The divider holds through both steps. After the step down the phase was still
+0.0067 cycle away 33 ns after the return in an earlier run of the same point,
+as the replica's loop and the tank's bias settle.
+
+Drawn divider alone
+-------------------
+
+Bench ``ilfd`` of ``signoff/ilfd.toml`` (``bench/ilfd_drawn.py``) simulates
+ilfd_core and ilfd_bank alone, so that signoff can sign divider_lock_drawn on
+the drawn cells. The VCO runs at its own tank's resonance, where the tank is
+a resistance, so the drive is a differential sine behind half the VCO tank's
+parallel resistance on each side (483, 442 and 522 ohm differential at
+typical, slow and fast, AC of ``analog/vco.spice`` at code 8 and 0.6 V with
+vco_core off, adf56e5). A bench copy of the VCO's coil with a capacitor tuned
+to each drive sits at the inputs, so that the divider's own tones there meet
+the coil's low impedance as in the VCO. Behind a resistance alone the divider
+ran 3.6% slower (typical, code 8, 0.6 V). The drive's amplitude is set from
+a calibration of the inputs' admittance at each code, so that the swing at inp
+and inn is the corner's least VCO swing (0.866, 0.533 and 1.054 V, bench
+``ilfd`` on 8bd6481), and a hold whose swing misses it by more than 3% fails
+the bench.
+
+The tail and injection bias come from bench copies of the bias block's 58 uA
+diode, replica finger, follower and level shift, fed with the bias block's
+currents at the corner, and the buffer's input is its measured capacitance
+(7.9, 6.0 and 11.7 fF a side). The bench surveys the divider's free-running
+frequency, then holds it by the hold rule with the drive 0.5% above and 0.5%
+below three times that frequency, at all 16 codes at 0.6 V and at 0.35 and
+0.85 V for codes 0, 8 and 15. locked_bands counts the codes that hold at every
+drive.
+
+{{DRAWNRESULTS}}
 
 Layout
 ------
@@ -307,33 +439,10 @@ Both cells are drawn by klayout.db scripts (``layout/ilfd_core.py``,
 ``layout/ilfd_bank.py``) from the kit's PCells and judged in
 ``signoff/ilfd.toml`` (kind analog).
 
-.. list-table:: Ports as drawn
-   :header-rows: 1
-
-   * - Cell
-     - Port
-     - Layer and place
-   * - ilfd_core
-     - outp, outn
-     - TopMetal1, side edges, joined to the trim
-   * - ilfd_core
-     - inp, inn
-     - TopMetal1, coupler top plates
-   * - ilfd_core
-     - vinj, nbias, en, vss
-     - Metal3 over the column, Metal2 by the tail, Metal1, Metal2 rail
-   * - ilfd_core
-     - vdd
-     - TopMetal1, top edge, used by no device
-   * - ilfd_bank
-     - outp, outn
-     - TopMetal1, top edge
-   * - ilfd_bank
-     - vtune, band0 to band3
-     - Metal4, bottom edge
-   * - ilfd_bank
-     - vss, vdd
-     - Metal3, bottom edge
+Every port is labelled on metal in the top cell: the tank on TopMetal1 coil
+pads at the core's side edges and at the bank's top edge, inp and inn on the
+couplers' top plates, and the bias, enable and supply ports on Metal1 to
+Metal4.
 
 Core layout
 ~~~~~~~~~~~
@@ -341,494 +450,170 @@ Core layout
 .. figure:: ../plots/ilfd_core.png
    :width: 50%
 
-   ilfd_core as drawn by commit ceb0272, p half on the left, with the former
-   6.89 um trim. The present script draws 6.64 um in the same place.
+   ilfd_core as drawn by commit 8bd6481, rendered by ``make layout-plots``.
 
-The cell is 61.2 um by 99.0 um (6058.8 um\ :sup:`2`) and mirrors about its
+The cell is 61.2 um by 119.5 um (7313.4 um\ :sup:`2`) and mirrors about its
 vertical axis. The transistors stand in a column on the axis, from the bottom
-the tail, enable switch, cross-coupled pair, shunt and injection pair, with
-the tail capacitor below and the couplers and trims on either side. Magic
-extracts one device a gate finger.
+the tail, enable switch, cross-coupled pair, shunt, injection pair and gate
+copy, with the tail capacitor below and the couplers and dummy couplers on
+either side. The gate copy and its couplers mirror the injection side about
+the vinj bar, so that dgatep and dgaten carry the wiring of gatep and gaten
+within 0.5 fF. The trim sits under a coil pad of fixed size, so its value
+changes nothing else.
 
-.. list-table:: Transistors as drawn
-   :header-rows: 1
-
-   * - Device
-     - Drawn
-     - Extracted devices
-   * - cross-coupled pair, a side
-     - 2 units of 2 fingers of 8 um
-     - 4
-   * - enable switch
-     - 2 fingers of 10 um
-     - 2
-   * - tail
-     - 4 rows of 12 fingers of 2 um
-     - 48
-   * - injection pair, a side
-     - 4 units of 10 fingers of 2 um
-     - 40
+The cross-coupled pair is a cross-quad of 8 um fingers, the tail four rows of
+twelve 2 um fingers, and the injection pair and its gate copy two cross-quads
+a side of 2 um fingers each.
 
 The tail and injection pair keep 2 um fingers, because at 8 um the tail
 carries 21% more current and 10 um injection fingers 71% more near threshold
-(single devices, typical, model). The cross-coupled pair is a cross-quad and
-the injection pair two quads, so each side's centroid lies on the axis, and
-the cross couplings outp to gaten and outn to gatep are equal within 0.1 fF.
+(single devices, typical, model).
 
 Bank layout
 ~~~~~~~~~~~
 
 .. figure:: ../plots/ilfd_bank.png
 
-   ilfd_bank as drawn by commit ba680aa, which the present script repeats,
-   rendered with the kit's layer properties, texts hidden.
+   ilfd_bank as drawn by commit ba680aa, rendered by ``make layout-plots``.
 
-The cell is 79.7 um by 82.9 um (6605 um\ :sup:`2`) and mirrors about its
-vertical axis. Each half has a column of MIM capacitors on a TopMetal1 trunk,
-and between the columns lie the bypass capacitors, the resistors, the isolated
-p-well with the six varactors and the four switches. The switches of bits 0
-and 1 have one finger and those of bits 2 and 3 five, so each plate meets the
-same diffusion. These counts make the schematic divider tank 0.16% slower at
-code 0 and 0.09% at code 8 than the former 2, 4, 8 and 16 (AC, typical,
-schematic).
-
-Isolated well
-^^^^^^^^^^^^^
+The cell is 6310.3 um\ :sup:`2` and mirrors about its vertical axis. Each half
+has a column of MIM capacitors on a TopMetal1 trunk, and between the columns
+lie the bypass capacitors, the resistors, the isolated p-well with the six
+varactors and the four switches. The switches of bits 0 and 1 have one finger
+and those of bits 2 and 3 five, so each plate meets the same diffusion.
 
 The varactors' bulk is varbias, so they stand in the kit's isolbox (l=21.7u
-w=8u), whose n-type ring is tied to vdd to keep both junctions reverse
-biased. Magic extracts no isolbox device, so LVS cannot see the ring's tie,
-which ``make well-tie`` traces instead, and the well's diodes are missing
-from the extracted netlist. The kit's isolbox model gives 102 to 116 fF on
-varbias and 148 fF from the ring to the substrate (AC, typical, model). Both
-stand open as the row ``ilfd_bank_well``.
+w=8u), whose n-type ring is tied to vdd. Magic extracts no isolbox device, so
+LVS cannot see the ring's tie, which ``make well-tie`` traces instead, and the
+well's diodes are missing from the extracted netlist. The kit's isolbox model
+gives 102 to 116 fF on varbias and 148 fF from the ring to the substrate (AC,
+typical, model). Both stand open as the row ``ilfd_bank_well``.
 
-Checks
-~~~~~~
+Checks and extraction
+~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: Checks (wall times, shared machine)
+.. list-table:: Checks (``signoff run signoff/ilfd.toml --only drc,lvs,pex``, commit 7d67fbe)
    :header-rows: 1
 
    * - Check
-     - ilfd_core, ceb0272
-     - ilfd_bank, ba680aa
+     - ilfd_core
+     - ilfd_bank
    * - drc, the kit's KLayout deck
-     - no violation, 14 s
-     - no violation, 15.3 s
+     - no violation
+     - no violation
    * - lvs, Magic and netgen
-     - 14 devices, 9 ports, 2 s
-     - 51 devices, 9 ports, 1.6 s
+     - 20 devices, 9 ports
+     - 51 devices, 9 ports
    * - pex, capacitance only
-     - 173.7 fF, 2 s
-     - 209 fF, 1.5 s
-   * - ``signoff extract``
-     - 138 transistors, 2.9 s
-     - 85 devices, 2.5 s
-   * - ``make well-tie``
-     - none
-     - ring on vdd, under 1 s
+     - 236.4 fF (7313.4 um\ :sup:`2`)
+     - 207.9 fF (6310.3 um\ :sup:`2`)
 
-Density and antenna rules are not part of sign-off. The kit's antenna deck,
-run apart on the bank, flags only the direct varactors' gates (TopMetal1 of
-329 times their gate area against 200), which the core's drains protect once
-the parent joins the cells. The 6.64 um trim (commit f454486) was drawn after
-these runs. In the CI run of 7d94037 both cells with that trim passed DRC, LVS
-and extraction, and LVS of ilfd_core caught the layout fault
-``tests/faults/ilfd_injection_drain.patch``, as it did on ceb0272.
-
-The core's wiring adds 38.8 fF on outp and 37.5 fF on outn (extracted,
-ceb0272), 22 fF of it to vss and 5.3 fF between the outputs, about 44 fF a
-node in the differential mode. The bank's adds 19.2 and 19.1 fF (extracted,
-ba680aa), 10.4 fF to vss and 0.54 fF between the outputs.
-
-The locked deck (code 8, 0.6 V, 20 ns, typical, ceb0272) took 137.0
-CPU-seconds with the extracted core of 138 transistors and 74.2 with the
-schematic of six, 1.85 times. With the fingers merged back into six devices it
-took 94.2, so the device count carries most of the cost.
-
-Extracted netlist
-~~~~~~~~~~~~~~~~~
+Density and antenna rules are not part of sign-off. LVS of ilfd_core catches
+the layout fault ``tests/faults/ilfd_injection_drain.patch``.
 
 Both configurations simulate Magic's netlist of each drawn cell with its
-parallel fingers merged, named by ``extracted`` in ``signoff/ilfd.toml`` and
-``signoff/rudil.toml``. ``make extracted`` has ``signoff extract`` write
-Magic's netlist through ``layout/netlist/magic.toml``, which lists the two
-cells alone, because with ``extracted`` set ``signoff extract`` writes the
-project's netlist instead. ``layout/netlist/merge_fingers.py`` then writes
-the fingers that share model, gate, bulk, the pair of source and drain nets,
-width, length and every other parameter as one device with ``m`` equal to
-their count, with drain and source areas and perimeters averaged. The kit's
-junction charges and currents are linear in these and ``m`` multiplies them,
-so every sum is kept. A finger drawn the other way round has its drain and
-source swapped with their areas first, and fingers whose areas are zero keep
-them, since the kit's model then computes its own. Capacitors and resistors
-stay as Magic wrote them. signoff matches the merged netlist against the
-schematic (lvs) and checks its wiring capacitance against Magic's (pex).
-ilfd_core goes from 138 transistors to 6 and ilfd_bank from 40 to 32. Its
-tests are ``tests/test_merge_fingers.py``: a known merge with one finger
-reversed, the reversed finger in both orders, fingers on other nets, widths or
-models kept apart, zero areas, and garbled or empty netlists, which fail.
+parallel fingers merged (``make extracted``, ``layout/netlist/merge_fingers.py``).
+Fingers that share model, gate, bulk, the pair of source and drain nets,
+width, length and every other parameter become one device with ``m`` equal
+to their count, with drain and source areas and perimeters averaged, which
+keeps every sum of the kit's junction model. ilfd_core goes from 218
+transistors to 11 and ilfd_bank from 40 to 32. On the hold test the merged
+and unmerged netlists gave the same ratio errors, phases and swings to the
+printed digits (50421d2), at 1.7 against 2.6 CPU-seconds a simulated
+nanosecond.
 
-On the hold test at codes 0, 8 and 15 at typical (circuits of 50421d2), the
-merged netlist and Magic's gave the same ratio errors, injection phases and
-swings to the printed digits, and their phase traces agreed within 2e-6 cycle
-and 0.1 ps over 134 ns. The run took 287 CPU-seconds against 467, and the
-hold test 1.7 CPU-seconds a simulated nanosecond against 2.6, the schematic's
-figure.
-
-Tracking with the drawn divider
--------------------------------
-
-Both configurations simulate the extracted divider (Extracted netlist), so
-every figure of the divider, the loop and the model on this commit comes from
-the drawn ilfd_core and ilfd_bank. The VCO stays a schematic and carries their
-wiring as capacitors in ``vco_core`` and ``vco_bank`` (``bench/wire_estimate.py``,
-``make wire-estimates``), since the two tanks must stay replicas. The
-extracted wiring slows the divider tank by a share that changes with the code
-(the core 2.2% at code 8 and 0.6 V, the bank 2.0% at code 0 to 0.8% at code
-15, typical), so no trim alone takes it up without those estimates.
-
-Three sizes follow from the extracted netlists:
-
-- the tracking trim is 93 fF a side (7.875 um square), between a 96 fF study
-  (e1e0e58), which left code 0 at slow at -0.46%, and a 90 fF study (8d75754),
-  which left code 15 at slow and -40 C at +0.89% (hold test at codes 0, 8 and
-  15, development runs);
-- both banks' fixed capacitors are 460 fF (17.46 um square). The VCO's benches
-  load it with the divider's core itself (VCO, Bench), whose extracted input
-  weighs about 21 fF a side more than the 66 fF that stood for it, so the
-  481 fF of the studies left the VCO's top at slow at 6.194 GHz and the model
-  bench's lock at 205 MHz failed there (band 0 railed). 460 fF restores the
-  band placement (vco bench at slow: 5.382 to 6.277 GHz, commit 92ca703);
-- the bench capacitors of the margin test and the watches are sized from the
-  surveyed frequencies, as before.
-
-.. list-table:: Divider bench on the extracted divider (development runs of 92ca703, one setting each)
-   :header-rows: 1
-
-   * - Setting
-     - locked_bands
-     - Ratio error, %
-     - margin_pct (slipped)
-     - Probes
-     - CPU-seconds
-   * - typical
-     - 16
-     - -0.23 to +0.41
-     - 0.5
-     - 7
-     - 2258
-   * - slow
-     - 16
-     - -0.31 to +0.06
-     - 0.1 (0.2, code 0 at 0.85 V, low edge)
-     - 3 low, 5 high
-     - 3828
-   * - fast
-     - 16
-     - -0.88 to +0.12
-     - 0.5
-     - 9
-     - 2516
-   * - slow, -40 C
-     - 16
-     - -0.40 to +0.70
-     - 0.5
-     - 5
-     - 2257
-   * - fast, 105 C, 1.14 V
-     - 16
-     - -0.05 to +0.23
-     - 0.5
-     - 12
-     - 2588
-
-At slow the low edge lies near -0.5% of ratio error, so code 0, at -0.31%,
-holds only 0.1 to 0.2%. At slow and -40 C the high-edge probes held 0.5% with
-drifts of 0.0021 to 0.0023 cycle against the rule's 0.0025, so that setting
-has little to spare either. The trim moves both by about 0.05% a femtofarad in
-opposite senses, so the two slow settings cannot both reach 0.5% on these
-cells by the trim (Design notes, Margin at the slow corner); the margin row
-stays open with its figure.
+The VCO's cells carry the drawn divider's tank wiring as capacitors
+(``make wire-estimates``, ``bench/wire_estimate.py``), 43.6 and 42.3 fF on
+the core's outputs, so that the tanks stay replicas. The dummy gates' wiring
+is left out, because the VCO tank sees the real gates' through the divider's
+core. About 2.4 fF a side of the dummy couplers' own top-plate fringe is
+counted on both tanks.
 
 Design notes
 ------------
 
-Divider lost at the crossed corners
-  With the VCO's tail on the constant-gm core nine bands lost lock at slow and
-  -40 C and four at fast, 105 C and 1.14 V (bench ``ilfd``, schematic,
-  recorded at 644817b). Both tails now copy the vdd/R reference, and the
-  VCO's follows the band code.
-
-6 GHz on the divider output
-  At fast, 105 C and 1.14 V the buffer could count a third harmonic on the
-  divider's tank (recorded at 644817b). The band-weighted tail lowered the
-  VCO's swing there.
-
-Short windows pass a slipping divider
-  A sweep held 6 ns a step at slow and -40 C called locked a point that
-  slipped with 12 ns steps (recorded at 644817b), so the fitted bench settles
-  its windows and watches for 0.5 us.
-
-Phase-rate fit, not adopted
-  Kicking the phase and fitting the following cycles gave 0.33 to 0.51% at
-  code 3 depending on the kick's direction, against 0.73 to 0.82% settled
-  (schematic, slow and -40 C, recorded at 644817b). The error depended on the
-  path, so the settled fit stayed.
-
-Cost of a shorter bench
-  Holding the bias outputs at their operating point moved the error by
-  0.035%, and cutting the bias block to its output branches put ideal sources
-  inside it (schematic, code 0, slow, recorded at ca02f8b), so neither was
-  kept.
-
-Fewer detuned windows, not adopted
-  Refitting nine-window runs with five or seven windows a code (schematic,
-  bench ``ilfd`` at 95a1003, five settings) moved some point by 12 to 21
-  deviations in every scheme and left codes at slow without a fit. A shorter
-  first pass moved code 0 at slow from 0.36 to 0.59%.
-
-Lock-edge check
-  The fitted bench's check mode stepped the drive in 60 ns trials (schematic, bench
-  ``ilfd``). At slow and -40 C (commit 1538531) the stepped low edges of codes
-  0, 8 and 15 lie at -0.64 to -0.91, -0.46 to -0.62 and -0.44 to -0.53%
-  against fitted -1.43, -1.15 and -1.15%. At the slow corner (commit ae74226)
-  code 0's lies at -0.24 to -0.51% against -0.48%.
-
 Margin at the slow corner
-  The low edge is the nearer at slow and the high edge at slow and -40 C, so
-  the trim must split them. Attempts 1 to 3 used the fitted bench and 4 to 6
-  the holding bench, all on the schematic.
+  Failing case: on the extracted divider of the third revision, slow held
+  0.1% toward the low edge at code 0 and 0.85 V and slipped at 0.2%, while
+  slow at -40 C sat near its high edge (CI run of 8625850). Six trims and
+  injection diodes on that design (commits 626f1ea to 58e4d2d) traded the two
+  slow settings at about 0.05% a femtofarad. Cause: the tanks carried
+  different bias-dependent loads, and the injection pair carried 0.05 to
+  1.42 mA a side over the settings. Fix: the fourth revision's loads and
+  replica bias, with three attempts on it, all on the extracted divider with
+  development runs of bench ``ilfd`` (each setting one run).
 
-  #. 74 fF (recorded at 626f1ea). Slow gave 0.19% at code 7
-     and 0.85 V, and slow and -40 C 0.73%.
-  #. 71 fF. Slow gave 0.36% at code 0 and 0.85 V and slow and -40 C 0.60%
-     (CI run of 4a5a995). The trim moves the error by about 0.054% a
-     femtofarad and the two margins add to 0.95%, so no trim alone gives both.
-  #. A short injection diode on the vdd/R branch with 64 fF (commit 719fd49).
-     Slow reached 1.06%, but codes 0 to 3 lost lock at typical and 0.85 V and
-     codes 0 and 1 at fast. The higher vinj loads the VCO through the
-     couplers, which the dummy pair does not copy, so the error rose by up to
-     2.3% depending on the corner.
-  #. A diode of the pair's length (w=0.5u l=0.13u) on the
-     vdd/R branch, 71 fF (bench of f6f2d27). Code 0 at slow still slipped at
-     0.5%, because a stronger injection widens the range toward a fast
-     divider.
-  #. As 4 with 67 fF (commit f6f2d27). Every probe at slow held 0.5%, but no
-     point at codes 0 and 15 held at fast (ratio error +1.10 to +1.57%), for
-     the cause of 3.
-  #. The long diode with 67 fF (commit 58e4d2d). Fast held, but at slow and
-     -40 C code 0 at 0.35 V and code 15 at 0.85 V did not hold, so the trim
-     that helps slow takes the high edge there. The design went back to
-     71 fF (commit e2fe63b).
-
-  With the pair's four drawn fingers and 66 fF (bench of de71f88) slow holds
-  0.5%, and code 0 at 0.6 V slipped at 0.6% in its watch, while slow and
-  -40 C holds 0.40% and slips at 0.50% at code 15 and 0.35 V. The cold
-  crossing is 0.1% short. The trim moves the error by about 0.05% a
-  femtofarad, so 1 to 2 fF more would take 0.05 to 0.1% from slow's low
-  side. Slow's edge lies between 0.5 and 0.6% and the cold crossing's between
-  0.40 and 0.50%, so such a trim might meet both, and it has not been run.
-  Another attempt would widen the range at slow and -40 C alone without raising
-  vinj at fast, for example the diode of 4 at w=0.8u (0.51 to 0.73 mA a side)
-  with the trim centred again.
-
-Hold rule too loose at 16 cycles
-  A rule of 0.01 cycle over 16 divider cycles called held the probe of 0.35%
-  at slow, code 0 and 0.85 V, whose 1 us watch slipped twelve times (commit
-  6b707f0). The rule of 0.0025 over 8 cycles calls it slipped.
-
-Phase taken at the buffer
-  At the buffer the phase spread over 0.26 cycle from code 0 to 15 at slow
-  with the buffer's delay (commit 6b707f0), against 0.04 at the tank.
-
-Trim after the pair's drawn fingers
-  Four fingers of 8 um in the cross-coupled pair (commit ceb0272) slowed the
-  schematic divider by 0.31% at slow, code 0 and 0.85 V, where the margin is
-  least. The 66 fF trim of f454486 restores that point within 0.01%. Slow at
-  -40 C was not run before the CI run of 7d94037, in which the fitted margin
-  rose to 0.60% at slow and fell to 0.49% at slow and -40 C (code 0, 0.35 V),
-  under the row's 0.5%.
-
-  .. list-table:: Free-running divider alone (GHz, schematic, development configuration, f454486)
+  .. list-table:: Attempts on the fourth revision
      :header-rows: 1
 
-     * - Setting
-       - 16 fingers, 71 fF
-       - 4 fingers, 71 fF
-       - 4 fingers, 66 fF
-     * - slow, code 0, 0.85 V
-       - 2.07648
-       - 2.07010
-       - 2.07667
-     * - slow, code 8, 0.6 V
-       - 1.90103
-       - 1.89809
-       - 1.90325
-     * - typical, code 0, 0.85 V
-       - 2.14194
-       - 2.12793
-       - 2.13422
-     * - typical, code 8, 0.6 V
-       - 1.97215
-       - 1.96229
-       - 1.96729
+     * - Attempt
+       - Tail, replica, trim
+       - Pair current a side, typical (settings)
+       - Divider power, typical
+       - Outcome
+     * - 1 (bias of adf56e5, core of a64d045 with a 12 fF trim)
+       - 2.4 mA, 25 uA a finger, 12 fF
+       - 1.26 mA (0.80 to 1.58 mA)
+       - 11.8 mW
+       - At fast no point held: the divider's 2 GHz oscillation died within 30 ns and its tank carried only the VCO's 6.4 GHz (0.46 V). Budget at code 8: typical held 1.0% low (0.75% at 0.85 V) and 1.5% high, slow slipped 0.5% low, slow at -40 C held 1.0% low and 1.5% high, fast at 105 C and 1.14 V slipped 0.75% low.
+     * - 2 (4f8321b)
+       - 2.8 mA, 5 uA a finger, 12 fF
+       - 0.49 mA (0.27 to 0.68 mA)
+       - 9.29 mW
+       - 16 bands everywhere. margin_pct 0.5 at typical, fast and both crossings, 0.3 at slow (code 0 at 0.85 V slipped 0.4% low). Budget: typical held 1.5% toward both edges at all nine points, slow slipped 1.0% toward both edges at codes 8 and 15.
+     * - 3 (8bd6481)
+       - 2.8 mA, 5 uA a finger, 8 fF
+       - as 2
+       - as 2
+       - margin_pct 0.5 at all five settings, 16 bands everywhere (Results).
 
-Fewer fingers in the tail and injection pair (study)
-  This is a study on the branch ``fingers`` (circuits and layout of c12f868),
-  not the present design. The tail is drawn in 24 fingers of 4 um on a bias
-  diode of one 4 um finger (``xdioilfd`` w=4u l=0.5u), which two copies of the
-  50 uA source feed with 100 uA. The injection pair and the VCO's dummy pair
-  take 16 fingers of 4.05 um (w=64.8u). The core keeps its floorplan, with the
-  tail in two rows of 12 fingers on one tap and the injection pair in one
-  cross-quad of 8-finger units. It passes DRC, LVS and extraction
-  (``signoff run signoff/ilfd.toml``, 14, 2 and 2 s, open only on the drawn
-  lock row), and Magic extracts 66 transistors against 138.
+  The budgets of 1.0% toward each edge, +-25% of pair current and 9 mW are
+  not met together (Results, Budgets). The next step is the centring
+  calibration of Rudil architecture, Divider tracking, which is not built.
 
-  With the diode and the tail at one finger width the mirror keeps its ratio,
-  and 4 um fingers carry 0.3 to 0.4% more than 2 um at every setting. The
-  injection pair's narrow-width effect changes with the corner, so a width
-  matched at typical spreads, by -8 to +21% with 4.05 um fingers and by -12 to
-  +47% with 7 um fingers. The 4 um candidates were taken because they keep that
-  spread near a fifth and fit the present tail's and pair's places. The tail's
-  drain and vinj are the divider's operating point (schematic, outputs at the
-  supply, 6b583ad), and the tail's diode takes 25 uA a micrometre from an
-  ideal source.
+Injection that quenches the divider at fast
+  Failing case: fast, code 15, with the replica at 10 to 25 uA a finger and a
+  2.4 mA tail, no point held, and a diagnostic run showed the divider's
+  oscillation dying within 30 ns. Cause: at fast the VCO swings 1.1 to 1.2 V,
+  so the injection gates swing from 0.1 to 0.9 V and the pair shorts the
+  divider tank near every VCO peak. Its driven current follows the VCO's swing
+  more than its bias, which is also why the divider draws 9.3 mW at typical
+  with 0.49 mA a side of bias. Fix: a tail of 2.8 mA and 5 uA a finger. With
+  a 2.8 mA tail, 8 uA held every point at fast, 15 uA lost codes 8 and 15,
+  and 10 uA held code 15 entered from start-up (development runs on variants
+  of the bias block's currents).
 
-  .. list-table:: Drain current of single devices (mA, model)
-     :header-rows: 1
+Injection bias
+  Failing case: the pair's current spreads from -45% to +39% of typical
+  against +-25% (``make tank-loads``). Cause: near threshold the finger's
+  current rises steeply with its drain voltage, and the follower's lift
+  moves with the NMOS threshold, from 0.43 V at fast, 105 C and 1.14 V to
+  0.92 V at slow and -40 C, while the pair's drains sit at vdd. A lift held
+  at a fixed depth below vdd needs an amplifier in the loop. Not built. An
+  earlier form with the sink narrowed to 0.275 um tracked worse still,
+  because narrow devices do not mirror wide ones near threshold.
 
-     * - Setting
-       - vinj, tail drain (V)
-       - tail, 2 um
-       - tail, 4 um
-       - tail, 8 um
-       - tail, 8 um on a 2 um diode
-       - pair, 80 um of 2 um
-       - pair, 64.8 um of 4.05 um
-       - pair, 56 um of 7 um
-     * - typical
-       - 0.451, 0.325
-       - 2.207
-       - 2.215
-       - 2.226
-       - 2.680
-       - 0.368
-       - 0.366
-       - 0.374
-     * - slow
-       - 0.504, 0.271
-       - 2.084
-       - 2.092
-       - 2.103
-       - 2.454
-       - 0.663
-       - 0.645
-       - 0.643
-     * - fast
-       - 0.408, 0.376
-       - 2.283
-       - 2.290
-       - 2.302
-       - 2.820
-       - 0.204
-       - 0.208
-       - 0.219
-     * - slow, -40 C
-       - 0.473, 0.247
-       - 2.083
-       - 2.090
-       - 2.102
-       - 2.693
-       - 0.045
-       - 0.054
-       - 0.066
-     * - fast, 105 C, 1.14 V
-       - 0.452, 0.321
-       - 2.224
-       - 2.231
-       - 2.242
-       - 2.547
-       - 1.416
-       - 1.297
-       - 1.246
+Temperature drift of the ratio error
+  Failing case: the survey's ratio error falls by 0.96% from -40 C to 105 C
+  at typical (schematic divider, bench ``ilfd`` survey mode), and by 0.8 to 1.0% at slow and fast (12 fF trim, 25 uA replica). Without the injection pair 0.63% remains and
+  without the shunt 0.43%, and a shunt of 2.8 kOhm made 105 C worse
+  (-0.92 to -1.28% at fast, 105 C and 1.14 V), so the drift comes from the
+  divider's low loaded Q and its active devices and not from a load that
+  the VCO lacks. Not mended. The trim places the two slow settings either
+  side of it.
 
-  The pair's drain capacitance at 2 GHz falls from 42.2 to 34.6 fF a side
-  (typical, model), and the dummy pair takes the same step in the VCO. The
-  extracted wiring on the tank nodes falls from 38.9 and 37.6 fF to 31.9 and
-  31.6 fF and on the injection gates from 28 to 18 fF, which the VCO does not
-  copy. In the whole divider at its operating point the tail carries 0.3 to
-  0.45% more than now at the five settings (schematic). A single 16 um source
-  for the 100 uA, the first form of the study (0cc492d), gave 3% less than
-  twice the 8 um one and a tail 2.4% short.
+Earlier failures
+  With the VCO's tail on the constant-gm core nine bands lost lock at slow and
+  -40 C and four at fast, 105 C and 1.14 V, and the buffer could count a
+  third harmonic at fast, 105 C and 1.14 V (schematic, 644817b). Both tails
+  now copy the vdd/R reference and the VCO's follows the band code. A fitted
+  lock characteristic moved its edges with its windows by up to 0.2%
+  (1538531), and a rule of 0.01 cycle over 16 cycles passed a probe whose
+  watch slipped (6b707f0), so lock is decided by the present hold rule.
 
-  The extracted deck (bench ``ilfd_drawn`` of that commit, codes 0, 8 and 15, typical) took
-  393 CPU-seconds in the hold test against 498 for 6b583ad run beside it (485
-  in an earlier run), or 3.0 against 3.9 CPU-seconds a simulated nanosecond,
-  with 1.7 on the schematic. The surveys took 49 and 32 CPU-seconds against 98
-  and 46. The same deck on 0cc492d gave 56, 45 and 392, so the surveys' times
-  are not steady from run to run.
-
-  The divider runs slower against the VCO. The extracted ratio error falls by
-  0.52 to 0.81% and the drawn divider holds 1 of 9 points (code 15 at 0.85 V)
-  against 3. The schematic's falls by 0.56 to 0.84%, and a schematic run with only the
-  injection pair and the dummy pair changed falls by 0.55 to 0.82%, so the pair
-  accounts for the shift. The VCO's swing rose by about 0.025 V at code 0 in
-  that run, which points at the lighter load of the smaller gates through the
-  couplers, but the cause was not isolated further. At about 0.05% a
-  femtofarad the trim would fall by roughly 11 to 17 fF a side to restore the
-  centring, which was not run.
-
-  .. list-table:: Ratio error, bench ilfd_drawn, codes 0, 8 and 15, typical (%)
-     :header-rows: 1
-
-     * - Point
-       - schematic, 6b583ad
-       - schematic, c12f868
-       - extracted, 6b583ad
-       - extracted, c12f868
-     * - code 0, 0.35 V
-       - -0.317
-       - -1.117
-       - -3.036
-       - -3.812
-     * - code 0, 0.6 V
-       - -0.359
-       - -1.179
-       - -3.162
-       - -3.956
-     * - code 0, 0.85 V
-       - -0.330
-       - -1.171
-       - -3.217
-       - -4.030
-     * - code 8, 0.35 V
-       - +0.124
-       - -0.545
-       - -1.990
-       - -2.618
-     * - code 8, 0.6 V
-       - +0.103
-       - -0.574
-       - -2.080
-       - -2.716
-     * - code 8, 0.85 V
-       - +0.193
-       - -0.495
-       - -2.057
-       - -2.697
-     * - code 15, 0.35 V
-       - +0.345
-       - -0.218
-       - -1.211
-       - -1.733
-     * - code 15, 0.6 V
-       - +0.315
-       - -0.256
-       - -1.293
-       - -1.826
-     * - code 15, 0.85 V
-       - +0.378
-       - -0.215
-       - -1.290
-       - -1.838
+Fewer fingers in the tail and injection pair
+  Fingers of 4 um cut the extracted core from 138 to 66 transistors but the
+  hold test only from 3.9 to 3.0 CPU-seconds a nanosecond, and the injection
+  pair's narrow-width effect spread by -8 to +21% over the corners (study on
+  the branch ``fingers``, c12f868). Merging parallel fingers in the netlist
+  took the cost to 1.7 instead, so 2 um fingers stay.

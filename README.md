@@ -52,7 +52,7 @@ Two commands do all the set-up and work. Both need the tools listed below on the
 | `make signoff` | installs the Python requirements, builds the layouts and checks the well tie, runs `signoff run` on every configuration in `signoff/` and prints the open items |
 | `make test` | installs the Python requirements and runs the project's own tests (measurement code, model, well tie check, wire estimates) |
 
-`make sim BENCH=loop CORNER=typical` runs one bench at one corner while designing. `make gds` builds `build/gds/ilfd_core.gds` and `build/gds/ilfd_bank.gds` from their scripts in `layout/` (GDS is never committed), `make extracted` writes Magic's netlist of each with its parallel fingers merged (`layout/netlist/merge_fingers.py`), which both configurations simulate, `make well-tie` checks that the bank's isolated p-well ring is on vdd, which LVS cannot see, and `make layout-plots` renders the layout pictures in `doc/plots/`. `make ilfd-check` runs the divider bench and then 1 us watches at its least-margin point at slow and at slow and -40 C, (outside CI). `make loop-full` runs the whole transistor loop from preset at the three corners (about 1.5 CPU-hours a corner, outside CI). `make flow` runs the kit's stock OpenROAD flow on the logic in a folder outside the project (about 4 minutes, as the `flow` bench does in CI). `make model-params` renews `model/typical.json` from the model bench at typical. `make plots` remakes the tuning-curve, phase-noise and lock-transient plots in `doc/plots/` from fresh runs. `make corners` runs the analog benches at all three corners.
+`make sim BENCH=loop CORNER=typical` runs one bench at one corner while designing. `make gds` builds `build/gds/ilfd_core.gds` and `build/gds/ilfd_bank.gds` from their scripts in `layout/` (GDS is never committed), `make extracted` writes Magic's netlist of each with its parallel fingers merged (`layout/netlist/merge_fingers.py`), which both configurations simulate, `make well-tie` checks that the bank's isolated p-well ring is on vdd, which LVS cannot see, and `make layout-plots` renders the layout pictures in `doc/plots/`. `make ilfd-check` runs the divider bench and then 1 us watches at its least-margin point at slow and at slow and -40 C, (outside CI). `make ilfd-budget` probes the divider toward both lock edges at codes 0, 8 and 15 at the five settings, `make ilfd-step` steps the supply by 50 mV down and up at the slow corner's least-margin point, and `make tank-loads` prints the bias-dependent loads of both tanks and the injection pair's current (outside CI). `make datasheet RUN="..."` fills the datasheet's tables from the reports that `signoff run` leaves in `build/signoff/`. `make loop-full` runs the whole transistor loop from preset at the three corners (about 1.5 CPU-hours a corner, outside CI). `make flow` runs the kit's stock OpenROAD flow on the logic in a folder outside the project (about 4 minutes, as the `flow` bench does in CI). `make model-params` renews `model/typical.json` from the model bench at typical. `make plots` remakes the tuning-curve, phase-noise and lock-transient plots in `doc/plots/` from fresh runs. `make corners` runs the analog benches at all three corners.
 
 Rudil is signed off by `signoff`, the project's sign-off command, which must be installed and on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 
