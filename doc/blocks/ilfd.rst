@@ -430,7 +430,37 @@ below three times that frequency, at all 16 codes at 0.6 V and at 0.35 and
 0.85 V for codes 0, 8 and 15. locked_bands counts the codes that hold at every
 drive.
 
-{{DRAWNRESULTS}}
+.. list-table:: Drawn divider alone (development runs of 62197d3, extracted cells)
+   :header-rows: 1
+
+   * - Corner
+     - locked_bands
+     - Drives held (of 44)
+     - Swing at inp (set)
+     - CPU-seconds
+   * - typical
+     - 16
+     - 44
+     - 0.861 to 0.866 V (0.866)
+     - 318
+   * - slow
+     - 5
+     - 28
+     - 0.528 to 0.536 V (0.533)
+     - 1053
+   * - fast
+     - 16
+     - 44
+     - 1.036 to 1.045 V (1.054)
+     - 321
+
+At slow the drive 0.5% below three times the free-running frequency slips at
+most codes, and the drive 0.5% above at code 15. The injection pulls the
+operating point below the free-running frequency, and at slow the lock range
+about that point reaches only 0.50 to 0.75% toward each edge (Budgets), so
+the row stays open. A long retest at slow stopped once on a time step too
+small at a jump from code 15 to code 0, so after such a stop each drive runs
+again in a transient of its own.
 
 Layout
 ------
