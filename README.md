@@ -13,16 +13,16 @@ Rudil is a 6.0 GHz integer-N clock generator on IHP SG13G2 at 1.2 V for the cloc
 
 ## Results
 
-Every figure below comes from the CI run of commit 03ab956 (`.ci/run` on a fresh clone with an empty HOME, both configurations), in ngspice 45 at the corner named (typical: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 105 C, wcs passives; fast: ff, 1.26 V, -40 C, bcs passives), on the bench named. Every bench simulates the divider (`ilfd_core`, `ilfd_bank`) as its extracted layout, with Magic's netlist and the parallel fingers merged, and every other block as its schematic; rows marked (extracted divider) are the divider's own. Rows marked (model) come from the edge-by-edge loop model that the model bench fits to block runs at the same corner, and the logic's timing comes from the stock OpenROAD flow on the RTL. `signoff/pending` lists every row that is not met and every part that is not built.
+Figures come from the CI run of commit 03ab956 unless a row names another run (`.ci/run` on a fresh clone with an empty HOME, both configurations), in ngspice 45 at the corner named (typical: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 105 C, wcs passives; fast: ff, 1.26 V, -40 C, bcs passives), on the bench named. Every bench simulates the divider (`ilfd_core`, `ilfd_bank`) as its extracted layout, with Magic's netlist and the parallel fingers merged, and every other block as its schematic; rows marked (extracted divider) are the divider's own. Rows marked (model) come from the edge-by-edge loop model that the model bench fits to block runs at the same corner, and the logic's timing comes from the stock OpenROAD flow on the RTL. `signoff/pending` lists every row that is not met and every part that is not built.
 
 | Specification row | Limit | Figure | Run |
 |---|---|---|---|
-| Lowest VCO frequency | at most 5.85 GHz | 5.563 / 5.382 / 5.731 GHz | `vco`, typical / slow / fast |
-| Highest VCO frequency | at least 6.15 GHz | 6.439 / 6.277 / 6.581 GHz | `vco`, typical / slow / fast |
-| Band overlap | at least 25% of a step | 66.3 / 61.8 / 69.5% | `vco`, typical / slow / fast |
-| Divide-by-3 locked, bands (held at 0.35, 0.6 and 0.85 V, extracted divider) | 16 | 16 at every corner and both crossings | `ilfd`, typical / slow / fast, slow at -40 C, fast at 105 C and 1.14 V |
-| Divider lock margin, detuning held toward the nearer edge (project row, extracted divider) | at least 0.5% | 0.5 / 0.1 (unmet, 0.2% slipped at code 0, 0.85 V) / 0.5%, 0.5% at slow and -40 C, 0.5% at fast, 105 C and 1.14 V | `ilfd`, the same five runs; 0.5 means every probe held the row's 0.5% and no larger detuning was tried |
-| Drawn divider locked, bands (extracted divider) | 16 | 16 at typical, slow and fast, open because the VCO, bias and buffer are not drawn | `ilfd` hold test in `signoff/ilfd.toml` |
+| Lowest VCO frequency | at most 5.85 GHz | 5.529 / 5.352 / 5.695 GHz | `vco`, typical / slow / fast (CI run of 62197d3) |
+| Highest VCO frequency | at least 6.15 GHz | 6.388 / 6.231 / 6.528 GHz | `vco`, typical / slow / fast (CI run of 62197d3) |
+| Band overlap | at least 25% of a step | 67.0 / 62.2 / 70.5% | `vco`, typical / slow / fast (CI run of 62197d3) |
+| Divide-by-3 locked, bands (held at 0.35, 0.6 and 0.85 V, extracted divider) | 16 | 16 at every corner and both crossings | `ilfd` (CI run of 62197d3), typical / slow / fast, slow at -40 C, fast at 105 C and 1.14 V |
+| Divider lock margin, detuning held toward the nearer edge (project row, extracted divider) | at least 0.5% | 0.5 / 0.5 / 0.5%, 0.5% at slow and -40 C, 0.5% at fast, 105 C and 1.14 V | `ilfd`, the same five runs (CI run of 62197d3); 0.5 means every probe held the row's 0.5% and no larger detuning was tried |
+| Drawn divider alone locked, bands (extracted divider) | 16 | 16 / 5 (unmet) / 16 | `ilfd` of `signoff/ilfd.toml`, typical / slow / fast (CI run of 62197d3) |
 | Static phase error, pump code 1 | at most 40 ps | 6.5 / 10.8 / 4.5 ps | `pump`, typical / slow / fast |
 | Static phase error, 10 mismatch samples | at most 40 ps | 0.07 to 23.5 ps in magnitude | `pump`, typical |
 | Reference spur | at most -42 dBc | -73.5 / -73.1 / -71.0 dBc | `pump`, typical / slow / fast |
@@ -30,16 +30,16 @@ Every figure below comes from the CI run of commit 03ab956 (`.ci/run` on a fresh
 | Loop bandwidth (model) | 3 to 6 MHz | 5.46 / 5.71 / 3.90 MHz | `model`, typical / slow / fast |
 | Peaking (model) | at most 1.5 dB | 0.89 / 0.78 / 1.07 dB | `model`, typical / slow / fast |
 | Integrated jitter, 10 kHz to 100 MHz (model estimate) | at most 1.5 ps | 0.50 / 0.49 / 0.59 ps | `model`, typical / slow / fast |
-| Lock time from reset release (model and RTL) | at most 15 us | 8.24 / 8.24 / 8.23 us | `model`, typical / slow / fast |
+| Lock time from reset release (model and RTL) | at most 15 us | 13.49 us at 195 MHz, 13.15 at 200, 12.83 at 205, at every corner | `model`, development runs of 70fdc8c (the CI run of 62197d3 lost its slow model run, see CI cost) |
 | Closed loop locks on transistors (two-run method) | locked | 1 / 1 / 1 | `loop`, typical / slow / fast (settling run with a behavioural oscillator, then ten cycles of the whole transistor deck) |
 | Model against the settling run | at most 20% | 7.4 / 17.3 / 5.2% | `loop`, typical / slow / fast |
-| Power in lock | at most 36 mW | 14.5 mW | `loop`, typical (ten transistor cycles) |
+| Power in lock | at most 36 mW | 15.5 mW | `loop`, typical (ten transistor cycles, CI run of 62197d3) |
 | Window comparator polarity (project row) | 0 wrong readings | 0 / 0 / 0 | `window`, typical / slow / fast |
-| Logic bench | no failure | 0 failures in 17 cases, 0 unknown output bits | `logic` |
-| Logic setup and hold slack, worst of slow and fast, 5% derate | at least 0 ns | +4.536 / +0.189 ns | `flow`, stock OpenROAD flow on the RTL |
+| Logic bench | no failure | 0 failures in 19 cases, 0 unknown output bits | `logic` (CI run of 62197d3) |
+| Logic setup and hold slack, worst of slow and fast, 5% derate | at least 0 ns | +4.641 / +0.189 ns | `flow`, stock OpenROAD flow on the RTL (CI run of 62197d3) |
 | Logic routing and antenna violations | 0 | 0 | `flow` |
 
-The divider's lock is decided by holding: the VCO drives the divider through all 48 points, and the points nearest each edge are detuned by a bench capacitor on one tank (Divide-by-3 injection-locked divider, Bench). The hold rule agreed with 1 us watches at slow and at slow and -40 C on the schematic (de71f88), and with both watches of the slow corner's least-margin point on the extracted divider (held at 0.1%, slipped at 0.2%, f3c7402).
+The divider's lock is decided by holding: the VCO drives the divider through all 48 points, and the points nearest each edge are detuned by a bench capacitor on one tank (Divide-by-3 injection-locked divider, Bench). The hold rule agreed with 1 us watches at slow and at slow and -40 C on the schematic (de71f88), and with both watches of the slow corner's least-margin point on the extracted divider of the third revision (f3c7402). The present divider's budgets, supply steps and attempts are in Divide-by-3 injection-locked divider, Results and Design notes.
 
 The pages in `doc/` are VCO; Divide-by-3 injection-locked divider; Bias, charge pump, loop filter and window comparators; Dividers and detector; Duty-cycle corrector and duty comparator; Closed loop; Loop model; Random jitter estimate; Control logic; Crossed corners; Held-code drift; CI cost; Design review; and Design notes.
 
