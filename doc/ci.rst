@@ -119,3 +119,16 @@ SIGNOFF FAIL on ``signoff/ilfd.toml``, whose spec check judged
 divider_lock_drawn met at its three corners but not signed, because the cells
 that drive and load the divider (bias, vco_core, vco_bank, c2c) are schematics.
 The row is an open item with that reason until those cells are drawn.
+
+The run of 62197d3
+------------------
+
+``.ci/run`` on a fresh clone of 62197d3 with an empty HOME printed 196.1
+core-minutes in 36 minutes on 8 cores and exited 1. Both configurations'
+lock checks passed, since each copy now sits beside the project. The model
+and loop benches stopped at slow when the divider's free-running survey ended
+on a time step too small at its last point, so their slow runs and their
+cost are missing from that figure, and the rows they feed gave no value at
+slow. The survey now runs 50 steps past its last window. ``signoff/ilfd.toml``
+ended SIGNOFF OPEN with drc, lvs, pex, lock and the layout fault passing and
+divider_lock_drawn open at slow.
