@@ -127,9 +127,6 @@ def run_deck(env, name, lines, columns, cpu):
     return result
 
 
-STOP_PAD = 50
-
-
 def oscillator_deck(env, title, which, schedule, vtune, stop):
     """VCO (which = "vco") or free-running divider (which = "ilfd") on a band schedule and a vtune source."""
     vdd = float(env["SIGNOFF_VDD"])
@@ -155,9 +152,7 @@ def oscillator_deck(env, title, which, schedule, vtune, stop):
     step = OSCILLATORS[which]["step"]
     lines += [
         "ikick outp outn pwl(0 0 0.2n 0 0.25n 1m 0.3n 0)",
-        "* The run goes past the last window, since a stop on the window's end",
-        "* stopped the divider's survey at slow on a time step too small.",
-        f".tran {step:.4e} {stop + STOP_PAD * step:.4e} 0 {step:.4e}",
+        f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
     ]
     return lines
 

@@ -129,6 +129,6 @@ lock checks passed, since each copy now sits beside the project. The model
 and loop benches stopped at slow when the divider's free-running survey ended
 on a time step too small at its last point, so their slow runs and their
 cost are missing from that figure, and the rows they feed gave no value at
-slow. The survey now runs 50 steps past its last window. ``signoff/ilfd.toml``
+slow. Running the survey 50 steps past its last window completes it, but the model then takes the divider's lock range at slow as lying wholly below the free-running point and calls a held band unlocked, so neither change has landed and the six rows stand open (``signoff/pending``). ``signoff/ilfd.toml``
 ended SIGNOFF OPEN with drc, lvs, pex, lock and the layout fault passing and
 divider_lock_drawn open at slow.
