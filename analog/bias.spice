@@ -66,7 +66,7 @@ xrefinj pref amp vdd vdd sg13_lv_pmos w=4u l=1u ; copy of xdrive, 25 uA
 xdioref pref pref vss vss sg13_lv_nmos w=2u l=0.5u m=25 ; 1 uA a unit, so whole units set each current
 xsinkinj pinj pref vss vss sg13_lv_nmos w=2u l=0.5u m=5 ; 5 uA
 xpdioinj pinj pinj vdd vdd sg13_lv_pmos w=80u l=1u ng=8 ; wide and long, so its copies need under 0.1 V and match
-xsrcinj lift pinj vdd vdd sg13_lv_pmos w=80u l=1u ng=8 ; 5 uA, with its drain lower than the pair's it sets 0.45 mA a side at typical
+xsrcinj lift pinj vdd vdd sg13_lv_pmos w=80u l=1u ng=8 ; 5 uA, with its drain lower than the pair's it sets 0.49 mA a side at typical
 xreplica lift vinj vss vss sg13_lv_nmos w=2u l=0.13u ; one injection finger as drawn
 xfollow vdd lift shift vss sg13_lv_nmos w=8u l=0.13u ng=4 ; 5 uA, weak inversion
 xpullinj vinj pinj vdd vdd sg13_lv_pmos w=64u l=1u ng=8 ; 4 uA through xshiftinj

@@ -36,8 +36,8 @@ xdgatep vss dgatep vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; the injection pair
 xdgaten vss dgaten vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; the injection pair's size
 
 * injection pair
-xinjectp outp gatep vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; wide and short for drain mixing, 0.45 mA a side at typical from the replica bias, 2u fingers since wider ones carry more there
-xinjectn outn gaten vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; wide and short for drain mixing, 0.45 mA a side at typical from the replica bias, 2u fingers since wider ones carry more there
+xinjectp outp gatep vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; wide and short for drain mixing, 0.49 mA a side at typical from the replica bias, 2u fingers since wider ones carry more there
+xinjectn outn gaten vss vss sg13_lv_nmos w=80u l=0.13u ng=40 ; wide and short for drain mixing, 0.49 mA a side at typical from the replica bias, 2u fingers since wider ones carry more there
 
 * q-lowering shunt
 xshunt outp outn vss rppd w=2u l=11u ; 1.4 kohm, loaded q near 3 with the injection pair, for lock range
