@@ -24,7 +24,7 @@ drives dummy couplers of the same size into a copy of the injection gates at
 vinj, a MOS capacitor of the pair's size whose drain and source sit on vss.
 The VCO carries a dummy pair of the injection pair's size, with its gates on
 vss, for the injection drains, and a MIM of 7.9 fF a side for the buffer's
-input. The 12 fF trim takes up the fixed difference that remains.
+input. The 8 fF trim takes up the fixed difference that remains.
 
 The tail carries 2.8 mA from the divider's 58 uA diode in the bias block,
 which follows the vdd/R reference, as the VCO's tail does. The injection
@@ -90,7 +90,7 @@ gates sit at vinj, set by a replica of one injection finger in the bias block
      - rppd 1.4 kohm across the tank
      - loaded Q near 3, for lock range
    * - tracking trim
-     - cap_cmim 2.83 um square, 12 fF a side
+     - cap_cmim 2.31 um square, 8 fF a side
      - places the settings' operating points in the lock range (Results)
 
 Injection bias
