@@ -498,8 +498,10 @@ Divider out of lock
    every bench that claims lock requires exactly three VCO cycles in each
    divider cycle. Where a margin row is an open item, this case is not
    covered at that setting. Operation outside 1.14 to 1.26 V and -40 to
-   105 C is not covered either. The divider bench's 50 mV supply step in lock
-   (``make ilfd-step``) has no recorded run.
+   105 C is not covered either. At slow's least-margin point (code 0,
+   0.85 V) the divider holds through a 50 mV step of vdd down and up, and its
+   injection phase returns within 0.0031 cycle 100 ns after the step
+   (``make ilfd-step``, development runs on 7d67fbe, extracted divider).
 
 Held code over temperature
    The code found at calibration is held while the die warms or cools, and
@@ -513,10 +515,17 @@ Held code over temperature
    1 of 61 reference frequencies at typical, 10 and 8 at slow, for a lock at
    -40 and at 105 C). Such a part can lose lock at the other end of the
    range, and with relock set it then searches again. A code locked at a
-   window edge, which the search no longer keeps, needs vtune outside 0.25 to
-   0.95 V at typical and slow, and stands open as ``drift_run``. The divider
-   bench holds the divider at 0.35, 0.6 and 0.85 V, so its lock at 0.25 and
-   0.95 V has not been run.
+   window edge, which the search no longer keeps, would need vtune outside
+   0.25 to 0.95 V at typical and slow (Held-code drift). The divider bench
+   holds the divider at 0.35, 0.6 and 0.85 V, so its lock at 0.25 and 0.95 V
+   has not been run.
+
+Held trim over temperature
+   The duty search runs once, before lock is declared, and RUN holds the
+   code, so the duty of clk_out then follows temperature and supply. At slow,
+   a code found at 105 C and held at -40 C leaves the duty above 51.5%,
+   outside the specification's 50 ± 1.5%. The duty row is met by a trim at
+   each corner, not by a held trim. A restart, or a relock, trims again.
 
 Plots
 -----

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The cases were found by reading and arithmetic on the plan before any circuit existed (1 to 18), the first loop on transistors (19 to 27), the logic, model and corners with direct divider runs (28 to 38), and the drawn divider (39 to 48).
+The cases were found by reading and arithmetic on the plan before any circuit existed (1 to 18), the first loop on transistors (19 to 27), the logic, model and corners with direct divider runs (28 to 38), the drawn divider (39 to 48), and the held duty trim (49).
 
 .. list-table::
    :header-rows: 1
@@ -252,3 +252,8 @@ The cases were found by reading and arithmetic on the plan before any circuit ex
      - CI over budget
      - 16 codes at 0.6 V and codes 0, 8 and 15 at 0.35 and 0.85 V, at the detuned drives only.
      - The drawn bench's timed cost and .ci/run's core-minutes (CI cost).
+   * - 49
+     - At slow a duty code found at 105 C and held to -40 C leaves clk_out above 51.5%, and no page said the trim is held.
+     - misleads the integrator
+     - The datasheet and the corrector page say so.
+     - Reading. No bench runs a held trim.

@@ -128,6 +128,9 @@ down, the bit is set for a trial and kept when ``hi`` reads low. Chop 0 runs
 first, then chop 1, and the final code is (code0 + code1 + 1) / 2. ``hi`` = 1
 means the duty of clk_out is above 50% in both chop phases, and a higher trim
 code raises the duty.
+The search runs once before lock, and the code is held in RUN, so the duty
+then follows temperature and supply (Rudil datasheet, Limits of operation, Held
+trim over temperature).
 
 Bench
 -----
