@@ -525,7 +525,8 @@ Held trim over temperature
    code, so the duty of clk_out then follows temperature and supply. At slow,
    a code found at 105 C and held at -40 C leaves the duty above 51.5%,
    outside the specification's 50 ± 1.5%. The duty row is met by a trim at
-   each corner, not by a held trim. A restart, or a relock, trims again.
+   each corner, not by a held trim, and no bench in CI runs a held trim. A
+   restart, or a relock, trims again.
 
 Plots
 -----
